@@ -1,0 +1,50 @@
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+PYTHON_EXE ?= /opt/eda/bin/python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CELL := ztc_iref
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+.PHONY: all netlist layout sim check test signoff pending clean
+
+all: netlist layout sim
+
+# NETLIST
+netlist: build/netlist/$(CELL).spice
+
+build/netlist/%.spice: cells/%/%.sch cells/%/%.sym
+	mkdir -p $(HOME)/.xschem build/netlist
+	@echo "netlist rule not written yet" && false
+
+# LAYOUT
+layout: build/gds/$(CELL).gds
+
+build/gds/%.gds: build/netlist/%.spice
+	@echo "layout rule not written yet" && false
+
+# FIGURES
+sim: netlist layout
+	for bench in dc tc line startup; do signoff sim signoff/$(CELL).toml $$bench || exit 1; done
+
+# CHECKS
+$(VENV)/bin/pytest: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+test: $(VENV)/bin/pytest netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist layout
+	signoff run signoff/$(CELL).toml
+
+pending:
+	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true
+
+check: test signoff pending
+
+clean:
+	rm -rf build
