@@ -15,9 +15,11 @@ all: netlist layout sim
 # NETLIST
 netlist: build/netlist/$(CELL).spice
 
-build/netlist/%.spice: cells/%/%.sch cells/%/%.sym
+.SECONDEXPANSION:
+build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	mkdir -p $(HOME)/.xschem build/netlist
-	@echo "netlist rule not written yet" && false
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/netlist -N $*.spice \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 
 # LAYOUT
 layout: build/gds/$(CELL).gds

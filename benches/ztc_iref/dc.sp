@@ -1,0 +1,65 @@
+ztc_iref operating point, OTA gain and headroom
+* The replicas below copy the bias of the OTA tail (MT), the output-side pair device (MB),
+* the output-side load (LB) and the mirror devices (M2, M3) from the cell's nodes, so their
+* saturation voltage can be read from the model. Their sizes must equal the schematic's.
+.param w_tail=4u l_tail=4u w_pair=4u l_pair=4u w_load=0.8u l_load=4u w_mirror=8u l_mirror=4u
+
+vdd vdd 0 {vdd}
+vout iout 0 0.6
+vt4 t4 0 {vdd}
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+xdut vdd 0 iout t4 t3 t2 t1 t0 ztc_iref
+
+* PROBE CURRENT
+iprobe 0 xdut.vr dc 0
+
+* REPLICAS
+vrep vddr 0 {vdd}
+eout od 0 iout 0 1
+etg tg 0 xdut.nb 0 1
+etd td 0 xdut.nt 0 1
+xrt td tg 0 0 sg13_lv_nmos w={w_tail} l={l_tail} ng=1 m=1
+epd pd 0 xdut.pg 0 1
+epg pg 0 xdut.vgb 0 1
+eps ps 0 xdut.nt 0 1
+xrp pd pg ps 0 sg13_lv_nmos w={w_pair} l={l_pair} ng=1 m=1
+eld ld 0 xdut.pg 0 1
+elg lg 0 xdut.nd 0 1
+xrl ld lg vddr vddr sg13_lv_pmos w={w_load} l={l_load} ng=1 m=1
+emd md 0 xdut.vgb 0 1
+xrm md ld vddr vddr sg13_lv_pmos w={w_mirror} l={l_mirror} ng=1 m=1
+xro od ld vddr vddr sg13_lv_pmos w={w_mirror} l={l_mirror} ng=1 m=1
+
+.control
+set num_threads=1
+option reltol=1e-7 vntol=1e-12 abstol=1e-16
+save all @n.xrt.nsg13_lv_nmos[vdss] @n.xrp.nsg13_lv_nmos[vdss] @n.xrl.nsg13_lv_pmos[vdss] @n.xrm.nsg13_lv_pmos[vdss] @n.xro.nsg13_lv_pmos[vdss]
+
+* OPERATING POINT AND A 5 % PROBE STEP INTO THE RESISTOR NODE
+dc iprobe 0 250n 250n
+
+let iref_ua = i(vout)[0] * 1e6
+let idd_ua = -i(vdd)[0] * 1e6
+print iref_ua idd_ua
+
+* OTA GAIN
+* The probe moves the loop but not the OTA, so the OTA's own gain is the
+* change of its output over the change of its differential input.
+let vid = v(xdut.vr) - v(xdut.vgb)
+let vpg = v(xdut.pg)
+let ota_gain = (vpg[1] - vpg[0]) / (vid[1] - vid[0])
+let ota_gain_db = 20 * log10(abs(ota_gain))
+print ota_gain_db
+
+* SATURATION MARGINS
+let sat_tail_mv = (v(xdut.nt)[0] - abs(@n.xrt.nsg13_lv_nmos[vdss][0])) * 1000
+let sat_pair_mv = (v(xdut.pg)[0] - v(xdut.nt)[0] - abs(@n.xrp.nsg13_lv_nmos[vdss][0])) * 1000
+let sat_load_mv = (v(vdd)[0] - v(xdut.pg)[0] - abs(@n.xrl.nsg13_lv_pmos[vdss][0])) * 1000
+let sat_mirror_mv = (v(vdd)[0] - v(xdut.vgb)[0] - abs(@n.xrm.nsg13_lv_pmos[vdss][0])) * 1000
+let sat_out_mv = (v(vdd)[0] - v(iout)[0] - abs(@n.xro.nsg13_lv_pmos[vdss][0])) * 1000
+print sat_tail_mv sat_pair_mv sat_load_mv sat_mirror_mv sat_out_mv
+.endc
+.end

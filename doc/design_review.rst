@@ -1,0 +1,74 @@
+Design review
+=============
+
+The table follows the findings of the design review of the architecture (R1 to R9) and the cases of
+the second review of the plan (S1 to S3). "Covered by" names the test or the run that checks the
+finding. A finding whose test belongs to a later issue says so, and is not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - TC_eff of 177 to 419 ppm/C where resistor and transistor corners cross (tt with high
+       resistors, ff with typical or high, ss with low), even with an ideal OTA and mirror.
+     - 5-bit resistor trim TRIM[4:0] in binary-weighted rppd segments shorted by NMOS switches;
+       the tc bench trims at 27 C to the code nearest 5.00 uA before its sweep; slow_low_res,
+       fast_high_res and fast_hot_low are locked corners.
+     - ``signoff run signoff/ztc_iref.toml``, rows tc_eff at the six locked corners and
+       tc_eff_untrimmed (stretch), after extraction.
+   * - R2
+     - high
+     - A gate sweep from 0 V puts the NMOS gm/ID maximum on the first point, and the extracted
+       n, alpha_mu and alpha_VT0 come out wrong.
+     - Sweep from -0.4 V; a maximum within 20 mV of either end is an error.
+     - Not covered yet. The characterise and extract steps of the ``ztc`` tool (the next issue)
+       bring an extraction test at ff and 125 C and a case with an end-point maximum that must fail.
+   * - R3
+     - high
+     - A PMOS-input OTA gives 4.6 %/V line sensitivity at the typical corner and up to 637 ppm/C.
+     - NMOS input pair with a PMOS load drawn like the mirror device (same length, a tenth of the
+       width for a tenth of the current), tail biased from a mirror branch.
+     - ``signoff run``, rows line_sensitivity and tc_eff at every locked corner.
+   * - R4
+     - high
+     - The plan's headroom sum rejected every mirror at ss and 1.08 V and missed the OTA output
+       swing at ff and 1.32 V.
+     - The inequalities of the architecture's budgets, checked as saturation margins.
+     - The dc bench prints sat_tail_mv, sat_pair_mv, sat_load_mv, sat_mirror_mv and sat_out_mv at
+       every corner and temperature (``signoff run``); corners fast_cold and fast_hot_low.
+   * - R5
+     - medium
+     - The line budget had no numbers; an OTA of 29 to 38 dB gives 3.8 to 14.5 %/V.
+     - Mirror at most 1.5 %/V, OTA at least 46 dB at every corner.
+     - The dc bench prints ota_gain_db at every corner and temperature; row line_sensitivity.
+   * - R6
+     - medium
+     - The printed Eq. 2.68 slip carries into Eq. 2.74, 2.89 and 2.94.
+     - Solve the printed and the re-derived forms side by side.
+     - Not covered yet: the solve step and its tests come with the next issue.
+   * - R7
+     - medium
+     - Current per square depends on the finger width, so a resistor sized from one width puts a
+       device of another width off its ZTC point.
+     - Characterise at the drawn finger width; ``ztc size`` simulates the device it prints.
+     - Not covered yet: the sizing issue brings the multi-finger sizing test. M_ZTC is drawn as one
+       2.1 um finger, the width of the first sweep.
+   * - R8
+     - medium
+     - The PMOS I-V curves do not cross in one point.
+     - Fixed 10 mV tolerance; PMOS 10/10 among the checked sizes; short-L misses stay as listed
+       misses with the crossing spread.
+     - Not covered yet: the VGZ crossing test comes with the next issue.
+   * - R9
+     - low
+     - ngspice exits 0 after errors in a control block.
+     - Empty each run folder first; an "Error" line or a short sweep fails the run.
+     - Not covered yet for the tool (next issue). For the benches, signoff voids a run with an
+       ngspice error.

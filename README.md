@@ -1,0 +1,37 @@
+# mitigate-tempco
+
+Analog blocks on the open ihp-sg13g2 kit whose bias points sit where the kit's MOSFETs lose their
+temperature dependence: the zero-temperature-coefficient (ZTC) point of the drain current and the
+GZTC point of the transconductance. The first block is `ztc_iref`, a self-biased 5 uA ZTC current
+reference at 1.2 V with a 5-bit resistor trim. The sizing tool `ztc`, an eFuse read path, GZTC gm-C
+filters and a ROM bitline sense path follow.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | writes the reference's netlist from the xschem schematic and its layout, and prints the figures of every bench with `signoff sim` |
+| `make check` | the unit tests, every netlist and layout from source, `signoff run` on every configured block, then the open items in `signoff/pending` |
+
+`.ci/run` installs what the project needs and runs `make check`; it also passes with an empty HOME.
+
+## Required tools
+
+These come with the machine and are not installed by the project: ngspice, xschem, Magic, KLayout,
+netgen, the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`. The Python packages
+go into `.venv` from `requirements.txt`.
+
+`signoff` is the project's sign-off. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed stands in `signoff/pending` with its reason, and it is not a
+sign-off.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `cells/ztc_iref/` | xschem schematic and symbol, Magic device script, KLayout placer |
+| `benches/ztc_iref/` | ngspice benches that print the figures of the specification |
+| `layout/` | shared layout helpers |
+| `signoff/` | configuration, the locked limits, the pending list |
+| `tests/` | pytest tests, `cases/` (own inputs), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
+| `doc/` | design notes and the design review table |
