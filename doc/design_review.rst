@@ -72,3 +72,29 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - Empty each run folder first; an "Error" line or a short sweep fails the run.
      - Not covered yet for the tool (next issue). For the benches, signoff voids a run with an
        ngspice error.
+   * - S1
+     - high
+     - The start-up row passes when the reference never starts: the current settles on its own
+       leakage, so the settling time alone comes out near zero.
+     - The startup bench runs the live operating point first and prints t_start_us (and
+       t_start_slow_us) as the whole 60 us window unless the final current lies within 1 % of the
+       live current and above 2.5 uA.
+     - The planted fault ``tests/faults/startup_dead.patch`` (start-up device's gate tied to VSS)
+       must fail the startup row in ``signoff run``.
+   * - S2
+     - high
+     - A trim search by alterparam and reset draws a new mismatch sample at every trial, so the
+       trimmed die is not the swept die.
+     - The tc bench steps the code with one source in a single DC sweep (a decoder of bench
+       B-sources drives TRIM[4:0]) and sets the chosen code with ``alter``, never ``reset``. It
+       repeats the chosen code and prints the difference as trim_repeat_ppm.
+     - Rows tc_eff_mismatch (30 samples, stretch) and the goal on tc.trim_repeat_ppm in
+       ``signoff run``. The eFuse Rtrip bisection is not built yet; its rule is in the eFuse design
+       notes.
+   * - S3
+     - medium
+     - Read time measured from the falling edge of a long enable pulse leaves out the sensing phase.
+     - Enable pulse at most 50 ns in every read bench; t_read_ns from the rising edge, starting
+       from the opposite held bit.
+     - Not built yet: the eFuse read path is a later issue; the rule is in its design notes and the
+       row stands in ``signoff/pending``.

@@ -13,6 +13,10 @@ vt1 t1 0 0
 vt0 t0 0 0
 xdut vdd 0 iout t4 t3 t2 t1 t0 ztc_iref
 
+* START NEAR THE LIVE STATE
+.nodeset v(xdut.vgb)=0.45 v(xdut.vr)=0.45 v(xdut.pg)={vdd-0.6} v(xdut.nd)={vdd-0.6}
++ v(xdut.nb)=0.27 v(xdut.nt)=0.2 v(xdut.s)=0
+
 * PROBE CURRENT
 iprobe 0 xdut.vr dc 0
 
@@ -35,11 +39,11 @@ xro od ld vddr vddr sg13_lv_pmos w={w_mirror} l={l_mirror} ng=1 m=1
 
 .control
 set num_threads=1
-option reltol=1e-7 vntol=1e-12 abstol=1e-16
+option reltol=1e-5 vntol=1e-9 abstol=1e-13
 save all @n.xrt.nsg13_lv_nmos[vdss] @n.xrp.nsg13_lv_nmos[vdss] @n.xrl.nsg13_lv_pmos[vdss] @n.xrm.nsg13_lv_pmos[vdss] @n.xro.nsg13_lv_pmos[vdss]
 
-* OPERATING POINT AND A 5 % PROBE STEP INTO THE RESISTOR NODE
-dc iprobe 0 250n 250n
+* OPERATING POINT AND A 10 % PROBE STEP INTO THE RESISTOR NODE
+dc iprobe 0 500n 500n
 
 let iref_ua = i(vout)[0] * 1e6
 let idd_ua = -i(vdd)[0] * 1e6

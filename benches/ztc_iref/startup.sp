@@ -3,6 +3,11 @@ vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vout iout 0 0.6
 xdut vdd 0 iout vdd 0 0 0 0 ztc_iref
 
+* START NEAR THE LIVE STATE
+* Only the operating point uses this guess; the ramps start from a supply of 0 V.
+.nodeset v(xdut.vgb)=0.45 v(xdut.vr)=0.45 v(xdut.pg)={vdd-0.6} v(xdut.nd)={vdd-0.6}
++ v(xdut.nb)=0.27 v(xdut.nt)=0.2 v(xdut.s)=0
+
 .control
 set num_threads=1
 

@@ -3,6 +3,10 @@ vdd vdd 0 {vdd}
 vout iout 0 0.6
 xdut vdd 0 iout t4 t3 t2 t1 t0 ztc_iref
 
+* START NEAR THE LIVE STATE
+.nodeset v(xdut.vgb)=0.45 v(xdut.vr)=0.45 v(xdut.pg)={vdd-0.6} v(xdut.nd)={vdd-0.6}
++ v(xdut.nb)=0.27 v(xdut.nt)=0.2 v(xdut.s)=0
+
 * TRIM CODE DECODER
 * The half step keeps a swept code that lands just below an integer on its own code.
 vcode code 0 dc 16

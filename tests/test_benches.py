@@ -1,0 +1,79 @@
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from test_netlist import NETLIST, read_netlist, to_number
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches" / "ztc_iref"
+CONFIG = ROOT / "signoff" / "ztc_iref.toml"
+LIMITS = ROOT / "signoff" / "ztc_iref.limits.toml"
+
+# replica parameter prefix -> instances of the cell it copies
+REPLICAS = {"tail": ["XMT"], "pair": ["XMB"], "load": ["XLB"], "mirror": ["XM2", "XM3"]}
+
+
+def read_params(path):
+    """Return the .param values of a deck, which must hold every replica size."""
+    params = {}
+    for line in Path(path).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for token in line.split()[1:]:
+                key, value = token.split("=", 1)
+                params[key] = to_number(value)
+    missing = [f"{side}_{name}" for name in REPLICAS for side in "wl" if f"{side}_{name}" not in params]
+    if missing:
+        raise ValueError(f"{path}: no .param for {missing}")
+    return params
+
+
+def printed_names(path):
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        if line.strip().startswith("print "):
+            names.update(line.split()[1:])
+    return names
+
+
+def test_replicas_match_schematic():
+    if not NETLIST.exists():
+        pytest.fail(f"{NETLIST} is missing, run 'make netlist' first")
+    _, _, instances, _ = read_netlist(NETLIST)
+    params = read_params(BENCHES / "dc.sp")
+    for name, targets in REPLICAS.items():
+        for target in targets:
+            device = instances[target]["params"]
+            assert params[f"w_{name}"] == pytest.approx(device["w"], rel=1e-9), target
+            assert params[f"l_{name}"] == pytest.approx(device["l"], rel=1e-9), target
+            assert device["ng"] == 1, f"{target}: the replica is drawn as one finger"
+
+
+def test_missing_replica_size_fails(tmp_path):
+    deck = tmp_path / "dc.sp"
+    text = (BENCHES / "dc.sp").read_text()
+    deck.write_text(re.sub(r" w_load=\S+", "", text))
+    with pytest.raises(ValueError, match="w_load"):
+        read_params(deck)
+
+
+def test_garbled_replica_size_fails(tmp_path):
+    deck = tmp_path / "dc.sp"
+    text = (BENCHES / "dc.sp").read_text()
+    deck.write_text(re.sub(r"w_tail=\S+", "w_tail=4uu", text))
+    with pytest.raises(ValueError, match="not a number"):
+        read_params(deck)
+
+
+def test_every_row_figure_is_printed():
+    rows = []
+    for path in (LIMITS, CONFIG):
+        rows += tomllib.loads(path.read_text()).get("spec", [])
+    benches = {bench["name"]: ROOT / bench["deck"] for bench in tomllib.loads(CONFIG.read_text())["bench"]}
+    for row in rows:
+        bench, figure = row["figure"].split(".", 1)
+        if bench == "ztc_iref":
+            continue
+        assert bench in benches, f"row {row['name']}: no bench {bench}"
+        assert figure in printed_names(benches[bench]), f"row {row['name']}: {bench} prints no {figure}"
