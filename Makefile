@@ -24,8 +24,9 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 # LAYOUT
 layout: build/gds/$(CELL).gds
 
-build/gds/%.gds: build/netlist/%.spice
-	@echo "layout rule not written yet" && false
+build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py layout/netlist.py layout/devices.py layout/route.py
+	NETLIST=$< DEVICE_DIR=build/layout/devices magic -dnull -noconsole -rcfile $(MAGICRC) cells/$*/devices.tcl </dev/null
+	$(PYTHON_EXE) cells/$*/place.py $< build/layout/devices $@
 
 # FIGURES
 sim: netlist layout

@@ -1,0 +1,188 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+# IHP SG13G2 LAYERS
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL3_TEXT = (30, 25)
+
+# SIZES (um)
+VIA = 0.19
+VIA_END = 0.05         # metal past a via on two opposite sides (V1.c1, V2.c1, V3.c1)
+STRAP = 0.26           # Metal2 and Metal4 straps
+PAD = 0.29             # Metal1 and Metal3 landing pads
+STUB = 0.6             # pad length, long enough for the Metal2 and Metal3 minimum area of 0.144 um2
+TRACK = 0.3
+SUPPLY_TRACK = 0.6
+SPACE = 0.3            # above the 0.24 um that wide Metal3 asks
+MARGIN = 0.6           # row outline to the nearest track
+TRACK_END = 0.2        # track past its outermost via
+TRACK_MIN = 0.6
+
+
+@dataclass
+class Landing:
+    net: str
+    x: float
+    y: float
+    up: bool               # joins the channel above its row, else the one below
+    layer: str = "m2"      # "m1" for a guard ring corner
+    stub: tuple = None     # direction with room for the landing pads, None to centre them
+
+
+@dataclass
+class Row:
+    outline: db.DBox       # in row coordinates
+    landings: list         # in row coordinates
+    offset: float = 0.0    # row origin in the cell, set by route()
+
+
+@dataclass
+class Track:
+    net: str
+    y: float
+    width: float
+    xs: list = field(default_factory=list)
+
+
+def on_grid(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
+def rect(cell, layer, left, bottom, right, top):
+    cell.shapes(cell.layout().layer(*layer)).insert(
+        db.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top)))
+
+
+def via(cell, layer, x, y):
+    rect(cell, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def order_nets(members, supplies):
+    """Nets used only by the lower row sit low in the channel, those of the upper row high."""
+    def key(net):
+        sides = {up for up in members[net]}
+        place = 0 if sides == {True} else 2 if sides == {False} else 1
+        return (place, net not in supplies, net)
+    return sorted(members, key=key)
+
+
+def route(cell, rows, supplies, ports):
+    """Stacks rows bottom to top with a routing channel below, between and above them.
+
+    Every landing gets its own vertical strap into a neighbouring channel, in which each net
+    has its own Metal3 track. The row below a channel reaches it on Metal2 and the row above
+    on Metal4, so straps from the two sides never meet even where they share an x. Nets that
+    use more than one channel are joined by a Metal2 spine left of the rows."""
+    channels = [dict() for _ in range(len(rows) + 1)]
+    for index, row in enumerate(rows):
+        for landing in row.landings:
+            channel = index + 1 if landing.up else index
+            channels[channel].setdefault(landing.net, []).append(landing.up)
+
+    # TRACKS AND ROW OFFSETS
+    tracks = []
+    y = 0.0
+    for index, members in enumerate(channels):
+        channel_tracks = []
+        if members:
+            y += MARGIN
+            for number, net in enumerate(order_nets(members, supplies)):
+                width = SUPPLY_TRACK if net in supplies else TRACK
+                y += (SPACE if number else 0) + width / 2
+                channel_tracks.append(Track(net, y, width))
+                y += width / 2
+            y += MARGIN
+        tracks.append({track.net: track for track in channel_tracks})
+        if index < len(rows):
+            rows[index].offset = y - rows[index].outline.bottom
+            y = rows[index].offset + rows[index].outline.top
+
+    # SPINES
+    left = min(row.outline.left for row in rows)
+    used = {}
+    for index, members in enumerate(tracks):
+        for net in members:
+            used.setdefault(net, []).append(index)
+    spines = {}
+    x = left - MARGIN
+    for net in sorted((net for net in used if len(used[net]) > 1), key=lambda net: (net not in supplies, net)):
+        width = SUPPLY_TRACK if net in supplies else TRACK
+        x -= width / 2
+        spines[net] = (x, width)
+        x -= width / 2 + SPACE
+
+    # STRAPS
+    for index, row in enumerate(rows):
+        for landing in row.landings:
+            channel = index + 1 if landing.up else index
+            track = tracks[channel][landing.net]
+            strap(cell, landing, row.offset, track)
+
+    # SPINE SHAPES
+    for net, (x, width) in spines.items():
+        levels = [tracks[index][net].y for index in used[net]]
+        rect(cell, METAL2, x - width / 2, min(levels) - width / 2, x + width / 2, max(levels) + width / 2)
+        for index in used[net]:
+            tracks[index][net].xs.append(x)
+            via(cell, VIA2, x, tracks[index][net].y)
+
+    # TRACK SHAPES
+    for members in tracks:
+        for track in members.values():
+            low, high = min(track.xs) - TRACK_END, max(track.xs) + TRACK_END
+            if high - low < TRACK_MIN:
+                middle = on_grid((low + high) / 2)
+                low, high = middle - TRACK_MIN / 2, middle + TRACK_MIN / 2
+            rect(cell, METAL3, low, track.y - track.width / 2, high, track.y + track.width / 2)
+
+    # PORT LABELS
+    texts = cell.shapes(cell.layout().layer(*METAL3_TEXT))
+    for port in ports:
+        found = [members[port] for members in tracks if port in members]
+        if not found:
+            raise ValueError(f"port {port} reaches no device")
+        track = found[0]
+        texts.insert(db.DText(port, db.DTrans(db.DVector(on_grid((min(track.xs) + max(track.xs)) / 2), track.y))))
+    return tracks, spines
+
+
+def pad(cell, layer, x, y, direction, width, back):
+    dx, dy = direction
+    if dx:
+        rect(cell, layer, x - dx * back, y - width / 2, x + dx * (STUB - back), y + width / 2)
+    else:
+        rect(cell, layer, x - width / 2, y - dy * back, x + width / 2, y + dy * (STUB - back))
+
+
+def strap(cell, landing, offset, track):
+    x, y = landing.x, landing.y + offset
+    end = VIA / 2 + VIA_END
+    if landing.layer == "m1":
+        rect(cell, METAL1, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        via(cell, VIA1, x, y)
+
+    if landing.up:
+        start = y - end if landing.layer == "m1" else y
+        rect(cell, METAL2, x - STRAP / 2, start, x + STRAP / 2, track.y + end)
+        via(cell, VIA2, x, track.y)
+    else:
+        # stacked vias to Metal4, with pads long enough for the Metal2 and Metal3 area rules
+        # A stub on a device's own Metal2 starts at the via: stepping back past a narrow
+        # strip would leave a notch below the M2.b space.
+        if landing.stub is not None:
+            pad(cell, METAL2, x, y, landing.stub, STRAP, end if landing.layer == "m1" else 0)
+            pad(cell, METAL3, x, y, landing.stub, PAD, end)
+        else:
+            rect(cell, METAL3, x - PAD / 2, y - STUB / 2, x + PAD / 2, y + STUB / 2)
+        via(cell, VIA2, x, y)
+        via(cell, VIA3, x, y)
+        rect(cell, METAL4, x - STRAP / 2, y + end, x + STRAP / 2, track.y - end)
+        via(cell, VIA3, x, track.y)
+    track.xs.append(x)

@@ -1,0 +1,97 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from layout.netlist import NetlistError, parse_netlist, read_netlist, spice_value  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "layout_netlist.spice"
+
+
+def case_text():
+    return CASE.read_text()
+
+
+# READING
+def test_reads_ports_and_devices():
+    circuit = read_netlist(CASE, "pair")
+    assert circuit.name == "pair"
+    assert circuit.ports == ["VDD", "VSS", "INP", "INN", "OUT"]
+    assert [device.name for device in circuit.devices] == ["M1", "M2", "M3", "R1", "R2"]
+
+
+def test_mos_sizes_and_pins():
+    devices = {device.name: device for device in read_netlist(CASE).devices}
+    first = devices["M1"]
+    assert first.model == "sg13_lv_nmos" and first.kind == "mos"
+    assert first.pins == {"d": "OUT", "g": "INP", "s": "TAIL", "b": "VSS"}
+    assert (first.w, first.l, first.ng, first.m) == (2.0, 0.13, 2, 1)
+    assert devices["M3"].m == 2
+    assert first.cell == "sg13_lv_nmos_w2000_l130_ng2"
+
+
+def test_continuation_and_exponent_give_the_same_cell():
+    devices = {device.name: device for device in read_netlist(CASE).devices}
+    assert devices["M2"].pins["d"] == "MID"
+    assert devices["M2"].cell == devices["M1"].cell
+
+
+def test_resistors():
+    devices = {device.name: device for device in read_netlist(CASE).devices}
+    assert devices["R1"].kind == "res"
+    assert devices["R1"].pins == {"plus": "TAIL", "minus": "VSS", "body": "VSS"}
+    assert devices["R1"].cell == "rppd_w500_l27400"
+    assert devices["R2"].cell == "rhigh_w500_l1760"
+
+
+def test_nets_start_with_the_ports():
+    nets = read_netlist(CASE).nets()
+    assert nets[:5] == ["VDD", "VSS", "INP", "INN", "OUT"]
+    assert set(nets[5:]) == {"TAIL", "MID"}
+
+
+def test_spice_values():
+    assert spice_value("27.4u") == pytest.approx(27.4e-6)
+    assert spice_value("130n") == pytest.approx(0.13e-6)
+    assert spice_value("2e-6") == pytest.approx(2e-6)
+    assert spice_value("1meg") == pytest.approx(1e6)
+
+
+# ERRORS
+def test_garbled_line():
+    text = case_text().replace("w=1.6u l=4u ng=1 m=2", "w=1.6u l 4u ng=1 m=2")
+    with pytest.raises(NetlistError, match=r"line 7: cannot read 'XM3"):
+        parse_netlist(text)
+
+
+def test_garbled_value():
+    text = case_text().replace("w=1.6u", "w=wide")
+    with pytest.raises(NetlistError, match=r"line 7: XM3: 'wide' is not a SPICE number"):
+        parse_netlist(text)
+
+
+def test_missing_size():
+    text = case_text().replace("XR1 TAIL VSS VSS rppd w=0.5u l=27.4u", "XR1 TAIL VSS VSS rppd w=0.5u")
+    with pytest.raises(NetlistError, match=r"line 8: XR1 has no l"):
+        parse_netlist(text)
+
+
+def test_unknown_model():
+    text = case_text().replace("XM1 OUT INP TAIL VSS sg13_lv_nmos", "XM1 OUT INP TAIL VSS nokit_nmos")
+    with pytest.raises(NetlistError, match=r"line 4: XM1 uses model 'nokit_nmos'"):
+        parse_netlist(text)
+
+
+def test_error_names_the_file(tmp_path):
+    path = tmp_path / "broken.spice"
+    path.write_text(case_text().replace("sg13_lv_pmos", "nokit_nmos"))
+    with pytest.raises(NetlistError, match="broken.spice: line 7"):
+        read_netlist(path)
+
+
+def test_missing_subcircuit():
+    with pytest.raises(NetlistError, match="no .subckt nokit"):
+        parse_netlist(case_text(), "nokit")
