@@ -1,12 +1,16 @@
 import re
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from test_netlist import NETLIST, read_netlist, to_number
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from layout.netlist import read_netlist, spice_value  # noqa: E402
+
+NETLIST = ROOT / "build" / "netlist" / "ztc_iref.spice"
 BENCHES = ROOT / "benches" / "ztc_iref"
 CONFIG = ROOT / "signoff" / "ztc_iref.toml"
 LIMITS = ROOT / "signoff" / "ztc_iref.limits.toml"
@@ -22,7 +26,7 @@ def read_params(path):
         if line.lower().startswith(".param"):
             for token in line.split()[1:]:
                 key, value = token.split("=", 1)
-                params[key] = to_number(value)
+                params[key] = spice_value(value) * 1e6
     missing = [f"{side}_{name}" for name in REPLICAS for side in "wl" if f"{side}_{name}" not in params]
     if missing:
         raise ValueError(f"{path}: no .param for {missing}")
@@ -40,14 +44,14 @@ def printed_names(path):
 def test_replicas_match_schematic():
     if not NETLIST.exists():
         pytest.fail(f"{NETLIST} is missing, run 'make netlist' first")
-    _, _, instances, _ = read_netlist(NETLIST)
+    devices = {"X" + device.name: device for device in read_netlist(NETLIST, "ztc_iref").devices}
     params = read_params(BENCHES / "dc.sp")
     for name, targets in REPLICAS.items():
         for target in targets:
-            device = instances[target]["params"]
-            assert params[f"w_{name}"] == pytest.approx(device["w"], rel=1e-9), target
-            assert params[f"l_{name}"] == pytest.approx(device["l"], rel=1e-9), target
-            assert device["ng"] == 1, f"{target}: the replica is drawn as one finger"
+            device = devices[target]
+            assert params[f"w_{name}"] == pytest.approx(device.w, rel=1e-9), target
+            assert params[f"l_{name}"] == pytest.approx(device.l, rel=1e-9), target
+            assert device.ng == 1, f"{target}: the replica is drawn as one finger"
 
 
 def test_missing_replica_size_fails(tmp_path):
@@ -61,8 +65,8 @@ def test_missing_replica_size_fails(tmp_path):
 def test_garbled_replica_size_fails(tmp_path):
     deck = tmp_path / "dc.sp"
     text = (BENCHES / "dc.sp").read_text()
-    deck.write_text(re.sub(r"w_tail=\S+", "w_tail=4uu", text))
-    with pytest.raises(ValueError, match="not a number"):
+    deck.write_text(re.sub(r"w_tail=\S+", "w_tail=u4", text))
+    with pytest.raises(ValueError, match="not a SPICE number"):
         read_params(deck)
 
 
