@@ -47,7 +47,9 @@ signoff: netlist layout
 pending:
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true
 
-check: test signoff pending
+# The pending list is printed whatever the verdict, and the verdict sets the exit status.
+check: test layout
+	signoff run signoff/$(CELL).toml; status=$$?; $(MAKE) -s pending; exit $$status
 
 clean:
 	rm -rf build
