@@ -22,7 +22,8 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
        the tc bench trims at 27 C to the code nearest 5.00 uA before its sweep; slow_low_res,
        fast_high_res and fast_hot_low are locked corners.
      - ``signoff run signoff/ztc_iref.toml``, rows tc_eff at the six locked corners and
-       tc_eff_untrimmed (stretch), after extraction.
+       tc_eff_untrimmed (stretch), after extraction. In the run named in the ztc_iref design notes,
+       trimmed 31 to 102 ppm/C; untrimmed up to 331 ppm/C, listed in ``signoff/pending``.
    * - R2
      - high
      - A gate sweep from 0 V puts the NMOS gm/ID maximum on the first point, and the extracted
@@ -35,19 +36,23 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - A PMOS-input OTA gives 4.6 %/V line sensitivity at the typical corner and up to 637 ppm/C.
      - NMOS input pair with a PMOS load drawn like the mirror device (same length, a tenth of the
        width for a tenth of the current), tail biased from a mirror branch.
-     - ``signoff run``, rows line_sensitivity and tc_eff at every locked corner.
+     - ``signoff run``, rows line_sensitivity and tc_eff at every locked corner (0.69 to
+       1.50 %/V in the run named in the ztc_iref design notes).
    * - R4
      - high
      - The plan's headroom sum rejected every mirror at ss and 1.08 V and missed the OTA output
        swing at ff and 1.32 V.
      - The inequalities of the architecture's budgets, checked as saturation margins.
      - The dc bench prints sat_tail_mv, sat_pair_mv, sat_load_mv, sat_mirror_mv and sat_out_mv at
-       every corner and temperature (``signoff run``); corners fast_cold and fast_hot_low.
+       every corner and temperature (``signoff run``); corners fast_cold and fast_hot_low. The
+       least margin was 48.7 mV (MB at slow_hot and 125 C). The margins are printed figures and no
+       row gates them.
    * - R5
      - medium
      - The line budget had no numbers; an OTA of 29 to 38 dB gives 3.8 to 14.5 %/V.
      - Mirror at most 1.5 %/V, OTA at least 46 dB at every corner.
-     - The dc bench prints ota_gain_db at every corner and temperature; row line_sensitivity.
+     - The dc bench prints ota_gain_db at every corner and temperature (53.5 to 59.3 dB); row
+       line_sensitivity. The gain is a printed figure and no row gates it.
    * - R6
      - medium
      - The printed Eq. 2.68 slip carries into Eq. 2.74, 2.89 and 2.94.
@@ -80,7 +85,8 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
        t_start_slow_us) as the whole 60 us window unless the final current lies within 1 % of the
        live current and above 2.5 uA.
      - The planted fault ``tests/faults/startup_dead.patch`` (start-up device's gate tied to VSS)
-       must fail the startup row in ``signoff run``.
+       must fail the startup row in ``signoff run``, and did in the run named in the ztc_iref
+       design notes; own row startup_live.
    * - S2
      - high
      - A trim search by alterparam and reset draws a new mismatch sample at every trial, so the
@@ -88,8 +94,8 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - The tc bench steps the code with one source in a single DC sweep (a decoder of bench
        B-sources drives TRIM[4:0]) and sets the chosen code with ``alter``, never ``reset``. It
        repeats the chosen code and prints the difference as trim_repeat_ppm.
-     - Rows tc_eff_mismatch (30 samples, stretch) and the goal on tc.trim_repeat_ppm in
-       ``signoff run``. The eFuse Rtrip bisection is not built yet; its rule is in the eFuse design
+     - Own rows trim_repeat (every corner) and trim_repeat_mismatch (30 mismatch samples), at most
+       100 ppm, in ``signoff run``; the run gave at most 4.5 ppm. The eFuse Rtrip bisection is not built yet; its rule is in the eFuse design
        notes.
    * - S3
      - medium

@@ -8,10 +8,14 @@ RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/ztc_iref")
 DC_FIGURES = ["ota_gain_db", "sat_tail_mv", "sat_pair_mv", "sat_load_mv", "sat_mirror_mv", "sat_out_mv"]
 
 
+def is_sample(record):
+    return re.search(r" sample \d+$", record["where"]) is not None
+
+
 def rows_table(values):
     by_row = defaultdict(list)
     for record in values:
-        if "sample" not in record["where"]:
+        if not is_sample(record):
             by_row[record["row"]].append(record)
     lines = ["| row | where | figure | unit | netlist |", "|---|---|---|---|---|"]
     for row, records in by_row.items():
@@ -23,8 +27,8 @@ def rows_table(values):
 def samples_table(values):
     by_row = defaultdict(list)
     for record in values:
-        if "sample" in record["where"]:
-            by_row[(record["row"], record["where"].split(" sample")[0])].append(float(record["value"]))
+        if is_sample(record):
+            by_row[(record["row"], record["where"].rsplit(" sample", 1)[0])].append(float(record["value"]))
     lines = ["| row | where | samples | least | greatest |", "|---|---|---|---|---|"]
     for (row, where), numbers in by_row.items():
         lines.append(f"| {row} | {where} | {len(numbers)} | {min(numbers):.4g} | {max(numbers):.4g} |")
@@ -34,7 +38,7 @@ def samples_table(values):
 def dc_table():
     lines = ["| where | " + " | ".join(DC_FIGURES) + " |", "|---" * (len(DC_FIGURES) + 1) + "|"]
     for folder in sorted((RUN / "spec" / "dc").iterdir()):
-        if "sample" in folder.name or not (folder / "run.log").is_file():
+        if "_sample_" in folder.name or not (folder / "run.log").is_file():
             continue
         printed = dict(re.findall(r"^(\w+) = (\S+)$", (folder / "run.log").read_text(), re.M))
         missing = [name for name in DC_FIGURES if name not in printed]

@@ -3,16 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-# IHP SG13G2 LAYERS
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-NSD = (7, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-NWELL = (31, 0)
-EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
-BOUNDARY = (189, 4)
+from layout.layers import ACTIV, BOUNDARY, EXTBLOCK, GATPOLY, METAL1, METAL2, NSD, NWELL, POLYRES
 
 RESISTOR_MARGIN = 0.18  # EXTBlock and nSD beyond the resistor poly (Rppd.d, Rhi.c, Rhi.e)
 AREA_METAL2 = 0.144     # M2.d

@@ -2,15 +2,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-# IHP SG13G2 LAYERS
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-METAL3_TEXT = (30, 25)
+from layout.layers import METAL1, METAL2, METAL3, METAL3_TEXT, METAL4, VIA1, VIA2, VIA3
 
 # SIZES (um)
 VIA = 0.19

@@ -75,4 +75,209 @@ After the 27 C trim the current lies within 1.4 % of 5.00 uA, which costs up to 
 |---|---|---|
 | line sensitivity | 3 %/V | OTA above 46 dB at every corner and temperature (dc bench, ota_gain_db) |
 | local mismatch sigma/mu | 3 % | mirror 8/4 um, pair 4/4 um, rppd strings of 27 um |
-| supply current | 20 uA (stretch) | three mirror branches 15 uA, bias and tail 2 uA, start-up inverter below 0.1 uA |
+| supply current | 20 uA (stretch) | three mirror branches 15 uA, bias branch and tail 2.2 uA, start-up inverter 0.25 to 0.30 uA (typical corner, operating point of the schematic netlist) |
+
+## Figures after extraction
+
+Every figure below comes from one run: `.ci/run` on a clean clone of main at commit 2a86714, on
+2026-12-24, limited to two cores, which ran `signoff run signoff/ztc_iref.toml` (signoff 1.6c) on the
+netlist that Magic extracted from the layout, with parasitic capacitance. Its verdict was
+SIGNOFF PASS, and `make check` took 374 s. The tables were written from that run's
+`spec/values.csv` and dc bench logs by `doc/figures.py`.
+
+The binding rows iref_nominal, tc_eff, line_sensitivity, mismatch, startup and area are met at
+every corner. The stretch rows iref_corners, supply_current and tc_eff_untrimmed are missed at
+the untrimmed code, where R and VGZ move apart (slow_low_res and fast_high_res), and stand in
+`signoff/pending`. The own rows startup_live and trim_repeat belong to the second review's cases 1
+and 2. The layout is 78.60 x 74.28 um (5838 um2).
+
+### Every row at every corner
+
+| row | where | figure | unit | netlist |
+|---|---|---|---|---|
+| iref_nominal | typical temp=-40 | 5.04 | uA | layout |
+| iref_nominal | typical temp=27 | 5.067 | uA | layout |
+| iref_nominal | typical temp=125 | 5.072 | uA | layout |
+| tc_eff | typical | 47.38 | ppm/C | layout |
+| tc_eff | slow_hot | 59.63 | ppm/C | layout |
+| tc_eff | fast_cold | 36.47 | ppm/C | layout |
+| tc_eff | fast_hot_low | 31.2 | ppm/C | layout |
+| tc_eff | slow_low_res | 41.44 | ppm/C | layout |
+| tc_eff | fast_high_res | 101.8 | ppm/C | layout |
+| line_sensitivity | typical temp=-40 | 0.9794 | %/V | layout |
+| line_sensitivity | typical temp=27 | 0.9359 | %/V | layout |
+| line_sensitivity | typical temp=125 | 0.9098 | %/V | layout |
+| line_sensitivity | slow_hot temp=-40 | 0.8233 | %/V | layout |
+| line_sensitivity | slow_hot temp=27 | 0.792 | %/V | layout |
+| line_sensitivity | slow_hot temp=125 | 0.7239 | %/V | layout |
+| line_sensitivity | fast_cold temp=-40 | 1.114 | %/V | layout |
+| line_sensitivity | fast_cold temp=27 | 1.061 | %/V | layout |
+| line_sensitivity | fast_cold temp=125 | 1.018 | %/V | layout |
+| line_sensitivity | fast_hot_low temp=-40 | 1.114 | %/V | layout |
+| line_sensitivity | fast_hot_low temp=27 | 1.061 | %/V | layout |
+| line_sensitivity | fast_hot_low temp=125 | 1.018 | %/V | layout |
+| line_sensitivity | slow_low_res temp=-40 | 0.7265 | %/V | layout |
+| line_sensitivity | slow_low_res temp=27 | 0.6885 | %/V | layout |
+| line_sensitivity | slow_low_res temp=125 | 1.5 | %/V | layout |
+| line_sensitivity | fast_high_res temp=-40 | 1.18 | %/V | layout |
+| line_sensitivity | fast_high_res temp=27 | 1.113 | %/V | layout |
+| line_sensitivity | fast_high_res temp=125 | 1.036 | %/V | layout |
+| mismatch | typical temp=-40, sigma/mean of 100 samples | 0.00937 | 1 | layout |
+| mismatch | typical temp=27, sigma/mean of 100 samples | 0.009427 | 1 | layout |
+| mismatch | typical temp=125, sigma/mean of 100 samples | 0.0101 | 1 | layout |
+| startup | typical temp=-40 | 0.805 | us | layout |
+| startup | typical temp=27 | 0.775 | us | layout |
+| startup | typical temp=125 | 0.415 | us | layout |
+| startup | slow_hot temp=-40 | 1.305 | us | layout |
+| startup | slow_hot temp=27 | 1.145 | us | layout |
+| startup | slow_hot temp=125 | 1.045 | us | layout |
+| startup | fast_cold temp=-40 | 0.495 | us | layout |
+| startup | fast_cold temp=27 | 0.445 | us | layout |
+| startup | fast_cold temp=125 | 0.075 | us | layout |
+| startup | fast_hot_low temp=-40 | 0.795 | us | layout |
+| startup | fast_hot_low temp=27 | 0.615 | us | layout |
+| startup | fast_hot_low temp=125 | 0.165 | us | layout |
+| startup | slow_low_res temp=-40 | 0.965 | us | layout |
+| startup | slow_low_res temp=27 | 0.895 | us | layout |
+| startup | slow_low_res temp=125 | 0.925 | us | layout |
+| startup | fast_high_res temp=-40 | 0.605 | us | layout |
+| startup | fast_high_res temp=27 | 0.515 | us | layout |
+| startup | fast_high_res temp=125 | 0.105 | us | layout |
+| area | the bounding box of ztc_iref | 5838 | um2 | layout |
+| iref_corners | typical temp=-40 | 5.04 | uA | layout |
+| iref_corners | typical temp=27 | 5.067 | uA | layout |
+| iref_corners | typical temp=125 | 5.072 | uA | layout |
+| iref_corners | slow_hot temp=-40 | 4.927 | uA | layout |
+| iref_corners | slow_hot temp=27 | 4.958 | uA | layout |
+| iref_corners | slow_hot temp=125 | 4.97 | uA | layout |
+| iref_corners | fast_cold temp=-40 | 5.212 | uA | layout |
+| iref_corners | fast_cold temp=27 | 5.236 | uA | layout |
+| iref_corners | fast_cold temp=125 | 5.247 | uA | layout |
+| iref_corners | fast_hot_low temp=-40 | 5.198 | uA | layout |
+| iref_corners | fast_hot_low temp=27 | 5.223 | uA | layout |
+| iref_corners | fast_hot_low temp=125 | 5.235 | uA | layout |
+| iref_corners | slow_low_res temp=-40 | 6.521 | uA | layout |
+| iref_corners | slow_low_res temp=27 | 6.659 | uA | layout |
+| iref_corners | slow_low_res temp=125 | 6.885 | uA | layout |
+| iref_corners | fast_high_res temp=-40 | 3.908 | uA | layout |
+| iref_corners | fast_high_res temp=27 | 3.853 | uA | layout |
+| iref_corners | fast_high_res temp=125 | 3.699 | uA | layout |
+| supply_current | typical temp=-40 | 17.62 | uA | layout |
+| supply_current | typical temp=27 | 17.71 | uA | layout |
+| supply_current | typical temp=125 | 17.76 | uA | layout |
+| supply_current | slow_hot temp=-40 | 16.95 | uA | layout |
+| supply_current | slow_hot temp=27 | 17.1 | uA | layout |
+| supply_current | slow_hot temp=125 | 17.2 | uA | layout |
+| supply_current | fast_cold temp=-40 | 18.69 | uA | layout |
+| supply_current | fast_cold temp=27 | 18.69 | uA | layout |
+| supply_current | fast_cold temp=125 | 18.69 | uA | layout |
+| supply_current | fast_hot_low temp=-40 | 18.22 | uA | layout |
+| supply_current | fast_hot_low temp=27 | 18.31 | uA | layout |
+| supply_current | fast_hot_low temp=125 | 18.38 | uA | layout |
+| supply_current | slow_low_res temp=-40 | 22.48 | uA | layout |
+| supply_current | slow_low_res temp=27 | 22.98 | uA | layout |
+| supply_current | slow_low_res temp=125 | 23.8 | uA | layout |
+| supply_current | fast_high_res temp=-40 | 14.02 | uA | layout |
+| supply_current | fast_high_res temp=27 | 13.79 | uA | layout |
+| supply_current | fast_high_res temp=125 | 13.26 | uA | layout |
+| startup_slow_ramp | typical temp=-40 | 0 | us | layout |
+| startup_slow_ramp | typical temp=27 | 0 | us | layout |
+| startup_slow_ramp | typical temp=125 | 0 | us | layout |
+| startup_slow_ramp | slow_hot temp=-40 | 0 | us | layout |
+| startup_slow_ramp | slow_hot temp=27 | 0 | us | layout |
+| startup_slow_ramp | slow_hot temp=125 | 0 | us | layout |
+| startup_slow_ramp | fast_cold temp=-40 | 0 | us | layout |
+| startup_slow_ramp | fast_cold temp=27 | 0 | us | layout |
+| startup_slow_ramp | fast_cold temp=125 | 0 | us | layout |
+| startup_slow_ramp | fast_hot_low temp=-40 | 0 | us | layout |
+| startup_slow_ramp | fast_hot_low temp=27 | 0 | us | layout |
+| startup_slow_ramp | fast_hot_low temp=125 | 0 | us | layout |
+| startup_slow_ramp | slow_low_res temp=-40 | 0 | us | layout |
+| startup_slow_ramp | slow_low_res temp=27 | 0 | us | layout |
+| startup_slow_ramp | slow_low_res temp=125 | 0 | us | layout |
+| startup_slow_ramp | fast_high_res temp=-40 | 0 | us | layout |
+| startup_slow_ramp | fast_high_res temp=27 | 0 | us | layout |
+| startup_slow_ramp | fast_high_res temp=125 | 0 | us | layout |
+| tc_eff_untrimmed | typical | 47.38 | ppm/C | layout |
+| tc_eff_untrimmed | slow_hot | 59.62 | ppm/C | layout |
+| tc_eff_untrimmed | fast_cold | 44.52 | ppm/C | layout |
+| tc_eff_untrimmed | fast_hot_low | 45.72 | ppm/C | layout |
+| tc_eff_untrimmed | slow_low_res | 331.3 | ppm/C | layout |
+| tc_eff_untrimmed | fast_high_res | 329.5 | ppm/C | layout |
+| startup_live | typical temp=-40 | 1 | 1 | layout |
+| startup_live | typical temp=27 | 1 | 1 | layout |
+| startup_live | typical temp=125 | 1 | 1 | layout |
+| startup_live | slow_hot temp=-40 | 1 | 1 | layout |
+| startup_live | slow_hot temp=27 | 1 | 1 | layout |
+| startup_live | slow_hot temp=125 | 1 | 1 | layout |
+| startup_live | fast_cold temp=-40 | 1 | 1 | layout |
+| startup_live | fast_cold temp=27 | 1 | 1 | layout |
+| startup_live | fast_cold temp=125 | 1 | 1 | layout |
+| startup_live | fast_hot_low temp=-40 | 1 | 1 | layout |
+| startup_live | fast_hot_low temp=27 | 1 | 1 | layout |
+| startup_live | fast_hot_low temp=125 | 1 | 1 | layout |
+| startup_live | slow_low_res temp=-40 | 1 | 1 | layout |
+| startup_live | slow_low_res temp=27 | 1 | 1 | layout |
+| startup_live | slow_low_res temp=125 | 1 | 1 | layout |
+| startup_live | fast_high_res temp=-40 | 1 | 1 | layout |
+| startup_live | fast_high_res temp=27 | 1 | 1 | layout |
+| startup_live | fast_high_res temp=125 | 1 | 1 | layout |
+| startup_slow_live | typical temp=-40 | 1 | 1 | layout |
+| startup_slow_live | typical temp=27 | 1 | 1 | layout |
+| startup_slow_live | typical temp=125 | 1 | 1 | layout |
+| startup_slow_live | slow_hot temp=-40 | 1 | 1 | layout |
+| startup_slow_live | slow_hot temp=27 | 1 | 1 | layout |
+| startup_slow_live | slow_hot temp=125 | 1 | 1 | layout |
+| startup_slow_live | fast_cold temp=-40 | 1 | 1 | layout |
+| startup_slow_live | fast_cold temp=27 | 1 | 1 | layout |
+| startup_slow_live | fast_cold temp=125 | 1 | 1 | layout |
+| startup_slow_live | fast_hot_low temp=-40 | 1 | 1 | layout |
+| startup_slow_live | fast_hot_low temp=27 | 1 | 1 | layout |
+| startup_slow_live | fast_hot_low temp=125 | 1 | 1 | layout |
+| startup_slow_live | slow_low_res temp=-40 | 1 | 1 | layout |
+| startup_slow_live | slow_low_res temp=27 | 1 | 1 | layout |
+| startup_slow_live | slow_low_res temp=125 | 1 | 1 | layout |
+| startup_slow_live | fast_high_res temp=-40 | 1 | 1 | layout |
+| startup_slow_live | fast_high_res temp=27 | 1 | 1 | layout |
+| startup_slow_live | fast_high_res temp=125 | 1 | 1 | layout |
+| trim_repeat | typical | 3.594 | ppm | layout |
+| trim_repeat | slow_hot | 0.5244 | ppm | layout |
+| trim_repeat | fast_cold | 0.4547 | ppm | layout |
+| trim_repeat | fast_hot_low | 0.8781 | ppm | layout |
+| trim_repeat | slow_low_res | 1.413 | ppm | layout |
+| trim_repeat | fast_high_res | 0.6808 | ppm | layout |
+
+### Mismatch samples
+
+| row | where | samples | least | greatest |
+|---|---|---|---|---|
+| tc_eff_mismatch | typical | 30 | 21.12 | 68.65 |
+| trim_repeat_mismatch | typical | 30 | 0.1326 | 4.512 |
+
+### OTA gain and saturation margins (dc bench, code 16)
+
+The margins are VDS - VDsat in mV of the tail MT, the output-side pair device MB, the output-side
+load LB, the mirror device M2 and the output device M3, read from replicas of those devices biased
+from the cell's nodes.
+
+| where | ota_gain_db | sat_tail_mv | sat_pair_mv | sat_load_mv | sat_mirror_mv | sat_out_mv |
+|---|---|---|---|---|---|---|
+| fast_cold_temp_-40 | 57.33 | 60.82 | 512.8 | 354.5 | 709.2 | 523.8 |
+| fast_cold_temp_125 | 59.17 | 88.51 | 384.2 | 240.5 | 628.8 | 446.9 |
+| fast_cold_temp_27 | 58.76 | 70.18 | 455.8 | 315.7 | 675.5 | 491.1 |
+| fast_high_res_temp_-40 | 56.55 | 49.18 | 441.8 | 342.7 | 635.5 | 423.4 |
+| fast_high_res_temp_125 | 57 | 66.59 | 349 | 218.9 | 591.1 | 356.2 |
+| fast_high_res_temp_27 | 58.09 | 55.27 | 396.6 | 300.9 | 613.8 | 394.4 |
+| fast_hot_low_temp_-40 | 54.58 | 56.72 | 275.2 | 355.2 | 468.9 | 283.4 |
+| fast_hot_low_temp_125 | 56.6 | 82.42 | 147.9 | 241.2 | 388.6 | 206.6 |
+| fast_hot_low_temp_27 | 55.99 | 65.26 | 218.8 | 316.4 | 435.2 | 250.8 |
+| slow_hot_temp_-40 | 53.47 | 61.15 | 181.6 | 452.4 | 397 | 285.3 |
+| slow_hot_temp_125 | 56.55 | 86.37 | 48.7 | 340.8 | 313.1 | 204.1 |
+| slow_hot_temp_27 | 55.06 | 69.4 | 122.8 | 414.5 | 361.5 | 250.7 |
+| slow_low_res_temp_-40 | 54.4 | 74.34 | 247.1 | 464.9 | 465.6 | 383.5 |
+| slow_low_res_temp_125 | 57.4 | 110.2 | 74.82 | 362.4 | 342.2 | 290.6 |
+| slow_low_res_temp_27 | 55.74 | 86.18 | 174.9 | 429.8 | 416.6 | 344.5 |
+| typical_temp_-40 | 55.42 | 61.27 | 346.4 | 404.5 | 554.4 | 404.6 |
+| typical_temp_125 | 59.33 | 87.87 | 216.6 | 291.4 | 473.4 | 326.1 |
+| typical_temp_27 | 56.89 | 70.11 | 288.8 | 366 | 520.2 | 371.2 |
+
