@@ -22,12 +22,17 @@ REPLICAS = {"tail": ["XMT"], "pair": ["XMB"], "load": ["XLB"], "mirror": ["XM2",
 def read_params(path):
     """Return the .param values of a deck, which must hold every replica size."""
     params = {}
-    for line in Path(path).read_text().splitlines():
-        if line.lower().startswith(".param"):
-            for token in line.split()[1:]:
+    statement = None
+    for line in Path(path).read_text().splitlines() + [""]:
+        if statement is not None and line.startswith("+"):
+            statement += " " + line[1:]
+            continue
+        if statement is not None:
+            for token in statement.split()[1:]:
                 key, value = token.split("=", 1)
-                params[key] = spice_value(value) * 1e6
-    missing = [f"{side}_{name}" for name in REPLICAS for side in "wl" if f"{side}_{name}" not in params]
+                params[key] = spice_value(value) * (1 if key.startswith("m_") else 1e6)
+        statement = line if line.lower().startswith(".param") else None
+    missing = [f"{side}_{name}" for name in REPLICAS for side in "wlm" if f"{side}_{name}" not in params]
     if missing:
         raise ValueError(f"{path}: no .param for {missing}")
     return params
@@ -51,6 +56,7 @@ def test_replicas_match_schematic():
             device = devices[target]
             assert params[f"w_{name}"] == pytest.approx(device.w, rel=1e-9), target
             assert params[f"l_{name}"] == pytest.approx(device.l, rel=1e-9), target
+            assert params[f"m_{name}"] == device.m, target
             assert device.ng == 1, f"{target}: the replica is drawn as one finger"
 
 

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layout.netlist import NetlistError, read_netlist, spice_value  # noqa: E402
+from layout.netlist import NetlistError, parse_netlist, read_netlist, spice_value  # noqa: E402
 
 NETLIST = ROOT / "build" / "netlist" / "ztc_iref.spice"
 DEVICES = ROOT / "tests" / "cases" / "ztc_iref_devices.csv"
@@ -42,15 +42,18 @@ def test_device(circuit, row):
     assert device.l == pytest.approx(spice_value(row["l"]) * 1e6, rel=1e-9)
     count = device.ng if device.kind == "mos" else device.bends
     assert count == int(row["ng_or_b"])
+    assert device.m == int(row["m"])
 
 
 def test_no_extra_devices(circuit):
     assert {"X" + device.name for device in circuit.devices} == {row["instance"] for row in expected_devices()}
 
 
-def test_multiplier_is_one(circuit):
-    scaled = [device.name for device in circuit.devices if device.m != 1]
-    assert not scaled, f"m other than 1 on {scaled}"
+def test_own_subcircuit_raises(circuit):
+    # the reader takes kit devices only, so no own subcircuit can carry m= in the cell
+    text = NETLIST.read_text().replace(".ends", "XSUB VDD VSS ztc_iref m=2\n.ends")
+    with pytest.raises(NetlistError, match="XSUB"):
+        parse_netlist(text, "ztc_iref")
 
 
 # READER ON BAD INPUT

@@ -2,7 +2,8 @@ ztc_iref operating point, OTA gain and headroom
 * The replicas below copy the bias of the OTA tail (MT), the output-side pair device (MB),
 * the output-side load (LB) and the mirror devices (M2, M3) from the cell's nodes, so their
 * saturation voltage can be read from the model. Their sizes must equal the schematic's.
-.param w_tail=4u l_tail=4u w_pair=4u l_pair=4u w_load=0.8u l_load=4u w_mirror=8u l_mirror=4u
+.param w_tail=4u l_tail=4u m_tail=1 w_pair=2u l_pair=4u m_pair=2 w_load=0.8u l_load=4u m_load=1
++ w_mirror=4u l_mirror=4u m_mirror=2
 
 vdd vdd 0 {vdd}
 vout iout 0 0.6
@@ -25,17 +26,17 @@ vrep vddr 0 {vdd}
 eout od 0 iout 0 1
 etg tg 0 xdut.nb 0 1
 etd td 0 xdut.nt 0 1
-xrt td tg 0 0 sg13_lv_nmos w={w_tail} l={l_tail} ng=1 m=1
+xrt td tg 0 0 sg13_lv_nmos w={w_tail} l={l_tail} ng=1 m={m_tail}
 epd pd 0 xdut.pg 0 1
 epg pg 0 xdut.vgb 0 1
 eps ps 0 xdut.nt 0 1
-xrp pd pg ps 0 sg13_lv_nmos w={w_pair} l={l_pair} ng=1 m=1
+xrp pd pg ps 0 sg13_lv_nmos w={w_pair} l={l_pair} ng=1 m={m_pair}
 eld ld 0 xdut.pg 0 1
 elg lg 0 xdut.nd 0 1
-xrl ld lg vddr vddr sg13_lv_pmos w={w_load} l={l_load} ng=1 m=1
+xrl ld lg vddr vddr sg13_lv_pmos w={w_load} l={l_load} ng=1 m={m_load}
 emd md 0 xdut.vgb 0 1
-xrm md ld vddr vddr sg13_lv_pmos w={w_mirror} l={l_mirror} ng=1 m=1
-xro od ld vddr vddr sg13_lv_pmos w={w_mirror} l={l_mirror} ng=1 m=1
+xrm md ld vddr vddr sg13_lv_pmos w={w_mirror} l={l_mirror} ng=1 m={m_mirror}
+xro od ld vddr vddr sg13_lv_pmos w={w_mirror} l={l_mirror} ng=1 m={m_mirror}
 
 .control
 set num_threads=1

@@ -1,6 +1,3 @@
-# Run as: NETLIST=build/netlist/CELL.spice DEVICE_DIR=build/layout/devices
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc devices.tcl
-
 # SPICE NUMBERS
 proc spice_nm {text} {
     set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}

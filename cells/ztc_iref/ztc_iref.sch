@@ -159,9 +159,9 @@ C {devices/iopin.sym} -520 -440 0 0 {name=p3 lab=VSS}
 C {devices/opin.sym} -520 -380 0 0 {name=p4 lab=IOUT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=M1
 l=4u
-w=8u
+w=4u
 ng=1
-m=1
+m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -169,18 +169,18 @@ C {devices/lab_pin.sym} -60 -500 0 0 {name=p5 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 20 -420 0 1 {name=p6 sig_type=std_logic lab=VR}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M2
 l=4u
-w=8u
+w=4u
 ng=1
-m=1
+m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 240 -500 0 0 {name=p7 sig_type=std_logic lab=PG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=M3
 l=4u
-w=8u
+w=4u
 ng=1
-m=1
+m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -225,17 +225,17 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=MA
 l=4u
-w=4u
+w=2u
 ng=1
-m=1
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -300 0 0 {name=MB
 l=4u
-w=4u
+w=2u
 ng=1
-m=1
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
