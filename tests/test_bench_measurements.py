@@ -1,0 +1,182 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches" / "ztc_iref"
+CASES = ROOT / "tests" / "cases"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+# BENCH RUNNER
+def read_figures(log, names):
+    """Return the printed figures named in names, or raise on an error line or a missing figure."""
+    errors = [line for line in log.splitlines() if re.search(r"\b(Error|ERROR)\b|aborted", line)]
+    if errors:
+        raise BenchError("\n".join(errors))
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                pass
+    missing = [name for name in names if name not in figures]
+    if missing:
+        tail = "\n".join(log.splitlines()[-20:])
+        raise BenchError(f"no figure {missing} in the log, which ends:\n{tail}")
+    return figures
+
+
+def run_bench(folder, bench, standin, params, names, text=None):
+    lines = (text or (BENCHES / f"{bench}.sp").read_text()).splitlines()
+    deck = [lines[0], ".lib cornerMOSlv.lib mos_tt", ".param vdd=1.2"]
+    deck += [f".param {key}={value:.9g}" for key, value in params.items()]
+    deck += [".temp 27", f".include {CASES / standin}"] + lines[1:]
+    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
+    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                capture_output=True, text=True, timeout=60)
+    except subprocess.TimeoutExpired as timeout:
+        raise BenchError(f"{bench}: no result after {timeout.timeout} s") from None
+    return read_figures(result.stdout + result.stderr, names)
+
+
+def test_garbled_deck_fails(tmp_path):
+    text = (BENCHES / "line.sp").read_text().replace("dc vdd 1.08 1.32 0.01", "dc vdd 1.08 1.32 volts")
+    with pytest.raises(BenchError, match="Error"):
+        run_bench(tmp_path, "line", "standin_line.spice", LINE_PARAMS, ["line_pct_per_v"], text)
+
+
+def test_missing_figure_fails(tmp_path):
+    with pytest.raises(BenchError, match="no figure"):
+        run_bench(tmp_path, "line", "standin_line.spice", LINE_PARAMS, ["line_pct_per_v", "line_ppm"])
+
+
+# TRIM AND TEMPERATURE COEFFICIENT
+TC_FIGURES = ["trim_code", "i27_trimmed_ua", "trim_repeat_ppm", "tc_ppm", "tc_untrimmed_ppm"]
+
+
+def trim_params(table, tc_zero=0, tc_step=0, tc_square=0, t_peak=27):
+    params = {f"i_code{code}": current for code, current in enumerate(table)}
+    return params | {"tc_zero": tc_zero, "tc_step": tc_step, "tc_square": tc_square, "t_peak": t_peak}
+
+
+def steps(code, current, step=0.022):
+    """Table in uA rising by step per code and passing through current at code."""
+    return [current + (other - code) * step for other in range(32)]
+
+
+# nearest code below 5.00 uA with its upper neighbour 2 nA farther, and the reverse
+@pytest.mark.parametrize("code, current", [(14, 4.990), (21, 5.0101234)])
+def test_trim_picks_nearest_code(tmp_path, code, current):
+    figures = run_bench(tmp_path, "tc", "standin_trim.spice", trim_params(steps(code, current)), TC_FIGURES)
+    assert figures["trim_code"] == code
+    assert figures["i27_trimmed_ua"] == pytest.approx(current, abs=1e-6)
+
+    # The bench carries the chosen current to the repeat as a six-digit string, so a
+    # current such as 5.0101234 uA comes back up to 1 ppm off.
+    assert figures["trim_repeat_ppm"] == pytest.approx(0, abs=1)
+
+
+def test_tc_linear(tmp_path):
+    # slope of 60 ppm/C at code 0 falling 2 ppm/C per code
+    params = trim_params(steps(21, 5.010), tc_zero=60e-6, tc_step=-2e-6)
+    figures = run_bench(tmp_path, "tc", "standin_trim.spice", params, TC_FIGURES)
+    assert figures["trim_code"] == 21
+    assert figures["tc_ppm"] == pytest.approx(60 - 2 * 21, rel=1e-4)
+    assert figures["tc_untrimmed_ppm"] == pytest.approx(60 - 2 * 16, rel=1e-4)
+    assert figures["trim_repeat_ppm"] == pytest.approx(0, abs=1)
+
+
+def test_tc_parabola(tmp_path):
+    # The peak at 40 C lies on the sweep grid, and 125 C is the farther end.
+    square = 2e-6
+    params = trim_params([5.0] * 32, tc_square=square, t_peak=40)
+    figures = run_bench(tmp_path, "tc", "standin_trim.spice", params, TC_FIGURES)
+    expected = square * (125 - 40) ** 2 / 165 * 1e6
+    assert figures["tc_ppm"] == pytest.approx(expected, rel=1e-4)
+    assert figures["tc_untrimmed_ppm"] == pytest.approx(expected, rel=1e-4)
+
+
+# LINE SENSITIVITY
+LINE_FIGURES = ["line_pct_per_v"]
+LINE_PARAMS = {"i_nominal": 5e-6, "line_slope": 0.02}
+
+
+# just inside and just outside the 3 %/V limit, and a falling current
+@pytest.mark.parametrize("slope", [0.029, 0.031, -0.02])
+def test_line_sensitivity(tmp_path, slope):
+    params = LINE_PARAMS | {"line_slope": slope}
+    figures = run_bench(tmp_path, "line", "standin_line.spice", params, LINE_FIGURES)
+    assert figures["line_pct_per_v"] == pytest.approx(abs(slope) * 100, rel=1e-4)
+
+
+# START-UP
+START_FIGURES = ["start_ok", "start_error_pct", "t_start_us", "start_slow_ok", "start_slow_error_pct",
+                 "t_start_slow_us"]
+
+
+# After the ramp the current is i_final * (1 + step * exp(-t / tau)), so it stays outside
+# the 1 % band for tau * ln(|step| / 0.01). The bench reads the first sample inside the band,
+# which may come one time step (10 ns, 100 ns on the slow ramp) late.
+@pytest.mark.parametrize("step, tau", [(-0.5, 2e-6), (0.4, 3e-6), (0, 1e-6)])
+def test_startup_settling(tmp_path, step, tau):
+    params = {"i_final": 5e-6, "settle_step": step, "settle_tau": tau}
+    figures = run_bench(tmp_path, "startup", "standin_settle.spice", params, START_FIGURES)
+    expected = tau * math.log(abs(step) / 0.01) * 1e6 if step else 0
+    assert figures["start_ok"] == 1
+    assert figures["start_slow_ok"] == 1
+    assert figures["start_error_pct"] == pytest.approx(0, abs=1e-3)
+    assert expected - 0.005 <= figures["t_start_us"] <= expected + 0.02
+    assert expected - 0.05 <= figures["t_start_slow_us"] <= expected + 0.15
+
+
+def test_startup_dead(tmp_path):
+    params = {"i_final": 5e-6, "i_leak": 3e-9}
+    figures = run_bench(tmp_path, "startup", "standin_dead.spice", params, START_FIGURES)
+    assert figures["start_ok"] == 0
+    assert figures["start_slow_ok"] == 0
+    assert figures["start_error_pct"] == pytest.approx(100 * (1 - 3e-9 / 5.003e-6), abs=0.01)
+    assert figures["t_start_us"] == 60
+    assert figures["t_start_slow_us"] == 60
+
+
+def test_startup_low_current(tmp_path):
+    params = {"i_final": 2e-6, "settle_step": -0.5, "settle_tau": 2e-6}
+    figures = run_bench(tmp_path, "startup", "standin_settle.spice", params, START_FIGURES)
+    assert figures["start_ok"] == 0
+    assert figures["start_slow_ok"] == 0
+    assert figures["start_error_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["t_start_us"] == 60
+    assert figures["t_start_slow_us"] == 60
+
+
+# OPERATING POINT AND OTA GAIN
+DC_FIGURES = ["iref_ua", "idd_ua", "ota_gain_db", "sat_tail_mv", "sat_pair_mv", "sat_load_mv", "sat_mirror_mv",
+              "sat_out_mv"]
+
+
+@pytest.mark.parametrize("gain", [300, 3000])
+def test_dc_currents_and_gain(tmp_path, gain):
+    params = {"i_out": 5e-6, "i_bias": 2.5e-6, "ota_gain": gain}
+    figures = run_bench(tmp_path, "dc", "standin_dc.spice", params, DC_FIGURES)
+    assert figures["iref_ua"] == pytest.approx(5.0, rel=1e-5)
+    assert figures["idd_ua"] == pytest.approx(7.5, rel=1e-5)
+    assert figures["ota_gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.01)
+
+    # mirror and output replicas share size and gate, with drains at 0.45 V and 0.6 V
+    assert figures["sat_mirror_mv"] - figures["sat_out_mv"] == pytest.approx(150, abs=0.1)

@@ -34,6 +34,15 @@ drift then holds the current. The loop raises an error of VGB by VGB / (VGB - I/
   S0 to S4 whose gate is the TRIM bit. The largest segment sits at the bottom, so its switch has the
   lowest source voltage.
 
+## Layout
+
+The layout is built from the netlist that xschem writes. Magic's kit generators draw one cell for
+each distinct device, and a KLayout script places them in three rows: the resistor string at the
+bottom in series order, the NMOS devices in the middle and the PMOS devices on top under one NWell.
+The mirror is placed LB M4 M3 M2 M1 M1 M2 M3 LA and the OTA pair MB MA MA MB, each group with a
+dummy at both ends. Every net runs on its own Metal3 track in the channels between the rows, and
+the ports are labelled on Metal3 in the top cell.
+
 ## Hand calculation
 
 The first sweep is `benches/kit/mztc_sweep.sp` (sg13_lv_nmos, W/L = 2/4 um, one finger, tt,
@@ -49,8 +58,8 @@ run on 2026-12-24 with ngspice 45 and the kit's models.
 | segment lengths (rppd, w 0.5 um) | 3.19, 6.65, 13.58, 27.4 and 2 x 27.4 um | 514 ohm/um and 140 ohm of heads, from an operating point of each segment |
 | fixed rppd | 4 x 27.4 um | R - 15 u - R_rhigh |
 | switch | W 20 um, L 0.13 um, 4 fingers | on-resistance below 0.1 % of R (89 ohm) |
-| mirror | 8/4 um | saturated at 1.08 V with VGB up to 0.51 V |
-| OTA pair | 4/4 um, 0.5 uA each | sigma(VT) about 1 mV for A_VT 3.9 mV um |
+| mirror | M1 to M3 each two units of 4/4 um | saturated at 1.08 V with VGB up to 0.51 V |
+| OTA pair | MA and MB each two units of 2/4 um, 0.5 uA each | sigma(VT) about 1 mV for A_VT 3.9 mV um |
 | OTA loads | 0.8/4 um | mirror length, a tenth of the width for a tenth of the current |
 | tail and bias | MT and MN 4/4 um, M4 1.6/4 um (1 uA) | tail below VGB - VGS(pair) |
 | start-up | SP 0.3/10 um, SN 1/1 um, SK 0.5/1 um | |
@@ -74,7 +83,7 @@ After the 27 C trim the current lies within 1.4 % of 5.00 uA, which costs up to 
 | figure | limit | design |
 |---|---|---|
 | line sensitivity | 3 %/V | OTA above 46 dB at every corner and temperature (dc bench, ota_gain_db) |
-| local mismatch sigma/mu | 3 % | mirror 8/4 um, pair 4/4 um, rppd strings of 27 um |
+| local mismatch sigma/mu | 3 % | mirror 8/4 um and pair 4/4 um in total, rppd strips of 27 um |
 | supply current | 20 uA (stretch) | three mirror branches 15 uA, bias branch and tail 2.2 uA, start-up inverter 0.25 to 0.30 uA (typical corner, operating point of the schematic netlist) |
 
 ## Figures after extraction
