@@ -8,9 +8,9 @@ CELL := ztc_iref
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist layout sim check test signoff pending clean
+.PHONY: all netlist layout sim kit bench check test signoff pending clean
 
-all: netlist layout sim
+all: kit netlist layout sim
 
 # NETLIST
 netlist: build/netlist/$(CELL).spice
@@ -32,11 +32,21 @@ build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py layo
 sim: netlist layout
 	for bench in dc tc line startup; do signoff sim signoff/$(CELL).toml $$bench || exit 1; done
 
-# CHECKS
-$(VENV)/bin/pytest: requirements.txt
+# SIZING TOOL
+$(VENV)/bin/pytest: requirements.txt pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
+
+kit: $(VENV)/bin/pytest
+	$(VENV)/bin/ztc characterise
+	$(VENV)/bin/ztc extract
+	$(VENV)/bin/ztc report
+
+bench: $(VENV)/bin/pytest
+	$(PYTHON) -m ztc.characterise
+
+# CHECKS
 
 test: $(VENV)/bin/pytest netlist
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,21 @@
+sg13_lv_nmos W/L 2/4 um, tt: ID and gm against VG from -40 to 125 C
+.lib cornerMOSlv.lib mos_tt
+
+vd d 0 0.6
+vg g 0 0
+xm d g 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(g) i(vd) @n.xm.nsg13_lv_nmos[gm]
+
+* sweep each temperature
+foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
+  option temp=$t
+  dc vg -0.4 1.2 0.002
+  wrdata nmos_2x4_tt_t$t v(g) i(vd) @n.xm.nsg13_lv_nmos[gm]
+end
+.endc
+.end

@@ -1,0 +1,153 @@
+import pytest
+
+from ztc import ZtcError, characterise, kit
+from ztc.characterise import Run
+
+TEMPS = (-40, 27, 125)
+RUN = Run("sg13_lv_nmos", 2.0, 4.0, 1, "tt", TEMPS)
+
+
+@pytest.fixture(scope="module")
+def real_run(tmp_path_factory):
+    root = tmp_path_factory.mktemp("build")
+    folder = root / "kit" / "run" / RUN.name()
+    folder.mkdir(parents=True)
+    (folder / "stale.txt").write_text("left by an earlier run\n")
+    (folder / "sweep_5.txt").write_text("v-sweep vgate idrain gm\n")
+    paths = characterise.characterise(["sg13_lv_nmos"], ["tt"], [(2.0, 4.0, 1)], list(TEMPS), 2, root)
+    return root, folder, paths
+
+
+def write_outputs(folder, temps):
+    for temp in temps:
+        lines = [" ".join(characterise.VECTORS)]
+        lines += [f" {vg:.8e} {vg:.8e} {1e-6 * (1 + vg):.8e} {1e-6:.8e} " for vg in characterise.grid()]
+        (folder / f"sweep_{temp:g}.txt").write_text("\n".join(lines) + "\n")
+
+
+# REAL RUN THROUGH THE POOL
+def test_view_reads_back(real_run):
+    root, _, paths = real_run
+    assert paths == [root / "kit" / "sg13_lv_nmos_tt.csv"]
+    lines = paths[0].read_text().splitlines()
+    assert lines[0] == "w_um,l_um,fingers,temp_c,vg_v,id_a,gm_s"
+    assert len(lines) == 1 + len(TEMPS) * kit.SWEEP_POINTS
+
+    sweeps = characterise.read_sweeps(paths[0])
+    assert list(sweeps) == [(2.0, 4.0, 1)]
+    assert sorted(sweeps[2.0, 4.0, 1]) == list(TEMPS)
+    for vg, current, gm in sweeps[2.0, 4.0, 1].values():
+        assert len(vg) == len(current) == len(gm) == 801
+        assert (vg[0], vg[-1]) == (-0.4, 1.2)
+        assert (current > 0).all()
+        assert gm[400] > 0  # 0.4 V, above threshold
+
+
+def test_run_folder_emptied_first(real_run):
+    _, folder, _ = real_run
+    names = {path.name for path in folder.iterdir()}
+    assert names == {".spiceinit", "sweep.sp", "sweep.log", "sweep_-40.txt", "sweep_27.txt", "sweep_125.txt"}
+
+
+# CONTROL BLOCK ERRORS
+def test_bad_wrdata_vector_fails(tmp_path):
+    bad = characterise.DECK.replace("idrain gm\n", "idrain gm_missing\n")
+    assert bad != characterise.DECK
+    with pytest.raises(ZtcError, match=r"sg13_lv_nmos W/L 2/4 um nf 1 at tt: .*sweep\.log line \d+: Error: .*gm_missing"):
+        characterise.run_one(RUN._replace(temps=(-40, 125)), tmp_path, bad)
+
+
+def test_unknown_command_fails(tmp_path):
+    bad = characterise.DECK.replace("* SWEEP EACH TEMPERATURE\n", "* SWEEP EACH TEMPERATURE\nfrobnicate\n")
+    with pytest.raises(ZtcError, match=r"sweep\.log line \d+: frobnicate: no such command"):
+        characterise.run_one(RUN._replace(temps=(-40,)), tmp_path, bad)
+
+
+# DAMAGED OUTPUT FILES
+def test_synthetic_outputs_pass(tmp_path):
+    write_outputs(tmp_path, TEMPS)
+    assert sorted(characterise.read_run(tmp_path, RUN)) == list(TEMPS)
+
+
+def test_missing_temperature_fails(tmp_path):
+    write_outputs(tmp_path, (-40, 125))
+    with pytest.raises(ZtcError, match=r"sweep_27\.txt for 27 C is missing"):
+        characterise.read_run(tmp_path, RUN)
+
+
+def test_short_file_fails(tmp_path):
+    write_outputs(tmp_path, TEMPS)
+    path = tmp_path / "sweep_125.txt"
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:400]))
+    with pytest.raises(ZtcError, match=r"sweep_125\.txt holds 399 rows at 125 C, the sweep has 801"):
+        characterise.read_run(tmp_path, RUN)
+
+
+def test_file_cut_inside_a_line_fails(tmp_path):
+    write_outputs(tmp_path, TEMPS)
+    path = tmp_path / "sweep_27.txt"
+    text = path.read_text()
+    path.write_text(text[:text.index("\n", 5000) - 20])
+    with pytest.raises(ZtcError, match=r"sweep_27\.txt line \d+: garbled row"):
+        characterise.read_run(tmp_path, RUN)
+
+
+def test_garbled_number_fails(tmp_path):
+    write_outputs(tmp_path, TEMPS)
+    path = tmp_path / "sweep_-40.txt"
+    lines = path.read_text().splitlines()
+    lines[99] = lines[99].replace("e-06", "e-0x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ZtcError, match=r"sweep_-40\.txt line 100: garbled row"):
+        characterise.read_run(tmp_path, RUN)
+
+
+# DAMAGED VIEW
+VIEW = "w_um,l_um,fingers,temp_c,vg_v,id_a,gm_s\n" + "".join(
+    f"2,4,1,{temp},{vg},1e-06,2e-05\n" for temp in (-40, 125) for vg in (0.1, 0.2, 0.3))
+
+
+def test_view_missing_column_fails(tmp_path):
+    path = tmp_path / "view.csv"
+    path.write_text(VIEW.replace(",gm_s", ",gm"))
+    with pytest.raises(ZtcError, match="line 1: column gm_s is missing"):
+        characterise.read_sweeps(path)
+
+
+def test_view_garbled_number_fails(tmp_path):
+    path = tmp_path / "view.csv"
+    path.write_text(VIEW.replace("125,0.2,1e-06", "125,0.2,1e-0.6"))
+    with pytest.raises(ZtcError, match="line 6: garbled row"):
+        characterise.read_sweeps(path)
+
+
+def test_view_short_temperature_fails(tmp_path):
+    path = tmp_path / "view.csv"
+    path.write_text(VIEW.replace("2,4,1,125,0.3,1e-06,2e-05\n", ""))
+    with pytest.raises(ZtcError, match="at 125 C has 2 points, the other temperatures have 3"):
+        characterise.read_sweeps(path)
+
+
+# BAD INPUTS
+def test_unknown_kit_fails():
+    with pytest.raises(ZtcError, match="unknown kit 'nokit'"):
+        kit.check_kit("nokit")
+
+
+def test_missing_kit_folder_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ZtcError, match="kit folder .*ihp-sg13g2 is missing"):
+        kit.pdk_root()
+
+
+@pytest.mark.parametrize("devices, corners, size, message", [
+    (["sg13_hv_nmos"], ["tt"], (2.0, 4.0, 1), "unknown device 'sg13_hv_nmos'"),
+    (["sg13_lv_nmos"], ["typical"], (2.0, 4.0, 1), "unknown corner 'typical'"),
+    (["sg13_lv_nmos"], ["tt"], (0.0, 4.0, 1), "W must be a positive length"),
+    (["sg13_lv_nmos"], ["tt"], (2.0, -4.0, 1), "L must be a positive length"),
+    (["sg13_lv_nmos"], ["tt"], (2.0, 4.0, 0), "fingers must be a whole number of at least 1"),
+])
+def test_bad_input_fails_before_any_run(tmp_path, devices, corners, size, message):
+    with pytest.raises(ZtcError, match=message):
+        characterise.characterise(devices, corners, [size], list(TEMPS), 2, tmp_path)
+    assert not (tmp_path / "kit").exists()

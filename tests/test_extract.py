@@ -1,0 +1,194 @@
+import csv
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.special import lambertw
+
+from ztc import ZtcError, kelvin, thermal_voltage
+from ztc.extract import (extract, gm_id_point, read_parameters, write_parameters,
+                         write_parameters_by_temp)
+
+CASE = Path(__file__).parent / "cases" / "nmos_2x4_tt.csv"
+TEMPS = tuple(range(-40, 126, 15))
+VG = np.linspace(-0.4, 1.2, 801)
+
+N = 1.25
+VT0 = 0.30
+ALPHA_VT0 = -0.65e-3
+IS0 = 1.0e-7
+ALPHA_MU = -1.7
+
+
+def uicm_curve(temp_c, vt0_shift=0.0, is_scale=1.0, leakage=1e-8):
+    """ID and gm of the unified current-control model in saturation, with a small leakage
+    floor that gives gm/ID its peak inside the sweep."""
+    t = kelvin(temp_c)
+    phi_t = thermal_voltage(t)
+    vt0 = VT0 + ALPHA_VT0 * (t - kelvin(27)) + vt0_shift
+    is_a = is_scale * IS0 * (t / kelvin(27)) ** (ALPHA_MU + 2)
+
+    # sqrt(1 + i_f) - 1 from Eq. 2.20 with VS = 0 and VP = (VG - VT0) / n
+    x = (VG - vt0) / (N * phi_t)
+    u = lambertw(np.exp(x + 1)).real
+    id_a = is_a * (u * u + 2 * u) + leakage * IS0
+    gm_s = 2 * is_a * u / (N * phi_t)
+    return VG.copy(), id_a, gm_s
+
+
+def uicm_sweeps():
+    return {t: uicm_curve(t) for t in TEMPS + (27,)}
+
+
+def read_case():
+    with open(CASE) as stream:
+        rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+    sweeps = {}
+    for row in rows:
+        sweeps.setdefault(float(row["temp_c"]), []).append(
+            (float(row["vg_v"]), float(row["id_a"]), float(row["gm_s"])))
+    return {t: tuple(np.array(column) for column in zip(*points)) for t, points in sweeps.items()}
+
+
+def run(sweeps):
+    return extract(sweeps, "sg13_lv_nmos", 2.0, 4.0, 1, "tt", TEMPS)
+
+
+# UICM CURVES
+
+def test_uicm_curves_give_back_their_parameters():
+    p = run(uicm_sweeps())
+    assert p.n == pytest.approx(N, rel=0.01)
+    assert p.vt0_v == pytest.approx(VT0, rel=0.01)
+    assert p.is_a == pytest.approx(IS0, rel=0.01)
+    assert p.is_square_a == pytest.approx(IS0 * 2, rel=0.01)
+    assert p.alpha_vt0_v_per_k == pytest.approx(ALPHA_VT0, rel=0.01)
+    assert p.alpha_mu == pytest.approx(ALPHA_MU, rel=0.01)
+    assert p.temps_c == sorted(TEMPS + (27,))
+    assert p.vt0_residual_v < 1e-4 and p.mu_residual < 1e-3
+
+
+# KIT SWEEP
+
+def test_kit_sweep_against_two_point_calculation():
+    vg, id_a, gm_s = read_case()[27.0]
+    phi_t = 1.380649e-23 * 300.15 / 1.602176634e-19
+
+    peak = 0
+    for k in range(len(vg)):
+        if gm_s[k] / id_a[k] > gm_s[peak] / id_a[peak]:
+            peak = k
+    n = 1 / (phi_t * gm_s[peak] / id_a[peak])
+
+    target = 2 / (3 * n * phi_t)
+    k = peak
+    while gm_s[k] / id_a[k] > target:
+        k += 1
+    a, b = gm_s[k - 1] / id_a[k - 1], gm_s[k] / id_a[k]
+    fraction = (a - target) / (a - b)
+    vt0 = vg[k - 1] + fraction * (vg[k] - vg[k - 1])
+    is_a = (id_a[k - 1] + fraction * (id_a[k] - id_a[k - 1])) / 3
+
+    p = run(read_case())
+    assert p.n == pytest.approx(n, rel=0.005)
+    assert p.vt0_v == pytest.approx(vt0, rel=0.005)
+    assert p.is_a == pytest.approx(is_a, rel=0.005)
+    assert 1.15 < p.n < 1.3
+    assert -0.7e-3 < p.alpha_vt0_v_per_k < -0.5e-3
+    assert -2.0 < p.alpha_mu < -1.2
+
+
+# FAILURES
+
+def test_sweep_from_zero_misses_the_peak():
+    # R2 of the design review: the hot curves peak below 0 V
+    sweeps = {t: tuple(column[curve[0] >= -1e-9] for column in curve) for t, curve in read_case().items()}
+    with pytest.raises(ZtcError, match="sweep end"):
+        run(sweeps)
+
+
+def test_peak_within_20_mv_of_the_end():
+    sweeps = uicm_sweeps()
+    vg, id_a, gm_s = sweeps[50]
+    peak = int(np.argmax(gm_s / id_a))
+    keep = slice(0, peak + 6)
+    sweeps[50] = (vg[keep], id_a[keep], gm_s[keep])
+    with pytest.raises(ZtcError, match="at 50 C: gm/ID maximum at VG = .* within 20 mV"):
+        run(sweeps)
+
+
+def test_missing_temperature():
+    sweeps = uicm_sweeps()
+    del sweeps[80]
+    with pytest.raises(ZtcError, match="no sweep at 80 C"):
+        run(sweeps)
+
+
+def test_curve_without_peak():
+    sweeps = uicm_sweeps()
+    sweeps[-10] = uicm_curve(-10, leakage=0.0)
+    with pytest.raises(ZtcError, match="at -10 C: no gm/ID peak"):
+        run(sweeps)
+
+
+def test_curve_that_never_reaches_if_3():
+    sweeps = uicm_sweeps()
+    sweeps[110] = tuple(column[VG < 0.1] for column in sweeps[110])
+    with pytest.raises(ZtcError, match="at 110 C: gm/ID never falls to i_f = 3"):
+        run(sweeps)
+
+
+def test_vt0_fit_over_bound():
+    sweeps = uicm_sweeps()
+    sweeps[65] = uicm_curve(65, vt0_shift=0.02)
+    with pytest.raises(ZtcError, match="VT0\\(T\\) fit residual .* mV exceeds 3.000 mV"):
+        run(sweeps)
+
+
+def test_mobility_fit_over_bound():
+    sweeps = uicm_sweeps()
+    sweeps[65] = uicm_curve(65, is_scale=1.5)
+    with pytest.raises(ZtcError, match="mobility fit residual .* exceeds 0.06"):
+        run(sweeps)
+
+
+@pytest.mark.parametrize("heights", [(30.0, 29.0), (29.0, 30.0)])
+def test_higher_of_two_gm_id_maxima_is_taken(heights):
+    vg = np.linspace(0.0, 0.4, 201)
+    centres = (0.1, 0.25)
+    ratio = sum(h * np.exp(-((vg - c) / 0.02) ** 2) for h, c in zip(heights, centres))
+    n, vt0, _ = gm_id_point(vg, np.ones_like(vg), ratio, 27, "two maxima")
+    assert n == pytest.approx(1 / (thermal_voltage(kelvin(27)) * 30.0), rel=1e-3)
+    centre = centres[heights.index(30.0)]
+    assert vt0 == pytest.approx(centre + 0.02 * math.sqrt(math.log(1.5)), abs=2e-4)
+
+
+# CSV VIEWS
+
+def test_views_round_trip(tmp_path):
+    p = run(uicm_sweeps())
+    write_parameters(tmp_path / "parameters.csv", [p])
+    write_parameters_by_temp(tmp_path / "parameters_by_temp.csv", [p])
+    assert read_parameters(tmp_path / "parameters.csv") == [replace(p, temps_c=[], n_t=[], vt0_t_v=[], is_t_a=[])]
+    assert read_parameters(tmp_path / "parameters.csv", tmp_path / "parameters_by_temp.csv") == [p]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(",tt,", ",tt,x", 1), "line 2: n 'x1.2.*' is not a number"),
+    (lambda text: text.replace(",alpha_mu", ",alpha_mv"), "missing column alpha_mu"),
+    (lambda text: text + "sg13_lv_nmos,2.0\n", "line 3: 2 fields"),
+    (lambda text: "", "empty file"),
+])
+def test_garbled_view(tmp_path, change, message):
+    path = tmp_path / "parameters.csv"
+    write_parameters(path, [run(uicm_sweeps())])
+    path.write_text(change(path.read_text()))
+    with pytest.raises(ZtcError, match=message):
+        read_parameters(path)
+
+
+def test_missing_view(tmp_path):
+    with pytest.raises(ZtcError, match="parameters.csv: cannot read"):
+        read_parameters(tmp_path / "parameters.csv")

@@ -1,0 +1,79 @@
+import pytest
+
+from ztc import ZtcError, characterise, extract, kit, points
+
+TOLERANCE_V = 0.010  # fixed before the first run
+
+# Listed misses: where the prediction is known to miss the simulated crossing by more than the
+# tolerance. The PMOS curves do not meet in one point (design review R8), and the printed Eq. 2.94
+# puts VGGZ about 30 mV above the NMOS gm crossing (R6). A listed case that starts to pass fails.
+MISSES = {
+    ("sg13_lv_pmos", "vgz", "printed"), ("sg13_lv_pmos", "vgz", "rederived"),
+    ("sg13_lv_pmos", "vggz", "printed"), ("sg13_lv_pmos", "vggz", "rederived"),
+    ("sg13_lv_nmos", "vggz", "printed"),
+}
+CASES = [(device, w, l, corner) for device in kit.DEVICES for w, l in kit.DEFAULT_SIZES for corner in kit.CORNERS]
+
+
+@pytest.fixture(scope="module")
+def table(tmp_path_factory):
+    root = tmp_path_factory.mktemp("kit")
+    sizes = [(w, l, 1) for w, l in kit.DEFAULT_SIZES]
+    characterise.characterise(kit.DEVICES, kit.CORNERS, sizes, kit.TEMPERATURES, characterise.cores(), root)
+    results = {}
+    for device in kit.DEVICES:
+        for corner in kit.CORNERS:
+            views = characterise.read_sweeps(root / "kit" / f"{device}_{corner}.csv")
+            for (w, l, fingers), sweeps in views.items():
+                params = extract.extract(sweeps, device, w, l, fingers, corner, sorted(sweeps))
+                results[device, w, l, corner] = points.compare(params, sweeps)[1]
+    return results
+
+
+def check(figures, case, quantity, form):
+    key = f"{quantity}_error" if form == "printed" else f"{quantity}_rederived_error"
+    spread = figures["vg_crossing_spread" if quantity == "vgz" else "vg_gm_crossing_spread"]
+    error = figures[key]
+    listed = (case[0], quantity, form) in MISSES
+    text = f"{quantity} ({form}) misses the crossing by {error * 1e3:+.1f} mV, crossing spread {spread * 1e3:.0f} mV"
+    if abs(error) > TOLERANCE_V:
+        if listed:
+            pytest.xfail(f"listed miss: {text}")
+        pytest.fail(text)
+    assert not listed, f"a listed miss now holds ({error * 1e3:+.1f} mV): take it off the list"
+
+
+@pytest.mark.parametrize("form", points.FORMS)
+@pytest.mark.parametrize("case", CASES, ids=lambda case: f"{case[0]}-{case[1]:g}x{case[2]:g}-{case[3]}")
+def test_vgz_against_id_crossing(table, case, form):
+    check(table[case], case, "vgz", form)
+
+
+@pytest.mark.parametrize("form", points.FORMS)
+@pytest.mark.parametrize("case", CASES, ids=lambda case: f"{case[0]}-{case[1]:g}x{case[2]:g}-{case[3]}")
+def test_vggz_against_gm_crossing(table, case, form):
+    check(table[case], case, "vggz", form)
+
+
+def test_idz_near_crossing_current(table):
+    # NMOS only: the PMOS point is a listed miss above
+    for (device, w, l, corner), figures in table.items():
+        if device == "sg13_lv_nmos":
+            assert figures["idz_ratio"] == pytest.approx(1, abs=0.05), (w, l, corner)
+
+
+# WORST PICK
+def test_worst_in_both_orders():
+    rows = [{"name": "a", "error": 0.004}, {"name": "b", "error": -0.009}]
+    assert points.worst(rows, "error")["name"] == "b"
+    assert points.worst(rows[::-1], "error")["name"] == "b"
+    with pytest.raises(ZtcError):
+        points.worst([], "error")
+
+
+def test_missing_pair_temperature_fails(table):
+    class Params:
+        device, w_um, l_um, corner = "sg13_lv_nmos", 2.0, 4.0, "tt"
+        n, vt0_v, is_a, alpha_mu, alpha_vt0_v_per_k = 1.2, 0.23, 1e-7, -1.9, -0.67e-3
+    with pytest.raises(ZtcError, match="no sweep for the crossings"):
+        points.compare(Params, {-40.0: None, 27.0: None})

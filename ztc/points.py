@@ -1,0 +1,62 @@
+import numpy as np
+
+from ztc import ZtcError, crossing, solve
+
+# temperature pairs whose crossings are printed; their spread shows how far the curves miss one point
+PAIRS = ((-40.0, 125.0), (-40.0, 27.0), (27.0, 125.0))
+FORMS = ("printed", "rederived")
+
+
+def label(temp):
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
+def compare(params, sweeps):
+    """Predicted ZTC and GZTC points of one size against the crossings of its simulated curves."""
+    point = solve.solve(params)
+    temps = sorted(float(temp) for temp in sweeps)
+    swept = {float(temp): curves for temp, curves in sweeps.items()}
+    missing = [pair for pair in PAIRS if pair[0] not in swept or pair[1] not in swept]
+    if missing:
+        raise ZtcError(f"{params.device} {params.w_um:g}/{params.l_um:g} um {params.corner}: "
+                       f"no sweep for the crossings at {missing}")
+    vg = swept[temps[0]][0]
+
+    figures = {
+        "vgz_predicted": point.vgz_v,
+        "vgz_rederived_predicted": point.vgz_rederived_v,
+        "idz_predicted": point.idz_a,
+        "idz_rederived_predicted": point.idz_rederived_a,
+        "vggz_predicted": point.vggz_v,
+        "vggz_rederived_predicted": point.vggz_rederived_v,
+    }
+    for kind, name, column in (("id", "vg_crossing", 1), ("gm", "vg_gm_crossing", 2)):
+        gates = []
+        for cold, hot in PAIRS:
+            gate, value = crossing.crossing(vg, swept[cold][column], swept[hot][column])
+            gates.append(gate)
+            if (cold, hot) == PAIRS[0]:
+                figures[name] = gate
+                figures["id_crossing" if kind == "id" else "gm_crossing"] = value
+            else:
+                figures[f"{name}_{label(cold)}_{label(hot)}"] = gate
+        figures[f"{name}_spread"] = max(gates) - min(gates)
+
+    figures["vgz_error"] = figures["vgz_predicted"] - figures["vg_crossing"]
+    figures["vgz_rederived_error"] = figures["vgz_rederived_predicted"] - figures["vg_crossing"]
+    figures["vggz_error"] = figures["vggz_predicted"] - figures["vg_gm_crossing"]
+    figures["vggz_rederived_error"] = figures["vggz_rederived_predicted"] - figures["vg_gm_crossing"]
+    figures["idz_ratio"] = figures["idz_predicted"] / figures["id_crossing"]
+    figures["idz_rederived_ratio"] = figures["idz_rederived_predicted"] / figures["id_crossing"]
+    return point, figures
+
+
+def worst(rows, key):
+    """The row with the largest magnitude of key."""
+    if not rows:
+        raise ZtcError(f"no rows to pick the worst {key} from")
+    return max(rows, key=lambda row: abs(row[key]))
+
+
+def at_gate(vg, curve, gate):
+    return float(np.interp(gate, vg, curve))

@@ -1,0 +1,96 @@
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from ztc import ZtcError, characterise, extract, points  # noqa: E402
+
+
+def results(build):
+    folder = Path(build) / "kit"
+    params = extract.read_parameters(folder / "parameters.csv")
+    views = {}
+    rows = []
+    for p in params:
+        key = (p.device, p.corner)
+        if key not in views:
+            views[key] = characterise.read_sweeps(folder / f"{p.device}_{p.corner}.csv")
+        sweeps = views[key].get((p.w_um, p.l_um, p.fingers))
+        if sweeps is None:
+            raise ZtcError(f"{folder}: no sweep of {p.device} {p.w_um:g}/{p.l_um:g} um at {p.corner}")
+        point, figures = points.compare(p, sweeps)
+        rows.append((p, point, figures, sweeps))
+    return rows
+
+
+def plot(path, p, figures, sweeps):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(10, 4))
+    for temp in sorted(sweeps):
+        vg, id_a, gm_s = sweeps[temp]
+        left.plot(vg, id_a * 1e6, label=f"{temp:g} C", linewidth=0.8)
+        right.plot(vg, gm_s * 1e6, linewidth=0.8)
+    for axis, key, name in ((left, "vgz", "VGZ"), (right, "vggz", "VGGZ")):
+        axis.axvline(figures[f"{key}_predicted"], color="k", linestyle="--", linewidth=0.8, label=f"{name} printed")
+        axis.axvline(figures[f"{key}_rederived_predicted"], color="k", linestyle=":", linewidth=0.8,
+                     label=f"{name} re-derived")
+        axis.set_xlim(0, 1.2)
+        axis.set_xlabel("|VGS| (V)")
+        axis.grid(True, linewidth=0.3)
+    left.set_ylabel("|ID| (uA)")
+    right.set_ylabel("gm (uS)")
+    left.legend(fontsize=6, ncol=2)
+    right.legend(fontsize=6)
+    figure.suptitle(f"{p.device} W/L {p.w_um:g}/{p.l_um:g} um, {p.corner}")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def write_report(build):
+    rows = results(build)
+    folder = Path(build) / "report"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["# ZTC and GZTC points of sg13_lv_nmos and sg13_lv_pmos", "",
+             "Written by `ztc report` from the sweeps and parameters in the build folder. Errors are the",
+             "predicted gate voltage minus the simulated crossing of the -40 C and 125 C curves; the spread is",
+             "the range of the -40/125, -40/27 and 27/125 C crossings.", "",
+             "## Extracted parameters", "",
+             "| device | W/L (um) | corner | n | VT0 (V) | IS (nA) | IS per square (nA) | alpha_VT0 (mV/K) | alpha_mu |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for p, _, _, _ in rows:
+        lines.append(f"| {p.device} | {p.w_um:g}/{p.l_um:g} | {p.corner} | {p.n:.4f} | {p.vt0_v:.4f} | "
+                     f"{p.is_a * 1e9:.2f} | {p.is_square_a * 1e9:.2f} | {p.alpha_vt0_v_per_k * 1e3:.3f} | {p.alpha_mu:.3f} |")
+    lines += ["", "## ZTC point", "",
+              "| device | W/L (um) | corner | i_fz | i_fz re-derived | VGZ (V) | VGZ re-derived (V) | crossing (V) | "
+              "error (mV) | error re-derived (mV) | spread (mV) | IDZ / ID at crossing |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for p, point, f, _ in rows:
+        lines.append(f"| {p.device} | {p.w_um:g}/{p.l_um:g} | {p.corner} | {point.i_fz:.2f} | {point.i_fz_rederived:.2f} | "
+                     f"{f['vgz_predicted']:.4f} | {f['vgz_rederived_predicted']:.4f} | {f['vg_crossing']:.4f} | "
+                     f"{f['vgz_error'] * 1e3:+.1f} | {f['vgz_rederived_error'] * 1e3:+.1f} | "
+                     f"{f['vg_crossing_spread'] * 1e3:.1f} | {f['idz_ratio']:.3f} |")
+    lines += ["", "## GZTC point", "",
+              "| device | W/L (um) | corner | i_fgz | i_fgz re-derived | VGGZ (V) | VGGZ re-derived (V) | gm crossing (V) | "
+              "error (mV) | error re-derived (mV) | spread (mV) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for p, point, f, _ in rows:
+        lines.append(f"| {p.device} | {p.w_um:g}/{p.l_um:g} | {p.corner} | {point.i_fgz:.2f} | {point.i_fgz_rederived:.2f} | "
+                     f"{f['vggz_predicted']:.4f} | {f['vggz_rederived_predicted']:.4f} | {f['vg_gm_crossing']:.4f} | "
+                     f"{f['vggz_error'] * 1e3:+.1f} | {f['vggz_rederived_error'] * 1e3:+.1f} | "
+                     f"{f['vg_gm_crossing_spread'] * 1e3:.1f} |")
+    lines += ["", "## Largest errors", "", "| device | figure | error (mV) | where |", "|---|---|---|---|"]
+    for device in sorted({p.device for p, _, _, _ in rows}):
+        mine = [f | {"where": f"{p.w_um:g}/{p.l_um:g} um {p.corner}"} for p, _, f, _ in rows if p.device == device]
+        for quantity in ("vgz_error", "vgz_rederived_error", "vggz_error", "vggz_rederived_error"):
+            worst = points.worst(mine, quantity)
+            lines.append(f"| {device} | {quantity} | {worst[quantity] * 1e3:+.1f} | {worst['where']} |")
+    lines += ["", "## Curves", ""]
+    for p, _, f, sweeps in rows:
+        name = f"{p.device}_{p.w_um:g}x{p.l_um:g}_{p.corner}.png"
+        plot(folder / name, p, f, sweeps)
+        lines.append(f"![{p.device} {p.w_um:g}/{p.l_um:g} um {p.corner}]({name})")
+    path = folder / "ztc_sg13g2.md"
+    path.write_text("\n".join(lines) + "\n")
+    return path
