@@ -29,8 +29,9 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - A gate sweep from 0 V puts the NMOS gm/ID maximum on the first point, and the extracted
        n, alpha_mu and alpha_VT0 come out wrong.
      - Sweep from -0.4 V; a maximum within 20 mV of either end is an error.
-     - Not covered yet. The characterise and extract steps of the ``ztc`` tool (the next issue)
-       bring an extraction test at ff and 125 C and a case with an end-point maximum that must fail.
+     - ``tests/test_points.py::test_nmos_at_ff_and_125_c`` (10/10 um at ff from the -0.4 V sweep:
+       n(125 C), alpha_mu and alpha_VT0 near the review's figures), and in ``tests/test_extract.py``
+       a sweep from 0 V and a maximum within 20 mV of the end, which must fail.
    * - R3
      - high
      - A PMOS-input OTA gives 4.6 %/V line sensitivity at the typical corner and up to 637 ppm/C.
@@ -57,7 +58,11 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - medium
      - The printed Eq. 2.68 slip carries into Eq. 2.74, 2.89 and 2.94.
      - Solve the printed and the re-derived forms side by side.
-     - Not covered yet: the solve step and its tests come with the next issue.
+     - ``tests/test_solve.py``: the four recomputed levels of the thesis example, and both
+       re-derived levels held against the model (no first-order drift of ID or gm at T0).
+       ``tests/test_points.py`` checks VGGZ of both forms against the simulated gm crossing at every
+       corner and size; the printed form misses the NMOS by 29 to 32 mV (listed misses), the
+       re-derived form holds within 4 mV.
    * - R7
      - medium
      - Current per square depends on the finger width, so a resistor sized from one width puts a
@@ -70,13 +75,16 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - The PMOS I-V curves do not cross in one point.
      - Fixed 10 mV tolerance; PMOS 10/10 among the checked sizes; short-L misses stay as listed
        misses with the crossing spread.
-     - Not covered yet: the VGZ crossing test comes with the next issue.
+     - ``tests/test_points.py``: VGZ of both forms against the -40/125 C crossing, for both devices
+       at every corner and default size, tolerance 10 mV. Every PMOS case is a listed miss with its
+       error and the crossing spread (103 to 115 mV).
    * - R9
      - low
      - ngspice exits 0 after errors in a control block.
      - Empty each run folder first; an "Error" line or a short sweep fails the run.
-     - Not covered yet for the tool (next issue). For the benches, signoff voids a run with an
-       ngspice error.
+     - ``tests/test_characterise.py``: a bad ``wrdata`` vector and an unknown command must fail,
+       as must a missing temperature, a short or cut file and a garbled number; a stale file in the
+       run folder must not survive. For the benches, signoff voids a run with an ngspice error.
    * - S1
      - high
      - The start-up row passes when the reference never starts: the current settles on its own

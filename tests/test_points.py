@@ -27,7 +27,11 @@ def table(tmp_path_factory):
             for (w, l, fingers), sweeps in views.items():
                 params = extract.extract(sweeps, device, w, l, fingers, corner, sorted(sweeps))
                 results[device, w, l, corner] = points.compare(params, sweeps)[1]
+                EXTRACTED[device, w, l, corner] = params
     return results
+
+
+EXTRACTED = {}
 
 
 def check(figures, case, quantity, form):
@@ -60,6 +64,15 @@ def test_idz_near_crossing_current(table):
     for (device, w, l, corner), figures in table.items():
         if device == "sg13_lv_nmos":
             assert figures["idz_ratio"] == pytest.approx(1, abs=0.05), (w, l, corner)
+
+
+def test_nmos_at_ff_and_125_c(table):
+    # design review R2: from a sweep that starts at -0.4 V, 10/10 um at ff gives n(125 C) 1.23,
+    # alpha_mu -1.88 and alpha_VT0 -0.66 mV/C; a sweep from 0 V gave 1.43, -1.25 and -0.46
+    params = EXTRACTED["sg13_lv_nmos", 10.0, 10.0, "ff"]
+    assert params.n_t[params.temps_c.index(125.0)] == pytest.approx(1.23, abs=0.02)
+    assert params.alpha_mu == pytest.approx(-1.88, abs=0.1)
+    assert params.alpha_vt0_v_per_k == pytest.approx(-0.66e-3, abs=0.03e-3)
 
 
 # WORST PICK
