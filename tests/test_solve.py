@@ -47,20 +47,37 @@ def test_eq_2_89_round_trip(rederived, tc):
     assert solve.tc_i(i_f, *EXAMPLE, rederived=rederived) == pytest.approx(tc, rel=1e-6)
 
 
-def test_rederived_gztc_holds_gm_flat():
-    # gm of Eq. 2.93 with IS ~ T^(alpha_mu + 2), VT0 linear in T and a fixed gate voltage
+# THE MODEL AT A FIXED GATE VOLTAGE
+# IS ~ T^(alpha_mu + 2) and VT0 linear in T, with the example's parameters
+def drift(i_f0, quantity):
+    """Relative slope at T0 of a quantity of (kelvin, i_f), with the gate held where i_f(T0) = i_f0."""
     alpha_mu, alpha_vt0, n = EXAMPLE
-    i_fgz = solve.ifgz(*EXAMPLE, rederived=True)
     vt0 = 0.3
-    gate = vt0 + solve.overdrive(i_fgz, n)
+    gate = vt0 + solve.overdrive(i_f0, n)
 
-    def gm(kelvin):
+    def value(kelvin):
         overdrive = (gate - (vt0 + alpha_vt0 * (kelvin - T0_K))) / (n * thermal_voltage(kelvin))
-        i_f = solve_level(overdrive)
-        return (kelvin / T0_K) ** (alpha_mu + 2) / thermal_voltage(kelvin) * (math.sqrt(1 + i_f) - 1)
+        return (kelvin / T0_K) ** (alpha_mu + 2) * quantity(kelvin, solve_level(overdrive))
 
-    slope = (gm(T0_K + 0.01) - gm(T0_K - 0.01)) / 0.02 / gm(T0_K)
-    assert abs(slope) < 1e-7
+    return (value(T0_K + 0.01) - value(T0_K - 0.01)) / 0.02 / value(T0_K)
+
+
+def current(kelvin, i_f):
+    return i_f
+
+
+def gate_transconductance(kelvin, i_f):
+    return (math.sqrt(1 + i_f) - 1) / thermal_voltage(kelvin)  # Eq. 2.93
+
+
+@pytest.mark.parametrize("rederived, flat", [(True, True), (False, False)])
+def test_ztc_forms_against_the_model(rederived, flat):
+    assert (abs(drift(solve.ifz(*EXAMPLE, rederived=rederived), current)) < 1e-7) == flat
+
+
+@pytest.mark.parametrize("rederived, flat", [(True, True), (False, False)])
+def test_gztc_forms_against_the_model(rederived, flat):
+    assert (abs(drift(solve.ifgz(*EXAMPLE, rederived=rederived), gate_transconductance)) < 1e-7) == flat
 
 
 def solve_level(target):
@@ -94,18 +111,3 @@ def test_no_root_names_device_and_corner():
     with pytest.raises(ZtcError, match=r"sg13_lv_nmos 2/4 um tt: Eq\. 2\.74"):
         solve.solve(Far)
 
-
-@pytest.mark.parametrize("rederived, flat", [(True, True), (False, False)])
-def test_ztc_forms_against_the_model(rederived, flat):
-    # ID = IS(T) i_f at a fixed gate voltage; only the re-derived level holds it flat
-    alpha_mu, alpha_vt0, n = EXAMPLE
-    i_fz = solve.ifz(*EXAMPLE, rederived=rederived)
-    vt0 = 0.3
-    gate = vt0 + solve.overdrive(i_fz, n)
-
-    def current(kelvin):
-        overdrive = (gate - (vt0 + alpha_vt0 * (kelvin - T0_K))) / (n * thermal_voltage(kelvin))
-        return (kelvin / T0_K) ** (alpha_mu + 2) * solve_level(overdrive)
-
-    slope = (current(T0_K + 0.01) - current(T0_K - 0.01)) / 0.02 / current(T0_K)
-    assert (abs(slope) < 1e-7) == flat

@@ -62,24 +62,22 @@ def write_report(build):
     for p, _, _, _ in rows:
         lines.append(f"| {p.device} | {p.w_um:g}/{p.l_um:g} | {p.corner} | {p.n:.4f} | {p.vt0_v:.4f} | "
                      f"{p.is_a * 1e9:.2f} | {p.is_square_a * 1e9:.2f} | {p.alpha_vt0_v_per_k * 1e3:.3f} | {p.alpha_mu:.3f} |")
-    lines += ["", "## ZTC point", "",
-              "| device | W/L (um) | corner | i_fz | i_fz re-derived | VGZ (V) | VGZ re-derived (V) | crossing (V) | "
-              "error (mV) | error re-derived (mV) | spread (mV) | IDZ / ID at crossing |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for p, point, f, _ in rows:
-        lines.append(f"| {p.device} | {p.w_um:g}/{p.l_um:g} | {p.corner} | {point.i_fz:.2f} | {point.i_fz_rederived:.2f} | "
-                     f"{f['vgz_predicted']:.4f} | {f['vgz_rederived_predicted']:.4f} | {f['vg_crossing']:.4f} | "
-                     f"{f['vgz_error'] * 1e3:+.1f} | {f['vgz_rederived_error'] * 1e3:+.1f} | "
-                     f"{f['vg_crossing_spread'] * 1e3:.1f} | {f['idz_ratio']:.3f} |")
-    lines += ["", "## GZTC point", "",
-              "| device | W/L (um) | corner | i_fgz | i_fgz re-derived | VGGZ (V) | VGGZ re-derived (V) | gm crossing (V) | "
-              "error (mV) | error re-derived (mV) | spread (mV) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for p, point, f, _ in rows:
-        lines.append(f"| {p.device} | {p.w_um:g}/{p.l_um:g} | {p.corner} | {point.i_fgz:.2f} | {point.i_fgz_rederived:.2f} | "
-                     f"{f['vggz_predicted']:.4f} | {f['vggz_rederived_predicted']:.4f} | {f['vg_gm_crossing']:.4f} | "
-                     f"{f['vggz_error'] * 1e3:+.1f} | {f['vggz_rederived_error'] * 1e3:+.1f} | "
-                     f"{f['vg_gm_crossing_spread'] * 1e3:.1f} |")
+    # point tables: title, level field, figure prefix, crossing name
+    for title, level, key, cross in (("ZTC", "i_fz", "vgz", "vg_crossing"), ("GZTC", "i_fgz", "vggz", "vg_gm_crossing")):
+        lines += ["", f"## {title} point", "",
+                  f"| device | W/L (um) | corner | {level} | {level} re-derived | {key.upper()} (V) | "
+                  f"{key.upper()} re-derived (V) | crossing (V) | error (mV) | error re-derived (mV) | spread (mV) |",
+                  "|---" * 11 + "|"]
+        for p, point, f, _ in rows:
+            lines.append(f"| {p.device} | {p.w_um:g}/{p.l_um:g} | {p.corner} | {getattr(point, level):.2f} | "
+                         f"{getattr(point, level + '_rederived'):.2f} | {f[key + '_predicted']:.4f} | "
+                         f"{f[key + '_rederived_predicted']:.4f} | {f[cross]:.4f} | {f[key + '_error'] * 1e3:+.1f} | "
+                         f"{f[key + '_rederived_error'] * 1e3:+.1f} | {f[cross + '_spread'] * 1e3:.1f} |")
+    lines += ["", "## ZTC current", "", "| device | W/L (um) | corner | IDZ (uA) | IDZ re-derived (uA) | "
+              "ID at crossing (uA) |", "|---|---|---|---|---|---|"]
+    for p, _, f, _ in rows:
+        lines.append(f"| {p.device} | {p.w_um:g}/{p.l_um:g} | {p.corner} | {f['idz_predicted'] * 1e6:.3f} | "
+                     f"{f['idz_rederived_predicted'] * 1e6:.3f} | {f['id_crossing'] * 1e6:.3f} |")
     lines += ["", "## Largest errors", "", "| device | figure | error (mV) | where |", "|---|---|---|---|"]
     for device in sorted({p.device for p, _, _, _ in rows}):
         mine = [f | {"where": f"{p.w_um:g}/{p.l_um:g} um {p.corner}"} for p, _, f, _ in rows if p.device == device]
