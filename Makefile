@@ -8,7 +8,7 @@ CELL := ztc_iref
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist layout sim kit bench check test signoff pending clean
+.PHONY: all netlist layout sim kit bench views check test signoff pending clean
 
 all: kit netlist layout sim
 
@@ -31,6 +31,16 @@ build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py layo
 # FIGURES
 sim: netlist layout
 	for bench in dc tc line startup; do signoff sim signoff/$(CELL).toml $$bench || exit 1; done
+
+# DATASHEET VIEWS
+# The schematic, the layout and the curves of doc/ztc_iref.md are written from the build.
+views: layout $(VENV)/bin/pytest
+	mkdir -p $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -x -q --tcl 'set dark_colorscheme 0; set undo_type memory' \
+	  --svg --plotfile doc/$(CELL)_schematic.svg cells/$(CELL)/$(CELL).sch
+	$(PYTHON_EXE) layout/picture.py build/gds/$(CELL).gds doc/$(CELL)_layout.png
+	signoff extract signoff/$(CELL).toml $(CELL)
+	$(PYTHON) doc/curves.py doc
 
 # SIZING TOOL
 $(VENV)/bin/pytest: requirements.txt pyproject.toml

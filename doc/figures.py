@@ -1,15 +1,43 @@
 import csv
 import re
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
 RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/ztc_iref")
+LIMITS = [Path("signoff/ztc_iref.limits.toml"), Path("signoff/ztc_iref.toml")]
 DC_FIGURES = ["ota_gain_db", "sat_tail_mv", "sat_pair_mv", "sat_load_mv", "sat_mirror_mv", "sat_out_mv"]
 
 
 def is_sample(record):
     return re.search(r" sample \d+$", record["where"]) is not None
+
+
+def margin(row, value):
+    """Distance to the nearer bound, negative where the value is outside."""
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    return min(sides)
+
+
+def summary_table(values):
+    specs = [row for path in LIMITS for row in tomllib.loads(path.read_text()).get("spec", [])]
+    lines = ["| row | limit | worst | unit | margin | where | status |", "|---|---|---|---|---|---|---|"]
+    for row in specs:
+        records = [record for record in values if record["row"] == row["name"]]
+        if not records:
+            raise SystemExit(f"{RUN}: no value of row {row['name']}")
+        worst = min(records, key=lambda record: margin(row, float(record["value"])))
+        value = float(worst["value"])
+        bounds = " and ".join(f"{side} {row[side]:g}" for side in ("min", "max") if side in row)
+        status = ("met" if margin(row, value) >= 0 else "missed") + (" (stretch)" if row.get("stretch") else "")
+        lines.append(f"| {row['name']} | {bounds} | {value:.4g} | {row.get('unit', '')} | "
+                     f"{margin(row, value):.4g} | {worst['where']} | {status} |")
+    return lines
 
 
 def rows_table(values):
@@ -51,5 +79,5 @@ def dc_table():
 values = list(csv.DictReader((RUN / "spec" / "values.csv").open()))
 if not values:
     raise SystemExit(f"{RUN}: no values")
-for block in (rows_table(values), samples_table(values), dc_table()):
+for block in (summary_table(values), rows_table(values), samples_table(values), dc_table()):
     print("\n".join(block) + "\n")

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ztc import ZtcError, characterise, kit, solve
+from ztc import ZtcError, characterise, kit, pelgrom, size, solve
 
 BUILD = Path("build")
 
@@ -108,6 +108,9 @@ def main(argv=None):
 
     step = commands.add_parser("report", help="tables and plots of every device, size and corner")
     step.set_defaults(run=run_report)
+
+    size.add_commands(commands)
+    pelgrom.add_commands(commands)
 
     args = parser.parse_args(argv)
     try:

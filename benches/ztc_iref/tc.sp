@@ -18,6 +18,8 @@ bt0 t0 0 v = {vdd} * (floor((v(code) + 0.5)) - 2 * floor((v(code) + 0.5) / 2))
 
 .control
 set num_threads=1
+* The repeat below must agree with the sweep to far better than the 1e-3 of the default reltol.
+option reltol=1e-5 vntol=1e-9 abstol=1e-13
 
 * TRIM SEARCH AT 27 C
 * The code is stepped by a source in one run, never by alterparam and reset,

@@ -1,0 +1,162 @@
+import pytest
+
+from ztc import ZtcError, characterise, cli, extract, kit, size, solve
+
+CURRENT_A = 5e-6
+LENGTH_UM = 4.0
+FINGER_UM = 1.0
+TOLERANCE_V = 0.010  # fixed before the first run
+TOLERANCE_I = 0.05
+
+# Listed misses of the drawn device against its prediction. The PMOS curves do not meet in one
+# point (design review R8); at 3 fingers of 1/4 um at tt the run gave VGZ 0.709 V predicted
+# against 0.661 V simulated, and IDZ 4.90 uA against 3.72 uA. A listed case that starts to pass fails.
+MISSES = {("sg13_lv_pmos", "vgz"), ("sg13_lv_pmos", "idz")}
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    root = tmp_path_factory.mktemp("size")
+    results = {}
+
+    def get(device):
+        if device not in results:
+            results[device] = size.size_device(device, CURRENT_A, LENGTH_UM, FINGER_UM, "ztc", "tt", root=root)
+        return results[device]
+    return get
+
+
+def made_up_finger():
+    return extract.Parameters(
+        device="sg13_lv_nmos", w_um=1.0, l_um=4.0, fingers=1, corner="tt", n=1.3, vt0_v=0.40,
+        is_a=2.5e-8, is_square_a=1e-7, alpha_vt0_v_per_k=-0.6e-3, alpha_mu=-1.8,
+        vt0_residual_v=0.0, mu_residual=0.0)
+
+
+# HAND CALCULATION
+def test_w_over_l_from_is_per_square(sized, tmp_path):
+    run = characterise.Run("sg13_lv_nmos", FINGER_UM, LENGTH_UM, 1, "tt")
+    sweeps = characterise.run_sweeps([run], 1, tmp_path)[run]
+    params = extract.extract(sweeps, run.device, run.w_um, run.l_um, 1, run.corner, sorted(sweeps))
+    is_square = params.is_a * LENGTH_UM / FINGER_UM
+    i_fz = solve.ifz(params.alpha_mu, params.alpha_vt0_v_per_k, params.n, rederived=True)
+    w_over_l = CURRENT_A / (is_square * i_fz)
+
+    figures = sized("sg13_lv_nmos")
+    assert figures["i_f"] == pytest.approx(i_fz, rel=0.01)
+    assert figures["w_exact"] / figures["l"] == pytest.approx(w_over_l, rel=0.01)
+    assert figures["fingers"] == round(w_over_l * LENGTH_UM / FINGER_UM)
+
+
+# DRAWN DEVICE AGAINST PREDICTION (R7)
+def check(device, quantity, error, text):
+    limit = TOLERANCE_V if quantity == "vgz" else TOLERANCE_I
+    listed = (device, quantity) in MISSES
+    if abs(error) > limit:
+        if listed:
+            pytest.xfail(f"listed miss: {text}")
+        pytest.fail(text)
+    assert not listed, f"a listed miss now holds ({text}): take it off the list"
+
+
+@pytest.mark.parametrize("device", kit.DEVICES)
+def test_vgz_of_drawn_device(sized, device):
+    figures = sized(device)
+    assert figures["fingers"] > 1
+    error = figures["vgz_predicted"] - figures["vgz_simulated"]
+    check(device, "vgz", error,
+          f"{figures['fingers']} fingers of {FINGER_UM:g}/{LENGTH_UM:g} um: VGZ predicted "
+          f"{figures['vgz_predicted']:.4f} V, simulated {figures['vgz_simulated']:.4f} V ({error * 1e3:+.1f} mV)")
+
+
+@pytest.mark.parametrize("device", kit.DEVICES)
+def test_idz_of_drawn_device(sized, device):
+    figures = sized(device)
+    error = figures["idz_predicted"] / figures["idz_simulated"] - 1
+    check(device, "idz", error,
+          f"{figures['fingers']} fingers of {FINGER_UM:g}/{LENGTH_UM:g} um: IDZ predicted "
+          f"{figures['idz_predicted'] * 1e6:.3f} uA, simulated {figures['idz_simulated'] * 1e6:.3f} uA "
+          f"({error * 100:+.1f} %)")
+
+
+def test_level_given_through_command(capsys, tmp_path):
+    code = cli.main(["--build", str(tmp_path), "size", "--device", "sg13_lv_nmos", "--current", "5u",
+                     "--length", "4", "--finger-width", "1", "--level", "if=3", "--corner", "tt"])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in captured.out.splitlines())}
+    assert set(printed) == {"w", "l", "fingers", "w_exact", "i_f", "i_f_drawn", "vgs", "id_simulated"}
+    assert printed["i_f"] == 3
+    assert printed["w"] == printed["fingers"] * FINGER_UM
+    assert printed["id_simulated"] == pytest.approx(CURRENT_A, rel=TOLERANCE_I)
+
+
+# WHOLE FINGERS
+@pytest.mark.parametrize("current_a, fingers", [(0.85e-6, 3), (0.90e-6, 4), (0.05e-6, 1)],
+                         ids=["down", "up", "at least one"])
+def test_whole_fingers(current_a, fingers):
+    params = made_up_finger()
+    figures = size.plan(params, current_a, "if=10")
+    exact = LENGTH_UM * current_a / (params.is_square_a * 10)
+    assert figures["w_exact"] == pytest.approx(exact)
+    assert figures["fingers"] == fingers
+    assert figures["w"] == pytest.approx(fingers * params.w_um)
+
+    # a narrower drawn device runs at a higher level
+    if figures["w"] < exact:
+        assert figures["i_f_drawn"] > 10
+        assert figures["vgs"] > params.vt0_v + solve.overdrive(10, params.n)
+    else:
+        assert figures["i_f_drawn"] < 10
+        assert figures["vgs"] < params.vt0_v + solve.overdrive(10, params.n)
+
+
+# INPUT
+@pytest.mark.parametrize("text, amps", [("5e-6", 5e-6), ("5u", 5e-6), ("5uA", 5e-6), ("2.5n", 2.5e-9), ("1m", 1e-3)])
+def test_current_suffixes(text, amps):
+    assert size.parse_current(text) == pytest.approx(amps)
+
+
+@pytest.mark.parametrize("text", ["ztc", "gztc", "if=3", "IF=0.5"])
+def test_levels_accepted(text):
+    size.parse_level(text)
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"current_a": 0.0}, "current"),
+    ({"current_a": -5e-6}, "current"),
+    ({"l_um": 0.0}, "length"),
+    ({"l_um": -4.0}, "length"),
+    ({"finger_um": 0.0}, "finger width"),
+    ({"finger_um": float("nan")}, "finger width"),
+    ({"device": "nokit_nmos"}, "nokit_nmos"),
+    ({"corner": "xx"}, "xx"),
+    ({"level": "vtz"}, "level 'vtz'"),
+    ({"level": "if=0"}, "level 'if=0'"),
+    ({"level": "if=-3"}, "level 'if=-3'"),
+    ({"level": "if=abc"}, "level 'if=abc'"),
+    ({"level": "if="}, "level 'if='"),
+    ({"form": "exact"}, "form 'exact'"),
+])
+def test_bad_input_fails(tmp_path, changes, words):
+    arguments = dict(device="sg13_lv_nmos", current_a=CURRENT_A, l_um=LENGTH_UM, finger_um=FINGER_UM,
+                     level="ztc", corner="tt", root=tmp_path)
+    arguments.update(changes)
+    with pytest.raises(ZtcError, match=words):
+        size.size_device(**arguments)
+    assert not (tmp_path / "kit").exists()
+
+
+def test_bad_current_text_fails():
+    with pytest.raises(ZtcError, match="current '5x'"):
+        size.parse_current("5x")
+
+
+@pytest.mark.parametrize("option, words", [(["--current=0"], "current"), (["--level", "if=0"], "level")])
+def test_bad_input_through_command(capsys, tmp_path, option, words):
+    argv = {"--device": "sg13_lv_nmos", "--current": "5u", "--length": "4", "--finger-width": "1",
+            "--level": "ztc", "--corner": "tt"}
+    argv.pop(option[0].split("=")[0])
+    code = cli.main(["--build", str(tmp_path), "size", *[part for pair in argv.items() for part in pair], *option])
+    assert code == 2
+    assert words in capsys.readouterr().err
