@@ -68,8 +68,10 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - Current per square depends on the finger width, so a resistor sized from one width puts a
        device of another width off its ZTC point.
      - Characterise at the drawn finger width; ``ztc size`` simulates the device it prints.
-     - Not covered yet: the sizing issue brings the multi-finger sizing test. M_ZTC is drawn as one
-       2.1 um finger, the width of the first sweep.
+     - ``tests/test_size.py``: an NMOS sized for 5 uA at ZTC with 1 um fingers (two fingers) is
+       simulated and holds VGZ within 10 mV and IDZ within 5 %; the PMOS case is a listed miss.
+       ``tests/test_ztc_iref_sizes.py`` holds MZ (one 2.1 um finger) to ``ztc size`` at that
+       finger width.
    * - R8
      - medium
      - The PMOS I-V curves do not cross in one point.

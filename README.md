@@ -4,8 +4,8 @@ Analog blocks on the open ihp-sg13g2 kit whose bias points sit where the kit's M
 temperature dependence: the zero-temperature-coefficient (ZTC) point of the drain current and the
 GZTC point of the transconductance. The first block is `ztc_iref`, a self-biased 5 uA ZTC current
 reference at 1.2 V with a 5-bit resistor trim. The Python package `ztc` (command `ztc`) finds the
-ZTC and GZTC points from the kit's models. Device sizing from the tool, an eFuse read path, GZTC
-gm-C filters and a ROM bitline sense path follow.
+ZTC and GZTC points from the kit's models and sizes devices and matched pairs from them. An eFuse
+read path, GZTC gm-C filters and a ROM bitline sense path follow.
 
 ## Commands
 
@@ -14,6 +14,7 @@ gm-C filters and a ROM bitline sense path follow.
 | `make` | runs the sizing tool on the kit (`make kit`), writes the reference's netlist from the xschem schematic and its layout, and prints the figures of every bench with `signoff sim` |
 | `make kit` | `ztc characterise`, `ztc extract` and `ztc report` for both devices, five corners and three sizes; writes `build/report/ztc_sg13g2.md` |
 | `make bench` | the wall time of the full characterise table through the process pool against a serial loop |
+| `make views` | the schematic, layout and curves of the reference's datasheet, from the build |
 | `make check` | the unit tests, every netlist and layout from source, `signoff run` on every configured block, then the open items in `signoff/pending` |
 
 `.ci/run` installs what the project needs and runs `make check`; it also passes with an empty HOME.

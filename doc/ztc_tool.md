@@ -13,6 +13,9 @@ voltages against the crossings of the simulated curves.
 | `ztc solve` | i_fz, i_fgz, i_f0 or TC_I from given parameters, printed and re-derived forms | standard output |
 | `ztc crossing` | predicted VGZ, VGGZ and IDZ of one size and corner against the simulated crossings | standard output |
 | `ztc report` | tables and curves of every device, size and corner | `build/report/ztc_sg13g2.md` |
+| `ztc size` | W, L and fingers for a current at a level (ztc, gztc or if=X), then a simulation of the drawn device | standard output |
+| `ztc pelgrom` | A_VT and A_beta of both devices from a fixed-seed Monte Carlo of pairs | `build/kit/pelgrom.csv` |
+| `ztc pair`, `ztc mirror` | area, W and L of a differential pair for an offset sigma, or of a mirror for a ratio sigma | standard output |
 
 `make kit` runs characterise, extract and report over both devices, the corners tt, ss, ff, sf and fs
 and the sizes 2/4, 10/2 and 10/10 um. `make bench` times that table through the process pool and
@@ -36,6 +39,40 @@ as a serial loop.
 - The crossing is the highest gate voltage where the -40 C and 125 C curves change order, by linear
   interpolation between sweep points. Far below threshold both currents sit at the solver's noise
   floor and cross at random, and the PMOS gm curves change order again near -0.3 V.
+
+## Sizing
+
+- `ztc size` characterises one finger of the drawn width at the chosen length and corner, since
+  the current per square depends on the finger width. W/L = I / (IS_square i_f) (thesis Eq. 3.47),
+  and W grows by whole fingers. The drawn device is then simulated over temperature, and its VGZ
+  and IDZ (or VGGZ, or its current at the predicted VGS) are printed beside the prediction. The
+  levels ztc and gztc take the re-derived forms unless `--form printed` is given.
+- `ztc pelgrom` runs 200 mismatch samples of square pairs of 1, 2 and 4 um side for each device
+  (`mos_tt_mismatch`, 27 C, seeds 1 to 3, one seed for each area). From each sample's current
+  ratio at two gate voltages it separates dVT and dbeta/beta. A_VT is quoted for the difference of
+  the two devices, sigma(dVT) = A_VT / sqrt(WL), which is sqrt(2) times the per-device figure.
+- `ztc pair` sizes from sigma(VOS) = sqrt(A_VT^2 + (gm/ID)^-2 A_beta^2) / sqrt(WL) and `ztc mirror`
+  from sigma(dI/I) = sqrt((gm/ID)^2 A_VT^2 + A_beta^2) / sqrt(WL), with gm/ID at the level from the
+  extracted n. With a level and a length, W follows from the current and the command checks the
+  sigma of that size.
+
+`ztc pelgrom` on 2026-12-24 (200 samples per area) gave:
+
+| device | A_VT (mV um, pair difference) | A_beta (% um) |
+|---|---|---|
+| sg13_lv_nmos | 5.49 | 0.957 |
+| sg13_lv_pmos | 3.11 | 0.764 |
+
+The kit's mismatch library draws 3.9 and 2.2 mV um per device for VT and 0.5 and 0.33 % um for the
+current factor, so the expected pair figures are 5.52 and 3.11 mV um. A Monte Carlo of 400 samples
+at 3/3 um, an area outside the fit, came within 5.2 % of the prediction for sigma(dVT) and 2.4 % for
+sigma(dbeta/beta) (`tests/test_pelgrom.py` holds it within 20 %).
+
+`ztc size --device sg13_lv_nmos --current 5e-6 --length 4 --finger-width 2.1 --level ztc --corner tt`
+gave W = 2.1 um in one finger (2.06 um before rounding), a predicted VGZ of 0.4484 V and IDZ of
+5.09 uA, and a simulated VGZ of 0.4457 V and IDZ of 4.99 uA. Sized with 1 um fingers (two
+fingers), the NMOS came within 3.7 mV and 2.8 %; the PMOS missed by 48 mV and 32 %, a listed miss
+like its crossing (design review R8).
 
 ## The slip in the printed Eq. 2.68
 
