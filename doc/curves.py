@@ -43,6 +43,16 @@ def run(bench, corner, temp, folder):
     return {output: np.loadtxt(folder / f"{output}.txt") for _, _, output in TAPS[bench]}
 
 
+def finish(figure, axis, xlabel, title, path):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel("IOUT (uA)")
+    axis.set_title(title)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def main(out):
     if not NETLIST.is_file():
         raise SystemExit(f"{NETLIST} is missing: run signoff extract first")
@@ -61,21 +71,9 @@ def main(out):
             folder.mkdir()
             curves = run("line", corner, 27, folder)
             saxis.plot(curves["supply"][:, 0], curves["supply"][:, 1] * 1e6, color=color, label=corner[0])
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("IOUT (uA)")
-    axis.set_title("ztc_iref after extraction: trimmed at 27 C (solid), code 16 (dotted)")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "ztc_iref_temperature.png", dpi=90)
-    saxis.set_xlabel("VDD (V)")
-    saxis.set_ylabel("IOUT (uA)")
-    saxis.set_title("ztc_iref after extraction: code 16, 27 C")
-    saxis.grid(True, linewidth=0.3)
-    saxis.legend(fontsize=7)
-    supply.tight_layout()
-    supply.savefig(out / "ztc_iref_supply.png", dpi=90)
-
+    finish(figure, axis, "temperature (C)", "ztc_iref after extraction: trimmed at 27 C (solid), code 16 (dotted)",
+           out / "ztc_iref_temperature.png")
+    finish(supply, saxis, "VDD (V)", "ztc_iref after extraction: code 16, 27 C", out / "ztc_iref_supply.png")
 
 if __name__ == "__main__":
     main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "doc")

@@ -6,6 +6,8 @@ import pytest
 from ztc import ZtcError, cli, pelgrom, solve
 from ztc.pelgrom import Pairs
 
+from test_cli import figures, run
+
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # The standard error of a sample sigma is sigma/sqrt(2(N-1)): 3.5 % at the 400 pairs of the
@@ -30,16 +32,6 @@ PARAMETER_ROWS = (
 )
 A_VT_MV_UM = 5.0
 A_BETA_PCT_UM = 1.0
-
-
-def run(capsys, *argv):
-    code = cli.main([str(arg) for arg in argv])
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
-
-
-def figures(text):
-    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
 
 
 @pytest.fixture

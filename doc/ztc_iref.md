@@ -22,8 +22,9 @@ drift then holds the current. The loop raises an error of VGB by VGB / (VGB - I/
 - The PMOS mirror M1 to M3 feeds the resistor (M1), MZ (M2) and the output (M3). M4 takes a fifth
   of the current into the diode MN, which biases the OTA tail MT.
 - The OTA is an NMOS pair MA (VR, non-inverting) and MB (VGB) with PMOS loads LA and LB of the
-  mirror's length and a tenth of its width. Both carry a tenth of the mirror current density, so the
-  output rests at the mirror's gate voltage at every supply, with no systematic offset.
+  mirror's length and a tenth of its width. Each carries a tenth of the mirror's current, so it runs
+  at the mirror's current density, and the output rests at the mirror's gate voltage at every
+  supply, with no systematic offset.
 - The start-up inverter SP and SN senses VGB. While VGB is low, its output S turns on SK, which pulls
   the mirror gate PG toward VGB and starts the current. Once VGB rises, S falls and SK turns off.
   SK's source is tied to VGB and not to VSS, so in operation its gate sits 0.45 V below its source.
