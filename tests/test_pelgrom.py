@@ -129,6 +129,13 @@ def test_mirror_by_formula(capsys, build):
     assert printed["sigma_ratio_expected"] <= 0.005
 
 
+def test_mirror_without_level_or_length(build):
+    # the longest characterised length of the view, 10 um here
+    size = pelgrom.size_mirror("sg13_lv_pmos", 0.01, 1e-6, build=build)
+    assert size["l"] == 10.0
+    assert size["sigma_ratio_expected"] <= 0.01
+
+
 def test_mirror_at_given_length(build):
     # the L = 2 um row carries IS per square 210 nA and n 1.21
     size = pelgrom.size_mirror("sg13_lv_nmos", 0.004, 5e-6, length_um=2.0, build=build)
@@ -212,7 +219,6 @@ def test_missing_view_fails(capsys, build):
     (["pair", "--device", "sg13_lv_nmos", "--sigma-vos", "1e-3", "--current", "0", "--level", "ztc"], "current"),
     (["mirror", "--device", "sg13_lv_pmos", "--sigma-ratio=-0.01", "--current", "1e-6", "--level", "ztc"], "sigma"),
     (["mirror", "--device", "sg13_lv_pmos", "--sigma-ratio", "0.01", "--current=-1e-6", "--level", "ztc"], "current"),
-    (["mirror", "--device", "sg13_lv_pmos", "--sigma-ratio", "0.01", "--current", "1e-6"], "--length"),
     (["pair", "--device", "sg13_lv_nmos", "--sigma-vos", "1e-3", "--current", "1e-6", "--level", "if=-3"], "level"),
     (["pair", "--device", "nokit_nmos", "--sigma-vos", "1e-3", "--current", "1e-6", "--level", "ztc"], "nokit_nmos"),
     (["mirror", "--device", "nokit_nmos", "--sigma-ratio", "0.01", "--current", "1e-6", "--level", "ztc"],

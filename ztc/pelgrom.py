@@ -349,8 +349,8 @@ def matched_size(sigma_of, target, current_a, params, level=None, length_um=None
     """W and L of one device of a matched pair whose sigma_of(gm/ID, area) stays at most target.
 
     With a level, W/L follows from the current and IS per square, and the area from the target,
-    or L is the given length. Without a level, L is the given length and W the narrowest that
-    meets the target. The expected sigma is that of the rounded size at its own level."""
+    or L is the given length. Without a level, L is the given length (else the parameter row's)
+    and W the narrowest that meets the target. The expected sigma is that of the rounded size at its own level."""
     positive(target, "sigma")
     positive(current_a, "current")
     if length_um is not None:
@@ -376,9 +376,8 @@ def matched_size(sigma_of, target, current_a, params, level=None, length_um=None
                 raise ZtcError(f"level {level} at L {l:g} um gives W {w:.4g} um, below the kit's "
                                f"{MIN_W_UM:g} um")
     else:
-        if length_um is None:
-            raise ZtcError("a mirror without --level needs --length to fix its size")
-        l = length_um
+        # without a length the mirror takes the length of the parameter row, the longest characterised
+        l = params.l_um if length_um is None else length_um
         if sigma_at(MAX_W_UM, l) > target:
             raise ZtcError(f"no W up to {MAX_W_UM:g} um at L {l:g} um meets sigma {target:g}")
         w = MIN_W_UM if sigma_at(MIN_W_UM, l) <= target else brentq(
@@ -387,7 +386,7 @@ def matched_size(sigma_of, target, current_a, params, level=None, length_um=None
         raise ZtcError(f"L {l:g} um is below the kit's {MIN_L_UM:g} um")
 
     w = ceil_grid(w)
-    if length_um is None:
+    if length_um is None and level is not None:
         l = ceil_grid(l)
     expected = sigma_at(w, l)
     if expected > target:
