@@ -22,7 +22,7 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
        the tc bench trims at 27 C to the code nearest 5.00 uA before its sweep; slow_low_res,
        fast_high_res and fast_hot_low are locked corners.
      - ``signoff run signoff/ztc_iref.toml``, rows tc_eff at the six locked corners and
-       tc_eff_untrimmed (stretch), after extraction. In the run named in the ztc_iref design notes,
+       tc_eff_untrimmed (stretch), after extraction. In the run named in the ztc_iref design notes, section Specification after extraction,
        trimmed 31 to 102 ppm/C; untrimmed up to 331 ppm/C, listed in ``signoff/pending``.
    * - R2
      - high
@@ -37,8 +37,8 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - A PMOS-input OTA gives 4.6 %/V line sensitivity at the typical corner and up to 637 ppm/C.
      - NMOS input pair with a PMOS load drawn like the mirror device (same length, a tenth of the
        width for a tenth of the current), tail biased from a mirror branch.
-     - ``signoff run``, rows line_sensitivity and tc_eff at every locked corner (0.69 to
-       1.50 %/V in the run named in the ztc_iref design notes).
+     - ``signoff run``, rows line_sensitivity and tc_eff at every locked corner (0.71 to
+       1.17 %/V in the run named in the ztc_iref design notes, section Specification after extraction).
    * - R4
      - high
      - The plan's headroom sum rejected every mirror at ss and 1.08 V and missed the OTA output
@@ -46,13 +46,13 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - The inequalities of the architecture's budgets, checked as saturation margins.
      - The dc bench prints sat_tail_mv, sat_pair_mv, sat_load_mv, sat_mirror_mv and sat_out_mv at
        every corner and temperature (``signoff run``); corners fast_cold and fast_hot_low. The
-       least margin was 48.7 mV (MB at slow_hot and 125 C). The margins are printed figures and no
+       least margin was 44.2 mV (the tail MT at fast_high_res and -40 C). The margins are printed figures and no
        row gates them.
    * - R5
      - medium
      - The line budget had no numbers; an OTA of 29 to 38 dB gives 3.8 to 14.5 %/V.
      - Mirror at most 1.5 %/V, OTA at least 46 dB at every corner.
-     - The dc bench prints ota_gain_db at every corner and temperature (53.5 to 59.3 dB); row
+     - The dc bench prints ota_gain_db at every corner and temperature (53.4 to 59.4 dB); row
        line_sensitivity. The gain is a printed figure and no row gates it.
    * - R6
      - medium

@@ -12,6 +12,10 @@ moved to ihp-sg13g2 at 1.2 V, with a trimmed resistor and an NMOS-input OTA.
 | IOUT | output | 5 uA sunk by the user's mirror (0.6 V in the benches) |
 | TRIM[4:0] | input | resistor trim code, 0 or VDD; code 16 is the untrimmed middle |
 
+## Schematic
+
+![ztc_iref schematic](ztc_iref_schematic.svg)
+
 ## Operation
 
 The diode-connected `sg13_lv_nmos` MZ carries the mirror current at its gate voltage VGB. The OTA
@@ -35,6 +39,48 @@ drift then holds the current. The loop raises an error of VGB by VGB / (VGB - I/
   S0 to S4 whose gate is the TRIM bit. The largest segment sits at the bottom, so its switch has the
   lowest source voltage.
 
+## Specification after extraction
+
+The table below and the section Figures after extraction come from one run: `.ci/run` on a clean clone of main at
+commit 609255c, on 2026-12-24, limited to two cores, which ran `signoff run signoff/ztc_iref.toml`
+(signoff 1.6c) on the netlist that Magic extracted from the layout, with parasitic capacitance. Its
+verdict was SIGNOFF PASS, and `make check` took 477 s. The tables were written from that run's
+`spec/values.csv` and dc bench logs by `doc/figures.py`.
+
+The binding rows are met at every corner. The stretch rows iref_corners, supply_current and
+tc_eff_untrimmed are missed at the untrimmed code, where R and VGZ move apart (slow_low_res and
+fast_high_res), and stand in `signoff/pending`. The own rows startup_live and trim_repeat belong to
+the second review's cases 1 and 2. The margin is the distance to the nearer limit. The layout is
+91.32 x 70.28 um.
+
+| row | limit | worst | unit | margin | where | status |
+|---|---|---|---|---|---|---|
+| iref_nominal | min 4.5 and max 5.5 | 5.072 | uA | 0.4276 | typical temp=125 | met |
+| tc_eff | max 150 | 101.9 | ppm/C | 48.12 | fast_high_res | met |
+| line_sensitivity | max 3 | 1.169 | %/V | 1.831 | fast_high_res temp=-40 | met |
+| mismatch | max 0.03 | 0.01148 | 1 | 0.01852 | typical temp=125, sigma/mean of 100 samples | met |
+| startup | max 20 | 1.425 | us | 18.57 | slow_hot temp=-40 | met |
+| area | max 20000 | 6418 | um2 | 1.358e+04 | the bounding box of ztc_iref | met |
+| iref_corners | min 4.5 and max 5.5 | 6.885 | uA | -1.385 | slow_low_res temp=125 | missed (stretch) |
+| tc_eff_mismatch | max 150 | 73.26 | ppm/C | 76.74 | typical sample 28 | met (stretch) |
+| supply_current | max 20 | 23.72 | uA | -3.721 | slow_low_res temp=125 | missed (stretch) |
+| startup_slow_ramp | max 20 | 0 | us | 20 | typical temp=-40 | met (stretch) |
+| tc_eff_untrimmed | max 150 | 331.1 | ppm/C | -181.1 | slow_low_res | missed (stretch) |
+| startup_live | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
+| startup_slow_live | min 1 | 1 | 1 | 0 | typical temp=-40 | met (stretch) |
+| trim_repeat | max 100 | 0.8922 | ppm | 99.11 | fast_hot_low | met |
+| trim_repeat_mismatch | max 100 | 1.491 | ppm | 98.51 | typical sample 10 | met |
+
+## Curves
+
+The curves were written by `make views` on 2026-12-24 from the netlist that `signoff extract` gave for
+the layout of that commit (the schematic has not changed since), with the tc and line benches. Each
+corner is trimmed at 27 C as in the tc bench.
+
+![current against temperature](ztc_iref_temperature.png)
+
+![current against supply](ztc_iref_supply.png)
+
 ## Layout
 
 The layout is built from the netlist that xschem writes. Magic's kit generators draw one cell for
@@ -44,7 +90,42 @@ The mirror is placed LB M4 M3 M2 M1 M1 M2 M3 LA and the OTA pair MB MA MA MB, ea
 dummy at both ends. Every net runs on its own Metal3 track in the channels between the rows, and
 the ports are labelled on Metal3 in the top cell.
 
-## Hand calculation
+![ztc_iref layout](ztc_iref_layout.png)
+
+## Sizing by the tool
+
+The first sizing (below) came from one sweep. The `ztc` tool now sizes the devices that the
+specification's rows depend on, and `tests/test_ztc_iref_sizes.py` holds the schematic's devices to
+its figures within 5 %. The commands below were run on 2026-12-24 after `make kit` and `ztc pelgrom`.
+
+| devices | command | tool's figure | drawn |
+|---|---|---|---|
+| MZ | `ztc size --device sg13_lv_nmos --current 5e-6 --length 4 --finger-width 2.1 --level ztc --corner tt` | W 2.06 um (one 2.1 um finger), simulated VGZ 0.4457 V and IDZ 4.99 uA | 2.1/4 um |
+| M1 to M3 | `ztc mirror --device sg13_lv_pmos --sigma-ratio 0.005 --current 5e-6 --length 4 --level if=46` | W 8.03 um, L 4 um, sigma 0.47 % | two units of 4/4 um |
+| MA, MB | `ztc pair --device sg13_lv_nmos --sigma-vos 1.63e-3 --current 0.5e-6 --length 4 --level if=2.5` | W 4.04 um, L 4 um, sigma 1.37 mV | two units of 2/4 um |
+| LA, LB, M4 | a tenth and a fifth of the mirror's width at its length | 0.80 and 1.61 um | 0.8/4 and 1.6/4 um |
+
+- MZ sits at the ZTC level because the resistor mix was chosen for no first-order drift
+  (R_rhigh x 2300 ppm/C = R_rppd x 170 ppm/C), so Eq. 2.89 asks for TC_I = 0, which is i_fz.
+- The mismatch budget gives 0.5 % of the current to each of the OTA offset and the mirror ratio. The
+  loop raises VGB's error by 1.37, so the offset may be 0.005 x 0.446 V / 1.37 = 1.63 mV. MZ's own
+  threshold spread (3.9 mV um per device over 8.4 um2) adds 0.41 %. The resistors' share was not
+  computed apart; the mismatch row's 100-sample Monte Carlo measures the whole.
+- The mirror's level is not set by mismatch. At W/L = 2 (i_f 46) the output-side pair device MB
+  keeps 62 mV of saturation margin at slow_hot and 125 C (dc bench table below). A mirror sized for
+  mismatch alone (4.4/4 um, i_f 85) needs about 90 mV more gate overdrive by n phi_t f(i_f) with
+  the extracted n, which is more than that margin.
+- The pair runs at i_f 2.5 (W/L = 1 at 0.5 uA), in moderate inversion, which keeps its gate
+  voltage low for the tail below it.
+
+The trim range follows from the spread of R against VGZ. MZ's simulated ZTC crossing moves from
+0.4086 V (ff) to 0.4857 V (ss) around 0.4465 V (tt), while the kit's rppd sheet moves by -10 and
++10 % (234 and 286 against 260 ohm), and the ZTC current per square barely moves. R must therefore
+change by -16.8 % (ff with high resistors) to +20.9 % (ss with low resistors). The five segments
+cover -30 to +32 % in steps of 2 %, which leaves about 9 % for mismatch and the trim's own errors.
+The test also holds the range to these corners.
+
+## First sizing from one sweep
 
 The first sweep is `benches/kit/mztc_sweep.sp` (sg13_lv_nmos, W/L = 2/4 um, one finger, tt,
 VDS = 0.6 V, -40, 27 and 125 C). Its -40 C and 125 C curves cross at VGZ = 0.4465 V and 4.78 uA,
@@ -89,17 +170,7 @@ After the 27 C trim the current lies within 1.4 % of 5.00 uA, which costs up to 
 
 ## Figures after extraction
 
-Every figure below comes from one run: `.ci/run` on a clean clone of main at commit 2a86714, on
-2026-12-24, limited to two cores, which ran `signoff run signoff/ztc_iref.toml` (signoff 1.6c) on the
-netlist that Magic extracted from the layout, with parasitic capacitance. Its verdict was
-SIGNOFF PASS, and `make check` took 374 s. The tables were written from that run's
-`spec/values.csv` and dc bench logs by `doc/figures.py`.
-
-The binding rows iref_nominal, tc_eff, line_sensitivity, mismatch, startup and area are met at
-every corner. The stretch rows iref_corners, supply_current and tc_eff_untrimmed are missed at
-the untrimmed code, where R and VGZ move apart (slow_low_res and fast_high_res), and stand in
-`signoff/pending`. The own rows startup_live and trim_repeat belong to the second review's cases 1
-and 2. The layout is 78.60 x 74.28 um (5838 um2).
+The same run as the specification table above.
 
 ### Every row at every corner
 
@@ -108,52 +179,52 @@ and 2. The layout is 78.60 x 74.28 um (5838 um2).
 | iref_nominal | typical temp=-40 | 5.04 | uA | layout |
 | iref_nominal | typical temp=27 | 5.067 | uA | layout |
 | iref_nominal | typical temp=125 | 5.072 | uA | layout |
-| tc_eff | typical | 47.38 | ppm/C | layout |
-| tc_eff | slow_hot | 59.63 | ppm/C | layout |
-| tc_eff | fast_cold | 36.47 | ppm/C | layout |
-| tc_eff | fast_hot_low | 31.2 | ppm/C | layout |
-| tc_eff | slow_low_res | 41.44 | ppm/C | layout |
-| tc_eff | fast_high_res | 101.8 | ppm/C | layout |
-| line_sensitivity | typical temp=-40 | 0.9794 | %/V | layout |
-| line_sensitivity | typical temp=27 | 0.9359 | %/V | layout |
-| line_sensitivity | typical temp=125 | 0.9098 | %/V | layout |
-| line_sensitivity | slow_hot temp=-40 | 0.8233 | %/V | layout |
-| line_sensitivity | slow_hot temp=27 | 0.792 | %/V | layout |
-| line_sensitivity | slow_hot temp=125 | 0.7239 | %/V | layout |
-| line_sensitivity | fast_cold temp=-40 | 1.114 | %/V | layout |
-| line_sensitivity | fast_cold temp=27 | 1.061 | %/V | layout |
-| line_sensitivity | fast_cold temp=125 | 1.018 | %/V | layout |
-| line_sensitivity | fast_hot_low temp=-40 | 1.114 | %/V | layout |
-| line_sensitivity | fast_hot_low temp=27 | 1.061 | %/V | layout |
-| line_sensitivity | fast_hot_low temp=125 | 1.018 | %/V | layout |
-| line_sensitivity | slow_low_res temp=-40 | 0.7265 | %/V | layout |
-| line_sensitivity | slow_low_res temp=27 | 0.6885 | %/V | layout |
-| line_sensitivity | slow_low_res temp=125 | 1.5 | %/V | layout |
-| line_sensitivity | fast_high_res temp=-40 | 1.18 | %/V | layout |
-| line_sensitivity | fast_high_res temp=27 | 1.113 | %/V | layout |
-| line_sensitivity | fast_high_res temp=125 | 1.036 | %/V | layout |
-| mismatch | typical temp=-40, sigma/mean of 100 samples | 0.00937 | 1 | layout |
-| mismatch | typical temp=27, sigma/mean of 100 samples | 0.009427 | 1 | layout |
-| mismatch | typical temp=125, sigma/mean of 100 samples | 0.0101 | 1 | layout |
-| startup | typical temp=-40 | 0.805 | us | layout |
-| startup | typical temp=27 | 0.775 | us | layout |
-| startup | typical temp=125 | 0.415 | us | layout |
-| startup | slow_hot temp=-40 | 1.305 | us | layout |
-| startup | slow_hot temp=27 | 1.145 | us | layout |
-| startup | slow_hot temp=125 | 1.045 | us | layout |
-| startup | fast_cold temp=-40 | 0.495 | us | layout |
-| startup | fast_cold temp=27 | 0.445 | us | layout |
-| startup | fast_cold temp=125 | 0.075 | us | layout |
-| startup | fast_hot_low temp=-40 | 0.795 | us | layout |
-| startup | fast_hot_low temp=27 | 0.615 | us | layout |
-| startup | fast_hot_low temp=125 | 0.165 | us | layout |
-| startup | slow_low_res temp=-40 | 0.965 | us | layout |
-| startup | slow_low_res temp=27 | 0.895 | us | layout |
-| startup | slow_low_res temp=125 | 0.925 | us | layout |
-| startup | fast_high_res temp=-40 | 0.605 | us | layout |
-| startup | fast_high_res temp=27 | 0.515 | us | layout |
-| startup | fast_high_res temp=125 | 0.105 | us | layout |
-| area | the bounding box of ztc_iref | 5838 | um2 | layout |
+| tc_eff | typical | 47.34 | ppm/C | layout |
+| tc_eff | slow_hot | 59.57 | ppm/C | layout |
+| tc_eff | fast_cold | 36.44 | ppm/C | layout |
+| tc_eff | fast_hot_low | 31.1 | ppm/C | layout |
+| tc_eff | slow_low_res | 41.52 | ppm/C | layout |
+| tc_eff | fast_high_res | 101.9 | ppm/C | layout |
+| line_sensitivity | typical temp=-40 | 0.9693 | %/V | layout |
+| line_sensitivity | typical temp=27 | 0.925 | %/V | layout |
+| line_sensitivity | typical temp=125 | 0.8958 | %/V | layout |
+| line_sensitivity | slow_hot temp=-40 | 0.8154 | %/V | layout |
+| line_sensitivity | slow_hot temp=27 | 0.7845 | %/V | layout |
+| line_sensitivity | slow_hot temp=125 | 0.7139 | %/V | layout |
+| line_sensitivity | fast_cold temp=-40 | 1.106 | %/V | layout |
+| line_sensitivity | fast_cold temp=27 | 1.047 | %/V | layout |
+| line_sensitivity | fast_cold temp=125 | 0.9983 | %/V | layout |
+| line_sensitivity | fast_hot_low temp=-40 | 1.102 | %/V | layout |
+| line_sensitivity | fast_hot_low temp=27 | 1.047 | %/V | layout |
+| line_sensitivity | fast_hot_low temp=125 | 1.001 | %/V | layout |
+| line_sensitivity | slow_low_res temp=-40 | 0.7192 | %/V | layout |
+| line_sensitivity | slow_low_res temp=27 | 0.7229 | %/V | layout |
+| line_sensitivity | slow_low_res temp=125 | 1.168 | %/V | layout |
+| line_sensitivity | fast_high_res temp=-40 | 1.169 | %/V | layout |
+| line_sensitivity | fast_high_res temp=27 | 1.102 | %/V | layout |
+| line_sensitivity | fast_high_res temp=125 | 1.022 | %/V | layout |
+| mismatch | typical temp=-40, sigma/mean of 100 samples | 0.0106 | 1 | layout |
+| mismatch | typical temp=27, sigma/mean of 100 samples | 0.01071 | 1 | layout |
+| mismatch | typical temp=125, sigma/mean of 100 samples | 0.01148 | 1 | layout |
+| startup | typical temp=-40 | 0.885 | us | layout |
+| startup | typical temp=27 | 0.855 | us | layout |
+| startup | typical temp=125 | 0.475 | us | layout |
+| startup | slow_hot temp=-40 | 1.425 | us | layout |
+| startup | slow_hot temp=27 | 1.255 | us | layout |
+| startup | slow_hot temp=125 | 1.245 | us | layout |
+| startup | fast_cold temp=-40 | 0.555 | us | layout |
+| startup | fast_cold temp=27 | 0.525 | us | layout |
+| startup | fast_cold temp=125 | 0.105 | us | layout |
+| startup | fast_hot_low temp=-40 | 0.875 | us | layout |
+| startup | fast_hot_low temp=27 | 0.715 | us | layout |
+| startup | fast_hot_low temp=125 | 0.205 | us | layout |
+| startup | slow_low_res temp=-40 | 1.045 | us | layout |
+| startup | slow_low_res temp=27 | 0.985 | us | layout |
+| startup | slow_low_res temp=125 | 1.105 | us | layout |
+| startup | fast_high_res temp=-40 | 0.725 | us | layout |
+| startup | fast_high_res temp=27 | 0.605 | us | layout |
+| startup | fast_high_res temp=125 | 0.135 | us | layout |
+| area | the bounding box of ztc_iref | 6418 | um2 | layout |
 | iref_corners | typical temp=-40 | 5.04 | uA | layout |
 | iref_corners | typical temp=27 | 5.067 | uA | layout |
 | iref_corners | typical temp=125 | 5.072 | uA | layout |
@@ -162,7 +233,7 @@ and 2. The layout is 78.60 x 74.28 um (5838 um2).
 | iref_corners | slow_hot temp=125 | 4.97 | uA | layout |
 | iref_corners | fast_cold temp=-40 | 5.212 | uA | layout |
 | iref_corners | fast_cold temp=27 | 5.236 | uA | layout |
-| iref_corners | fast_cold temp=125 | 5.247 | uA | layout |
+| iref_corners | fast_cold temp=125 | 5.248 | uA | layout |
 | iref_corners | fast_hot_low temp=-40 | 5.198 | uA | layout |
 | iref_corners | fast_hot_low temp=27 | 5.223 | uA | layout |
 | iref_corners | fast_hot_low temp=125 | 5.235 | uA | layout |
@@ -172,24 +243,24 @@ and 2. The layout is 78.60 x 74.28 um (5838 um2).
 | iref_corners | fast_high_res temp=-40 | 3.908 | uA | layout |
 | iref_corners | fast_high_res temp=27 | 3.853 | uA | layout |
 | iref_corners | fast_high_res temp=125 | 3.699 | uA | layout |
-| supply_current | typical temp=-40 | 17.62 | uA | layout |
-| supply_current | typical temp=27 | 17.71 | uA | layout |
-| supply_current | typical temp=125 | 17.76 | uA | layout |
-| supply_current | slow_hot temp=-40 | 16.95 | uA | layout |
-| supply_current | slow_hot temp=27 | 17.1 | uA | layout |
-| supply_current | slow_hot temp=125 | 17.2 | uA | layout |
-| supply_current | fast_cold temp=-40 | 18.69 | uA | layout |
-| supply_current | fast_cold temp=27 | 18.69 | uA | layout |
-| supply_current | fast_cold temp=125 | 18.69 | uA | layout |
-| supply_current | fast_hot_low temp=-40 | 18.22 | uA | layout |
-| supply_current | fast_hot_low temp=27 | 18.31 | uA | layout |
-| supply_current | fast_hot_low temp=125 | 18.38 | uA | layout |
-| supply_current | slow_low_res temp=-40 | 22.48 | uA | layout |
-| supply_current | slow_low_res temp=27 | 22.98 | uA | layout |
-| supply_current | slow_low_res temp=125 | 23.8 | uA | layout |
-| supply_current | fast_high_res temp=-40 | 14.02 | uA | layout |
-| supply_current | fast_high_res temp=27 | 13.79 | uA | layout |
-| supply_current | fast_high_res temp=125 | 13.26 | uA | layout |
+| supply_current | typical temp=-40 | 17.55 | uA | layout |
+| supply_current | typical temp=27 | 17.64 | uA | layout |
+| supply_current | typical temp=125 | 17.69 | uA | layout |
+| supply_current | slow_hot temp=-40 | 16.88 | uA | layout |
+| supply_current | slow_hot temp=27 | 17.03 | uA | layout |
+| supply_current | slow_hot temp=125 | 17.14 | uA | layout |
+| supply_current | fast_cold temp=-40 | 18.6 | uA | layout |
+| supply_current | fast_cold temp=27 | 18.61 | uA | layout |
+| supply_current | fast_cold temp=125 | 18.62 | uA | layout |
+| supply_current | fast_hot_low temp=-40 | 18.14 | uA | layout |
+| supply_current | fast_hot_low temp=27 | 18.23 | uA | layout |
+| supply_current | fast_hot_low temp=125 | 18.3 | uA | layout |
+| supply_current | slow_low_res temp=-40 | 22.39 | uA | layout |
+| supply_current | slow_low_res temp=27 | 22.89 | uA | layout |
+| supply_current | slow_low_res temp=125 | 23.72 | uA | layout |
+| supply_current | fast_high_res temp=-40 | 13.95 | uA | layout |
+| supply_current | fast_high_res temp=27 | 13.73 | uA | layout |
+| supply_current | fast_high_res temp=125 | 13.21 | uA | layout |
 | startup_slow_ramp | typical temp=-40 | 0 | us | layout |
 | startup_slow_ramp | typical temp=27 | 0 | us | layout |
 | startup_slow_ramp | typical temp=125 | 0 | us | layout |
@@ -208,11 +279,11 @@ and 2. The layout is 78.60 x 74.28 um (5838 um2).
 | startup_slow_ramp | fast_high_res temp=-40 | 0 | us | layout |
 | startup_slow_ramp | fast_high_res temp=27 | 0 | us | layout |
 | startup_slow_ramp | fast_high_res temp=125 | 0 | us | layout |
-| tc_eff_untrimmed | typical | 47.38 | ppm/C | layout |
-| tc_eff_untrimmed | slow_hot | 59.62 | ppm/C | layout |
-| tc_eff_untrimmed | fast_cold | 44.52 | ppm/C | layout |
-| tc_eff_untrimmed | fast_hot_low | 45.72 | ppm/C | layout |
-| tc_eff_untrimmed | slow_low_res | 331.3 | ppm/C | layout |
+| tc_eff_untrimmed | typical | 47.34 | ppm/C | layout |
+| tc_eff_untrimmed | slow_hot | 59.57 | ppm/C | layout |
+| tc_eff_untrimmed | fast_cold | 44.53 | ppm/C | layout |
+| tc_eff_untrimmed | fast_hot_low | 45.78 | ppm/C | layout |
+| tc_eff_untrimmed | slow_low_res | 331.1 | ppm/C | layout |
 | tc_eff_untrimmed | fast_high_res | 329.5 | ppm/C | layout |
 | startup_live | typical temp=-40 | 1 | 1 | layout |
 | startup_live | typical temp=27 | 1 | 1 | layout |
@@ -250,19 +321,19 @@ and 2. The layout is 78.60 x 74.28 um (5838 um2).
 | startup_slow_live | fast_high_res temp=-40 | 1 | 1 | layout |
 | startup_slow_live | fast_high_res temp=27 | 1 | 1 | layout |
 | startup_slow_live | fast_high_res temp=125 | 1 | 1 | layout |
-| trim_repeat | typical | 3.594 | ppm | layout |
-| trim_repeat | slow_hot | 0.5244 | ppm | layout |
-| trim_repeat | fast_cold | 0.4547 | ppm | layout |
-| trim_repeat | fast_hot_low | 0.8781 | ppm | layout |
-| trim_repeat | slow_low_res | 1.413 | ppm | layout |
-| trim_repeat | fast_high_res | 0.6808 | ppm | layout |
+| trim_repeat | typical | 0.6875 | ppm | layout |
+| trim_repeat | slow_hot | 0.3499 | ppm | layout |
+| trim_repeat | fast_cold | 0.1347 | ppm | layout |
+| trim_repeat | fast_hot_low | 0.8922 | ppm | layout |
+| trim_repeat | slow_low_res | 0.3405 | ppm | layout |
+| trim_repeat | fast_high_res | 0.3473 | ppm | layout |
 
 ### Mismatch samples
 
 | row | where | samples | least | greatest |
 |---|---|---|---|---|
-| tc_eff_mismatch | typical | 30 | 21.12 | 68.65 |
-| trim_repeat_mismatch | typical | 30 | 0.1326 | 4.512 |
+| tc_eff_mismatch | typical | 30 | 21.11 | 73.26 |
+| trim_repeat_mismatch | typical | 30 | 0.07195 | 1.491 |
 
 ### OTA gain and saturation margins (dc bench, code 16)
 
@@ -272,22 +343,21 @@ from the cell's nodes.
 
 | where | ota_gain_db | sat_tail_mv | sat_pair_mv | sat_load_mv | sat_mirror_mv | sat_out_mv |
 |---|---|---|---|---|---|---|
-| fast_cold_temp_-40 | 57.33 | 60.82 | 512.8 | 354.5 | 709.2 | 523.8 |
-| fast_cold_temp_125 | 59.17 | 88.51 | 384.2 | 240.5 | 628.8 | 446.9 |
-| fast_cold_temp_27 | 58.76 | 70.18 | 455.8 | 315.7 | 675.5 | 491.1 |
-| fast_high_res_temp_-40 | 56.55 | 49.18 | 441.8 | 342.7 | 635.5 | 423.4 |
-| fast_high_res_temp_125 | 57 | 66.59 | 349 | 218.9 | 591.1 | 356.2 |
-| fast_high_res_temp_27 | 58.09 | 55.27 | 396.6 | 300.9 | 613.8 | 394.4 |
-| fast_hot_low_temp_-40 | 54.58 | 56.72 | 275.2 | 355.2 | 468.9 | 283.4 |
-| fast_hot_low_temp_125 | 56.6 | 82.42 | 147.9 | 241.2 | 388.6 | 206.6 |
-| fast_hot_low_temp_27 | 55.99 | 65.26 | 218.8 | 316.4 | 435.2 | 250.8 |
-| slow_hot_temp_-40 | 53.47 | 61.15 | 181.6 | 452.4 | 397 | 285.3 |
-| slow_hot_temp_125 | 56.55 | 86.37 | 48.7 | 340.8 | 313.1 | 204.1 |
-| slow_hot_temp_27 | 55.06 | 69.4 | 122.8 | 414.5 | 361.5 | 250.7 |
-| slow_low_res_temp_-40 | 54.4 | 74.34 | 247.1 | 464.9 | 465.6 | 383.5 |
-| slow_low_res_temp_125 | 57.4 | 110.2 | 74.82 | 362.4 | 342.2 | 290.6 |
-| slow_low_res_temp_27 | 55.74 | 86.18 | 174.9 | 429.8 | 416.6 | 344.5 |
-| typical_temp_-40 | 55.42 | 61.27 | 346.4 | 404.5 | 554.4 | 404.6 |
-| typical_temp_125 | 59.33 | 87.87 | 216.6 | 291.4 | 473.4 | 326.1 |
-| typical_temp_27 | 56.89 | 70.11 | 288.8 | 366 | 520.2 | 371.2 |
-
+| fast_cold_temp_-40 | 57.43 | 55.81 | 523.1 | 353.1 | 711.1 | 525.6 |
+| fast_cold_temp_125 | 59.21 | 84.3 | 394.9 | 238.5 | 631 | 449.1 |
+| fast_cold_temp_27 | 58.89 | 65.5 | 466.2 | 314 | 677.5 | 493.1 |
+| fast_high_res_temp_-40 | 56.64 | 44.16 | 451.5 | 341.3 | 637.1 | 425 |
+| fast_high_res_temp_125 | 56.94 | 62.27 | 359.1 | 217 | 592.9 | 358 |
+| fast_high_res_temp_27 | 58.2 | 50.55 | 406.4 | 299.3 | 615.4 | 396 |
+| fast_hot_low_temp_-40 | 54.71 | 51.8 | 285.4 | 353.8 | 470.8 | 285.3 |
+| fast_hot_low_temp_125 | 56.66 | 78.32 | 158.6 | 239.2 | 390.7 | 208.7 |
+| fast_hot_low_temp_27 | 56.15 | 60.67 | 229.2 | 314.8 | 437.2 | 252.8 |
+| slow_hot_temp_-40 | 53.42 | 52.46 | 194.5 | 451.5 | 398.7 | 287.1 |
+| slow_hot_temp_125 | 57.14 | 78.52 | 62.15 | 339.3 | 315.2 | 206.2 |
+| slow_hot_temp_27 | 55.04 | 61.05 | 135.9 | 413.3 | 363.5 | 252.6 |
+| slow_low_res_temp_-40 | 54.46 | 65.66 | 260.5 | 463.9 | 467.6 | 385.5 |
+| slow_low_res_temp_125 | 57.75 | 102.4 | 89.05 | 360.8 | 344.7 | 293.2 |
+| slow_low_res_temp_27 | 55.82 | 77.87 | 188.6 | 428.6 | 418.9 | 346.8 |
+| typical_temp_-40 | 55.49 | 54.35 | 357.9 | 403.3 | 556.2 | 406.4 |
+| typical_temp_125 | 59.44 | 81.77 | 228.6 | 289.7 | 475.5 | 328.2 |
+| typical_temp_27 | 56.95 | 63.52 | 300.5 | 364.6 | 522.1 | 373.2 |
