@@ -41,14 +41,16 @@ def summary_table(values):
 
 
 def rows_table(values):
-    by_row = defaultdict(list)
+    specs = {row["name"]: row for path in LIMITS for row in tomllib.loads(path.read_text()).get("spec", [])}
+    lines = ["| row | where | figure | unit | limit | margin | netlist |", "|---|---|---|---|---|---|---|"]
     for record in values:
-        if not is_sample(record):
-            by_row[record["row"]].append(record)
-    lines = ["| row | where | figure | unit | netlist |", "|---|---|---|---|---|"]
-    for row, records in by_row.items():
-        for record in records:
-            lines.append(f"| {row} | {record['where']} | {float(record['value']):.4g} | {record['unit']} | {record['netlist']} |")
+        if is_sample(record):
+            continue
+        row = specs[record["row"]]
+        value = float(record["value"])
+        bounds = " and ".join(f"{side} {row[side]:g}" for side in ("min", "max") if side in row)
+        lines.append(f"| {record['row']} | {record['where']} | {value:.4g} | {record['unit']} | {bounds} | "
+                     f"{margin(row, value):.4g} | {record['netlist']} |")
     return lines
 
 

@@ -174,159 +174,159 @@ The same run as the specification table above.
 
 ### Every row at every corner
 
-| row | where | figure | unit | netlist |
-|---|---|---|---|---|
-| iref_nominal | typical temp=-40 | 5.04 | uA | layout |
-| iref_nominal | typical temp=27 | 5.067 | uA | layout |
-| iref_nominal | typical temp=125 | 5.072 | uA | layout |
-| tc_eff | typical | 47.34 | ppm/C | layout |
-| tc_eff | slow_hot | 59.57 | ppm/C | layout |
-| tc_eff | fast_cold | 36.44 | ppm/C | layout |
-| tc_eff | fast_hot_low | 31.1 | ppm/C | layout |
-| tc_eff | slow_low_res | 41.52 | ppm/C | layout |
-| tc_eff | fast_high_res | 101.9 | ppm/C | layout |
-| line_sensitivity | typical temp=-40 | 0.9693 | %/V | layout |
-| line_sensitivity | typical temp=27 | 0.925 | %/V | layout |
-| line_sensitivity | typical temp=125 | 0.8958 | %/V | layout |
-| line_sensitivity | slow_hot temp=-40 | 0.8154 | %/V | layout |
-| line_sensitivity | slow_hot temp=27 | 0.7845 | %/V | layout |
-| line_sensitivity | slow_hot temp=125 | 0.7139 | %/V | layout |
-| line_sensitivity | fast_cold temp=-40 | 1.106 | %/V | layout |
-| line_sensitivity | fast_cold temp=27 | 1.047 | %/V | layout |
-| line_sensitivity | fast_cold temp=125 | 0.9983 | %/V | layout |
-| line_sensitivity | fast_hot_low temp=-40 | 1.102 | %/V | layout |
-| line_sensitivity | fast_hot_low temp=27 | 1.047 | %/V | layout |
-| line_sensitivity | fast_hot_low temp=125 | 1.001 | %/V | layout |
-| line_sensitivity | slow_low_res temp=-40 | 0.7192 | %/V | layout |
-| line_sensitivity | slow_low_res temp=27 | 0.7229 | %/V | layout |
-| line_sensitivity | slow_low_res temp=125 | 1.168 | %/V | layout |
-| line_sensitivity | fast_high_res temp=-40 | 1.169 | %/V | layout |
-| line_sensitivity | fast_high_res temp=27 | 1.102 | %/V | layout |
-| line_sensitivity | fast_high_res temp=125 | 1.022 | %/V | layout |
-| mismatch | typical temp=-40, sigma/mean of 100 samples | 0.0106 | 1 | layout |
-| mismatch | typical temp=27, sigma/mean of 100 samples | 0.01071 | 1 | layout |
-| mismatch | typical temp=125, sigma/mean of 100 samples | 0.01148 | 1 | layout |
-| startup | typical temp=-40 | 0.885 | us | layout |
-| startup | typical temp=27 | 0.855 | us | layout |
-| startup | typical temp=125 | 0.475 | us | layout |
-| startup | slow_hot temp=-40 | 1.425 | us | layout |
-| startup | slow_hot temp=27 | 1.255 | us | layout |
-| startup | slow_hot temp=125 | 1.245 | us | layout |
-| startup | fast_cold temp=-40 | 0.555 | us | layout |
-| startup | fast_cold temp=27 | 0.525 | us | layout |
-| startup | fast_cold temp=125 | 0.105 | us | layout |
-| startup | fast_hot_low temp=-40 | 0.875 | us | layout |
-| startup | fast_hot_low temp=27 | 0.715 | us | layout |
-| startup | fast_hot_low temp=125 | 0.205 | us | layout |
-| startup | slow_low_res temp=-40 | 1.045 | us | layout |
-| startup | slow_low_res temp=27 | 0.985 | us | layout |
-| startup | slow_low_res temp=125 | 1.105 | us | layout |
-| startup | fast_high_res temp=-40 | 0.725 | us | layout |
-| startup | fast_high_res temp=27 | 0.605 | us | layout |
-| startup | fast_high_res temp=125 | 0.135 | us | layout |
-| area | the bounding box of ztc_iref | 6418 | um2 | layout |
-| iref_corners | typical temp=-40 | 5.04 | uA | layout |
-| iref_corners | typical temp=27 | 5.067 | uA | layout |
-| iref_corners | typical temp=125 | 5.072 | uA | layout |
-| iref_corners | slow_hot temp=-40 | 4.927 | uA | layout |
-| iref_corners | slow_hot temp=27 | 4.958 | uA | layout |
-| iref_corners | slow_hot temp=125 | 4.97 | uA | layout |
-| iref_corners | fast_cold temp=-40 | 5.212 | uA | layout |
-| iref_corners | fast_cold temp=27 | 5.236 | uA | layout |
-| iref_corners | fast_cold temp=125 | 5.248 | uA | layout |
-| iref_corners | fast_hot_low temp=-40 | 5.198 | uA | layout |
-| iref_corners | fast_hot_low temp=27 | 5.223 | uA | layout |
-| iref_corners | fast_hot_low temp=125 | 5.235 | uA | layout |
-| iref_corners | slow_low_res temp=-40 | 6.521 | uA | layout |
-| iref_corners | slow_low_res temp=27 | 6.659 | uA | layout |
-| iref_corners | slow_low_res temp=125 | 6.885 | uA | layout |
-| iref_corners | fast_high_res temp=-40 | 3.908 | uA | layout |
-| iref_corners | fast_high_res temp=27 | 3.853 | uA | layout |
-| iref_corners | fast_high_res temp=125 | 3.699 | uA | layout |
-| supply_current | typical temp=-40 | 17.55 | uA | layout |
-| supply_current | typical temp=27 | 17.64 | uA | layout |
-| supply_current | typical temp=125 | 17.69 | uA | layout |
-| supply_current | slow_hot temp=-40 | 16.88 | uA | layout |
-| supply_current | slow_hot temp=27 | 17.03 | uA | layout |
-| supply_current | slow_hot temp=125 | 17.14 | uA | layout |
-| supply_current | fast_cold temp=-40 | 18.6 | uA | layout |
-| supply_current | fast_cold temp=27 | 18.61 | uA | layout |
-| supply_current | fast_cold temp=125 | 18.62 | uA | layout |
-| supply_current | fast_hot_low temp=-40 | 18.14 | uA | layout |
-| supply_current | fast_hot_low temp=27 | 18.23 | uA | layout |
-| supply_current | fast_hot_low temp=125 | 18.3 | uA | layout |
-| supply_current | slow_low_res temp=-40 | 22.39 | uA | layout |
-| supply_current | slow_low_res temp=27 | 22.89 | uA | layout |
-| supply_current | slow_low_res temp=125 | 23.72 | uA | layout |
-| supply_current | fast_high_res temp=-40 | 13.95 | uA | layout |
-| supply_current | fast_high_res temp=27 | 13.73 | uA | layout |
-| supply_current | fast_high_res temp=125 | 13.21 | uA | layout |
-| startup_slow_ramp | typical temp=-40 | 0 | us | layout |
-| startup_slow_ramp | typical temp=27 | 0 | us | layout |
-| startup_slow_ramp | typical temp=125 | 0 | us | layout |
-| startup_slow_ramp | slow_hot temp=-40 | 0 | us | layout |
-| startup_slow_ramp | slow_hot temp=27 | 0 | us | layout |
-| startup_slow_ramp | slow_hot temp=125 | 0 | us | layout |
-| startup_slow_ramp | fast_cold temp=-40 | 0 | us | layout |
-| startup_slow_ramp | fast_cold temp=27 | 0 | us | layout |
-| startup_slow_ramp | fast_cold temp=125 | 0 | us | layout |
-| startup_slow_ramp | fast_hot_low temp=-40 | 0 | us | layout |
-| startup_slow_ramp | fast_hot_low temp=27 | 0 | us | layout |
-| startup_slow_ramp | fast_hot_low temp=125 | 0 | us | layout |
-| startup_slow_ramp | slow_low_res temp=-40 | 0 | us | layout |
-| startup_slow_ramp | slow_low_res temp=27 | 0 | us | layout |
-| startup_slow_ramp | slow_low_res temp=125 | 0 | us | layout |
-| startup_slow_ramp | fast_high_res temp=-40 | 0 | us | layout |
-| startup_slow_ramp | fast_high_res temp=27 | 0 | us | layout |
-| startup_slow_ramp | fast_high_res temp=125 | 0 | us | layout |
-| tc_eff_untrimmed | typical | 47.34 | ppm/C | layout |
-| tc_eff_untrimmed | slow_hot | 59.57 | ppm/C | layout |
-| tc_eff_untrimmed | fast_cold | 44.53 | ppm/C | layout |
-| tc_eff_untrimmed | fast_hot_low | 45.78 | ppm/C | layout |
-| tc_eff_untrimmed | slow_low_res | 331.1 | ppm/C | layout |
-| tc_eff_untrimmed | fast_high_res | 329.5 | ppm/C | layout |
-| startup_live | typical temp=-40 | 1 | 1 | layout |
-| startup_live | typical temp=27 | 1 | 1 | layout |
-| startup_live | typical temp=125 | 1 | 1 | layout |
-| startup_live | slow_hot temp=-40 | 1 | 1 | layout |
-| startup_live | slow_hot temp=27 | 1 | 1 | layout |
-| startup_live | slow_hot temp=125 | 1 | 1 | layout |
-| startup_live | fast_cold temp=-40 | 1 | 1 | layout |
-| startup_live | fast_cold temp=27 | 1 | 1 | layout |
-| startup_live | fast_cold temp=125 | 1 | 1 | layout |
-| startup_live | fast_hot_low temp=-40 | 1 | 1 | layout |
-| startup_live | fast_hot_low temp=27 | 1 | 1 | layout |
-| startup_live | fast_hot_low temp=125 | 1 | 1 | layout |
-| startup_live | slow_low_res temp=-40 | 1 | 1 | layout |
-| startup_live | slow_low_res temp=27 | 1 | 1 | layout |
-| startup_live | slow_low_res temp=125 | 1 | 1 | layout |
-| startup_live | fast_high_res temp=-40 | 1 | 1 | layout |
-| startup_live | fast_high_res temp=27 | 1 | 1 | layout |
-| startup_live | fast_high_res temp=125 | 1 | 1 | layout |
-| startup_slow_live | typical temp=-40 | 1 | 1 | layout |
-| startup_slow_live | typical temp=27 | 1 | 1 | layout |
-| startup_slow_live | typical temp=125 | 1 | 1 | layout |
-| startup_slow_live | slow_hot temp=-40 | 1 | 1 | layout |
-| startup_slow_live | slow_hot temp=27 | 1 | 1 | layout |
-| startup_slow_live | slow_hot temp=125 | 1 | 1 | layout |
-| startup_slow_live | fast_cold temp=-40 | 1 | 1 | layout |
-| startup_slow_live | fast_cold temp=27 | 1 | 1 | layout |
-| startup_slow_live | fast_cold temp=125 | 1 | 1 | layout |
-| startup_slow_live | fast_hot_low temp=-40 | 1 | 1 | layout |
-| startup_slow_live | fast_hot_low temp=27 | 1 | 1 | layout |
-| startup_slow_live | fast_hot_low temp=125 | 1 | 1 | layout |
-| startup_slow_live | slow_low_res temp=-40 | 1 | 1 | layout |
-| startup_slow_live | slow_low_res temp=27 | 1 | 1 | layout |
-| startup_slow_live | slow_low_res temp=125 | 1 | 1 | layout |
-| startup_slow_live | fast_high_res temp=-40 | 1 | 1 | layout |
-| startup_slow_live | fast_high_res temp=27 | 1 | 1 | layout |
-| startup_slow_live | fast_high_res temp=125 | 1 | 1 | layout |
-| trim_repeat | typical | 0.6875 | ppm | layout |
-| trim_repeat | slow_hot | 0.3499 | ppm | layout |
-| trim_repeat | fast_cold | 0.1347 | ppm | layout |
-| trim_repeat | fast_hot_low | 0.8922 | ppm | layout |
-| trim_repeat | slow_low_res | 0.3405 | ppm | layout |
-| trim_repeat | fast_high_res | 0.3473 | ppm | layout |
+| row | where | figure | unit | limit | margin | netlist |
+|---|---|---|---|---|---|---|
+| iref_nominal | typical temp=-40 | 5.04 | uA | min 4.5 and max 5.5 | 0.4596 | layout |
+| iref_nominal | typical temp=27 | 5.067 | uA | min 4.5 and max 5.5 | 0.433 | layout |
+| iref_nominal | typical temp=125 | 5.072 | uA | min 4.5 and max 5.5 | 0.4276 | layout |
+| tc_eff | typical | 47.34 | ppm/C | max 150 | 102.7 | layout |
+| tc_eff | slow_hot | 59.57 | ppm/C | max 150 | 90.43 | layout |
+| tc_eff | fast_cold | 36.44 | ppm/C | max 150 | 113.6 | layout |
+| tc_eff | fast_hot_low | 31.1 | ppm/C | max 150 | 118.9 | layout |
+| tc_eff | slow_low_res | 41.52 | ppm/C | max 150 | 108.5 | layout |
+| tc_eff | fast_high_res | 101.9 | ppm/C | max 150 | 48.12 | layout |
+| line_sensitivity | typical temp=-40 | 0.9693 | %/V | max 3 | 2.031 | layout |
+| line_sensitivity | typical temp=27 | 0.925 | %/V | max 3 | 2.075 | layout |
+| line_sensitivity | typical temp=125 | 0.8958 | %/V | max 3 | 2.104 | layout |
+| line_sensitivity | slow_hot temp=-40 | 0.8154 | %/V | max 3 | 2.185 | layout |
+| line_sensitivity | slow_hot temp=27 | 0.7845 | %/V | max 3 | 2.216 | layout |
+| line_sensitivity | slow_hot temp=125 | 0.7139 | %/V | max 3 | 2.286 | layout |
+| line_sensitivity | fast_cold temp=-40 | 1.106 | %/V | max 3 | 1.894 | layout |
+| line_sensitivity | fast_cold temp=27 | 1.047 | %/V | max 3 | 1.953 | layout |
+| line_sensitivity | fast_cold temp=125 | 0.9983 | %/V | max 3 | 2.002 | layout |
+| line_sensitivity | fast_hot_low temp=-40 | 1.102 | %/V | max 3 | 1.898 | layout |
+| line_sensitivity | fast_hot_low temp=27 | 1.047 | %/V | max 3 | 1.953 | layout |
+| line_sensitivity | fast_hot_low temp=125 | 1.001 | %/V | max 3 | 1.999 | layout |
+| line_sensitivity | slow_low_res temp=-40 | 0.7192 | %/V | max 3 | 2.281 | layout |
+| line_sensitivity | slow_low_res temp=27 | 0.7229 | %/V | max 3 | 2.277 | layout |
+| line_sensitivity | slow_low_res temp=125 | 1.168 | %/V | max 3 | 1.832 | layout |
+| line_sensitivity | fast_high_res temp=-40 | 1.169 | %/V | max 3 | 1.831 | layout |
+| line_sensitivity | fast_high_res temp=27 | 1.102 | %/V | max 3 | 1.898 | layout |
+| line_sensitivity | fast_high_res temp=125 | 1.022 | %/V | max 3 | 1.978 | layout |
+| mismatch | typical temp=-40, sigma/mean of 100 samples | 0.0106 | 1 | max 0.03 | 0.0194 | layout |
+| mismatch | typical temp=27, sigma/mean of 100 samples | 0.01071 | 1 | max 0.03 | 0.01929 | layout |
+| mismatch | typical temp=125, sigma/mean of 100 samples | 0.01148 | 1 | max 0.03 | 0.01852 | layout |
+| startup | typical temp=-40 | 0.885 | us | max 20 | 19.11 | layout |
+| startup | typical temp=27 | 0.855 | us | max 20 | 19.14 | layout |
+| startup | typical temp=125 | 0.475 | us | max 20 | 19.52 | layout |
+| startup | slow_hot temp=-40 | 1.425 | us | max 20 | 18.57 | layout |
+| startup | slow_hot temp=27 | 1.255 | us | max 20 | 18.75 | layout |
+| startup | slow_hot temp=125 | 1.245 | us | max 20 | 18.75 | layout |
+| startup | fast_cold temp=-40 | 0.555 | us | max 20 | 19.45 | layout |
+| startup | fast_cold temp=27 | 0.525 | us | max 20 | 19.48 | layout |
+| startup | fast_cold temp=125 | 0.105 | us | max 20 | 19.89 | layout |
+| startup | fast_hot_low temp=-40 | 0.875 | us | max 20 | 19.12 | layout |
+| startup | fast_hot_low temp=27 | 0.715 | us | max 20 | 19.29 | layout |
+| startup | fast_hot_low temp=125 | 0.205 | us | max 20 | 19.8 | layout |
+| startup | slow_low_res temp=-40 | 1.045 | us | max 20 | 18.95 | layout |
+| startup | slow_low_res temp=27 | 0.985 | us | max 20 | 19.02 | layout |
+| startup | slow_low_res temp=125 | 1.105 | us | max 20 | 18.89 | layout |
+| startup | fast_high_res temp=-40 | 0.725 | us | max 20 | 19.27 | layout |
+| startup | fast_high_res temp=27 | 0.605 | us | max 20 | 19.39 | layout |
+| startup | fast_high_res temp=125 | 0.135 | us | max 20 | 19.86 | layout |
+| area | the bounding box of ztc_iref | 6418 | um2 | max 20000 | 1.358e+04 | layout |
+| iref_corners | typical temp=-40 | 5.04 | uA | min 4.5 and max 5.5 | 0.4596 | layout |
+| iref_corners | typical temp=27 | 5.067 | uA | min 4.5 and max 5.5 | 0.433 | layout |
+| iref_corners | typical temp=125 | 5.072 | uA | min 4.5 and max 5.5 | 0.4276 | layout |
+| iref_corners | slow_hot temp=-40 | 4.927 | uA | min 4.5 and max 5.5 | 0.4268 | layout |
+| iref_corners | slow_hot temp=27 | 4.958 | uA | min 4.5 and max 5.5 | 0.4584 | layout |
+| iref_corners | slow_hot temp=125 | 4.97 | uA | min 4.5 and max 5.5 | 0.47 | layout |
+| iref_corners | fast_cold temp=-40 | 5.212 | uA | min 4.5 and max 5.5 | 0.2883 | layout |
+| iref_corners | fast_cold temp=27 | 5.236 | uA | min 4.5 and max 5.5 | 0.2638 | layout |
+| iref_corners | fast_cold temp=125 | 5.248 | uA | min 4.5 and max 5.5 | 0.2525 | layout |
+| iref_corners | fast_hot_low temp=-40 | 5.198 | uA | min 4.5 and max 5.5 | 0.3021 | layout |
+| iref_corners | fast_hot_low temp=27 | 5.223 | uA | min 4.5 and max 5.5 | 0.277 | layout |
+| iref_corners | fast_hot_low temp=125 | 5.235 | uA | min 4.5 and max 5.5 | 0.2651 | layout |
+| iref_corners | slow_low_res temp=-40 | 6.521 | uA | min 4.5 and max 5.5 | -1.021 | layout |
+| iref_corners | slow_low_res temp=27 | 6.659 | uA | min 4.5 and max 5.5 | -1.159 | layout |
+| iref_corners | slow_low_res temp=125 | 6.885 | uA | min 4.5 and max 5.5 | -1.385 | layout |
+| iref_corners | fast_high_res temp=-40 | 3.908 | uA | min 4.5 and max 5.5 | -0.5918 | layout |
+| iref_corners | fast_high_res temp=27 | 3.853 | uA | min 4.5 and max 5.5 | -0.6468 | layout |
+| iref_corners | fast_high_res temp=125 | 3.699 | uA | min 4.5 and max 5.5 | -0.8013 | layout |
+| supply_current | typical temp=-40 | 17.55 | uA | max 20 | 2.45 | layout |
+| supply_current | typical temp=27 | 17.64 | uA | max 20 | 2.359 | layout |
+| supply_current | typical temp=125 | 17.69 | uA | max 20 | 2.307 | layout |
+| supply_current | slow_hot temp=-40 | 16.88 | uA | max 20 | 3.116 | layout |
+| supply_current | slow_hot temp=27 | 17.03 | uA | max 20 | 2.967 | layout |
+| supply_current | slow_hot temp=125 | 17.14 | uA | max 20 | 2.86 | layout |
+| supply_current | fast_cold temp=-40 | 18.6 | uA | max 20 | 1.396 | layout |
+| supply_current | fast_cold temp=27 | 18.61 | uA | max 20 | 1.39 | layout |
+| supply_current | fast_cold temp=125 | 18.62 | uA | max 20 | 1.385 | layout |
+| supply_current | fast_hot_low temp=-40 | 18.14 | uA | max 20 | 1.862 | layout |
+| supply_current | fast_hot_low temp=27 | 18.23 | uA | max 20 | 1.774 | layout |
+| supply_current | fast_hot_low temp=125 | 18.3 | uA | max 20 | 1.695 | layout |
+| supply_current | slow_low_res temp=-40 | 22.39 | uA | max 20 | -2.391 | layout |
+| supply_current | slow_low_res temp=27 | 22.89 | uA | max 20 | -2.892 | layout |
+| supply_current | slow_low_res temp=125 | 23.72 | uA | max 20 | -3.721 | layout |
+| supply_current | fast_high_res temp=-40 | 13.95 | uA | max 20 | 6.049 | layout |
+| supply_current | fast_high_res temp=27 | 13.73 | uA | max 20 | 6.274 | layout |
+| supply_current | fast_high_res temp=125 | 13.21 | uA | max 20 | 6.791 | layout |
+| startup_slow_ramp | typical temp=-40 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | typical temp=27 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | typical temp=125 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | slow_hot temp=-40 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | slow_hot temp=27 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | slow_hot temp=125 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | fast_cold temp=-40 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | fast_cold temp=27 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | fast_cold temp=125 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | fast_hot_low temp=-40 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | fast_hot_low temp=27 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | fast_hot_low temp=125 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | slow_low_res temp=-40 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | slow_low_res temp=27 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | slow_low_res temp=125 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | fast_high_res temp=-40 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | fast_high_res temp=27 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp | fast_high_res temp=125 | 0 | us | max 20 | 20 | layout |
+| tc_eff_untrimmed | typical | 47.34 | ppm/C | max 150 | 102.7 | layout |
+| tc_eff_untrimmed | slow_hot | 59.57 | ppm/C | max 150 | 90.43 | layout |
+| tc_eff_untrimmed | fast_cold | 44.53 | ppm/C | max 150 | 105.5 | layout |
+| tc_eff_untrimmed | fast_hot_low | 45.78 | ppm/C | max 150 | 104.2 | layout |
+| tc_eff_untrimmed | slow_low_res | 331.1 | ppm/C | max 150 | -181.1 | layout |
+| tc_eff_untrimmed | fast_high_res | 329.5 | ppm/C | max 150 | -179.5 | layout |
+| startup_live | typical temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | typical temp=27 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | typical temp=125 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | slow_hot temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | slow_hot temp=27 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | slow_hot temp=125 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | fast_cold temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | fast_cold temp=27 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | fast_cold temp=125 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | fast_hot_low temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | fast_hot_low temp=27 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | fast_hot_low temp=125 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | slow_low_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | slow_low_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | slow_low_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | fast_high_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | fast_high_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| startup_live | fast_high_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | typical temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | typical temp=27 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | typical temp=125 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | slow_hot temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | slow_hot temp=27 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | slow_hot temp=125 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | fast_cold temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | fast_cold temp=27 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | fast_cold temp=125 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | fast_hot_low temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | fast_hot_low temp=27 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | fast_hot_low temp=125 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | slow_low_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | slow_low_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | slow_low_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | fast_high_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | fast_high_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| startup_slow_live | fast_high_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| trim_repeat | typical | 0.6875 | ppm | max 100 | 99.31 | layout |
+| trim_repeat | slow_hot | 0.3499 | ppm | max 100 | 99.65 | layout |
+| trim_repeat | fast_cold | 0.1347 | ppm | max 100 | 99.87 | layout |
+| trim_repeat | fast_hot_low | 0.8922 | ppm | max 100 | 99.11 | layout |
+| trim_repeat | slow_low_res | 0.3405 | ppm | max 100 | 99.66 | layout |
+| trim_repeat | fast_high_res | 0.3473 | ppm | max 100 | 99.65 | layout |
 
 ### Mismatch samples
 
