@@ -5,8 +5,8 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/ztc_iref")
-LIMITS = [Path("signoff/ztc_iref.limits.toml"), Path("signoff/ztc_iref.toml")]
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = [ROOT / "signoff" / "ztc_iref.limits.toml", ROOT / "signoff" / "ztc_iref.toml"]
 DC_FIGURES = ["ota_gain_db", "sat_tail_mv", "sat_pair_mv", "sat_load_mv", "sat_mirror_mv", "sat_out_mv"]
 
 
@@ -24,13 +24,16 @@ def margin(row, value):
     return min(sides)
 
 
-def summary_table(values):
-    specs = [row for path in LIMITS for row in tomllib.loads(path.read_text()).get("spec", [])]
+def read_specs(paths=LIMITS):
+    return [row for path in paths for row in tomllib.loads(Path(path).read_text()).get("spec", [])]
+
+
+def summary_table(values, specs):
     lines = ["| row | limit | worst | unit | margin | where | status |", "|---|---|---|---|---|---|---|"]
     for row in specs:
         records = [record for record in values if record["row"] == row["name"]]
         if not records:
-            raise SystemExit(f"{RUN}: no value of row {row['name']}")
+            raise SystemExit(f"no value of row {row['name']}")
         worst = min(records, key=lambda record: margin(row, float(record["value"])))
         value = float(worst["value"])
         bounds = " and ".join(f"{side} {row[side]:g}" for side in ("min", "max") if side in row)
@@ -40,8 +43,8 @@ def summary_table(values):
     return lines
 
 
-def rows_table(values):
-    specs = {row["name"]: row for path in LIMITS for row in tomllib.loads(path.read_text()).get("spec", [])}
+def rows_table(values, specs):
+    specs = {row["name"]: row for row in specs}
     lines = ["| row | where | figure | unit | limit | margin | netlist |", "|---|---|---|---|---|---|---|"]
     for record in values:
         if is_sample(record):
@@ -65,9 +68,9 @@ def samples_table(values):
     return lines
 
 
-def dc_table():
+def dc_table(run):
     lines = ["| where | " + " | ".join(DC_FIGURES) + " |", "|---" * (len(DC_FIGURES) + 1) + "|"]
-    for folder in sorted((RUN / "spec" / "dc").iterdir()):
+    for folder in sorted((run / "spec" / "dc").iterdir()):
         if "_sample_" in folder.name or not (folder / "run.log").is_file():
             continue
         printed = dict(re.findall(r"^(\w+) = (\S+)$", (folder / "run.log").read_text(), re.M))
@@ -78,8 +81,14 @@ def dc_table():
     return lines
 
 
-values = list(csv.DictReader((RUN / "spec" / "values.csv").open()))
-if not values:
-    raise SystemExit(f"{RUN}: no values")
-for block in (summary_table(values), rows_table(values), samples_table(values), dc_table()):
-    print("\n".join(block) + "\n")
+def main(run):
+    values = list(csv.DictReader((run / "spec" / "values.csv").open()))
+    if not values:
+        raise SystemExit(f"{run}: no values")
+    specs = read_specs()
+    for block in (summary_table(values, specs), rows_table(values, specs), samples_table(values), dc_table(run)):
+        print("\n".join(block) + "\n")
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/ztc_iref"))
