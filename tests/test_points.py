@@ -2,6 +2,8 @@ import pytest
 
 from ztc import ZtcError, characterise, extract, kit, points
 
+from misses import judge
+
 TOLERANCE_V = 0.010  # fixed before the first run
 
 # Listed misses: where the prediction is known to miss the simulated crossing by more than the
@@ -38,13 +40,8 @@ def check(figures, case, quantity, form):
     key = f"{quantity}_error" if form == "printed" else f"{quantity}_rederived_error"
     spread = figures["vg_crossing_spread" if quantity == "vgz" else "vg_gm_crossing_spread"]
     error = figures[key]
-    listed = (case[0], quantity, form) in MISSES
     text = f"{quantity} ({form}) misses the crossing by {error * 1e3:+.1f} mV, crossing spread {spread * 1e3:.0f} mV"
-    if abs(error) > TOLERANCE_V:
-        if listed:
-            pytest.xfail(f"listed miss: {text}")
-        pytest.fail(text)
-    assert not listed, f"a listed miss now holds ({error * 1e3:+.1f} mV): take it off the list"
+    judge(error, TOLERANCE_V, (case[0], quantity, form) in MISSES, text)
 
 
 @pytest.mark.parametrize("form", points.FORMS)

@@ -2,6 +2,8 @@ import pytest
 
 from ztc import ZtcError, characterise, cli, extract, kit, size, solve
 
+from misses import judge
+
 CURRENT_A = 5e-6
 LENGTH_UM = 4.0
 FINGER_UM = 1.0
@@ -50,13 +52,7 @@ def test_w_over_l_from_is_per_square(sized, tmp_path):
 
 # DRAWN DEVICE AGAINST PREDICTION (R7)
 def check(device, quantity, error, text):
-    limit = TOLERANCE_V if quantity == "vgz" else TOLERANCE_I
-    listed = (device, quantity) in MISSES
-    if abs(error) > limit:
-        if listed:
-            pytest.xfail(f"listed miss: {text}")
-        pytest.fail(text)
-    assert not listed, f"a listed miss now holds ({text}): take it off the list"
+    judge(error, TOLERANCE_V if quantity == "vgz" else TOLERANCE_I, (device, quantity) in MISSES, text)
 
 
 @pytest.mark.parametrize("device", kit.DEVICES)
