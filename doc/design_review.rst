@@ -105,7 +105,7 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
        B-sources drives TRIM[4:0]) and sets the chosen code with ``alter``, never ``reset``. It
        repeats the chosen code and prints the difference as trim_repeat_ppm.
      - Own rows trim_repeat (every corner) and trim_repeat_mismatch (30 mismatch samples), at most
-       100 ppm, in ``signoff run``; the run gave at most 4.5 ppm. The eFuse Rtrip bisection is not built yet; its rule is in the eFuse design
+       100 ppm, in ``signoff run``; the run named in the ztc_iref design notes gave at most 1.5 ppm. The eFuse Rtrip bisection is not built yet; its rule is in the eFuse design
        notes.
    * - S3
      - medium
