@@ -24,7 +24,7 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 # LAYOUT
 layout: build/gds/$(CELL).gds
 
-build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py layout/netlist.py layout/devices.py layout/route.py
+build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py $(wildcard layout/*.py)
 	NETLIST=$< DEVICE_DIR=build/layout/devices magic -dnull -noconsole -rcfile $(MAGICRC) cells/$*/devices.tcl </dev/null
 	$(PYTHON_EXE) cells/$*/place.py $< build/layout/devices $@
 
