@@ -156,25 +156,23 @@ def extract_all(build):
 
 # CSV VIEWS
 
-def write_parameters(path, params):
+def write_rows(path, columns, rows):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(SUMMARY_COLUMNS)
-        for p in params:
-            writer.writerow([repr(getattr(p, name)) if isinstance(getattr(p, name), float)
-                             else getattr(p, name) for name in SUMMARY_COLUMNS])
+        writer.writerow(columns)
+        writer.writerows(rows)
+
+
+def write_parameters(path, params):
+    write_rows(path, SUMMARY_COLUMNS, ([repr(getattr(p, name)) if isinstance(getattr(p, name), float)
+                                        else getattr(p, name) for name in SUMMARY_COLUMNS] for p in params))
 
 
 def write_parameters_by_temp(path, params):
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(BY_TEMP_COLUMNS)
-        for p in params:
-            for row in zip(p.temps_c, p.n_t, p.vt0_t_v, p.is_t_a):
-                writer.writerow([p.device, repr(p.w_um), repr(p.l_um), p.fingers, p.corner]
-                                + [repr(float(value)) for value in row])
+    write_rows(path, BY_TEMP_COLUMNS, ([p.device, repr(p.w_um), repr(p.l_um), p.fingers, p.corner]
+                                       + [repr(float(value)) for value in row]
+                                       for p in params for row in zip(p.temps_c, p.n_t, p.vt0_t_v, p.is_t_a)))
 
 
 def read_rows(path, columns):
