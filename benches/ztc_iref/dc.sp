@@ -2,8 +2,8 @@ ztc_iref operating point, OTA gain and headroom
 * The replicas below copy the bias of the OTA tail (MT), the output-side pair device (MB),
 * the output-side load (LB) and the mirror devices (M2, M3) from the cell's nodes, so their
 * saturation voltage can be read from the model. Their sizes must equal the schematic's.
-.param w_tail=4u l_tail=4u m_tail=1 w_pair=2u l_pair=4u m_pair=2 w_load=0.8u l_load=4u m_load=1
-+ w_mirror=4u l_mirror=4u m_mirror=2
+.param w_tail=4u l_tail=4u m_tail=1 w_pair=2u l_pair=4u m_pair=2 w_load=5u l_load=10u m_load=1
++ w_mirror=10u l_mirror=10u m_mirror=5
 
 vdd vdd 0 {vdd}
 vout iout 0 0.6

@@ -158,37 +158,37 @@ C {devices/iopin.sym} -520 -500 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} -520 -440 0 0 {name=p3 lab=VSS}
 C {devices/opin.sym} -520 -380 0 0 {name=p4 lab=IOUT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=M1
-l=4u
-w=4u
+l=10u
+w=10u
 ng=1
-m=2
+m=5
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -60 -500 0 0 {name=p5 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 20 -420 0 1 {name=p6 sig_type=std_logic lab=VR}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M2
-l=4u
-w=4u
+l=10u
+w=10u
 ng=1
-m=2
+m=5
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 240 -500 0 0 {name=p7 sig_type=std_logic lab=PG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=M3
-l=4u
-w=4u
+l=10u
+w=10u
 ng=1
-m=2
+m=5
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 -500 0 0 {name=p8 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 620 -420 0 1 {name=p9 sig_type=std_logic lab=IOUT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -500 0 0 {name=M4
-l=4u
-w=1.6u
+l=10u
+w=10u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -208,16 +208,16 @@ spiceprefix=X
 C {devices/lab_pin.sym} 320 -400 0 1 {name=p13 sig_type=std_logic lab=VGB}
 C {devices/lab_pin.sym} 320 -220 0 0 {name=p14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -500 0 0 {name=LA
-l=4u
-w=0.8u
+l=10u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -500 0 0 {name=LB
-l=4u
-w=0.8u
+l=10u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -268,7 +268,7 @@ C {devices/lab_pin.sym} 1220 -210 0 0 {name=p24 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1380 -130 0 0 {name=p25 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1180 -40 0 0 {name=p26 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -500 0 0 {name=SP
-l=10u
+l=5u
 w=0.3u
 ng=1
 m=1
@@ -276,8 +276,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -300 0 0 {name=SN
-l=1u
-w=1u
+l=4u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
