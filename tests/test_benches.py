@@ -80,10 +80,18 @@ def test_every_row_figure_is_printed():
     rows = []
     for path in (LIMITS, CONFIG):
         rows += tomllib.loads(path.read_text()).get("spec", [])
-    benches = {bench["name"]: ROOT / bench["deck"] for bench in tomllib.loads(CONFIG.read_text())["bench"]}
+    decks, scripts = {}, {}
+    for bench in tomllib.loads(CONFIG.read_text())["bench"]:
+        if "deck" in bench:
+            decks[bench["name"]] = ROOT / bench["deck"]
+        else:
+            scripts[bench["name"]] = ROOT / next(word for word in bench["command"].split() if word.endswith(".py"))
     for row in rows:
         bench, figure = row["figure"].split(".", 1)
         if bench == "ztc_iref":
             continue
-        assert bench in benches, f"row {row['name']}: no bench {bench}"
-        assert figure in printed_names(benches[bench]), f"row {row['name']}: {bench} prints no {figure}"
+        assert bench in decks or bench in scripts, f"row {row['name']}: no bench {bench}"
+        if bench in decks:
+            assert figure in printed_names(decks[bench]), f"row {row['name']}: {bench} prints no {figure}"
+        else:
+            assert f'"{figure}"' in scripts[bench].read_text(), f"row {row['name']}: {bench} prints no {figure}"

@@ -268,7 +268,7 @@ C {devices/lab_pin.sym} 1220 -210 0 0 {name=p24 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1380 -130 0 0 {name=p25 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1180 -40 0 0 {name=p26 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -500 0 0 {name=SP
-l=5u
+l=10u
 w=0.3u
 ng=1
 m=1
@@ -276,8 +276,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -300 0 0 {name=SN
-l=4u
-w=0.5u
+l=1u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
