@@ -113,8 +113,8 @@ def test_tc_parabola(tmp_path):
 
 
 # LINE SENSITIVITY
-LINE_FIGURES = ["line_pct_per_v"]
-LINE_PARAMS = {"i_nominal": 5e-6, "line_slope": 0.02}
+LINE_FIGURES = ["line_pct_per_v", "line_branch_pct_per_v", "line_mirror_pct_per_v", "ota_error_swing_uv"]
+LINE_PARAMS = {"i_nominal": 5e-6, "line_slope": 0.02, "branch_slope": 0.0, "error_slope": 0.0}
 
 
 # just inside and just outside the 3 %/V limit, and a falling current
@@ -123,6 +123,21 @@ def test_line_sensitivity(tmp_path, slope):
     params = LINE_PARAMS | {"line_slope": slope}
     figures = run_bench(tmp_path, "line", "standin_line.spice", params, LINE_FIGURES)
     assert figures["line_pct_per_v"] == pytest.approx(abs(slope) * 100, rel=1e-4)
+    assert figures["line_branch_pct_per_v"] == pytest.approx(0, abs=1e-6)
+    assert figures["line_mirror_pct_per_v"] == pytest.approx(abs(slope) * 100, rel=1e-4)
+
+
+# The branch rises and the output falls, and the reverse, so a swapped ratio would show.
+@pytest.mark.parametrize("slope, branch", [(-0.01, 0.02), (0.02, -0.01)])
+def test_line_shares(tmp_path, slope, branch):
+    params = LINE_PARAMS | {"line_slope": slope, "branch_slope": branch, "error_slope": 0.002}
+    figures = run_bench(tmp_path, "line", "standin_line.spice", params, LINE_FIGURES)
+
+    # IOUT over VR at the sweep ends, against its value at 1.2 V
+    ratios = [(1 + slope * step) / (1 + branch * step) for step in (-0.12, 0.12)]
+    assert figures["line_branch_pct_per_v"] == pytest.approx(abs(branch) * 100, rel=1e-4)
+    assert figures["line_mirror_pct_per_v"] == pytest.approx(abs(ratios[1] - ratios[0]) / 0.24 * 100, rel=1e-4)
+    assert figures["ota_error_swing_uv"] == pytest.approx(abs(0.45 * branch + 0.002) * 0.24 * 1e6, rel=1e-4)
 
 
 # START-UP

@@ -4,8 +4,8 @@
 bout VDD IOUT i = {i_nominal} * (1 + {line_slope} * (v(VDD, VSS) - {vdd}))
 
 * INNER NETS
-rvr vr VSS 100k
-rvgb vgb VSS 100k
+bvr vr VSS v = 0.45 * (1 + {branch_slope} * (v(VDD, VSS) - {vdd}))
+bvgb vgb VSS v = 0.45 - {error_slope} * (v(VDD, VSS) - {vdd})
 rpg pg VSS 100k
 rnd nd VSS 100k
 rnb nb VSS 100k
