@@ -19,6 +19,10 @@ class BenchError(Exception):
 
 
 # BENCH RUNNER
+# The stand-ins hold no resistors, so their header loads the MOS models alone.
+TYPICAL = {"libs": ["cornerMOSlv.lib mos_tt"], "vdd": 1.2, "temp": 27}
+
+
 def read_figures(log, names):
     """Return the printed figures named in names, or raise on an error line or a missing figure."""
     errors = [line for line in log.splitlines() if re.search(r"\b(Error|ERROR)\b|aborted", line)]
@@ -39,11 +43,11 @@ def read_figures(log, names):
     return figures
 
 
-def run_bench(folder, bench, standin, params, names, text=None):
+def run_bench(folder, bench, standin, params, names, text=None, corner=TYPICAL):
     lines = (text or (BENCHES / f"{bench}.sp").read_text()).splitlines()
-    deck = [lines[0], ".lib cornerMOSlv.lib mos_tt", ".param vdd=1.2"]
+    deck = [lines[0]] + [f".lib {lib}" for lib in corner["libs"]] + [f".param vdd={corner['vdd']:.9g}"]
     deck += [f".param {key}={value:.9g}" for key, value in params.items()]
-    deck += [".temp 27", f".include {CASES / standin}"] + lines[1:]
+    deck += [f".temp {corner['temp']:.9g}", f".include {CASES / standin}"] + lines[1:]
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
     shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
