@@ -30,7 +30,7 @@ build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py $(wi
 
 # FIGURES
 sim: netlist layout
-	for bench in dc tc line startup; do signoff sim signoff/$(CELL).toml $$bench || exit 1; done
+	for bench in dc tc line startup compliance; do signoff sim signoff/$(CELL).toml $$bench || exit 1; done
 
 # DATASHEET VIEWS
 # The schematic, the layout and the curves of doc/ztc_iref.md are written from the build.

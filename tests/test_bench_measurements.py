@@ -52,7 +52,9 @@ def run_bench(folder, bench, standin, params, names, text=None):
                                 capture_output=True, text=True, timeout=60)
     except subprocess.TimeoutExpired as timeout:
         raise BenchError(f"{bench}: no result after {timeout.timeout} s") from None
-    return read_figures(result.stdout + result.stderr, names)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    return read_figures(log, names)
 
 
 def test_garbled_deck_fails(tmp_path):
@@ -180,3 +182,84 @@ def test_dc_currents_and_gain(tmp_path, gain):
 
     # mirror and output replicas share size and gate, with drains at 0.45 V and 0.6 V
     assert figures["sat_mirror_mv"] - figures["sat_out_mv"] == pytest.approx(150, abs=0.1)
+
+
+# OUTPUT COMPLIANCE
+COMPLIANCE_FIGURES = ["i_06_ua", "compliance_low_v", "compliance_high_v"]
+
+
+def compliance_params(points, current=5e-6):
+    """Stand-in parameters for an output current of current times a factor through six (volts, factor) points."""
+    params = {"i_nominal": current}
+    for index, (volts, factor) in enumerate(points):
+        params |= {f"v{index}": volts, f"f{index}": factor}
+    return params
+
+
+# The factor moves 0.1 per V outside a flat middle, so each 1 % point lies 0.1 V beyond its
+# knee. The first case is just inside both limits (0.29 and 0.81 V), the second just past both.
+@pytest.mark.parametrize("points, low, high", [
+    ([(0, 1.039), (0.39, 1), (0.5, 1), (0.6, 1), (0.71, 1), (1.2, 0.951)], 0.29, 0.81),
+    ([(0, 1.041), (0.41, 1), (0.5, 1), (0.6, 1), (0.69, 1), (1.2, 0.949)], 0.31, 0.79),
+])
+def test_compliance_limits(tmp_path, points, low, high):
+    figures = run_bench(tmp_path, "compliance", "standin_compliance.spice", compliance_params(points),
+                        COMPLIANCE_FIGURES)
+    assert figures["i_06_ua"] == pytest.approx(5.0, rel=1e-5)
+    assert figures["compliance_low_v"] == pytest.approx(low, abs=1e-5)
+    assert figures["compliance_high_v"] == pytest.approx(high, abs=1e-5)
+
+
+# Each side leaves the band at its own distance from 0.6 V and off the 5 mV grid. In each case
+# one side comes back into the band farther out, and the inner crossing must be taken.
+# In the first case the factor falls to 0.99 halfway from 0.4513 to 0.2 V (0.32565 V) and rises
+# back through the band to 1.05 at 0 V, and it reaches 1.01 a quarter of the way from 0.7217
+# to 1.2 V (0.841275 V).
+# In the second it reaches 1.01 a quarter of the way from 0.5113 to 0 V (0.383475 V), and halfway
+# from 0.7023 to 0.9023 V (0.8023 V) before it falls back through the band to 0.95 at 1.2 V.
+@pytest.mark.parametrize("points, low, high", [
+    ([(0, 1.05), (0.2, 0.98), (0.4513, 1), (0.6, 1), (0.7217, 1), (1.2, 1.04)], 0.32565, 0.841275),
+    ([(0, 1.04), (0.5113, 1), (0.6, 1), (0.7023, 1), (0.9023, 1.02), (1.2, 0.95)], 0.383475, 0.8023),
+])
+def test_compliance_asymmetric(tmp_path, points, low, high):
+    figures = run_bench(tmp_path, "compliance", "standin_compliance.spice", compliance_params(points),
+                        COMPLIANCE_FIGURES)
+    assert figures["compliance_low_v"] == pytest.approx(low, abs=1e-5)
+    assert figures["compliance_high_v"] == pytest.approx(high, abs=1e-5)
+
+
+def test_compliance_whole_sweep(tmp_path):
+    # 2.6 uA is just above the live floor of 2.5 uA.
+    points = [(0, 1.009), (0.2, 1), (0.4, 1), (0.6, 1), (0.8, 1), (1.2, 0.991)]
+    figures = run_bench(tmp_path, "compliance", "standin_compliance.spice", compliance_params(points, 2.6e-6),
+                        COMPLIANCE_FIGURES)
+    assert figures["i_06_ua"] == pytest.approx(2.6, rel=1e-5)
+    assert figures["compliance_low_v"] == 0
+    assert figures["compliance_high_v"] == pytest.approx(1.2, abs=1e-9)
+    log = (tmp_path / "ngspice.log").read_text()
+    assert "down to the end of the sweep" in log
+    assert "up to the end of the sweep" in log
+
+
+FLAT = [(0, 1), (0.2, 1), (0.4, 1), (0.6, 1), (0.8, 1), (1.2, 1)]
+
+
+@pytest.mark.parametrize("current", [2.4e-6, 0])
+def test_compliance_dead_reference_fails(tmp_path, current):
+    with pytest.raises(BenchError, match="no figure.*i_06_ua"):
+        run_bench(tmp_path, "compliance", "standin_compliance.spice", compliance_params(FLAT, current),
+                  COMPLIANCE_FIGURES)
+
+
+def test_compliance_garbled_deck_fails(tmp_path):
+    text = (BENCHES / "compliance.sp").read_text().replace("dc vout 0 $&supply 0.005", "dc vout 0 $&supply volts")
+    with pytest.raises(BenchError, match="Error"):
+        run_bench(tmp_path, "compliance", "standin_compliance.spice", compliance_params(FLAT), COMPLIANCE_FIGURES,
+                  text)
+
+
+def test_compliance_short_sweep_fails(tmp_path):
+    text = (BENCHES / "compliance.sp").read_text().replace("dc vout 0 $&supply", "dc vout 0 0.5")
+    with pytest.raises(BenchError, match="no figure"):
+        run_bench(tmp_path, "compliance", "standin_compliance.spice", compliance_params(FLAT), COMPLIANCE_FIGURES,
+                  text)
