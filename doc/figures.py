@@ -1,4 +1,5 @@
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -68,16 +69,48 @@ def samples_table(values):
     return lines
 
 
+def dc_figures(folder):
+    log = folder / "run.log"
+    if not log.is_file():
+        raise SystemExit(f"{folder}: no run.log")
+    printed = defaultdict(list)
+    for name, text in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M):
+        printed[name].append(text)
+    missing = [name for name in DC_FIGURES if name not in printed]
+    if missing:
+        raise SystemExit(f"{folder}: no {missing}")
+
+    figures = {}
+    for name in DC_FIGURES:
+        if len(printed[name]) > 1:
+            raise SystemExit(f"{folder}: {name} printed {len(printed[name])} times")
+        try:
+            value = float(printed[name][0])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SystemExit(f"{folder}: {name} = {printed[name][0]} is not a number")
+        figures[name] = value
+    return figures
+
+
 def dc_table(run):
+    runs = run / "spec" / "dc"
+    if not runs.is_dir():
+        raise SystemExit(f"{runs}: no dc runs")
     lines = ["| where | " + " | ".join(DC_FIGURES) + " |", "|---" * (len(DC_FIGURES) + 1) + "|"]
-    for folder in sorted((run / "spec" / "dc").iterdir()):
-        if "_sample_" in folder.name or not (folder / "run.log").is_file():
+
+    # nominal runs only
+    for folder in sorted(runs.iterdir()):
+        if not folder.is_dir():
+            raise SystemExit(f"{folder}: not a run folder")
+        if "_sample_" in folder.name:
             continue
-        printed = dict(re.findall(r"^(\w+) = (\S+)$", (folder / "run.log").read_text(), re.M))
-        missing = [name for name in DC_FIGURES if name not in printed]
-        if missing:
-            raise SystemExit(f"{folder}: no {missing}")
-        lines.append(f"| {folder.name} | " + " | ".join(f"{float(printed[name]):.4g}" for name in DC_FIGURES) + " |")
+        figures = dc_figures(folder)
+        lines.append(f"| {folder.name} | " + " | ".join(f"{figures[name]:.4g}" for name in DC_FIGURES) + " |")
+
+    if len(lines) == 2:
+        raise SystemExit(f"{runs}: no dc run outside the mismatch samples")
     return lines
 
 

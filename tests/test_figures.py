@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -60,9 +61,75 @@ def test_garbled_value_fails():
         figures.summary_table([record("tc", "typical", "1.2.3"), record("iref", "typical", 5)], [WINDOW, CEILING])
 
 
-def test_dc_log_without_a_figure_fails(tmp_path):
-    folder = tmp_path / "spec" / "dc" / "typical_temp_27"
+# DC BENCH LOGS
+DC_LOG = ("iref_ua = 5.07e+00\nota_gain_db = 5.6e+01\nsat_tail_mv = 7.0e+01\nsat_pair_mv = 3.0e+02\n"
+          "sat_load_mv = 3.6e+02\nsat_mirror_mv = 5.2e+02\nsat_out_mv = 3.7e+02\n")
+
+
+def dc_run(root, name, log=DC_LOG):
+    folder = root / "spec" / "dc" / name
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text("ota_gain_db = 5.6e+01\nsat_tail_mv = 7.0e+01\n")
+    if log is not None:
+        (folder / "run.log").write_text(log)
+    return folder
+
+
+def test_dc_table_lists_nominal_runs(tmp_path):
+    dc_run(tmp_path, "typical_temp_27")
+    dc_run(tmp_path, "typical_temp_-40", DC_LOG.replace("5.6e+01", "5.5e+01"))
+    dc_run(tmp_path, "typical_temp_27_sample_3", log=None)
+    lines = figures.dc_table(tmp_path)
+    assert lines[2:] == ["| typical_temp_-40 | 55 | 70 | 300 | 360 | 520 | 370 |",
+                         "| typical_temp_27 | 56 | 70 | 300 | 360 | 520 | 370 |"]
+
+
+def test_dc_log_without_a_figure_fails(tmp_path):
+    dc_run(tmp_path, "typical_temp_27", "ota_gain_db = 5.6e+01\nsat_tail_mv = 7.0e+01\n")
     with pytest.raises(SystemExit, match="sat_pair_mv"):
+        figures.dc_table(tmp_path)
+
+
+def test_dc_folder_without_a_log_fails(tmp_path):
+    dc_run(tmp_path, "typical_temp_27")
+    folder = dc_run(tmp_path, "slow_hot_temp_125", log=None)
+    with pytest.raises(SystemExit, match=re.escape(f"{folder}: no run.log")):
+        figures.dc_table(tmp_path)
+
+
+def test_missing_dc_folder_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    with pytest.raises(SystemExit, match="no dc runs"):
+        figures.dc_table(tmp_path)
+
+
+def test_empty_dc_folder_fails(tmp_path):
+    (tmp_path / "spec" / "dc").mkdir(parents=True)
+    with pytest.raises(SystemExit, match="no dc run outside the mismatch samples"):
+        figures.dc_table(tmp_path)
+
+
+def test_dc_samples_alone_fail(tmp_path):
+    dc_run(tmp_path, "typical_temp_27_sample_1")
+    dc_run(tmp_path, "typical_temp_27_sample_2")
+    with pytest.raises(SystemExit, match="no dc run outside the mismatch samples"):
+        figures.dc_table(tmp_path)
+
+
+def test_stray_file_among_dc_runs_fails(tmp_path):
+    dc_run(tmp_path, "typical_temp_27")
+    (tmp_path / "spec" / "dc" / "notes.txt").write_text("x\n")
+    with pytest.raises(SystemExit, match="notes.txt: not a run folder"):
+        figures.dc_table(tmp_path)
+
+
+@pytest.mark.parametrize("value", ["nan", "1.2.3", "inf"])
+def test_garbled_dc_figure_fails(tmp_path, value):
+    dc_run(tmp_path, "typical_temp_27", DC_LOG.replace("sat_out_mv = 3.7e+02", f"sat_out_mv = {value}"))
+    with pytest.raises(SystemExit, match=f"sat_out_mv = {value} is not a number"):
+        figures.dc_table(tmp_path)
+
+
+def test_dc_figure_printed_twice_fails(tmp_path):
+    dc_run(tmp_path, "typical_temp_27", DC_LOG + "ota_gain_db = 4.0e+01\n")
+    with pytest.raises(SystemExit, match="ota_gain_db printed 2 times"):
         figures.dc_table(tmp_path)

@@ -64,15 +64,24 @@ as a serial loop.
 | sg13_lv_pmos | 3.11 | 0.764 |
 
 The kit's mismatch library draws 3.9 and 2.2 mV um per device for VT and 0.5 and 0.33 % um for the
-current factor, so the expected pair figures are 5.52 and 3.11 mV um. A Monte Carlo of 400 samples
-at 3/3 um, an area outside the fit, came within 5.2 % of the prediction for sigma(dVT) and 2.4 % for
-sigma(dbeta/beta) (`tests/test_pelgrom.py` holds it within 20 %).
+current factor, so the expected pair figures are 5.52 and 3.11 mV um.
+
+The coefficients were checked at 3/3 um, an area outside the fit. No `ztc` subcommand runs a single
+area, so on 2026-12-25 at commit 7c077f7, after `make kit` and `ztc pelgrom` (which gave the table
+above again), the tool's `ztc.pelgrom.monte_carlo` was called on 400 pairs of each device from seed
+101, the Monte Carlo that the third-area test in `tests/test_pelgrom.py` runs and holds within 20 %.
+Against the prediction from `build/kit/pelgrom.csv`, sigma(dVT) came out 5.2 % high for the NMOS
+(1.925 against 1.831 mV) and 5.1 % high for the PMOS (1.090 against 1.037 mV), and sigma(dbeta/beta)
+2.4 % low for the NMOS (0.311 against 0.319 %) and 1.5 % low for the PMOS (0.251 against 0.255 %).
 
 `ztc size --device sg13_lv_nmos --current 5e-6 --length 4 --finger-width 2.1 --level ztc --corner tt`
 gave W = 2.1 um in one finger (2.06 um before rounding), a predicted VGZ of 0.4484 V and IDZ of
-5.09 uA, and a simulated VGZ of 0.4457 V and IDZ of 4.99 uA. Sized with 1 um fingers (two
-fingers), the NMOS came within 3.7 mV and 2.8 %; the PMOS missed by 48 mV and 32 %, a listed miss
-like its crossing (design review R8).
+5.09 uA, and a simulated VGZ of 0.4457 V and IDZ of 4.99 uA. On 2026-12-25 at commit 7c077f7,
+`ztc size --device sg13_lv_nmos --current 5e-6 --length 4 --finger-width 1 --level ztc --corner tt`
+drew two 1 um fingers, and its prediction lay 3.7 mV and 2.8 % above the simulated device (VGZ
+0.4603 against 0.4566 V, IDZ 5.10 against 4.96 uA). The same command with `--device sg13_lv_pmos`
+drew three fingers and missed by 48 mV and 32 % (VGZ 0.7090 against 0.6609 V, IDZ 4.90 against
+3.72 uA), a listed miss like its crossing (design review R8).
 
 ## The slip in the printed Eq. 2.68
 
