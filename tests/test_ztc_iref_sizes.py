@@ -17,7 +17,8 @@ RESISTOR_CORNERS = Path(kit.pdk_root()) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 # BUDGET (ztc_iref design notes, section Sizing by the tool)
 CURRENT_A = 5e-6
 SIGMA_MIRROR = 0.005      # M3 against M1, and M2 against M1
-MIRROR_LEVEL = "if=46"    # W/L = 2 at L = 4 um keeps MB saturated at slow_hot
+MIRROR_LEVEL = "if=20"    # W/L = 5 at L = 10 um holds M3 within 1 % up to 0.8 V at 1.08 V
+MIRROR_LENGTH_UM = 10.0
 SIGMA_VOS_V = 1.63e-3     # 0.5 % of the current after the loop's gain of 1.37 on VGB (0.446 V)
 PAIR_LEVEL = "if=2.5"     # 0.5 uA in each pair device, W/L = 1
 TRIM_RANGE = 0.30         # codes 0 to 31 span -30 to +32 % of R
@@ -27,7 +28,7 @@ TOLERANCE = 0.05
 @pytest.fixture(scope="module")
 def build(tmp_path_factory):
     root = tmp_path_factory.mktemp("kit")
-    characterise.characterise(kit.DEVICES, kit.CORNERS, [(2.0, 4.0, 1)], kit.TEMPERATURES, characterise.cores(), root)
+    characterise.characterise(kit.DEVICES, kit.CORNERS, [(2.0, 4.0, 1), (10.0, 10.0, 1)], kit.TEMPERATURES, characterise.cores(), root)
     extract.extract_all(root)
     coefficients = pelgrom.extract_coefficients(root, characterise.cores())
     pelgrom.write_view(pelgrom.view_path(root), coefficients)
@@ -52,7 +53,7 @@ def test_ztc_device(build, drawn):
 
 
 def test_mirror(build, drawn):
-    figures = pelgrom.size_mirror("sg13_lv_pmos", SIGMA_MIRROR, CURRENT_A, MIRROR_LEVEL, 4.0, build)
+    figures = pelgrom.size_mirror("sg13_lv_pmos", SIGMA_MIRROR, CURRENT_A, MIRROR_LEVEL, MIRROR_LENGTH_UM, build)
     for name in ("M1", "M2", "M3"):
         assert drawn[name].l == pytest.approx(figures["l"], rel=TOLERANCE), name
         assert total_width(drawn[name]) == pytest.approx(figures["w"], rel=TOLERANCE), name
