@@ -8,7 +8,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = [ROOT / "signoff" / "ztc_iref.limits.toml", ROOT / "signoff" / "ztc_iref.toml"]
-DC_FIGURES = ["ota_gain_db", "sat_tail_mv", "sat_pair_mv", "sat_load_mv", "sat_mirror_mv", "sat_out_mv"]
+DC_FIGURES = ["sat_tail_mv", "sat_pair_mv", "sat_load_mv", "sat_mirror_mv", "sat_out_mv"]
+LOOP_FIGURES = ["ota_gain_db", "loop_gain_db", "ugf_mhz", "pm_deg", "pm_code"]
+LINE_FIGURES = ["line_pct_per_v", "line_branch_pct_per_v", "line_mirror_pct_per_v", "ota_error_swing_uv"]
+COMPLIANCE_FIGURES = ["i_06_ua", "compliance_low_v", "compliance_high_v"]
 
 
 def is_sample(record):
@@ -69,19 +72,19 @@ def samples_table(values):
     return lines
 
 
-def dc_figures(folder):
-    log = folder / "run.log"
+def dc_figures(folder, names=DC_FIGURES, log_name="run.log"):
+    log = folder / log_name
     if not log.is_file():
-        raise SystemExit(f"{folder}: no run.log")
+        raise SystemExit(f"{folder}: no {log_name}")
     printed = defaultdict(list)
     for name, text in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M):
         printed[name].append(text)
-    missing = [name for name in DC_FIGURES if name not in printed]
+    missing = [name for name in names if name not in printed]
     if missing:
         raise SystemExit(f"{folder}: no {missing}")
 
     figures = {}
-    for name in DC_FIGURES:
+    for name in names:
         if len(printed[name]) > 1:
             raise SystemExit(f"{folder}: {name} printed {len(printed[name])} times")
         try:
@@ -94,11 +97,11 @@ def dc_figures(folder):
     return figures
 
 
-def dc_table(run):
-    runs = run / "spec" / "dc"
+def dc_table(run, bench="dc", names=DC_FIGURES, log_name="run.log"):
+    runs = run / "spec" / bench
     if not runs.is_dir():
-        raise SystemExit(f"{runs}: no dc runs")
-    lines = ["| where | " + " | ".join(DC_FIGURES) + " |", "|---" * (len(DC_FIGURES) + 1) + "|"]
+        raise SystemExit(f"{runs}: no {bench} runs")
+    lines = ["| where | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
 
     # nominal runs only
     for folder in sorted(runs.iterdir()):
@@ -106,11 +109,11 @@ def dc_table(run):
             raise SystemExit(f"{folder}: not a run folder")
         if "_sample_" in folder.name:
             continue
-        figures = dc_figures(folder)
-        lines.append(f"| {folder.name} | " + " | ".join(f"{figures[name]:.4g}" for name in DC_FIGURES) + " |")
+        figures = dc_figures(folder, names, log_name)
+        lines.append(f"| {folder.name} | " + " | ".join(f"{figures[name]:.4g}" for name in names) + " |")
 
     if len(lines) == 2:
-        raise SystemExit(f"{runs}: no dc run outside the mismatch samples")
+        raise SystemExit(f"{runs}: no {bench} run outside the mismatch samples")
     return lines
 
 
@@ -119,7 +122,10 @@ def main(run):
     if not values:
         raise SystemExit(f"{run}: no values")
     specs = read_specs()
-    for block in (summary_table(values, specs), rows_table(values, specs), samples_table(values), dc_table(run)):
+    blocks = [summary_table(values, specs), rows_table(values, specs), samples_table(values), dc_table(run),
+              dc_table(run, "loop", LOOP_FIGURES, "command.log"), dc_table(run, "line", LINE_FIGURES),
+              dc_table(run, "compliance", COMPLIANCE_FIGURES)]
+    for block in blocks:
         print("\n".join(block) + "\n")
 
 

@@ -186,18 +186,15 @@ def test_startup_low_current(tmp_path):
     assert figures["t_start_slow_us"] == 60
 
 
-# OPERATING POINT AND OTA GAIN
-DC_FIGURES = ["iref_ua", "idd_ua", "ota_gain_db", "sat_tail_mv", "sat_pair_mv", "sat_load_mv", "sat_mirror_mv",
-              "sat_out_mv"]
+# OPERATING POINT
+DC_FIGURES = ["iref_ua", "idd_ua", "sat_tail_mv", "sat_pair_mv", "sat_load_mv", "sat_mirror_mv", "sat_out_mv"]
 
 
-@pytest.mark.parametrize("gain", [300, 3000])
-def test_dc_currents_and_gain(tmp_path, gain):
-    params = {"i_out": 5e-6, "i_bias": 2.5e-6, "ota_gain": gain}
+def test_dc_currents(tmp_path):
+    params = {"i_out": 5e-6, "i_bias": 2.5e-6}
     figures = run_bench(tmp_path, "dc", "standin_dc.spice", params, DC_FIGURES)
     assert figures["iref_ua"] == pytest.approx(5.0, rel=1e-5)
     assert figures["idd_ua"] == pytest.approx(7.5, rel=1e-5)
-    assert figures["ota_gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.01)
 
     # mirror and output replicas share size and gate, with drains at 0.45 V and 0.6 V
     assert figures["sat_mirror_mv"] - figures["sat_out_mv"] == pytest.approx(150, abs=0.1)

@@ -62,7 +62,7 @@ def test_garbled_value_fails():
 
 
 # DC BENCH LOGS
-DC_LOG = ("iref_ua = 5.07e+00\nota_gain_db = 5.6e+01\nsat_tail_mv = 7.0e+01\nsat_pair_mv = 3.0e+02\n"
+DC_LOG = ("iref_ua = 5.07e+00\nsat_tail_mv = 7.0e+01\nsat_pair_mv = 3.0e+02\n"
           "sat_load_mv = 3.6e+02\nsat_mirror_mv = 5.2e+02\nsat_out_mv = 3.7e+02\n")
 
 
@@ -76,15 +76,15 @@ def dc_run(root, name, log=DC_LOG):
 
 def test_dc_table_lists_nominal_runs(tmp_path):
     dc_run(tmp_path, "typical_temp_27")
-    dc_run(tmp_path, "typical_temp_-40", DC_LOG.replace("5.6e+01", "5.5e+01"))
+    dc_run(tmp_path, "typical_temp_-40", DC_LOG.replace("7.0e+01", "6.5e+01"))
     dc_run(tmp_path, "typical_temp_27_sample_3", log=None)
     lines = figures.dc_table(tmp_path)
-    assert lines[2:] == ["| typical_temp_-40 | 55 | 70 | 300 | 360 | 520 | 370 |",
-                         "| typical_temp_27 | 56 | 70 | 300 | 360 | 520 | 370 |"]
+    assert lines[2:] == ["| typical_temp_-40 | 65 | 300 | 360 | 520 | 370 |",
+                         "| typical_temp_27 | 70 | 300 | 360 | 520 | 370 |"]
 
 
 def test_dc_log_without_a_figure_fails(tmp_path):
-    dc_run(tmp_path, "typical_temp_27", "ota_gain_db = 5.6e+01\nsat_tail_mv = 7.0e+01\n")
+    dc_run(tmp_path, "typical_temp_27", "iref_ua = 5.07e+00\nsat_tail_mv = 7.0e+01\n")
     with pytest.raises(SystemExit, match="sat_pair_mv"):
         figures.dc_table(tmp_path)
 
@@ -130,6 +130,18 @@ def test_garbled_dc_figure_fails(tmp_path, value):
 
 
 def test_dc_figure_printed_twice_fails(tmp_path):
-    dc_run(tmp_path, "typical_temp_27", DC_LOG + "ota_gain_db = 4.0e+01\n")
-    with pytest.raises(SystemExit, match="ota_gain_db printed 2 times"):
+    dc_run(tmp_path, "typical_temp_27", DC_LOG + "sat_tail_mv = 4.0e+01\n")
+    with pytest.raises(SystemExit, match="sat_tail_mv printed 2 times"):
         figures.dc_table(tmp_path)
+
+
+def test_command_bench_table_reads_its_command_log(tmp_path):
+    folder = tmp_path / "spec" / "loop" / "typical_temp_27"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("ota_gain_db = 32.5\nloop_gain_db = 43.3\nugf_mhz = 0.47\npm_deg = 70.4\n"
+                                        "pm_code = 0\n")
+    lines = figures.dc_table(tmp_path, "loop", figures.LOOP_FIGURES, "command.log")
+    assert lines[2] == "| typical_temp_27 | 32.5 | 43.3 | 0.47 | 70.4 | 0 |"
+    (folder / "command.log").write_text("ota_gain_db = 32.5\n")
+    with pytest.raises(SystemExit, match="loop_gain_db"):
+        figures.dc_table(tmp_path, "loop", figures.LOOP_FIGURES, "command.log")

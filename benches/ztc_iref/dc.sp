@@ -1,4 +1,4 @@
-ztc_iref operating point, OTA gain and headroom
+ztc_iref operating point and headroom
 * The replicas below copy the bias of the OTA tail (MT), the output-side pair device (MB),
 * the output-side load (LB) and the mirror devices (M2, M3) from the cell's nodes, so their
 * saturation voltage can be read from the model. Their sizes must equal the schematic's.
@@ -17,9 +17,6 @@ xdut vdd 0 iout t4 t3 t2 t1 t0 ztc_iref
 * START NEAR THE LIVE STATE
 .nodeset v(xdut.vgb)=0.45 v(xdut.vr)=0.45 v(xdut.pg)={vdd-0.6} v(xdut.nd)={vdd-0.6}
 + v(xdut.nb)=0.27 v(xdut.nt)=0.2 v(xdut.s)=0
-
-* PROBE CURRENT
-iprobe 0 xdut.vr dc 0
 
 * REPLICAS
 vrep vddr 0 {vdd}
@@ -43,28 +40,19 @@ set num_threads=1
 option reltol=1e-5 vntol=1e-9 abstol=1e-13
 save all @n.xrt.nsg13_lv_nmos[vdss] @n.xrp.nsg13_lv_nmos[vdss] @n.xrl.nsg13_lv_pmos[vdss] @n.xrm.nsg13_lv_pmos[vdss] @n.xro.nsg13_lv_pmos[vdss]
 
-* OPERATING POINT AND A 10 % PROBE STEP INTO THE RESISTOR NODE
-dc iprobe 0 500n 500n
-
-let iref_ua = i(vout)[0] * 1e6
-let idd_ua = -i(vdd)[0] * 1e6
+* OPERATING POINT
+* The OTA's own gain is printed by the loop bench, which opens the loop.
+op
+let iref_ua = i(vout) * 1e6
+let idd_ua = -i(vdd) * 1e6
 print iref_ua idd_ua
 
-* OTA GAIN
-* The probe moves the loop but not the OTA, so the OTA's own gain is the
-* change of its output over the change of its differential input.
-let vid = v(xdut.vr) - v(xdut.vgb)
-let vpg = v(xdut.pg)
-let ota_gain = (vpg[1] - vpg[0]) / (vid[1] - vid[0])
-let ota_gain_db = 20 * log10(abs(ota_gain))
-print ota_gain_db
-
 * SATURATION MARGINS
-let sat_tail_mv = (v(xdut.nt)[0] - abs(@n.xrt.nsg13_lv_nmos[vdss][0])) * 1000
-let sat_pair_mv = (v(xdut.pg)[0] - v(xdut.nt)[0] - abs(@n.xrp.nsg13_lv_nmos[vdss][0])) * 1000
-let sat_load_mv = (v(vdd)[0] - v(xdut.pg)[0] - abs(@n.xrl.nsg13_lv_pmos[vdss][0])) * 1000
-let sat_mirror_mv = (v(vdd)[0] - v(xdut.vgb)[0] - abs(@n.xrm.nsg13_lv_pmos[vdss][0])) * 1000
-let sat_out_mv = (v(vdd)[0] - v(iout)[0] - abs(@n.xro.nsg13_lv_pmos[vdss][0])) * 1000
+let sat_tail_mv = (v(xdut.nt) - abs(@n.xrt.nsg13_lv_nmos[vdss])) * 1000
+let sat_pair_mv = (v(xdut.pg) - v(xdut.nt) - abs(@n.xrp.nsg13_lv_nmos[vdss])) * 1000
+let sat_load_mv = (v(vdd) - v(xdut.pg) - abs(@n.xrl.nsg13_lv_pmos[vdss])) * 1000
+let sat_mirror_mv = (v(vdd) - v(xdut.vgb) - abs(@n.xrm.nsg13_lv_pmos[vdss])) * 1000
+let sat_out_mv = (v(vdd) - v(iout) - abs(@n.xro.nsg13_lv_pmos[vdss])) * 1000
 print sat_tail_mv sat_pair_mv sat_load_mv sat_mirror_mv sat_out_mv
 .endc
 .end
