@@ -8,7 +8,7 @@ CELL := ztc_iref
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist layout sim kit bench views check test signoff pending clean
+.PHONY: all netlist layout extracted sim kit bench views check test signoff pending clean
 
 all: kit netlist layout sim
 
@@ -27,6 +27,12 @@ layout: build/gds/$(CELL).gds
 build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py $(wildcard layout/*.py)
 	NETLIST=$< DEVICE_DIR=build/layout/devices magic -dnull -noconsole -rcfile $(MAGICRC) cells/$*/devices.tcl </dev/null
 	$(PYTHON_EXE) cells/$*/place.py $< build/layout/devices $@
+
+# EXTRACTION
+extracted: build/extracted/$(CELL).spice
+
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
 
 # FIGURES
 sim: netlist layout
@@ -58,7 +64,7 @@ bench: $(VENV)/bin/pytest
 
 # CHECKS
 
-test: $(VENV)/bin/pytest netlist
+test: $(VENV)/bin/pytest netlist extracted
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist layout

@@ -6,9 +6,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from layout.extracted import ExtractionError, parse_extracted, read_extracted  # noqa: E402
 from layout.netlist import NetlistError, parse_netlist, read_netlist, spice_value  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "layout_netlist.spice"
+EXTRACTED_CASE = ROOT / "tests" / "cases" / "extracted_divider.spice"
+BUILT = ROOT / "build" / "extracted" / "ztc_iref.spice"
 
 
 def case_text():
@@ -95,3 +98,53 @@ def test_error_names_the_file(tmp_path):
 def test_missing_subcircuit():
     with pytest.raises(NetlistError, match="no .subckt nokit"):
         parse_netlist(case_text(), "nokit")
+
+
+# EXTRACTED NETLIST
+def test_extracted_case():
+    extraction = read_extracted(EXTRACTED_CASE)
+    assert extraction.floating == []
+    assert extraction.resistors == 2
+
+
+def test_one_floating_net():
+    text = EXTRACTED_CASE.read_text().replace(".ends", "Rfloat0 net_1_6_5_37 0 1e15\n.ends")
+    assert parse_extracted(text).floating == ["net_1_6_5_37"]
+
+
+def test_garbled_floating_line():
+    text = EXTRACTED_CASE.read_text().replace(".ends", "Rfloat0 net_1_6_5_37 1e15\n.ends")
+    with pytest.raises(ExtractionError, match="line 8: cannot read 'Rfloat0"):
+        parse_extracted(text)
+
+
+def test_truncated_extraction():
+    text = EXTRACTED_CASE.read_text().replace(".ends divider", "")
+    with pytest.raises(ExtractionError, match="not one .subckt"):
+        parse_extracted(text)
+
+
+def test_missing_extraction(tmp_path):
+    with pytest.raises(ExtractionError, match="none.spice is missing"):
+        read_extracted(tmp_path / "none.spice")
+
+
+# BUILT LAYOUT
+@pytest.fixture(scope="module")
+def built():
+    try:
+        return read_extracted(BUILT)
+    except ExtractionError as error:
+        pytest.fail(f"{error}; run 'make extracted' first")
+
+
+# Magic extracts the body of every rppd and rhigh as a node of its own, which only
+# capacitors reach, so each resistor brings one Rfloat net that no wire can tie.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: 13 Rfloat nets, the bodies of the 11 rppd and 2 rhigh of the string and its dummies")
+def test_built_layout_has_no_floating_net(built):
+    assert built.floating == []
+
+
+def test_built_layout_floats_only_resistor_bodies(built):
+    assert len(built.floating) == built.resistors, f"floating nets: {' '.join(built.floating)}"

@@ -1,0 +1,45 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+RESISTOR_MODELS = {"rppd", "rhigh"}
+TIE = re.compile(r"(\S+)\s+0\s+1e15")
+
+
+class ExtractionError(ValueError):
+    pass
+
+
+@dataclass
+class Extraction:
+    floating: list      # nets that only capacitors reach, tied to ground by an Rfloat line
+    resistors: int      # kit resistors, dummies included
+
+
+def parse_extracted(text):
+    lines = [line.strip() for line in text.splitlines()]
+    words = [line.split()[0].lower() if line else "" for line in lines]
+    if words.count(".subckt") != 1 or words.count(".ends") != 1 or words.index(".subckt") > words.index(".ends"):
+        raise ExtractionError("not one .subckt closed by .ends")
+
+    floating, resistors = [], 0
+    for number, (word, line) in enumerate(zip(words, lines), start=1):
+        if word.startswith("rfloat"):
+            match = TIE.fullmatch(line.split(None, 1)[1] if " " in line else "")
+            if not match:
+                raise ExtractionError(f"line {number}: cannot read '{line}'")
+            floating.append(match.group(1))
+        elif word.startswith("x"):
+            positional = [token for token in line.split()[1:] if "=" not in token]
+            resistors += bool(positional) and positional[-1].lower() in RESISTOR_MODELS
+    return Extraction(floating, resistors)
+
+
+def read_extracted(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractionError(f"{path} is missing")
+    try:
+        return parse_extracted(path.read_text())
+    except ExtractionError as error:
+        raise ExtractionError(f"{path}: {error}") from None
