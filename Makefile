@@ -36,7 +36,7 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml
 
 # FIGURES
 sim: netlist layout
-	for bench in dc tc line startup compliance; do signoff sim signoff/$(CELL).toml $$bench || exit 1; done
+	for bench in dc tc line startup compliance loop; do signoff sim signoff/$(CELL).toml $$bench || exit 1; done
 
 # DATASHEET VIEWS
 # The schematic, the layout and the curves of doc/ztc_iref.md are written from the build.

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The table follows the findings of the design review of the architecture (R1 to R9) and the cases of
-the second review of the plan (S1 to S3). "Covered by" names the test or the run that checks the
+The table follows the findings of the design review of the architecture (R1 to R9), the cases of
+the second review of the plan (S1 to S3) and the probes of the signed-off reference's extracted
+netlist (L1 to L6). "Covered by" names the test or the run that checks the
 finding. A finding whose test belongs to a later issue says so, and is not covered yet.
 
 .. list-table::
@@ -23,7 +24,7 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
        fast_high_res and fast_hot_low are locked corners.
      - ``signoff run signoff/ztc_iref.toml``, rows tc_eff at the six locked corners and
        tc_eff_untrimmed (stretch), after extraction. In the run named in the ztc_iref design notes, section Specification after extraction,
-       trimmed 31 to 102 ppm/C; untrimmed up to 331 ppm/C, listed in ``signoff/pending``.
+       trimmed 26 to 96 ppm/C; untrimmed up to 336 ppm/C, listed in ``signoff/pending``.
    * - R2
      - high
      - A gate sweep from 0 V puts the NMOS gm/ID maximum on the first point, and the extracted
@@ -37,8 +38,8 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - A PMOS-input OTA gives 4.6 %/V line sensitivity at the typical corner and up to 637 ppm/C.
      - NMOS input pair with a PMOS load drawn like the mirror device (same length, a tenth of the
        width for a tenth of the current), tail biased from a mirror branch.
-     - ``signoff run``, rows line_sensitivity and tc_eff at every locked corner (0.71 to
-       1.17 %/V in the run named in the ztc_iref design notes, section Specification after extraction).
+     - ``signoff run``, rows line_sensitivity and tc_eff at every locked corner (0.26 to
+       0.68 %/V in the run named in the ztc_iref design notes, section Specification after extraction).
    * - R4
      - high
      - The plan's headroom sum rejected every mirror at ss and 1.08 V and missed the OTA output
@@ -46,14 +47,19 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - The inequalities of the architecture's budgets, checked as saturation margins.
      - The dc bench prints sat_tail_mv, sat_pair_mv, sat_load_mv, sat_mirror_mv and sat_out_mv at
        every corner and temperature (``signoff run``); corners fast_cold and fast_hot_low. The
-       least margin was 44.2 mV (the tail MT at fast_high_res and -40 C). The margins are printed figures and no
-       row gates them.
+       least margin was 48.9 mV (the tail MT at fast_high_res and -40 C) in the run named in the
+       ztc_iref design notes. The margins are printed figures and no row gates them;
+       ``tests/test_saturation_margins.py`` holds them to the real devices (finding L3).
    * - R5
      - medium
      - The line budget had no numbers; an OTA of 29 to 38 dB gives 3.8 to 14.5 %/V.
-     - Mirror at most 1.5 %/V, OTA at least 46 dB at every corner.
-     - The dc bench prints ota_gain_db at every corner and temperature (53.4 to 59.4 dB); row
-       line_sensitivity. The gain is a printed figure and no row gates it.
+     - Mirror at most 1.5 %/V, OTA at least 46 dB at every corner. The OTA reaches only 27 to 35 dB
+       open loop (finding L2), so the budget now rests on measured shares: the output mirror at
+       most 0.62 %/V and the resistor branch (OTA error and MZ) at most 0.085 %/V.
+     - Row line_sensitivity at every corner and temperature (0.26 to 0.68 %/V); the line bench
+       prints line_branch_pct_per_v and line_mirror_pct_per_v, whose measurement
+       ``tests/test_bench_measurements.py::test_line_shares`` holds against a hand calculation.
+       The OTA gain is printed by the loop bench (finding L2).
    * - R6
      - medium
      - The printed Eq. 2.68 slip carries into Eq. 2.74, 2.89 and 2.94.
@@ -95,8 +101,9 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
        t_start_slow_us) as the whole 60 us window unless the final current lies within 1 % of the
        live current and above 2.5 uA.
      - The planted fault ``tests/faults/startup_dead.patch`` (start-up device's gate tied to VSS)
-       must fail the startup row in ``signoff run``, and did in the run named in the ztc_iref
-       design notes; own row startup_live.
+       must fail the startup row in ``signoff run``. It did in the faults check of ``signoff run
+       signoff/ztc_iref.toml`` at commit 7b8a51a on 2026-12-25, the run named in the ztc_iref design
+       notes, section Specification after extraction; own row startup_live.
    * - S2
      - high
      - A trim search by alterparam and reset draws a new mismatch sample at every trial, so the
@@ -105,7 +112,7 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
        B-sources drives TRIM[4:0]) and sets the chosen code with ``alter``, never ``reset``. It
        repeats the chosen code and prints the difference as trim_repeat_ppm.
      - Own rows trim_repeat (every corner) and trim_repeat_mismatch (30 mismatch samples), at most
-       100 ppm, in ``signoff run``; the run named in the ztc_iref design notes gave at most 1.5 ppm. The eFuse Rtrip bisection is not built yet; its rule is in the eFuse design
+       100 ppm, in ``signoff run``; the run named in the ztc_iref design notes gave at most 1.04 ppm. The eFuse Rtrip bisection is not built yet; its rule is in the eFuse design
        notes.
    * - S3
      - medium
@@ -114,3 +121,63 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
        from the opposite held bit.
      - Not built yet: the eFuse read path is a later issue; the rule is in its design notes and the
        row stands in ``signoff/pending``.
+   * - L1
+     - medium
+     - Phase margin below 45 degrees at ss, 1.08 V, -40 C with high resistors (29.8 to 39.5
+       degrees over codes 0 to 31 on the extracted netlist of commit 3940d51, 27.7 over 30
+       mismatch samples).
+     - The mirror grew to five 10/10 um units per device for the output compliance (L4), which
+       puts about 1700 um2 of gate on PG and lowers the dominant pole. No capacitor was added.
+       The start-up settles in up to 13.4 us instead of 1.4 us as a result.
+     - ``benches/ztc_iref/loop.py`` with ``loop.sp`` (Middlebrook's double injection at PG, codes
+       0, 16 and 31); own rows phase_margin (every corner, -40, 27 and 125 C) and
+       phase_margin_mismatch (30 samples at each temperature), at least 45 degrees. Least 59.4
+       degrees (slow_hot, -40 C) and 60.5 over the samples in the run named in the ztc_iref design
+       notes. ``tests/test_loop.py`` holds the method against hand calculations of a two-pole
+       stand-in, with and without a gate load, and fails a loop with no unity-gain crossing, a
+       positive-feedback loop and a reference that has not started.
+   * - L2
+     - medium
+     - ``ota_gain_db`` of the dc bench divided the change of PG by the change of VR - VGB with the
+       loop closed and printed 53 to 59 dB; the OTA's open-loop gain was 31.5 to 32.1 dB.
+     - The dc bench no longer prints it; the loop bench prints the open-loop OTA gain from the
+       voltage-injection run (27 to 35 dB). The line budget is rewritten from measured shares
+       (R5). No limit was changed.
+     - ``tests/test_loop.py::test_ota_gain_against_the_ota_alone``: 32.48 dB from the opened loop
+       against 32.50 dB from the OTA's own devices alone at the typical corner, within 1 dB.
+   * - L3
+     - medium
+     - Only sat_mirror_mv - sat_out_mv was tested, so a replica biased from a wrong node would pass.
+     - None needed in the bench: each replica was found biased from the right nodes.
+     - ``tests/test_saturation_margins.py``: every printed margin against the real device's
+       VDS - VDsat from an operating point of the schematic netlist, within 10 mV, at the typical
+       corner and at slow_hot and 125 C; five wrong-node copies of the deck, three of which fail
+       the comparison at both points and one (the tail gate from NT) at the typical corner. The tail
+       gate from NT at slow_hot (8.1 mV off) and the load
+       gate from PG (2.7 and 0.6 mV off) lie too close to the right node to be caught and are
+       listed misses.
+   * - L4
+     - low
+     - Output compliance 0.10 to 0.845 V at the typical corner and 0.245 to 0.77 V at slow_hot and
+       -40 C, and the design notes said the reference sinks the current.
+     - Mirror of five 10/10 um units per device (i_f 20) with loads and bias leg to match. The port
+       table states the range, and the notes say that M3 sources the current.
+     - ``benches/ztc_iref/compliance.sp``; own rows compliance_low (at most 0.3 V) and
+       compliance_high (at least 0.8 V) at every corner and temperature. 0 to 0.833 V at worst
+       (slow_hot, 125 C) in the run named in the ztc_iref design notes. Stand-in tests in
+       ``tests/test_bench_measurements.py`` just inside and past each limit.
+   * - L5
+     - low
+     - Thirteen nets of the extracted netlist connect only through coupling capacitance.
+     - They are the bodies of the 11 rppd and 2 rhigh resistors, which Magic extracts as nodes of
+       their own; no wire can tie them without shorting the resistor. Every dummy terminal and
+       guard ring is tied. Not mended; written in the layout notes.
+     - ``tests/test_layout_netlist.py``: the floating nets of the built layout are exactly one per
+       resistor; the case that asks for none is a listed miss.
+   * - L6
+     - low
+     - ``doc/figures.py`` skipped a dc folder without a log, and several figures of the design
+       notes named no run.
+     - Every such skip fails; each figure names its run or command, or is marked an estimate.
+     - ``tests/test_figures.py`` (a folder without a log, no dc folder, only samples, a stray file,
+       a garbled or repeated figure, all of which must fail).
