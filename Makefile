@@ -26,7 +26,7 @@ layout: build/gds/$(CELL).gds
 
 build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py $(wildcard layout/*.py)
 	NETLIST=$< DEVICE_DIR=build/layout/devices magic -dnull -noconsole -rcfile $(MAGICRC) cells/$*/devices.tcl </dev/null
-	$(PYTHON_EXE) cells/$*/place.py $< build/layout/devices $@
+	PYTHONPATH=. $(PYTHON_EXE) cells/$*/place.py $< build/layout/devices $@
 
 # EXTRACTION
 extracted: build/extracted/$(CELL).spice

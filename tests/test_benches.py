@@ -1,14 +1,12 @@
 import re
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 
-from layout.netlist import read_netlist, spice_value  # noqa: E402
+from layout.netlist import read_netlist, spice_value
 
 NETLIST = ROOT / "build" / "netlist" / "ztc_iref.spice"
 BENCHES = ROOT / "benches" / "ztc_iref"

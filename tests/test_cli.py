@@ -1,16 +1,6 @@
 import pytest
 
-from ztc import cli
-
-
-def run(capsys, *argv):
-    code = cli.main([str(arg) for arg in argv])
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
-
-
-def figures(text):
-    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+from conftest import figures, run
 
 
 def test_solve_prints_the_four_levels(capsys):

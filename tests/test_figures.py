@@ -1,13 +1,7 @@
 import re
-import sys
-from pathlib import Path
 
+import figures
 import pytest
-
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "doc"))
-
-import figures  # noqa: E402
 
 WINDOW = {"name": "iref", "min": 4.5, "max": 5.5, "unit": "uA"}
 CEILING = {"name": "tc", "max": 150, "unit": "ppm/C"}

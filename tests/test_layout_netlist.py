@@ -1,13 +1,11 @@
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 
-from layout.extracted import ExtractionError, parse_extracted, read_extracted  # noqa: E402
-from layout.netlist import NetlistError, parse_netlist, read_netlist, spice_value  # noqa: E402
+from layout.extracted import ExtractionError, parse_extracted, read_extracted
+from layout.netlist import NetlistError, parse_netlist, read_netlist, spice_value
 
 CASE = ROOT / "tests" / "cases" / "layout_netlist.spice"
 EXTRACTED_CASE = ROOT / "tests" / "cases" / "extracted_divider.spice"

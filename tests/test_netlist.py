@@ -1,13 +1,11 @@
 import csv
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 
-from layout.netlist import NetlistError, parse_netlist, read_netlist, spice_value  # noqa: E402
+from layout.netlist import NetlistError, parse_netlist, read_netlist, spice_value
 
 NETLIST = ROOT / "build" / "netlist" / "ztc_iref.spice"
 DEVICES = ROOT / "tests" / "cases" / "ztc_iref_devices.csv"

@@ -3,10 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from ztc import ZtcError, cli, pelgrom, solve
-from ztc.pelgrom import Pairs
-
-from test_cli import figures, run
+from conftest import figures, run
+from ztc import ZtcError, cli, matching, montecarlo, pelgrom, solve
+from ztc.montecarlo import PairRun
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -55,8 +54,8 @@ def extracted(tmp_path_factory):
     root = tmp_path_factory.mktemp("build")
     code = cli.main(["--build", str(root), "pelgrom", "--jobs", "2"])
     assert code == 0
-    third = [Pairs(device, THIRD_SIDE_UM, THIRD_SIDE_UM, THIRD_SAMPLES, THIRD_SEED) for device in DEVICES]
-    return pelgrom.read_view(root / "kit" / "pelgrom.csv"), pelgrom.monte_carlo(third, 2, root)
+    third = [PairRun(device, THIRD_SIDE_UM, THIRD_SIDE_UM, THIRD_SAMPLES, THIRD_SEED) for device in DEVICES]
+    return pelgrom.read_view(root / "kit" / "pelgrom.csv"), montecarlo.monte_carlo(third, 2, root)
 
 
 def test_view_holds_both_devices(extracted):
@@ -72,7 +71,7 @@ def test_view_holds_both_devices(extracted):
 def test_third_area_matches_prediction(extracted, device):
     coefficients, third = extracted
     c = coefficients[device]
-    mismatch = third[Pairs(device, THIRD_SIDE_UM, THIRD_SIDE_UM, THIRD_SAMPLES, THIRD_SEED)]
+    mismatch = third[PairRun(device, THIRD_SIDE_UM, THIRD_SIDE_UM, THIRD_SAMPLES, THIRD_SEED)]
     area = THIRD_SIDE_UM ** 2
     assert mismatch.sigma_dvt_v() == pytest.approx(c.a_vt_mv_um * 1e-3 / math.sqrt(area), rel=BOUND)
     assert mismatch.sigma_dbeta() == pytest.approx(c.a_beta_pct_um * 1e-2 / math.sqrt(area), rel=BOUND)
@@ -80,19 +79,19 @@ def test_third_area_matches_prediction(extracted, device):
     # the raw current ratios against the mirror form, without the dVT and dbeta split
     for column, gm_id in enumerate(mismatch.gm_over_id):
         measured = float(np.std(mismatch.ratio[:, column], ddof=1))
-        assert measured == pytest.approx(pelgrom.ratio_sigma(c, gm_id, area), rel=BOUND)
+        assert measured == pytest.approx(matching.ratio_sigma(c, gm_id, area), rel=BOUND)
 
 
 def test_same_seed_repeats(tmp_path):
-    pairs = Pairs("sg13_lv_pmos", 1.0, 1.0, 30, 7)
-    first = pelgrom.run_pairs(pairs, tmp_path / "first")
-    second = pelgrom.run_pairs(pairs, tmp_path / "second")
+    pairs = PairRun("sg13_lv_pmos", 1.0, 1.0, 30, 7)
+    first = montecarlo.run_pairs(pairs, tmp_path / "first")
+    second = montecarlo.run_pairs(pairs, tmp_path / "second")
     assert np.array_equal(first.dvt_v, second.dvt_v)
     assert np.array_equal(first.dbeta, second.dbeta)
     assert first.sigma_dvt_v() == second.sigma_dvt_v()
     assert first.sigma_dbeta() == second.sigma_dbeta()
 
-    other = pelgrom.run_pairs(pairs._replace(seed=8), tmp_path / "other")
+    other = montecarlo.run_pairs(pairs._replace(seed=8), tmp_path / "other")
     assert not np.array_equal(first.dvt_v, other.dvt_v)
 
 
@@ -131,14 +130,14 @@ def test_mirror_by_formula(capsys, build):
 
 def test_mirror_without_level_or_length(build):
     # the longest characterised length of the view, 10 um here
-    size = pelgrom.size_mirror("sg13_lv_pmos", 0.01, 1e-6, build=build)
+    size = matching.size_mirror("sg13_lv_pmos", 0.01, 1e-6, build=build)
     assert size["l"] == 10.0
     assert size["sigma_ratio_expected"] <= 0.01
 
 
 def test_mirror_at_given_length(build):
     # the L = 2 um row carries IS per square 210 nA and n 1.21
-    size = pelgrom.size_mirror("sg13_lv_nmos", 0.004, 5e-6, length_um=2.0, build=build)
+    size = matching.size_mirror("sg13_lv_nmos", 0.004, 5e-6, length_um=2.0, build=build)
     assert size["l"] == 2.0
     i_f = 5e-6 / (2.1e-7 * size["w"] / 2.0)
     gm_id = gm_over_id(i_f, 1.21)
@@ -149,7 +148,7 @@ def test_mirror_at_given_length(build):
 
 
 def test_gztc_level_is_the_rederived_root(build):
-    size = pelgrom.size_pair("sg13_lv_nmos", 2e-3, 1e-6, "gztc", build=build)
+    size = matching.size_pair("sg13_lv_nmos", 2e-3, 1e-6, "gztc", build=build)
     i_fgz = solve.ifgz(-1.94, -0.00067, 1.2, rederived=True)
     assert size["i_f"] == pytest.approx(i_fgz, rel=0.01)
 
@@ -164,7 +163,7 @@ def test_pair_just_past_a_grid_point(build, nudge):
     # just above or below it
     limit = limit_sigma(10.0, 2.0, gm_over_id(10, 1.2))
     target = limit * (1 + nudge)
-    size = pelgrom.size_pair("sg13_lv_nmos", target, 10e-6, "if=10", build=build)
+    size = matching.size_pair("sg13_lv_nmos", target, 10e-6, "if=10", build=build)
     assert size["sigma_vos_expected"] <= target
     assert size["w"] * size["l"] >= 20.0 * (1 - 2e-7)
     assert size["w"] == pytest.approx(10.0, abs=0.011)
@@ -176,14 +175,14 @@ def test_mirror_just_past_a_grid_point(build):
     i_f = 5e-6 / (2.1e-7 * 6.0 / 2.0)
     limit = math.hypot(gm_over_id(i_f, 1.21) * A_VT_MV_UM * 1e-3, A_BETA_PCT_UM * 1e-2) / math.sqrt(12.0)
     target = limit * (1 - 1e-9)
-    size = pelgrom.size_mirror("sg13_lv_nmos", target, 5e-6, length_um=2.0, build=build)
+    size = matching.size_mirror("sg13_lv_nmos", target, 5e-6, length_um=2.0, build=build)
     assert size["sigma_ratio_expected"] <= target
     assert size["w"] == pytest.approx(6.01)
 
 
 def test_pair_too_short_names_the_length(build):
     with pytest.raises(ZtcError, match="L must be at least"):
-        pelgrom.size_pair("sg13_lv_nmos", 1e-4, 10e-6, "if=10", length_um=2.0, build=build)
+        matching.size_pair("sg13_lv_nmos", 1e-4, 10e-6, "if=10", length_um=2.0, build=build)
 
 
 # BAD INPUT
@@ -232,4 +231,4 @@ def test_bad_request_fails(capsys, build, argv, words):
 
 def test_unknown_device_in_monte_carlo_fails(tmp_path):
     with pytest.raises(ZtcError, match="nokit_nmos"):
-        pelgrom.monte_carlo([Pairs("nokit_nmos", 1.0, 1.0, 10, 1)], 1, tmp_path)
+        montecarlo.monte_carlo([PairRun("nokit_nmos", 1.0, 1.0, 10, 1)], 1, tmp_path)

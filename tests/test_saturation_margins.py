@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from test_bench_measurements import BENCHES, CASES, BenchError, run_bench
+from conftest import BENCHES, CASES, BenchError, run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "ztc_iref.spice"

@@ -1,6 +1,6 @@
 import pytest
 
-from ztc import ZtcError, characterise, cli, extract, kit, size, solve
+from ztc import ZtcError, characterise, cli, extract, kit, size, solve, units
 
 from misses import judge
 
@@ -81,9 +81,10 @@ def test_level_given_through_command(capsys, tmp_path):
     captured = capsys.readouterr()
     assert code == 0, captured.err
     printed = {name: float(value) for name, value in (line.split(" = ") for line in captured.out.splitlines())}
-    assert set(printed) == {"w", "l", "fingers", "w_exact", "i_f", "i_f_drawn", "vgs", "id_simulated"}
+    assert set(printed) == {"w_total", "w_finger", "l", "fingers", "w_exact", "i_f", "i_f_drawn", "vgs_drawn",
+                            "id_simulated"}
     assert printed["i_f"] == 3
-    assert printed["w"] == printed["fingers"] * FINGER_UM
+    assert printed["w_total"] == printed["fingers"] * printed["w_finger"] == printed["fingers"] * FINGER_UM
     assert printed["id_simulated"] == pytest.approx(CURRENT_A, rel=TOLERANCE_I)
 
 
@@ -96,26 +97,26 @@ def test_whole_fingers(current_a, fingers):
     exact = LENGTH_UM * current_a / (params.is_square_a * 10)
     assert figures["w_exact"] == pytest.approx(exact)
     assert figures["fingers"] == fingers
-    assert figures["w"] == pytest.approx(fingers * params.w_um)
+    assert figures["w_total"] == pytest.approx(fingers * params.w_um)
 
     # a narrower drawn device runs at a higher level
-    if figures["w"] < exact:
+    if figures["w_total"] < exact:
         assert figures["i_f_drawn"] > 10
-        assert figures["vgs"] > params.vt0_v + solve.overdrive(10, params.n)
+        assert figures["vgs_drawn"] > params.vt0_v + solve.overdrive(10, params.n)
     else:
         assert figures["i_f_drawn"] < 10
-        assert figures["vgs"] < params.vt0_v + solve.overdrive(10, params.n)
+        assert figures["vgs_drawn"] < params.vt0_v + solve.overdrive(10, params.n)
 
 
 # INPUT
 @pytest.mark.parametrize("text, amps", [("5e-6", 5e-6), ("5u", 5e-6), ("5uA", 5e-6), ("2.5n", 2.5e-9), ("1m", 1e-3)])
 def test_current_suffixes(text, amps):
-    assert size.parse_current(text) == pytest.approx(amps)
+    assert units.in_base_unit(text) == pytest.approx(amps)
 
 
 @pytest.mark.parametrize("text", ["ztc", "gztc", "if=3", "IF=0.5"])
 def test_levels_accepted(text):
-    size.parse_level(text)
+    solve.parse_level(text)
 
 
 @pytest.mark.parametrize("changes, words", [
@@ -144,8 +145,8 @@ def test_bad_input_fails(tmp_path, changes, words):
 
 
 def test_bad_current_text_fails():
-    with pytest.raises(ZtcError, match="current '5x'"):
-        size.parse_current("5x")
+    with pytest.raises(ZtcError, match="'5x' is not a number"):
+        units.in_base_unit("5x")
 
 
 @pytest.mark.parametrize("option, words", [(["--current=0"], "current"), (["--level", "if=0"], "level")])

@@ -1,15 +1,13 @@
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
-from ztc import characterise, extract, kit, pelgrom, points, size
+from ztc import characterise, extract, kit, matching, pelgrom, points, size
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 
-from layout.netlist import read_netlist  # noqa: E402
+from layout.netlist import read_netlist
 
 NETLIST = ROOT / "build" / "netlist" / "ztc_iref.spice"
 RESISTOR_CORNERS = Path(kit.pdk_root()) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerRES.lib"
@@ -53,7 +51,7 @@ def test_ztc_device(build, drawn):
 
 
 def test_mirror(build, drawn):
-    figures = pelgrom.size_mirror("sg13_lv_pmos", SIGMA_MIRROR, CURRENT_A, MIRROR_LEVEL, MIRROR_LENGTH_UM, build)
+    figures = matching.size_mirror("sg13_lv_pmos", SIGMA_MIRROR, CURRENT_A, MIRROR_LEVEL, MIRROR_LENGTH_UM, build)
     for name in ("M1", "M2", "M3"):
         assert drawn[name].l == pytest.approx(figures["l"], rel=TOLERANCE), name
         assert total_width(drawn[name]) == pytest.approx(figures["w"], rel=TOLERANCE), name
@@ -64,7 +62,7 @@ def test_mirror(build, drawn):
 
 
 def test_ota_pair(build, drawn):
-    figures = pelgrom.size_pair("sg13_lv_nmos", SIGMA_VOS_V, CURRENT_A / 10, PAIR_LEVEL, 4.0, build)
+    figures = matching.size_pair("sg13_lv_nmos", SIGMA_VOS_V, CURRENT_A / 10, PAIR_LEVEL, 4.0, build)
     for name in ("MA", "MB"):
         assert drawn[name].l == pytest.approx(figures["l"], rel=TOLERANCE), name
         assert total_width(drawn[name]) == pytest.approx(figures["w"], rel=TOLERANCE), name

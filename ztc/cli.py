@@ -2,27 +2,48 @@ import argparse
 import sys
 from pathlib import Path
 
-from ztc import ZtcError, characterise, kit, pelgrom, size, solve
+from ztc import ZtcError, characterise, kit, matching, pelgrom, points, size, solve, units
+from ztc.output import emit
 
 BUILD = Path("build")
+LEVELS_HELP = "ztc, gztc (re-derived forms) or if=X, in any case"
+
+
+class Parser(argparse.ArgumentParser):
+    """argparse that reads -0.5e-3 or -5u after an option as a value, not as an option."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self._negative_number_matcher = units.LOOKS_NUMERIC
+
+
+def option_type(convert, what):
+    """An argparse type from a ztc converter, so that a bad number is a usage error."""
+    def parse(text):
+        try:
+            return convert(text)
+        except ZtcError as error:
+            raise argparse.ArgumentTypeError(f"{what}: {error}") from None
+    parse.__name__ = what
+    return parse
+
+
+BASE = option_type(units.in_base_unit, "number")
+MICROMETRES = option_type(units.in_micrometres, "length")
+WHOLE = option_type(units.whole_number, "whole number")
 
 
 def parse_size(text):
-    """W/L in um, with an optional finger count: 10/2 or 10/2/5."""
+    """W/L in um, with an optional finger count: 10/2, 10u/2u or 10/2/5."""
     parts = text.split("/")
     if len(parts) not in (2, 3):
         raise argparse.ArgumentTypeError(f"size {text!r} is not W/L or W/L/FINGERS")
     try:
-        w, l = float(parts[0]), float(parts[1])
-        fingers = int(parts[2]) if len(parts) == 3 else 1
-    except ValueError:
+        w, l = units.in_micrometres(parts[0]), units.in_micrometres(parts[1])
+        fingers = units.whole_number(parts[2]) if len(parts) == 3 else 1
+    except ZtcError:
         raise argparse.ArgumentTypeError(f"size {text!r} is not W/L or W/L/FINGERS") from None
     return w, l, fingers
-
-
-def emit(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
 
 # SUBCOMMANDS
@@ -60,7 +81,7 @@ def run_solve(args):
 
 
 def run_crossing(args):
-    from ztc import extract, points
+    from ztc import extract
     run = characterise.Run(args.device, args.w, args.l, args.fingers, args.corner, kit.TEMPERATURES)
     sweeps = characterise.run_sweeps([run], args.jobs, args.build)[run]
     params = extract.extract(sweeps, args.device, args.w, args.l, args.fingers, args.corner, sorted(sweeps))
@@ -72,47 +93,119 @@ def run_report(args):
     print(report.write_report(args.build))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ztc", description="ZTC and GZTC bias points of the ihp-sg13g2 MOSFETs")
-    parser.add_argument("--build", type=Path, default=BUILD, help="build folder (default build)")
-    parser.add_argument("--kit", default=kit.KIT, help=f"process kit (only {kit.KIT})")
-    commands = parser.add_subparsers(dest="command", required=True)
+def run_size(args):
+    emit(size.size_device(args.device, args.current, args.length, args.finger_width, args.level, args.corner,
+                          args.form, args.build, args.jobs))
 
-    step = commands.add_parser("characterise", help="sweep the kit's devices over temperature")
+
+def run_pelgrom(args):
+    coefficients = pelgrom.extract_coefficients(args.build, args.jobs, args.samples, args.seed)
+    pelgrom.write_view(pelgrom.view_path(args.build), coefficients)
+    for row in coefficients:
+        emit({f"{row.device}.a_vt_mv_um": row.a_vt_mv_um, f"{row.device}.a_beta_pct_um": row.a_beta_pct_um})
+
+
+def run_pair(args):
+    emit(matching.size_pair(args.device, args.sigma_vos, args.current, args.level, args.length, args.build))
+
+
+def run_mirror(args):
+    emit(matching.size_mirror(args.device, args.sigma_ratio, args.current, args.level, args.length, args.build))
+
+
+# COMMAND LINE
+EXAMPLES = {
+    "solve": "ztc solve --alpha-mu -2.5 --alpha-vt0 -0.5e-3 --n 1.3 --if0 15",
+    "size": "ztc size --device sg13_lv_nmos --current 5u --length 4 --finger-width 2.1 --level ztc --corner tt",
+    "crossing": "ztc crossing --device sg13_lv_nmos --w 2 --l 4 --corner tt",
+    "pair": "ztc pair --device sg13_lv_nmos --sigma-vos 2m --current 1u --level ZTC --length 4",
+    "mirror": "ztc mirror --device sg13_lv_pmos --sigma-ratio 0.005 --current 5u --length 10 --level if=20",
+}
+
+
+def add_command(commands, name, run, help_text):
+    example = f"example:\n  {EXAMPLES[name]}" if name in EXAMPLES else None
+    step = commands.add_parser(name, help=help_text, description=help_text, epilog=example,
+                               formatter_class=argparse.RawDescriptionHelpFormatter)
+    step.set_defaults(run=run)
+    return step
+
+
+def parser():
+    top = Parser(prog="ztc", description="ZTC and GZTC bias points of the ihp-sg13g2 MOSFETs. Every number "
+                 "takes a SPICE suffix (2u is 2e-6 of the unit in the help), and a bare number is in that unit.")
+    top.add_argument("--build", type=Path, default=BUILD, help="build folder (default build)")
+    top.add_argument("--kit", default=kit.KIT, help=f"process kit (only {kit.KIT})")
+    commands = top.add_subparsers(dest="command", required=True)
+    jobs = {"type": WHOLE, "default": characterise.cores(), "help": "parallel ngspice runs (default: the cores)"}
+
+    step = add_command(commands, "characterise", run_characterise, "sweep the kit's devices over temperature")
     step.add_argument("--device", nargs="+", default=list(kit.DEVICES))
     step.add_argument("--corner", nargs="+", default=list(kit.CORNERS))
     step.add_argument("--size", nargs="+", type=parse_size, help="W/L[/FINGERS] in um (default 2/4 10/2 10/10)")
-    step.add_argument("--temp", nargs="+", type=float, help="temperatures in C (default -40 to 125 in 15 C steps)")
-    step.add_argument("--jobs", type=int, default=characterise.cores())
-    step.set_defaults(run=run_characterise)
+    step.add_argument("--temp", nargs="+", type=BASE, help="temperatures in C (default -40 to 125 in 15 C steps)")
+    step.add_argument("--jobs", **jobs)
 
-    step = commands.add_parser("extract", help="n, VT0, IS, alpha_VT0 and alpha_mu from the sweeps")
-    step.set_defaults(run=run_extract)
+    add_command(commands, "extract", run_extract, "n, VT0, IS, alpha_VT0 and alpha_mu from the sweeps")
 
-    step = commands.add_parser("solve", help="ZTC and GZTC levels from given parameters")
-    step.add_argument("--alpha-mu", type=float, required=True)
-    step.add_argument("--alpha-vt0", type=float, required=True, help="V/K, e.g. -0.5e-3")
-    step.add_argument("--n", type=float, required=True)
-    step.add_argument("--tc-i", type=float, help="current temperature coefficient in 1/K, for i_f0 (Eq. 2.89)")
-    step.add_argument("--if0", type=float, help="level i_f0, for its TC_I (Eq. 2.89)")
-    step.set_defaults(run=run_solve)
+    step = add_command(commands, "solve", run_solve, "ZTC and GZTC levels from given parameters")
+    step.add_argument("--alpha-mu", type=BASE, required=True, help="mobility exponent, e.g. -2.5")
+    step.add_argument("--alpha-vt0", type=BASE, required=True, help="threshold slope in V/K, e.g. -0.5e-3 or -0.5m")
+    step.add_argument("--n", type=BASE, required=True, help="slope factor, e.g. 1.3")
+    step.add_argument("--tc-i", type=BASE, help="current temperature coefficient in 1/K, for i_f0 (Eq. 2.89)")
+    step.add_argument("--if0", type=BASE, help="level i_f0, for its TC_I (Eq. 2.89)")
 
-    step = commands.add_parser("crossing", help="predicted VGZ and VGGZ against the simulated crossings")
+    step = add_command(commands, "crossing", run_crossing, "predicted VGZ and VGGZ against the simulated crossings")
     step.add_argument("--device", required=True)
-    step.add_argument("--w", type=float, required=True)
-    step.add_argument("--l", type=float, required=True)
-    step.add_argument("--fingers", type=int, default=1)
+    step.add_argument("--w", type=MICROMETRES, required=True, help="W of one finger in um")
+    step.add_argument("--l", type=MICROMETRES, required=True, help="L in um")
+    step.add_argument("--fingers", type=WHOLE, default=1)
     step.add_argument("--corner", required=True)
-    step.add_argument("--jobs", type=int, default=characterise.cores())
-    step.set_defaults(run=run_crossing)
+    step.add_argument("--jobs", **jobs)
 
-    step = commands.add_parser("report", help="tables and plots of every device, size and corner")
-    step.set_defaults(run=run_report)
+    add_command(commands, "report", run_report, "tables and plots of every device, size and corner")
 
-    size.add_commands(commands)
-    pelgrom.add_commands(commands)
+    step = add_command(commands, "size", run_size, "W, L and fingers for a current at a ZTC, GZTC or given "
+                       "level; prints w_total and w_finger in um, and vgs_drawn, the gate voltage that gives "
+                       "the current in the drawn device at 27 C, which is where to bias it")
+    step.add_argument("--device", required=True)
+    step.add_argument("--current", type=BASE, required=True, help="drain current in A (5e-6 or 5u)")
+    step.add_argument("--length", type=MICROMETRES, required=True, help="L in um")
+    step.add_argument("--finger-width", type=MICROMETRES, required=True, help="width of one finger in um")
+    step.add_argument("--level", required=True, help=LEVELS_HELP)
+    step.add_argument("--corner", required=True)
+    step.add_argument("--form", type=str.lower, choices=points.FORMS, default="rederived",
+                      help="printed or re-derived level equations (default rederived)")
+    step.add_argument("--jobs", **jobs)
 
-    args = parser.parse_args(argv)
+    step = add_command(commands, "pelgrom", run_pelgrom, "A_VT and A_beta of both devices by a fixed-seed "
+                       "Monte Carlo")
+    step.add_argument("--samples", type=WHOLE, default=pelgrom.SAMPLES,
+                      help=f"pairs per area (default {pelgrom.SAMPLES})")
+    step.add_argument("--seed", type=WHOLE, default=pelgrom.SEED,
+                      help=f"seed of the first area (default {pelgrom.SEED})")
+    step.add_argument("--jobs", **jobs)
+
+    step = add_command(commands, "pair", run_pair, "size of a differential pair for an input offset sigma")
+    step.add_argument("--device", required=True)
+    step.add_argument("--sigma-vos", type=BASE, required=True, help="input offset sigma in V (2e-3 or 2m)")
+    step.add_argument("--current", type=BASE, required=True, help="drain current of each device in A")
+    step.add_argument("--level", required=True, help=LEVELS_HELP)
+    step.add_argument("--length", type=MICROMETRES, help="L in um (default: from the level and the area)")
+
+    step = add_command(commands, "mirror", run_mirror, "size of a current mirror pair for a current ratio sigma")
+    step.add_argument("--device", required=True)
+    step.add_argument("--sigma-ratio", type=BASE, required=True, help="sigma of dI/I, e.g. 0.01")
+    step.add_argument("--current", type=BASE, required=True, help="drain current of each device in A")
+    step.add_argument("--length", type=MICROMETRES,
+                      help="L in um (default: from the level and the area, or without a level the longest "
+                           "characterised L)")
+    step.add_argument("--level", help=f"{LEVELS_HELP}; without it W is the narrowest that meets the sigma")
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
     try:
         kit.check_kit(args.kit)
         args.run(args)

@@ -1,6 +1,5 @@
 import math
 import numbers
-import re
 from pathlib import Path
 
 import numpy as np
@@ -8,36 +7,10 @@ import numpy as np
 from ztc import ZtcError, characterise, crossing, extract, kit, points, solve
 
 BUILD = Path("build")
-LEVELS = ("ztc", "gztc")
 ROOM_C = 27.0
-SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-CURRENT = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*([fpnum]?)a?\s*", re.IGNORECASE)
 
 
 # INPUT
-def parse_current(text):
-    """Current in A, with an optional SPICE suffix (5e-6, 5u or 5uA)."""
-    match = CURRENT.fullmatch(str(text))
-    if not match:
-        raise ZtcError(f"current {text!r} is not a number in A (5e-6, 5u)")
-    return float(match.group(1)) * SUFFIXES[match.group(2).lower()]
-
-
-def parse_level(text):
-    """('ztc', None), ('gztc', None) or ('if', X) from ztc, gztc or if=X."""
-    words = str(text).strip().lower()
-    if words in LEVELS:
-        return words, None
-    if words.startswith("if="):
-        try:
-            value = float(words[3:])
-        except ValueError:
-            value = math.nan
-        if math.isfinite(value) and value > 0:
-            return "if", value
-    raise ZtcError(f"level {text!r} is not ztc, gztc or if=<positive number>")
-
-
 def check_positive(name, value, unit):
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
         raise ZtcError(f"{name} must be positive in {unit}, got {value!r}")
@@ -55,7 +28,7 @@ def whole_fingers(w_exact, finger_um):
 
 def plan(params, current_a, level, form="rederived"):
     """Drawn size and predicted bias of a device built from fingers like the one in params."""
-    kind, value = parse_level(level)
+    kind, value = solve.parse_level(level)
     check_form(form)
     check_positive("current", current_a, "A")
     rederived = form == "rederived"
@@ -74,13 +47,14 @@ def plan(params, current_a, level, form="rederived"):
     i_f_drawn = current_a / (params.is_square_a * w / params.l_um)
 
     figures = {
-        "w": w,
+        "w_total": w,
+        "w_finger": params.w_um,
         "l": params.l_um,
         "fingers": fingers,
         "w_exact": w_exact,
         "i_f": i_f,
         "i_f_drawn": i_f_drawn,
-        "vgs": params.vt0_v + solve.overdrive(i_f_drawn, params.n),
+        "vgs_drawn": params.vt0_v + solve.overdrive(i_f_drawn, params.n),
     }
     if kind == "ztc":
         figures["vgz_predicted"] = params.vt0_v + solve.overdrive(i_f, params.n)
@@ -91,7 +65,7 @@ def plan(params, current_a, level, form="rederived"):
 
 
 def simulated(sweeps, level, vgs):
-    kind, _ = parse_level(level)
+    kind, _ = solve.parse_level(level)
     cold, hot = points.PAIRS[0]
     vg = sweeps[cold][0]
     if kind == "ztc":
@@ -110,7 +84,7 @@ def size_device(device, current_a, l_um, finger_um, level, corner, form="rederiv
     check_positive("current", current_a, "A")
     check_positive("length L", l_um, "um")
     check_positive("finger width", finger_um, "um")
-    parse_level(level)
+    solve.parse_level(level)
     check_form(form)
     jobs = characterise.cores() if jobs is None else jobs
 
@@ -122,28 +96,7 @@ def size_device(device, current_a, l_um, finger_um, level, corner, form="rederiv
 
     # drawn device
     if figures["fingers"] > 1:
-        drawn = characterise.Run(device, figures["w"], finger.l_um, figures["fingers"], corner, kit.TEMPERATURES)
+        drawn = characterise.Run(device, figures["w_total"], finger.l_um, figures["fingers"], corner, kit.TEMPERATURES)
         sweeps = characterise.run_sweeps([drawn], jobs, root)[drawn]
-    figures.update(simulated(sweeps, level, figures["vgs"]))
+    figures.update(simulated(sweeps, level, figures["vgs_drawn"]))
     return figures
-
-
-# COMMAND
-def run_size(args):
-    from ztc.cli import emit
-    emit(size_device(args.device, parse_current(args.current), args.length, args.finger_width, args.level,
-                     args.corner, args.form, args.build, args.jobs))
-
-
-def add_commands(commands):
-    step = commands.add_parser("size", help="W, L and fingers for a current at a ZTC, GZTC or given level")
-    step.add_argument("--device", required=True)
-    step.add_argument("--current", required=True, help="drain current in A (5e-6 or 5u)")
-    step.add_argument("--length", type=float, required=True, help="L in um")
-    step.add_argument("--finger-width", type=float, required=True, help="width of one finger in um")
-    step.add_argument("--level", required=True, help="ztc, gztc or if=X")
-    step.add_argument("--corner", required=True)
-    step.add_argument("--form", choices=points.FORMS, default="rederived",
-                      help="printed or re-derived level equations (default rederived)")
-    step.add_argument("--jobs", type=int, default=characterise.cores())
-    step.set_defaults(run=run_size)

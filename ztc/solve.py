@@ -140,3 +140,22 @@ def solve(parameters):
         igz_a=p.is_a * levels["gz"], igz_rederived_a=p.is_a * levels["gzr"],
         overdrive_z_v=overdrive(levels["z"], p.n), overdrive_gz_v=overdrive(levels["gz"], p.n),
         gm_over_id_z=gm_over_id(levels["z"], p.n), gm_over_id_gz=gm_over_id(levels["gz"], p.n))
+
+
+# LEVELS BY NAME
+LEVELS = ("ztc", "gztc")
+
+
+def parse_level(text):
+    """('ztc', None), ('gztc', None) or ('if', X) from ztc, gztc or if=X, in any case."""
+    words = str(text).strip().lower()
+    if words in LEVELS:
+        return words, None
+    if words.startswith("if="):
+        try:
+            value = float(words[3:])
+        except ValueError:
+            value = math.nan
+        if math.isfinite(value) and value > 0:
+            return "if", value
+    raise ZtcError(f"level {text!r} is not ztc, gztc or if=X with X a positive number")

@@ -1,16 +1,13 @@
 import argparse
 import math
-import sys
 from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from layout.devices import NWELL, load_device, outline  # noqa: E402
-from layout.netlist import read_netlist  # noqa: E402
-from layout.route import Landing, Row, on_grid, rect, route  # noqa: E402
+from layout.devices import NWELL, load_device, outline
+from layout.netlist import read_netlist
+from layout.route import Landing, Row, on_grid, rect, route
 
 CELL = "ztc_iref"
 
