@@ -5,13 +5,16 @@ from ztc import ZtcError, characterise, extract, kit, points
 from misses import judge
 
 TOLERANCE_V = 0.010  # fixed before the first run
+IDZ_TOLERANCE = 0.05  # on predicted over simulated current
 
 # Listed misses: where the prediction is known to miss the simulated crossing by more than the
-# tolerance. The PMOS curves do not meet in one point (design review R8), and the printed Eq. 2.94
-# puts VGGZ about 30 mV above the NMOS gm crossing (R6). A listed case that starts to pass fails.
+# tolerance. The PMOS curves do not meet in one point (design review R8), so both its gate
+# voltages and its current miss, and the printed Eq. 2.94 puts VGGZ about 30 mV above the NMOS gm
+# crossing (R6). A listed case that starts to pass fails.
 MISSES = {
     ("sg13_lv_pmos", "vgz", "printed"), ("sg13_lv_pmos", "vgz", "rederived"),
     ("sg13_lv_pmos", "vggz", "printed"), ("sg13_lv_pmos", "vggz", "rederived"),
+    ("sg13_lv_pmos", "idz", "printed"), ("sg13_lv_pmos", "idz", "rederived"),
     ("sg13_lv_nmos", "vggz", "printed"),
 }
 CASES = [(device, w, l, corner) for device in kit.DEVICES for w, l in kit.DEFAULT_SIZES for corner in kit.CORNERS]
@@ -56,11 +59,15 @@ def test_vggz_against_gm_crossing(table, case, form):
     check(table[case], case, "vggz", form)
 
 
-def test_idz_near_crossing_current(table):
-    # NMOS only: the PMOS point is a listed miss above
-    for (device, w, l, corner), figures in table.items():
-        if device == "sg13_lv_nmos":
-            assert figures["idz_ratio"] == pytest.approx(1, abs=0.05), (w, l, corner)
+@pytest.mark.parametrize("form", points.FORMS)
+@pytest.mark.parametrize("case", CASES, ids=lambda case: f"{case[0]}-{case[1]:g}x{case[2]:g}-{case[3]}")
+def test_idz_against_crossing_current(table, case, form):
+    figures = table[case]
+    suffix = "" if form == "printed" else "_rederived"
+    predicted, ratio = figures[f"idz{suffix}_predicted"], figures[f"idz{suffix}_ratio"]
+    text = (f"idz ({form}) {predicted * 1e6:.3f} uA is {ratio:.3f} times the {figures['id_crossing'] * 1e6:.3f} uA "
+            f"at the -40/125 C crossing")
+    judge(ratio - 1, IDZ_TOLERANCE, (case[0], "idz", form) in MISSES, text)
 
 
 def test_nmos_at_ff_and_125_c(table):

@@ -17,14 +17,156 @@ def test_example_levels():
     assert solve.ifgz(*EXAMPLE, rederived=True) == pytest.approx(4.95, abs=0.005)
 
 
-def test_example_by_hand():
-    # Eq. 2.74 written out at the root, without the module's helpers
-    term = 0.5e-3 * 1.602176634e-19 / (1.3 * 1.380649e-23)
-    i_f = solve.ifz(*EXAMPLE)
+# HAND CALCULATION
+# The equations are typed here from the thesis text and from the re-derived forms, apart from
+# ztc.solve, so that a slip in one of the code's residuals moves its root away from the one here.
+CHARGE = 1.602176634e-19  # C
+BOLTZMANN = 1.380649e-23  # J/K
+ROOM_K = 300.15  # T0
+
+# as extracted at tt: 10/2 um NMOS, 10/10 um PMOS
+KIT = ((-1.958, -0.688e-3, 1.2135), (-0.626, -0.371e-3, 1.2091))
+
+
+def hand_f(i_f):
+    return math.sqrt(1 + i_f) - 2 + math.log(math.sqrt(1 + i_f) - 1)  # Eq. 2.81
+
+
+def left_side(alpha_vt0, n):
+    return abs(alpha_vt0) * CHARGE / (n * BOLTZMANN)
+
+
+# as printed, right side minus left side
+def printed_2_74(i_f, alpha_mu, alpha_vt0, n):
+    return (alpha_mu + 2) / 2 * (-i_f / (math.sqrt(1 + i_f) + 1)) + hand_f(i_f) - left_side(alpha_vt0, n)
+
+
+def printed_2_94(i_f, alpha_mu, alpha_vt0, n):
     root = math.sqrt(1 + i_f)
-    right = (-2.5 + 2) / 2 * (-i_f / (root + 1)) + root - 2 + math.log(root - 1)
-    assert right == pytest.approx(term, rel=1e-9)
-    assert term == pytest.approx(4.4633, abs=1e-4)
+    return alpha_mu * (root - 1) - 2 + (root + 1) / root * (left_side(alpha_vt0, n) + 2 - math.log(root - 1))
+
+
+def printed_2_89(i_f, tc_i, alpha_mu, alpha_vt0, n):
+    slope = tc_i * ROOM_K / 2 - (alpha_mu + 2) / 2
+    return slope * i_f / (math.sqrt(1 + i_f) + 1) + hand_f(i_f) - left_side(alpha_vt0, n)
+
+
+# re-derived
+def rederived_ztc(i_f, alpha_mu, alpha_vt0, n):
+    return hand_f(i_f) - (alpha_mu + 2) / 2 * (math.sqrt(1 + i_f) + 1) - left_side(alpha_vt0, n)
+
+
+def rederived_gztc(i_f, alpha_mu, alpha_vt0, n):
+    return hand_f(i_f) - (alpha_mu + 1) * math.sqrt(1 + i_f) - left_side(alpha_vt0, n)
+
+
+def rederived_2_89(i_f, tc_i, alpha_mu, alpha_vt0, n):
+    slope = tc_i * ROOM_K / 2 - (alpha_mu + 2) / 2
+    return hand_f(i_f) + slope * (math.sqrt(1 + i_f) + 1) - left_side(alpha_vt0, n)
+
+
+def hand_root(residual):
+    """Bisection on a log scale over the solver's bracket."""
+    low, high = 0.01, 1e5
+    if residual(low) * residual(high) > 0:
+        pytest.fail("the hand residual does not change sign for i_f in [0.01, 1e5]")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (low, middle) if residual(low) * residual(middle) <= 0 else (middle, high)
+    return math.sqrt(low * high)
+
+
+def agrees(level, residual):
+    return math.isclose(level, hand_root(residual), rel_tol=1e-9)
+
+
+LEVELS = {
+    "Eq. 2.74": (printed_2_74, lambda parameters: solve.ifz(*parameters)),
+    "Eq. 2.74 re-derived": (rederived_ztc, lambda parameters: solve.ifz(*parameters, rederived=True)),
+    "Eq. 2.94": (printed_2_94, lambda parameters: solve.ifgz(*parameters)),
+    "Eq. 2.94 re-derived": (rederived_gztc, lambda parameters: solve.ifgz(*parameters, rederived=True)),
+}
+
+
+@pytest.mark.parametrize("equation, level", [("Eq. 2.74", 18.30), ("Eq. 2.74 re-derived", 15.59),
+                                             ("Eq. 2.94", 9.15), ("Eq. 2.94 re-derived", 4.95)])
+def test_example_by_hand(equation, level):
+    residual = LEVELS[equation][0]
+    assert hand_root(lambda i_f: residual(i_f, *EXAMPLE)) == pytest.approx(level, abs=0.005)
+
+
+def test_left_side_of_example():
+    assert left_side(-0.5e-3, 1.3) == pytest.approx(4.4633, abs=1e-4)
+
+
+@pytest.mark.parametrize("parameters", (EXAMPLE, *KIT), ids=("example", "nmos", "pmos"))
+@pytest.mark.parametrize("equation", LEVELS)
+def test_levels_against_hand(equation, parameters):
+    residual, level = LEVELS[equation]
+    assert agrees(level(parameters), lambda i_f: residual(i_f, *parameters))
+
+
+@pytest.mark.parametrize("parameters", (EXAMPLE, *KIT), ids=("example", "nmos", "pmos"))
+@pytest.mark.parametrize("tc", [-2e-3, 1e-3, 5e-3])
+@pytest.mark.parametrize("rederived", [False, True])
+def test_eq_2_89_against_hand(rederived, tc, parameters):
+    residual = rederived_2_89 if rederived else printed_2_89
+    level = solve.if0(tc, *parameters, rederived=rederived)
+    assert agrees(level, lambda i_f: residual(i_f, tc, *parameters))
+
+
+# A SLIP IN THE CODE
+# Copies of the expressions in ztc.solve, each with the sign of one term flipped. Put in place of
+# the code's own, every one must fail the hand check that the code passes.
+def slipped_ztc_printed(i_f, alpha_mu, term):
+    return (alpha_mu + 2) / 2 * (i_f / (math.sqrt(1 + i_f) + 1)) + solve.f(i_f) - term
+
+
+def slipped_ztc_rederived(i_f, alpha_mu, term):
+    return solve.f(i_f) + (alpha_mu + 2) / 2 * (math.sqrt(1 + i_f) + 1) - term
+
+
+def slipped_gztc_printed(i_f, alpha_mu, term):
+    root = math.sqrt(1 + i_f)
+    return alpha_mu * (root - 1) + 2 + (root + 1) / root * (term + 2 - math.log(root - 1))
+
+
+def slipped_gztc_rederived(i_f, alpha_mu, term):
+    return solve.f(i_f) - (alpha_mu - 1) * math.sqrt(1 + i_f) - term
+
+
+def slipped_tci_printed(i_f, alpha_mu, term, kelvin=T0_K):
+    root = math.sqrt(1 + i_f)
+    return 2 / kelvin * ((term - solve.f(i_f)) * (root + 1) / i_f - (alpha_mu + 2) / 2)
+
+
+def slipped_tci_rederived(i_f, alpha_mu, term, kelvin=T0_K):
+    return 2 / kelvin * ((term + solve.f(i_f)) / (math.sqrt(1 + i_f) + 1) + (alpha_mu + 2) / 2)
+
+
+SLIP_TC_I = 1e-3  # 1/K
+SLIPS = {
+    "Eq. 2.74": ("ztc_printed", slipped_ztc_printed, *LEVELS["Eq. 2.74"]),
+    "Eq. 2.74 re-derived": ("ztc_rederived", slipped_ztc_rederived, *LEVELS["Eq. 2.74 re-derived"]),
+    "Eq. 2.94": ("gztc_printed", slipped_gztc_printed, *LEVELS["Eq. 2.94"]),
+    "Eq. 2.94 re-derived": ("gztc_rederived", slipped_gztc_rederived, *LEVELS["Eq. 2.94 re-derived"]),
+    "Eq. 2.89": ("tci_printed", slipped_tci_printed,
+                 lambda i_f, *parameters: printed_2_89(i_f, SLIP_TC_I, *parameters),
+                 lambda parameters: solve.if0(SLIP_TC_I, *parameters)),
+    "Eq. 2.89 re-derived": ("tci_rederived", slipped_tci_rederived,
+                            lambda i_f, *parameters: rederived_2_89(i_f, SLIP_TC_I, *parameters),
+                            lambda parameters: solve.if0(SLIP_TC_I, *parameters, rederived=True)),
+}
+
+
+@pytest.mark.parametrize("equation", SLIPS)
+def test_slipped_residual_fails_hand_check(monkeypatch, equation):
+    name, slipped, residual, level = SLIPS[equation]
+    hand = lambda i_f: residual(i_f, *EXAMPLE)
+    assert agrees(level(EXAMPLE), hand)
+
+    monkeypatch.setattr(solve, name, slipped)
+    assert not agrees(level(EXAMPLE), hand)
 
 
 # LIMITING CASES
@@ -100,6 +242,7 @@ def test_device_points():
     assert point.i_fz == pytest.approx(18.30, abs=0.005)
     assert point.vgz_v == pytest.approx(0.3 + 1.3 * thermal_voltage(T0_K) * solve.f(point.i_fz), rel=1e-12)
     assert point.idz_a == pytest.approx(0.25e-6 * point.i_fz, rel=1e-12)
+    assert point.idz_rederived_a == pytest.approx(0.25e-6 * point.i_fz_rederived, rel=1e-12)
     assert point.vggz_v < point.vgz_v
     assert point.gm_over_id_z == pytest.approx(2 / (1.3 * thermal_voltage(T0_K) * (math.sqrt(1 + point.i_fz) + 1)))
 
