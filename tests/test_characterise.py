@@ -2,6 +2,7 @@ import pytest
 
 from ztc import ZtcError, characterise, kit
 from ztc.characterise import Run
+from ztc.extract import gm_id_point
 
 TEMPS = (-40, 27, 125)
 RUN = Run("sg13_lv_nmos", 2.0, 4.0, 1, "tt", TEMPS)
@@ -61,6 +62,43 @@ def test_unknown_command_fails(tmp_path):
     bad = characterise.DECK.replace("* SWEEP EACH TEMPERATURE\n", "* SWEEP EACH TEMPERATURE\nfrobnicate\n")
     with pytest.raises(ZtcError, match=r"sweep\.log line \d+: frobnicate: no such command"):
         characterise.run_one(RUN._replace(temps=(-40,)), tmp_path, bad)
+
+
+# TOLERANCES AND ITERATION LIMIT
+def room_point(template, root):
+    run = RUN._replace(temps=(27,))
+    vg, current, gm = characterise.run_one(run, root, template)[27]
+    n, _, is_a = gm_id_point(vg, current, gm, 27, run.label())
+    return n, is_a
+
+
+def test_n_and_is_against_tight_tolerances(tmp_path):
+    reference = characterise.DECK.replace("abstol=1e-16 reltol=1e-5", "abstol=1e-18 reltol=1e-6 vntol=1e-9 gmin=1e-18")
+    assert reference != characterise.DECK
+    n, is_a = room_point(characterise.DECK, tmp_path / "deck")
+    n_reference, is_reference = room_point(reference, tmp_path / "reference")
+    assert n == pytest.approx(n_reference, rel=0.005)
+    assert is_a == pytest.approx(is_reference, rel=0.01)
+
+
+def test_stalled_point_fails_by_iteration_count(tmp_path):
+    # The current of bstall flips sign with v(x), so there is no DC solution once VG passes 0.2 V.
+    stall = "bstall x 0 i=v(g) > 0.2 ? (v(x) > 0 ? 1 : -1) : 0\nrstall x 0 1\n"
+    bad = characterise.DECK.replace("vd d 0", stall + "vd d 0")
+    assert bad != characterise.DECK
+    with pytest.raises(ZtcError, match=r"at tt: a sweep point did not converge in 100 Newton iterations, "
+                                       r".*sweep\.log line \d+: doAnalyses: Too many iterations without convergence"):
+        characterise.run_one(RUN._replace(temps=(27,)), tmp_path, bad)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_non_convergence_named_before_other_errors(tmp_path, order):
+    lines = ["Error: The operating point could not be simulated successfully.",
+             "doAnalyses: Too many iterations without convergence"]
+    log = tmp_path / "sweep.log"
+    log.write_text("\n".join(lines[::order]) + "\n")
+    with pytest.raises(ZtcError, match="did not converge in 100 Newton iterations"):
+        characterise.scan_log(log, RUN)
 
 
 # DAMAGED OUTPUT FILES

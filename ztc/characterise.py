@@ -16,19 +16,41 @@ from ztc import ZtcError, kit
 
 COLUMNS = ("w_um", "l_um", "fingers", "temp_c", "vg_v", "id_a", "gm_s")
 VECTORS = ("v-sweep", "vgate", "idrain", "gm")
+ITERATION_LIMIT = 100  # itl1 and itl2 (ngspice raises a lower value to 100)
+
+# A stalled point ends the run through the iteration limits of the deck. The time-out only guards
+# against a hung ngspice and never decides a normal run, which takes about half a second.
 TIMEOUT_S = 300
+
 # An unknown command prints no "Error", so its own message is caught as well.
 ERROR_LINE = re.compile(r"error|no such|abort|fatal|not found|unknown|undefined", re.IGNORECASE)
+NO_CONVERGENCE = re.compile(r"too many iterations without convergence", re.IGNORECASE)
 
 DECK = """\
 ztc sweep of {device} W/L {w:g}/{l:g} um ng {fingers} at {corner}
 .lib cornerMOSlv.lib mos_{corner}
-vg g 0 0
+
+* TOLERANCES
+* The coldest gm/ID peak carries only 0.2 nA, where the default abstol of 1e-12 put n 0.2 % and
+* IS 0.6 % low. Both stop moving at abstol 1e-14 and reltol 1e-4, and these settings keep a decade
+* or more in hand. vntol and gmin change nothing and keep their defaults.
+.options abstol=1e-16 reltol=1e-5 itl1={iterations} itl2={iterations}
+
+* GATE DRIVE
+* The gate is driven by 1 kS into 1 mohm instead of by a voltage source, because the branch current
+* of a source would be the gate leakage, whose Newton updates never settle to this abstol. The
+* leakage (up to 0.1 uA in the default table) moves VG by less than 0.1 nV.
+vg vin 0 0
+gdrive 0 g vin 0 1k
+rdrive g 0 1m
 vd d 0 {vd:g}
 xm d g 0 0 {device} w={w:g}u l={l:g}u ng={fingers} m=1
 
 .control
 set num_threads=1
+* Plain Newton only, without gmin stepping, source stepping or a transient operating point, so
+* that a point which does not converge ends the run at the iteration limit.
+optran 1 0 0 0 10u 0
 set wr_singlescale
 set wr_vecnames
 
@@ -92,7 +114,8 @@ def deck(run, template=DECK):
     return template.format(
         device=run.device, w=run.w_um, l=run.l_um, fingers=run.fingers, corner=run.corner,
         vd=sign * kit.VDS, sign=sign, temps=" ".join(f"{temp:g}" for temp in run.temps),
-        start=sign * kit.VG_START, stop=sign * kit.VG_STOP, step=sign * kit.VG_STEP)
+        start=sign * kit.VG_START, stop=sign * kit.VG_STOP, step=sign * kit.VG_STEP,
+        iterations=ITERATION_LIMIT)
 
 
 # ONE RUN
@@ -123,7 +146,14 @@ def run_one(run, root, template=DECK):
 
 
 def scan_log(log, run):
-    for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+    lines = log.read_text(errors="replace").splitlines()
+
+    # ngspice prints a general error line ahead of the iteration limit, so that is looked for first
+    for number, line in enumerate(lines, 1):
+        if NO_CONVERGENCE.search(line):
+            raise ZtcError(f"{run.label()}: a sweep point did not converge in {ITERATION_LIMIT} Newton "
+                           f"iterations, {log} line {number}: {line.strip()}")
+    for number, line in enumerate(lines, 1):
         if ERROR_LINE.search(line):
             raise ZtcError(f"{run.label()}: {log} line {number}: {line.strip()}")
 
