@@ -4,6 +4,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 from ztc import cli
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -69,3 +71,41 @@ def run(capsys, *argv):
 
 def figures(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+# SIZING VIEWS
+PARAMETER_HEADER = ("device,w_um,l_um,fingers,corner,n,vt0_v,is_a,is_square_a,alpha_vt0_v_per_k,alpha_mu,"
+                    "vt0_residual_v,mu_residual")
+PARAMETER_ROWS = (
+    "sg13_lv_nmos,10.0,10.0,1,tt,1.2,0.19,2.0e-07,2.0e-07,-0.00067,-1.94,0.002,0.015",
+    "sg13_lv_nmos,10.0,2.0,1,tt,1.21,0.22,1.05e-06,2.1e-07,-0.00069,-1.96,0.002,0.015",
+    "sg13_lv_nmos,10.0,10.0,1,ss,1.3,0.22,1.0e-07,1.0e-07,-0.00068,-1.93,0.002,0.015",
+    "sg13_lv_pmos,10.0,10.0,1,tt,1.2,0.37,5.0e-08,5.0e-08,-0.00037,-0.63,0.002,0.015",
+)
+PELGROM_HEADER = ("device,a_vt_mv_um,b_vt_mv_um,c_vt_mv_um,a_beta_pct_um,b_beta_pct_um,c_beta_pct_um,"
+                  "vt_residual,beta_residual,samples,seed,sizes_um")
+FIT_SIZES = "0.5/0.5;0.5/8;2/2;8/0.5"
+NMOS_VT_MV_UM = (5.0, 0.4, 0.2)  # A, B, C
+NMOS_BETA_PCT_UM = (1.0, 0.6, 0.3)
+PELGROM_ROWS = (
+    f"sg13_lv_nmos,{','.join(map(str, NMOS_VT_MV_UM + NMOS_BETA_PCT_UM))},0.03,0.02,400,1,{FIT_SIZES}",
+    f"sg13_lv_pmos,3.0,0.3,0.1,0.8,0.5,0.3,0.03,0.02,400,1,{FIT_SIZES}",
+)
+
+
+@pytest.fixture
+def sizing_build(tmp_path):
+    """Made-up parameter and pelgrom views."""
+    (tmp_path / "kit").mkdir()
+    (tmp_path / "kit" / "parameters.csv").write_text("\n".join((PARAMETER_HEADER, *PARAMETER_ROWS)) + "\n")
+    (tmp_path / "kit" / "pelgrom.csv").write_text("\n".join((PELGROM_HEADER, *PELGROM_ROWS)) + "\n")
+    return tmp_path
+
+
+@pytest.fixture(scope="session")
+def kit_build(tmp_path_factory):
+    """Sweeps of 2/4 and 10/10 um at every corner, their parameters and the pelgrom view at its defaults."""
+    root = tmp_path_factory.mktemp("kit")
+    for argv in (["characterise", "--size", "2/4", "10/10", "--jobs", "2"], ["extract"], ["pelgrom", "--jobs", "2"]):
+        assert cli.main(["--build", str(root), *argv]) == 0, argv
+    return root

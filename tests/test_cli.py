@@ -1,6 +1,7 @@
 import pytest
 
 from conftest import figures, run
+from ztc import ZtcError, points
 
 
 def test_solve_prints_the_four_levels(capsys):
@@ -54,3 +55,49 @@ def test_extract_without_sweeps_fails(capsys, tmp_path):
     code, _, err = run(capsys, "--build", tmp_path, "extract")
     assert code == 2
     assert "characterise" in err
+
+
+# LISTED-MISS WARNING
+PAIR = ["--sigma-vos", "2e-3", "--current", "1e-6"]
+SIZE = ["--current", "5u", "--length", "4", "--finger-width", "1", "--corner", "tt", "--jobs", "1"]
+
+
+@pytest.mark.parametrize("device, level, warned", [
+    ("sg13_lv_pmos", "ztc", True), ("sg13_lv_nmos", "ztc", False), ("sg13_lv_pmos", "ZTC", True),
+    ("sg13_lv_pmos", "if=20", False), ("sg13_lv_nmos", "gztc", False),
+])
+def test_pair_warns_at_a_listed_miss(capsys, sizing_build, device, level, warned):
+    code, out, err = run(capsys, "--build", sizing_build, "pair", "--device", device, *PAIR, "--level", level)
+    assert code == 0, err
+    assert "sigma_vos_expected" in out
+    assert ("listed miss" in err) == warned, err
+    if warned:
+        assert "sg13_lv_pmos" in err and "R8" in err
+
+
+@pytest.mark.parametrize("device, warned", [("sg13_lv_pmos", True), ("sg13_lv_nmos", False)])
+def test_size_warns_at_a_listed_miss(capsys, tmp_path, device, warned):
+    code, out, err = run(capsys, "--build", tmp_path, "size", "--device", device, *SIZE, "--level", "ztc")
+    assert code == 0, err
+    assert "vgz_simulated" in out
+    assert ("listed miss" in err) == warned, err
+
+
+@pytest.mark.parametrize("device, level, form, reason", [
+    ("sg13_lv_pmos", "ztc", "rederived", "R8"), ("sg13_lv_pmos", "ztc", "printed", "R8"),
+    ("sg13_lv_pmos", "gztc", "rederived", "R8"), ("sg13_lv_nmos", "gztc", "printed", "R6"),
+    ("sg13_lv_nmos", "gztc", "rederived", None), ("sg13_lv_nmos", "ztc", "printed", None),
+    ("sg13_lv_nmos", "ztc", "rederived", None), ("sg13_lv_pmos", "if=118", "rederived", None),
+])
+def test_listed_misses(device, level, form, reason):
+    found = points.listed_miss(device, level, form)
+    assert (found is None) if reason is None else (reason in found)
+
+
+@pytest.mark.parametrize("device, level, form, words", [
+    ("nokit_pmos", "ztc", "rederived", "nokit_pmos"), ("sg13_lv_pmos", "vtz", "rederived", "vtz"),
+    ("sg13_lv_pmos", "ztc", "exact", "exact"), ("sg13_lv_pmos", "", "rederived", "level"),
+])
+def test_listed_miss_of_bad_input_fails(device, level, form, words):
+    with pytest.raises(ZtcError, match=words):
+        points.listed_miss(device, level, form)

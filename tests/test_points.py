@@ -7,13 +7,11 @@ from misses import judge
 TOLERANCE_V = 0.010  # fixed before the first run
 
 # Listed misses: where the prediction is known to miss the simulated crossing by more than the
-# tolerance. The PMOS curves do not meet in one point (design review R8), and the printed Eq. 2.94
-# puts VGGZ about 30 mV above the NMOS gm crossing (R6). A listed case that starts to pass fails.
-MISSES = {
-    ("sg13_lv_pmos", "vgz", "printed"), ("sg13_lv_pmos", "vgz", "rederived"),
-    ("sg13_lv_pmos", "vggz", "printed"), ("sg13_lv_pmos", "vggz", "rederived"),
-    ("sg13_lv_nmos", "vggz", "printed"),
-}
+# tolerance, as the tool lists them. The PMOS curves do not meet in one point (design review R8),
+# and the printed Eq. 2.94 puts VGGZ about 30 mV above the NMOS gm crossing (R6). A listed case
+# that starts to pass fails.
+QUANTITY = {"ztc": "vgz", "gztc": "vggz"}
+MISSES = {(device, QUANTITY[level], form) for device, level, form in points.LISTED_MISSES}
 CASES = [(device, w, l, corner) for device in kit.DEVICES for w, l in kit.DEFAULT_SIZES for corner in kit.CORNERS]
 
 

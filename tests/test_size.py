@@ -1,6 +1,6 @@
 import pytest
 
-from ztc import ZtcError, characterise, cli, extract, kit, size, solve, units
+from ztc import ZtcError, characterise, cli, extract, kit, points, size, solve, units
 
 from misses import judge
 
@@ -10,10 +10,12 @@ FINGER_UM = 1.0
 TOLERANCE_V = 0.010  # fixed before the first run
 TOLERANCE_I = 0.05
 
-# Listed misses of the drawn device against its prediction. The PMOS curves do not meet in one
-# point (design review R8); at 3 fingers of 1/4 um at tt the run gave VGZ 0.709 V predicted
-# against 0.661 V simulated, and IDZ 4.90 uA against 3.72 uA. A listed case that starts to pass fails.
-MISSES = {("sg13_lv_pmos", "vgz"), ("sg13_lv_pmos", "idz")}
+# Listed misses of the drawn device against its prediction, from the tool's list of the ZTC level
+# in its re-derived form. The PMOS curves do not meet in one point (design review R8); at 3
+# fingers of 1/4 um at tt the run gave VGZ 0.709 V predicted against 0.661 V simulated, and IDZ
+# 4.90 uA against 3.72 uA. A listed case that starts to pass fails.
+MISSES = {(device, quantity) for device, level, form in points.LISTED_MISSES
+          if (level, form) == ("ztc", "rederived") for quantity in ("vgz", "idz")}
 
 
 @pytest.fixture(scope="module")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ztc import characterise, extract, kit, matching, pelgrom, points, size
+from ztc import characterise, extract, kit, matching, points, size
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -24,13 +24,8 @@ TOLERANCE = 0.05
 
 
 @pytest.fixture(scope="module")
-def build(tmp_path_factory):
-    root = tmp_path_factory.mktemp("kit")
-    characterise.characterise(kit.DEVICES, kit.CORNERS, [(2.0, 4.0, 1), (10.0, 10.0, 1)], kit.TEMPERATURES, characterise.cores(), root)
-    extract.extract_all(root)
-    coefficients = pelgrom.extract_coefficients(root, characterise.cores())
-    pelgrom.write_view(pelgrom.view_path(root), coefficients)
-    return root
+def build(kit_build):
+    return kit_build
 
 
 @pytest.fixture(scope="module")

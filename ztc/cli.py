@@ -93,7 +93,15 @@ def run_report(args):
     print(report.write_report(args.build))
 
 
+def warn_listed_miss(device, level, form="rederived"):
+    reason = points.listed_miss(device, level, form)
+    if reason:
+        print(f"ztc: warning: level {level} ({form} form) is a listed miss for {device}. Its predicted gate "
+              f"voltage misses the simulated crossing because {reason}.", file=sys.stderr)
+
+
 def run_size(args):
+    warn_listed_miss(args.device, args.level, args.form)
     emit(size.size_device(args.device, args.current, args.length, args.finger_width, args.level, args.corner,
                           args.form, args.build, args.jobs))
 
@@ -102,14 +110,17 @@ def run_pelgrom(args):
     coefficients = pelgrom.extract_coefficients(args.build, args.jobs, args.samples, args.seed)
     pelgrom.write_view(pelgrom.view_path(args.build), coefficients)
     for row in coefficients:
-        emit({f"{row.device}.a_vt_mv_um": row.a_vt_mv_um, f"{row.device}.a_beta_pct_um": row.a_beta_pct_um})
+        emit({f"{row.device}.{name}": getattr(row, name) for name in pelgrom.COLUMNS[1:9]})
 
 
 def run_pair(args):
+    warn_listed_miss(args.device, args.level)
     emit(matching.size_pair(args.device, args.sigma_vos, args.current, args.level, args.length, args.build))
 
 
 def run_mirror(args):
+    if args.level is not None:
+        warn_listed_miss(args.device, args.level)
     emit(matching.size_mirror(args.device, args.sigma_ratio, args.current, args.level, args.length, args.build))
 
 
@@ -178,12 +189,12 @@ def parser():
                       help="printed or re-derived level equations (default rederived)")
     step.add_argument("--jobs", **jobs)
 
-    step = add_command(commands, "pelgrom", run_pelgrom, "A_VT and A_beta of both devices by a fixed-seed "
-                       "Monte Carlo")
+    step = add_command(commands, "pelgrom", run_pelgrom, "area, width and length terms of sigma(dVT) and "
+                       "sigma(dbeta/beta) of both devices by a fixed-seed Monte Carlo")
     step.add_argument("--samples", type=WHOLE, default=pelgrom.SAMPLES,
-                      help=f"pairs per area (default {pelgrom.SAMPLES})")
+                      help=f"pairs per size (default {pelgrom.SAMPLES})")
     step.add_argument("--seed", type=WHOLE, default=pelgrom.SEED,
-                      help=f"seed of the first area (default {pelgrom.SEED})")
+                      help=f"seed of the first size, the others take the next seeds (default {pelgrom.SEED})")
     step.add_argument("--jobs", **jobs)
 
     step = add_command(commands, "pair", run_pair, "size of a differential pair for an input offset sigma")

@@ -14,14 +14,14 @@ MIN_L_UM = 0.13  # rule Gat.a1
 MAX_W_UM = 1e6
 
 
-def offset_sigma_v(coefficients, gm_over_id, area_um2):
+def offset_sigma_v(coefficients, gm_over_id, w_um, l_um):
     """sigma(VOS) of a differential pair."""
-    return math.hypot(coefficients.a_vt_mv_um * 1e-3, coefficients.a_beta_pct_um * 1e-2 / gm_over_id) / math.sqrt(area_um2)
+    return math.hypot(coefficients.sigma_dvt_v(w_um, l_um), coefficients.sigma_dbeta(w_um, l_um) / gm_over_id)
 
 
-def ratio_sigma(coefficients, gm_over_id, area_um2):
+def ratio_sigma(coefficients, gm_over_id, w_um, l_um):
     """sigma(dI/I) of a current mirror pair."""
-    return math.hypot(gm_over_id * coefficients.a_vt_mv_um * 1e-3, coefficients.a_beta_pct_um * 1e-2) / math.sqrt(area_um2)
+    return math.hypot(gm_over_id * coefficients.sigma_dvt_v(w_um, l_um), coefficients.sigma_dbeta(w_um, l_um))
 
 
 def require_positive(value, name):
@@ -62,11 +62,13 @@ def ceil_grid(value):
 
 
 def matched_size(sigma_of, target, current_a, params, level=None, length_um=None):
-    """W and L of one device of a matched pair whose sigma_of(gm/ID, area) stays at most target.
+    """W and L of one device of a matched pair whose sigma_of(gm/ID, W, L) stays at most target.
 
     With a level, W/L follows from the current and IS per square, and the area from the target,
-    or L is the given length. Without a level, L is the given length (else the parameter row's)
-    and W the narrowest that meets the target. The expected sigma is that of the rounded size at its own level."""
+    or L is the given length. Every term of the mismatch scales as 1/(WL) when W and L grow by the
+    same factor, so at a fixed W/L the sigma falls as 1/sqrt(WL). Without a level, L is the given
+    length (else the parameter row's) and W the narrowest that meets the target. The expected sigma
+    is that of the rounded size at its own level."""
     require_positive(target, "sigma")
     require_positive(current_a, "current")
     if length_um is not None:
@@ -76,13 +78,14 @@ def matched_size(sigma_of, target, current_a, params, level=None, length_um=None
         return current_a / (params.is_square_a * w / l)
 
     def sigma_at(w, l):
-        return sigma_of(solve.gm_over_id(level_at(w, l), params.n), w * l)
+        return sigma_of(solve.gm_over_id(level_at(w, l), params.n), w, l)
 
     if level is not None:
         i_f = level_if(level, params)
         aspect = current_a / (params.is_square_a * i_f)
         if length_um is None:
-            area = (sigma_of(solve.gm_over_id(i_f, params.n), 1.0) / target) ** 2
+            unit = sigma_of(solve.gm_over_id(i_f, params.n), math.sqrt(aspect), 1 / math.sqrt(aspect))
+            area = (unit / target) ** 2
             w, l = math.sqrt(area * aspect), math.sqrt(area / aspect)
             scale = max(1.0, MIN_W_UM / w, MIN_L_UM / l)
             w, l = w * scale, l * scale
@@ -106,9 +109,8 @@ def matched_size(sigma_of, target, current_a, params, level=None, length_um=None
         l = ceil_grid(l)
     expected = sigma_at(w, l)
     if expected > target:
-        needed = (sigma_of(solve.gm_over_id(level_at(w, l), params.n), 1.0) / target) ** 2
         raise ZtcError(f"W/L {w:g}/{l:g} um at level {level} gives sigma {expected:.4g}, above the asked "
-                       f"{target:g}: L must be at least {math.sqrt(needed * l / w):.3g} um")
+                       f"{target:g}: L must be at least {ceil_grid(l * expected / target):g} um")
     return {"area_um2": w * l, "w": w, "l": l, "i_f": level_at(w, l),
             "gm_over_id": solve.gm_over_id(level_at(w, l), params.n), "expected": expected}
 

@@ -58,6 +58,62 @@ end
 .end
 """
 
+# OFFSET DECKS
+# The nominal device's sweep gives the gate voltage of the asked current. The samples are then
+# swept over a window around it, and each device's own gate voltage at that current is found by
+# interpolating ln(ID), so the offset is measured, not inferred from dVT and dbeta.
+WINDOW_V = 0.05  # half-width, about nine times the VT spread of a 1 um2 pair
+WINDOW_POINTS = 21
+NOMINAL_STEP_V = 0.001
+
+NOMINAL_DECK = """\
+offset pair of {device} W/L {w:g}/{l:g} um, nominal device
+.lib cornerMOSlv.lib mos_tt_mismatch
+.temp 27
+vg g 0 0
+vd0 d0 0 {vd:g}
+xm0 d0 g 0 0 {device} w={w:g}u l={l:g}u ng=1 m=1 mm_ok=0
+
+.control
+set num_threads=1
+set wr_singlescale
+save all @n.xm0.n{device}[gm]
+dc vg 0 {stop:g} {step:g}
+let vgate = {sign} * v(g)
+let id0 = {sign} * (0 - i(vd0))
+let gm0 = @n.xm0.n{device}[gm]
+wrdata nominal.txt vgate id0 gm0
+.endc
+.end
+"""
+
+OFFSET_DECK = """\
+offset pairs of {device} W/L {w:g}/{l:g} um at {current:g} A, {samples} samples from seed {seed}
+.lib cornerMOSlv.lib mos_tt_mismatch
+.temp 27
+vg g 0 0
+vd1 d1 0 {vd:g}
+vd2 d2 0 {vd:g}
+xm1 d1 g 0 0 {device} w={w:g}u l={l:g}u ng=1 m=1
+xm2 d2 g 0 0 {device} w={w:g}u l={l:g}u ng=1 m=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set appendwrite
+setseed {seed}
+repeat {samples}
+  mc_source
+  dc vg {low:.6f} {high:.6f} {step:.6f}
+  let vgate = {sign} * v(g)
+  let id1 = {sign} * (0 - i(vd1))
+  let id2 = {sign} * (0 - i(vd2))
+  wrdata samples.txt vgate id1 id2
+end
+.endc
+.end
+"""
+
 
 class PairRun(NamedTuple):
     device: str
@@ -86,9 +142,44 @@ class Mismatch(NamedTuple):
         return float(np.std(self.dbeta, ddof=1))
 
 
+class OffsetRun(NamedTuple):
+    device: str
+    w_um: float
+    l_um: float
+    current_a: float  # in each device
+    samples: int
+    seed: int
+    window_v: float = WINDOW_V
+
+    def name(self):
+        return (f"offset_{self.device}_w{self.w_um:g}_l{self.l_um:g}_i{self.current_a:g}_n{self.samples}"
+                f"_s{self.seed}_v{self.window_v:g}")
+
+    def label(self):
+        return (f"{self.device} offset pairs W/L {self.w_um:g}/{self.l_um:g} um at {self.current_a:g} A, "
+                f"{self.samples} samples, seed {self.seed}")
+
+
+class Offsets(NamedTuple):
+    vos_v: np.ndarray  # VGS1 - VGS2 at the current, per sample
+    ratio: np.ndarray  # ln(I2/I1) at the VGS where I1 is the current, per sample
+    vgs_v: float  # nominal device
+    gm_over_id: float  # nominal device
+
+    def sigma_vos_v(self):
+        return float(np.std(self.vos_v, ddof=1))
+
+    def sigma_ratio(self):
+        return float(np.std(self.ratio, ddof=1))
+
+
 def require_whole(value, name, least):
     if not isinstance(value, numbers.Integral) or isinstance(value, bool) or value < least:
         raise ZtcError(f"{name} must be a whole number of at least {least}, got {value!r}")
+
+
+def sign_of(device):
+    return 1 if device == "sg13_lv_nmos" else -1
 
 
 def check_pairs(pairs):
@@ -98,9 +189,51 @@ def check_pairs(pairs):
     require_whole(pairs.seed, "seed", 1)
 
 
-# ONE MONTE CARLO RUN
+def check_offsets(pairs):
+    check_pairs(pairs)
+    for name, value in (("current", pairs.current_a), ("window", pairs.window_v)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+            raise ZtcError(f"{pairs.label()}: {name} must be a positive number, got {value!r}")
+
+
+def check_spec(spec):
+    if isinstance(spec, OffsetRun):
+        check_offsets(spec)
+    elif isinstance(spec, PairRun):
+        check_pairs(spec)
+    else:
+        raise ZtcError(f"not a Monte Carlo run: {spec!r}")
+
+
+# NGSPICE
+def prepare(folder):
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
+
+
+def simulate(folder, name, text, spec):
+    """Run one deck in folder; an error line in its log or a non-zero exit fails the run."""
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    env = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.pdk_root()))
+    try:
+        with log.open("w") as out:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, stdout=out,
+                                    stderr=subprocess.STDOUT, timeout=characterise.TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise ZtcError(f"{spec.label()}: ngspice timed out after {characterise.TIMEOUT_S} s, log {log}") from None
+    except FileNotFoundError:
+        raise ZtcError("ngspice is not on PATH") from None
+
+    characterise.scan_log(log, spec)
+    if result.returncode != 0:
+        raise ZtcError(f"{spec.label()}: ngspice exited with {result.returncode}, log {log}")
+
+
+# DVT AND DBETA OF PAIRS
 def deck(pairs):
-    sign = 1 if pairs.device == "sg13_lv_nmos" else -1
+    sign = sign_of(pairs.device)
     weak, strong = GATE_V[pairs.device]
     return DECK.format(device=pairs.device, w=pairs.w_um, l=pairs.l_um, samples=pairs.samples,
                        seed=pairs.seed, vd=sign * kit.VDS, sign=sign, weak=sign * weak,
@@ -110,27 +243,10 @@ def deck(pairs):
 def run_pairs(pairs, root):
     check_pairs(pairs)
     folder = Path(root) / "kit" / "run" / pairs.name()
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    (folder / "pairs.sp").write_text(deck(pairs))
-
-    log = folder / "pairs.log"
-    env = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.pdk_root()))
-    try:
-        with log.open("w") as out:
-            result = subprocess.run(["ngspice", "-b", "pairs.sp"], cwd=folder, env=env, stdout=out,
-                                    stderr=subprocess.STDOUT, timeout=characterise.TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise ZtcError(f"{pairs.label()}: ngspice timed out after {characterise.TIMEOUT_S} s, log {log}") from None
-    except FileNotFoundError:
-        raise ZtcError("ngspice is not on PATH") from None
-
-    characterise.scan_log(log, pairs)
-    if result.returncode != 0:
-        raise ZtcError(f"{pairs.label()}: ngspice exited with {result.returncode}, log {log}")
+    prepare(folder)
+    simulate(folder, "pairs", deck(pairs), pairs)
     return split_mismatch(pairs, read_table(folder / "nominal.txt", pairs, 1),
-                    read_table(folder / "samples.txt", pairs, pairs.samples))
+                          read_table(folder / "samples.txt", pairs, pairs.samples))
 
 
 def read_table(path, pairs, repeats):
@@ -167,14 +283,98 @@ def split_mismatch(pairs, nominal, samples):
     return Mismatch(dvt, dbeta, ratio, (float(gm_id[0]), float(gm_id[1])))
 
 
+# OFFSET OF PAIRS AT A CURRENT
+def window(pairs, vgs):
+    """Gate voltages of the sample sweep, rounded as the deck prints them."""
+    low = round(vgs - pairs.window_v, 6)
+    step = round(2 * pairs.window_v / (WINDOW_POINTS - 1), 6)
+    return low + step * np.arange(WINDOW_POINTS), step
+
+
+def read_sweeps(path, spec, grid, repeats):
+    """Rows of a gate voltage magnitude and two positive figures, the grid once per repeat."""
+    if not path.is_file():
+        raise ZtcError(f"{spec.label()}: output file {path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if (len(values) != 4 or not all(math.isfinite(value) for value in values)
+                or abs(values[1] - grid[len(rows) % len(grid)]) > 1e-6 or min(values[2:]) <= 0):
+            raise ZtcError(f"{spec.label()}: {path} line {number}: garbled row {line.strip()!r}")
+        rows.append(values[1:])
+    if len(rows) != len(grid) * repeats:
+        raise ZtcError(f"{spec.label()}: {path} holds {len(rows)} rows, expected {len(grid) * repeats}")
+    return np.array(rows).reshape(repeats, len(grid), 3)
+
+
+def gate_at(grid, currents, current_a, where):
+    """Gate voltage where a rising current curve passes current_a, by interpolating ln(ID)."""
+    logs = np.log(currents)
+    if np.any(np.diff(logs) <= 0):
+        raise ZtcError(f"{where}: the current does not rise through VG {grid[0]:.4f} to {grid[-1]:.4f} V")
+    target = math.log(current_a)
+    if not logs[0] < target < logs[-1]:
+        raise ZtcError(f"{where}: the current does not reach {current_a:g} A inside VG {grid[0]:.4f} to "
+                       f"{grid[-1]:.4f} V")
+    return float(np.interp(target, logs, grid))
+
+
+def offsets_from_window(grid, samples, current_a, label):
+    """VOS and the mirror's ln(I2/I1) of each sample, from the two currents over the window."""
+    vos, ratio = [], []
+    for number, sample in enumerate(samples, 1):
+        gates = [gate_at(grid, sample[:, column], current_a, f"{label}: sample {number} device {column}")
+                 for column in (1, 2)]
+        vos.append(gates[0] - gates[1])
+        ratio.append(float(np.interp(gates[0], grid, np.log(sample[:, 2]))) - math.log(current_a))
+    return np.array(vos), np.array(ratio)
+
+
+def run_offsets(pairs, root):
+    check_offsets(pairs)
+    folder = Path(root) / "kit" / "run" / pairs.name()
+    prepare(folder)
+    sign = sign_of(pairs.device)
+    common = dict(device=pairs.device, w=pairs.w_um, l=pairs.l_um, vd=sign * kit.VDS, sign=sign)
+
+    # nominal device
+    points = round(kit.VG_STOP / NOMINAL_STEP_V) + 1
+    simulate(folder, "nominal", NOMINAL_DECK.format(stop=sign * kit.VG_STOP, step=sign * NOMINAL_STEP_V, **common),
+             pairs)
+    sweep = NOMINAL_STEP_V * np.arange(points)
+    nominal = read_sweeps(folder / "nominal.txt", pairs, sweep, 1)[0]
+    vgs = gate_at(sweep, nominal[:, 1], pairs.current_a, f"{pairs.label()}: nominal device")
+    gm_over_id = float(np.interp(vgs, sweep, nominal[:, 2] / nominal[:, 1]))
+
+    # samples
+    grid, step = window(pairs, vgs)
+    text = OFFSET_DECK.format(current=pairs.current_a, samples=pairs.samples, seed=pairs.seed, low=sign * grid[0],
+                              high=sign * grid[-1], step=sign * step, **common)
+    simulate(folder, "samples", text, pairs)
+    samples = read_sweeps(folder / "samples.txt", pairs, grid, pairs.samples)
+    vos, ratio = offsets_from_window(grid, samples, pairs.current_a, pairs.label())
+    return Offsets(vos, ratio, vgs, gm_over_id)
+
+
+# POOL
+def run_one(spec, root):
+    return run_offsets(spec, root) if isinstance(spec, OffsetRun) else run_pairs(spec, root)
+
+
 def monte_carlo(specs, jobs, root):
+    """Results by run, for pair runs (dVT and dbeta) and offset runs alike."""
     specs = list(specs)
     if len(set(specs)) != len(specs):
         raise ZtcError("a Monte Carlo run is listed twice")
     require_whole(jobs, "jobs", 1)
-    for pairs in specs:
-        check_pairs(pairs)
+    for spec in specs:
+        check_spec(spec)
     workers = max(1, min(jobs, characterise.cores(), len(specs)))
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(partial(run_pairs, root=root), specs))
+        results = list(pool.map(partial(run_one, root=root), specs))
     return dict(zip(specs, results))

@@ -1,10 +1,23 @@
 import numpy as np
 
-from ztc import ZtcError, crossing, solve
+from ztc import ZtcError, crossing, kit, solve
 
 # temperature pairs whose crossings are printed; their spread shows how far the curves miss one point
 PAIRS = ((-40.0, 125.0), (-40.0, 27.0), (27.0, 125.0))
 FORMS = ("printed", "rederived")
+
+# LISTED MISSES
+# Levels whose predicted gate voltage misses the simulated crossing by more than the tests'
+# tolerance, by device, level and form. The tests of the crossings and of the sized device take
+# their listed misses from here, so a level that starts to hold fails them until it is taken off.
+PMOS_CROSSING = "the PMOS I-V curves do not cross in one point (design review R8)"
+LISTED_MISSES = {
+    ("sg13_lv_pmos", "ztc", "printed"): PMOS_CROSSING,
+    ("sg13_lv_pmos", "ztc", "rederived"): PMOS_CROSSING,
+    ("sg13_lv_pmos", "gztc", "printed"): PMOS_CROSSING,
+    ("sg13_lv_pmos", "gztc", "rederived"): PMOS_CROSSING,
+    ("sg13_lv_nmos", "gztc", "printed"): "the printed Eq. 2.94 carries the slip of Eq. 2.68 (design review R6)",
+}
 
 
 def label(temp):
@@ -49,6 +62,15 @@ def compare(params, sweeps):
     figures["idz_ratio"] = figures["idz_predicted"] / figures["id_crossing"]
     figures["idz_rederived_ratio"] = figures["idz_rederived_predicted"] / figures["id_crossing"]
     return point, figures
+
+
+def listed_miss(device, level, form="rederived"):
+    """The reason why a level is a listed miss for the device, or None."""
+    kit.check_device(device)
+    if form not in FORMS:
+        raise ZtcError(f"unknown form {form!r}: expected {' or '.join(FORMS)}")
+    kind, _ = solve.parse_level(level)
+    return LISTED_MISSES.get((device, kind, form))
 
 
 def worst(rows, key):
