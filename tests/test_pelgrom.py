@@ -22,10 +22,10 @@ SQUARE_SAMPLES = 400
 SQUARE_SEED = 101
 BOUND = 0.20
 
-# Narrow pairs sized by the tool and simulated as pairs at their own current: the NMOS pair of
-# design review item T3 (0.91/8.74 um at 1 uA at its ZTC level) and a PMOS pair at i_f 20. The
-# 2000 samples give the Monte Carlo sigma a standard error of 1.6 %, so the 5 % bound stands
-# more than two standard errors of Monte Carlo and fit together away. No fit uses seed 201.
+# Narrow pairs sized by the tool and simulated as pairs at their own current: the NMOS pair that
+# the area-only model gave for 2 mV (0.91/8.74 um at 1 uA at its ZTC level) and a PMOS pair at
+# i_f 20. The 2000 samples give the Monte Carlo sigma a standard error of 1.6 %, so the 5 % bound
+# stands more than two standard errors of Monte Carlo and fit together away. No fit uses seed 201.
 NARROW = {
     "sg13_lv_nmos": dict(sigma_vos_v=2.5e-3, current_a=1e-6, level="ztc", length_um=8.74),
     "sg13_lv_pmos": dict(sigma_vos_v=2e-3, current_a=0.2e-6, level="if=20", length_um=None),

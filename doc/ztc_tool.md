@@ -14,7 +14,7 @@ voltages against the crossings of the simulated curves.
 | `ztc crossing` | predicted VGZ, VGGZ and IDZ of one size and corner against the simulated crossings | standard output |
 | `ztc report` | tables and curves of every device, size and corner | `build/report/ztc_sg13g2.md` |
 | `ztc size` | W, L and fingers for a current at a level (ztc, gztc or if=X), then a simulation of the drawn device | standard output |
-| `ztc pelgrom` | A_VT and A_beta of both devices from a fixed-seed Monte Carlo of pairs | `build/kit/pelgrom.csv` |
+| `ztc pelgrom` | area, width and length terms of sigma(dVT) and sigma(dbeta/beta) of both devices from a fixed-seed Monte Carlo of pairs at ten sizes | `build/kit/pelgrom.csv` |
 | `ztc pair`, `ztc mirror` | area, W and L of a differential pair for an offset sigma, or of a mirror for a ratio sigma | standard output |
 
 `make kit` runs characterise, extract and report over both devices, the corners tt, ss, ff, sf and fs
@@ -47,32 +47,109 @@ as a serial loop.
   and W grows by whole fingers. The drawn device is then simulated over temperature, and its VGZ
   and IDZ (or VGGZ, or its current at the predicted VGS) are printed beside the prediction. The
   levels ztc and gztc take the re-derived forms unless `--form printed` is given.
-- `ztc pelgrom` runs 200 mismatch samples of square pairs of 1, 2 and 4 um side for each device
-  (`mos_tt_mismatch`, 27 C, seeds 1 to 3, one seed for each area). From each sample's current
-  ratio at two gate voltages it separates dVT and dbeta/beta. A_VT is quoted for the difference of
-  the two devices, sigma(dVT) = A_VT / sqrt(WL), which is sqrt(2) times the per-device figure.
-- `ztc pair` sizes from sigma(VOS) = sqrt(A_VT^2 + (gm/ID)^-2 A_beta^2) / sqrt(WL) and `ztc mirror`
-  from sigma(dI/I) = sqrt((gm/ID)^2 A_VT^2 + A_beta^2) / sqrt(WL), with gm/ID at the level from the
-  extracted n. With a level and a length, W follows from the current and the command checks the
-  sigma of that size.
+- `ztc pelgrom` runs 400 mismatch samples of pairs at ten sizes for each device (`mos_tt_mismatch`,
+  27 C), W/L = 0.3/2, 0.5/0.5, 0.5/8, 1/1, 1/4, 2/0.5, 2/8, 4/1, 4/4 and 8/0.5 um, each size from
+  its own seed (1 to 10). From each sample's current ratio at two gate voltages (0.25 and 1.0 V for
+  the NMOS, 0.35 and 1.0 V for the PMOS) it separates dVT and dbeta/beta. It then fits
+  sigma^2 = A^2/(WL) + B^2/W^2 + C^2/L^2 to each, by least squares on the variances with every size
+  weighted by its relative error and the squares held non-negative. A fit whose RMS relative
+  residual exceeds three standard errors of one sample sigma, 3/sqrt(2(N-1)) or 10.6 % at 400
+  samples, is an error. Every coefficient is quoted for the difference of the two devices, which is
+  sqrt(2) times the per-device figure.
+- `ztc pair` sizes from sigma(VOS)^2 = sigma(dVT)^2 + sigma(dbeta/beta)^2 / (gm/ID)^2 and
+  `ztc mirror` from sigma(dI/I)^2 = (gm/ID)^2 sigma(dVT)^2 + sigma(dbeta/beta)^2, with both sigmas
+  from the fit at the pair's W and L, and gm/ID at the level from the extracted n. Every term
+  scales as 1/(WL) when W and L grow by one factor, so at a given level the area follows in closed
+  form. With a level and a length, W follows from the current, and the command checks the sigma of
+  that size and names the length that would meet it.
+- `ztc size`, `ztc pair` and `ztc mirror` print a warning on standard error when the level is a
+  listed miss for the device, as in the table below. The tests of the crossings and of the sized
+  device take their listed misses from the same list in the tool.
 
-`ztc pelgrom` on 2026-12-24 (200 samples per area) gave:
+| device | level | form | reason |
+|---|---|---|---|
+| sg13_lv_pmos | ztc and gztc | printed and re-derived | the I-V curves do not cross in one point (design review R8) |
+| sg13_lv_nmos | gztc | printed | the slip of Eq. 2.68 puts VGGZ about 30 mV above the gm crossing (design review R6) |
 
-| device | A_VT (mV um, pair difference) | A_beta (% um) |
-|---|---|---|
-| sg13_lv_nmos | 5.49 | 0.957 |
-| sg13_lv_pmos | 3.11 | 0.764 |
+### Mismatch model
 
-The kit's mismatch library draws 3.9 and 2.2 mV um per device for VT and 0.5 and 0.33 % um for the
-current factor, so the expected pair figures are 5.52 and 3.11 mV um.
+The kit's mismatch library draws four figures for every device. The threshold shift (delvto) and the
+mobility factor (factuo) have sigmas of 3.9 mV um and 0.5 % um for the NMOS, and 2.2 mV um and
+0.33 % um for the PMOS, over sqrt(WL). W and L themselves are drawn with fixed sigmas of 4 nm and
+2 nm. A W draw moves the current factor by dW/W and an L draw by dL/L, so their shares fall as 1/W
+and 1/L, not as 1/sqrt(WL). Below about 1 um of width the W draw outweighs factuo in a pair. W and L
+draws move VT only through the model's narrow-width and short-channel terms.
 
-The coefficients were checked at 3/3 um, an area outside the fit. No `ztc` subcommand runs a single
-area, so on 2026-12-25 at commit 7c077f7, after `make kit` and `ztc pelgrom` (which gave the table
-above again), the tool's `ztc.pelgrom.monte_carlo` was called on 400 pairs of each device from seed
-101, the Monte Carlo that the third-area test in `tests/test_pelgrom.py` runs and holds within 20 %.
-Against the prediction from `build/kit/pelgrom.csv`, sigma(dVT) came out 5.2 % high for the NMOS
-(1.925 against 1.831 mV) and 5.1 % high for the PMOS (1.090 against 1.037 mV), and sigma(dbeta/beta)
-2.4 % low for the NMOS (0.311 against 0.319 %) and 1.5 % low for the PMOS (0.251 against 0.255 %).
+`ztc characterise --jobs 3`, `ztc extract` and `ztc pelgrom --jobs 3` on 2026-12-25 at commit
+ce50354 gave the fit below. The rows by hand are the kit's draws for a pair, with no width or
+length term for VT. The terms of VT are in mV um and those of beta in % um.
+
+| device | A_VT | B_VT | C_VT | A_beta | B_beta | C_beta | RMS residual of dVT and dbeta |
+|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | 5.45 | 0.50 | 0 | 0.635 | 0.605 | 0.251 | 3.9 and 3.0 % |
+| sg13_lv_pmos | 3.09 | 0.27 | 0 | 0.420 | 0.519 | 0.272 | 3.9 and 1.9 % |
+| sg13_lv_nmos by hand | 5.52 | 0 | 0 | 0.707 | 0.566 | 0.283 | |
+| sg13_lv_pmos by hand | 3.11 | 0 | 0 | 0.467 | 0.566 | 0.283 | |
+
+The fit moves part of the area term of beta into its width term (A_beta 10 % under the hand
+figure for both devices, B_beta 7 % over it for the NMOS and 8 % under for the PMOS), which the
+checks below see only as a sum. The fitted B_VT, 9 % of A_VT, adds 3.9 % to sigma(dVT) of a
+0.91/8.74 um pair, on the safe side. The Pelgrom tests hold every term within 20 % of the hand
+figures, and B_VT and C_VT below 20 % of A_VT.
+
+### Why the square fit's A_beta stood high
+
+Before commit ce50354, `ztc pelgrom` fitted sigma = A / sqrt(WL) to square pairs of 1, 2 and 4 um
+side, 200 samples each from seeds 1 to 3. It gave A_VT 5.49 and 3.11 mV um and A_beta 0.957 and
+0.764 % um for the NMOS and the PMOS, on 2026-12-24 and again on 2026-12-25 at commit 9980e59
+(`ztc pelgrom --jobs 3` on the parameters of the run above). A_beta stood 35 and 64 % above the 0.707 and
+0.467 % um of the kit's factuo draws because on a square of side s the fixed W and L draws move
+beta by 4 nm/s and 2 nm/s. These scale like the area term and fold into it. By hand,
+sqrt(2 (0.5^2 + 0.4^2 + 0.2^2)) = 0.949 % um for the NMOS and sqrt(2 (0.33^2 + 0.4^2 + 0.2^2)) =
+0.786 % um for the PMOS, within 1 and 3 % of the extracted figures.
+
+The gate voltages that separate dVT and dbeta add no visible share. With the kit's dw_mm and dl_mm
+set to zero by two `.param` lines added to the tool's pair deck, 400 pairs of 2/2 um from seed 301
+gave A_beta 0.688 % um for the NMOS and 0.454 % um for the PMOS, both 2.7 % under the factuo
+figures and inside the 3.5 % standard error of 400 samples. With the draws left in, the same seed
+gave 0.916 and 0.736 % um. These runs were made through `ztc.montecarlo` on 2026-12-25 at commit
+ce50354. The Pelgrom test `test_width_and_length_draws_lift_a_beta` repeats the NMOS pair of runs
+and holds both figures within 10 % of the hand calculation.
+
+For a narrow pair the area-only model falls short, since the W draw grows as 1/W while it was
+counted as 1/sqrt(WL). In that same run at commit 9980e59,
+`ztc pair --device sg13_lv_nmos --sigma-vos 2e-3 --current 1e-6 --level ztc` printed W/L 0.91/8.74 um
+and 1.992 mV, 7.9 % under the Monte Carlo below. At commit ce50354 the same command prints
+1.00/9.60 um and 1.991 mV.
+
+### Checks of the mismatch model
+
+Two narrow pairs, sized by `ztc pair` from the fit above, were simulated as pairs at their own
+current, 2000 samples each from seed 201, which no fit uses. For each sample the nominal device's
+sweep gives the gate voltage of the current, both devices are swept over 50 mV either side of it
+at VDS = 0.6 V and 27 C, and each device's own gate voltage at the current is found by
+interpolating ln(ID). The offset is the difference of the two gate voltages, and the mirror error
+is ln(I2/I1) at the first device's gate voltage. The runs were made through `ztc.montecarlo` on
+2026-12-25 at commit ce50354, as the narrow-pair tests in `tests/test_pelgrom.py` make them, and
+those tests hold each figure within 5 %.
+
+| pair | command | sigma(VOS) predicted, Monte Carlo | sigma(dI/I) predicted, Monte Carlo |
+|---|---|---|---|
+| NMOS 0.91/8.74 um at 1 uA, i_f 46.8 | `ztc pair --device sg13_lv_nmos --sigma-vos 2.5e-3 --current 1e-6 --level ztc --length 8.74` | 2.187 and 2.163 mV (+1.1 %) | 1.767 and 1.727 % (+2.3 %) |
+| PMOS 0.75/3.71 um at 0.2 uA, i_f 20 | `ztc pair --device sg13_lv_pmos --sigma-vos 2e-3 --current 0.2e-6 --level if=20` | 1.993 and 1.997 mV (-0.2 %) | 2.286 and 2.414 % (-5.3 %) |
+
+The PMOS mirror figure is a listed miss of the tests. The tool takes gm/ID from the 10/10 um
+parameters and gets 11.47 1/V, while the simulated 0.75/3.71 um device has 12.09 1/V, and the
+mirror form carries that almost whole. With the simulated gm/ID in place of the tool's, the same
+coefficients give 2.396 % for the PMOS mirror (-0.8 %), and both NMOS figures come out 1.3 % high.
+
+The fit was also checked at 3/3 um, a square outside it, with 400 pairs of each device from seed
+101 (the test holds it within 20 %). The prediction of sigma(dVT) lay 5.3 % under the Monte Carlo
+for both devices (1.824 against 1.925 mV, 1.033 against 1.090 mV), and that of sigma(dbeta/beta)
+2.4 % under for the NMOS (0.304 against 0.311 %) and 4.2 % under for the PMOS (0.240 against
+0.251 %). The kit's own delvto gives 1.84 mV for the NMOS here, so this seed draws a high sample.
+
+### Sized devices
 
 `ztc size --device sg13_lv_nmos --current 5e-6 --length 4 --finger-width 2.1 --level ztc --corner tt`
 gave W = 2.1 um in one finger (2.06 um before rounding), a predicted VGZ of 0.4484 V and IDZ of
