@@ -8,15 +8,11 @@ TOLERANCE_V = 0.010  # fixed before the first run
 IDZ_TOLERANCE = 0.05  # on predicted over simulated current
 
 # Listed misses: where the prediction is known to miss the simulated crossing by more than the
-# tolerance. The PMOS curves do not meet in one point (design review R8), so both its gate
-# voltages and its current miss, and the printed Eq. 2.94 puts VGGZ about 30 mV above the NMOS gm
-# crossing (R6). A listed case that starts to pass fails.
-MISSES = {
-    ("sg13_lv_pmos", "vgz", "printed"), ("sg13_lv_pmos", "vgz", "rederived"),
-    ("sg13_lv_pmos", "vggz", "printed"), ("sg13_lv_pmos", "vggz", "rederived"),
-    ("sg13_lv_pmos", "idz", "printed"), ("sg13_lv_pmos", "idz", "rederived"),
-    ("sg13_lv_nmos", "vggz", "printed"),
-}
+# tolerance, as the tool lists them by level. The PMOS curves do not meet in one point (design
+# review R8), so both its gate voltages and its ZTC current miss, and the printed Eq. 2.94 puts
+# VGGZ about 30 mV above the NMOS gm crossing (R6). A listed case that starts to pass fails.
+QUANTITIES = {"ztc": ("vgz", "idz"), "gztc": ("vggz",)}
+MISSES = {(device, quantity, form) for device, level, form in points.LISTED_MISSES for quantity in QUANTITIES[level]}
 CASES = [(device, w, l, corner) for device in kit.DEVICES for w, l in kit.DEFAULT_SIZES for corner in kit.CORNERS]
 
 
