@@ -1,7 +1,9 @@
+import shlex
+
 import pytest
 
 from conftest import figures, run
-from ztc import ZtcError, points
+from ztc import ZtcError, cli, points, units
 
 
 def test_solve_prints_the_four_levels(capsys):
@@ -101,3 +103,112 @@ def test_listed_misses(device, level, form, reason):
 def test_listed_miss_of_bad_input_fails(device, level, form, words):
     with pytest.raises(ZtcError, match=words):
         points.listed_miss(device, level, form)
+
+
+# HELP EXAMPLES
+def help_example(capsys, command):
+    with pytest.raises(SystemExit) as done:
+        cli.main([command, "--help"])
+    assert done.value.code == 0
+    lines = capsys.readouterr().out.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == "example:"]
+    assert len(starts) == 1, f"ztc {command} --help prints no example"
+    words = shlex.split(lines[starts[0] + 1])
+    assert words[:2] == ["ztc", command]
+    return words[1:]
+
+
+# pair and mirror read the characterised kit; size and crossing simulate their own device
+@pytest.mark.parametrize("command, built", [("solve", False), ("size", False), ("crossing", False),
+                                            ("pair", True), ("mirror", True)])
+def test_help_example_runs(capsys, tmp_path, kit_build, command, built):
+    argv = help_example(capsys, command)
+    code, out, err = run(capsys, "--build", kit_build if built else tmp_path, *argv)
+    assert code == 0, err
+    assert figures(out)
+
+
+def test_every_command_with_numbers_has_an_example():
+    assert set(cli.EXAMPLES) == {"solve", "size", "crossing", "pair", "mirror"}
+
+
+# NUMBER FORMS
+SOLVE = ["solve", "--alpha-mu", "-2.5", "--n", "1.3"]
+
+
+@pytest.mark.parametrize("forms", [["--alpha-vt0", "-0.5e-3"], ["--alpha-vt0=-0.5e-3"], ["--alpha-vt0", "-0.5m"],
+                                   ["--alpha-vt0", "-.5mV"], ["--alpha-vt0", "-5e-4"]])
+def test_negative_number_in_any_form(capsys, forms):
+    code, out, err = run(capsys, *SOLVE, *forms)
+    assert code == 0, err
+    assert figures(out)["i_fz"] == pytest.approx(18.30, abs=0.005)
+
+
+def test_negative_temperatures_take_a_list(capsys, tmp_path):
+    code, out, err = run(capsys, "--build", tmp_path, "characterise", "--device", "sg13_lv_nmos", "--corner", "tt",
+                         "--size", "2u/4u", "--temp", "-40", "-25", "27m", "--jobs", "1")
+    assert code == 0, err
+    table = (tmp_path / "kit" / "sg13_lv_nmos_tt.csv").read_text()
+    assert "2,4,1" in table.replace(".0", "") or "2.0,4.0" in table
+
+
+@pytest.mark.parametrize("text, value", [("2u", 2.0), ("2", 2.0), ("2um", 2.0), ("0.5", 0.5), ("500n", 0.5),
+                                         ("1m", 1000.0)])
+def test_lengths_in_micrometres(text, value):
+    assert units.in_micrometres(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text, value", [("1u", 1e-6), ("1uA", 1e-6), ("2m", 2e-3), ("2mV", 2e-3), ("1e-6", 1e-6),
+                                         ("-0.5m", -0.5e-3), ("1meg", 1e6), ("3k", 3e3)])
+def test_base_unit_numbers(text, value):
+    assert units.in_base_unit(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "u2", "2uu", "2x", "5A", "1.2.3", "nan", "inf", "2 u"])
+def test_garbled_numbers_fail(text):
+    with pytest.raises(ZtcError):
+        units.in_base_unit(text)
+
+
+@pytest.mark.parametrize("argv", [
+    ["pair", "--device", "sg13_lv_nmos", "--sigma-vos", "5m", "--current", "1u", "--level", "ZTC", "--length", "4u"],
+    ["pair", "--device", "sg13_lv_nmos", "--sigma-vos", "5e-3", "--current", "1e-6", "--level", "ztc",
+     "--length", "4"],
+    ["mirror", "--device", "sg13_lv_pmos", "--sigma-ratio", "5m", "--current", "5uA", "--length", "10u",
+     "--level", "IF=20"],
+])
+def test_suffixed_sizing_forms(capsys, kit_build, argv):
+    code, out, err = run(capsys, "--build", kit_build, *argv)
+    assert code == 0, err
+    assert figures(out)["l"] == pytest.approx(4.0 if argv[0] == "pair" else 10.0)
+
+
+def test_suffixed_and_bare_forms_agree(capsys, kit_build):
+    bare = run(capsys, "--build", kit_build, "pair", "--device", "sg13_lv_nmos", "--sigma-vos", "2e-3",
+               "--current", "1e-6", "--level", "ztc")[1]
+    scaled = run(capsys, "--build", kit_build, "pair", "--device", "sg13_lv_nmos", "--sigma-vos", "2m",
+                 "--current", "1u", "--level", "ZTC")[1]
+    assert figures(bare) and figures(bare) == figures(scaled)
+
+
+@pytest.mark.parametrize("argv, words", [
+    (["pair", "--device", "sg13_lv_nmos", "--sigma-vos", "2x", "--current", "1u", "--level", "ztc"], "sigma-vos"),
+    (["mirror", "--device", "sg13_lv_pmos", "--sigma-ratio", "0.01", "--current", "5u", "--length", "ten"], "length"),
+    (["crossing", "--device", "sg13_lv_nmos", "--w", "2", "--l", "4", "--fingers", "1.5", "--corner", "tt"],
+     "fingers"),
+])
+def test_garbled_option_is_a_usage_error(capsys, tmp_path, argv, words):
+    with pytest.raises(SystemExit) as done:
+        cli.main(["--build", str(tmp_path), *argv])
+    assert done.value.code == 2
+    assert words in capsys.readouterr().err
+
+
+def test_mirror_help_matches_its_default(capsys, kit_build):
+    with pytest.raises(SystemExit):
+        cli.main(["mirror", "--help"])
+    assert "longest characterised L" in " ".join(capsys.readouterr().out.split())
+    code, out, err = run(capsys, "--build", kit_build, "mirror", "--device", "sg13_lv_pmos", "--sigma-ratio", "0.01",
+                         "--current", "5u")
+    assert code == 0, err
+    assert figures(out)["l"] == pytest.approx(10.0)

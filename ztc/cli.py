@@ -129,7 +129,7 @@ EXAMPLES = {
     "solve": "ztc solve --alpha-mu -2.5 --alpha-vt0 -0.5e-3 --n 1.3 --if0 15",
     "size": "ztc size --device sg13_lv_nmos --current 5u --length 4 --finger-width 2.1 --level ztc --corner tt",
     "crossing": "ztc crossing --device sg13_lv_nmos --w 2 --l 4 --corner tt",
-    "pair": "ztc pair --device sg13_lv_nmos --sigma-vos 2m --current 1u --level ZTC --length 4",
+    "pair": "ztc pair --device sg13_lv_nmos --sigma-vos 2m --current 1u --level ZTC",
     "mirror": "ztc mirror --device sg13_lv_pmos --sigma-ratio 0.005 --current 5u --length 10 --level if=20",
 }
 
