@@ -21,6 +21,13 @@ voltages against the crossings of the simulated curves.
 and the sizes 2/4, 10/2 and 10/10 um. `make bench` times that table through the process pool and
 as a serial loop.
 
+Every numeric option takes a number in the unit its help names (A, V, V/K, 1/K, um) or a number with
+a SPICE scale factor, which means what it means in SPICE: `--current 5u` is 5 uA and `--length 2u`
+is 2 um, while `--length 2` is 2 um too. A unit name may follow a scale factor (5uA, 2um), and a
+bare unit letter is refused because ngspice reads 1a as atto. Negative values may follow an option
+directly (`--alpha-vt0 -0.5e-3`), and levels are taken in any case (ZTC, if=20). Each command that
+takes numbers prints an example in its help, and `tests/test_cli.py` runs every one of them.
+
 ## Method
 
 - Each run has its own folder under `build/kit/run/`, emptied first, one ngspice thread and at most
@@ -34,6 +41,27 @@ as a serial loop.
   own n. A fit whose RMS residual exceeds 3 mV (VT0) or 0.06 (the logarithm) is an error. Over the
   default table the residuals were 1.2 to 2.0 mV and 0.015 to 0.040, because VT0(T) and the
   mobility both curve slightly over -40 to 125 C.
+- The sweep deck runs with abstol 1e-16 A and reltol 1e-5, with vntol and gmin at their defaults,
+  because the coldest gm/ID peak of the default table carries only 0.17 nA (PMOS 2/4 um, ss,
+  -40 C). With the default abstol of 1e-12 A, n came out up to 0.20 % low and IS up to 0.58 % low at
+  27 C, and IS up to 1.3 % off at other temperatures. Every extracted parameter stops moving at
+  abstol 1e-14 and reltol 1e-4, so the deck keeps a decade or more in hand. The gate is driven by
+  1 kS into 1 mohm rather than by a voltage source, because the branch current of a gate source is
+  the gate leakage, which never meets a tight abstol and made plain Newton fail on PMOS runs. Only
+  plain Newton is used (`optran 1 0 0 0 10u 0`, itl1 = itl2 = 100, the least ngspice accepts), so a
+  point that does not converge ends the run with "Too many iterations without convergence". The
+  300 s time-out only guards against a hung ngspice.
+- On 2026-12-25 at commit e285a60, `ztc.characterise.run_sweeps` ran the default table with two
+  workers three times: with the committed deck, with the same deck at abstol 1e-18, reltol 1e-6,
+  vntol 1e-9 and gmin 1e-18, and with the deck of commit 9980e59. The committed deck matched the
+  reference exactly in n, IS, VT0 and both alphas at every temperature.
+  `tests/test_characterise.py::test_n_and_is_against_tight_tolerances` repeats the 2/4 um NMOS at tt.
+
+  | device | W/L (um) | corner | n, deck / reference | IS (nA), deck / reference | deck of 9980e59 |
+  |---|---|---|---|---|---|
+  | sg13_lv_nmos | 2/4 | tt | 1.218915 / 1.218915 | 99.5789 / 99.5789 | n 1.216578 (-0.19 %), IS 99.0232 (-0.56 %) |
+  | sg13_lv_pmos | 2/4 | tt | 1.209728 / 1.209728 | 27.2391 / 27.2391 | n 1.207359 (-0.20 %), IS 27.0851 (-0.57 %) |
+
 - T0 is 300.15 K, with the 2019 SI values of k and q. The levels are found by `scipy.optimize.brentq`
   on i_f in [0.01, 1e5]; no root there is an error that names the device, size and corner.
 - The crossing is the highest gate voltage where the -40 C and 125 C curves change order, by linear
@@ -151,14 +179,14 @@ for both devices (1.824 against 1.925 mV, 1.033 against 1.090 mV), and that of s
 
 ### Sized devices
 
+On 2026-12-25 at commit 5eefc31, after `make kit`,
 `ztc size --device sg13_lv_nmos --current 5e-6 --length 4 --finger-width 2.1 --level ztc --corner tt`
-gave W = 2.1 um in one finger (2.06 um before rounding), a predicted VGZ of 0.4484 V and IDZ of
-5.09 uA, and a simulated VGZ of 0.4457 V and IDZ of 4.99 uA. On 2026-12-25 at commit 7c077f7,
-`ztc size --device sg13_lv_nmos --current 5e-6 --length 4 --finger-width 1 --level ztc --corner tt`
-drew two 1 um fingers, and its prediction lay 3.7 mV and 2.8 % above the simulated device (VGZ
-0.4603 against 0.4566 V, IDZ 5.10 against 4.96 uA). The same command with `--device sg13_lv_pmos`
-drew three fingers and missed by 48 mV and 32 % (VGZ 0.7090 against 0.6609 V, IDZ 4.90 against
-3.72 uA), a listed miss like its crossing (design review R8).
+gave w_total = 2.1 um in one finger, a predicted VGZ of 0.4478 V and IDZ of 5.07 uA, and a
+simulated VGZ of 0.4457 V and IDZ of 4.99 uA. The same command with `--finger-width 1` drew two
+1 um fingers, and its prediction lay 3.0 mV and 2.2 % above the simulated device (VGZ 0.4595
+against 0.4565 V, IDZ 5.07 against 4.96 uA). With `--device sg13_lv_pmos` it drew three fingers,
+printed the listed-miss warning and missed by 45 mV and 30 % (VGZ 0.7059 against 0.6609 V, IDZ 4.82
+against 3.72 uA), as its crossing does (design review R8).
 
 ## The slip in the printed Eq. 2.68
 
@@ -186,17 +214,18 @@ at the printed i_fz does.
 
 ## Kit results
 
-The tables below are copied from the report that `ztc report` wrote after `make kit` on 2026-12-24 at commit 4ee375f
+The tables below are copied from the report that `ztc report` wrote after `make kit` on 2026-12-25 at commit 5eefc31
 (ngspice 45, the kit's models under /opt/pdk, 8 cores). The errors are the predicted gate voltage
 minus the crossing of the -40 C and 125 C curves, and the spread is the range of the -40/125,
 -40/27 and 27/125 C crossings.
 
 - NMOS: both ZTC forms fall within the 10 mV tolerance at every corner and size (printed -2.8 to
-  +3.3 mV, re-derived -1.4 to +5.3 mV). For GZTC the printed Eq. 2.94 lies 29 to 32 mV above the gm
-  crossing, and the re-derived form within 4 mV. The kit check therefore favours the re-derived
+  +3.3 mV, re-derived -1.4 to +5.4 mV). For GZTC the printed Eq. 2.94 lies 28.8 to 31.9 mV above the
+  gm crossing, and the re-derived form within 3.9 mV. The kit check therefore favours the re-derived
   GZTC form; for ZTC the two forms do equally well.
 - PMOS: the curves do not meet in one point (spread 103 to 115 mV), and both forms miss at every
-  corner and size. These are listed misses in the tests, with their figures.
+  corner and size: VGZ by -50.7 to -21.1 mV printed and +26.4 to +89.6 mV re-derived, and IDZ at
+  0.75 to 0.86 (printed) and 1.17 to 1.62 (re-derived) times the simulated current. These are listed misses in the tests, with their figures.
 - The pool ran the default table in 2.2 s against 16.3 s as a serial loop on 8 cores, a ratio of
   7.4 (`make bench` on 2026-12-24).
 
@@ -204,152 +233,152 @@ minus the crossing of the -40 C and 125 C curves, and the spread is the range of
 
 | device | W/L (um) | corner | n | VT0 (V) | IS (nA) | IS per square (nA) | alpha_VT0 (mV/K) | alpha_mu |
 |---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | 2/4 | tt | 1.2166 | 0.2327 | 99.02 | 198.05 | -0.671 | -1.880 |
-| sg13_lv_nmos | 10/2 | tt | 1.2135 | 0.2193 | 1017.09 | 203.42 | -0.688 | -1.958 |
-| sg13_lv_nmos | 10/10 | tt | 1.2099 | 0.1909 | 205.37 | 205.37 | -0.674 | -1.937 |
-| sg13_lv_nmos | 2/4 | ss | 1.2133 | 0.2691 | 94.10 | 188.19 | -0.677 | -1.877 |
-| sg13_lv_nmos | 10/2 | ss | 1.2065 | 0.2562 | 961.66 | 192.33 | -0.693 | -1.956 |
-| sg13_lv_nmos | 10/10 | ss | 1.2082 | 0.2185 | 195.74 | 195.74 | -0.680 | -1.932 |
-| sg13_lv_nmos | 2/4 | ff | 1.2177 | 0.1980 | 104.25 | 208.51 | -0.663 | -1.883 |
-| sg13_lv_nmos | 10/2 | ff | 1.2155 | 0.1845 | 1071.16 | 214.23 | -0.681 | -1.960 |
-| sg13_lv_nmos | 10/10 | ff | 1.2108 | 0.1645 | 215.86 | 215.86 | -0.665 | -1.938 |
-| sg13_lv_nmos | 2/4 | sf | 1.2149 | 0.2509 | 96.51 | 193.01 | -0.674 | -1.879 |
-| sg13_lv_nmos | 10/2 | sf | 1.2100 | 0.2377 | 988.76 | 197.75 | -0.690 | -1.957 |
-| sg13_lv_nmos | 10/10 | sf | 1.2087 | 0.2046 | 200.27 | 200.27 | -0.677 | -1.935 |
-| sg13_lv_nmos | 2/4 | fs | 1.2169 | 0.2153 | 101.53 | 203.06 | -0.667 | -1.882 |
-| sg13_lv_nmos | 10/2 | fs | 1.2145 | 0.2019 | 1043.27 | 208.65 | -0.685 | -1.960 |
-| sg13_lv_nmos | 10/10 | fs | 1.2104 | 0.1777 | 210.53 | 210.53 | -0.670 | -1.941 |
-| sg13_lv_pmos | 2/4 | tt | 1.2074 | 0.3667 | 27.09 | 54.17 | -0.410 | -0.780 |
-| sg13_lv_pmos | 10/2 | tt | 1.2149 | 0.3726 | 261.91 | 52.38 | -0.428 | -0.859 |
-| sg13_lv_pmos | 10/10 | tt | 1.2091 | 0.3668 | 49.63 | 49.63 | -0.371 | -0.626 |
-| sg13_lv_pmos | 2/4 | ss | 1.2056 | 0.4131 | 26.10 | 52.19 | -0.412 | -0.824 |
-| sg13_lv_pmos | 10/2 | ss | 1.2120 | 0.4179 | 252.11 | 50.42 | -0.429 | -0.898 |
-| sg13_lv_pmos | 10/10 | ss | 1.2072 | 0.4122 | 47.81 | 47.81 | -0.374 | -0.670 |
-| sg13_lv_pmos | 2/4 | ff | 1.2108 | 0.3183 | 28.35 | 56.71 | -0.407 | -0.748 |
-| sg13_lv_pmos | 10/2 | ff | 1.2182 | 0.3259 | 273.70 | 54.74 | -0.426 | -0.827 |
-| sg13_lv_pmos | 10/10 | ff | 1.2152 | 0.3205 | 52.42 | 52.42 | -0.372 | -0.615 |
-| sg13_lv_pmos | 2/4 | sf | 1.2088 | 0.3425 | 27.68 | 55.36 | -0.409 | -0.763 |
-| sg13_lv_pmos | 10/2 | sf | 1.2164 | 0.3492 | 267.56 | 53.51 | -0.427 | -0.844 |
-| sg13_lv_pmos | 10/10 | sf | 1.2111 | 0.3435 | 50.83 | 50.83 | -0.371 | -0.615 |
-| sg13_lv_pmos | 2/4 | fs | 1.2063 | 0.3899 | 26.57 | 53.14 | -0.411 | -0.802 |
-| sg13_lv_pmos | 10/2 | fs | 1.2136 | 0.3952 | 257.09 | 51.42 | -0.428 | -0.879 |
-| sg13_lv_pmos | 10/10 | fs | 1.2079 | 0.3895 | 48.67 | 48.67 | -0.372 | -0.646 |
+| sg13_lv_nmos | 2/4 | tt | 1.2189 | 0.2329 | 99.58 | 199.16 | -0.672 | -1.889 |
+| sg13_lv_nmos | 10/2 | tt | 1.2135 | 0.2192 | 1015.19 | 203.04 | -0.688 | -1.958 |
+| sg13_lv_nmos | 10/10 | tt | 1.2104 | 0.1908 | 205.29 | 205.29 | -0.673 | -1.938 |
+| sg13_lv_nmos | 2/4 | ss | 1.2157 | 0.2694 | 94.63 | 189.25 | -0.678 | -1.886 |
+| sg13_lv_nmos | 10/2 | ss | 1.2065 | 0.2561 | 959.79 | 191.96 | -0.693 | -1.955 |
+| sg13_lv_nmos | 10/10 | ss | 1.2096 | 0.2186 | 196.30 | 196.30 | -0.680 | -1.937 |
+| sg13_lv_nmos | 2/4 | ff | 1.2197 | 0.1981 | 104.73 | 209.46 | -0.664 | -1.890 |
+| sg13_lv_nmos | 10/2 | ff | 1.2155 | 0.1844 | 1069.13 | 213.83 | -0.681 | -1.959 |
+| sg13_lv_nmos | 10/10 | ff | 1.2108 | 0.1643 | 215.44 | 215.44 | -0.664 | -1.933 |
+| sg13_lv_nmos | 2/4 | sf | 1.2173 | 0.2511 | 97.05 | 194.10 | -0.675 | -1.888 |
+| sg13_lv_nmos | 10/2 | sf | 1.2100 | 0.2376 | 986.92 | 197.38 | -0.691 | -1.956 |
+| sg13_lv_nmos | 10/10 | sf | 1.2100 | 0.2046 | 200.67 | 200.67 | -0.677 | -1.938 |
+| sg13_lv_nmos | 2/4 | fs | 1.2192 | 0.2155 | 102.08 | 204.15 | -0.668 | -1.890 |
+| sg13_lv_nmos | 10/2 | fs | 1.2145 | 0.2018 | 1041.36 | 208.27 | -0.685 | -1.959 |
+| sg13_lv_nmos | 10/10 | fs | 1.2104 | 0.1775 | 210.12 | 210.12 | -0.669 | -1.937 |
+| sg13_lv_pmos | 2/4 | tt | 1.2097 | 0.3669 | 27.24 | 54.48 | -0.411 | -0.791 |
+| sg13_lv_pmos | 10/2 | tt | 1.2149 | 0.3725 | 261.42 | 52.28 | -0.428 | -0.858 |
+| sg13_lv_pmos | 10/10 | tt | 1.2115 | 0.3670 | 49.91 | 49.91 | -0.373 | -0.637 |
+| sg13_lv_pmos | 2/4 | ss | 1.2080 | 0.4133 | 26.24 | 52.49 | -0.413 | -0.836 |
+| sg13_lv_pmos | 10/2 | ss | 1.2125 | 0.4178 | 252.03 | 50.41 | -0.430 | -0.906 |
+| sg13_lv_pmos | 10/10 | ss | 1.2096 | 0.4125 | 48.09 | 48.09 | -0.375 | -0.681 |
+| sg13_lv_pmos | 2/4 | ff | 1.2132 | 0.3186 | 28.52 | 57.03 | -0.409 | -0.759 |
+| sg13_lv_pmos | 10/2 | ff | 1.2182 | 0.3258 | 273.21 | 54.64 | -0.425 | -0.823 |
+| sg13_lv_pmos | 10/10 | ff | 1.2164 | 0.3206 | 52.53 | 52.53 | -0.371 | -0.613 |
+| sg13_lv_pmos | 2/4 | sf | 1.2111 | 0.3427 | 27.84 | 55.68 | -0.410 | -0.774 |
+| sg13_lv_pmos | 10/2 | sf | 1.2164 | 0.3491 | 267.07 | 53.41 | -0.426 | -0.841 |
+| sg13_lv_pmos | 10/10 | sf | 1.2134 | 0.3437 | 51.10 | 51.10 | -0.372 | -0.624 |
+| sg13_lv_pmos | 2/4 | fs | 1.2087 | 0.3901 | 26.72 | 53.44 | -0.412 | -0.813 |
+| sg13_lv_pmos | 10/2 | fs | 1.2136 | 0.3951 | 256.61 | 51.32 | -0.429 | -0.882 |
+| sg13_lv_pmos | 10/10 | fs | 1.2103 | 0.3897 | 48.94 | 48.94 | -0.374 | -0.659 |
 
 ### ZTC point
 
 | device | W/L (um) | corner | i_fz | i_fz re-derived | VGZ (V) | VGZ re-derived (V) | crossing (V) | error (mV) | error re-derived (mV) | spread (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | 2/4 | tt | 47.58 | 49.10 | 0.4453 | 0.4492 | 0.4465 | -1.2 | +2.7 | 3.4 |
-| sg13_lv_nmos | 10/2 | tt | 46.92 | 47.43 | 0.4297 | 0.4310 | 0.4320 | -2.3 | -1.0 | 4.6 |
-| sg13_lv_nmos | 10/10 | tt | 46.28 | 47.05 | 0.3989 | 0.4009 | 0.3959 | +3.0 | +5.0 | 1.3 |
-| sg13_lv_nmos | 2/4 | ss | 48.63 | 50.21 | 0.4839 | 0.4880 | 0.4857 | -1.8 | +2.3 | 3.7 |
-| sg13_lv_nmos | 10/2 | ss | 48.07 | 48.62 | 0.4684 | 0.4698 | 0.4712 | -2.8 | -1.4 | 4.8 |
-| sg13_lv_nmos | 10/10 | ss | 47.28 | 48.11 | 0.4288 | 0.4310 | 0.4262 | +2.6 | +4.7 | 1.7 |
-| sg13_lv_nmos | 2/4 | ff | 46.51 | 47.97 | 0.4079 | 0.4118 | 0.4086 | -0.7 | +3.2 | 2.8 |
-| sg13_lv_nmos | 10/2 | ff | 45.92 | 46.40 | 0.3926 | 0.3938 | 0.3942 | -1.6 | -0.3 | 4.1 |
-| sg13_lv_nmos | 10/10 | ff | 45.20 | 45.94 | 0.3697 | 0.3717 | 0.3665 | +3.3 | +5.3 | 0.8 |
-| sg13_lv_nmos | 2/4 | sf | 48.11 | 49.66 | 0.4646 | 0.4686 | 0.4661 | -1.5 | +2.5 | 3.6 |
-| sg13_lv_nmos | 10/2 | sf | 47.50 | 48.02 | 0.4490 | 0.4503 | 0.4515 | -2.6 | -1.2 | 4.7 |
-| sg13_lv_nmos | 10/10 | sf | 46.81 | 47.61 | 0.4138 | 0.4159 | 0.4110 | +2.8 | +4.9 | 1.5 |
-| sg13_lv_nmos | 2/4 | fs | 47.06 | 48.56 | 0.4266 | 0.4305 | 0.4275 | -1.0 | +3.0 | 3.1 |
-| sg13_lv_nmos | 10/2 | fs | 46.43 | 46.92 | 0.4111 | 0.4124 | 0.4131 | -1.9 | -0.6 | 4.4 |
-| sg13_lv_nmos | 10/10 | fs | 45.72 | 46.43 | 0.3843 | 0.3862 | 0.3812 | +3.1 | +5.0 | 1.0 |
-| sg13_lv_pmos | 2/4 | tt | 71.22 | 118.07 | 0.6326 | 0.7166 | 0.6666 | -34.1 | +50.0 | 107.6 |
-| sg13_lv_pmos | 10/2 | tt | 66.82 | 105.19 | 0.6307 | 0.7037 | 0.6765 | -45.8 | +27.1 | 111.6 |
-| sg13_lv_pmos | 10/10 | tt | 79.20 | 148.79 | 0.6492 | 0.7627 | 0.6707 | -21.5 | +92.0 | 107.5 |
-| sg13_lv_pmos | 2/4 | ss | 67.00 | 108.28 | 0.6696 | 0.7468 | 0.6995 | -29.9 | +47.3 | 103.6 |
-| sg13_lv_pmos | 10/2 | ss | 63.52 | 97.99 | 0.6681 | 0.7358 | 0.7074 | -39.3 | +28.3 | 107.3 |
-| sg13_lv_pmos | 10/10 | ss | 73.75 | 134.36 | 0.6833 | 0.7869 | 0.7022 | -18.9 | +84.7 | 103.3 |
-| sg13_lv_pmos | 2/4 | ff | 74.17 | 125.45 | 0.5910 | 0.6807 | 0.6288 | -37.8 | +51.9 | 110.7 |
-| sg13_lv_pmos | 10/2 | ff | 69.38 | 111.27 | 0.5903 | 0.6680 | 0.6412 | -51.0 | +26.8 | 114.8 |
-| sg13_lv_pmos | 10/10 | ff | 80.42 | 152.41 | 0.6067 | 0.7234 | 0.6348 | -28.1 | +88.6 | 110.5 |
-| sg13_lv_pmos | 2/4 | sf | 72.75 | 121.82 | 0.6118 | 0.6987 | 0.6475 | -35.7 | +51.2 | 109.1 |
-| sg13_lv_pmos | 10/2 | sf | 68.03 | 108.01 | 0.6103 | 0.6854 | 0.6587 | -48.4 | +26.7 | 113.2 |
-| sg13_lv_pmos | 10/10 | sf | 80.56 | 152.70 | 0.6290 | 0.7454 | 0.6525 | -23.5 | +92.9 | 109.0 |
-| sg13_lv_pmos | 2/4 | fs | 69.08 | 113.08 | 0.6510 | 0.7315 | 0.6828 | -31.8 | +48.8 | 105.5 |
-| sg13_lv_pmos | 10/2 | fs | 65.11 | 101.46 | 0.6493 | 0.7196 | 0.6917 | -42.3 | +27.9 | 109.4 |
-| sg13_lv_pmos | 10/10 | fs | 76.56 | 141.80 | 0.6663 | 0.7751 | 0.6861 | -19.8 | +89.0 | 105.4 |
+| sg13_lv_nmos | 2/4 | tt | 47.20 | 48.60 | 0.4449 | 0.4486 | 0.4465 | -1.6 | +2.1 | 3.4 |
+| sg13_lv_nmos | 10/2 | tt | 46.96 | 47.47 | 0.4297 | 0.4310 | 0.4320 | -2.3 | -1.0 | 4.6 |
+| sg13_lv_nmos | 10/10 | tt | 46.17 | 46.91 | 0.3986 | 0.4006 | 0.3959 | +2.7 | +4.7 | 1.3 |
+| sg13_lv_nmos | 2/4 | ss | 48.23 | 49.68 | 0.4835 | 0.4873 | 0.4857 | -2.1 | +1.6 | 3.7 |
+| sg13_lv_nmos | 10/2 | ss | 48.10 | 48.66 | 0.4683 | 0.4698 | 0.4712 | -2.8 | -1.4 | 4.7 |
+| sg13_lv_nmos | 10/10 | ss | 47.04 | 47.81 | 0.4285 | 0.4306 | 0.4262 | +2.3 | +4.3 | 1.7 |
+| sg13_lv_nmos | 2/4 | ff | 46.21 | 47.58 | 0.4076 | 0.4113 | 0.4086 | -0.9 | +2.7 | 2.8 |
+| sg13_lv_nmos | 10/2 | ff | 45.96 | 46.45 | 0.3925 | 0.3938 | 0.3942 | -1.6 | -0.3 | 4.1 |
+| sg13_lv_nmos | 10/10 | ff | 45.24 | 46.05 | 0.3697 | 0.3719 | 0.3664 | +3.3 | +5.4 | 0.8 |
+| sg13_lv_nmos | 2/4 | sf | 47.72 | 49.14 | 0.4642 | 0.4679 | 0.4660 | -1.9 | +1.8 | 3.6 |
+| sg13_lv_nmos | 10/2 | sf | 47.54 | 48.07 | 0.4490 | 0.4504 | 0.4515 | -2.6 | -1.2 | 4.7 |
+| sg13_lv_nmos | 10/10 | sf | 46.61 | 47.37 | 0.4135 | 0.4155 | 0.4110 | +2.5 | +4.5 | 1.5 |
+| sg13_lv_nmos | 2/4 | fs | 46.71 | 48.09 | 0.4263 | 0.4299 | 0.4275 | -1.3 | +2.4 | 3.1 |
+| sg13_lv_nmos | 10/2 | fs | 46.47 | 46.97 | 0.4111 | 0.4124 | 0.4131 | -1.9 | -0.6 | 4.4 |
+| sg13_lv_nmos | 10/10 | fs | 45.72 | 46.48 | 0.3841 | 0.3862 | 0.3812 | +3.0 | +5.0 | 1.0 |
+| sg13_lv_pmos | 2/4 | tt | 70.05 | 115.44 | 0.6309 | 0.7134 | 0.6666 | -35.8 | +46.8 | 107.6 |
+| sg13_lv_pmos | 10/2 | tt | 66.83 | 105.27 | 0.6306 | 0.7037 | 0.6765 | -45.9 | +27.2 | 111.6 |
+| sg13_lv_pmos | 10/10 | tt | 77.63 | 144.72 | 0.6469 | 0.7580 | 0.6707 | -23.8 | +87.3 | 107.5 |
+| sg13_lv_pmos | 2/4 | ss | 65.88 | 105.78 | 0.6679 | 0.7435 | 0.6995 | -31.5 | +44.0 | 103.6 |
+| sg13_lv_pmos | 10/2 | ss | 63.04 | 96.85 | 0.6671 | 0.7338 | 0.7074 | -40.3 | +26.4 | 107.4 |
+| sg13_lv_pmos | 10/10 | ss | 72.34 | 130.75 | 0.6811 | 0.7825 | 0.7022 | -21.1 | +80.3 | 103.3 |
+| sg13_lv_pmos | 2/4 | ff | 72.88 | 122.47 | 0.5891 | 0.6771 | 0.6288 | -39.7 | +48.3 | 110.7 |
+| sg13_lv_pmos | 10/2 | ff | 69.56 | 111.80 | 0.5905 | 0.6688 | 0.6412 | -50.7 | +27.6 | 114.8 |
+| sg13_lv_pmos | 10/10 | ff | 80.35 | 152.76 | 0.6069 | 0.7244 | 0.6348 | -27.9 | +89.6 | 110.6 |
+| sg13_lv_pmos | 2/4 | sf | 71.51 | 119.01 | 0.6100 | 0.6952 | 0.6475 | -37.5 | +47.7 | 109.1 |
+| sg13_lv_pmos | 10/2 | sf | 68.20 | 108.51 | 0.6105 | 0.6861 | 0.6586 | -48.1 | +27.5 | 113.2 |
+| sg13_lv_pmos | 10/10 | sf | 79.16 | 149.09 | 0.6270 | 0.7414 | 0.6525 | -25.5 | +88.9 | 109.0 |
+| sg13_lv_pmos | 2/4 | fs | 67.92 | 110.48 | 0.6493 | 0.7282 | 0.6827 | -33.5 | +45.5 | 105.5 |
+| sg13_lv_pmos | 10/2 | fs | 64.88 | 100.93 | 0.6487 | 0.7186 | 0.6917 | -42.9 | +26.9 | 109.4 |
+| sg13_lv_pmos | 10/10 | fs | 74.98 | 137.68 | 0.6639 | 0.7701 | 0.6861 | -22.2 | +84.0 | 105.4 |
 
 ### GZTC point
 
 | device | W/L (um) | corner | i_fgz | i_fgz re-derived | VGGZ (V) | VGGZ re-derived (V) | crossing (V) | error (mV) | error re-derived (mV) | spread (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | 2/4 | tt | 19.79 | 14.21 | 0.3532 | 0.3260 | 0.3236 | +29.5 | +2.3 | 31.7 |
-| sg13_lv_nmos | 10/2 | tt | 19.59 | 13.79 | 0.3386 | 0.3101 | 0.3092 | +29.4 | +0.9 | 32.6 |
-| sg13_lv_nmos | 10/10 | tt | 19.36 | 13.68 | 0.3088 | 0.2808 | 0.2773 | +31.5 | +3.5 | 31.0 |
-| sg13_lv_nmos | 2/4 | ss | 20.15 | 14.52 | 0.3909 | 0.3638 | 0.3620 | +28.9 | +1.9 | 31.9 |
-| sg13_lv_nmos | 10/2 | ss | 19.98 | 14.12 | 0.3766 | 0.3482 | 0.3477 | +28.8 | +0.5 | 32.6 |
-| sg13_lv_nmos | 10/10 | ss | 19.70 | 13.97 | 0.3377 | 0.3098 | 0.3067 | +31.0 | +3.1 | 31.3 |
-| sg13_lv_nmos | 2/4 | ff | 19.42 | 13.91 | 0.3169 | 0.2897 | 0.2868 | +30.1 | +2.9 | 31.3 |
-| sg13_lv_nmos | 10/2 | ff | 19.24 | 13.51 | 0.3025 | 0.2739 | 0.2724 | +30.1 | +1.5 | 32.3 |
-| sg13_lv_nmos | 10/10 | ff | 18.98 | 13.38 | 0.2808 | 0.2527 | 0.2488 | +32.0 | +3.9 | 30.6 |
-| sg13_lv_nmos | 2/4 | sf | 19.97 | 14.37 | 0.3720 | 0.3449 | 0.3428 | +29.2 | +2.1 | 31.8 |
-| sg13_lv_nmos | 10/2 | sf | 19.78 | 13.96 | 0.3575 | 0.3291 | 0.3284 | +29.1 | +0.7 | 32.6 |
-| sg13_lv_nmos | 10/10 | sf | 19.54 | 13.83 | 0.3232 | 0.2952 | 0.2919 | +31.3 | +3.3 | 31.1 |
-| sg13_lv_nmos | 2/4 | fs | 19.61 | 14.07 | 0.3350 | 0.3078 | 0.3052 | +29.8 | +2.6 | 31.5 |
-| sg13_lv_nmos | 10/2 | fs | 19.42 | 13.65 | 0.3206 | 0.2920 | 0.2908 | +29.8 | +1.2 | 32.4 |
-| sg13_lv_nmos | 10/10 | fs | 19.16 | 13.51 | 0.2948 | 0.2667 | 0.2630 | +31.7 | +3.6 | 30.8 |
-| sg13_lv_pmos | 2/4 | tt | 26.85 | 30.87 | 0.5144 | 0.5285 | 0.4944 | +20.0 | +34.1 | 34.3 |
-| sg13_lv_pmos | 10/2 | tt | 25.55 | 27.82 | 0.5164 | 0.5248 | 0.5010 | +15.4 | +23.8 | 36.4 |
-| sg13_lv_pmos | 10/10 | tt | 29.05 | 37.95 | 0.5226 | 0.5512 | 0.4970 | +25.6 | +54.3 | 34.4 |
-| sg13_lv_pmos | 2/4 | ss | 25.56 | 28.51 | 0.5559 | 0.5666 | 0.5352 | +20.6 | +31.3 | 33.0 |
-| sg13_lv_pmos | 10/2 | ss | 24.54 | 26.07 | 0.5575 | 0.5633 | 0.5403 | +17.2 | +23.0 | 35.0 |
-| sg13_lv_pmos | 10/10 | ss | 27.45 | 34.55 | 0.5621 | 0.5860 | 0.5368 | +25.3 | +49.2 | 33.0 |
-| sg13_lv_pmos | 2/4 | ff | 27.72 | 32.63 | 0.4697 | 0.4865 | 0.4500 | +19.6 | +36.4 | 35.1 |
-| sg13_lv_pmos | 10/2 | ff | 26.33 | 29.29 | 0.4730 | 0.4837 | 0.4588 | +14.3 | +24.9 | 37.2 |
-| sg13_lv_pmos | 10/10 | ff | 29.40 | 38.79 | 0.4783 | 0.5084 | 0.4542 | +24.1 | +54.2 | 35.2 |
-| sg13_lv_pmos | 2/4 | sf | 27.30 | 31.77 | 0.4920 | 0.5074 | 0.4721 | +19.8 | +35.3 | 34.7 |
-| sg13_lv_pmos | 10/2 | sf | 25.92 | 28.50 | 0.4946 | 0.5040 | 0.4798 | +14.8 | +24.2 | 36.8 |
-| sg13_lv_pmos | 10/10 | sf | 29.44 | 38.86 | 0.5009 | 0.5309 | 0.4755 | +25.4 | +55.4 | 34.8 |
-| sg13_lv_pmos | 2/4 | fs | 26.20 | 29.67 | 0.5351 | 0.5474 | 0.5147 | +20.4 | +32.7 | 33.6 |
-| sg13_lv_pmos | 10/2 | fs | 25.03 | 26.92 | 0.5369 | 0.5440 | 0.5205 | +16.4 | +23.5 | 35.7 |
-| sg13_lv_pmos | 10/10 | fs | 28.27 | 36.30 | 0.5424 | 0.5687 | 0.5168 | +25.6 | +52.0 | 33.7 |
+| sg13_lv_nmos | 2/4 | tt | 19.66 | 14.08 | 0.3531 | 0.3257 | 0.3236 | +29.4 | +2.0 | 31.7 |
+| sg13_lv_nmos | 10/2 | tt | 19.60 | 13.81 | 0.3386 | 0.3101 | 0.3092 | +29.4 | +0.9 | 32.6 |
+| sg13_lv_nmos | 10/10 | tt | 19.32 | 13.64 | 0.3086 | 0.2805 | 0.2773 | +31.4 | +3.3 | 31.0 |
+| sg13_lv_nmos | 2/4 | ss | 20.02 | 14.38 | 0.3908 | 0.3635 | 0.3620 | +28.8 | +1.5 | 31.9 |
+| sg13_lv_nmos | 10/2 | ss | 19.99 | 14.13 | 0.3765 | 0.3482 | 0.3477 | +28.8 | +0.5 | 32.6 |
+| sg13_lv_nmos | 10/10 | ss | 19.62 | 13.89 | 0.3376 | 0.3096 | 0.3067 | +30.9 | +2.9 | 31.3 |
+| sg13_lv_nmos | 2/4 | ff | 19.32 | 13.80 | 0.3168 | 0.2894 | 0.2868 | +30.1 | +2.7 | 31.3 |
+| sg13_lv_nmos | 10/2 | ff | 19.25 | 13.52 | 0.3024 | 0.2739 | 0.2724 | +30.1 | +1.5 | 32.3 |
+| sg13_lv_nmos | 10/10 | ff | 19.00 | 13.40 | 0.2807 | 0.2527 | 0.2488 | +31.9 | +3.9 | 30.6 |
+| sg13_lv_nmos | 2/4 | sf | 19.84 | 14.23 | 0.3719 | 0.3445 | 0.3428 | +29.1 | +1.8 | 31.8 |
+| sg13_lv_nmos | 10/2 | sf | 19.80 | 13.97 | 0.3575 | 0.3291 | 0.3284 | +29.1 | +0.7 | 32.6 |
+| sg13_lv_nmos | 10/10 | sf | 19.47 | 13.77 | 0.3231 | 0.2950 | 0.2919 | +31.1 | +3.1 | 31.1 |
+| sg13_lv_nmos | 2/4 | fs | 19.49 | 13.94 | 0.3349 | 0.3075 | 0.3052 | +29.7 | +2.3 | 31.5 |
+| sg13_lv_nmos | 10/2 | fs | 19.43 | 13.67 | 0.3205 | 0.2920 | 0.2908 | +29.7 | +1.2 | 32.4 |
+| sg13_lv_nmos | 10/10 | fs | 19.16 | 13.52 | 0.2946 | 0.2666 | 0.2630 | +31.6 | +3.5 | 30.8 |
+| sg13_lv_pmos | 2/4 | tt | 26.49 | 30.24 | 0.5136 | 0.5269 | 0.4944 | +19.2 | +32.5 | 34.3 |
+| sg13_lv_pmos | 10/2 | tt | 25.56 | 27.84 | 0.5163 | 0.5248 | 0.5010 | +15.3 | +23.8 | 36.4 |
+| sg13_lv_pmos | 10/10 | tt | 28.59 | 36.99 | 0.5215 | 0.5489 | 0.4970 | +24.6 | +52.0 | 34.4 |
+| sg13_lv_pmos | 2/4 | ss | 25.22 | 27.91 | 0.5551 | 0.5650 | 0.5352 | +19.9 | +29.7 | 33.0 |
+| sg13_lv_pmos | 10/2 | ss | 24.39 | 25.79 | 0.5569 | 0.5622 | 0.5403 | +16.6 | +22.0 | 35.0 |
+| sg13_lv_pmos | 10/10 | ss | 27.02 | 33.69 | 0.5611 | 0.5838 | 0.5368 | +24.3 | +47.0 | 33.0 |
+| sg13_lv_pmos | 2/4 | ff | 27.33 | 31.92 | 0.4688 | 0.4847 | 0.4500 | +18.7 | +34.6 | 35.1 |
+| sg13_lv_pmos | 10/2 | ff | 26.38 | 29.41 | 0.4731 | 0.4840 | 0.4588 | +14.3 | +25.3 | 37.2 |
+| sg13_lv_pmos | 10/10 | ff | 29.37 | 38.86 | 0.4784 | 0.5089 | 0.4542 | +24.3 | +54.7 | 35.2 |
+| sg13_lv_pmos | 2/4 | sf | 26.93 | 31.09 | 0.4912 | 0.5057 | 0.4721 | +19.0 | +33.6 | 34.7 |
+| sg13_lv_pmos | 10/2 | sf | 25.97 | 28.62 | 0.4947 | 0.5043 | 0.4798 | +14.9 | +24.5 | 36.8 |
+| sg13_lv_pmos | 10/10 | sf | 29.03 | 38.01 | 0.5000 | 0.5290 | 0.4755 | +24.5 | +53.5 | 34.8 |
+| sg13_lv_pmos | 2/4 | fs | 25.85 | 29.04 | 0.5343 | 0.5458 | 0.5147 | +19.6 | +31.1 | 33.6 |
+| sg13_lv_pmos | 10/2 | fs | 24.96 | 26.79 | 0.5365 | 0.5434 | 0.5205 | +16.0 | +22.9 | 35.7 |
+| sg13_lv_pmos | 10/10 | fs | 27.81 | 35.33 | 0.5412 | 0.5663 | 0.5168 | +24.5 | +49.6 | 33.7 |
 
 ### ZTC current
 
 | device | W/L (um) | corner | IDZ (uA) | IDZ re-derived (uA) | ID at crossing (uA) |
 |---|---|---|---|---|---|
-| sg13_lv_nmos | 2/4 | tt | 4.711 | 4.862 | 4.763 |
-| sg13_lv_nmos | 10/2 | tt | 47.725 | 48.236 | 48.190 |
-| sg13_lv_nmos | 10/10 | tt | 9.505 | 9.662 | 9.291 |
-| sg13_lv_nmos | 2/4 | ss | 4.576 | 4.725 | 4.658 |
-| sg13_lv_nmos | 10/2 | ss | 46.229 | 46.754 | 46.987 |
-| sg13_lv_nmos | 10/10 | ss | 9.254 | 9.418 | 9.105 |
-| sg13_lv_nmos | 2/4 | ff | 4.849 | 5.001 | 4.864 |
-| sg13_lv_nmos | 10/2 | ff | 49.191 | 49.698 | 49.244 |
-| sg13_lv_nmos | 10/10 | ff | 9.757 | 9.916 | 9.485 |
-| sg13_lv_nmos | 2/4 | sf | 4.642 | 4.792 | 4.710 |
-| sg13_lv_nmos | 10/2 | sf | 46.966 | 47.482 | 47.582 |
-| sg13_lv_nmos | 10/10 | sf | 9.375 | 9.536 | 9.197 |
-| sg13_lv_nmos | 2/4 | fs | 4.779 | 4.930 | 4.812 |
-| sg13_lv_nmos | 10/2 | fs | 48.442 | 48.950 | 48.708 |
-| sg13_lv_nmos | 10/10 | fs | 9.625 | 9.774 | 9.386 |
-| sg13_lv_pmos | 2/4 | tt | 1.929 | 3.198 | 2.401 |
-| sg13_lv_pmos | 10/2 | tt | 17.500 | 27.550 | 23.146 |
-| sg13_lv_pmos | 10/10 | tt | 3.931 | 7.384 | 4.527 |
-| sg13_lv_pmos | 2/4 | ss | 1.748 | 2.826 | 2.164 |
-| sg13_lv_pmos | 10/2 | ss | 16.013 | 24.705 | 20.813 |
-| sg13_lv_pmos | 10/10 | ss | 3.526 | 6.424 | 4.081 |
-| sg13_lv_pmos | 2/4 | ff | 2.103 | 3.557 | 2.626 |
-| sg13_lv_pmos | 10/2 | ff | 18.989 | 30.453 | 25.404 |
-| sg13_lv_pmos | 10/10 | ff | 4.216 | 7.990 | 4.951 |
-| sg13_lv_pmos | 2/4 | sf | 2.014 | 3.372 | 2.509 |
-| sg13_lv_pmos | 10/2 | sf | 18.201 | 28.898 | 24.230 |
-| sg13_lv_pmos | 10/10 | sf | 4.095 | 7.762 | 4.731 |
-| sg13_lv_pmos | 2/4 | fs | 1.835 | 3.004 | 2.277 |
-| sg13_lv_pmos | 10/2 | fs | 16.739 | 26.085 | 21.925 |
-| sg13_lv_pmos | 10/10 | fs | 3.726 | 6.901 | 4.294 |
+| sg13_lv_nmos | 2/4 | tt | 4.700 | 4.839 | 4.762 |
+| sg13_lv_nmos | 10/2 | tt | 47.673 | 48.195 | 48.186 |
+| sg13_lv_nmos | 10/10 | tt | 9.477 | 9.631 | 9.291 |
+| sg13_lv_nmos | 2/4 | ss | 4.564 | 4.701 | 4.658 |
+| sg13_lv_nmos | 10/2 | ss | 46.170 | 46.701 | 46.984 |
+| sg13_lv_nmos | 10/10 | ss | 9.233 | 9.385 | 9.104 |
+| sg13_lv_nmos | 2/4 | ff | 4.839 | 4.983 | 4.863 |
+| sg13_lv_nmos | 10/2 | ff | 49.137 | 49.657 | 49.240 |
+| sg13_lv_nmos | 10/10 | ff | 9.747 | 9.920 | 9.484 |
+| sg13_lv_nmos | 2/4 | sf | 4.631 | 4.769 | 4.709 |
+| sg13_lv_nmos | 10/2 | sf | 46.917 | 47.445 | 47.578 |
+| sg13_lv_nmos | 10/10 | sf | 9.353 | 9.505 | 9.196 |
+| sg13_lv_nmos | 2/4 | fs | 4.768 | 4.909 | 4.812 |
+| sg13_lv_nmos | 10/2 | fs | 48.392 | 48.911 | 48.704 |
+| sg13_lv_nmos | 10/10 | fs | 9.607 | 9.766 | 9.386 |
+| sg13_lv_pmos | 2/4 | tt | 1.908 | 3.144 | 2.401 |
+| sg13_lv_pmos | 10/2 | tt | 17.470 | 27.520 | 23.146 |
+| sg13_lv_pmos | 10/10 | tt | 3.875 | 7.223 | 4.527 |
+| sg13_lv_pmos | 2/4 | ss | 1.729 | 2.776 | 2.164 |
+| sg13_lv_pmos | 10/2 | ss | 15.887 | 24.408 | 20.813 |
+| sg13_lv_pmos | 10/10 | ss | 3.478 | 6.288 | 4.081 |
+| sg13_lv_pmos | 2/4 | ff | 2.078 | 3.492 | 2.626 |
+| sg13_lv_pmos | 10/2 | ff | 19.005 | 30.544 | 25.403 |
+| sg13_lv_pmos | 10/10 | ff | 4.221 | 8.024 | 4.951 |
+| sg13_lv_pmos | 2/4 | sf | 1.991 | 3.313 | 2.509 |
+| sg13_lv_pmos | 10/2 | sf | 18.214 | 28.979 | 24.229 |
+| sg13_lv_pmos | 10/10 | sf | 4.045 | 7.619 | 4.731 |
+| sg13_lv_pmos | 2/4 | fs | 1.815 | 2.952 | 2.277 |
+| sg13_lv_pmos | 10/2 | fs | 16.650 | 25.899 | 21.924 |
+| sg13_lv_pmos | 10/10 | fs | 3.670 | 6.738 | 4.294 |
 
 ### Largest errors
 
 | device | figure | error (mV) | where |
 |---|---|---|---|
 | sg13_lv_nmos | vgz_error | +3.3 | 10/10 um ff |
-| sg13_lv_nmos | vgz_rederived_error | +5.3 | 10/10 um ff |
-| sg13_lv_nmos | vggz_error | +32.0 | 10/10 um ff |
+| sg13_lv_nmos | vgz_rederived_error | +5.4 | 10/10 um ff |
+| sg13_lv_nmos | vggz_error | +31.9 | 10/10 um ff |
 | sg13_lv_nmos | vggz_rederived_error | +3.9 | 10/10 um ff |
-| sg13_lv_pmos | vgz_error | -51.0 | 10/2 um ff |
-| sg13_lv_pmos | vgz_rederived_error | +92.9 | 10/10 um sf |
-| sg13_lv_pmos | vggz_error | +25.6 | 10/10 um tt |
-| sg13_lv_pmos | vggz_rederived_error | +55.4 | 10/10 um sf |
+| sg13_lv_pmos | vgz_error | -50.7 | 10/2 um ff |
+| sg13_lv_pmos | vgz_rederived_error | +89.6 | 10/10 um ff |
+| sg13_lv_pmos | vggz_error | +24.6 | 10/10 um tt |
+| sg13_lv_pmos | vggz_rederived_error | +54.7 | 10/10 um ff |
 
