@@ -2,8 +2,8 @@ Design review
 =============
 
 The table follows the findings of the design review of the architecture (R1 to R9), the cases of
-the second review of the plan (S1 to S3) and the probes of the signed-off reference's extracted
-netlist (L1 to L6). "Covered by" names the test or the run that checks the
+the second review of the plan (S1 to S3), the probes of the signed-off reference's extracted
+netlist (L1 to L6) and the use of the tool as a new user would (T1 to T6). "Covered by" names the test or the run that checks the
 finding. A finding whose test belongs to a later issue says so, and is not covered yet.
 
 .. list-table::
@@ -64,8 +64,9 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - medium
      - The printed Eq. 2.68 slip carries into Eq. 2.74, 2.89 and 2.94.
      - Solve the printed and the re-derived forms side by side.
-     - ``tests/test_solve.py``: the four recomputed levels of the thesis example, and both
-       re-derived levels held against the model (no first-order drift of ID or gm at T0).
+     - ``tests/test_solve.py``: the four recomputed levels of the thesis example, and the code's
+       roots held to 1e-9 against printed and re-derived Eq. 2.74, 2.89 and 2.94 typed afresh in
+       the test, with a check that a copy with one sign flipped fails.
        ``tests/test_points.py`` checks VGGZ of both forms against the simulated gm crossing at every
        corner and size; the printed form misses the NMOS by 29 to 32 mV (listed misses), the
        re-derived form holds within 4 mV.
@@ -81,11 +82,18 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
    * - R8
      - medium
      - The PMOS I-V curves do not cross in one point.
-     - Fixed 10 mV tolerance; PMOS 10/10 among the checked sizes; short-L misses stay as listed
-       misses with the crossing spread.
-     - ``tests/test_points.py``: VGZ of both forms against the -40/125 C crossing, for both devices
-       at every corner and default size, tolerance 10 mV. Every PMOS case is a listed miss with its
-       error and the crossing spread (103 to 115 mV).
+     - Fixed tolerances of 10 mV on VGZ and 5 % on IDZ, with PMOS 10/10 um among the checked sizes.
+       The PMOS misses at every size, the long device included (10/10 um at tt: VGZ -23.8 mV
+       printed and +87.3 mV re-derived), so every PMOS case stays a listed miss with its figure and
+       the crossing spread, and the tool warns when a PMOS pair or device is sized at its ZTC or
+       GZTC level.
+     - ``tests/test_points.py``: VGZ of both forms against the -40/125 C crossing, and IDZ of both
+       forms against the simulated current there, for both devices at every corner and default
+       size. Every PMOS case is a listed miss: VGZ by -50.7 to -21.1 mV printed and +26.4 to
+       +89.6 mV re-derived (crossing spread 103 to 115 mV), IDZ at 0.75 to 0.86 and 1.17 to 1.62
+       times the simulated current (report of ``make kit`` at commit 5eefc31). The NMOS holds in
+       both forms. ``tests/test_cli.py`` checks the listed-miss warning of ``ztc pair`` and
+       ``ztc size``.
    * - R9
      - low
      - ngspice exits 0 after errors in a control block.
@@ -181,3 +189,55 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - Every such skip fails; each figure names its run or command, or is marked an estimate.
      - ``tests/test_figures.py`` (a folder without a log, no dc folder, only samples, a stray file,
        a garbled or repeated figure, all of which must fail).
+   * - T1
+     - medium
+     - The help's own example (``--alpha-vt0 -0.5e-3``) failed; SPICE suffixes worked on
+       ``size --current`` only; ``--level ZTC`` was refused by ``pair``; ``mirror``'s help asked
+       for ``--length`` that it did not need; ``size`` printed ``w`` and ``vgs`` without saying what
+       they were.
+     - One option parser in ``ztc/cli.py`` reads negative values, SPICE suffixes on every numeric
+       option (``ztc/units.py``) and levels in any case. ``mirror``'s help states its default.
+       ``size`` prints ``w_total``, ``w_finger`` and ``vgs_drawn``.
+     - ``tests/test_cli.py``: every help example runs, the negative, suffixed and bare forms agree,
+       garbled numbers are usage errors, and ``mirror`` without a level runs at the longest L.
+   * - T2
+     - high
+     - Thirty PMOS IDZ cases were left out under a comment calling them listed misses, and the
+       re-derived NMOS IDZ was not checked.
+     - Every PMOS IDZ case of both forms is a listed miss with its ratio, and the re-derived NMOS
+       IDZ is checked beside the printed one.
+     - ``tests/test_points.py::test_idz_against_crossing_current`` (NMOS ratios 0.98 to 1.05).
+   * - T3
+     - medium
+     - ``ztc pair`` expected 1.992 mV for a 0.91/8.74 um NMOS pair where a Monte Carlo gives 2.12
+       to 2.19 mV. The kit draws W and L with fixed sigmas, and the square-only fit folded them
+       into A_beta (0.957 and 0.764 % um against 0.707 and 0.467 % um of the kit's factuo).
+     - sigma^2 = A^2/(WL) + B^2/W^2 + C^2/L^2 fitted over ten sizes for dVT and dbeta;
+       ``pair`` and ``mirror`` size with it; ``pair``, ``mirror`` and ``size`` warn at a
+       listed-miss level. The tool notes explain the A_beta figures with their runs.
+     - ``tests/test_pelgrom.py``: the narrow NMOS pair against 2000 Monte Carlo samples (+1.1 %),
+       the PMOS pair (-0.2 %), the PMOS narrow mirror as a listed miss (-5.3 %, from gm/ID taken at
+       10/10 um), the terms against the kit's draws, and the W and L draws that lift A_beta.
+   * - T4
+     - low
+     - The solve test checked the root finder against a copy of the code's own expression.
+     - The test types the printed and re-derived equations afresh from the thesis text.
+     - ``tests/test_solve.py`` (see R6), including a deliberately slipped copy that must fail.
+   * - T5
+     - low
+     - With the default abstol, n of the 2/4 um NMOS came out 0.19 % and IS 0.56 % low, and
+       tighter tolerances stalled PMOS runs into the time-out.
+     - abstol 1e-16 and reltol 1e-5, the gate driven through a conductance, plain Newton with
+       itl1 = itl2 = 100; a stalled point fails by iteration count.
+     - ``tests/test_characterise.py``: n and IS against a tight-tolerance run (within 0.5 % and
+       1 %; they agree exactly), a deck that cannot converge must fail naming non-convergence.
+   * - T6
+     - low
+     - ``ztc/cli.py`` and the command modules imported each other; ``ztc/pelgrom.py`` held six
+       jobs; tests edited ``sys.path`` and imported helpers from other test files; several names
+       said nothing.
+     - ``ztc/output.py`` prints; ``cli.py`` registers every command; ``montecarlo.py`` (decks
+       and runs), ``pelgrom.py`` (fit and view) and ``matching.py`` (sizing search); ``layout`` is
+       a package; shared helpers and fixtures live in ``tests/conftest.py``; ``whole``,
+       ``positive``, ``separate``, ``fit``, ``c`` and ``Pairs`` are renamed.
+     - The whole test suite; no module of ``ztc`` imports ``ztc.cli``, and no file edits ``sys.path``.

@@ -168,14 +168,16 @@ for none is a listed miss.
 
 The first sizing (below) came from one sweep. The `ztc` tool now sizes the devices that the
 specification's rows depend on, and `tests/test_ztc_iref_sizes.py` holds the schematic's devices to
-its figures within 5 %. The commands below were run on 2026-12-24 after `make kit` and `ztc pelgrom`,
-and the mirror's on 2026-12-25 at commit 7b8a51a.
+its figures within 5 %. The MZ command was run on 2026-12-24 after `make kit` and `ztc pelgrom`. The
+pair and mirror commands were run again on 2026-12-25 at commit 5eefc31, after `make kit` and
+`ztc pelgrom`, with the mismatch model that carries width and length terms (tool notes, section
+Sizing).
 
 | devices | command | tool's figure | drawn |
 |---|---|---|---|
 | MZ | `ztc size --device sg13_lv_nmos --current 5e-6 --length 4 --finger-width 2.1 --level ztc --corner tt` | W 2.06 um (one 2.1 um finger), simulated VGZ 0.4457 V and IDZ 4.99 uA | 2.1/4 um |
-| M1 to M3 | `ztc mirror --device sg13_lv_pmos --sigma-ratio 0.005 --current 5e-6 --length 10 --level if=20` | W 50.4 um, L 10 um, sigma 0.16 % | five units of 10/10 um |
-| MA, MB | `ztc pair --device sg13_lv_nmos --sigma-vos 1.63e-3 --current 0.5e-6 --length 4 --level if=2.5` | W 4.04 um, L 4 um, sigma 1.37 mV | two units of 2/4 um |
+| M1 to M3 | `ztc mirror --device sg13_lv_pmos --sigma-ratio 0.005 --current 5e-6 --length 10 --level if=20` | W 50.1 um, L 10 um, sigma 0.16 % | five units of 10/10 um |
+| MA, MB | `ztc pair --device sg13_lv_nmos --sigma-vos 1.63e-3 --current 0.5e-6 --length 4 --level if=2.5` | W 4.02 um, L 4 um, sigma 1.37 mV | two units of 2/4 um |
 | LA, LB, M4 | a tenth and a fifth of the mirror's width at its length | 5.04 and 10.1 um | 5/10 and 10/10 um |
 
 - MZ sits at the ZTC level because the resistor mix was chosen for no first-order drift
