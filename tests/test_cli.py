@@ -19,7 +19,7 @@ def test_solve_prints_the_four_levels(capsys):
 def test_solve_tc_both_ways(capsys):
     _, out, _ = run(capsys, "solve", "--alpha-mu", "-2.5", "--alpha-vt0=-0.5e-3", "--n", "1.3", "--tc-i", "0")
     printed = figures(out)
-    assert printed["i_f0"] == pytest.approx(printed["i_fz"], rel=1e-5)
+    assert printed["if0"] == pytest.approx(printed["i_fz"], rel=1e-5)
 
 
 # SHORT FORM OF THE WHOLE FLOW

@@ -1,3 +1,10 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import numpy as np
 import pytest
 
 from ztc import ZtcError, characterise, extract, kit, points
@@ -66,6 +73,22 @@ def test_idz_against_crossing_current(table, case, form):
     judge(ratio - 1, IDZ_TOLERANCE, (case[0], "idz", form) in MISSES, text)
 
 
+# The PMOS curves' spread (R8) carries into their current slope at the gm crossing as well.
+TC_TOLERANCE = 0.10  # on predicted over simulated TC_IGZ
+TC_MISSES = {("sg13_lv_pmos", "printed"), ("sg13_lv_pmos", "rederived")}
+
+
+@pytest.mark.parametrize("form", points.FORMS)
+@pytest.mark.parametrize("case", CASES, ids=lambda case: f"{case[0]}-{case[1]:g}x{case[2]:g}-{case[3]}")
+def test_tc_igz_against_simulated_slope(table, case, form):
+    figures = table[case]
+    suffix = "" if form == "printed" else "_rederived"
+    predicted, ratio = figures[f"tc_igz{suffix}"], figures[f"tc_igz{suffix}_ratio"]
+    text = (f"TC_IGZ ({form}) {predicted * 1e6:.0f} ppm/K is {ratio:.3f} times the simulated "
+            f"{figures['tc_igz_simulated'] * 1e6:.0f} ppm/K at the gm crossing")
+    judge(ratio - 1, TC_TOLERANCE, (case[0], form) in TC_MISSES, text)
+
+
 def test_nmos_at_ff_and_125_c(table):
     # design review R2: from a sweep that starts at -0.4 V, 10/10 um at ff gives n(125 C) 1.23,
     # alpha_mu -1.88 and alpha_VT0 -0.66 mV/C; a sweep from 0 V gave 1.43, -1.25 and -0.46
@@ -90,3 +113,64 @@ def test_missing_pair_temperature_fails(table):
         n, vt0_v, is_a, alpha_mu, alpha_vt0_v_per_k = 1.2, 0.23, 1e-7, -1.9, -0.67e-3
     with pytest.raises(ZtcError, match="no sweep for the crossings"):
         points.compare(Params, {-40.0: None, 27.0: None})
+
+
+# CURRENT SLOPE AT THE GM CROSSING
+def made_up_sweeps(slope, curve, temps=(-40.0, 5.0, 20.0, 27.0, 35.0, 125.0)):
+    """ID = 1 uA exp(slope (T - 27) + curve (T - 27)^2) at every gate voltage."""
+    vg = np.linspace(0.0, 1.0, 11)
+    return vg, {temp: (vg, np.full(vg.shape, 1e-6 * math.exp(slope * (temp - 27) + curve * (temp - 27) ** 2)),
+                       np.ones(vg.shape)) for temp in temps}
+
+
+@pytest.mark.parametrize("slope, curve", [(5000e-6, 0.0), (5000e-6, 2e-5), (-3000e-6, -1e-5)])
+def test_log_slope_against_hand(slope, curve):
+    vg, swept = made_up_sweeps(slope, curve)
+    assert points.log_slope(swept, vg, 0.43) == pytest.approx(slope, rel=1e-9)
+
+
+@pytest.mark.parametrize("temps, words", [((-40.0, 20.0, 35.0, 125.0), "no sweep at 27"),
+                                          ((27.0, 35.0, 125.0), "both sides"), ((-40.0, 20.0, 27.0), "both sides")])
+def test_log_slope_without_its_temperatures_fails(temps, words):
+    vg, swept = made_up_sweeps(5000e-6, 0.0, temps)
+    with pytest.raises(ZtcError, match=words):
+        points.log_slope(swept, vg, 0.43)
+
+
+def test_log_slope_outside_the_sweep_fails():
+    vg, swept = made_up_sweeps(5000e-6, 0.0)
+    with pytest.raises(ZtcError, match="outside"):
+        points.log_slope(swept, vg, 1.5)
+    swept[20.0] = (vg, np.zeros(vg.shape), np.ones(vg.shape))
+    with pytest.raises(ZtcError, match="no positive current"):
+        points.log_slope(swept, vg, 0.43)
+
+
+SLOPE_DECK = """slope of ln ID against temperature at the gm crossing
+.lib cornerMOSlv.lib mos_tt
+vd d 0 0.6
+vg g 0 {gate:.6f}
+xm d g 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+.control
+set num_threads=1
+option abstol=1e-16 reltol=1e-6
+dc temp 26 28 1
+let id = -i(vd)
+let tc_simulated = (ln(id[2]) - ln(id[0])) / 2
+print tc_simulated
+.endc
+.end
+"""
+
+
+def test_tc_igz_simulated_against_a_temperature_sweep(table, tmp_path):
+    # A second simulation: the 10/2 um NMOS held at the gm crossing and swept from 26 to 28 C.
+    figures = table["sg13_lv_nmos", 10.0, 2.0, "tt"]
+    (tmp_path / "slope.sp").write_text(SLOPE_DECK.format(gate=figures["vg_gm_crossing"]))
+    shutil.copy(kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
+    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT)
+    log = subprocess.run(["ngspice", "-b", "slope.sp"], cwd=tmp_path, env=env, capture_output=True, text=True,
+                         timeout=120).stdout
+    found = re.search(r"^tc_simulated\s*=\s*(\S+)", log, re.M)
+    assert found, log[-2000:]
+    assert figures["tc_igz_simulated"] == pytest.approx(float(found[1]), rel=0.01)

@@ -2,6 +2,8 @@ import math
 
 import pytest
 
+from conftest import figures, run
+
 from ztc import T0_K, ZtcError, thermal_voltage
 from ztc import solve
 
@@ -254,3 +256,36 @@ def test_no_root_names_device_and_corner():
     with pytest.raises(ZtcError, match=r"sg13_lv_nmos 2/4 um tt: Eq\. 2\.74"):
         solve.solve(Far)
 
+
+
+# TC_I OF A LEVEL THROUGH THE COMMAND
+def hand_tc_i(i_f, alpha_mu, alpha_vt0, n, rederived):
+    """TC_I of a level from Eq. 2.89 solved for TC_I by hand, as printed or re-derived."""
+    root = math.sqrt(1 + i_f)
+    gap = left_side(alpha_vt0, n) - hand_f(i_f)
+    slope = gap / (root + 1) if rederived else gap * (root + 1) / i_f
+    return 2 / ROOM_K * (slope + (alpha_mu + 2) / 2)
+
+
+def test_tc_i_of_solve_against_hand(capsys):
+    # 10/2 um NMOS at tt, at the re-derived GZTC level of the design review's finding G1
+    alpha_mu, alpha_vt0, n = KIT[0]
+    code, out, err = run(capsys, "solve", "--alpha-mu", alpha_mu, "--alpha-vt0", alpha_vt0, "--n", n, "--if0", 13.81)
+    assert code == 0, err
+    printed = figures(out)
+    assert printed["tc_i"] == pytest.approx(hand_tc_i(13.81, alpha_mu, alpha_vt0, n, False), rel=1e-3)
+    assert printed["tc_i_rederived"] == pytest.approx(hand_tc_i(13.81, alpha_mu, alpha_vt0, n, True), rel=1e-3)
+
+    # the two forms differ by far more than the tolerance, so a swapped form fails
+    assert printed["tc_i"] / printed["tc_i_rederived"] > 1.5
+    assert printed["tc_i_rederived"] == pytest.approx(5205e-6, rel=0.01)
+
+
+def test_if0_of_solve_against_hand(capsys):
+    alpha_mu, alpha_vt0, n = KIT[0]
+    code, out, err = run(capsys, "solve", "--alpha-mu", alpha_mu, "--alpha-vt0", alpha_vt0, "--n", n,
+                         "--tc-i", "5205u")
+    assert code == 0, err
+    printed = figures(out)
+    assert hand_tc_i(printed["if0"], alpha_mu, alpha_vt0, n, False) == pytest.approx(5205e-6, rel=1e-3)
+    assert hand_tc_i(printed["if0_rederived"], alpha_mu, alpha_vt0, n, True) == pytest.approx(5205e-6, rel=1e-3)

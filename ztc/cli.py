@@ -72,8 +72,8 @@ def run_solve(args):
     figures["overdrive_gz_v"] = solve.overdrive(figures["i_fgz"], args.n)
     figures["overdrive_gz_rederived_v"] = solve.overdrive(figures["i_fgz_rederived"], args.n)
     if args.tc_i is not None:
-        figures["i_f0"] = solve.if0(args.tc_i, args.alpha_mu, args.alpha_vt0, args.n)
-        figures["i_f0_rederived"] = solve.if0(args.tc_i, args.alpha_mu, args.alpha_vt0, args.n, rederived=True)
+        figures["if0"] = solve.if0(args.tc_i, args.alpha_mu, args.alpha_vt0, args.n)
+        figures["if0_rederived"] = solve.if0(args.tc_i, args.alpha_mu, args.alpha_vt0, args.n, rederived=True)
     if args.if0 is not None:
         figures["tc_i"] = solve.tc_i(args.if0, args.alpha_mu, args.alpha_vt0, args.n)
         figures["tc_i_rederived"] = solve.tc_i(args.if0, args.alpha_mu, args.alpha_vt0, args.n, rederived=True)

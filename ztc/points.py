@@ -20,6 +20,32 @@ LISTED_MISSES = {
 }
 
 
+ROOM_C = 27.0
+
+
+def log_slope(swept, vg, gate, room=ROOM_C):
+    """d ln ID/dT in 1/K at gate and room temperature, from the parabola through the sweeps at
+    room temperature and the nearest one on either side."""
+    temps = sorted(swept)
+    if room not in swept:
+        raise ZtcError(f"no sweep at {room:g} C for the current's temperature coefficient")
+    below = [temp for temp in temps if temp < room]
+    above = [temp for temp in temps if temp > room]
+    if not below or not above:
+        raise ZtcError(f"no sweep on both sides of {room:g} C for the current's temperature coefficient")
+    chosen = (below[-1], room, above[0])
+    if not vg[0] <= gate <= vg[-1]:
+        raise ZtcError(f"gate voltage {gate:.4g} V lies outside the sweep")
+    logs = []
+    for temp in chosen:
+        current = float(np.interp(gate, vg, swept[temp][1]))
+        if not current > 0:
+            raise ZtcError(f"no positive current at {gate:.4g} V and {temp:g} C")
+        logs.append(np.log(current))
+    curve = np.polyfit(np.array(chosen) - room, logs, 2)
+    return float(curve[1])
+
+
 def label(temp):
     return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
 
@@ -59,6 +85,13 @@ def compare(params, sweeps):
     figures["vgz_rederived_error"] = figures["vgz_rederived_predicted"] - figures["vg_crossing"]
     figures["vggz_error"] = figures["vggz_predicted"] - figures["vg_gm_crossing"]
     figures["vggz_rederived_error"] = figures["vggz_rederived_predicted"] - figures["vg_gm_crossing"]
+    # Eq. 2.89 at each form's own GZTC level, against the simulated slope at the gm crossing
+    figures["tc_igz"] = solve.tc_i(point.i_fgz, params.alpha_mu, params.alpha_vt0_v_per_k, params.n)
+    figures["tc_igz_rederived"] = solve.tc_i(point.i_fgz_rederived, params.alpha_mu, params.alpha_vt0_v_per_k,
+                                             params.n, rederived=True)
+    figures["tc_igz_simulated"] = log_slope(swept, vg, figures["vg_gm_crossing"])
+    figures["tc_igz_ratio"] = figures["tc_igz"] / figures["tc_igz_simulated"]
+    figures["tc_igz_rederived_ratio"] = figures["tc_igz_rederived"] / figures["tc_igz_simulated"]
     figures["idz_ratio"] = figures["idz_predicted"] / figures["id_crossing"]
     figures["idz_rederived_ratio"] = figures["idz_rederived_predicted"] / figures["id_crossing"]
     return point, figures

@@ -78,6 +78,14 @@ def write_report(build):
     for p, _, f, _ in rows:
         lines.append(f"| {p.device} | {p.w_um:g}/{p.l_um:g} | {p.corner} | {f['idz_predicted'] * 1e6:.3f} | "
                      f"{f['idz_rederived_predicted'] * 1e6:.3f} | {f['id_crossing'] * 1e6:.3f} |")
+    lines += ["", "## Current TC at the GZTC point", "",
+              "Eq. 2.89 at each form's own i_fgz, against d ln ID/dT at the simulated gm crossing and 27 C.", "",
+              "| device | W/L (um) | corner | TC_IGZ (ppm/K) | TC_IGZ re-derived (ppm/K) | simulated (ppm/K) | "
+              "ratio | ratio re-derived |", "|---" * 8 + "|"]
+    for p, _, f, _ in rows:
+        lines.append(f"| {p.device} | {p.w_um:g}/{p.l_um:g} | {p.corner} | {f['tc_igz'] * 1e6:.0f} | "
+                     f"{f['tc_igz_rederived'] * 1e6:.0f} | {f['tc_igz_simulated'] * 1e6:.0f} | "
+                     f"{f['tc_igz_ratio']:.3f} | {f['tc_igz_rederived_ratio']:.3f} |")
     lines += ["", "## Largest errors", "", "| device | figure | error (mV) | where |", "|---|---|---|---|"]
     for device in sorted({p.device for p, _, _, _ in rows}):
         mine = [f | {"where": f"{p.w_um:g}/{p.l_um:g} um {p.corner}"} for p, _, f, _ in rows if p.device == device]
