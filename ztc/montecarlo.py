@@ -251,24 +251,7 @@ def run_pairs(pairs, root):
 
 def read_table(path, pairs, repeats):
     """Rows of VG magnitude and two currents, the two gate voltages in turn."""
-    if not path.is_file():
-        raise ZtcError(f"{pairs.label()}: output file {path} is missing")
-    gates = GATE_V[pairs.device]
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if (len(values) != 4 or not all(math.isfinite(value) for value in values)
-                or abs(values[1] - gates[len(rows) % 2]) > 1e-6 or values[2] <= 0):
-            raise ZtcError(f"{pairs.label()}: {path} line {number}: garbled row {line.strip()!r}")
-        rows.append(values[1:])
-    if len(rows) != 2 * repeats:
-        raise ZtcError(f"{pairs.label()}: {path} holds {len(rows)} rows, expected {2 * repeats}")
-    return np.array(rows).reshape(repeats, 2, 3)
+    return read_sweeps(path, pairs, GATE_V[pairs.device], repeats)
 
 
 def split_mismatch(pairs, nominal, samples):
