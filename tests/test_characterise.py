@@ -2,7 +2,7 @@ import pytest
 
 from ztc import ZtcError, characterise, kit
 from ztc.characterise import Run
-from ztc.extract import gm_id_point
+from ztc.extract import channel, gm_id_point
 
 TEMPS = (-40, 27, 125)
 RUN = Run("sg13_lv_nmos", 2.0, 4.0, 1, "tt", TEMPS)
@@ -22,7 +22,7 @@ def real_run(tmp_path_factory):
 def write_outputs(folder, temps):
     for temp in temps:
         lines = [" ".join(characterise.VECTORS)]
-        lines += [f" {vg:.8e} {vg:.8e} {1e-6 * (1 + vg):.8e} {1e-6:.8e} " for vg in characterise.grid()]
+        lines += [f" {vg:.8e} {vg:.8e} {1e-6 * (1 + vg):.8e} {1e-6:.8e} {1e-12:.8e} " for vg in characterise.grid()]
         (folder / f"sweep_{temp:g}.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -31,17 +31,22 @@ def test_view_reads_back(real_run):
     root, _, paths = real_run
     assert paths == [root / "kit" / "sg13_lv_nmos_tt.csv"]
     lines = paths[0].read_text().splitlines()
-    assert lines[0] == "w_um,l_um,fingers,temp_c,vg_v,id_a,gm_s"
+    assert lines[0] == "w_um,l_um,fingers,temp_c,vg_v,id_a,gm_s,ib_a"
     assert len(lines) == 1 + len(TEMPS) * kit.SWEEP_POINTS
 
     sweeps = characterise.read_sweeps(paths[0])
     assert list(sweeps) == [(2.0, 4.0, 1)]
     assert sorted(sweeps[2.0, 4.0, 1]) == list(TEMPS)
-    for vg, current, gm in sweeps[2.0, 4.0, 1].values():
-        assert len(vg) == len(current) == len(gm) == 801
+    for temp, (vg, current, gm, bulk) in sweeps[2.0, 4.0, 1].items():
+        assert len(vg) == len(current) == len(gm) == len(bulk) == 801
         assert (vg[0], vg[-1]) == (-0.4, 1.2)
         assert (current > 0).all()
         assert gm[400] > 0  # 0.4 V, above threshold
+
+        # junction leakage, flat in VG at 125 C
+        assert (bulk < current).all()
+        if temp == 125:
+            assert 1e-13 < bulk.min() and bulk.max() < 1.01 * bulk.min()
 
 
 def test_run_folder_emptied_first(real_run):
@@ -52,7 +57,7 @@ def test_run_folder_emptied_first(real_run):
 
 # CONTROL BLOCK ERRORS
 def test_bad_wrdata_vector_fails(tmp_path):
-    bad = characterise.DECK.replace("idrain gm\n", "idrain gm_missing\n")
+    bad = characterise.DECK.replace("idrain gm ibulk\n", "idrain gm_missing ibulk\n")
     assert bad != characterise.DECK
     with pytest.raises(ZtcError, match=r"sg13_lv_nmos W/L 2/4 um nf 1 at tt: .*sweep\.log line \d+: Error: .*gm_missing"):
         characterise.run_one(RUN._replace(temps=(-40, 125)), tmp_path, bad)
@@ -67,8 +72,8 @@ def test_unknown_command_fails(tmp_path):
 # TOLERANCES AND ITERATION LIMIT
 def room_point(template, root):
     run = RUN._replace(temps=(27,))
-    vg, current, gm = characterise.run_one(run, root, template)[27]
-    n, _, is_a = gm_id_point(vg, current, gm, 27, run.label())
+    sweep = characterise.run_one(run, root, template)[27]
+    n, _, is_a = gm_id_point(*channel(sweep, 27, run.label()), 27, run.label())
     return n, is_a
 
 
@@ -141,14 +146,37 @@ def test_garbled_number_fails(tmp_path):
 
 
 # DAMAGED VIEW
-VIEW = "w_um,l_um,fingers,temp_c,vg_v,id_a,gm_s\n" + "".join(
-    f"2,4,1,{temp},{vg},1e-06,2e-05\n" for temp in (-40, 125) for vg in (0.1, 0.2, 0.3))
+VIEW = "w_um,l_um,fingers,temp_c,vg_v,id_a,gm_s,ib_a\n" + "".join(
+    f"2,4,1,{temp},{vg},1e-06,2e-05,1e-12\n" for temp in (-40, 125) for vg in (0.1, 0.2, 0.3))
+
+
+def test_view_reads_the_bulk_current(tmp_path):
+    path = tmp_path / "view.csv"
+    path.write_text(VIEW)
+    vg, current, gm, bulk = characterise.read_sweeps(path)[2.0, 4.0, 1][125.0]
+    assert list(bulk) == [1e-12] * 3 and list(current) == [1e-6] * 3
 
 
 def test_view_missing_column_fails(tmp_path):
     path = tmp_path / "view.csv"
     path.write_text(VIEW.replace(",gm_s", ",gm"))
     with pytest.raises(ZtcError, match="line 1: column gm_s is missing"):
+        characterise.read_sweeps(path)
+
+
+def test_view_without_bulk_current_fails(tmp_path):
+    # a view written before the deck measured the junction leakage
+    path = tmp_path / "view.csv"
+    path.write_text("\n".join(line.rsplit(",", 1)[0] for line in VIEW.splitlines()) + "\n")
+    with pytest.raises(ZtcError, match="line 1: column ib_a is missing"):
+        characterise.read_sweeps(path)
+
+
+@pytest.mark.parametrize("text", ["", "1e-1x2", "nan"])
+def test_view_garbled_bulk_current_fails(tmp_path, text):
+    path = tmp_path / "view.csv"
+    path.write_text(VIEW.replace("-40,0.2,1e-06,2e-05,1e-12", f"-40,0.2,1e-06,2e-05,{text}"))
+    with pytest.raises(ZtcError, match="line 3: garbled row"):
         characterise.read_sweeps(path)
 
 
@@ -161,7 +189,7 @@ def test_view_garbled_number_fails(tmp_path):
 
 def test_view_short_temperature_fails(tmp_path):
     path = tmp_path / "view.csv"
-    path.write_text(VIEW.replace("2,4,1,125,0.3,1e-06,2e-05\n", ""))
+    path.write_text(VIEW.replace("2,4,1,125,0.3,1e-06,2e-05,1e-12\n", ""))
     with pytest.raises(ZtcError, match="at 125 C has 2 points, the other temperatures have 3"):
         characterise.read_sweeps(path)
 

@@ -23,8 +23,9 @@ ALPHA_MU = -1.7
 
 
 def uicm_curve(temp_c, vt0_shift=0.0, is_scale=1.0, leakage=1e-8):
-    """ID and gm of the unified current-control model in saturation, with a small leakage
-    floor that gives gm/ID its peak inside the sweep."""
+    """ID, gm and bulk current of the unified current-control model in saturation, with a small
+    floor in the channel current that gives gm/ID its peak inside the sweep, and no junction
+    leakage."""
     t = kelvin(temp_c)
     phi_t = thermal_voltage(t)
     vt0 = VT0 + ALPHA_VT0 * (t - kelvin(27)) + vt0_shift
@@ -35,7 +36,7 @@ def uicm_curve(temp_c, vt0_shift=0.0, is_scale=1.0, leakage=1e-8):
     u = lambertw(np.exp(x + 1)).real
     id_a = is_a * (u * u + 2 * u) + leakage * IS0
     gm_s = 2 * is_a * u / (N * phi_t)
-    return VG.copy(), id_a, gm_s
+    return VG.copy(), id_a, gm_s, np.zeros_like(VG)
 
 
 def uicm_sweeps():
@@ -48,7 +49,7 @@ def read_case():
     sweeps = {}
     for row in rows:
         sweeps.setdefault(float(row["temp_c"]), []).append(
-            (float(row["vg_v"]), float(row["id_a"]), float(row["gm_s"])))
+            (float(row["vg_v"]), float(row["id_a"]), float(row["gm_s"]), float(row["ib_a"])))
     return {t: tuple(np.array(column) for column in zip(*points)) for t, points in sweeps.items()}
 
 
@@ -73,7 +74,8 @@ def test_uicm_curves_give_back_their_parameters():
 # KIT SWEEP
 
 def test_kit_sweep_against_two_point_calculation():
-    vg, id_a, gm_s = read_case()[27.0]
+    vg, drain, gm_s, bulk = read_case()[27.0]
+    id_a = drain - bulk
     phi_t = 1.380649e-23 * 300.15 / 1.602176634e-19
 
     peak = 0
@@ -100,6 +102,53 @@ def test_kit_sweep_against_two_point_calculation():
     assert -2.0 < p.alpha_mu < -1.2
 
 
+# JUNCTION LEAKAGE
+
+@pytest.mark.parametrize("share", [0.03, 0.06])
+def test_planted_leakage_leaves_n(share):
+    # At 125 C the 10/10 um PMOS drain carries 6 % of its gm/ID peak current as junction leakage.
+    # The same share of the peak current is planted on the kit sweep, in the drain and the bulk.
+    case = read_case()
+    clean = run(case)
+    sweeps = {}
+    for t, (vg, id_a, gm_s, bulk) in case.items():
+        channel = id_a - bulk
+        leakage = share * channel[np.argmax(gm_s / channel)]
+        sweeps[t] = (vg, id_a + leakage, gm_s, bulk + leakage)
+    leaky = run(sweeps)
+
+    for t in (-40.0, 27.0, 125.0):
+        k = clean.temps_c.index(t)
+        assert leaky.n_t[k] == pytest.approx(clean.n_t[k], rel=0.005)
+
+        # left in the current, the same leakage moves n by more than 1 %
+        vg, id_a, gm_s, _ = sweeps[t]
+        assert gm_id_point(vg, id_a, gm_s, t, "drain current")[0] > 1.01 * clean.n_t[k]
+
+
+def test_bulk_current_above_drain_current_fails():
+    sweeps = uicm_sweeps()
+    vg, id_a, gm_s, _ = sweeps[95]
+    sweeps[95] = (vg, id_a, gm_s, id_a * 1.001)
+    with pytest.raises(ZtcError, match="at 95 C: channel current is not positive"):
+        run(sweeps)
+
+
+def test_sweep_without_bulk_current_fails():
+    sweeps = uicm_sweeps()
+    sweeps[5] = sweeps[5][:3]
+    with pytest.raises(ZtcError, match="at 5 C: a sweep needs VG, ID, gm and the bulk current, got 3 columns"):
+        run(sweeps)
+
+
+def test_short_bulk_current_fails():
+    sweeps = uicm_sweeps()
+    vg, id_a, gm_s, bulk = sweeps[5]
+    sweeps[5] = (vg, id_a, gm_s, bulk[:-1])
+    with pytest.raises(ZtcError, match="at 5 C: the bulk current has 800 points, ID has 801"):
+        run(sweeps)
+
+
 # FAILURES
 
 def test_sweep_from_zero_misses_the_peak():
@@ -111,10 +160,10 @@ def test_sweep_from_zero_misses_the_peak():
 
 def test_peak_within_20_mv_of_the_end():
     sweeps = uicm_sweeps()
-    vg, id_a, gm_s = sweeps[50]
+    vg, id_a, gm_s, bulk = sweeps[50]
     peak = int(np.argmax(gm_s / id_a))
     keep = slice(0, peak + 6)
-    sweeps[50] = (vg[keep], id_a[keep], gm_s[keep])
+    sweeps[50] = (vg[keep], id_a[keep], gm_s[keep], bulk[keep])
     with pytest.raises(ZtcError, match="at 50 C: gm/ID maximum at VG = .* within 20 mV"):
         run(sweeps)
 

@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from ztc import ZtcError, characterise, extract, kit, points
+from ztc import ZtcError, characterise, extract, kit, points, thermal_voltage
 
 from misses import judge
 
@@ -14,6 +15,10 @@ IDZ_TOLERANCE = 0.05  # on predicted over simulated current
 QUANTITIES = {"ztc": ("vgz", "idz"), "gztc": ("vggz",)}
 MISSES = {(device, quantity, form) for device, level, form in points.LISTED_MISSES for quantity in QUANTITIES[level]}
 CASES = [(device, w, l, corner) for device in kit.DEVICES for w, l in kit.DEFAULT_SIZES for corner in kit.CORNERS]
+
+# Listed misses of the extended form (ztc.extended), by device, W, L and corner, each with the error
+# of the run that listed it. Every case of the default table held when the form was chosen.
+EXTENDED_MISSES = {}
 
 
 @pytest.fixture(scope="module")
@@ -64,6 +69,37 @@ def test_idz_against_crossing_current(table, case, form):
     text = (f"idz ({form}) {predicted * 1e6:.3f} uA is {ratio:.3f} times the {figures['id_crossing'] * 1e6:.3f} uA "
             f"at the -40/125 C crossing")
     judge(ratio - 1, IDZ_TOLERANCE, (case[0], "idz", form) in MISSES, text)
+
+
+@pytest.mark.parametrize("case", CASES, ids=lambda case: f"{case[0]}-{case[1]:g}x{case[2]:g}-{case[3]}")
+def test_vgz_extended_against_id_crossing(table, case):
+    figures = table[case]
+    error = figures["vgz_extended_error"]
+    text = (f"vgz (extended) {figures['vgz_extended_predicted']:.4f} V misses the crossing by {error * 1e3:+.1f} mV, "
+            f"crossing spread {figures['vg_crossing_spread'] * 1e3:.0f} mV")
+    judge(error, TOLERANCE_V, case in EXTENDED_MISSES, text)
+
+
+def test_extended_form_no_worse_for_the_nmos(table):
+    nmos = [table[case] for case in CASES if case[0] == "sg13_lv_nmos"]
+    extended = max(abs(figures["vgz_extended_error"]) for figures in nmos)
+    for form in ("vgz_error", "vgz_rederived_error"):
+        assert extended <= max(abs(figures[form]) for figures in nmos), form
+
+
+def test_pmos_channel_current_at_125_c(table):
+    # From the drain current, with its junction leakage, n rose to 1.349 at 125 C and the local
+    # alpha_mu turned from -0.86 to +1.24 above 80 C.
+    params = EXTRACTED["sg13_lv_pmos", 10.0, 10.0, "tt"]
+    temps = np.array(params.temps_c)
+    assert params.n_t[params.temps_c.index(125.0)] == pytest.approx(1.25, abs=0.01)
+
+    kelvins = temps + 273.15
+    mobility = np.log(np.array(params.is_t_a) / (np.array(params.n_t) * thermal_voltage(kelvins) ** 2))
+    cold, hot = temps <= 27, temps >= 27
+    slopes = [np.polyfit(np.log(kelvins[half]), mobility[half], 1)[0] for half in (cold, hot)]
+    assert slopes[0] == pytest.approx(slopes[1], abs=0.05)
+    assert -1.0 < slopes[1] < -0.8
 
 
 def test_nmos_at_ff_and_125_c(table):

@@ -11,9 +11,9 @@ TOLERANCE_V = 0.010  # fixed before the first run
 TOLERANCE_I = 0.05
 
 # Listed misses of the drawn device against its prediction, from the tool's list of the ZTC level
-# in its re-derived form. The PMOS curves do not meet in one point (design review R8); at 3
-# fingers of 1/4 um at tt the run gave VGZ 0.709 V predicted against 0.661 V simulated, and IDZ
-# 4.90 uA against 3.72 uA. A listed case that starts to pass fails.
+# in its re-derived form. The PMOS curves do not meet in one point (design review R8); at 4
+# fingers of 1/4 um at tt the run gave VGZ 0.681 V predicted against 0.661 V simulated, and IDZ
+# 5.59 uA against 4.95 uA. A listed case that starts to pass fails.
 MISSES = {(device, quantity) for device, level, form in points.LISTED_MISSES
           if (level, form) == ("ztc", "rederived") for quantity in ("vgz", "idz")}
 

@@ -14,8 +14,8 @@ import numpy as np
 
 from ztc import ZtcError, kit
 
-COLUMNS = ("w_um", "l_um", "fingers", "temp_c", "vg_v", "id_a", "gm_s")
-VECTORS = ("v-sweep", "vgate", "idrain", "gm")
+COLUMNS = ("w_um", "l_um", "fingers", "temp_c", "vg_v", "id_a", "gm_s", "ib_a")
+VECTORS = ("v-sweep", "vgate", "idrain", "gm", "ibulk")
 ITERATION_LIMIT = 100  # itl1 and itl2 (ngspice raises a lower value to 100)
 
 # A stalled point ends the run through the iteration limits of the deck. The time-out only guards
@@ -44,7 +44,12 @@ vg vin 0 0
 gdrive 0 g vin 0 1k
 rdrive g 0 1m
 vd d 0 {vd:g}
-xm d g 0 0 {device} w={w:g}u l={l:g}u ng={fingers} m=1
+
+* BULK TIE
+* The bulk is tied through its own source so that the drain junction leakage can be taken off the
+* drain current. At 125 C it reaches 6 % of the current at the PMOS gm/ID peak.
+vb b 0 0
+xm d g 0 b {device} w={w:g}u l={l:g}u ng={fingers} m=1
 
 .control
 set num_threads=1
@@ -65,7 +70,8 @@ foreach t {temps}
   let vgate = {sign} * v(g)
   let idrain = {sign} * (0 - i(vd))
   let gm = @n.xm.n{device}[gm]
-  wrdata sweep_{{$t}}.txt vgate idrain gm
+  let ibulk = {sign} * i(vb)
+  wrdata sweep_{{$t}}.txt vgate idrain gm ibulk
 end
 .endc
 .end
@@ -184,7 +190,7 @@ def read_run(folder, run):
         table = np.array(rows)
         if not np.allclose(table[:, 1], expected, rtol=0, atol=1e-6):
             raise ZtcError(f"{run.label()}: {path} does not follow the VG grid of the sweep")
-        sweeps[temp] = (expected.copy(), table[:, 2], table[:, 3])
+        sweeps[temp] = (expected.copy(), table[:, 2], table[:, 3], table[:, 4])
     return sweeps
 
 
@@ -255,8 +261,9 @@ def write_view(path, runs):
     lines = [",".join(COLUMNS)]
     for run, sweeps in runs:
         for temp in sorted(sweeps):
-            for vg, current, gm in zip(*sweeps[temp]):
-                lines.append(f"{run.w_um:g},{run.l_um:g},{run.fingers},{temp:g},{vg:.6g},{current:.9g},{gm:.9g}")
+            for vg, current, gm, bulk in zip(*sweeps[temp]):
+                lines.append(f"{run.w_um:g},{run.l_um:g},{run.fingers},{temp:g},{vg:.6g},{current:.9g},{gm:.9g},"
+                             f"{bulk:.9g}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -279,14 +286,14 @@ def read_sweeps(path):
         try:
             if len(fields) != len(header):
                 raise ValueError
-            w, l, fingers, temp, vg, current, gm = (float(fields[i]) for i in index)
-            if not all(math.isfinite(value) for value in (w, l, fingers, temp, vg, current, gm)):
+            w, l, fingers, temp, vg, current, gm, bulk = (float(fields[i]) for i in index)
+            if not all(math.isfinite(value) for value in (w, l, fingers, temp, vg, current, gm, bulk)):
                 raise ValueError
             if fingers != int(fingers):
                 raise ValueError
         except ValueError:
             raise ZtcError(f"{path} line {number}: garbled row {line.strip()!r}") from None
-        points.setdefault((w, l, int(fingers)), {}).setdefault(temp, []).append((vg, current, gm))
+        points.setdefault((w, l, int(fingers)), {}).setdefault(temp, []).append((vg, current, gm, bulk))
     if not points:
         raise ZtcError(f"{path} holds no sweep rows")
 

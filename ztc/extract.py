@@ -11,8 +11,10 @@ PEAK_MARGIN_V = 0.020
 
 # Residual bounds, set from the kit's own sweeps (tt, ss, ff, sf, fs at W/L 2/4, 10/2 and
 # 10/10 um, -40 to 125 C in 15 C steps and 27 C). VT0(T) and ln(mobility) both bend over that
-# range, so the RMS residuals are not small. The largest seen were 2.0 mV (NMOS 10/10) and
-# 0.040 (PMOS 10/10, where n rises to 1.35 at 125 C), and the bounds leave half as much again.
+# range, so the RMS residuals are not small. The bounds were set at half as much again as the
+# largest seen from the drain current, 2.0 mV (NMOS 10/10) and 0.040 (PMOS 10/10, whose junction
+# leakage lifted n to 1.35 at 125 C). From the channel current the largest are 2.2 mV (PMOS) and
+# 0.015 (NMOS).
 VT0_RESIDUAL_BOUND_V = 3.0e-3
 MU_RESIDUAL_BOUND = 0.06
 
@@ -57,7 +59,7 @@ def gm_id_point(vg, id_a, gm_s, temp_c, where):
     if np.any(np.diff(vg) <= 0):
         raise ZtcError(f"{where}: VG does not rise through the sweep")
     if np.any(id_a <= 0):
-        raise ZtcError(f"{where}: drain current is not positive at VG = {vg[np.argmin(id_a)]:.3f} V")
+        raise ZtcError(f"{where}: channel current is not positive at VG = {vg[np.argmin(id_a)]:.3f} V")
 
     # peak of gm/ID, Eq. 2.35
     ratio = gm_s / id_a
@@ -85,6 +87,19 @@ def gm_id_point(vg, id_a, gm_s, temp_c, where):
 
 # ALL TEMPERATURES
 
+def channel(curves, temp_c, where):
+    """VG, channel current and gm of one sweep (VG, ID, gm, bulk current). The drain junction
+    leakage leaves through the bulk and does not depend on VG, so the drain current less the bulk
+    current is the current that gm belongs to."""
+    if len(curves) != 4:
+        raise ZtcError(f"{where} at {temp_c:g} C: a sweep needs VG, ID, gm and the bulk current, "
+                       f"got {len(curves)} columns")
+    vg, id_a, gm_s, ib_a = (np.asarray(column, dtype=float) for column in curves)
+    if ib_a.shape != id_a.shape:
+        raise ZtcError(f"{where} at {temp_c:g} C: the bulk current has {ib_a.size} points, ID has {id_a.size}")
+    return vg, id_a - ib_a, gm_s
+
+
 def line_fit(x, y):
     slope, offset = np.polyfit(x, y, 1)
     residual = float(np.sqrt(np.mean((y - (slope * x + offset)) ** 2)))
@@ -92,7 +107,7 @@ def line_fit(x, y):
 
 
 def extract(sweeps, device, w_um, l_um, fingers, corner, temps_c):
-    """Parameters of one size from its sweeps (dict temp_c -> (vg, id, gm)), which must hold
+    """Parameters of one size from its sweeps (dict temp_c -> (vg, id, gm, ib)), which must hold
     every temperature of temps_c and 27 C."""
     where = f"{device} w={w_um:g} l={l_um:g} nf={fingers} {corner}"
     swept = {float(t): curves for t, curves in sweeps.items()}
@@ -103,12 +118,12 @@ def extract(sweeps, device, w_um, l_um, fingers, corner, temps_c):
     temps = sorted(swept)
     if len(temps) < 3:
         raise ZtcError(f"{where}: {len(temps)} temperatures swept, the fits need at least 3")
-    points = [gm_id_point(*swept[t], t, where) for t in temps]
+    points = [gm_id_point(*channel(swept[t], t, where), t, where) for t in temps]
     n_t, vt0_t, is_t = (np.array(column) for column in zip(*points))
 
     # temperature coefficients, Eq. 2.17, 2.29, 2.32
     # Each temperature's own n divides out of IS, so alpha_mu stays the mobility exponent where
-    # n rises at the hot end (PMOS 10/10 reaches 1.35 at 125 C).
+    # n rises at the hot end (PMOS 10/10 reaches 1.25 at 125 C).
     kelvins = np.array([kelvin(t) for t in temps])
     phi_t = thermal_voltage(kelvins)
     alpha_vt0, vt0_residual = line_fit(kelvins, vt0_t)

@@ -1,6 +1,6 @@
 import numpy as np
 
-from ztc import ZtcError, crossing, kit, solve
+from ztc import ZtcError, crossing, extended, kit, solve
 
 # temperature pairs whose crossings are printed; their spread shows how far the curves miss one point
 PAIRS = ((-40.0, 125.0), (-40.0, 27.0), (27.0, 125.0))
@@ -59,6 +59,12 @@ def compare(params, sweeps):
     figures["vgz_rederived_error"] = figures["vgz_rederived_predicted"] - figures["vg_crossing"]
     figures["vggz_error"] = figures["vggz_predicted"] - figures["vg_gm_crossing"]
     figures["vggz_rederived_error"] = figures["vggz_rederived_predicted"] - figures["vg_gm_crossing"]
+
+    # extended form
+    where = f"{params.device} {params.w_um:g}/{params.l_um:g} um {params.corner}"
+    figures["vgz_extended_predicted"] = extended.crossing(swept, *PAIRS[0], where)[0]
+    figures["vgz_extended_error"] = figures["vgz_extended_predicted"] - figures["vg_crossing"]
+
     figures["idz_ratio"] = figures["idz_predicted"] / figures["id_crossing"]
     figures["idz_rederived_ratio"] = figures["idz_rederived_predicted"] / figures["id_crossing"]
     return point, figures

@@ -28,7 +28,7 @@ def results(build):
 def plot(path, p, figures, sweeps):
     figure, (left, right) = plt.subplots(1, 2, figsize=(10, 4))
     for temp in sorted(sweeps):
-        vg, id_a, gm_s = sweeps[temp]
+        vg, id_a, gm_s = sweeps[temp][:3]
         left.plot(vg, id_a * 1e6, label=f"{temp:g} C", linewidth=0.8)
         right.plot(vg, gm_s * 1e6, linewidth=0.8)
     for axis, key, name in ((left, "vgz", "VGZ"), (right, "vggz", "VGGZ")):
@@ -38,6 +38,7 @@ def plot(path, p, figures, sweeps):
         axis.set_xlim(0, 1.2)
         axis.set_xlabel("|VGS| (V)")
         axis.grid(True, linewidth=0.3)
+    left.axvline(figures["vgz_extended_predicted"], color="r", linestyle="-.", linewidth=0.8, label="VGZ extended")
     left.set_ylabel("|ID| (uA)")
     right.set_ylabel("gm (uS)")
     left.legend(fontsize=6, ncol=2)
@@ -73,6 +74,13 @@ def write_report(build):
                          f"{getattr(point, level + '_rederived'):.2f} | {f[key + '_predicted']:.4f} | "
                          f"{f[key + '_rederived_predicted']:.4f} | {f[cross]:.4f} | {f[key + '_error'] * 1e3:+.1f} | "
                          f"{f[key + '_rederived_error'] * 1e3:+.1f} | {f[cross + '_spread'] * 1e3:.1f} |")
+    lines += ["", "## ZTC point, extended form", "",
+              "Each of the -40 C and 125 C curves is modelled with its own n, VT0 and IS and the mobility "
+              "reduction of Eq. 2.41, and VGZ is where the two model currents meet.", "",
+              "| device | W/L (um) | corner | VGZ extended (V) | crossing (V) | error (mV) |", "|---|---|---|---|---|---|"]
+    for p, _, f, _ in rows:
+        lines.append(f"| {p.device} | {p.w_um:g}/{p.l_um:g} | {p.corner} | {f['vgz_extended_predicted']:.4f} | "
+                     f"{f['vg_crossing']:.4f} | {f['vgz_extended_error'] * 1e3:+.1f} |")
     lines += ["", "## ZTC current", "", "| device | W/L (um) | corner | IDZ (uA) | IDZ re-derived (uA) | "
               "ID at crossing (uA) |", "|---|---|---|---|---|---|"]
     for p, _, f, _ in rows:
@@ -81,7 +89,8 @@ def write_report(build):
     lines += ["", "## Largest errors", "", "| device | figure | error (mV) | where |", "|---|---|---|---|"]
     for device in sorted({p.device for p, _, _, _ in rows}):
         mine = [f | {"where": f"{p.w_um:g}/{p.l_um:g} um {p.corner}"} for p, _, f, _ in rows if p.device == device]
-        for quantity in ("vgz_error", "vgz_rederived_error", "vggz_error", "vggz_rederived_error"):
+        for quantity in ("vgz_error", "vgz_rederived_error", "vgz_extended_error", "vggz_error",
+                         "vggz_rederived_error"):
             worst = points.worst(mine, quantity)
             lines.append(f"| {device} | {quantity} | {worst[quantity] * 1e3:+.1f} | {worst['where']} |")
     lines += ["", "## Curves", ""]
