@@ -106,8 +106,7 @@ def test_kit_sweep_against_two_point_calculation():
 
 @pytest.mark.parametrize("share", [0.03, 0.06])
 def test_planted_leakage_leaves_n(share):
-    # At 125 C the 10/10 um PMOS drain carries 6 % of its gm/ID peak current as junction leakage.
-    # The same share of the peak current is planted on the kit sweep, in the drain and the bulk.
+    # The leakage is planted on the kit sweep at each temperature, in the drain and in the bulk.
     case = read_case()
     clean = run(case)
     sweeps = {}

@@ -47,7 +47,8 @@ vd d 0 {vd:g}
 
 * BULK TIE
 * The bulk is tied through its own source so that the drain junction leakage can be taken off the
-* drain current. At 125 C it reaches 6 % of the current at the PMOS gm/ID peak.
+* drain current. At 125 C the 10/10 um PMOS leaks 0.64 nA, 30 % of its channel current at the gm/ID
+* peak.
 vb b 0 0
 xm d g 0 b {device} w={w:g}u l={l:g}u ng={fingers} m=1
 
