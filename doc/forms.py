@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.special import wrightomega
 
 from ztc import T0_K, ZtcError, characterise, crossing, extended, extract, kelvin, kit, solve, thermal_voltage
 
@@ -76,12 +77,28 @@ def study(sweeps, device, w, l, fingers, corner):
     pairs = {}
     for first, second in PAIRS:
         pairs[first, second] = extended.meet(vg, own[first], own[second], where) - simulated[first, second]
-    return errors, levels, pairs, own
+
+    # how the curves bend: pair crossings, levels at the crossing, VT0 slopes of each half
+    shape = {f"{first:g}/{second:g} less -40/125 (mV)": (simulated[first, second] - simulated[COLD, HOT]) * 1e3
+             for first, second in PAIRS[1:]}
+    for temp in (COLD, HOT):
+        x = (simulated[COLD, HOT] - own[temp].vt0_v) / (own[temp].n * thermal_voltage(kelvin(temp)))
+        root = float(np.real(wrightomega(x + 1)))
+        shape[f"i_f at the crossing, {temp:g} C"] = root * (root + 2)
+    kelvins = kelvin(np.array(params.temps_c))
+    for name, half in (("-40 to 27 C", kelvins <= kelvin(27.0)), ("27 to 125 C", kelvins >= kelvin(27.0))):
+        slope = np.polyfit(kelvins[half], np.array(params.vt0_t_v)[half], 1)[0]
+        shape[f"alpha_VT0 {name} (mV/K)"] = slope * 1e3
+    return errors, levels, pairs, own, shape
 
 
 # TABLES
 def span(values, scale=1e3, style="+.1f"):
     return f"{min(values) * scale:{style}} to {max(values) * scale:{style}}"
+
+
+def shape_style(name):
+    return "+.1f" if name.endswith("(mV)") else ".3f" if name.endswith("(mV/K)") else ".0f"
 
 
 def held(values):
@@ -113,6 +130,12 @@ def tables(rows):
     for pair in PAIRS:
         out.append(f"| {pair[0]:g}/{pair[1]:g} | "
                    + " | ".join(span([row[3][pair] for row in rows if row[0] == device]) for device in devices) + " |")
+
+    names = list(rows[0][5])
+    out += ["", "| device | " + " | ".join(names) + " |", "|---" * (1 + len(names)) + "|"]
+    for device in devices:
+        cells = [span([row[5][name] for row in rows if row[0] == device], 1, shape_style(name)) for name in names]
+        out.append(f"| {device} | " + " | ".join(cells) + " |")
 
     out += ["", "| device | theta at -40 C (1/V) | theta at 27 C (1/V) | theta at 125 C (1/V) |", "|---|---|---|---|"]
     for device in devices:

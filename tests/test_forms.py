@@ -1,7 +1,7 @@
 import forms
 import pytest
 
-from ztc import ZtcError
+from ztc import ZtcError, crossing
 
 from test_extract import uicm_sweeps
 
@@ -10,7 +10,8 @@ from test_extract import uicm_sweeps
 def test_every_model_form_finds_the_stand_in_crossing():
     # Linear VT0(T), power-law mobility and one n: every form built on the model meets the
     # crossing of the stand-in curves, and the printed Eq. 2.74 lies below it by its slip.
-    errors, levels, pairs, own = forms.study(uicm_sweeps(), "sg13_lv_nmos", 2.0, 4.0, 1, "tt")
+    sweeps = uicm_sweeps()
+    errors, levels, pairs, own, shape = forms.study(sweeps, "sg13_lv_nmos", 2.0, 4.0, 1, "tt")
     for name, error in errors.items():
         if name.startswith("printed"):
             assert error < -0.005, name
@@ -19,6 +20,15 @@ def test_every_model_form_finds_the_stand_in_crossing():
     assert errors["printed"] == errors["printed, drain current"]
     assert all(abs(error) < 0.5e-3 for error in [*levels.values(), *pairs.values()])
     assert all(abs(curve.theta_per_v) < 0.005 for curve in own.values())
+
+    # The model's own crossings spread as well, by 5.2 mV between -40/27 and -40/125 C here.
+    gate = {pair: crossing.crossing(sweeps[pair[0]][0], sweeps[pair[0]][1], sweeps[pair[1]][1])[0]
+            for pair in ((-40, 125), (-40, 27), (27, 125))}
+    assert shape["-40/27 less -40/125 (mV)"] == pytest.approx((gate[-40, 27] - gate[-40, 125]) * 1e3)
+    assert shape["27/125 less -40/125 (mV)"] == pytest.approx((gate[27, 125] - gate[-40, 125]) * 1e3)
+    assert shape["-40/27 less -40/125 (mV)"] < -5
+    assert shape["alpha_VT0 -40 to 27 C (mV/K)"] == pytest.approx(-0.65, abs=0.01)
+    assert shape["alpha_VT0 27 to 125 C (mV/K)"] == pytest.approx(-0.65, abs=0.01)
 
 
 def test_missing_view_fails(tmp_path):
