@@ -88,7 +88,7 @@ def test_extended_form_no_worse_for_the_nmos(table):
 
 
 def test_pmos_channel_current_at_125_c(table):
-    # From the drain current, with its junction leakage, n rose to 1.350 at 125 C, and alpha_mu
+    # From the drain current, with its junction leakage, n rose to 1.3495 at 125 C, and alpha_mu
     # fitted from 80 to 125 C came out +0.51 against -0.90 from -40 to 27 C.
     params = EXTRACTED["sg13_lv_pmos", 10.0, 10.0, "tt"]
     temps = np.array(params.temps_c)

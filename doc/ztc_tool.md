@@ -4,14 +4,15 @@ The tool sweeps `sg13_lv_nmos` and `sg13_lv_pmos` over temperature with the kit'
 the unified current-control model's parameters from the sweeps, solves the ZTC and GZTC inversion
 levels of the thesis "MOSFET Zero-Temperature-Coefficient (ZTC) Effect Modeling and Analysis for
 Low Thermal Sensitivity Analog Applications" (sections 2.4 and 2.5), and checks the predicted gate
-voltages against the crossings of the simulated curves.
+voltages against the crossings of the simulated curves. For the ZTC gate voltage it also has an
+extended form, described below, that holds the PMOS crossing as well.
 
 | command | does | writes |
 |---|---|---|
-| `ztc characterise` | one ngspice run per device, size and corner, VG from -0.4 to 1.2 V in 2 mV steps at VDS = 0.6 V (magnitudes for the PMOS), -40 to 125 C in 15 C steps and 27 C | `build/kit/DEVICE_CORNER.csv` |
+| `ztc characterise` | one ngspice run per device, size and corner, VG from -0.4 to 1.2 V in 2 mV steps at VDS = 0.6 V (magnitudes for the PMOS), -40 to 125 C in 15 C steps and 27 C; drain current, gm and bulk current | `build/kit/DEVICE_CORNER.csv` |
 | `ztc extract` | n, VT0, IS, IS per square, alpha_VT0 and alpha_mu by the gm/ID method | `build/kit/parameters.csv`, `build/kit/parameters_by_temp.csv` |
 | `ztc solve` | i_fz, i_fgz, i_f0 or TC_I from given parameters, printed and re-derived forms | standard output |
-| `ztc crossing` | predicted VGZ, VGGZ and IDZ of one size and corner against the simulated crossings | standard output |
+| `ztc crossing` | predicted VGZ (printed, re-derived and extended forms), VGGZ and IDZ of one size and corner against the simulated crossings | standard output |
 | `ztc report` | tables and curves of every device, size and corner | `build/report/ztc_sg13g2.md` |
 | `ztc size` | W, L and fingers for a current at a level (ztc, gztc or if=X), then a simulation of the drawn device | standard output |
 | `ztc pelgrom` | area, width and length terms of sigma(dVT) and sigma(dbeta/beta) of both devices from a fixed-seed Monte Carlo of pairs at ten sizes | `build/kit/pelgrom.csv` |
@@ -35,12 +36,34 @@ takes numbers prints an example in its help, and `tests/test_cli.py` runs every 
   in a control block, so the log is scanned), or when a temperature has fewer points than the sweep.
 - gm is read from the PSP instance, since `deriv` of a current converged only to reltol scatters by
   1 to 2 % in weak inversion.
+- Both devices are extracted from the channel current, which is the drain current less the bulk
+  current. The deck ties the bulk through its own 0 V source for this. The drain junction leakage
+  flows out through the bulk and does not depend on VG, so the difference is the current that gm
+  belongs to. The view keeps the drain current and the bulk current in separate columns (id_a,
+  ib_a), and a view or sweep without the bulk current is an error. The crossings are still taken
+  on the drain current.
+- Taken from the drain current, the junction leakage had lifted the PMOS n at high temperature. In
+  the views of `make kit` on 2026-12-25 at commit 37565c2, the 10/10 um PMOS at tt leaks 0.64 nA
+  at 125 C, 30 % of its channel current at the gm/ID peak. Its n is 1.1916, 1.2113 and 1.2517 at
+  -40, 27 and 125 C from the channel current, and 1.1916, 1.2115 and 1.3495 with the drain current
+  put back in its place. alpha_mu fitted from -40 to 27 C and from 27 to 125 C is -0.904 and -0.889
+  from the channel current, and was -0.903 and -0.287 from the drain current. The NMOS leaks
+  0.004 nA at most. Against the report of commit 5eefc31 its alpha_mu moved by 0.003 at most and
+  its VGZ errors by 0.1 mV or less.
+- The bulk source leaves the sweep as it was. On 2026-12-25, `ztc.characterise.run_sweeps` ran the
+  default table with the deck of commit 772b8a3 and with that of d0fe949, and the drain current
+  and gm agreed to the last digit at every point.
+- The source current would also be free of the junction leakage. A trial deck on 2026-12-25 that
+  wrote it as well (not committed) showed that the gate-source tunnelling current reverses it at
+  low VG, below about -0.06 V at 27 C and -0.22 V at 125 C for the 10/10 um PMOS at tt, so gm/ID
+  has no usable peak on it.
 - n = 1/(phi_t max(gm/ID)), with the maximum at least 20 mV inside the sweep. VT0 is where gm/ID
   falls to 2/(3 n phi_t) (i_f = 3), and IS = ID/3 there. alpha_VT0 is the slope of a straight line
   through VT0(T), and alpha_mu the slope of ln(IS/(n phi_t^2)) against ln T, with each temperature's
-  own n. A fit whose RMS residual exceeds 3 mV (VT0) or 0.06 (the logarithm) is an error. Over the
-  default table the residuals were 1.2 to 2.0 mV and 0.015 to 0.040, because VT0(T) and the
-  mobility both curve slightly over -40 to 125 C.
+  own n. A fit whose RMS residual exceeds 3 mV (VT0) or 0.06 (the logarithm) is an error. The
+  bounds were set from the drain current, whose residuals over the default table were 1.2 to
+  2.0 mV and 0.015 to 0.040. From the channel current they are 1.9 to 2.2 mV and 0.001 to 0.015,
+  because VT0(T) and the mobility both curve slightly over -40 to 125 C.
 - The sweep deck runs with abstol 1e-16 A and reltol 1e-5, with vntol and gmin at their defaults,
   because the coldest gm/ID peak of the default table carries only 0.17 nA (PMOS 2/4 um, ss,
   -40 C). With the default abstol of 1e-12 A, n came out up to 0.20 % low and IS up to 0.58 % low at
@@ -98,6 +121,9 @@ takes numbers prints an example in its help, and `tests/test_cli.py` runs every 
 |---|---|---|---|
 | sg13_lv_pmos | ztc and gztc | printed and re-derived | the I-V curves do not cross in one point (design review R8) |
 | sg13_lv_nmos | gztc | printed | the slip of Eq. 2.68 puts VGGZ about 30 mV above the gm crossing (design review R6) |
+
+The extended ZTC form has no listed misses, and the sizing commands do not use it yet (section
+Sizing with the extended form).
 
 ### Mismatch model
 
@@ -186,7 +212,9 @@ simulated VGZ of 0.4457 V and IDZ of 4.99 uA. The same command with `--finger-wi
 1 um fingers, and its prediction lay 3.0 mV and 2.2 % above the simulated device (VGZ 0.4595
 against 0.4565 V, IDZ 5.07 against 4.96 uA). With `--device sg13_lv_pmos` it drew three fingers,
 printed the listed-miss warning and missed by 45 mV and 30 % (VGZ 0.7059 against 0.6609 V, IDZ 4.82
-against 3.72 uA), as its crossing does (design review R8).
+against 3.72 uA), as its crossing does (design review R8). From the channel current, at commit
+772b8a3, the PMOS command drew four fingers and missed by 20 mV and 13 % (VGZ 0.6812 against
+0.6609 V, IDZ 5.59 against 4.95 uA), and the two NMOS commands gave the same figures as above.
 
 ## The slip in the printed Eq. 2.68
 
@@ -212,20 +240,152 @@ T^(alpha_mu+2) and VT0 linear in T at a fixed gate voltage, the current at the r
 the gate transconductance at the re-derived i_fgz have no first-order drift at T0, while the current
 at the printed i_fz does.
 
+## Extended ZTC form
+
+The PMOS curves of the kit do not meet in one point, so the -40/125 C crossing depends on how VT0,
+n and the current bend between the two temperatures (table below). The extended form therefore
+models the two crossing temperatures each on its own:
+
+- At -40 C and at 125 C, the gm/ID method gives that temperature's own n, VT0 and IS from the
+  channel current.
+- Each temperature also gets the mobility reduction of thesis Eq. 2.41 (section 2.3),
+  mu = mu0 / (1 + theta (VG - VT0)). theta is matched to the simulated channel current at i_f = 50
+  of the same temperature. The reduction acts only above VT0, and since VG = VT0 at i_f = 3 it
+  leaves IS and VT0 as the gm/ID method found them.
+- The current of each temperature is ID = IS i_f / (1 + theta (VG - VT0)) with i_f from Eq. 2.20
+  (VS = 0). VGZ is the highest gate voltage where the two model currents are equal.
+
+`ztc crossing` prints the result as vgz_extended_predicted and its error against the simulated
+-40/125 C crossing as vgz_extended_error, and the report has a table of both. The printed and
+re-derived forms of Eq. 2.74 are printed beside it as before. `tests/test_points.py` holds the
+extended form within 10 mV at every corner and default size of both devices, with its own set of
+listed misses, which is empty. It also holds the worst NMOS error of the extended form to no more
+than the worst of either thesis form.
+
+Note that the extended form uses two points of each simulated curve (its gm/ID peak and its current
+at i_f = 50). It describes the two measured curves, and it is not a prediction from the parameters
+at T0 and two temperature coefficients, as the thesis forms are.
+
+### Forms tried
+
+Every form was set against the -40/125 C crossing of the default table (15 cases per device). The
+fitted forms take their fits over all 13 swept temperatures and are then solved for the crossing of
+their own -40 C and 125 C model curves, without mobility reduction. The forms are:
+
+- printed and re-derived: Eq. 2.74 and its re-derived form, from the drain current (as up to
+  commit d0fe949) and from the channel current.
+- linear VT0, n at 27 C: the thesis model itself (linear VT0(T), power-law mobility, one n),
+  solved for the crossing instead of for a zero derivative at T0.
+- quadratic VT0 and linear n: the same with a quadratic VT0(T), a linear n(T), or both.
+- own n, VT0, IS: the gm/ID parameters of the two crossing temperatures themselves, without
+  reduction, with the theta of 27 C at both temperatures, and with each temperature's own theta
+  (the extended form).
+
+| form | NMOS error (mV) | NMOS held | PMOS error (mV) | PMOS held |
+|---|---|---|---|---|
+| printed, drain current | -2.8 to +3.3 | 15 of 15 | -50.7 to -21.1 | 0 of 15 |
+| re-derived, drain current | -1.4 to +5.4 | 15 of 15 | +26.4 to +89.6 | 0 of 15 |
+| printed | -2.8 to +3.3 | 15 of 15 | -55.3 to -35.3 | 0 of 15 |
+| re-derived | -1.4 to +5.4 | 15 of 15 | +11.0 to +29.2 | 0 of 15 |
+| linear VT0, n at 27 C | -3.3 to +3.6 | 15 of 15 | +12.2 to +31.0 | 0 of 15 |
+| quadratic VT0, n at 27 C | -7.0 to -0.2 | 15 of 15 | +7.7 to +26.4 | 5 of 15 |
+| linear VT0, linear n | -4.4 to +0.9 | 15 of 15 | -12.3 to +4.9 | 13 of 15 |
+| quadratic VT0, linear n | -8.1 to -2.8 | 15 of 15 | -16.8 to +0.3 | 10 of 15 |
+| own n, VT0, IS | -6.4 to -1.0 | 15 of 15 | -17.2 to -0.0 | 10 of 15 |
+| own n, VT0, IS, theta of 27 C | -6.4 to -0.8 | 15 of 15 | -25.4 to -3.0 | 6 of 15 |
+| own n, VT0, IS, theta (extended) | -0.1 to +0.2 | 15 of 15 | -3.7 to +1.4 | 15 of 15 |
+
+The table below shows how the curves bend. The pair crossings are given against the -40/125 C one,
+the levels are those of the unified current-control model at the -40/125 C crossing, and alpha_VT0
+is fitted over each half of the range.
+
+| device | -40/27 less -40/125 (mV) | 27/125 less -40/125 (mV) | i_f at the crossing, -40 C | i_f at the crossing, 125 C | alpha_VT0 -40 to 27 C (mV/K) | alpha_VT0 27 to 125 C (mV/K) |
+|---|---|---|---|---|---|---|
+| sg13_lv_nmos | +0.4 to +2.4 | -2.3 to -0.4 | 47 to 53 | 44 to 49 | -0.612 to -0.583 | -0.745 to -0.715 |
+| sg13_lv_pmos | -60.5 to -53.7 | +49.4 to +54.3 | 113 to 137 | 62 to 70 | -0.367 to -0.352 | -0.517 to -0.502 |
+
+- The channel current brings the re-derived PMOS error down from +26 to +90 mV to +11 to +29 mV,
+  but not within the tolerance.
+- A quadratic VT0(T) alone recovers 5 PMOS cases, and a linear n(T) (the PMOS n rises from about
+  1.19 at -40 C to 1.25 at 125 C) 13. The last misses are the 10/2 um PMOS at ff and sf.
+- The parameters of the two temperatures themselves leave the 10/2 um PMOS 12 to 17 mV low. The
+  unified current-control model without reduction overstates the PMOS current at high levels, and
+  the PMOS crossing lies at a higher level at -40 C than at 125 C.
+- theta differs between the two temperatures (for the 10/2 um PMOS at ff, 0.33 /V at -40 C and
+  0.18 /V at 125 C), so one theta of 27 C makes the PMOS worse. Each temperature's own theta holds
+  every case of both devices.
+
+The matching level i_f = 50 was chosen in this study. The table below shows the extended form with
+theta matched at other levels. Every level from 30 to 100 holds every case, and the NMOS curves
+cross near i_f = 50.
+
+| level i_f | NMOS error (mV) | PMOS error (mV) | PMOS held |
+|---|---|---|---|
+| 30 | +0.6 to +1.0 | -1.9 to +3.3 | 15 of 15 |
+| 50 | -0.1 to +0.2 | -3.7 to +1.4 | 15 of 15 |
+| 100 | -1.8 to -1.2 | -6.8 to -3.2 | 15 of 15 |
+| 150 | -2.9 to -1.8 | -10.4 to -5.3 | 14 of 15 |
+| 250 | -4.9 to -3.0 | -19.3 to -9.3 | 1 of 15 |
+
+The form also holds the crossings of the other temperature pairs, which played no part in choosing
+it. theta of the NMOS stays within 0.12 /V of zero:
+
+| pair (C) | NMOS error (mV) | PMOS error (mV) |
+|---|---|---|
+| -40/125 | -0.1 to +0.2 | -3.7 to +1.4 |
+| -40/27 | -0.0 to +0.5 | -2.4 to +0.4 |
+| 27/125 | -0.1 to -0.0 | -3.5 to +1.8 |
+
+| device | theta at -40 C (1/V) | theta at 27 C (1/V) | theta at 125 C (1/V) |
+|---|---|---|---|
+| sg13_lv_nmos | -0.012 to 0.117 | -0.033 to 0.031 | -0.044 to -0.006 |
+| sg13_lv_pmos | 0.110 to 0.333 | 0.079 to 0.217 | 0.092 to 0.177 |
+
+These tables were printed by `.venv/bin/python doc/forms.py build` after `make kit` on 2026-12-25
+at commit 37565c2. `tests/test_forms.py` runs the script on a stand-in of the thesis model, where
+every model form must meet the stand-in crossing within 0.5 mV, and `tests/test_extended.py` holds
+the extended form to stand-in curves with a planted theta and to a hand inversion of Eq. 2.20.
+
+### Sizing with the extended form
+
+`ztc size` still sizes from the level of the printed or re-derived Eq. 2.74. The extended form
+yields a gate voltage for the characterised finger rather than a level, but `ztc size` already
+sweeps that finger over every temperature, so the form could serve it. VGZ would come from the
+finger's own -40 C and 125 C sweeps, the current per finger at VGZ from either model curve there,
+and the finger count from the target current over that. A drawn device of several fingers carries
+the current of its finger at every gate voltage, so VGZ does not move with the count.
+For a 1/4 um PMOS finger at tt, `ztc crossing --device sg13_lv_pmos --w 1 --l 4 --corner tt` gave
+an extended VGZ of 0.6599 V, and `ztc crossing --device sg13_lv_pmos --w 4 --l 4 --fingers 4
+--corner tt` gave the drawn device's crossing at 0.6609 V with 4.954 uA (2026-12-25, commit
+772b8a3). The finger carries 1.239 uA there, so 5 uA takes four fingers, as the re-derived form
+also drew.
+
+It would take a form choice `extended` for the ztc level in `ztc size`, the plan step taking VGZ
+and the finger current from the model in place of Eq. 3.47, and a listed-miss set for the extended
+form in `tests/test_size.py`. The GZTC level has no extended form yet, and `ztc pair` and
+`ztc mirror` would still need a level i_f, which follows from VGZ through Eq. 2.20 at 27 C.
+
 ## Kit results
 
-The tables below are copied from the report that `ztc report` wrote after `make kit` on 2026-12-25 at commit 5eefc31
-(ngspice 45, the kit's models under /opt/pdk, 8 cores). The errors are the predicted gate voltage
-minus the crossing of the -40 C and 125 C curves, and the spread is the range of the -40/125,
--40/27 and 27/125 C crossings.
+The tables below are copied from the report that `ztc report` wrote after `make kit` on 2026-12-25 at
+commit 37565c2 (ngspice 45, the kit's models under /opt/pdk, run on 3 cores). The parameters come
+from the channel current. The errors are the predicted gate voltage minus the crossing of the
+-40 C and 125 C curves, and the spread is the range of the -40/125, -40/27 and 27/125 C crossings.
 
-- NMOS: both ZTC forms fall within the 10 mV tolerance at every corner and size (printed -2.8 to
-  +3.3 mV, re-derived -1.4 to +5.4 mV). For GZTC the printed Eq. 2.94 lies 28.8 to 31.9 mV above the
-  gm crossing, and the re-derived form within 3.9 mV. The kit check therefore favours the re-derived
-  GZTC form; for ZTC the two forms do equally well.
-- PMOS: the curves do not meet in one point (spread 103 to 115 mV), and both forms miss at every
-  corner and size: VGZ by -50.7 to -21.1 mV printed and +26.4 to +89.6 mV re-derived, and IDZ at
-  0.75 to 0.86 (printed) and 1.17 to 1.62 (re-derived) times the simulated current. These are listed misses in the tests, with their figures.
+- NMOS: all three ZTC forms fall within the 10 mV tolerance at every corner and size (printed -2.8
+  to +3.3 mV, re-derived -1.4 to +5.4 mV, extended -0.1 to +0.2 mV). For GZTC the printed Eq. 2.94
+  lies 28.8 to 31.9 mV above the gm crossing, and the re-derived form within 3.9 mV. The kit check
+  therefore favours the re-derived GZTC form. For ZTC the two thesis forms do equally well, and the
+  extended form better.
+- PMOS: the curves do not meet in one point (spread 103 to 115 mV), and both thesis forms miss at
+  every corner and size: VGZ by -55.3 to -35.3 mV printed and +11.0 to +29.2 mV re-derived, and IDZ
+  at 0.73 to 0.77 (printed) and 1.08 to 1.19 (re-derived) times the simulated current. The GZTC
+  forms lie 12.2 to 17.8 mV (printed) and 14.8 to 25.3 mV (re-derived) above the gm crossing. These
+  are listed misses in the tests, with their figures. The extended form holds VGZ within -3.7 to
+  +1.4 mV at every corner and size.
+- Against the drain-current report of commit 5eefc31 the PMOS VGZ errors moved from -50.7 to
+  -21.1 mV (printed) and +26.4 to +89.6 mV (re-derived), its IDZ ratios from 0.75 to 0.86 and 1.17
+  to 1.62, and its GZTC errors from +14.3 to +24.6 mV and +22.0 to +54.7 mV.
 - The pool ran the default table in 2.2 s against 16.3 s as a serial loop on 8 cores, a ratio of
   7.4 (`make bench` on 2026-12-24).
 
@@ -233,141 +393,176 @@ minus the crossing of the -40 C and 125 C curves, and the spread is the range of
 
 | device | W/L (um) | corner | n | VT0 (V) | IS (nA) | IS per square (nA) | alpha_VT0 (mV/K) | alpha_mu |
 |---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | 2/4 | tt | 1.2189 | 0.2329 | 99.58 | 199.16 | -0.672 | -1.889 |
-| sg13_lv_nmos | 10/2 | tt | 1.2135 | 0.2192 | 1015.19 | 203.04 | -0.688 | -1.958 |
-| sg13_lv_nmos | 10/10 | tt | 1.2104 | 0.1908 | 205.29 | 205.29 | -0.673 | -1.938 |
-| sg13_lv_nmos | 2/4 | ss | 1.2157 | 0.2694 | 94.63 | 189.25 | -0.678 | -1.886 |
-| sg13_lv_nmos | 10/2 | ss | 1.2065 | 0.2561 | 959.79 | 191.96 | -0.693 | -1.955 |
-| sg13_lv_nmos | 10/10 | ss | 1.2096 | 0.2186 | 196.30 | 196.30 | -0.680 | -1.937 |
+| sg13_lv_nmos | 2/4 | tt | 1.2189 | 0.2329 | 99.58 | 199.16 | -0.672 | -1.890 |
+| sg13_lv_nmos | 10/2 | tt | 1.2135 | 0.2192 | 1015.18 | 203.04 | -0.688 | -1.958 |
+| sg13_lv_nmos | 10/10 | tt | 1.2104 | 0.1908 | 205.29 | 205.29 | -0.674 | -1.941 |
+| sg13_lv_nmos | 2/4 | ss | 1.2157 | 0.2694 | 94.63 | 189.25 | -0.678 | -1.888 |
+| sg13_lv_nmos | 10/2 | ss | 1.2065 | 0.2561 | 959.79 | 191.96 | -0.693 | -1.956 |
+| sg13_lv_nmos | 10/10 | ss | 1.2096 | 0.2186 | 196.30 | 196.30 | -0.681 | -1.939 |
 | sg13_lv_nmos | 2/4 | ff | 1.2197 | 0.1981 | 104.73 | 209.46 | -0.664 | -1.890 |
-| sg13_lv_nmos | 10/2 | ff | 1.2155 | 0.1844 | 1069.13 | 213.83 | -0.681 | -1.959 |
-| sg13_lv_nmos | 10/10 | ff | 1.2108 | 0.1643 | 215.44 | 215.44 | -0.664 | -1.933 |
-| sg13_lv_nmos | 2/4 | sf | 1.2173 | 0.2511 | 97.05 | 194.10 | -0.675 | -1.888 |
-| sg13_lv_nmos | 10/2 | sf | 1.2100 | 0.2376 | 986.92 | 197.38 | -0.691 | -1.956 |
-| sg13_lv_nmos | 10/10 | sf | 1.2100 | 0.2046 | 200.67 | 200.67 | -0.677 | -1.938 |
-| sg13_lv_nmos | 2/4 | fs | 1.2192 | 0.2155 | 102.08 | 204.15 | -0.668 | -1.890 |
-| sg13_lv_nmos | 10/2 | fs | 1.2145 | 0.2018 | 1041.36 | 208.27 | -0.685 | -1.959 |
-| sg13_lv_nmos | 10/10 | fs | 1.2104 | 0.1775 | 210.12 | 210.12 | -0.669 | -1.937 |
-| sg13_lv_pmos | 2/4 | tt | 1.2097 | 0.3669 | 27.24 | 54.48 | -0.411 | -0.791 |
-| sg13_lv_pmos | 10/2 | tt | 1.2149 | 0.3725 | 261.42 | 52.28 | -0.428 | -0.858 |
-| sg13_lv_pmos | 10/10 | tt | 1.2115 | 0.3670 | 49.91 | 49.91 | -0.373 | -0.637 |
-| sg13_lv_pmos | 2/4 | ss | 1.2080 | 0.4133 | 26.24 | 52.49 | -0.413 | -0.836 |
-| sg13_lv_pmos | 10/2 | ss | 1.2125 | 0.4178 | 252.03 | 50.41 | -0.430 | -0.906 |
-| sg13_lv_pmos | 10/10 | ss | 1.2096 | 0.4125 | 48.09 | 48.09 | -0.375 | -0.681 |
-| sg13_lv_pmos | 2/4 | ff | 1.2132 | 0.3186 | 28.52 | 57.03 | -0.409 | -0.759 |
-| sg13_lv_pmos | 10/2 | ff | 1.2182 | 0.3258 | 273.21 | 54.64 | -0.425 | -0.823 |
-| sg13_lv_pmos | 10/10 | ff | 1.2164 | 0.3206 | 52.53 | 52.53 | -0.371 | -0.613 |
-| sg13_lv_pmos | 2/4 | sf | 1.2111 | 0.3427 | 27.84 | 55.68 | -0.410 | -0.774 |
-| sg13_lv_pmos | 10/2 | sf | 1.2164 | 0.3491 | 267.07 | 53.41 | -0.426 | -0.841 |
-| sg13_lv_pmos | 10/10 | sf | 1.2134 | 0.3437 | 51.10 | 51.10 | -0.372 | -0.624 |
-| sg13_lv_pmos | 2/4 | fs | 1.2087 | 0.3901 | 26.72 | 53.44 | -0.412 | -0.813 |
-| sg13_lv_pmos | 10/2 | fs | 1.2136 | 0.3951 | 256.61 | 51.32 | -0.429 | -0.882 |
-| sg13_lv_pmos | 10/10 | fs | 1.2103 | 0.3897 | 48.94 | 48.94 | -0.374 | -0.659 |
+| sg13_lv_nmos | 10/2 | ff | 1.2155 | 0.1844 | 1069.12 | 213.82 | -0.681 | -1.960 |
+| sg13_lv_nmos | 10/10 | ff | 1.2108 | 0.1643 | 215.43 | 215.43 | -0.665 | -1.935 |
+| sg13_lv_nmos | 2/4 | sf | 1.2173 | 0.2511 | 97.05 | 194.10 | -0.675 | -1.889 |
+| sg13_lv_nmos | 10/2 | sf | 1.2100 | 0.2376 | 986.92 | 197.38 | -0.691 | -1.957 |
+| sg13_lv_nmos | 10/10 | sf | 1.2100 | 0.2046 | 200.67 | 200.67 | -0.678 | -1.940 |
+| sg13_lv_nmos | 2/4 | fs | 1.2192 | 0.2155 | 102.08 | 204.15 | -0.668 | -1.891 |
+| sg13_lv_nmos | 10/2 | fs | 1.2144 | 0.2018 | 1041.35 | 208.27 | -0.685 | -1.959 |
+| sg13_lv_nmos | 10/10 | fs | 1.2104 | 0.1775 | 210.12 | 210.12 | -0.670 | -1.939 |
+| sg13_lv_pmos | 2/4 | tt | 1.2097 | 0.3669 | 27.23 | 54.47 | -0.454 | -0.935 |
+| sg13_lv_pmos | 10/2 | tt | 1.2149 | 0.3725 | 261.39 | 52.28 | -0.456 | -0.953 |
+| sg13_lv_pmos | 10/10 | tt | 1.2113 | 0.3670 | 49.88 | 49.88 | -0.451 | -0.897 |
+| sg13_lv_pmos | 2/4 | ss | 1.2079 | 0.4133 | 26.24 | 52.47 | -0.457 | -0.984 |
+| sg13_lv_pmos | 10/2 | ss | 1.2124 | 0.4178 | 252.00 | 50.40 | -0.459 | -1.003 |
+| sg13_lv_pmos | 10/10 | ss | 1.2093 | 0.4124 | 48.05 | 48.05 | -0.455 | -0.949 |
+| sg13_lv_pmos | 2/4 | ff | 1.2131 | 0.3186 | 28.51 | 57.02 | -0.449 | -0.895 |
+| sg13_lv_pmos | 10/2 | ff | 1.2182 | 0.3258 | 273.18 | 54.64 | -0.452 | -0.914 |
+| sg13_lv_pmos | 10/10 | ff | 1.2163 | 0.3206 | 52.51 | 52.51 | -0.444 | -0.853 |
+| sg13_lv_pmos | 2/4 | sf | 1.2111 | 0.3427 | 27.83 | 55.67 | -0.452 | -0.916 |
+| sg13_lv_pmos | 10/2 | sf | 1.2163 | 0.3491 | 267.04 | 53.41 | -0.454 | -0.934 |
+| sg13_lv_pmos | 10/10 | sf | 1.2133 | 0.3437 | 51.08 | 51.08 | -0.448 | -0.876 |
+| sg13_lv_pmos | 2/4 | fs | 1.2086 | 0.3901 | 26.71 | 53.42 | -0.456 | -0.960 |
+| sg13_lv_pmos | 10/2 | fs | 1.2136 | 0.3951 | 256.58 | 51.32 | -0.457 | -0.978 |
+| sg13_lv_pmos | 10/10 | fs | 1.2101 | 0.3897 | 48.91 | 48.91 | -0.453 | -0.924 |
 
 ### ZTC point
 
 | device | W/L (um) | corner | i_fz | i_fz re-derived | VGZ (V) | VGZ re-derived (V) | crossing (V) | error (mV) | error re-derived (mV) | spread (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | 2/4 | tt | 47.20 | 48.60 | 0.4449 | 0.4486 | 0.4465 | -1.6 | +2.1 | 3.4 |
-| sg13_lv_nmos | 10/2 | tt | 46.96 | 47.47 | 0.4297 | 0.4310 | 0.4320 | -2.3 | -1.0 | 4.6 |
-| sg13_lv_nmos | 10/10 | tt | 46.17 | 46.91 | 0.3986 | 0.4006 | 0.3959 | +2.7 | +4.7 | 1.3 |
-| sg13_lv_nmos | 2/4 | ss | 48.23 | 49.68 | 0.4835 | 0.4873 | 0.4857 | -2.1 | +1.6 | 3.7 |
-| sg13_lv_nmos | 10/2 | ss | 48.10 | 48.66 | 0.4683 | 0.4698 | 0.4712 | -2.8 | -1.4 | 4.7 |
-| sg13_lv_nmos | 10/10 | ss | 47.04 | 47.81 | 0.4285 | 0.4306 | 0.4262 | +2.3 | +4.3 | 1.7 |
-| sg13_lv_nmos | 2/4 | ff | 46.21 | 47.58 | 0.4076 | 0.4113 | 0.4086 | -0.9 | +2.7 | 2.8 |
-| sg13_lv_nmos | 10/2 | ff | 45.96 | 46.45 | 0.3925 | 0.3938 | 0.3942 | -1.6 | -0.3 | 4.1 |
-| sg13_lv_nmos | 10/10 | ff | 45.24 | 46.05 | 0.3697 | 0.3719 | 0.3664 | +3.3 | +5.4 | 0.8 |
-| sg13_lv_nmos | 2/4 | sf | 47.72 | 49.14 | 0.4642 | 0.4679 | 0.4660 | -1.9 | +1.8 | 3.6 |
-| sg13_lv_nmos | 10/2 | sf | 47.54 | 48.07 | 0.4490 | 0.4504 | 0.4515 | -2.6 | -1.2 | 4.7 |
-| sg13_lv_nmos | 10/10 | sf | 46.61 | 47.37 | 0.4135 | 0.4155 | 0.4110 | +2.5 | +4.5 | 1.5 |
-| sg13_lv_nmos | 2/4 | fs | 46.71 | 48.09 | 0.4263 | 0.4299 | 0.4275 | -1.3 | +2.4 | 3.1 |
-| sg13_lv_nmos | 10/2 | fs | 46.47 | 46.97 | 0.4111 | 0.4124 | 0.4131 | -1.9 | -0.6 | 4.4 |
-| sg13_lv_nmos | 10/10 | fs | 45.72 | 46.48 | 0.3841 | 0.3862 | 0.3812 | +3.0 | +5.0 | 1.0 |
-| sg13_lv_pmos | 2/4 | tt | 70.05 | 115.44 | 0.6309 | 0.7134 | 0.6666 | -35.8 | +46.8 | 107.6 |
-| sg13_lv_pmos | 10/2 | tt | 66.83 | 105.27 | 0.6306 | 0.7037 | 0.6765 | -45.9 | +27.2 | 111.6 |
-| sg13_lv_pmos | 10/10 | tt | 77.63 | 144.72 | 0.6469 | 0.7580 | 0.6707 | -23.8 | +87.3 | 107.5 |
-| sg13_lv_pmos | 2/4 | ss | 65.88 | 105.78 | 0.6679 | 0.7435 | 0.6995 | -31.5 | +44.0 | 103.6 |
-| sg13_lv_pmos | 10/2 | ss | 63.04 | 96.85 | 0.6671 | 0.7338 | 0.7074 | -40.3 | +26.4 | 107.4 |
-| sg13_lv_pmos | 10/10 | ss | 72.34 | 130.75 | 0.6811 | 0.7825 | 0.7022 | -21.1 | +80.3 | 103.3 |
-| sg13_lv_pmos | 2/4 | ff | 72.88 | 122.47 | 0.5891 | 0.6771 | 0.6288 | -39.7 | +48.3 | 110.7 |
-| sg13_lv_pmos | 10/2 | ff | 69.56 | 111.80 | 0.5905 | 0.6688 | 0.6412 | -50.7 | +27.6 | 114.8 |
-| sg13_lv_pmos | 10/10 | ff | 80.35 | 152.76 | 0.6069 | 0.7244 | 0.6348 | -27.9 | +89.6 | 110.6 |
-| sg13_lv_pmos | 2/4 | sf | 71.51 | 119.01 | 0.6100 | 0.6952 | 0.6475 | -37.5 | +47.7 | 109.1 |
-| sg13_lv_pmos | 10/2 | sf | 68.20 | 108.51 | 0.6105 | 0.6861 | 0.6586 | -48.1 | +27.5 | 113.2 |
-| sg13_lv_pmos | 10/10 | sf | 79.16 | 149.09 | 0.6270 | 0.7414 | 0.6525 | -25.5 | +88.9 | 109.0 |
-| sg13_lv_pmos | 2/4 | fs | 67.92 | 110.48 | 0.6493 | 0.7282 | 0.6827 | -33.5 | +45.5 | 105.5 |
-| sg13_lv_pmos | 10/2 | fs | 64.88 | 100.93 | 0.6487 | 0.7186 | 0.6917 | -42.9 | +26.9 | 109.4 |
-| sg13_lv_pmos | 10/10 | fs | 74.98 | 137.68 | 0.6639 | 0.7701 | 0.6861 | -22.2 | +84.0 | 105.4 |
+| sg13_lv_nmos | 2/4 | tt | 47.20 | 48.58 | 0.4449 | 0.4485 | 0.4465 | -1.6 | +2.0 | 3.4 |
+| sg13_lv_nmos | 10/2 | tt | 46.96 | 47.47 | 0.4296 | 0.4310 | 0.4320 | -2.3 | -1.0 | 4.6 |
+| sg13_lv_nmos | 10/10 | tt | 46.16 | 46.88 | 0.3986 | 0.4005 | 0.3959 | +2.7 | +4.6 | 1.3 |
+| sg13_lv_nmos | 2/4 | ss | 48.23 | 49.66 | 0.4835 | 0.4872 | 0.4857 | -2.1 | +1.6 | 3.7 |
+| sg13_lv_nmos | 10/2 | ss | 48.10 | 48.65 | 0.4683 | 0.4697 | 0.4712 | -2.8 | -1.4 | 4.7 |
+| sg13_lv_nmos | 10/10 | ss | 47.03 | 47.77 | 0.4285 | 0.4305 | 0.4262 | +2.3 | +4.2 | 1.7 |
+| sg13_lv_nmos | 2/4 | ff | 46.20 | 47.56 | 0.4076 | 0.4113 | 0.4086 | -0.9 | +2.7 | 2.8 |
+| sg13_lv_nmos | 10/2 | ff | 45.96 | 46.44 | 0.3925 | 0.3938 | 0.3942 | -1.6 | -0.3 | 4.1 |
+| sg13_lv_nmos | 10/10 | ff | 45.24 | 46.02 | 0.3697 | 0.3718 | 0.3664 | +3.3 | +5.4 | 0.8 |
+| sg13_lv_nmos | 2/4 | sf | 47.71 | 49.12 | 0.4642 | 0.4678 | 0.4660 | -1.9 | +1.8 | 3.6 |
+| sg13_lv_nmos | 10/2 | sf | 47.54 | 48.06 | 0.4490 | 0.4503 | 0.4515 | -2.6 | -1.2 | 4.7 |
+| sg13_lv_nmos | 10/10 | sf | 46.60 | 47.33 | 0.4135 | 0.4154 | 0.4110 | +2.5 | +4.4 | 1.5 |
+| sg13_lv_nmos | 2/4 | fs | 46.71 | 48.07 | 0.4263 | 0.4299 | 0.4275 | -1.3 | +2.3 | 3.1 |
+| sg13_lv_nmos | 10/2 | fs | 46.47 | 46.96 | 0.4111 | 0.4124 | 0.4131 | -1.9 | -0.6 | 4.4 |
+| sg13_lv_nmos | 10/10 | fs | 45.71 | 46.44 | 0.3841 | 0.3861 | 0.3812 | +3.0 | +4.9 | 1.0 |
+| sg13_lv_pmos | 2/4 | tt | 66.60 | 99.46 | 0.6235 | 0.6868 | 0.6666 | -43.2 | +20.2 | 107.6 |
+| sg13_lv_pmos | 10/2 | tt | 64.86 | 96.08 | 0.6263 | 0.6878 | 0.6765 | -50.2 | +11.3 | 111.6 |
+| sg13_lv_pmos | 10/10 | tt | 69.53 | 105.84 | 0.6302 | 0.6982 | 0.6707 | -40.5 | +27.5 | 107.5 |
+| sg13_lv_pmos | 2/4 | ss | 63.03 | 91.91 | 0.6616 | 0.7193 | 0.6995 | -37.8 | +19.9 | 103.6 |
+| sg13_lv_pmos | 10/2 | ss | 61.43 | 88.87 | 0.6634 | 0.7194 | 0.7074 | -44.0 | +12.0 | 107.4 |
+| sg13_lv_pmos | 10/10 | ss | 65.68 | 97.39 | 0.6669 | 0.7286 | 0.7022 | -35.3 | +26.4 | 103.3 |
+| sg13_lv_pmos | 2/4 | ff | 69.17 | 105.58 | 0.5814 | 0.6498 | 0.6288 | -47.4 | +21.0 | 110.7 |
+| sg13_lv_pmos | 10/2 | ff | 67.40 | 101.94 | 0.5859 | 0.6522 | 0.6412 | -55.3 | +11.0 | 114.8 |
+| sg13_lv_pmos | 10/10 | ff | 71.95 | 112.45 | 0.5899 | 0.6641 | 0.6348 | -44.9 | +29.2 | 110.6 |
+| sg13_lv_pmos | 2/4 | sf | 67.90 | 102.46 | 0.6023 | 0.6681 | 0.6475 | -45.2 | +20.6 | 109.1 |
+| sg13_lv_pmos | 10/2 | sf | 66.12 | 98.93 | 0.6060 | 0.6698 | 0.6586 | -52.7 | +11.1 | 113.2 |
+| sg13_lv_pmos | 10/10 | sf | 70.80 | 109.09 | 0.6099 | 0.6808 | 0.6525 | -42.6 | +28.3 | 109.0 |
+| sg13_lv_pmos | 2/4 | fs | 64.78 | 95.57 | 0.6424 | 0.7028 | 0.6827 | -40.3 | +20.1 | 105.5 |
+| sg13_lv_pmos | 10/2 | fs | 63.10 | 92.35 | 0.6447 | 0.7034 | 0.6917 | -46.9 | +11.7 | 109.4 |
+| sg13_lv_pmos | 10/10 | fs | 67.58 | 101.48 | 0.6484 | 0.7131 | 0.6861 | -37.7 | +27.0 | 105.4 |
 
 ### GZTC point
 
 | device | W/L (um) | corner | i_fgz | i_fgz re-derived | VGGZ (V) | VGGZ re-derived (V) | crossing (V) | error (mV) | error re-derived (mV) | spread (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | 2/4 | tt | 19.66 | 14.08 | 0.3531 | 0.3257 | 0.3236 | +29.4 | +2.0 | 31.7 |
-| sg13_lv_nmos | 10/2 | tt | 19.60 | 13.81 | 0.3386 | 0.3101 | 0.3092 | +29.4 | +0.9 | 32.6 |
-| sg13_lv_nmos | 10/10 | tt | 19.32 | 13.64 | 0.3086 | 0.2805 | 0.2773 | +31.4 | +3.3 | 31.0 |
-| sg13_lv_nmos | 2/4 | ss | 20.02 | 14.38 | 0.3908 | 0.3635 | 0.3620 | +28.8 | +1.5 | 31.9 |
-| sg13_lv_nmos | 10/2 | ss | 19.99 | 14.13 | 0.3765 | 0.3482 | 0.3477 | +28.8 | +0.5 | 32.6 |
-| sg13_lv_nmos | 10/10 | ss | 19.62 | 13.89 | 0.3376 | 0.3096 | 0.3067 | +30.9 | +2.9 | 31.3 |
-| sg13_lv_nmos | 2/4 | ff | 19.32 | 13.80 | 0.3168 | 0.2894 | 0.2868 | +30.1 | +2.7 | 31.3 |
-| sg13_lv_nmos | 10/2 | ff | 19.25 | 13.52 | 0.3024 | 0.2739 | 0.2724 | +30.1 | +1.5 | 32.3 |
+| sg13_lv_nmos | 2/4 | tt | 19.66 | 14.08 | 0.3531 | 0.3256 | 0.3236 | +29.4 | +2.0 | 31.7 |
+| sg13_lv_nmos | 10/2 | tt | 19.60 | 13.80 | 0.3386 | 0.3100 | 0.3092 | +29.3 | +0.8 | 32.6 |
+| sg13_lv_nmos | 10/10 | tt | 19.32 | 13.63 | 0.3086 | 0.2805 | 0.2773 | +31.4 | +3.2 | 31.0 |
+| sg13_lv_nmos | 2/4 | ss | 20.02 | 14.37 | 0.3908 | 0.3635 | 0.3620 | +28.8 | +1.5 | 31.9 |
+| sg13_lv_nmos | 10/2 | ss | 19.99 | 14.13 | 0.3765 | 0.3482 | 0.3477 | +28.8 | +0.4 | 32.6 |
+| sg13_lv_nmos | 10/10 | ss | 19.62 | 13.88 | 0.3376 | 0.3095 | 0.3067 | +30.9 | +2.8 | 31.3 |
+| sg13_lv_nmos | 2/4 | ff | 19.32 | 13.80 | 0.3168 | 0.2894 | 0.2868 | +30.1 | +2.6 | 31.3 |
+| sg13_lv_nmos | 10/2 | ff | 19.25 | 13.52 | 0.3024 | 0.2738 | 0.2724 | +30.0 | +1.5 | 32.3 |
 | sg13_lv_nmos | 10/10 | ff | 19.00 | 13.40 | 0.2807 | 0.2527 | 0.2488 | +31.9 | +3.9 | 30.6 |
-| sg13_lv_nmos | 2/4 | sf | 19.84 | 14.23 | 0.3719 | 0.3445 | 0.3428 | +29.1 | +1.8 | 31.8 |
+| sg13_lv_nmos | 2/4 | sf | 19.84 | 14.22 | 0.3719 | 0.3445 | 0.3428 | +29.1 | +1.8 | 31.8 |
 | sg13_lv_nmos | 10/2 | sf | 19.80 | 13.97 | 0.3575 | 0.3291 | 0.3284 | +29.1 | +0.7 | 32.6 |
-| sg13_lv_nmos | 10/10 | sf | 19.47 | 13.77 | 0.3231 | 0.2950 | 0.2919 | +31.1 | +3.1 | 31.1 |
+| sg13_lv_nmos | 10/10 | sf | 19.47 | 13.76 | 0.3231 | 0.2950 | 0.2919 | +31.1 | +3.0 | 31.1 |
 | sg13_lv_nmos | 2/4 | fs | 19.49 | 13.94 | 0.3349 | 0.3075 | 0.3052 | +29.7 | +2.3 | 31.5 |
-| sg13_lv_nmos | 10/2 | fs | 19.43 | 13.67 | 0.3205 | 0.2920 | 0.2908 | +29.7 | +1.2 | 32.4 |
-| sg13_lv_nmos | 10/10 | fs | 19.16 | 13.52 | 0.2946 | 0.2666 | 0.2630 | +31.6 | +3.5 | 30.8 |
-| sg13_lv_pmos | 2/4 | tt | 26.49 | 30.24 | 0.5136 | 0.5269 | 0.4944 | +19.2 | +32.5 | 34.3 |
-| sg13_lv_pmos | 10/2 | tt | 25.56 | 27.84 | 0.5163 | 0.5248 | 0.5010 | +15.3 | +23.8 | 36.4 |
-| sg13_lv_pmos | 10/10 | tt | 28.59 | 36.99 | 0.5215 | 0.5489 | 0.4970 | +24.6 | +52.0 | 34.4 |
-| sg13_lv_pmos | 2/4 | ss | 25.22 | 27.91 | 0.5551 | 0.5650 | 0.5352 | +19.9 | +29.7 | 33.0 |
-| sg13_lv_pmos | 10/2 | ss | 24.39 | 25.79 | 0.5569 | 0.5622 | 0.5403 | +16.6 | +22.0 | 35.0 |
-| sg13_lv_pmos | 10/10 | ss | 27.02 | 33.69 | 0.5611 | 0.5838 | 0.5368 | +24.3 | +47.0 | 33.0 |
-| sg13_lv_pmos | 2/4 | ff | 27.33 | 31.92 | 0.4688 | 0.4847 | 0.4500 | +18.7 | +34.6 | 35.1 |
-| sg13_lv_pmos | 10/2 | ff | 26.38 | 29.41 | 0.4731 | 0.4840 | 0.4588 | +14.3 | +25.3 | 37.2 |
-| sg13_lv_pmos | 10/10 | ff | 29.37 | 38.86 | 0.4784 | 0.5089 | 0.4542 | +24.3 | +54.7 | 35.2 |
-| sg13_lv_pmos | 2/4 | sf | 26.93 | 31.09 | 0.4912 | 0.5057 | 0.4721 | +19.0 | +33.6 | 34.7 |
-| sg13_lv_pmos | 10/2 | sf | 25.97 | 28.62 | 0.4947 | 0.5043 | 0.4798 | +14.9 | +24.5 | 36.8 |
-| sg13_lv_pmos | 10/10 | sf | 29.03 | 38.01 | 0.5000 | 0.5290 | 0.4755 | +24.5 | +53.5 | 34.8 |
-| sg13_lv_pmos | 2/4 | fs | 25.85 | 29.04 | 0.5343 | 0.5458 | 0.5147 | +19.6 | +31.1 | 33.6 |
-| sg13_lv_pmos | 10/2 | fs | 24.96 | 26.79 | 0.5365 | 0.5434 | 0.5205 | +16.0 | +22.9 | 35.7 |
-| sg13_lv_pmos | 10/10 | fs | 27.81 | 35.33 | 0.5412 | 0.5663 | 0.5168 | +24.5 | +49.6 | 33.7 |
+| sg13_lv_nmos | 10/2 | fs | 19.43 | 13.67 | 0.3205 | 0.2919 | 0.2908 | +29.7 | +1.2 | 32.4 |
+| sg13_lv_nmos | 10/10 | fs | 19.16 | 13.51 | 0.2946 | 0.2666 | 0.2630 | +31.6 | +3.5 | 30.8 |
+| sg13_lv_pmos | 2/4 | tt | 25.58 | 26.54 | 0.5102 | 0.5138 | 0.4944 | +15.8 | +19.4 | 34.3 |
+| sg13_lv_pmos | 10/2 | tt | 25.04 | 25.71 | 0.5143 | 0.5169 | 0.5010 | +13.3 | +15.9 | 36.4 |
+| sg13_lv_pmos | 10/10 | tt | 26.47 | 28.09 | 0.5138 | 0.5197 | 0.4970 | +16.9 | +22.8 | 34.4 |
+| sg13_lv_pmos | 2/4 | ss | 24.47 | 24.69 | 0.5522 | 0.5530 | 0.5352 | +17.0 | +17.8 | 33.0 |
+| sg13_lv_pmos | 10/2 | ss | 23.97 | 23.94 | 0.5552 | 0.5551 | 0.5403 | +15.0 | +14.8 | 35.0 |
+| sg13_lv_pmos | 10/10 | ss | 25.29 | 26.03 | 0.5546 | 0.5574 | 0.5368 | +17.8 | +20.6 | 33.0 |
+| sg13_lv_pmos | 2/4 | ff | 26.35 | 28.02 | 0.4652 | 0.4712 | 0.4500 | +15.1 | +21.2 | 35.1 |
+| sg13_lv_pmos | 10/2 | ff | 25.81 | 27.13 | 0.4710 | 0.4759 | 0.4588 | +12.2 | +17.1 | 37.2 |
+| sg13_lv_pmos | 10/10 | ff | 27.19 | 29.67 | 0.4706 | 0.4795 | 0.4542 | +16.4 | +25.3 | 35.2 |
+| sg13_lv_pmos | 2/4 | sf | 25.97 | 27.27 | 0.4876 | 0.4924 | 0.4721 | +15.5 | +20.2 | 34.7 |
+| sg13_lv_pmos | 10/2 | sf | 25.42 | 26.40 | 0.4926 | 0.4963 | 0.4798 | +12.8 | +16.4 | 36.8 |
+| sg13_lv_pmos | 10/10 | sf | 26.85 | 28.87 | 0.4921 | 0.4994 | 0.4755 | +16.6 | +23.9 | 34.8 |
+| sg13_lv_pmos | 2/4 | fs | 25.02 | 25.59 | 0.5311 | 0.5333 | 0.5147 | +16.4 | +18.6 | 33.6 |
+| sg13_lv_pmos | 10/2 | fs | 24.49 | 24.79 | 0.5347 | 0.5359 | 0.5205 | +14.2 | +15.4 | 35.7 |
+| sg13_lv_pmos | 10/10 | fs | 25.88 | 27.03 | 0.5341 | 0.5384 | 0.5168 | +17.4 | +21.6 | 33.7 |
+
+### ZTC point, extended form
+
+| device | W/L (um) | corner | VGZ extended (V) | crossing (V) | error (mV) |
+|---|---|---|---|---|---|
+| sg13_lv_nmos | 2/4 | tt | 0.4466 | 0.4465 | +0.1 |
+| sg13_lv_nmos | 10/2 | tt | 0.4320 | 0.4320 | +0.1 |
+| sg13_lv_nmos | 10/10 | tt | 0.3959 | 0.3959 | -0.0 |
+| sg13_lv_nmos | 2/4 | ss | 0.4858 | 0.4857 | +0.2 |
+| sg13_lv_nmos | 10/2 | ss | 0.4713 | 0.4712 | +0.2 |
+| sg13_lv_nmos | 10/10 | ss | 0.4262 | 0.4262 | +0.0 |
+| sg13_lv_nmos | 2/4 | ff | 0.4086 | 0.4086 | +0.0 |
+| sg13_lv_nmos | 10/2 | ff | 0.3942 | 0.3942 | +0.0 |
+| sg13_lv_nmos | 10/10 | ff | 0.3664 | 0.3664 | -0.1 |
+| sg13_lv_nmos | 2/4 | sf | 0.4662 | 0.4660 | +0.1 |
+| sg13_lv_nmos | 10/2 | sf | 0.4517 | 0.4515 | +0.1 |
+| sg13_lv_nmos | 10/10 | sf | 0.4110 | 0.4110 | -0.0 |
+| sg13_lv_nmos | 2/4 | fs | 0.4276 | 0.4275 | +0.1 |
+| sg13_lv_nmos | 10/2 | fs | 0.4131 | 0.4131 | +0.1 |
+| sg13_lv_nmos | 10/10 | fs | 0.3811 | 0.3812 | -0.0 |
+| sg13_lv_pmos | 2/4 | tt | 0.6657 | 0.6666 | -0.9 |
+| sg13_lv_pmos | 10/2 | tt | 0.6775 | 0.6765 | +1.0 |
+| sg13_lv_pmos | 10/10 | tt | 0.6684 | 0.6707 | -2.3 |
+| sg13_lv_pmos | 2/4 | ss | 0.6994 | 0.6995 | -0.1 |
+| sg13_lv_pmos | 10/2 | ss | 0.7088 | 0.7074 | +1.4 |
+| sg13_lv_pmos | 10/10 | ss | 0.7011 | 0.7022 | -1.1 |
+| sg13_lv_pmos | 2/4 | ff | 0.6269 | 0.6288 | -1.9 |
+| sg13_lv_pmos | 10/2 | ff | 0.6415 | 0.6412 | +0.3 |
+| sg13_lv_pmos | 10/10 | ff | 0.6311 | 0.6348 | -3.7 |
+| sg13_lv_pmos | 2/4 | sf | 0.6462 | 0.6475 | -1.3 |
+| sg13_lv_pmos | 10/2 | sf | 0.6593 | 0.6586 | +0.7 |
+| sg13_lv_pmos | 10/10 | sf | 0.6496 | 0.6525 | -2.9 |
+| sg13_lv_pmos | 2/4 | fs | 0.6823 | 0.6827 | -0.4 |
+| sg13_lv_pmos | 10/2 | fs | 0.6929 | 0.6917 | +1.2 |
+| sg13_lv_pmos | 10/10 | fs | 0.6844 | 0.6861 | -1.7 |
 
 ### ZTC current
 
 | device | W/L (um) | corner | IDZ (uA) | IDZ re-derived (uA) | ID at crossing (uA) |
 |---|---|---|---|---|---|
-| sg13_lv_nmos | 2/4 | tt | 4.700 | 4.839 | 4.762 |
-| sg13_lv_nmos | 10/2 | tt | 47.673 | 48.195 | 48.186 |
-| sg13_lv_nmos | 10/10 | tt | 9.477 | 9.631 | 9.291 |
-| sg13_lv_nmos | 2/4 | ss | 4.564 | 4.701 | 4.658 |
-| sg13_lv_nmos | 10/2 | ss | 46.170 | 46.701 | 46.984 |
-| sg13_lv_nmos | 10/10 | ss | 9.233 | 9.385 | 9.104 |
-| sg13_lv_nmos | 2/4 | ff | 4.839 | 4.983 | 4.863 |
-| sg13_lv_nmos | 10/2 | ff | 49.137 | 49.657 | 49.240 |
-| sg13_lv_nmos | 10/10 | ff | 9.747 | 9.920 | 9.484 |
-| sg13_lv_nmos | 2/4 | sf | 4.631 | 4.769 | 4.709 |
-| sg13_lv_nmos | 10/2 | sf | 46.917 | 47.445 | 47.578 |
-| sg13_lv_nmos | 10/10 | sf | 9.353 | 9.505 | 9.196 |
-| sg13_lv_nmos | 2/4 | fs | 4.768 | 4.909 | 4.812 |
-| sg13_lv_nmos | 10/2 | fs | 48.392 | 48.911 | 48.704 |
-| sg13_lv_nmos | 10/10 | fs | 9.607 | 9.766 | 9.386 |
-| sg13_lv_pmos | 2/4 | tt | 1.908 | 3.144 | 2.401 |
-| sg13_lv_pmos | 10/2 | tt | 17.470 | 27.520 | 23.146 |
-| sg13_lv_pmos | 10/10 | tt | 3.875 | 7.223 | 4.527 |
-| sg13_lv_pmos | 2/4 | ss | 1.729 | 2.776 | 2.164 |
-| sg13_lv_pmos | 10/2 | ss | 15.887 | 24.408 | 20.813 |
-| sg13_lv_pmos | 10/10 | ss | 3.478 | 6.288 | 4.081 |
-| sg13_lv_pmos | 2/4 | ff | 2.078 | 3.492 | 2.626 |
-| sg13_lv_pmos | 10/2 | ff | 19.005 | 30.544 | 25.403 |
-| sg13_lv_pmos | 10/10 | ff | 4.221 | 8.024 | 4.951 |
-| sg13_lv_pmos | 2/4 | sf | 1.991 | 3.313 | 2.509 |
-| sg13_lv_pmos | 10/2 | sf | 18.214 | 28.979 | 24.229 |
-| sg13_lv_pmos | 10/10 | sf | 4.045 | 7.619 | 4.731 |
-| sg13_lv_pmos | 2/4 | fs | 1.815 | 2.952 | 2.277 |
-| sg13_lv_pmos | 10/2 | fs | 16.650 | 25.899 | 21.924 |
-| sg13_lv_pmos | 10/10 | fs | 3.670 | 6.738 | 4.294 |
+| sg13_lv_nmos | 2/4 | tt | 4.700 | 4.837 | 4.762 |
+| sg13_lv_nmos | 10/2 | tt | 47.671 | 48.186 | 48.186 |
+| sg13_lv_nmos | 10/10 | tt | 9.476 | 9.624 | 9.291 |
+| sg13_lv_nmos | 2/4 | ss | 4.564 | 4.699 | 4.658 |
+| sg13_lv_nmos | 10/2 | ss | 46.168 | 46.692 | 46.984 |
+| sg13_lv_nmos | 10/10 | ss | 9.231 | 9.377 | 9.104 |
+| sg13_lv_nmos | 2/4 | ff | 4.839 | 4.981 | 4.863 |
+| sg13_lv_nmos | 10/2 | ff | 49.136 | 49.649 | 49.240 |
+| sg13_lv_nmos | 10/10 | ff | 9.746 | 9.915 | 9.484 |
+| sg13_lv_nmos | 2/4 | sf | 4.631 | 4.767 | 4.709 |
+| sg13_lv_nmos | 10/2 | sf | 46.915 | 47.436 | 47.578 |
+| sg13_lv_nmos | 10/10 | sf | 9.352 | 9.497 | 9.196 |
+| sg13_lv_nmos | 2/4 | fs | 4.768 | 4.907 | 4.812 |
+| sg13_lv_nmos | 10/2 | fs | 48.390 | 48.903 | 48.704 |
+| sg13_lv_nmos | 10/10 | fs | 9.606 | 9.759 | 9.386 |
+| sg13_lv_pmos | 2/4 | tt | 1.814 | 2.709 | 2.401 |
+| sg13_lv_pmos | 10/2 | tt | 16.954 | 25.114 | 23.146 |
+| sg13_lv_pmos | 10/10 | tt | 3.468 | 5.280 | 4.527 |
+| sg13_lv_pmos | 2/4 | ss | 1.654 | 2.411 | 2.164 |
+| sg13_lv_pmos | 10/2 | ss | 15.480 | 22.395 | 20.813 |
+| sg13_lv_pmos | 10/10 | ss | 3.156 | 4.680 | 4.081 |
+| sg13_lv_pmos | 2/4 | ff | 1.972 | 3.010 | 2.626 |
+| sg13_lv_pmos | 10/2 | ff | 18.414 | 27.849 | 25.403 |
+| sg13_lv_pmos | 10/10 | ff | 3.778 | 5.905 | 4.951 |
+| sg13_lv_pmos | 2/4 | sf | 1.890 | 2.852 | 2.509 |
+| sg13_lv_pmos | 10/2 | sf | 17.656 | 26.417 | 24.229 |
+| sg13_lv_pmos | 10/10 | sf | 3.616 | 5.572 | 4.731 |
+| sg13_lv_pmos | 2/4 | fs | 1.730 | 2.553 | 2.277 |
+| sg13_lv_pmos | 10/2 | fs | 16.190 | 23.695 | 21.924 |
+| sg13_lv_pmos | 10/10 | fs | 3.305 | 4.964 | 4.294 |
 
 ### Largest errors
 
@@ -375,10 +570,12 @@ minus the crossing of the -40 C and 125 C curves, and the spread is the range of
 |---|---|---|---|
 | sg13_lv_nmos | vgz_error | +3.3 | 10/10 um ff |
 | sg13_lv_nmos | vgz_rederived_error | +5.4 | 10/10 um ff |
+| sg13_lv_nmos | vgz_extended_error | +0.2 | 10/2 um ss |
 | sg13_lv_nmos | vggz_error | +31.9 | 10/10 um ff |
 | sg13_lv_nmos | vggz_rederived_error | +3.9 | 10/10 um ff |
-| sg13_lv_pmos | vgz_error | -50.7 | 10/2 um ff |
-| sg13_lv_pmos | vgz_rederived_error | +89.6 | 10/10 um ff |
-| sg13_lv_pmos | vggz_error | +24.6 | 10/10 um tt |
-| sg13_lv_pmos | vggz_rederived_error | +54.7 | 10/10 um ff |
+| sg13_lv_pmos | vgz_error | -55.3 | 10/2 um ff |
+| sg13_lv_pmos | vgz_rederived_error | +29.2 | 10/10 um ff |
+| sg13_lv_pmos | vgz_extended_error | -3.7 | 10/10 um ff |
+| sg13_lv_pmos | vggz_error | +17.8 | 10/10 um ss |
+| sg13_lv_pmos | vggz_rederived_error | +25.3 | 10/10 um ff |
 
