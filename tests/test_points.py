@@ -77,9 +77,10 @@ def test_idz_against_crossing_current(table, case, form):
     judge(ratio - 1, IDZ_TOLERANCE, (case[0], "idz", form) in MISSES, text)
 
 
-# The PMOS curves' spread (R8) carries into their current slope at the gm crossing as well.
+# The PMOS curves' spread (R8) carries into their current slope at the gm crossing: from the
+# channel current the long PMOS at ff and sf still sits about 11 % low.
 TC_TOLERANCE = 0.10  # on predicted over simulated TC_IGZ
-TC_MISSES = {("sg13_lv_pmos", "printed"), ("sg13_lv_pmos", "rederived")}
+TC_MISSES = {("sg13_lv_pmos", 10.0, 10.0, corner, form) for corner in ("ff", "sf") for form in points.FORMS}
 
 
 @pytest.mark.parametrize("form", points.FORMS)
@@ -90,7 +91,7 @@ def test_tc_igz_against_simulated_slope(table, case, form):
     predicted, ratio = figures[f"tc_igz{suffix}"], figures[f"tc_igz{suffix}_ratio"]
     text = (f"TC_IGZ ({form}) {predicted * 1e6:.0f} ppm/K is {ratio:.3f} times the simulated "
             f"{figures['tc_igz_simulated'] * 1e6:.0f} ppm/K at the gm crossing")
-    judge(ratio - 1, TC_TOLERANCE, (case[0], form) in TC_MISSES, text)
+    judge(ratio - 1, TC_TOLERANCE, (*case, form) in TC_MISSES, text)
 
 
 @pytest.mark.parametrize("case", CASES, ids=lambda case: f"{case[0]}-{case[1]:g}x{case[2]:g}-{case[3]}")
