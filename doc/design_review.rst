@@ -3,7 +3,8 @@ Design review
 
 The table follows the findings of the design review of the architecture (R1 to R9), the cases of
 the second review of the plan (S1 to S3), the probes of the signed-off reference's extracted
-netlist (L1 to L6) and the use of the tool as a new user would (T1 to T6). "Covered by" names the test or the run that checks the
+netlist (L1 to L6) and the use of the tool as a new user would (T1 to T6) and the kit check of the PMOS ZTC point and of
+Eq. 2.89 (P1 to P3). "Covered by" names the test or the run that checks the
 finding. A finding whose test belongs to a later issue says so, and is not covered yet.
 
 .. list-table::
@@ -241,3 +242,35 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
        a package; shared helpers and fixtures live in ``tests/conftest.py``; ``whole``,
        ``positive``, ``separate``, ``fit``, ``c`` and ``Pairs`` are renamed.
      - The whole test suite; no module of ``ztc`` imports ``ztc.cli``, and no file edits ``sys.path``.
+   * - P1
+     - medium
+     - The drain junction leakage (0.64 nA for the 10/10 um PMOS at tt and 125 C, 30 % of the
+       channel current at the gm/ID peak) lifted the extracted n from 1.2517 to 1.3495 at 125 C,
+       and alpha_mu over 27 to 125 C came out -0.287 against -0.903 below 27 C.
+     - The sweep deck measures the bulk current, and both devices are extracted from the drain
+       current less the bulk current. A view or sweep without that column is an error.
+     - ``tests/test_extract.py::test_planted_leakage_leaves_n`` (3 and 6 % of the peak planted, n
+       within 0.5 %), ``tests/test_points.py::test_pmos_channel_current_at_125_c`` and the
+       bulk-column tests in ``tests/test_characterise.py`` and ``tests/test_extract.py``.
+   * - P2
+     - high
+     - The PMOS VGZ missed the -40/125 C crossing at every corner and size, and no linear or
+       quadratic VT0(T) held every case.
+     - An extended form beside the thesis forms: each crossing temperature's own n, VT0 and IS with
+       the mobility reduction of Eq. 2.41 matched at i_f 50, solved for the crossing. It describes
+       the two simulated curves rather than predicting from parameters at T0, and sizing does not
+       use it yet.
+     - ``tests/test_points.py::test_vgz_extended_against_id_crossing`` (no listed miss: -3.7 to
+       +1.4 mV PMOS, -0.1 to +0.2 mV NMOS), ``::test_extended_form_no_worse_for_the_nmos``,
+       ``tests/test_extended.py``, ``tests/test_forms.py``; the study in the tool notes.
+   * - P3 (G1)
+     - high
+     - The printed Eq. 2.89 applied at the re-derived i_fgz asks for 8768 ppm/K where the
+       re-derived form gives 5210 and the simulated d ln ID/dT at VGGZ is 5026 (10/2 um NMOS, tt).
+     - ``ztc solve`` prints tc_i and if0 of both forms; ``ztc crossing`` and the report print
+       tc_igz, tc_igz_rederived and tc_igz_simulated. The re-derived form is the one to bias with.
+     - ``tests/test_points.py::test_tc_igz_against_simulated_slope`` (both forms within 10 % at
+       every corner and size; the 10/10 um PMOS at ff and sf listed at 0.89),
+       ``::test_tc_igz_simulated_against_a_temperature_sweep`` (a second simulation within 1 %),
+       ``tests/test_solve.py::test_tc_i_of_solve_against_hand`` and
+       ``::test_if0_of_solve_against_hand`` (within 0.1 %).

@@ -365,6 +365,30 @@ and the finger current from the model in place of Eq. 3.47, and a listed-miss se
 form in `tests/test_size.py`. The GZTC level has no extended form yet, and `ztc pair` and
 `ztc mirror` would still need a level i_f, which follows from VGZ through Eq. 2.20 at 27 C.
 
+## Current TC at the GZTC point (Eq. 2.89)
+
+A transconductor biased by a tail current holds its GZTC point only when that current follows the
+device's own current at VGGZ, so the bias generator must give TC_IGZ, the current's temperature
+coefficient at i_fgz from Eq. 2.89. `ztc solve --if0 X` prints `tc_i` (printed Eq. 2.89) and
+`tc_i_rederived`, and `--tc-i X` prints `if0` and `if0_rederived`. `ztc crossing` and the report
+print `tc_igz` (printed Eq. 2.89 at the printed i_fgz), `tc_igz_rederived` (the re-derived form at
+the re-derived i_fgz) and `tc_igz_simulated`, d ln ID/dT at the simulated -40/125 C gm crossing and
+27 C, from the parabola through the 20, 27 and 35 C sweeps.
+
+- For the 10/2 um NMOS at tt (design review G1) `ztc solve --alpha-mu -1.958 --alpha-vt0 -0.688m
+  --n 1.2135 --if0 13.81` gives 8768 ppm/K printed and 5210 ppm/K re-derived, and the report of the
+  run below gives 5026 ppm/K simulated. The printed Eq. 2.89 overstates the slope by 75 % where it
+  is applied at the re-derived level, which is the level that meets the gm crossing. At the printed
+  level of its own (i_fgz 19.6) the printed pair of equations gives 5371 ppm/K, 7 % high, because
+  Eq. 2.89 and Eq. 2.94 carry the same slip, but that level puts VGGZ about 30 mV above the gm
+  crossing. The tool therefore sizes and biases with the re-derived forms.
+- `tests/test_points.py` holds both forms against the simulated slope within 10 % at every corner
+  and default size. The NMOS holds in both forms (1.04 to 1.07 printed, 1.005 to 1.04 re-derived), and
+  the PMOS, extracted from its channel current, in 13 of 15 cases (0.89 to 0.95). The 10/10 um PMOS at ff and sf is a listed miss
+  at 0.89 in both forms. The simulated slope is compared once with a second simulation (the 10/2 um
+  NMOS held at its gm crossing and swept from 26 to 28 C), within 1 %, and the hand calculation of
+  Eq. 2.89 in both forms agrees with `ztc solve` within 0.1 % (`tests/test_solve.py`).
+
 ## Kit results
 
 The tables below are copied from the report that `ztc report` wrote after `make kit` on 2026-12-25 at
@@ -386,6 +410,8 @@ from the channel current. The errors are the predicted gate voltage minus the cr
 - Against the drain-current report of commit 5eefc31 the PMOS VGZ errors moved from -50.7 to
   -21.1 mV (printed) and +26.4 to +89.6 mV (re-derived), its IDZ ratios from 0.75 to 0.86 and 1.17
   to 1.62, and its GZTC errors from +14.3 to +24.6 mV and +22.0 to +54.7 mV.
+- The table of TC_IGZ below comes from `make kit` on 2026-12-25 at commit de6c55d, whose other
+  tables equal those of commit 37565c2.
 - The pool ran the default table in 2.2 s against 16.3 s as a serial loop on 8 cores, a ratio of
   7.4 (`make bench` on 2026-12-24).
 
@@ -563,6 +589,41 @@ from the channel current. The errors are the predicted gate voltage minus the cr
 | sg13_lv_pmos | 2/4 | fs | 1.730 | 2.553 | 2.277 |
 | sg13_lv_pmos | 10/2 | fs | 16.190 | 23.695 | 21.924 |
 | sg13_lv_pmos | 10/10 | fs | 3.305 | 4.964 | 4.294 |
+
+### Current TC at the GZTC point
+
+| device | W/L (um) | corner | TC_IGZ (ppm/K) | TC_IGZ re-derived (ppm/K) | simulated (ppm/K) | ratio | ratio re-derived |
+|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | 2/4 | tt | 5228 | 5083 | 4973 | 1.051 | 1.022 |
+| sg13_lv_nmos | 10/2 | tt | 5371 | 5207 | 5026 | 1.069 | 1.036 |
+| sg13_lv_nmos | 10/10 | tt | 5327 | 5167 | 5108 | 1.043 | 1.011 |
+| sg13_lv_nmos | 2/4 | ss | 5230 | 5087 | 4958 | 1.055 | 1.026 |
+| sg13_lv_nmos | 10/2 | ss | 5374 | 5213 | 5017 | 1.071 | 1.039 |
+| sg13_lv_nmos | 10/10 | ss | 5331 | 5173 | 5095 | 1.046 | 1.015 |
+| sg13_lv_nmos | 2/4 | ff | 5221 | 5074 | 4993 | 1.046 | 1.016 |
+| sg13_lv_nmos | 10/2 | ff | 5367 | 5200 | 5047 | 1.063 | 1.030 |
+| sg13_lv_nmos | 10/10 | ff | 5308 | 5147 | 5123 | 1.036 | 1.005 |
+| sg13_lv_nmos | 2/4 | sf | 5229 | 5085 | 4965 | 1.053 | 1.024 |
+| sg13_lv_nmos | 10/2 | sf | 5373 | 5210 | 5021 | 1.070 | 1.038 |
+| sg13_lv_nmos | 10/10 | sf | 5330 | 5170 | 5102 | 1.045 | 1.013 |
+| sg13_lv_nmos | 2/4 | fs | 5226 | 5080 | 4983 | 1.049 | 1.019 |
+| sg13_lv_nmos | 10/2 | fs | 5369 | 5204 | 5036 | 1.066 | 1.033 |
+| sg13_lv_nmos | 10/10 | fs | 5321 | 5160 | 5116 | 1.040 | 1.009 |
+| sg13_lv_pmos | 2/4 | tt | 3186 | 3185 | 3460 | 0.921 | 0.921 |
+| sg13_lv_pmos | 10/2 | tt | 3227 | 3227 | 3420 | 0.944 | 0.944 |
+| sg13_lv_pmos | 10/10 | tt | 3100 | 3097 | 3431 | 0.903 | 0.903 |
+| sg13_lv_pmos | 2/4 | ss | 3297 | 3297 | 3555 | 0.927 | 0.927 |
+| sg13_lv_pmos | 10/2 | ss | 3337 | 3337 | 3522 | 0.948 | 0.948 |
+| sg13_lv_pmos | 10/10 | ss | 3217 | 3217 | 3528 | 0.912 | 0.912 |
+| sg13_lv_pmos | 2/4 | ff | 3094 | 3091 | 3391 | 0.912 | 0.912 |
+| sg13_lv_pmos | 10/2 | ff | 3137 | 3135 | 3343 | 0.938 | 0.938 |
+| sg13_lv_pmos | 10/10 | ff | 2998 | 2992 | 3361 | 0.892 | 0.890 |
+| sg13_lv_pmos | 2/4 | sf | 3141 | 3139 | 3426 | 0.917 | 0.916 |
+| sg13_lv_pmos | 10/2 | sf | 3183 | 3182 | 3382 | 0.941 | 0.941 |
+| sg13_lv_pmos | 10/10 | sf | 3051 | 3047 | 3397 | 0.898 | 0.897 |
+| sg13_lv_pmos | 2/4 | fs | 3242 | 3242 | 3508 | 0.924 | 0.924 |
+| sg13_lv_pmos | 10/2 | fs | 3283 | 3283 | 3472 | 0.946 | 0.946 |
+| sg13_lv_pmos | 10/10 | fs | 3160 | 3158 | 3480 | 0.908 | 0.907 |
 
 ### Largest errors
 
