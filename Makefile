@@ -8,7 +8,7 @@ CELL := ztc_iref
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist layout extracted sim kit bench views check test signoff pending clean
+.PHONY: all netlist layout rulemeter extracted sim kit bench views check test signoff pending clean
 
 all: kit netlist layout sim
 
@@ -22,11 +22,17 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 
 # LAYOUT
-layout: build/gds/$(CELL).gds
+LAYOUTS := build/gds/$(CELL).gds
+
+layout: $(LAYOUTS)
 
 build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py $(wildcard layout/*.py)
 	NETLIST=$< DEVICE_DIR=build/layout/devices magic -dnull -noconsole -rcfile $(MAGICRC) cells/$*/devices.tcl </dev/null
 	PYTHONPATH=. $(PYTHON_EXE) cells/$*/place.py $< build/layout/devices $@
+
+# LAYOUT RULES
+rulemeter: $(LAYOUTS)
+	for gds in $(LAYOUTS); do echo "$$gds:"; PYTHONPATH=. $(PYTHON_EXE) layout/rulemeter.py $$gds || exit 1; done
 
 # EXTRACTION
 extracted: build/extracted/$(CELL).spice
@@ -74,7 +80,7 @@ pending:
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true
 
 # The pending list is printed whatever the verdict, and the verdict sets the exit status.
-check: test layout
+check: test rulemeter
 	signoff run signoff/$(CELL).toml; status=$$?; $(MAKE) -s pending; exit $$status
 
 clean:
