@@ -44,7 +44,7 @@ CASES = {
     "lu_b_past": tie(0, 0) + nplus_right(0, 19.6, 20.1),
     "lu_b_past_whole": tie(0, 0) + nplus_right(0, 20.1, 20.6),
     "lu_b_hand": tie(0, 0) + [(ACTIV, (12.5, 15.5, 13.0, 16.0))],
-    "lu_b_oblique": tie(0, 0) + [(ACTIV, (19.74, 8.645, 19.94, 8.845))],
+    "lu_b_oblique": tie(0, 0) + [(ACTIV, (19.59, 8.495, 19.94, 8.845))],
     "lu_b_order_a": tie(30, 0) + nplus_left(30, 20.5, 21.0) + nplus_right(30, 22.5, 23.0),
     "lu_b_order_b": tie(30, 0) + nplus_left(30, 22.5, 23.0) + nplus_right(30, 20.5, 21.0),
     "lu_b_pass_order_a": tie(30, 0) + nplus_left(30, 14.5, 15.0) + nplus_right(30, 17.5, 18.0),
@@ -59,9 +59,9 @@ CASES = {
     "m2_e_wide_narrow_past": lines(M2, 0.5, 0.2, 0.23, 2.0),
     "m2_e_space_at_limit": lines(M2, 0.5, 0.5, 0.24, 2.0),
     "m2_e_run_at_limit": lines(M2, 0.5, 0.5, 0.23, 3.0, shift=2.0),
-    "m2_e_run_past": lines(M2, 0.5, 0.5, 0.23, 3.0, shift=1.999),
+    "m2_e_run_past": lines(M2, 0.5, 0.5, 0.23, 3.0, shift=1.995),
     "m2_e_width_at_limit": lines(M2, 0.39, 0.39, 0.23, 2.0),
-    "m2_e_width_past": lines(M2, 0.391, 0.39, 0.23, 2.0),
+    "m2_e_width_past": lines(M2, 0.395, 0.39, 0.23, 2.0),
     "m3_e_wide_wide_past": lines(M3, 0.5, 0.5, 0.23, 2.0),
     "m4_e_wide_wide_past": lines(M4, 0.5, 0.5, 0.23, 2.0),
     "m5_e_wide_wide_past": lines(M5, 0.5, 0.5, 0.23, 2.0),
@@ -77,10 +77,12 @@ CASES = {
     "m1_f_run_at_limit": lines(M1, 10.5, 10.5, 0.59, 11.0, shift=1.0),
     "m2_f_inside": lines(M2, 10.5, 10.5, 0.61, 11.0),
     "m2_f_past": lines(M2, 10.5, 10.5, 0.59, 11.0),
+    "m2_f_wide_narrow_past": lines(M2, 10.5, 0.2, 0.59, 11.0),
 
     # TM2.bR: 5 um beside a TopMetal2 line wider than 5 um over a run above 50 um, not over inductors
     "tm2_br_inside": lines(TOPMETAL2, 5.5, 5.5, 5.01, 51.0),
     "tm2_br_past": lines(TOPMETAL2, 5.5, 5.5, 4.99, 51.0),
+    "tm2_br_wide_narrow_past": lines(TOPMETAL2, 5.5, 2.0, 4.99, 51.0),
     "tm2_br_run_at_limit": lines(TOPMETAL2, 5.5, 5.5, 4.99, 51.0, shift=1.0),
     "tm2_br_inductor": lines(TOPMETAL2, 5.5, 5.5, 4.99, 51.0) + [(IND, (-1, -1, 52, 18))],
 
