@@ -118,13 +118,14 @@ def reach(ties, radius):
     return grown
 
 
-def farthest(nplus, ties, bound):
-    """Least radius in dbu that covers every part of nplus, and the last part left uncovered."""
-    low, high = 0, bound[0]
+def farthest(nplus, ties, first, most):
+    """The least radius in dbu whose grown ties cover every part of nplus, and the middle of the
+    last part left uncovered. The radius doubles from first until it covers, then is bisected."""
+    low, high = 0, first
     left_low = nplus - ties
     left = nplus - reach(ties, high)
     while not left.is_empty():
-        if high > bound[1]:
+        if high > most:
             raise MeterError("N+ Activ lies farther from every tie than the layout is wide")
         low, left_low = high, left
         high *= 2
@@ -161,7 +162,7 @@ def latchup(cell, rules):
 
     beyond = not (nplus - reach(ties, limit)).is_empty()
     box = cell.bbox()
-    distance, where = farthest(nplus, ties, (to_grid(FIRST_REACH_UM, dbu), 2 * (box.width() + box.height())))
+    distance, where = farthest(nplus, ties, to_grid(FIRST_REACH_UM, dbu), 2 * (box.width() + box.height()))
     if beyond != (distance > limit):
         raise MeterError(f"LU.b undecided: greatest distance {distance * dbu:.3f} um, "
                          f"{'some' if beyond else 'no'} N+ Activ beyond {limit * dbu:.3f} um")
@@ -172,13 +173,14 @@ def latchup(cell, rules):
 def wide_spaces(cell, rules):
     """Space from the edges of every part wider than the rule's width to facing metal of the same
     layer, over a projected run above the rule's run. The wide part is found as the kit's deck finds
-    it, by sizing down and up by half the width; the edges are compared without shielding, so a wide
+    it, by sizing down and up by half the width. Edges are compared without shielding, so a wide
     line beside another wide line counts."""
     dbu = cell.layout().dbu
     search = to_grid(SEARCH_UM, dbu)
     metals = {}
     cases = []
     violated = []
+    wide_found = False
     for name, layer, rule, key in WIDE_RULES:
         space = to_grid(rules[key], dbu)
         half = to_grid(rules[key + "_w"] / 2, dbu)
@@ -192,6 +194,7 @@ def wide_spaces(cell, rules):
         wide = base.sized(-half, 2).sized(half, 2)
         if wide.is_empty():
             continue
+        wide_found = True
         beside = wide.edges() & metal.edges()
         others = metal.edges()
         near = beside.separation_check(others, search, False, db.Metrics.Projection, None, run + 1, None)
@@ -199,7 +202,6 @@ def wide_spaces(cell, rules):
         if not close.is_empty():
             violated.append(rule)
         if near.is_empty():
-            cases.append((None, None, None, name, rule))
             if not close.is_empty():
                 raise MeterError(f"{rule} undecided: markers within {space * dbu:.3f} um and no neighbour within "
                                  f"{SEARCH_UM} um")
@@ -211,12 +213,11 @@ def wide_spaces(cell, rules):
                              f"{close.count()} markers below {space * dbu:.3f} um")
         cases.append((pair.distance() - space, pair.distance(), pair.bbox().center(), name, rule))
 
-    if not cases:
+    if not wide_found:
         return Measure(note="no wide line, nothing to measure")
-    measured = [case for case in cases if case[0] is not None]
-    if not measured:
+    if not cases:
         return Measure(note=f"no metal within {SEARCH_UM:g} um beside a wide line over its run, nothing to measure")
-    margin, space, where, name, rule = min(measured, key=lambda case: case[0])
+    margin, space, where, name, rule = min(cases, key=lambda case: case[0])
     return Measure(margin, space, where, f"{name} {rule}", violated)
 
 
@@ -226,12 +227,11 @@ def report(lu_b, wide, dbu):
         return f"{value * dbu:.3f}"
 
     def margin(measure):
-        return um(measure.margin) if measure.margin is not None else f"none ({measure.note})"
+        if measure.margin is None:
+            return f"none ({measure.note})"
+        return f"{um(measure.margin)} {measure.note}".rstrip()
 
-    lines = [f"lu_b_margin_um = {margin(lu_b)}"]
-    space = margin(wide)
-    lines.append(f"wide_space_margin_um = {space} {wide.note}" if wide.margin is not None else
-                 f"wide_space_margin_um = {space}")
+    lines = [f"lu_b_margin_um = {margin(lu_b)}", f"wide_space_margin_um = {margin(wide)}"]
     if lu_b.value is not None:
         lines.append(f"lu_b_distance_um = {um(lu_b.value)}")
     if wide.value is not None:

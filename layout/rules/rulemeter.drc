@@ -1,7 +1,7 @@
 require "json"
 
 $top_cell ? source($input, $top_cell) : source($input)
-report("Rule meter: LU.b and wide-metal spacing", $report || File.join(ENV["SIGNOFF_DIR"] || ".", "rulemeter.lyrdb"))
+report("Rule meter: LU.b and wide-metal spacing", $report || "rulemeter.lyrdb")
 flat
 
 # RULE VALUES

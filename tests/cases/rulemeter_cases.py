@@ -101,40 +101,32 @@ CASES = {
 }
 
 
-def write(folder, name, shapes):
+def write(path, cells):
+    """One layout with a top cell for each name in cells."""
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell(TOP)
-    for layer, box in shapes:
-        cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    path = folder / f"{name}.gds"
+    for name, shapes in cells.items():
+        cell = layout.create_cell(name)
+        for layer, box in shapes:
+            cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
     layout.write(str(path))
-    return path
 
 
 def write_broken(folder):
     """A text file, a GDS cut short, a GDS without any cell and one with two top cells."""
     (folder / "text.gds").write_text("this is no GDS\n")
-    whole = write(folder, "whole", CASES["m2_e_wide_wide_past"]).read_bytes()
+    write(folder / "truncated.gds", {TOP: CASES["m2_e_wide_wide_past"]})
+    whole = (folder / "truncated.gds").read_bytes()
     (folder / "truncated.gds").write_bytes(whole[: len(whole) // 2])
-    (folder / "whole.gds").unlink()
-    empty = db.Layout()
-    empty.write(str(folder / "empty.gds"))
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    for name, shapes in (("left", CASES["m2_e_wide_wide_past"]), ("right", CASES["m2_e_wide_wide_inside"])):
-        cell = layout.create_cell(name)
-        for layer, box in shapes:
-            cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    layout.write(str(folder / "two_tops.gds"))
+    write(folder / "empty.gds", {})
+    write(folder / "two_tops.gds", {"left": CASES["m2_e_wide_wide_past"], "right": CASES["m2_e_wide_wide_inside"]})
 
 
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name, shapes in CASES.items():
-        write(folder, name, shapes)
+        write(folder / f"{name}.gds", {TOP: shapes})
     write_broken(folder)
     print(f"{len(CASES)} cases in {folder}")
 
