@@ -15,7 +15,8 @@ read path, GZTC gm-C filters and a ROM bitline sense path follow.
 | `make kit` | `ztc characterise`, `ztc extract` and `ztc report` for both devices, five corners and three sizes; writes `build/report/ztc_sg13g2.md` |
 | `make bench` | the wall time of the full characterise table through the process pool against a serial loop |
 | `make views` | the schematic, layout and curves of the reference's datasheet, from the build |
-| `make check` | the unit tests, every netlist and layout from source, `signoff run` on every configured block, then the open items in `signoff/pending` |
+| `make rulemeter` | the rule meter (LU.b and the wide-metal spacing rules) on every layout that is built |
+| `make check` | the unit tests, every netlist and layout from source, the rule meter on every layout, `signoff run` on every configured block, then the open items in `signoff/pending` |
 
 `.ci/run` installs what the project needs and runs `make check`; it also passes with an empty HOME.
 
@@ -36,7 +37,7 @@ sign-off.
 | `ztc/` | the sizing tool |
 | `cells/ztc_iref/` | xschem schematic and symbol, Magic device script, KLayout placer |
 | `benches/ztc_iref/` | ngspice benches that print the figures of the specification |
-| `layout/` | shared layout helpers |
+| `layout/` | shared layout helpers, the rule meter and its own KLayout deck (`layout/rules/`) |
 | `signoff/` | configuration, the locked limits, the pending list |
 | `tests/` | pytest tests, `cases/` (own inputs), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
 | `doc/` | design notes and the design review table |

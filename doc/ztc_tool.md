@@ -382,3 +382,155 @@ minus the crossing of the -40 C and 125 C curves, and the spread is the range of
 | sg13_lv_pmos | vggz_error | +24.6 | 10/10 um tt |
 | sg13_lv_pmos | vggz_rederived_error | +54.7 | 10/10 um ff |
 
+
+## Rule meter
+
+The rule meter measures two of the kit's rules on a layout and prints the margin of each. It reads
+the cell's shapes flat with `klayout.db`, runs with `$PYTHON_EXE` from the project's root, and is
+run by `make rulemeter` on every layout that the Makefile builds. `make check` runs that step before
+`signoff run` and stops when it fails.
+
+    PYTHONPATH=. $PYTHON_EXE layout/rulemeter.py build/gds/ztc_iref.gds [--cell ztc_iref]
+
+### Rules
+
+LU.b asks that every part of N+ Activ inside PWell lies within 20 um of a pSD-PWell tie. The
+wide-metal rules ask for a least space beside a line that is wider than a width over a parallel run
+that is longer than a run:
+
+| rule | layer | wider than (um) | run above (um) | least space (um) |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.3 | 1.0 | 0.22 |
+| M1.f | Metal1 | 10.0 | 10.0 | 0.60 |
+| M2.e to M5.e | Metal2 to Metal5 | 0.39 | 1.0 | 0.24 |
+| M2.f to M5.f | Metal2 to Metal5 | 10.0 | 10.0 | 0.60 |
+| TM2.bR | TopMetal2 outside IND | 5.0 | 50.0 | 5.00 |
+
+The meter reads these values at run time from the default rule values of the kit's KLayout deck,
+`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`, under the
+kit deck's own keys (LU_b, and M1_e, M1_e_w and M1_e_cr for the space, width and run of M1.e). The
+kit's deck also reads the values of its PyCell technology file and takes the default value where
+both hold a key. The two files agree on every value above. So do the SG13G2 Layout Rules, Rev. 0.4,
+sections 5.16 Metal1, 5.17 Metal(n=2-5), 5.25 TopMetal2 and 7.2.2 Additional Rules for Substrate
+and NWell Ties, and `test_kit_values_are_the_documents` holds the kit's values to that document.
+
+### Method
+
+- The derived layers are those of the kit's deck. PWell is the cell's extent less NWell,
+  PWell:block and the outline of DigiSub. N+ Activ is Activ outside pSD and nSD:block, and a tie is
+  Activ inside pSD, both within PWell. Section 4.2 of the layout rules also adds PWell:drawing to
+  PWell, which the kit's deck does not do, and neither does the meter.
+- The LU.b distance is the least radius by which the ties must grow, with round corners, to cover
+  every part of the N+ Activ. The grown ties are the union of a stadium around each tie edge, whose
+  ends are 256-point polygons inscribed in the circle, so a point is counted at most 2 nm too far at
+  20 um. The radius doubles from 1 um until it covers and is then bisected to 1 nm. The worst place
+  is the middle of the last piece left uncovered.
+- Whether any N+ Activ lies beyond 20 um is decided with the ties grown by exactly 20 um, as the own
+  deck decides it. When the bisection disagrees with that decision the meter stops as undecided.
+- A wide part is what remains of the metal after it is sized down and then up by half the rule's
+  width, as in the kit's deck, so a line exactly as wide as the rule's width is not wide.
+- The space is measured by projection from those edges of the wide part that lie on the metal's
+  outline to the facing edges of the same layer. The run is the projected overlap of the two edges
+  and must exceed the rule's run by at least one grid step (1.001 um for 1.0 um, as in the kit's
+  deck). Facing edges up to 10 um away are measured, and the least space less the required space
+  over every rule gives the margin.
+- The edge check has no shielding, so a wide line beside another wide line is measured like one
+  beside a narrow line.
+
+### Output
+
+The meter prints one `name = value` a line.
+
+| name | value |
+|---|---|
+| lu_b_margin_um | 20 um less the greatest distance from N+ Activ in PWell to the nearest tie |
+| wide_space_margin_um | least space less the required space over every wide-line case, then its layer and rule |
+| lu_b_distance_um, wide_space_um | the greatest distance and the least space behind the two margins |
+| lu_b_worst_at_um, wide_space_worst_at_um | x and y of each worst case in the cell |
+| violations | every rule broken, or none |
+
+A margin reads `none` with the reason when there is nothing to measure for its rule (no N+ Activ in
+PWell, no wide line, or no metal within 10 um beside a wide line over its run), and that rule
+passes. The exit status is 0 when both rules hold and 1 on a violation, of which N+ Activ in PWell
+with no tie at all is one. It is 2 when the meter cannot measure: a missing file, a file that is not
+a GDS or cannot be read, no such cell, several top cells and no `--cell`, missing or garbled rule
+values, a crash, or an undecided result.
+
+### Own KLayout deck
+
+`layout/rules/rulemeter.drc` makes the same check in KLayout's DRC language from the same rule
+values. It runs flat, grows the ties with the same stadiums, writes one marker category for each
+rule (LU.b, M1.e to M5.e, M1.f to M5.f, TM2.bR) and prints the number of markers. KLayout takes a
+relative report path from the layout's folder, so the paths are given in full:
+
+    klayout -b -r layout/rules/rulemeter.drc -rd input=$PWD/build/gds/ztc_iref.gds \
+      -rd top_cell=ztc_iref -rd report=$PWD/build/rulemeter_ztc_iref.lyrdb
+
+The deck is not part of `signoff run`. signoff takes own decks (`[decks] own`) only in a
+configuration of the block kind and refuses the key in our analog one (`SIGNOFF ERROR: unknown
+setting decks`). A command bench that ran the deck, with a row on its marker count, was tried as
+well, and `signoff sim` gave no value for it because the command does not read the extracted
+netlist. The meter in `make check` therefore stands in for the deck, which is ready for a
+configuration that takes own decks.
+
+### Tests
+
+`tests/test_rulemeter.py` has `tests/cases/rulemeter_cases.py` write 46 small layouts on the kit's
+5 nm grid at test time, and runs the meter and the own deck on each. KLayout takes about 2 s to
+start, so the deck runs on all the cases from two KLayout processes.
+
+- Every rule has a case just inside and one just past its limit. For Metal2 the space, the run and
+  the width are each also taken exactly at their limit, where the rule still holds.
+- Two violations of different size, and two passing cases, stand in both orders for LU.b, for M2.e
+  and across M1.e and M2.e, and the worst case must be the larger one.
+- The deck's marker categories must equal the meter's violations in every case, and the meter's
+  worst place must lie on a marker of its rule.
+- A text file, a GDS cut short, a GDS without a cell, one with two top cells, an unknown cell, a
+  missing file and missing or garbled rule values must fail. Cases without N+ Activ or without a
+  wide line must report nothing to measure and pass.
+
+Each kind of figure is compared with a hand calculation once. N+ Activ whose far corner lies 12 um
+across and 15 um up from the corner of its only tie is sqrt(12^2 + 15^2) = 19.209 um away, and the
+meter gives 19.210 um. Two 0.5 um Metal2 lines 0.23 um apart give a margin of 0.23 - 0.24 =
+-0.010 um, and the meter gives exactly that.
+
+### The kit's deck on the same cases
+
+On 2026-12-25 the kit's own deck was run once on the 46 test layouts of commit 2828a63, directly
+and not through signoff, with its main and extra rules and KLayout 0.30.8:
+
+    python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=CASE.gds --no_density
+
+It gave no marker on any case that holds, and no marker of any other rule. Of the cases past a
+limit it flagged nine and missed fifteen.
+
+| case | past the limit | kit's deck | meter and own deck |
+|---|---|---|---|
+| lu_b_past_whole | N+ Activ 20.1 to 20.6 um from its tie | LU.b | LU.b |
+| lu_b_order_a, lu_b_order_b | N+ Activ 20.5 to 21 and 22.5 to 23 um from the tie | LU.b on both | LU.b |
+| lu_b_no_tie | N+ Activ and no tie | LU.b | LU.b |
+| m1_e_wide_narrow_past | 0.5 um line beside a 0.16 um one at 0.21 um | M1.e | M1.e |
+| m2_e_wide_narrow_past, m2_e_width_past | wide Metal2 line beside a narrow one at 0.23 um | M2.e | M2.e |
+| m2_f_wide_narrow_past | 10.5 um Metal2 line beside a 0.2 um one at 0.59 um | M2.f | M2.f |
+| tm2_br_wide_narrow_past | 5.5 um TopMetal2 line beside a 2 um one at 4.99 um | TM2.bR | TM2.bR |
+| lu_b_past | N+ Activ 19.6 to 20.1 um from its tie | missed | LU.b |
+| lu_b_oblique | N+ Activ 20.04 to 20.50 um from the tie's corner, about 22 degrees off the axis | missed | LU.b |
+| m1_e_wide_wide_past, m1_f_past | two wide Metal1 lines | missed | M1.e, M1.f |
+| m2_e_wide_wide_past, m2_e_run_past, m3_e_wide_wide_past, m4_e_wide_wide_past, m5_e_wide_wide_past | two 0.5 um lines at 0.23 um | missed | M2.e to M5.e |
+| m2_f_past, tm2_br_past | two wide lines | missed | M2.f, TM2.bR |
+| wide_order_a, wide_order_b, wide_rules_order_a, wide_rules_order_b | two pairs of wide lines | missed | M1.e, M2.e |
+
+The runs took 5 min 29 s for all 46 layouts, two at a time.
+
+### Findings
+
+- No number in the issue's table disagrees with the kit. TM2.bR is a recommended rule, which the
+  layout rules call non-mandatory (section 4.1), and it is not checked within IND regions (section
+  5.25, note 1), which the table does not say.
+- The kit's deck checks M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR as a separation between
+  the metal and its own wide part. KLayout's shielding, which is on by default, drops an edge of the
+  metal that coincides with an edge of the wide part, so a wide line beside another wide line is
+  never flagged. signoff's drc runs that deck, and only the meter checks that case.
+- The kit's LU.b flags a piece of N+ Activ only when no part of it lies within reach of a tie, so a
+  piece that starts within 20 um and reaches past it passes (lu_b_past). It grows the ties in 40
+  octagonal steps of 0.5 um, which reach farther than 20 um off the axes (lu_b_oblique).
