@@ -26,7 +26,7 @@ pwell = extent - input(46, 21) - input(31, 0) - (digisub - digisub.sized(-1.dbu)
 nplus = (activ - (psd + input(7, 21))) & pwell
 ties = activ & psd & pwell
 
-# LU.B
+# LATCH-UP (LU.b)
 # Each tie edge grows into a stadium whose round ends are 256-point polygons inscribed in the circle,
 # exactly as layout/rulemeter.py draws them, so that both decide the same points.
 limit = grid.call(value.call("LU_b"))
