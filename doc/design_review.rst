@@ -4,7 +4,7 @@ Design review
 The table follows the findings of the design review of the architecture (R1 to R9), the cases of
 the second review of the plan (S1 to S3), the probes of the signed-off reference's extracted
 netlist (L1 to L6) and the use of the tool as a new user would (T1 to T6) and the kit check of the PMOS ZTC point and of
-Eq. 2.89 (P1 to P3). "Covered by" names the test or the run that checks the
+Eq. 2.89 (P1 to P3), and the rule meter (D1). "Covered by" names the test or the run that checks the
 finding. A finding whose test belongs to a later issue says so, and is not covered yet.
 
 .. list-table::
@@ -274,3 +274,15 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
        ``::test_tc_igz_simulated_against_a_temperature_sweep`` (a second simulation within 1 %),
        ``tests/test_solve.py::test_tc_i_of_solve_against_hand`` and
        ``::test_if0_of_solve_against_hand`` (within 0.1 %).
+   * - D1
+     - medium
+     - The kit's deck, which signoff's drc runs, misses M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and
+       TM2.bR where both lines are wide (KLayout's shielding in its two-layer separation), and its
+       LU.b passes N+ Activ that reaches past 20 um or lies obliquely beyond it.
+     - Own rule meter ``layout/rulemeter.py``, run by ``make check`` on every built layout before
+       ``signoff run``, and own KLayout deck ``layout/rules/rulemeter.drc`` from the kit's rule
+       values. signoff 1.6c takes ``[decks] own`` only for the block kind, so the deck is not in its
+       drc check; ``signoff/pending`` lists that as a tool row.
+     - ``tests/test_rulemeter.py`` (46 generated layouts, just inside and past each limit, both
+       orders of two violations, bad inputs, the deck against the meter on every case); the tool
+       notes, section Rule meter, record the kit's deck on the same cases.
