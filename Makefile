@@ -4,16 +4,23 @@ export PDK_ROOT PDK
 PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+CELLS := ztc_iref efuse_read
+LAYOUT_CELLS := ztc_iref
+# Extraction, views and signoff run still cover the reference alone.
 CELL := ztc_iref
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+# The kit's xschemrc appends XSCHEM_USER_LIBRARY_PATH to the symbol search path, so a schematic
+# places an own cell as CELL/CELL.sym from any working directory.
+export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
 .PHONY: all netlist layout extracted sim kit bench views check test signoff pending clean
 
 all: kit netlist layout sim
 
 # NETLIST
-netlist: build/netlist/$(CELL).spice
+netlist: $(CELLS:%=build/netlist/%.spice)
 
 .SECONDEXPANSION:
 build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
@@ -21,8 +28,12 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/netlist -N $*.spice \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 
+# xschem writes the reference's subcircuit into the read path's netlist.
+build/netlist/efuse_read.spice: cells/ztc_iref/ztc_iref.sch cells/ztc_iref/ztc_iref.sym
+
 # LAYOUT
-layout: build/gds/$(CELL).gds
+# A cell joins LAYOUT_CELLS once its devices.tcl and place.py are in cells/CELL/.
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py $(wildcard layout/*.py)
 	NETLIST=$< DEVICE_DIR=build/layout/devices magic -dnull -noconsole -rcfile $(MAGICRC) cells/$*/devices.tcl </dev/null
@@ -35,8 +46,16 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
 
 # FIGURES
+# Every bench of every cell's signoff configuration, one signoff sim each.
+BENCH_NAMES := $(PYTHON_EXE) -c 'import sys, tomllib; print(*(bench["name"] for bench in tomllib.load(open(sys.argv[1], "rb")).get("bench", [])))'
+
 sim: netlist layout
-	for bench in dc tc line startup compliance loop; do signoff sim signoff/$(CELL).toml $$bench || exit 1; done
+	for cell in $(CELLS); do \
+	  if [ ! -f signoff/$$cell.toml ]; then echo "sim: no signoff/$$cell.toml, so no bench of $$cell runs"; continue; fi; \
+	  benches=$$($(BENCH_NAMES) signoff/$$cell.toml) || exit 1; \
+	  [ -n "$$benches" ] || { echo "sim: signoff/$$cell.toml names no bench" >&2; exit 1; }; \
+	  for bench in $$benches; do signoff sim signoff/$$cell.toml $$bench || exit 1; done; \
+	done
 
 # DATASHEET VIEWS
 # The schematic, the layout and the curves of doc/ztc_iref.md are written from the build.

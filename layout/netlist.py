@@ -54,16 +54,24 @@ class Device:
         return f"{size}_ng{self.ng}" if self.kind == "mos" else size
 
 
+@dataclass(frozen=True)
+class Instance:
+    name: str            # instance name without the leading X
+    cell: str            # an own subcircuit of the same netlist
+    pins: dict           # port of the cell to net
+
+
 @dataclass
 class Circuit:
     name: str
     ports: list
     devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
 
     def nets(self):
         seen = dict.fromkeys(self.ports)
-        for device in self.devices:
-            seen.update(dict.fromkeys(device.pins.values()))
+        for part in self.devices + self.instances:
+            seen.update(dict.fromkeys(part.pins.values()))
         return list(seen)
 
 
@@ -84,19 +92,38 @@ def logical_lines(text):
     return lines
 
 
-def parse_device(number, line):
+def split_statement(number, line):
+    """Name, positional tokens (nets, then the model or cell) and name=value tokens of an X line."""
     tokens = line.split()
-    name = tokens[0]
     rest = tokens[1:]
     first = next((index for index, token in enumerate(rest) if "=" in token), len(rest))
     positional, assigned = rest[:first], rest[first:]
     if not positional or any(not re.fullmatch(r"[^=]+=[^=]+", token) for token in assigned):
         raise NetlistError(f"line {number}: cannot read '{line}'")
+    return tokens[0], positional, assigned
 
+
+def parse_instance(number, line, parent, cells):
+    name, positional, assigned = split_statement(number, line)
+    cell, nets = positional[-1], positional[:-1]
+    ports = cells[cell.lower()]
+    if assigned:
+        raise NetlistError(f"line {number}: {name} sets {' '.join(assigned)} on the own cell {cell}, "
+                           f"which takes no parameters")
+    if cell.lower() == parent.lower():
+        raise NetlistError(f"line {number}: {name} places {cell} inside itself")
+    if len(nets) != len(ports):
+        raise NetlistError(f"line {number}: {name} has {len(nets)} nets, {cell} needs {len(ports)} ({' '.join(ports)})")
+    return Instance(name=name[1:], cell=cell, pins=dict(zip(ports, nets)))
+
+
+def parse_device(number, line):
+    name, positional, assigned = split_statement(number, line)
     model = positional[-1].lower()
     nets = positional[:-1]
     if model not in MODELS:
-        raise NetlistError(f"line {number}: {name} uses model '{positional[-1]}', which the layout flow does not draw")
+        raise NetlistError(f"line {number}: {name} uses model '{positional[-1]}', which is neither a kit device "
+                           f"that the layout flow draws nor a .subckt of this netlist")
     pin_names = MODELS[model]
     if len(nets) != len(pin_names):
         raise NetlistError(f"line {number}: {name} has {len(nets)} nets, {model} needs {len(pin_names)} ({' '.join(pin_names)})")
@@ -125,16 +152,30 @@ def parse_device(number, line):
                   ng=counts["ng"], m=counts["m"], bends=bends)
 
 
+def subckt_header(number, line):
+    tokens = line.split()
+    if len(tokens) < 2:
+        raise NetlistError(f"line {number}: .subckt without a name")
+    return tokens[1], [token for token in tokens[2:] if "=" not in token]
+
+
 def parse_netlist(text, cell=None):
+    statements = logical_lines(text)
+
+    # Own cells may be defined below their instances, as xschem writes the hierarchy.
+    cells = {}
+    for number, line in statements:
+        if line.split()[0].lower() == ".subckt":
+            name, ports = subckt_header(number, line)
+            cells[name.lower()] = ports
+
     circuit = None
     finished = []
-    for number, line in logical_lines(text):
+    for number, line in statements:
         word = line.split()[0].lower()
         if word == ".subckt":
-            tokens = line.split()
-            if len(tokens) < 2:
-                raise NetlistError(f"line {number}: .subckt without a name")
-            circuit = Circuit(name=tokens[1], ports=[token for token in tokens[2:] if "=" not in token])
+            name, ports = subckt_header(number, line)
+            circuit = Circuit(name=name, ports=ports)
         elif word == ".ends":
             if circuit is None:
                 raise NetlistError(f"line {number}: .ends without .subckt")
@@ -145,7 +186,11 @@ def parse_netlist(text, cell=None):
         elif circuit is None:
             continue
         elif word.startswith("x"):
-            circuit.devices.append(parse_device(number, line))
+            model = split_statement(number, line)[1][-1].lower()
+            if model not in MODELS and model in cells:
+                circuit.instances.append(parse_instance(number, line, circuit.name, cells))
+            else:
+                circuit.devices.append(parse_device(number, line))
         else:
             raise NetlistError(f"line {number}: element '{line.split()[0]}' is not a kit subcircuit")
 
@@ -154,7 +199,7 @@ def parse_netlist(text, cell=None):
     chosen = [found for found in finished if cell is None or found.name == cell]
     if not chosen:
         raise NetlistError(f"no .subckt {cell}" if cell else "no .subckt in the netlist")
-    if not chosen[0].devices:
+    if not chosen[0].devices and not chosen[0].instances:
         raise NetlistError(f".subckt {chosen[0].name} holds no devices")
     return chosen[0]
 

@@ -5,9 +5,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 from layout.extracted import ExtractionError, parse_extracted, read_extracted
-from layout.netlist import NetlistError, parse_netlist, read_netlist, spice_value
+from layout.netlist import Instance, NetlistError, parse_netlist, read_netlist, spice_value
 
 CASE = ROOT / "tests" / "cases" / "layout_netlist.spice"
+HIERARCHY_CASE = ROOT / "tests" / "cases" / "layout_hierarchy.spice"
 EXTRACTED_CASE = ROOT / "tests" / "cases" / "extracted_divider.spice"
 BUILT = ROOT / "build" / "extracted" / "ztc_iref.spice"
 
@@ -96,6 +97,56 @@ def test_error_names_the_file(tmp_path):
 def test_missing_subcircuit():
     with pytest.raises(NetlistError, match="no .subckt nokit"):
         parse_netlist(case_text(), "nokit")
+
+
+# OWN CELLS
+def hierarchy_text():
+    return HIERARCHY_CASE.read_text()
+
+
+def test_reads_an_instance_of_an_own_cell():
+    circuit = read_netlist(HIERARCHY_CASE, "top")
+    assert circuit.instances == [Instance(name="amp", cell="pair",
+                                          pins={"VDD": "VDD", "VSS": "VSS", "INP": "IN", "INN": "MID", "OUT": "OUT"})]
+    assert [device.name for device in circuit.devices] == ["M9"]
+    assert circuit.nets() == ["VDD", "VSS", "IN", "OUT", "MID"]
+
+
+def test_first_subckt_is_the_top_and_the_cell_reads_alone():
+    assert read_netlist(HIERARCHY_CASE).name == "top"
+    inner = read_netlist(HIERARCHY_CASE, "pair")
+    assert [device.name for device in inner.devices] == ["M1", "M2", "M3", "R1"]
+    assert inner.instances == []
+
+
+def test_own_cell_with_m_raises():
+    text = hierarchy_text().replace("OUT pair", "OUT pair m=2")
+    with pytest.raises(NetlistError, match=r"line 4: xamp sets m=2 on the own cell pair"):
+        parse_netlist(text, "top")
+
+
+def test_own_cell_with_a_missing_net_raises():
+    text = hierarchy_text().replace("xamp VDD VSS IN MID OUT pair", "xamp VDD VSS IN MID pair")
+    with pytest.raises(NetlistError, match=r"line 4: xamp has 4 nets, pair needs 5"):
+        parse_netlist(text, "top")
+
+
+def test_own_cell_with_an_extra_net_raises():
+    text = hierarchy_text().replace("xamp VDD VSS IN MID OUT pair", "xamp VDD VSS IN MID OUT OUT pair")
+    with pytest.raises(NetlistError, match=r"line 4: xamp has 6 nets, pair needs 5"):
+        parse_netlist(text, "top")
+
+
+def test_undefined_cell_raises():
+    text = hierarchy_text().split("* expanding")[0]
+    with pytest.raises(NetlistError, match=r"line 4: xamp uses model 'pair', which is neither"):
+        parse_netlist(text, "top")
+
+
+def test_cell_inside_itself_raises():
+    text = hierarchy_text().replace("OUT pair\n", "OUT top\n")
+    with pytest.raises(NetlistError, match=r"line 4: xamp places top inside itself"):
+        parse_netlist(text, "top")
 
 
 # EXTRACTED NETLIST

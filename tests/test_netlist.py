@@ -48,7 +48,7 @@ def test_no_extra_devices(circuit):
 
 
 def test_own_subcircuit_raises(circuit):
-    # the reader takes kit devices only, so no own subcircuit can carry m= in the cell
+    # an own subcircuit never carries m=
     text = NETLIST.read_text().replace(".ends", "XSUB VDD VSS ztc_iref m=2\n.ends")
     with pytest.raises(NetlistError, match="XSUB"):
         parse_netlist(text, "ztc_iref")

@@ -11,7 +11,7 @@ read path, GZTC gm-C filters and a ROM bitline sense path follow.
 
 | command | does |
 |---|---|
-| `make` | runs the sizing tool on the kit (`make kit`), writes the reference's netlist from the xschem schematic and its layout, and prints the figures of every bench with `signoff sim` |
+| `make` | runs the sizing tool on the kit (`make kit`), writes the netlists of the reference and the eFuse read path from their xschem schematics and the reference's layout, and prints the figures of every bench with `signoff sim` |
 | `make kit` | `ztc characterise`, `ztc extract` and `ztc report` for both devices, five corners and three sizes; writes `build/report/ztc_sg13g2.md` |
 | `make bench` | the wall time of the full characterise table through the process pool against a serial loop |
 | `make views` | the schematic, layout and curves of the reference's datasheet, from the build |
@@ -35,6 +35,7 @@ sign-off.
 |---|---|
 | `ztc/` | the sizing tool |
 | `cells/ztc_iref/` | xschem schematic and symbol, Magic device script, KLayout placer |
+| `cells/efuse_read/` | xschem schematic and symbol of the eFuse read path, which places `ztc_iref/ztc_iref.sym` |
 | `benches/ztc_iref/` | ngspice benches that print the figures of the specification |
 | `layout/` | shared layout helpers |
 | `signoff/` | configuration, the locked limits, the pending list |
