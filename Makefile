@@ -22,11 +22,16 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 
 # LAYOUT
-layout: build/gds/$(CELL).gds
+# efuse_read joins once its netlist can be made or has been written.
+LAYOUT_CELLS := $(CELL) $(if $(wildcard cells/efuse_read/efuse_read.sch build/netlist/efuse_read.spice),efuse_read)
 
-build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py $(wildcard layout/*.py)
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py $(wildcard layout/*.py layout/*.tcl)
 	NETLIST=$< DEVICE_DIR=build/layout/devices magic -dnull -noconsole -rcfile $(MAGICRC) cells/$*/devices.tcl </dev/null
 	PYTHONPATH=. $(PYTHON_EXE) cells/$*/place.py $< build/layout/devices $@
+
+build/gds/efuse_read.gds: cells/ztc_iref/place.py
 
 # EXTRACTION
 extracted: build/extracted/$(CELL).spice

@@ -95,15 +95,18 @@ def square_metal2(cell):
     centre = cell.bbox().center()
     space = int(round(0.21 / layout.dbu))
     least = AREA_METAL2 / layout.dbu ** 2
+    added = db.Region()
     for polygon in metal.each():
         box = polygon.bbox()
         candidates = [box] if box.area() >= least else grown(box, least, centre)
         if box.area() >= least and polygon.is_box():
             continue
-        others = metal - db.Region(polygon)
+        # terminals grown before this one count with their new size
+        others = (metal - db.Region(polygon)) + (added - db.Region(polygon))
         for candidate in candidates:
             if db.Region(candidate).separation_check(others, space).is_empty():
                 cell.shapes(index).insert(candidate)
+                added.insert(candidate)
                 break
 
 

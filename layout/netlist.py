@@ -54,16 +54,26 @@ class Device:
         return f"{size}_ng{self.ng}" if self.kind == "mos" else size
 
 
+@dataclass(frozen=True)
+class Instance:
+    name: str            # instance name without the leading X
+    cell: str            # a subcircuit of the same file
+    nets: list           # in the order of the subcircuit's ports
+
+
 @dataclass
 class Circuit:
     name: str
     ports: list
     devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
 
     def nets(self):
         seen = dict.fromkeys(self.ports)
         for device in self.devices:
             seen.update(dict.fromkeys(device.pins.values()))
+        for instance in self.instances:
+            seen.update(dict.fromkeys(instance.nets))
         return list(seen)
 
 
@@ -125,16 +135,34 @@ def parse_device(number, line):
                   ng=counts["ng"], m=counts["m"], bends=bends)
 
 
+def parse_instance(number, line, ports):
+    tokens = line.split()
+    if any("=" in token for token in tokens):
+        raise NetlistError(f"line {number}: {tokens[0]} passes parameters to a subcircuit of its own")
+    cell = tokens[-1]
+    nets = tokens[1:-1]
+    if len(nets) != len(ports[cell.lower()]):
+        raise NetlistError(f"line {number}: {tokens[0]} has {len(nets)} nets, {cell} has {len(ports[cell.lower()])} ports")
+    return Instance(name=tokens[0][1:], cell=cell, nets=nets)
+
+
 def parse_netlist(text, cell=None):
+    lines = logical_lines(text)
+    ports = {}
+    for number, line in lines:
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt":
+            if len(tokens) < 2:
+                raise NetlistError(f"line {number}: .subckt without a name")
+            ports[tokens[1].lower()] = [token for token in tokens[2:] if "=" not in token]
+
     circuit = None
     finished = []
-    for number, line in logical_lines(text):
+    for number, line in lines:
         word = line.split()[0].lower()
         if word == ".subckt":
             tokens = line.split()
-            if len(tokens) < 2:
-                raise NetlistError(f"line {number}: .subckt without a name")
-            circuit = Circuit(name=tokens[1], ports=[token for token in tokens[2:] if "=" not in token])
+            circuit = Circuit(name=tokens[1], ports=ports[tokens[1].lower()])
         elif word == ".ends":
             if circuit is None:
                 raise NetlistError(f"line {number}: .ends without .subckt")
@@ -144,6 +172,8 @@ def parse_netlist(text, cell=None):
             continue
         elif circuit is None:
             continue
+        elif word.startswith("x") and [token for token in line.split() if "=" not in token][-1].lower() in ports:
+            circuit.instances.append(parse_instance(number, line, ports))
         elif word.startswith("x"):
             circuit.devices.append(parse_device(number, line))
         else:
@@ -154,7 +184,7 @@ def parse_netlist(text, cell=None):
     chosen = [found for found in finished if cell is None or found.name == cell]
     if not chosen:
         raise NetlistError(f"no .subckt {cell}" if cell else "no .subckt in the netlist")
-    if not chosen[0].devices:
+    if not chosen[0].devices and not chosen[0].instances:
         raise NetlistError(f".subckt {chosen[0].name} holds no devices")
     return chosen[0]
 

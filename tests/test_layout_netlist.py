@@ -146,3 +146,40 @@ def test_built_layout_has_no_floating_net(built):
 
 def test_built_layout_floats_only_resistor_bodies(built):
     assert len(built.floating) == built.resistors, f"floating nets: {' '.join(built.floating)}"
+
+
+# SUBCIRCUITS OF THE SAME FILE
+HIERARCHY = ROOT / "tests" / "cases" / "layout_hierarchy.spice"
+
+
+def test_instance_of_a_subcircuit_of_the_file():
+    circuit = read_netlist(HIERARCHY, "holder")
+    assert [device.name for device in circuit.devices] == ["MD"]
+    assert len(circuit.instances) == 1
+    instance = circuit.instances[0]
+    assert (instance.name, instance.cell, instance.nets) == ("pair", "pair", ["VDD", "VSS", "BIAS", "BIAS", "OUT"])
+    assert circuit.nets() == ["VDD", "VSS", "OUT", "BIAS"]
+
+
+def test_subcircuit_read_alone():
+    circuit = read_netlist(HIERARCHY, "pair")
+    assert [device.name for device in circuit.devices] == ["M1", "M2", "M3"]
+    assert circuit.instances == []
+
+
+def test_instance_with_a_net_too_few():
+    text = HIERARCHY.read_text().replace("xpair VDD VSS BIAS BIAS OUT pair", "xpair VDD VSS BIAS OUT pair")
+    with pytest.raises(NetlistError, match="line 4: xpair has 4 nets, pair has 5 ports"):
+        parse_netlist(text, "holder")
+
+
+def test_instance_with_a_multiplier():
+    text = HIERARCHY.read_text().replace("BIAS OUT pair", "BIAS OUT pair m=2")
+    with pytest.raises(NetlistError, match="line 4: xpair passes parameters"):
+        parse_netlist(text, "holder")
+
+
+def test_instance_of_a_missing_subcircuit():
+    text = HIERARCHY.read_text().replace("BIAS OUT pair", "BIAS OUT nothere")
+    with pytest.raises(NetlistError, match="line 4: xpair uses model 'nothere'"):
+        parse_netlist(text, "holder")

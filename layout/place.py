@@ -1,0 +1,79 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from layout.devices import NWELL, load_device, outline
+from layout.floorplan import WELL_MODELS, drawn, plan_rows
+from layout.route import Landing, Row, on_grid, rect, route
+
+GAP = 0.6  # between device outlines in a row
+
+
+def build_row(layout, name, units, cells):
+    top = layout.create_cell(name)
+    landings = []
+    extent = db.DBox()
+    wells = []
+    cursor = 0.0
+    previous = None
+    for unit in units:
+        device = cells[unit.device.cell]
+        orientation = db.DTrans(db.DTrans.M0 if unit.mirrored else db.DTrans.R0, 0, 0)
+        shape = outline(device.cell).transformed(orientation)
+        shift = db.DVector(on_grid(cursor - shape.left), on_grid(-shape.center().y))
+        placement = db.DTrans(shift) * orientation
+        top.insert(db.DCellInstArray(device.cell.cell_index(), placement))
+        extent += shape.moved(shift)
+        if unit.device.model in WELL_MODELS:
+            box = device.cell.dbbox().transformed(placement)
+            if previous in WELL_MODELS:
+                wells[-1] += box
+            else:
+                wells.append(box)
+        previous = unit.device.model
+        cursor = shape.right + shift.x + GAP
+
+        # gates leave upwards, source, drain and body downwards
+        for piece in device.pieces:
+            box = piece.box.transformed(placement)
+            if device.kind == "mos":
+                up = piece.pin == "g"
+            else:
+                up = box.center().y > 0
+            stub = None
+            if piece.stub is not None:
+                vector = orientation * db.DVector(*piece.stub)
+                stub = (round(vector.x), round(vector.y))
+            pin = piece.pin if piece.pin in unit.nets else "body"
+            landings.append(Landing(unit.nets[pin], on_grid(box.center().x), on_grid(box.center().y), up,
+                                    piece.layer, stub))
+
+    for well in wells:
+        rect(top, NWELL, well.left, well.bottom, well.right, well.top)
+        extent += well
+    return top, Row(extent, landings)
+
+
+def load_cells(layout, circuit, folder, parts=None, cells=None):
+    """Device cells of the circuit, read from the GDS files of devices.tcl into layout once each."""
+    cells = {} if cells is None else cells
+    for device in circuit.devices:
+        device = drawn(device, parts or {})
+        if device.cell not in cells:
+            path = Path(folder) / f"{device.cell}.gds"
+            if not path.exists():
+                raise ValueError(f"{path} is missing; run devices.tcl on the same netlist")
+            cells[device.cell] = load_device(layout, path, device.kind, device.model)
+    return cells
+
+
+def place(layout, top, circuit, floorplan, cells, ports=None):
+    """Places and routes the devices of circuit into top, labels the ports and returns the
+    tracks and spines of route()."""
+    plans, supplies = plan_rows(circuit, floorplan)
+    built = [build_row(layout, f"{circuit.name}_{row}", plans[row], cells) for row, _ in floorplan.rows if plans[row]]
+    rows = [row for _, row in built]
+    routed = route(top, rows, supplies, circuit.ports if ports is None else ports)
+    for row_cell, row in built:
+        top.insert(db.DCellInstArray(row_cell.cell_index(), db.DTrans(0, row.offset)))
+    return routed
