@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := ztc_iref efuse_read
-LAYOUT_CELLS := ztc_iref
+LAYOUT_CELLS := ztc_iref efuse_read
 # Extraction, views and signoff run still cover the reference alone.
 CELL := ztc_iref
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -32,14 +32,16 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 build/netlist/efuse_read.spice: cells/ztc_iref/ztc_iref.sch cells/ztc_iref/ztc_iref.sym
 
 # LAYOUT
-# A cell joins LAYOUT_CELLS once its devices.tcl and place.py are in cells/CELL/.
 LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 layout: $(LAYOUTS)
 
-build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py $(wildcard layout/*.py)
+build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py $(wildcard layout/*.py layout/*.tcl)
 	NETLIST=$< DEVICE_DIR=build/layout/devices magic -dnull -noconsole -rcfile $(MAGICRC) cells/$*/devices.tcl </dev/null
 	PYTHONPATH=. $(PYTHON_EXE) cells/$*/place.py $< build/layout/devices $@
+
+# The read path's placer builds the reference with the reference's own placer.
+build/gds/efuse_read.gds: cells/ztc_iref/place.py
 
 # LAYOUT RULES
 rulemeter: $(LAYOUTS)

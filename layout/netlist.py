@@ -60,6 +60,11 @@ class Instance:
     cell: str            # an own subcircuit of the same netlist
     pins: dict           # port of the cell to net
 
+    @property
+    def nets(self):
+        """Nets in the order of the cell's ports."""
+        return list(self.pins.values())
+
 
 @dataclass
 class Circuit:
