@@ -44,8 +44,8 @@ def read_figures(log, names):
     return figures
 
 
-def run_bench(folder, bench, standin, params, names, text=None, corner=TYPICAL):
-    lines = (text or (BENCHES / f"{bench}.sp").read_text()).splitlines()
+def run_bench(folder, bench, standin, params, names, text=None, corner=TYPICAL, benches=BENCHES):
+    lines = (text or (benches / f"{bench}.sp").read_text()).splitlines()
     deck = [lines[0]] + [f".lib {lib}" for lib in corner["libs"]] + [f".param vdd={corner['vdd']:.9g}"]
     deck += [f".param {key}={value:.9g}" for key, value in params.items()]
     deck += [f".temp {corner['temp']:.9g}", f".include {CASES / standin}"] + lines[1:]

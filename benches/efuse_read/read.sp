@@ -1,0 +1,118 @@
+efuse_read reads of a blown and an intact fuse, read time and trip resistance
+vdd vdd 0 {vdd}
+vt4 t4 0 {vdd}
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+xdut vdd 0 fuse rden q t4 t3 t2 t1 t0 efuse_read
+.csparam supply={vdd}
+
+* LATCH START
+* Every transient starts from an operating point, so the latch is cleared there. Left free, the
+* operating point of mismatch sample 3 at fast_cold held Q and QN both near 0.7 V, and the
+* transient that followed stopped on a time step too small.
+.ic v(q)=0
+
+* FUSE MODEL
+* Both fuses hang from VDD through ideal switches, so the reads can change fuses within one
+* transient and each read starts from the bit that the previous one left in the latch.
+* sel = 1 picks the intact strip and sel = 0 the bench resistance.
+xstrip vdd strip 0 rsil w=0.5u l=13.52u m=1 b=0
+rbench vdd bench 5k
+vsel sel 0 pwl(0 0 100n 0 100.1n 1 200n 1 200.1n 0)
+bstrip strip fuse i = v(strip, fuse) * v(sel) * 1000
+bbench bench fuse i = v(bench, fuse) * (1 - v(sel)) * 1000
+
+* READ ENABLE
+* Three 50 ns reads: blown, intact, blown
+vrd rden 0 pwl(0 0 5n 0 5.1n {vdd} 55n {vdd} 55.1n 0 105n 0 105.1n {vdd} 155n {vdd} 155.1n 0
++ 205n 0 205.1n {vdd} 255n {vdd} 255.1n 0)
+
+.control
+set num_threads=1
+
+* THREE READS
+* The comparator needs steps of 0.05 ns, or it can resolve the wrong way.
+tran 0.05n 300n
+let vq = v(q)
+let half = $&supply / 2
+meas tran held1 find vq at=104n
+meas tran held2 find vq at=204n
+meas tran held3 find vq at=299n
+let blown_ok = (held1 gt half) and (held3 gt half)
+let intact_ok = held2 lt half
+print intact_ok blown_ok
+
+* READ TIME
+* The output is valid at its last crossing before the next read. Each timed read starts from
+* the opposite bit, so the crossing exists only when all three reads are right.
+if blown_ok and intact_ok
+  meas tran enable2 when v(rden)=half rise=2
+  meas tran enable3 when v(rden)=half rise=3
+  meas tran valid2 when vq=half fall=last from=104n to=204n
+  meas tran valid3 when vq=half rise=last from=204n to=299n
+  let t_read_ns = (valid2 - enable2) * 1e9
+  if valid3 - enable3 gt valid2 - enable2
+    let t_read_ns = (valid3 - enable3) * 1e9
+  end
+  print t_read_ns
+else
+  echo "no read time, because a read went wrong"
+end
+
+* TRIP RESISTANCE
+* Every trial is one 50 ns read of the bench resistance, judged 9 ns after the read enable falls.
+* Vectors are lost with each new transient, so the results are kept in shell variables.
+alter @vsel[pwl] = [ 0 0 1u 0 ]
+alter @vrd[pwl] = [ 0 0 5n 0 5.1n $&supply 55n $&supply 55.1n 0 ]
+
+* ENDS OF THE SEARCH
+alter rbench = 200
+tran 0.05n 65n
+meas tran trial_q find v(q) at=64n
+let blown = trial_q gt $&supply / 2
+set low_blown = "$&blown"
+alter rbench = 5000
+tran 0.05n 65n
+meas tran trial_q find v(q) at=64n
+let blown = trial_q gt $&supply / 2
+set high_blown = "$&blown"
+
+* BISECTION
+* Ten halvings of the ratio 25 on a log scale leave Rtrip within 0.16 %.
+if ($low_blown eq 0) and ($high_blown eq 1)
+  set low = 200
+  set high = 5000
+  repeat 10
+    let middle = sqrt($low * $high)
+    set trial = "$&middle"
+    alter rbench = $trial
+    tran 0.05n 65n
+    meas tran trial_q find v(q) at=64n
+    let blown = trial_q gt $&supply / 2
+    set trial_blown = "$&blown"
+    if $trial_blown eq 1
+      set high = $trial
+    else
+      set low = $trial
+    end
+  end
+
+  * REPEAT OF THE LAST TRIAL
+  tran 0.05n 65n
+  meas tran trial_q find v(q) at=64n
+  let blown = trial_q gt $&supply / 2
+  let rtrip_repeat_ok = blown eq $trial_blown
+
+  let rtrip_ohm = sqrt($low * $high)
+  let margin = rtrip_ohm / 200
+  if 5000 / rtrip_ohm lt margin
+    let margin = 5000 / rtrip_ohm
+  end
+  print rtrip_ohm margin rtrip_repeat_ok
+else
+  echo "no trip resistance, because 200 ohm must read intact and 5 kohm blown"
+end
+.endc
+.end

@@ -1,0 +1,27 @@
+.subckt efuse_read VDD VSS FUSE RDEN Q TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]
+
+* READ CURRENT
+* The reference is taken to start start_us after time 0.
+bread FUSE VSS i = {i_read} * (v(RDEN, VSS) > {vdd / 2}) * (time >= {start_us * 1e-6})
+
+* STROBE TIMER
+* The timer node rises 1 V a nanosecond while RDEN is high and falls back with a 0.2 ns time
+* constant while it is low.
+ctimer timer VSS 1p
+btimer VSS timer i = v(RDEN, VSS) > {vdd / 2} ? 1m : -5m * v(timer, VSS)
+
+* DECISION
+* A fuse that drops more than the trip resistance would at the read current is blown. The set
+* and clear inputs act from their delays after RDEN rises until RDEN falls.
+bblown blown VSS v = v(VDD, FUSE) > {i_read * r_trip}
+benable enable VSS v = v(RDEN, VSS) > {vdd / 2}
+bset set VSS v = v(enable, VSS) * v(blown, VSS) * (v(timer, VSS) > {delay_rise})
+bclear clear VSS v = {clear_enable} * v(enable, VSS) * (1 - v(blown, VSS)) * (v(timer, VSS) > {delay_fall})
+
+* LATCH
+* The state node holds between 0 and 1 V on its capacitor and starts at 0 V.
+clatch state VSS 1p
+rlatch state VSS 1T
+blatch VSS state i = 10m * (v(set, VSS) * (1 - v(state, VSS)) - v(clear, VSS) * v(state, VSS))
+bq Q VSS v = v(VDD, VSS) * (v(state, VSS) > 0.5)
+.ends
