@@ -6,8 +6,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := ztc_iref efuse_read
 LAYOUT_CELLS := ztc_iref efuse_read
-# Extraction, views and signoff run still cover the reference alone.
+# Extraction and views cover the reference alone; signoff runs on every cell in SIGNED.
 CELL := ztc_iref
+SIGNED := ztc_iref efuse_read
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
@@ -95,14 +96,15 @@ test: $(VENV)/bin/pytest netlist extracted
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist layout
-	signoff run signoff/$(CELL).toml
+	for cell in $(SIGNED); do signoff run signoff/$$cell.toml || exit 1; done
 
 pending:
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true
 
 # The pending list is printed whatever the verdict, and the verdict sets the exit status.
 check: test rulemeter
-	signoff run signoff/$(CELL).toml; status=$$?; $(MAKE) -s pending; exit $$status
+	status=0; for cell in $(SIGNED); do signoff run signoff/$$cell.toml || status=1; done; \
+	$(MAKE) -s pending; exit $$status
 
 clean:
 	rm -rf build

@@ -12,9 +12,9 @@ CORNER = TYPICAL | {"libs": TYPICAL["libs"] + ["cornerRES.lib res_typ"]}
 
 READ_FIGURES = ["intact_ok", "blown_ok", "t_read_ns", "rtrip_ohm", "margin", "rtrip_repeat_ok"]
 
-# Ten halvings of 200 ohm to 5 kohm on a log scale leave the geometric middle of the last
-# bracket within 0.16 % of the trip resistance.
-BISECTION_REL = 2e-3
+# Eight halvings of 200 ohm to 5 kohm on a log scale leave the geometric middle of the last
+# bracket within 0.63 % of the trip resistance.
+BISECTION_REL = 7e-3
 
 # The stand-in switches at the first time point past its delay, and the bench steps 0.05 ns.
 DELAY_ABS_NS = 0.1

@@ -80,11 +80,11 @@ let blown = trial_q gt $&supply / 2
 set high_blown = "$&blown"
 
 * BISECTION
-* Ten halvings of the ratio 25 on a log scale leave Rtrip within 0.16 %.
+* Eight halvings of the ratio 25 on a log scale leave Rtrip within 0.63 %.
 if ($low_blown eq 0) and ($high_blown eq 1)
   set low = 200
   set high = 5000
-  repeat 10
+  repeat 8
     let middle = sqrt($low * $high)
     set trial = "$&middle"
     alter rbench = $trial

@@ -382,8 +382,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1940 -260 0 0 {name=p32 sig_type=std_logic lab=RN}
 C {devices/lab_pin.sym} 2020 -180 0 0 {name=p33 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -500 0 0 {name=D1P
-l=4u
-w=0.3u
+l=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -393,8 +393,8 @@ C {devices/lab_pin.sym} 2540 -500 0 0 {name=p34 sig_type=std_logic lab=RDEN}
 C {devices/lab_pin.sym} 2620 -420 0 1 {name=p35 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 2620 -580 0 0 {name=p36 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -260 0 0 {name=D1N
-l=4u
-w=0.15u
+l=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -404,8 +404,8 @@ C {devices/lab_pin.sym} 2540 -260 0 0 {name=p37 sig_type=std_logic lab=RDEN}
 C {devices/lab_pin.sym} 2620 -340 0 1 {name=p38 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 2620 -180 0 0 {name=p39 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 20 0 0 {name=C1
-l=2u
-w=2u
+l=4u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -436,8 +436,8 @@ C {devices/lab_pin.sym} 2860 -260 0 0 {name=p45 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 2940 -340 0 1 {name=p46 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 2940 -180 0 0 {name=p47 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3240 -500 0 0 {name=D3P
-l=4u
-w=0.3u
+l=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -447,8 +447,8 @@ C {devices/lab_pin.sym} 3180 -500 0 0 {name=p48 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 3260 -420 0 1 {name=p49 sig_type=std_logic lab=D3}
 C {devices/lab_pin.sym} 3260 -580 0 0 {name=p50 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3240 -260 0 0 {name=D3N
-l=4u
-w=0.15u
+l=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -458,8 +458,8 @@ C {devices/lab_pin.sym} 3180 -260 0 0 {name=p51 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 3260 -340 0 1 {name=p52 sig_type=std_logic lab=D3}
 C {devices/lab_pin.sym} 3260 -180 0 0 {name=p53 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3240 20 0 0 {name=C3
-l=2u
-w=2u
+l=4u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -11,7 +11,7 @@ read path, GZTC gm-C filters and a ROM bitline sense path follow.
 
 | command | does |
 |---|---|
-| `make` | runs the sizing tool on the kit (`make kit`), writes the netlists of the reference and the eFuse read path from their xschem schematics and the reference's layout, and prints the figures of every bench with `signoff sim` |
+| `make` | runs the sizing tool on the kit (`make kit`), writes the netlists of the reference and the eFuse read path from their xschem schematics and both layouts, and prints the figures of every bench with `signoff sim` |
 | `make kit` | `ztc characterise`, `ztc extract` and `ztc report` for both devices, five corners and three sizes; writes `build/report/ztc_sg13g2.md` |
 | `make bench` | the wall time of the full characterise table through the process pool against a serial loop |
 | `make views` | the schematic, layout and curves of the reference's datasheet, from the build |
@@ -36,8 +36,8 @@ sign-off.
 |---|---|
 | `ztc/` | the sizing tool |
 | `cells/ztc_iref/` | xschem schematic and symbol, Magic device script, KLayout placer |
-| `cells/efuse_read/` | xschem schematic and symbol of the eFuse read path, which places `ztc_iref/ztc_iref.sym` |
-| `benches/ztc_iref/` | ngspice benches that print the figures of the specification |
+| `cells/efuse_read/` | xschem schematic and symbol of the eFuse read path, which places `ztc_iref/ztc_iref.sym`, Magic device script and KLayout placer |
+| `benches/ztc_iref/`, `benches/efuse_read/` | ngspice benches that print the figures of the specification |
 | `layout/` | shared layout helpers, the rule meter and its own KLayout deck (`layout/rules/`) |
 | `signoff/` | configuration, the locked limits, the pending list |
 | `tests/` | pytest tests, `cases/` (own inputs), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
