@@ -117,17 +117,26 @@ def dc_table(run, bench="dc", names=DC_FIGURES, log_name="run.log"):
     return lines
 
 
-def main(run):
+READ_FIGURES = ["intact_ok", "blown_ok", "t_read_ns", "rtrip_ohm", "margin", "rtrip_repeat_ok"]
+
+
+def main(run, cell="ztc_iref"):
+    if cell not in ("ztc_iref", "efuse_read"):
+        raise SystemExit(f"no figure tables for cell {cell}")
     values = list(csv.DictReader((run / "spec" / "values.csv").open()))
     if not values:
         raise SystemExit(f"{run}: no values")
-    specs = read_specs()
-    blocks = [summary_table(values, specs), rows_table(values, specs), samples_table(values), dc_table(run),
-              dc_table(run, "loop", LOOP_FIGURES, "command.log"), dc_table(run, "line", LINE_FIGURES),
-              dc_table(run, "compliance", COMPLIANCE_FIGURES)]
+    specs = read_specs([ROOT / "signoff" / f"{cell}.limits.toml", ROOT / "signoff" / f"{cell}.toml"])
+    blocks = [summary_table(values, specs), rows_table(values, specs), samples_table(values)]
+    if cell == "ztc_iref":
+        blocks += [dc_table(run), dc_table(run, "loop", LOOP_FIGURES, "command.log"),
+                   dc_table(run, "line", LINE_FIGURES), dc_table(run, "compliance", COMPLIANCE_FIGURES)]
+    else:
+        blocks += [dc_table(run, "read", READ_FIGURES)]
     for block in blocks:
         print("\n".join(block) + "\n")
 
 
 if __name__ == "__main__":
-    main(Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/ztc_iref"))
+    cell = sys.argv[2] if len(sys.argv) > 2 else "ztc_iref"
+    main(Path(sys.argv[1] if len(sys.argv) > 1 else f"build/signoff/{cell}"), cell)

@@ -139,3 +139,10 @@ def test_command_bench_table_reads_its_command_log(tmp_path):
     (folder / "command.log").write_text("ota_gain_db = 32.5\n")
     with pytest.raises(SystemExit, match="loop_gain_db"):
         figures.dc_table(tmp_path, "loop", figures.LOOP_FIGURES, "command.log")
+
+
+def test_unknown_cell_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nx,typical,1,1,layout\n")
+    with pytest.raises(SystemExit):
+        figures.main(tmp_path, "nokit_cell")
