@@ -4,7 +4,7 @@ Design review
 The table follows the findings of the design review of the architecture (R1 to R9), the cases of
 the second review of the plan (S1 to S3), the probes of the signed-off reference's extracted
 netlist (L1 to L6) and the use of the tool as a new user would (T1 to T6) and the kit check of the PMOS ZTC point and of
-Eq. 2.89 (P1 to P3), and the rule meter (D1). "Covered by" names the test or the run that checks the
+Eq. 2.89 (P1 to P3), the rule meter (D1), and what the eFuse read path showed at the corners and in mismatch (E1 to E5). "Covered by" names the test or the run that checks the
 finding. A finding whose test belongs to a later issue says so, and is not covered yet.
 
 .. list-table::
@@ -121,15 +121,18 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
        B-sources drives TRIM[4:0]) and sets the chosen code with ``alter``, never ``reset``. It
        repeats the chosen code and prints the difference as trim_repeat_ppm.
      - Own rows trim_repeat (every corner) and trim_repeat_mismatch (30 mismatch samples), at most
-       100 ppm, in ``signoff run``; the run named in the ztc_iref design notes gave at most 1.04 ppm. The eFuse Rtrip bisection is not built yet; its rule is in the eFuse design
-       notes.
+       100 ppm, in ``signoff run``; the run named in the ztc_iref design notes gave at most 1.04 ppm. The eFuse Rtrip bisection changes the bench
+       resistance with ``alter`` inside one run and repeats its last trial (own row trip_repeat of
+       ``signoff/efuse_read.toml``).
    * - S3
      - medium
      - Read time measured from the falling edge of a long enable pulse leaves out the sensing phase.
      - Enable pulse at most 50 ns in every read bench; t_read_ns from the rising edge, starting
        from the opposite held bit.
-     - Not built yet: the eFuse read path is a later issue; the rule is in its design notes and the
-       row stands in ``signoff/pending``.
+     - ``benches/efuse_read/read.sp`` (three 50 ns reads: blown, intact, blown; t_read_ns at Q's
+       crossing after each timed read) and ``powerup.sp``; stretch row read_time of
+       ``signoff run signoff/efuse_read.toml``; ``tests/test_efuse_read_benches.py`` (stand-in with
+       unequal rise and fall delays in both orders, a 49 and a 51 ns delay).
    * - L1
      - medium
      - Phase margin below 45 degrees at ss, 1.08 V, -40 C with high resistors (29.8 to 39.5
@@ -286,3 +289,42 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - ``tests/test_rulemeter.py`` (46 generated layouts, just inside and past each limit, both
        orders of two violations, bad inputs, the deck against the meter on every case); the tool
        notes, section Rule meter, record the kit's deck on the same cases.
+   * - E1
+     - high
+     - The strobe's kickback into the comparator inputs differed between the fuse node and the
+       reference-resistor node, and moved Rtrip from 970 to 567 ohm at the typical corner.
+     - Equal MOS capacitors XCF and XCR on both inputs make the kickback common-mode.
+     - Rows read_margin (stretch) and trip_repeat, and the Rtrip figures of every corner in the
+       efuse_read design notes.
+   * - E2
+     - high
+     - The comparator's outputs fall together before regenerating, and an SR latch of NAND gates
+       fed straight from them decided at random for inputs 20 mV apart.
+     - Two equal low-threshold inverters between the comparator and an SR latch of NOR gates;
+       a tran step of 0.05 ns in every read bench, because a coarser step let the latch resolve
+       the wrong way.
+     - Own rows intact_reads and blown_reads at every corner and temperature; the planted fault
+       ``tests/faults/efuse_swapped_inputs.patch`` must fail intact_reads.
+   * - E3
+     - medium
+     - Latch devices of 2/0.13 um spread Rtrip from 280 to 1290 ohm over six mismatch samples at
+       the typical corner, below the 400 ohm of margin 2.
+     - Latch devices of 4/0.5 um.
+     - Stretch row read_margin_mismatch, 50 samples at the typical corner.
+   * - E4
+     - medium
+     - After extraction the strobe delay line, of 0.15/4 um inverters, needed more than the 50 ns
+       of the read enable at slow_hot and 125 C, so no strobe came and a blown fuse read 0; the
+       power-up read failed at slow_hot too.
+     - Inverters of 0.3/1 and 0.6/1 um loaded by 4/4 um MOS capacitors: the strobe comes 10 to
+       28 ns after RDEN over the corners.
+     - Rows blown_reads, powerup_reads and read_time at every corner and temperature after
+       extraction.
+   * - E5
+     - low
+     - After extraction Rtrip falls to 609 to 1072 ohm where the strobe comes early (cold and fast
+       corners), against 875 to 1073 ohm on the schematic, because the routed fuse node has not
+       quite settled when the comparator decides.
+     - Not mended; the least margin is 3.04 against the specification's 2.
+     - Stretch rows read_margin and read_margin_mismatch; the read bench table of the efuse_read
+       design notes.

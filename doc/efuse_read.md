@@ -24,7 +24,7 @@ is applied, so it works on the untrimmed current at code 16 (3.7 to 6.9 uA over 
   kickback into the fuse node, whose bench resistance has no capacitance, differed from that into
   the resistor node and moved Rtrip from 970 to 567 ohm.
 - A delay line of two long-channel inverters loaded by MOS capacitors and an AND gate raise the
-  strobe CLK about 16 ns after RDEN rises (11 to 26 ns over the corners). The read currents and
+  strobe CLK about 16 ns after RDEN rises (10 to 28 ns over the corners after extraction). The read currents and
   node voltages settle in that time.
 - The StrongARM comparator has an NMOS input pair, because its inputs lie within 0.35 V of VDD. Its
   outputs drive two equal inverters with a low threshold, so the common-mode fall of both outputs
@@ -48,3 +48,229 @@ of that area) passed through the short integration phase and spread Rtrip from 2
 six mismatch samples at the typical corner. At 4/0.5 um eight samples gave 843 to 1132 ohm (a
 schematic-level deck outside the project, 2026-12-25). The mismatch row of the specification
 measures the whole spread.
+
+## Specification after extraction
+
+The tables below come from one run of `signoff run signoff/efuse_read.toml` (signoff 1.6c) on main
+at commit 7e22a47, on 2026-12-25, on six cores, on the netlist that Magic extracted from the layout
+with parasitic capacitance. Its verdict was SIGNOFF PASS, and its faults check caught the planted
+fault swapped_inputs (the comparator's inputs swapped) on the row intact_reads. The tables were
+written from that run's `spec/values.csv` and read bench logs by `doc/figures.py`.
+
+Every row is met, the locked stretch rows as well as the own binding rows intact_reads,
+blown_reads, trip_repeat and powerup_reads. The margin is the distance to the nearer limit.
+
+| row | limit | worst | unit | margin | where | status |
+|---|---|---|---|---|---|---|
+| read_intact | min 1 | 1 | 1 | 0 | typical temp=-40 | met (stretch) |
+| read_blown | min 1 | 1 | 1 | 0 | typical temp=-40 | met (stretch) |
+| read_margin | min 2 | 3.043 | 1 | 1.043 | slow_low_res temp=-40 | met (stretch) |
+| read_margin_mismatch | min 2 | 2.337 | 1 | 0.3367 | typical sample 29 | met (stretch) |
+| read_time | max 100 | 28.49 | ns | 71.51 | slow_hot temp=125 | met (stretch) |
+| intact_reads | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
+| blown_reads | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
+| trip_repeat | min 1 | 1 | 1 | 0 | typical | met |
+| powerup_reads | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
+
+- After extraction Rtrip lies between 609 and 1072 ohm over the corners, below the reference
+  resistor where the strobe comes early (cold and fast corners). The fuse node carries more routed
+  capacitance than the resistor node and has not quite settled when the comparator decides, which
+  the schematic did not show (875 to 1073 ohm). The least margin is still 3.04 (slow_low_res,
+  -40 C).
+- The mismatch row's 50 samples at the typical corner gave margins of 2.34 to 4.85.
+- The read time is 10.3 to 28.5 ns, almost all of it the strobe delay, within the 50 ns read enable.
+
+## Layout
+
+The layout holds the reference as an instance of its own cell, which its own placer builds from the
+`ztc_iref` subcircuit of the same netlist, and LVS compares it as part of the cell. The read
+circuit is placed as one column of rows to its right. The read mirror fills three rows of seven
+units around the diode XMD, so XMF and XMR share one centroid, and every row of a matched group
+ends in a dummy. The comparator input devices are drawn as two parallel halves of 2.03 um and
+placed as a cross-coupled quad, and LVS merges the halves back into the 4.06 um devices of the
+schematic. XRREF is drawn like the reference's rppd segments, with the EXTBlock added by the placer
+and a dummy on both sides. Every device carries its own guard ring. VDD, VSS and IREF join the
+reference's tracks through Metal2 risers in the gap between the two parts, and the TRIM[4:0] labels
+sit on the reference's trim tracks in the top cell. `make layout` prints 198.40 x 113.61 um
+(22540 um2), of which the reference takes 142.87 x 83.94 um.
+
+`PYTHONPATH=. $PYTHON_EXE layout/rulemeter.py build/gds/efuse_read.gds` on 2026-12-25 at commit
+7e22a47 gave an LU.b margin of 16.950 um (the farthest N+ Activ 3.050 um from its tie, at (174.45,
+31.39) um) and a wide-space margin of 0.060 um on Metal2 (M2.e), the reference's supply spines. The
+meter found no violation.
+
+## Figures after extraction
+
+The same run as the specification table above.
+
+### Every row at every corner
+
+| row | where | figure | unit | limit | margin | netlist |
+|---|---|---|---|---|---|---|
+| read_intact | typical temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | typical temp=27 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | typical temp=125 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | slow_hot temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | slow_hot temp=27 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | slow_hot temp=125 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | fast_cold temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | fast_cold temp=27 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | fast_cold temp=125 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | fast_hot_low temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | fast_hot_low temp=27 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | fast_hot_low temp=125 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | slow_low_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | slow_low_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | slow_low_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | fast_high_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | fast_high_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| read_intact | fast_high_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | typical temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | typical temp=27 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | typical temp=125 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | slow_hot temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | slow_hot temp=27 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | slow_hot temp=125 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | fast_cold temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | fast_cold temp=27 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | fast_cold temp=125 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | fast_hot_low temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | fast_hot_low temp=27 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | fast_hot_low temp=125 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | slow_low_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | slow_low_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | slow_low_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | fast_high_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | fast_high_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| read_blown | fast_high_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| read_margin | typical temp=-40 | 3.365 | 1 | min 2 | 1.365 | layout |
+| read_margin | typical temp=27 | 3.768 | 1 | min 2 | 1.768 | layout |
+| read_margin | typical temp=125 | 4.493 | 1 | min 2 | 2.493 | layout |
+| read_margin | slow_hot temp=-40 | 3.45 | 1 | min 2 | 1.45 | layout |
+| read_margin | slow_hot temp=27 | 3.864 | 1 | min 2 | 1.864 | layout |
+| read_margin | slow_hot temp=125 | 4.55 | 1 | min 2 | 2.55 | layout |
+| read_margin | fast_cold temp=-40 | 3.281 | 1 | min 2 | 1.281 | layout |
+| read_margin | fast_cold temp=27 | 3.721 | 1 | min 2 | 1.721 | layout |
+| read_margin | fast_cold temp=125 | 4.437 | 1 | min 2 | 2.437 | layout |
+| read_margin | fast_hot_low temp=-40 | 3.2 | 1 | min 2 | 1.2 | layout |
+| read_margin | fast_hot_low temp=27 | 3.674 | 1 | min 2 | 1.674 | layout |
+| read_margin | fast_hot_low temp=125 | 4.382 | 1 | min 2 | 2.382 | layout |
+| read_margin | slow_low_res temp=-40 | 3.043 | 1 | min 2 | 1.043 | layout |
+| read_margin | slow_low_res temp=27 | 3.323 | 1 | min 2 | 1.323 | layout |
+| read_margin | slow_low_res temp=125 | 3.864 | 1 | min 2 | 1.864 | layout |
+| read_margin | fast_high_res temp=-40 | 3.768 | 1 | min 2 | 1.768 | layout |
+| read_margin | fast_high_res temp=27 | 4.327 | 1 | min 2 | 2.327 | layout |
+| read_margin | fast_high_res temp=125 | 4.666 | 1 | min 2 | 2.666 | layout |
+| read_time | typical temp=-40 | 14.26 | ns | max 100 | 85.74 | layout |
+| read_time | typical temp=27 | 16.27 | ns | max 100 | 83.73 | layout |
+| read_time | typical temp=125 | 19.77 | ns | max 100 | 80.23 | layout |
+| read_time | slow_hot temp=-40 | 21.7 | ns | max 100 | 78.3 | layout |
+| read_time | slow_hot temp=27 | 24.6 | ns | max 100 | 75.4 | layout |
+| read_time | slow_hot temp=125 | 28.49 | ns | max 100 | 71.51 | layout |
+| read_time | fast_cold temp=-40 | 10.25 | ns | max 100 | 89.75 | layout |
+| read_time | fast_cold temp=27 | 11.99 | ns | max 100 | 88.01 | layout |
+| read_time | fast_cold temp=125 | 15.19 | ns | max 100 | 84.81 | layout |
+| read_time | fast_hot_low temp=-40 | 13.96 | ns | max 100 | 86.04 | layout |
+| read_time | fast_hot_low temp=27 | 15.89 | ns | max 100 | 84.11 | layout |
+| read_time | fast_hot_low temp=125 | 19.23 | ns | max 100 | 80.77 | layout |
+| read_time | slow_low_res temp=-40 | 17.57 | ns | max 100 | 82.43 | layout |
+| read_time | slow_low_res temp=27 | 19.93 | ns | max 100 | 80.07 | layout |
+| read_time | slow_low_res temp=125 | 23.64 | ns | max 100 | 76.36 | layout |
+| read_time | fast_high_res temp=-40 | 11.77 | ns | max 100 | 88.23 | layout |
+| read_time | fast_high_res temp=27 | 13.63 | ns | max 100 | 86.37 | layout |
+| read_time | fast_high_res temp=125 | 16.98 | ns | max 100 | 83.02 | layout |
+| intact_reads | typical temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | typical temp=27 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | typical temp=125 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | slow_hot temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | slow_hot temp=27 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | slow_hot temp=125 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | fast_cold temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | fast_cold temp=27 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | fast_cold temp=125 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | fast_hot_low temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | fast_hot_low temp=27 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | fast_hot_low temp=125 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | slow_low_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | slow_low_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | slow_low_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | fast_high_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | fast_high_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| intact_reads | fast_high_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | typical temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | typical temp=27 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | typical temp=125 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | slow_hot temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | slow_hot temp=27 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | slow_hot temp=125 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | fast_cold temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | fast_cold temp=27 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | fast_cold temp=125 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | fast_hot_low temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | fast_hot_low temp=27 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | fast_hot_low temp=125 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | slow_low_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | slow_low_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | slow_low_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | fast_high_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | fast_high_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| blown_reads | fast_high_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | typical | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | slow_hot | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | fast_cold | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | fast_hot_low | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | slow_low_res | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | fast_high_res | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | typical temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | typical temp=27 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | typical temp=125 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | slow_hot temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | slow_hot temp=27 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | slow_hot temp=125 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | fast_cold temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | fast_cold temp=27 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | fast_cold temp=125 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | fast_hot_low temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | fast_hot_low temp=27 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | fast_hot_low temp=125 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | slow_low_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | slow_low_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | slow_low_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | fast_high_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | fast_high_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| powerup_reads | fast_high_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+
+### Mismatch samples
+
+| row | where | samples | least | greatest |
+|---|---|---|---|---|
+| read_margin_mismatch | typical | 50 | 2.337 | 4.845 |
+
+### Read bench (code 16)
+
+| where | intact_ok | blown_ok | t_read_ns | rtrip_ohm | margin | rtrip_repeat_ok |
+|---|---|---|---|---|---|---|
+| fast_cold | 1 | 1 | 10.25 | 656.2 | 3.281 | 1 |
+| fast_cold_temp_-40 | 1 | 1 | 10.25 | 656.2 | 3.281 | 1 |
+| fast_cold_temp_125 | 1 | 1 | 15.19 | 887.4 | 4.437 | 1 |
+| fast_cold_temp_27 | 1 | 1 | 11.99 | 744.2 | 3.721 | 1 |
+| fast_high_res | 1 | 1 | 13.63 | 865.4 | 4.327 | 1 |
+| fast_high_res_temp_-40 | 1 | 1 | 11.77 | 753.6 | 3.768 | 1 |
+| fast_high_res_temp_125 | 1 | 1 | 16.98 | 1072 | 4.666 | 1 |
+| fast_high_res_temp_27 | 1 | 1 | 13.63 | 865.4 | 4.327 | 1 |
+| fast_hot_low | 1 | 1 | 19.23 | 876.3 | 4.382 | 1 |
+| fast_hot_low_temp_-40 | 1 | 1 | 13.96 | 639.9 | 3.2 | 1 |
+| fast_hot_low_temp_125 | 1 | 1 | 19.23 | 876.3 | 4.382 | 1 |
+| fast_hot_low_temp_27 | 1 | 1 | 15.89 | 734.9 | 3.674 | 1 |
+| slow_hot | 1 | 1 | 28.49 | 910 | 4.55 | 1 |
+| slow_hot_temp_-40 | 1 | 1 | 21.7 | 690.1 | 3.45 | 1 |
+| slow_hot_temp_125 | 1 | 1 | 28.49 | 910 | 4.55 | 1 |
+| slow_hot_temp_27 | 1 | 1 | 24.6 | 772.8 | 3.864 | 1 |
+| slow_low_res | 1 | 1 | 19.93 | 664.5 | 3.323 | 1 |
+| slow_low_res_temp_-40 | 1 | 1 | 17.57 | 608.6 | 3.043 | 1 |
+| slow_low_res_temp_125 | 1 | 1 | 23.64 | 772.8 | 3.864 | 1 |
+| slow_low_res_temp_27 | 1 | 1 | 19.93 | 664.5 | 3.323 | 1 |
+| typical | 1 | 1 | 16.27 | 753.6 | 3.768 | 1 |
+| typical_temp_-40 | 1 | 1 | 14.26 | 673 | 3.365 | 1 |
+| typical_temp_125 | 1 | 1 | 19.77 | 898.6 | 4.493 | 1 |
+| typical_temp_27 | 1 | 1 | 16.27 | 753.6 | 3.768 | 1 |
