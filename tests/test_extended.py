@@ -17,7 +17,7 @@ HOT = (1.25, 0.317, 6.0e-8, 0.12)
 
 def stand_in(temp_c, n, vt0, is_a, theta):
     """VG, ID, gm and bulk current of the unified current-control model with the mobility
-    reduction of Eq. 2.41 above VT0, written out by hand."""
+    reduction of Eq. 2.41 above VT0, written out in closed form."""
     phi_t = thermal_voltage(kelvin(temp_c))
     u = lambertw(np.exp((VG - vt0) / (n * phi_t) + 1)).real
     overdrive = np.maximum(VG - vt0, 0)

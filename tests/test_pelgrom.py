@@ -91,7 +91,7 @@ def kit_parameter(device, name):
 
 @pytest.mark.parametrize("device", DEVICES)
 def test_terms_against_kit_draws(extracted, device):
-    # By hand from the kit's draws for a pair difference: delvto and factuo scale as 1/sqrt(WL), W
+    # From the kit's draws for a pair difference: delvto and factuo scale as 1/sqrt(WL), W
     # and L are drawn with fixed sigmas, which move beta by dW/W and dL/L and VT hardly at all.
     c = extracted[0][device]
     assert c.a_vt_mv_um == pytest.approx(math.sqrt(2) * 1e3 * kit_parameter(device, "delvto"), rel=BOUND)

@@ -260,7 +260,7 @@ def test_no_root_names_device_and_corner():
 
 # TC_I OF A LEVEL THROUGH THE COMMAND
 def hand_tc_i(i_f, alpha_mu, alpha_vt0, n, rederived):
-    """TC_I of a level from Eq. 2.89 solved for TC_I by hand, as printed or re-derived."""
+    """TC_I of a level from Eq. 2.89 solved for TC_I in closed form, as printed or re-derived."""
     root = math.sqrt(1 + i_f)
     gap = left_side(alpha_vt0, n) - hand_f(i_f)
     slope = gap / (root + 1) if rederived else gap * (root + 1) / i_f

@@ -135,15 +135,15 @@ and 1/L, not as 1/sqrt(WL). Below about 1 um of width the W draw outweighs factu
 draws move VT only through the model's narrow-width and short-channel terms.
 
 `ztc characterise --jobs 3`, `ztc extract` and `ztc pelgrom --jobs 3` on 2026-12-25 at commit
-ce50354 gave the fit below. The rows by hand are the kit's draws for a pair, with no width or
+ce50354 gave the fit below. The rows "kit draws" are the kit's draws worked out for a pair, with no width or
 length term for VT. The terms of VT are in mV um and those of beta in % um.
 
 | device | A_VT | B_VT | C_VT | A_beta | B_beta | C_beta | RMS residual of dVT and dbeta |
 |---|---|---|---|---|---|---|---|
 | sg13_lv_nmos | 5.45 | 0.50 | 0 | 0.635 | 0.605 | 0.251 | 3.9 and 3.0 % |
 | sg13_lv_pmos | 3.09 | 0.27 | 0 | 0.420 | 0.519 | 0.272 | 3.9 and 1.9 % |
-| sg13_lv_nmos by hand | 5.52 | 0 | 0 | 0.707 | 0.566 | 0.283 | |
-| sg13_lv_pmos by hand | 3.11 | 0 | 0 | 0.467 | 0.566 | 0.283 | |
+| sg13_lv_nmos kit draws | 5.52 | 0 | 0 | 0.707 | 0.566 | 0.283 | |
+| sg13_lv_pmos kit draws | 3.11 | 0 | 0 | 0.467 | 0.566 | 0.283 | |
 
 The fit moves part of the area term of beta into its width term (A_beta 10 % under the hand
 figure for both devices, B_beta 7 % over it for the NMOS and 8 % under for the PMOS), which the
@@ -158,7 +158,7 @@ side, 200 samples each from seeds 1 to 3. It gave A_VT 5.49 and 3.11 mV um and A
 0.764 % um for the NMOS and the PMOS, on 2026-12-24 and again on 2026-12-25 at commit 9980e59
 (`ztc pelgrom --jobs 3` on the parameters of the run above). A_beta stood 35 and 64 % above the 0.707 and
 0.467 % um of the kit's factuo draws because on a square of side s the fixed W and L draws move
-beta by 4 nm/s and 2 nm/s. These scale like the area term and fold into it. By hand,
+beta by 4 nm/s and 2 nm/s. These scale like the area term and fold into it. Worked out from those draws,
 sqrt(2 (0.5^2 + 0.4^2 + 0.2^2)) = 0.949 % um for the NMOS and sqrt(2 (0.33^2 + 0.4^2 + 0.2^2)) =
 0.786 % um for the PMOS, within 1 and 3 % of the extracted figures.
 
