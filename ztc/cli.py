@@ -168,7 +168,7 @@ def parser():
 
     step = add_command(commands, "crossing", run_crossing, "predicted VGZ and VGGZ against the simulated crossings")
     step.add_argument("--device", required=True)
-    step.add_argument("--w", type=MICROMETRES, required=True, help="W of one finger in um")
+    step.add_argument("--w", type=MICROMETRES, required=True, help="total W in um, the kit's w over all fingers")
     step.add_argument("--l", type=MICROMETRES, required=True, help="L in um")
     step.add_argument("--fingers", type=WHOLE, default=1)
     step.add_argument("--corner", required=True)
