@@ -6,12 +6,16 @@ from pathlib import Path
 # KIT DEVICES
 MOS_PINS = ("d", "g", "s", "b")
 RES_PINS = ("plus", "minus", "body")
+CAP_PINS = ("top", "bottom")
 MODELS = {
     "sg13_lv_nmos": MOS_PINS,
     "sg13_lv_pmos": MOS_PINS,
+    "sg13_hv_nmos": MOS_PINS,
     "rppd": RES_PINS,
     "rhigh": RES_PINS,
+    "cap_cmim": CAP_PINS,
 }
+KINDS = {MOS_PINS: "mos", RES_PINS: "res", CAP_PINS: "cap"}
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
@@ -45,7 +49,7 @@ class Device:
 
     @property
     def kind(self):
-        return "mos" if MODELS[self.model] == MOS_PINS else "res"
+        return KINDS[MODELS[self.model]]
 
     @property
     def cell(self):

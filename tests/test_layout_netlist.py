@@ -49,6 +49,23 @@ def test_resistors():
     assert devices["R2"].cell == "rhigh_w500_l1760"
 
 
+def test_thick_oxide_switch_and_mim_capacitor():
+    text = case_text().replace(".ends", "XS1 TAIL EN VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4 m=1\n"
+                                        "XC1 OUT VSS cap_cmim w=28.9u l=28.9u m=1\n.ends")
+    devices = {device.name: device for device in parse_netlist(text).devices}
+    assert devices["S1"].kind == "mos"
+    assert (devices["S1"].w, devices["S1"].l, devices["S1"].ng) == (20.0, 0.45, 4)
+    assert devices["C1"].kind == "cap"
+    assert devices["C1"].pins == {"top": "OUT", "bottom": "VSS"}
+    assert devices["C1"].cell == "cap_cmim_w28900_l28900"
+
+
+def test_capacitor_with_a_body_net_raises():
+    text = case_text().replace(".ends", "XC1 OUT VSS VSS cap_cmim w=28.9u l=28.9u m=1\n.ends")
+    with pytest.raises(NetlistError, match=r"line 10: XC1 has 3 nets, cap_cmim needs 2 \(top bottom\)"):
+        parse_netlist(text)
+
+
 def test_nets_start_with_the_ports():
     nets = read_netlist(CASE).nets()
     assert nets[:5] == ["VDD", "VSS", "INP", "INN", "OUT"]
