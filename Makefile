@@ -4,7 +4,7 @@ export PDK_ROOT PDK
 PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := ztc_iref efuse_read
+CELLS := ztc_iref efuse_read gmc_filter
 LAYOUT_CELLS := ztc_iref efuse_read
 # Extraction and views cover the reference alone; signoff runs on every cell in SIGNED.
 CELL := ztc_iref

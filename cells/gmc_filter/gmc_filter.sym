@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+L 4 -100 -20 -80 -20 {}
+L 4 80 0 100 0 {}
+L 7 -100 20 -80 20 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=VIN dir=in}
+B 5 97.5 -2.5 102.5 2.5 {name=VOUT dir=out}
+B 5 -102.5 17.5 -97.5 22.5 {name=TRIM[4:0] dir=in}
+T {@symname} 0 -12 0 0 0.3 0.3 {hcenter=true}
+T {@name} 85 -80 0 0 0.2 0.2 {}
+T {VDD} 0 -55 0 0 0.2 0.2 {hcenter=true}
+T {VSS} 0 42 0 0 0.2 0.2 {hcenter=true}
+T {VIN} -75 -28 0 0 0.2 0.2 {}
+T {VOUT} 75 -8 0 1 0.2 0.2 {}
+T {TRIM[4:0]} -75 12 0 0 0.2 0.2 {}
