@@ -45,7 +45,8 @@ def read_figures(log, names):
 
 
 def run_bench(folder, bench, standin, params, names, text=None, corner=TYPICAL, benches=BENCHES):
-    lines = (text or (benches / f"{bench}.sp").read_text()).splitlines()
+    # signoff puts the project's root in place of $ROOT in a deck, and so does this runner
+    lines = (text or (benches / f"{bench}.sp").read_text()).replace("$ROOT", str(ROOT)).splitlines()
     deck = [lines[0]] + [f".lib {lib}" for lib in corner["libs"]] + [f".param vdd={corner['vdd']:.9g}"]
     deck += [f".param {key}={value:.9g}" for key, value in params.items()]
     deck += [f".temp {corner['temp']:.9g}", f".include {CASES / standin}"] + lines[1:]

@@ -24,37 +24,17 @@ op
 let corner_temp = v(tsense)
 set row_temp = "$&corner_temp"
 
-* TRIM SEARCH AT 27 C
-* Every code gets its own ac run with the code set by alter, never by reset, so the mismatch
-* sample that is trimmed is the one that is measured. The first code with the least error wins.
+* TRIM AT 27 C
+* The search and its repeat are in trim_search beside this deck, which the three gmc_filter
+* benches share, and ngspice runs it as a command found on sourcepath. An unknown command is no
+* error to ngspice, so the deck stops when the search has set no code.
+setcs sourcepath = ( $sourcepath $ROOT/benches/gmc_filter )
 option temp=27
-set best_code = -1
-set best_err = 1e12
-set trial = 0
-repeat 32
-  alter vcode dc = $trial
-  ac dec 50 1k 100Meg
-  let phase = 180 / pi * cph(v(vout))
-  meas ac f0_trial when phase=-90
-  let err = abs(f0_trial - 1e6)
-  if err lt $best_err
-    set best_err = "$&err"
-    set best_code = $trial
-    set best_f0 = "$&f0_trial"
-  end
-  let next = $trial + 1
-  set trial = "$&next"
+trim_search
+if $?best_code eq 0
+  echo "Error: no trim_search in $ROOT/benches/gmc_filter"
+  quit 1
 end
-let trim_code = $best_code
-print trim_code
-
-* REPEAT AT THE CHOSEN CODE
-alter vcode dc = $best_code
-ac dec 50 1k 100Meg
-let phase = 180 / pi * cph(v(vout))
-meas ac f0_again when phase=-90
-let f0_repeat_ppm = abs(f0_again / $best_f0 - 1) * 1e6
-print f0_repeat_ppm
 
 * RESPONSE AT THE CORNER TEMPERATURE
 * f0 is where the phase passes -90 deg and Q is the gain there over the gain at 1 kHz,
