@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := ztc_iref efuse_read gmc_filter
-LAYOUT_CELLS := ztc_iref efuse_read
+LAYOUT_CELLS := ztc_iref efuse_read gmc_filter
 # Extraction and views cover the reference alone; signoff runs on every cell in SIGNED.
 CELL := ztc_iref
 SIGNED := ztc_iref efuse_read

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layout.layers import ACTIV, BOUNDARY, EXTBLOCK, GATPOLY, METAL1, METAL2, NSD, NWELL, POLYRES
+from layout.layers import ACTIV, BOUNDARY, EXTBLOCK, GATPOLY, METAL1, METAL2, METAL5, NSD, NWELL, POLYRES, TOPMETAL1
 
 RESISTOR_MARGIN = 0.18  # EXTBlock and nSD beyond the resistor poly (Rppd.d, Rhi.c, Rhi.e)
 AREA_METAL2 = 0.144     # M2.d
@@ -11,9 +11,9 @@ AREA_METAL2 = 0.144     # M2.d
 
 @dataclass
 class Piece:
-    pin: str            # d, g, s, b or plus, minus, body
-    box: db.DBox        # Metal2 of the terminal, or the guard ring corner on Metal1
-    layer: str          # "m2" or "m1"
+    pin: str            # d, g, s, b, or plus, minus, body, or top, bottom
+    box: db.DBox        # Metal2 of the terminal, the guard ring corner on Metal1, or a MIM plate
+    layer: str          # "m2", "m1", or "tm1" and "m5" for the plates
     stub: tuple = None  # direction with room for landing pads, None to centre them
 
 
@@ -52,6 +52,8 @@ def load_device(layout, path, kind, model):
 
     if kind == "res":
         add_resistor_markers(cell, model)
+    if kind == "cap":
+        return DeviceCell(cell, kind, plate_pieces(cell))
     pieces = mos_pieces(cell) if kind == "mos" else resistor_pieces(cell)
     square_metal2(cell)
     for piece in pieces:
@@ -190,6 +192,13 @@ def resistor_pieces(cell):
     if len(ends) != 2:
         raise ValueError(f"{cell.name}: expected two resistor ends on Metal2, found {len(ends)}")
     return [Piece("minus", ends[0], "m2", (0, -1)), Piece("plus", ends[1], "m2", (0, 1))]
+
+
+def plate_pieces(cell):
+    top, bottom = boxes(cell, TOPMETAL1, merged=True), boxes(cell, METAL5, merged=True)
+    if len(top) != 1 or len(bottom) != 1:
+        raise ValueError(f"{cell.name}: expected one plate on TopMetal1 and one on Metal5, found {len(top)} and {len(bottom)}")
+    return [Piece("top", top[0], "tm1"), Piece("bottom", bottom[0], "m5")]
 
 
 def outline(cell):

@@ -14,8 +14,9 @@ proc spice_nm {text} {
 # Same reading and cell names as layout/netlist.py: one cell per model and size, over every
 # subcircuit of the file. An instance of one of those subcircuits draws nothing by itself. A
 # device named in units is drawn as that many equal parallel parts of its width over the count.
+# Where its fingers share out evenly, each part takes its share and keeps the finger width.
 proc read_devices {path {units {}}} {
-    set models {sg13_lv_nmos mos sg13_lv_pmos mos rppd res rhigh res}
+    set models {sg13_lv_nmos mos sg13_lv_pmos mos sg13_hv_nmos mos rppd res rhigh res cap_cmim cap}
     set handle [open $path]
     set text [read $handle]
     close $handle
@@ -64,15 +65,16 @@ proc read_devices {path {units {}}} {
         set w [spice_nm [dict get $parameters w]]
         set l [spice_nm [dict get $parameters l]]
         set name [lindex $line 0]
+        set ng 1
+        if {[dict exists $parameters ng]} {set ng [expr {round([dict get $parameters ng])}]}
         if {[dict exists $units $name]} {
             set count [dict get $units $name]
             if {$w % $count} {error "$name: width $w nm does not split into $count parts"}
             set w [expr {$w / $count}]
+            if {$ng % $count == 0} {set ng [expr {$ng / $count}]}
         }
         set kind [dict get $models $model]
         if {$kind eq "mos"} {
-            set ng 1
-            if {[dict exists $parameters ng]} {set ng [expr {round([dict get $parameters ng])}]}
             dict set devices "${model}_w${w}_l${l}_ng${ng}" [list $model $kind $w $l $ng]
         } else {
             dict set devices "${model}_w${w}_l${l}" [list $model $kind $w $l 1]
@@ -106,6 +108,8 @@ proc draw_device {name model kind w l ng} {
             guard 1 topc 1 botc 1 conn_gates $joined ccols $columns doports 0]
         if {$finger < 300} {dict set overrides gate_to_diffcont 0.22}
         if {$finger < 580 && $l < 420} {dict set overrides gate_to_polycont 0.37}
+    } elseif {$kind eq "cap"} {
+        set overrides [dict create w [expr {$w / 1000.0}] l [expr {$l / 1000.0}] nx 1 ny 1 doports 0]
     } else {
         set guard [expr {$model eq "rhigh" ? 0 : 1}]
         set overrides [dict create w [expr {$w / 1000.0}] l [expr {$l / 1000.0}] m 1 nx 1 \

@@ -9,7 +9,7 @@ WELL_MODELS = {"sg13_lv_pmos"}
 @dataclass
 class Floorplan:
     rows: tuple                                 # (row, models) bottom to top
-    groups: tuple                               # (rows, "centroid" or "string", device names)
+    groups: tuple                               # (rows, "centroid", "string" or "pattern", device names)
     order: dict = field(default_factory=dict)   # row to the ungrouped devices it takes, left to right
     parts: dict = field(default_factory=dict)   # device to the number of equal parallel parts it is drawn as
 
@@ -23,14 +23,16 @@ class Unit:
 
 
 def drawn(device, parts):
-    """The device as drawn: a device split into parts becomes that many more units of a narrower cell."""
+    """The device as drawn: a device split into parts becomes that many more units of a narrower cell.
+    Where its fingers share out evenly, each part takes its share and keeps the finger width."""
     count = parts.get(device.name, 1)
     if count == 1:
         return device
     width = round(device.w * 1000)
     if count < 1 or width % (5 * count):
         raise ValueError(f"{device.name}: width {width} nm does not split into {count} parts on the 5 nm grid")
-    return dataclasses.replace(device, w=width // count / 1000, m=device.m * count)
+    fingers = device.ng // count if device.ng % count == 0 else device.ng
+    return dataclasses.replace(device, w=width // count / 1000, ng=fingers, m=device.m * count)
 
 
 def units_of(device):
@@ -84,6 +86,28 @@ def centroid_grid(devices, rows):
     return grid
 
 
+def pattern_names(names):
+    """Device names of a pattern group, which gives one line of names per row."""
+    return list(dict.fromkeys(name for line in names for name in line.split()))
+
+
+def pattern_grid(devices, lines):
+    """Units in the order that each line names them, a device's units taken in turn."""
+    left = {device.name: units_of(device)[::-1] for device in devices}
+    grid = []
+    for line in lines:
+        row = []
+        for name in line.split():
+            if not left[name]:
+                raise ValueError(f"the pattern names {name} more often than it has units")
+            row.append(left[name].pop())
+        grid.append(row)
+    unplaced = sorted(name for name, units in left.items() if units)
+    if unplaced:
+        raise ValueError(f"the pattern leaves units of {' '.join(unplaced)} out")
+    return grid
+
+
 def string_order(units):
     previous = None
     for unit in units:
@@ -108,8 +132,8 @@ def plan_rows(circuit, floorplan):
     rows = dict(floorplan.rows)
     by_name = {device.name: drawn(device, floorplan.parts) for device in circuit.devices}
     named = [name for names in floorplan.order.values() for name in names]
-    for _, _, names in floorplan.groups:
-        named += names
+    for _, style, names in floorplan.groups:
+        named += pattern_names(names) if style == "pattern" else list(names)
     missing = sorted((set(named) | set(floorplan.parts)) - set(by_name))
     if missing:
         raise ValueError(f"the floorplan names {' '.join(missing)}, which the netlist lacks")
@@ -122,12 +146,16 @@ def plan_rows(circuit, floorplan):
 
     plans = {row: [] for row in rows}
     for rows_of_group, style, names in floorplan.groups:
-        devices = [by_name[name] for name in names]
+        devices = [by_name[name] for name in (pattern_names(names) if style == "pattern" else names)]
         wrong = [device.name for device in devices for row in rows_of_group if device.model not in rows[row]]
         if wrong:
             raise ValueError(f"{' '.join(sorted(set(wrong)))} cannot join the rows {' '.join(rows_of_group)}")
         if style == "centroid":
             lines = centroid_grid(devices, len(rows_of_group))
+        elif style == "pattern":
+            if len(names) != len(rows_of_group):
+                raise ValueError(f"a pattern of {len(names)} lines cannot fill the rows {' '.join(rows_of_group)}")
+            lines = pattern_grid(devices, names)
         else:
             lines = [string_order([unit for device in devices for unit in units_of(device)])]
         supply = body_supply(devices)

@@ -4,18 +4,24 @@ import klayout.db as db
 
 from layout.devices import NWELL, load_device, outline
 from layout.floorplan import WELL_MODELS, drawn, plan_rows
+from layout.layers import THICK_OXIDE
 from layout.route import Landing, Row, on_grid, rect, route
 
 GAP = 0.6  # between device outlines in a row
+
+# Neighbouring devices of these models share one box of the layer, NWell drawn over whole
+# cells and the thick oxide over its own extent, which would otherwise stand 0.6 um apart
+# against the 0.86 um of TGO.e.
+SHARED = ((NWELL, WELL_MODELS), (THICK_OXIDE, {"sg13_hv_nmos"}))
 
 
 def build_row(layout, name, units, cells):
     top = layout.create_cell(name)
     landings = []
     extent = db.DBox()
-    wells = []
     cursor = 0.0
     previous = None
+    runs = {layer: [] for layer, _ in SHARED}
     for unit in units:
         device = cells[unit.device.cell]
         orientation = db.DTrans(db.DTrans.M0 if unit.mirrored else db.DTrans.R0, 0, 0)
@@ -24,12 +30,16 @@ def build_row(layout, name, units, cells):
         placement = db.DTrans(shift) * orientation
         top.insert(db.DCellInstArray(device.cell.cell_index(), placement))
         extent += shape.moved(shift)
-        if unit.device.model in WELL_MODELS:
-            box = device.cell.dbbox().transformed(placement)
-            if previous in WELL_MODELS:
-                wells[-1] += box
+        for layer, models in SHARED:
+            if unit.device.model not in models:
+                continue
+            index = layout.find_layer(*layer)
+            area = device.cell.dbbox() if layer == NWELL else device.cell.dbbox_per_layer(index)
+            box = area.transformed(placement)
+            if previous in models:
+                runs[layer][-1] += box
             else:
-                wells.append(box)
+                runs[layer].append(box)
         previous = unit.device.model
         cursor = shape.right + shift.x + GAP
 
@@ -48,9 +58,10 @@ def build_row(layout, name, units, cells):
             landings.append(Landing(unit.nets[pin], on_grid(box.center().x), on_grid(box.center().y), up,
                                     piece.layer, stub))
 
-    for well in wells:
-        rect(top, NWELL, well.left, well.bottom, well.right, well.top)
-        extent += well
+    for layer, boxes in runs.items():
+        for box in boxes:
+            rect(top, layer, box.left, box.bottom, box.right, box.top)
+            extent += box
     return top, Row(extent, landings)
 
 

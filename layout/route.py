@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -65,18 +66,52 @@ def order_nets(members, supplies):
     return sorted(members, key=key)
 
 
-def route(cell, rows, supplies, ports):
+def share_lanes(nets, reach, spread, supplies):
+    """Nets of one channel in lanes, taken in order, each net in the first lane of its own
+    width where its span keeps the track space from every span there. A net that has a spine
+    spans from the far left."""
+    lanes = []
+    for net in nets:
+        width = SUPPLY_TRACK if net in supplies else TRACK
+        low, high = min(reach[net]) - TRACK_END, max(reach[net]) + TRACK_END
+        if high - low < TRACK_MIN:
+            middle = (low + high) / 2
+            low, high = middle - TRACK_MIN / 2, middle + TRACK_MIN / 2
+        if spread[net] > 1:
+            low = -math.inf
+        for lane in lanes:
+            if lane["width"] == width and all(high + SPACE <= other_low or other_high + SPACE <= low
+                                              for other_low, other_high in lane["spans"]):
+                lane["nets"].append(net)
+                lane["spans"].append((low, high))
+                break
+        else:
+            lanes.append({"width": width, "nets": [net], "spans": [(low, high)]})
+    return [lane["nets"] for lane in lanes]
+
+
+def route(cell, rows, supplies, ports, compact=False):
     """Stacks rows bottom to top with a routing channel below, between and above them.
 
     Every landing gets its own vertical strap into a neighbouring channel, in which each net
     has its own Metal3 track. The row below a channel reaches it on Metal2 and the row above
     on Metal4, so straps from the two sides never meet even where they share an x. Nets that
-    use more than one channel are joined by a Metal2 spine left of the rows."""
+    use more than one channel are joined by a Metal2 spine left of the rows.
+
+    Compact routing lets nets whose spans lie apart share a track height, and keeps the
+    spines clear only of the rows that they pass, so that a row above or below every spine
+    may reach over them."""
     channels = [dict() for _ in range(len(rows) + 1)]
+    reach = [dict() for _ in range(len(rows) + 1)]
     for index, row in enumerate(rows):
         for landing in row.landings:
             channel = index + 1 if landing.up else index
             channels[channel].setdefault(landing.net, []).append(landing.up)
+            reach[channel].setdefault(landing.net, []).append(landing.x)
+    spread = {}
+    for members in channels:
+        for net in members:
+            spread[net] = spread.get(net, 0) + 1
 
     # TRACKS AND ROW OFFSETS
     tracks = []
@@ -85,10 +120,12 @@ def route(cell, rows, supplies, ports):
         channel_tracks = []
         if members:
             y += MARGIN
-            for number, net in enumerate(order_nets(members, supplies)):
-                width = SUPPLY_TRACK if net in supplies else TRACK
+            lanes = share_lanes(order_nets(members, supplies), reach[index], spread, supplies) if compact else \
+                [[net] for net in order_nets(members, supplies)]
+            for number, lane in enumerate(lanes):
+                width = SUPPLY_TRACK if lane[0] in supplies else TRACK
                 y += (SPACE if number else 0) + width / 2
-                channel_tracks.append(Track(net, y, width))
+                channel_tracks += [Track(net, y, width) for net in lane]
                 y += width / 2
             y += MARGIN
         tracks.append({track.net: track for track in channel_tracks})
@@ -97,14 +134,21 @@ def route(cell, rows, supplies, ports):
             y = rows[index].offset + rows[index].outline.top
 
     # SPINES
-    left = min(row.outline.left for row in rows)
     used = {}
     for index, members in enumerate(tracks):
         for net in members:
             used.setdefault(net, []).append(index)
+    joined = [net for net in used if len(used[net]) > 1]
+    passed = rows
+    if compact:
+        spans = [(min(tracks[index][net].y for index in used[net]), max(tracks[index][net].y for index in used[net]))
+                 for net in joined]
+        passed = [row for row in rows if any(row.offset + row.outline.bottom < high and row.offset + row.outline.top > low
+                                             for low, high in spans)] or rows
+    left = min(row.outline.left for row in passed)
     spines = {}
     x = left - MARGIN
-    for net in sorted((net for net in used if len(used[net]) > 1), key=lambda net: (net not in supplies, net)):
+    for net in sorted(joined, key=lambda net: (net not in supplies, net)):
         width = SUPPLY_TRACK if net in supplies else TRACK
         x -= width / 2
         spines[net] = (x, width)
