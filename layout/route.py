@@ -66,6 +66,12 @@ def order_nets(members, supplies):
     return sorted(members, key=key)
 
 
+def apart(end, start):
+    """Whether a track ending at end keeps the track space from one starting at start, in whole nm."""
+    gap = start - end
+    return gap > 0 if math.isinf(gap) else round(gap * 1000) >= round(SPACE * 1000)
+
+
 def share_lanes(nets, reach, spread, supplies):
     """Nets of one channel in lanes, taken in order, each net in the first lane of its own
     width where its span keeps the track space from every span there. A net that has a spine
@@ -80,7 +86,7 @@ def share_lanes(nets, reach, spread, supplies):
         if spread[net] > 1:
             low = -math.inf
         for lane in lanes:
-            if lane["width"] == width and all(high + SPACE <= other_low or other_high + SPACE <= low
+            if lane["width"] == width and all(apart(high, other_low) or apart(other_high, low)
                                               for other_low, other_high in lane["spans"]):
                 lane["nets"].append(net)
                 lane["spans"].append((low, high))

@@ -98,3 +98,58 @@ def test_odd_group_over_even_rows(circuit):
     groups = ((("pair_low", "pair_high"), "centroid", ("C1A", "C2A", "MD")),)
     with pytest.raises(ValueError, match="3 units of C1A C2A MD do not fill 2 rows"):
         plan_rows(circuit, Floorplan(ROWS, groups))
+
+
+# PATTERNS
+KINDS = ROOT / "tests" / "cases" / "layout_kinds.spice"
+
+
+def test_pattern_takes_units_in_turn(circuit):
+    groups = ((("pair_low",), "pattern", ("C1A C2A C2A C1A",)),)
+    plans, _ = plan_rows(circuit, Floorplan(ROWS, groups, parts={"C1A": 2, "C2A": 2}))
+    assert names(plans, "pair_low")[:6] == ["dummy_C1A.0", "C1A.0", "C2A.0", "C2A.1", "C1A.1", "dummy_C1A.1"]
+
+
+def test_pattern_over_two_rows(circuit):
+    groups = ((("pair_low", "pair_high"), "pattern", ("C1A C2A", "C2A C1A")),)
+    plans, _ = plan_rows(circuit, Floorplan(ROWS, groups, parts={"C1A": 2, "C2A": 2}))
+    assert [unit.device.name for unit in plans["pair_low"][1:3]] == ["C1A", "C2A"]
+    assert [unit.device.name for unit in plans["pair_high"][1:3]] == ["C2A", "C1A"]
+
+
+def test_pattern_names_a_device_too_often(circuit):
+    groups = ((("pair_low",), "pattern", ("C1A C2A C1A",)),)
+    with pytest.raises(ValueError, match="names C1A more often than it has units"):
+        plan_rows(circuit, Floorplan(ROWS, groups))
+
+
+def test_pattern_leaves_units_out(circuit):
+    groups = ((("pair_low",), "pattern", ("C1A C2A C2A",)),)
+    with pytest.raises(ValueError, match="leaves units of C1A out"):
+        plan_rows(circuit, Floorplan(ROWS, groups, parts={"C1A": 2, "C2A": 2}))
+
+
+def test_pattern_lines_against_rows(circuit):
+    groups = ((("pair_low", "pair_high"), "pattern", ("C1A C2A",)),)
+    with pytest.raises(ValueError, match="a pattern of 1 lines cannot fill the rows pair_low pair_high"):
+        plan_rows(circuit, Floorplan(ROWS, groups))
+
+
+def test_pattern_device_counts_as_placed(circuit):
+    groups = ((("pair_low",), "pattern", ("C1A C2A",)),)
+    with pytest.raises(ValueError, match="places C1A more than once"):
+        plan_rows(circuit, Floorplan(ROWS, groups, order={"pair_high": ("C1A",)}))
+
+
+# FINGERS
+def test_split_shares_out_the_fingers():
+    devices = {device.name: device for device in read_netlist(KINDS).devices}
+    finger = drawn(devices["A1"], {"A1": 3})
+    assert (finger.w, finger.ng, finger.m) == (3.84, 1, 3)
+    assert finger.cell == "sg13_lv_nmos_w3840_l8000_ng1"
+
+
+def test_split_keeps_fingers_that_do_not_share_out():
+    devices = {device.name: device for device in read_netlist(KINDS).devices}
+    part = drawn(devices["S1"], {"S1": 5})
+    assert (part.w, part.ng, part.m) == (4.0, 4, 5)

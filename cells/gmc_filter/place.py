@@ -47,11 +47,13 @@ FLOORPLAN = Floorplan(ROWS, GROUPS, ORDER, PARTS)
 
 # CAPACITOR ARRAY
 # Top row first; the bottom row faces the circuit and carries the connections of both
-# capacitors. Each capacitor's plates join across the gaps between its units.
+# capacitors. Each capacitor's plates join across the gaps between its units. C2 is kept
+# as one square so that it shares only three unit edges with C1, which holds the coupling
+# from V1 to VOUT to a few tens of fF.
 CAPACITORS = (
     ".   C1A C1B C1C .",
-    "C1D C1E C2A C1F C1G",
-    "C1H C2B C2C C2D C1I",
+    "C1D C1E C1F C2A C2B",
+    "C1G C1H C1I C2C C2D",
 )
 
 # SIZES (um)

@@ -1,0 +1,98 @@
+import json
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+# The router needs KLayout's Python, so each case runs in the kit's interpreter.
+LANES = """
+import json, sys
+from layout.route import share_lanes
+case = json.load(sys.stdin)
+print(json.dumps(share_lanes(case["nets"], case["reach"], case["spread"], set(case["supplies"]))))
+"""
+
+SPINES = """
+import json, sys
+import klayout.db as db
+from layout.route import Landing, Row, route
+case = json.load(sys.stdin)
+layout = db.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell("top")
+rows = [Row(db.DBox(*row["outline"]), [Landing(*landing) for landing in row["landings"]]) for row in case["rows"]]
+_, spines = route(cell, rows, {"VSS"}, [], compact=case["compact"])
+print(json.dumps({net: x for net, (x, _) in spines.items()}))
+"""
+
+
+def run(script, case):
+    result = subprocess.run([PYTHON_EXE, "-c", script], input=json.dumps(case), capture_output=True, text=True,
+                            cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)}, timeout=60)
+    if result.returncode:
+        raise RuntimeError(result.stderr.strip().splitlines()[-1])
+    return json.loads(result.stdout)
+
+
+def lanes(reach, spread=None, supplies=(), order=None):
+    nets = list(order or reach)
+    return run(LANES, {"nets": nets, "reach": reach, "spread": spread or {net: 1 for net in nets},
+                       "supplies": list(supplies)})
+
+
+# SHARED LANES
+# A track runs 0.2 um past its outermost via, and tracks of one lane keep 0.3 um apart.
+def test_nets_exactly_the_space_apart_share_a_lane():
+    assert lanes({"A": [0.0, 1.0], "B": [1.7, 3.0]}) == [["A", "B"]]
+
+
+def test_nets_just_inside_the_space_take_two_lanes():
+    assert lanes({"A": [0.0, 1.0], "B": [1.695, 3.0]}) == [["A"], ["B"]]
+
+
+def test_sharing_does_not_depend_on_the_order():
+    reach = {"A": [0.0, 1.0], "B": [1.7, 3.0], "C": [1.695, 2.0]}
+    assert lanes(reach, order=["A", "B", "C"]) == [["A", "B"], ["C"]]
+    assert lanes(reach, order=["C", "B", "A"]) == [["C"], ["B", "A"]]
+
+
+def test_short_track_is_widened_to_its_minimum():
+    # one via: 0.6 um of track centred on it, so B's track must start at 0.6
+    assert lanes({"A": [0.0], "B": [0.9]}) == [["A", "B"]]
+    assert lanes({"A": [0.0], "B": [0.895]}) == [["A"], ["B"]]
+
+
+def test_supply_and_signal_never_share():
+    assert lanes({"VSS": [0.0], "A": [10.0]}, supplies=["VSS"]) == [["VSS"], ["A"]]
+
+
+def test_net_with_a_spine_reaches_the_far_left():
+    reach = {"A": [5.0, 6.0], "B": [0.0, 1.0], "C": [6.7, 8.0]}
+    assert lanes(reach, spread={"A": 2, "B": 1, "C": 1}, order=["A", "B", "C"]) == [["A", "C"], ["B"]]
+
+
+def test_net_without_landings_fails():
+    with pytest.raises(RuntimeError, match="KeyError"):
+        lanes({"A": [0.0]}, order=["A", "B"])
+
+
+# SPINES
+def spine_case(compact):
+    # A joins the two lower channels; the top row reaches 20 um further left than the others.
+    return {"compact": compact, "rows": [
+        {"outline": [0, -1, 10, 1], "landings": [["A", 2.0, 0.0, True], ["A", 3.0, 0.0, False]]},
+        {"outline": [0, -1, 10, 1], "landings": [["B", 4.0, 0.0, False]]},
+        {"outline": [-20, -1, 10, 1], "landings": [["C", 5.0, 0.0, False]]},
+    ]}
+
+
+def test_compact_spine_clears_only_the_rows_it_passes():
+    assert run(SPINES, spine_case(True)) == {"A": pytest.approx(-0.75)}
+
+
+def test_spine_clears_every_row_by_default():
+    assert run(SPINES, spine_case(False)) == {"A": pytest.approx(-20.75)}
