@@ -73,33 +73,62 @@ def box(cell, layer, left, bottom, right, top):
 
 # RESISTOR STRING
 def string_order(circuit):
-    """The rhigh and rppd units in string order, checked to alternate end to end."""
-    highs = [device for device in circuit.devices if device.model == "rhigh"]
-    pieces = [device for device in circuit.devices if device.model == "rppd"]
-    if len(highs) != len(pieces) or not highs:
-        raise ValueError(f"the string needs as many rhigh as rppd units, found {len(highs)} and {len(pieces)}")
-    if len({(device.cell) for device in highs}) != 1 or len({device.cell for device in pieces}) != 1:
-        raise ValueError("the string's units of one kind differ in size")
-    for index, (high, piece) in enumerate(zip(highs, pieces)):
-        if high.pins["minus"] != piece.pins["plus"]:
-            raise ValueError(f"{high.name} and {piece.name} do not share a net")
-        if index + 1 < len(highs) and piece.pins["minus"] != highs[index + 1].pins["plus"]:
-            raise ValueError(f"{piece.name} and {highs[index + 1].name} do not share a net")
-    return highs, pieces
+    """The units of the resistor string from its rhigh end, each with the net it is entered
+    by, checked to alternate between rhigh and rppd units of one size each."""
+    units = [device for device in circuit.devices if device.model in ("rhigh", "rppd")]
+    ends = {}
+    for device in units:
+        if device.pins["plus"] == device.pins["minus"]:
+            raise ValueError(f"{device.name} has both ends on {device.pins['plus']}")
+        for pin in ("plus", "minus"):
+            ends.setdefault(device.pins[pin], []).append(device)
+    starts = [net for net, found in ends.items() if len(found) == 1 and found[0].model == "rhigh"]
+    if len(starts) != 1:
+        raise ValueError(f"the string needs exactly one end on an rhigh unit, found {len(starts)}")
+
+    order = []
+    net, previous = starts[0], None
+    while True:
+        following = [device for device in ends[net] if device is not previous]
+        if not following:
+            break
+        if len(following) > 1:
+            raise ValueError(f"the string branches at {net}")
+        previous = following[0]
+        order.append((previous, net))
+        net = previous.pins["minus"] if previous.pins["plus"] == net else previous.pins["plus"]
+    if len(order) != len(units):
+        raise ValueError(f"the string from {starts[0]} passes {len(order)} of {len(units)} resistor units")
+    if [device.model for device, _ in order] != ["rhigh", "rppd"] * (len(order) // 2):
+        raise ValueError("the string's units do not alternate between rhigh and rppd")
+    for model in ("rhigh", "rppd"):
+        if len({device.cell for device in units if device.model == model}) != 1:
+            raise ValueError(f"the string's {model} units differ in size")
+    return order
+
+
+def exit_net(device, entry):
+    return device.pins["minus"] if device.pins["plus"] == entry else device.pins["plus"]
 
 
 def resistor_block(layout, circuit, cells, supply):
     """The rppd units in a row with an rhigh unit above each, one dummy column at each end.
 
-    Each rhigh unit's lower end meets the rppd unit below it on a straight Metal2 strap. The
-    rppd unit's lower end reaches the next column's rhigh unit over the top of both rows, on
-    a Metal4 line between the columns with a Metal3 jog at each end. Returns the cell and its
-    row, whose landings are the string's own ends and taps."""
-    highs, pieces = string_order(circuit)
-    high_cell, piece_cell = cells[highs[0].cell], cells[pieces[0].cell]
+    Each unit is entered from above. An rhigh unit's lower end meets the rppd unit below it on
+    a straight Metal2 strap, and the rppd unit's lower end reaches the next column's rhigh unit
+    over the top of both rows, on a Metal4 line between the columns with a Metal3 jog at each
+    end. A unit entered by its minus end is mirrored. Returns the cell and its row, whose
+    landings are the string's own ends and taps."""
+    order = string_order(circuit)
+    highs, pieces = order[0::2], order[1::2]
+    high_cell, piece_cell = cells[highs[0][0].cell], cells[pieces[0][0].cell]
     high_shape, piece_shape = outline(high_cell.cell), outline(piece_cell.cell)
-    terminals = {(kind, piece.pin): piece.box for kind, cell in (("high", high_cell), ("piece", piece_cell))
-                 for piece in cell.pieces}
+    terminals = {}
+    for kind, cell in (("high", high_cell), ("piece", piece_cell)):
+        found = {piece.pin: piece.box for piece in cell.pieces}
+        if found["minus"] != found["plus"].transformed(db.DTrans.M0):
+            raise ValueError(f"{cell.cell.name}: the ends are not mirror images, so a unit cannot be turned")
+        terminals[(kind, "upper")], terminals[(kind, "lower")] = found["plus"], found["minus"]
     ring = next(piece for piece in piece_cell.pieces if piece.pin == "b")
 
     top = layout.create_cell(f"{circuit.name}_string")
@@ -111,17 +140,20 @@ def resistor_block(layout, circuit, cells, supply):
     low = on_grid(piece_shape.bottom - JOG_CLEAR - end)
     high = on_grid(high_shape.top + lift + JOG_CLEAR + end)
 
-    for x in xs:
-        top.insert(db.DCellInstArray(piece_cell.cell.cell_index(), db.DTrans(db.DVector(x, 0))))
-        top.insert(db.DCellInstArray(high_cell.cell.cell_index(), db.DTrans(db.DVector(x, lift))))
+    for column, x in enumerate(xs):
+        inside = 0 < column < columns - 1
+        for kind, units, cell, y in (("high", highs, high_cell, lift), ("piece", pieces, piece_cell, 0)):
+            mirrored = inside and units[column - 1][1] != units[column - 1][0].pins["plus"]
+            orientation = db.DTrans.M0 if mirrored else db.DTrans.R0
+            top.insert(db.DCellInstArray(cell.cell.cell_index(), db.DTrans(orientation, db.DVector(x, y))))
 
-    def column_box(kind, pin, x):
-        found = terminals[(kind, pin)]
+    def column_box(kind, side, x):
+        found = terminals[(kind, side)]
         return found.moved(db.DVector(x, lift if kind == "high" else 0))
 
     # rhigh lower end to rppd upper end, in every column
     for x in xs:
-        upper, lower = column_box("piece", "plus", x), column_box("high", "minus", x)
+        upper, lower = column_box("piece", "upper", x), column_box("high", "lower", x)
         box(top, METAL2, upper.left, upper.center().y, upper.right, lower.center().y)
 
     # rings joined along their lower edge
@@ -141,22 +173,22 @@ def resistor_block(layout, circuit, cells, supply):
 
     landings = []
     used_outside = {net for device in circuit.devices if device.model not in ("rhigh", "rppd") for net in device.pins.values()}
-    inner = [high.pins["minus"] for high in highs if high.pins["minus"] in used_outside]
+    inner = [entry for _, entry in pieces if entry in used_outside]
     if inner:
         raise ValueError(f"the string offers no tap on {' '.join(inner)}, between an rhigh and its rppd")
 
     # rppd lower end to the next column's rhigh upper end
-    for index, piece in enumerate(pieces):
+    for index, (piece, entry) in enumerate(pieces):
         x = xs[index + 1]
-        stub(x, column_box("piece", "minus", x), low)
-        net = piece.pins["minus"]
+        stub(x, column_box("piece", "lower", x), low)
+        net = exit_net(piece, entry)
         if net in used_outside:
             landings.append(Landing(net, x, low, False))
         if index + 1 == len(pieces):
             continue
         middle = on_grid(x + pitch / 2)
         following = xs[index + 2]
-        stub(following, column_box("high", "plus", following), high)
+        stub(following, column_box("high", "upper", following), high)
         jog(x, middle, low)
         jog(middle, following, high)
         via(top, VIA3, middle, low)
@@ -165,14 +197,15 @@ def resistor_block(layout, circuit, cells, supply):
 
     # string ends and dummies
     first = xs[1]
-    stub(first, column_box("high", "plus", first), high, jogged=False)
-    landings.append(Landing(highs[0].pins["plus"], first, high, True))
-    if pieces[-1].pins["minus"] not in used_outside:
-        raise ValueError(f"the string's far end {pieces[-1].pins['minus']} reaches no other device")
+    stub(first, column_box("high", "upper", first), high, jogged=False)
+    landings.append(Landing(highs[0][1], first, high, True))
+    last = exit_net(*pieces[-1])
+    if last not in used_outside:
+        raise ValueError(f"the string's far end {last} reaches no other device")
     # Each dummy column's middle strap meets the ring, so both of its units are shorted.
     for x in (xs[0], xs[-1]):
-        stub(x, column_box("piece", "minus", x), low)
-        stub(x, column_box("high", "plus", x), high, jogged=False)
+        stub(x, column_box("piece", "lower", x), low)
+        stub(x, column_box("high", "upper", x), high, jogged=False)
         landings.append(Landing(supply, x, low, False))
         landings.append(Landing(supply, x, high, True))
         level = on_grid(-corner.center().y)
