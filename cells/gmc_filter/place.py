@@ -48,8 +48,8 @@ FLOORPLAN = Floorplan(ROWS, GROUPS, ORDER, PARTS)
 # CAPACITOR ARRAY
 # Top row first; the bottom row faces the circuit and carries the connections of both
 # capacitors. Each capacitor's plates join across the gaps between its units. C2 is kept
-# as one square so that it shares only three unit edges with C1, which holds the coupling
-# from V1 to VOUT to a few tens of fF.
+# as one square in a corner, where it shares three unit edges with C1 rather than seven
+# in a symmetric cross, to lower the coupling from V1 to VOUT.
 CAPACITORS = (
     ".   C1A C1B C1C .",
     "C1D C1E C1F C2A C2B",
@@ -60,11 +60,13 @@ CAPACITORS = (
 STRING_GAP = 0.6     # rppd ring to rhigh marker, above the 0.31 um of EXTB.c
 JOG_CLEAR = 0.5      # device outline to a Metal3 jog of the string
 PLATE_SPACE = 1.7    # TopMetal1 plates of neighbouring units, above the 1.64 um of TM1.b
-ISLAND_SPACE = 0.6   # Metal5 plate to the Metal5 island under a top-plate tab
+ISLAND_SPACE = 0.6   # Metal5 sheet to the island under a top-plate tab, the space of wide Metal5
 ISLAND = (1.2, 1.4)  # width, height
 TAB = 2.0            # TopMetal1 tab down to the island
 TOP_VIA = 0.42       # TV1.a
 TOP_VIA_ENCLOSURE = 0.42  # TopMetal1 around TopVia1 (TV1.d)
+TOP_VIA_INSET = 0.2  # island edge to TopVia1, above the 0.1 um of TV1.c
+DROP_INSET = 0.15    # Metal5 edge to a Via4
 
 
 def box(cell, layer, left, bottom, right, top):
@@ -288,8 +290,8 @@ def capacitor_block(layout, circuit, cells, supply):
     sheet_bottom = sheet.bbox().to_dtype(dbu).bottom
     island_top = on_grid(sheet_bottom - ISLAND_SPACE)
     island_bottom = on_grid(island_top - ISLAND[1])
-    top_via = on_grid(island_top - 0.1 - TOP_VIA / 2 - 0.1)
-    drop = on_grid(island_bottom + VIA / 2 + 0.15)
+    top_via = on_grid(island_top - TOP_VIA_INSET - TOP_VIA / 2)
+    drop = on_grid(island_bottom + DROP_INSET + VIA / 2)
     bottom_row = rows - 1
     line = grid[bottom_row]
     for column, name in enumerate(line):
@@ -308,7 +310,7 @@ def capacitor_block(layout, circuit, cells, supply):
         if (bottom_row, column) not in places or (bottom_row, column + 1) not in places:
             continue
         x = on_grid((column + 0.5) * pitch)
-        y = on_grid(sheet_bottom + VIA / 2 + 0.15)
+        y = on_grid(sheet_bottom + DROP_INSET + VIA / 2)
         drop_stack(top, x, y)
         landings.append(Landing(supply, x, y, False))
     return top, Row(top.dbbox(), landings)
