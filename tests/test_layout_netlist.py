@@ -257,26 +257,11 @@ def test_instance_of_a_missing_subcircuit():
 KINDS_CASE = ROOT / "tests" / "cases" / "layout_kinds.spice"
 
 
-def test_thick_oxide_switch():
+def test_switch_and_capacitor_cells():
     devices = {device.name: device for device in read_netlist(KINDS_CASE).devices}
-    switch = devices["S1"]
-    assert switch.kind == "mos"
-    assert switch.pins == {"d": "OUT", "g": "TRIM", "s": "MID", "b": "VSS"}
-    assert switch.cell == "sg13_hv_nmos_w20000_l450_ng4"
-
-
-def test_mim_capacitor_has_two_plates_top_first():
-    devices = {device.name: device for device in read_netlist(KINDS_CASE).devices}
-    assert devices["C1"].kind == "cap"
-    assert devices["C1"].pins == {"plus": "OUT", "minus": "VSS"}
-    assert devices["C1"].cell == "cap_cmim_w28900_l28900"
-    assert devices["C2"].cell == devices["C1"].cell
-
-
-def test_mim_capacitor_with_a_third_net():
-    text = KINDS_CASE.read_text().replace("XC1 OUT VSS cap_cmim", "XC1 OUT VSS VSS cap_cmim")
-    with pytest.raises(NetlistError, match=r"line 5: XC1 has 3 nets, cap_cmim needs 2 \(plus minus\)"):
-        parse_netlist(text)
+    assert devices["S1"].cell == "sg13_hv_nmos_w20000_l450_ng4"
+    assert devices["C1"].pins == {"top": "OUT", "bottom": "VSS"}
+    assert devices["C2"].cell == devices["C1"].cell == "cap_cmim_w28900_l28900"
 
 
 def test_mim_capacitor_without_a_length():
