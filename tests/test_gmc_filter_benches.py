@@ -63,12 +63,20 @@ def test_trim_picks_nearest_code(tmp_path, code, f0):
     assert figures["f0_repeat_ppm"] == pytest.approx(0, abs=0.01)
 
 
-# Equal errors above and below 1 MHz. At 0.25 MHz the error of 749976.7 Hz is kept as 749977,
-# so without the margin in the search every later code would win.
-@pytest.mark.parametrize("f0", [1.05e6, 0.95e6, 0.25e6])
-def test_equal_codes_take_the_first(tmp_path, f0):
+# Codes 15 and 16 at equal distances below and above 1 MHz: the lower code wins.
+def test_equal_errors_take_the_lower(tmp_path):
+    f16 = 1e6 / (1 - STEP / 2)
+    figures = run(tmp_path, "ac", AC_FIGURES, f16=f16)
+    assert figures["trim_code"] == 15
+    assert figures["f0_mhz"] == pytest.approx(f16 * (1 - STEP) / 1e6, rel=AC_REL)
+
+
+# A code-independent f0: above 1 MHz code 0 is nearest, below it code 31, as the search takes f0
+# to rise with the code.
+@pytest.mark.parametrize("f0, code", [(1.05e6, 0), (0.95e6, 31), (0.25e6, 31)])
+def test_flat_f0_takes_an_end(tmp_path, f0, code):
     figures = run(tmp_path, "ac", AC_FIGURES, f16=f0, gm_step=0)
-    assert figures["trim_code"] == 0
+    assert figures["trim_code"] == code
     assert figures["f0_mhz"] == pytest.approx(f0 / 1e6, rel=AC_REL)
 
 
@@ -193,7 +201,7 @@ def test_thd_at_corner_temperature(tmp_path):
     k3, tc, f0 = k3_for(0.5), 2e-3, 0.12e6
     corner = TYPICAL | {"temp": 125}
     figures = run(tmp_path, "thd", THD_FIGURES, corner=corner, k3=k3, gm_tc=tc, f16=f0, gm_step=0)
-    assert figures["trim_code"] == 0
+    assert figures["trim_code"] == 31
     expected = cubic_thd_pct(k3, f0=f0 * (1 + tc * 98))
     assert figures["thd_pct"] == pytest.approx(expected, rel=2e-3)
     assert expected > 1.15 * cubic_thd_pct(k3, f0=f0)
@@ -203,20 +211,20 @@ def test_thd_at_corner_temperature(tmp_path):
 # No code puts f0 inside the ac sweep, or one code does not, or f0 leaves the ftc sweep when hot.
 @pytest.mark.parametrize("bench, names", [("ac", AC_FIGURES), ("ftc", FTC_FIGURES), ("thd", THD_FIGURES)])
 def test_no_code_in_band_fails(tmp_path, bench, names):
-    with pytest.raises(BenchError, match="trim search found no f0 from 1 kHz to 100 MHz at code 0"):
+    with pytest.raises(BenchError, match="trim search found no f0 from 100 kHz to 10 MHz at code 31"):
         run(tmp_path, bench, names, f16=500)
     assert "trim_code" not in (tmp_path / "ngspice.log").read_text()
 
 
 def test_one_code_out_of_band_fails(tmp_path):
     # gm falls to 0 at code 31
-    with pytest.raises(BenchError, match="no f0 from 1 kHz to 100 MHz at code 31"):
+    with pytest.raises(BenchError, match="no f0 from 100 kHz to 10 MHz at code 31"):
         run(tmp_path, "ac", AC_FIGURES, gm_step=-1 / 15)
 
 
 def test_ftc_point_out_of_band_fails(tmp_path):
-    # gm falls to 0 at 125 C
-    with pytest.raises(BenchError, match="no f0 from 100 kHz to 10 MHz at code 16 and 125 C"):
+    # gm falls to 0 at 125 C, and f0 leaves the sweep at 110 C
+    with pytest.raises(BenchError, match="no f0 from 300 kHz to 3.3 MHz at code 16 and 110 C"):
         run(tmp_path, "ftc", FTC_FIGURES, gm_tc=-1 / 98)
     assert "f0_tc_ppm" not in (tmp_path / "ngspice.log").read_text()
 
@@ -233,8 +241,8 @@ def test_missing_script_fails(tmp_path, bench, names):
 
 @pytest.mark.parametrize("bench, names, old, new", [
     ("ac", AC_FIGURES, "meas ac gain_dc find gain at=1k", "meas ac gain_dc find gain at=kilo"),
-    ("ftc", FTC_FIGURES, "ac dec 500 100k 10Meg", "ac dex 500 100k 10Meg"),
-    ("thd", THD_FIGURES, "tran 20n 40u 29u 20n", "tran 20n us40 29u 20n"),
+    ("ftc", FTC_FIGURES, "ac dec 500 300k 3.3Meg", "ac dex 500 300k 3.3Meg"),
+    ("thd", THD_FIGURES, "tran 20n 30u 19u 20n", "tran 20n us30 19u 20n"),
 ])
 def test_garbled_deck_fails(tmp_path, bench, names, old, new):
     text = (BENCHES / f"{bench}.sp").read_text()

@@ -30,7 +30,8 @@ end
 * F0 OVER TEMPERATURE
 * One ac run per temperature, 15 C steps from -40 to 125 C and 27 C, first at the chosen code,
 * which also prints the curve, then at code 16. The sweep of 500 points a decade keeps the
-* interpolated f0 within a few ppm, where 50 points a decade leave up to 270 ppm.
+* interpolated f0 within a few ppm, where 50 points a decade leave up to 270 ppm. f0 stays
+* between 0.7 and 1.4 MHz at every corner and temperature, at the chosen code and at code 16.
 * Vectors are lost with each new ac run, so f0 is kept in shell variables as its offset from
 * 1 MHz in hertz, because a "$&" expansion keeps six digits.
 set curve = 1
@@ -40,12 +41,12 @@ foreach code $best_code 16
   set f0_low = 1e12
   foreach temp_c -40 -25 -10 5 20 27 35 50 65 80 95 110 125
     option temp=$temp_c
-    ac dec 500 100k 10Meg
+    ac dec 500 300k 3.3Meg
     let phase = 180 / pi * cph(v(vout))
     let f0_point = 0
     meas ac f0_point when phase=-90
     if f0_point le 0
-      echo "Error: no f0 from 100 kHz to 10 MHz at code $code and $temp_c C"
+      echo "Error: no f0 from 300 kHz to 3.3 MHz at code $code and $temp_c C"
       quit 1
     end
     let offset = f0_point - 1e6

@@ -37,12 +37,12 @@ if $?best_code eq 0
 end
 
 * DISTORTION AT THE CORNER TEMPERATURE
-* Three periods settle the filter, whose poles decay in 0.23 us, and fourier takes the DFT of the
-* last period on 200 even points, so the window holds exactly one period and needs no taper.
+* Two periods settle the filter, whose poles decay in 0.23 us, and fourier takes the DFT of the
+* third period on 200 even points, so the window holds exactly one period and needs no taper.
 * THD sums harmonics 2 to 9. Steps of 20 ns move it by 1e-5 % from steps of 5 ns.
 * The saved data start 1 us early, since fourier refuses a span of exactly one period.
 option temp=$row_temp
-tran 20n 40u 29u 20n
+tran 20n 30u 19u 20n
 set nfreqs=10
 fourier 100k v(vout)
 
