@@ -75,8 +75,8 @@ def box(cell, layer, left, bottom, right, top):
 
 # RESISTOR STRING
 def string_order(circuit):
-    """The units of the resistor string from its rhigh end, each with the net it is entered
-    by, checked to alternate between rhigh and rppd units of one size each."""
+    """The units of the resistor string from its end away from the body net, each with the net
+    it is entered by, checked to alternate between two unit sizes, rhigh first in the design."""
     units = [device for device in circuit.devices if device.model in ("rhigh", "rppd")]
     ends = {}
     for device in units:
@@ -84,9 +84,10 @@ def string_order(circuit):
             raise ValueError(f"{device.name} has both ends on {device.pins['plus']}")
         for pin in ("plus", "minus"):
             ends.setdefault(device.pins[pin], []).append(device)
-    starts = [net for net, found in ends.items() if len(found) == 1 and found[0].model == "rhigh"]
+    bodies = {device.pins["body"] for device in units}
+    starts = [net for net, found in ends.items() if len(found) == 1 and net not in bodies]
     if len(starts) != 1:
-        raise ValueError(f"the string needs exactly one end on an rhigh unit, found {len(starts)}")
+        raise ValueError(f"the string needs exactly one end off its body net, found {len(starts)}")
 
     order = []
     net, previous = starts[0], None
@@ -101,11 +102,11 @@ def string_order(circuit):
         net = previous.pins["minus"] if previous.pins["plus"] == net else previous.pins["plus"]
     if len(order) != len(units):
         raise ValueError(f"the string from {starts[0]} passes {len(order)} of {len(units)} resistor units")
-    if [device.model for device, _ in order] != ["rhigh", "rppd"] * (len(order) // 2):
-        raise ValueError("the string's units do not alternate between rhigh and rppd")
-    for model in ("rhigh", "rppd"):
-        if len({device.cell for device in units if device.model == model}) != 1:
-            raise ValueError(f"the string's {model} units differ in size")
+    if len(order) % 2:
+        raise ValueError("the string has an odd number of units")
+    for position in (0, 1):
+        if len({device.cell for device, _ in order[position::2]}) != 1:
+            raise ValueError("the string's units do not alternate between two sizes")
     return order
 
 
