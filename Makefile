@@ -4,11 +4,11 @@ export PDK_ROOT PDK
 PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := ztc_iref efuse_read gmc_filter
+CELLS := ztc_iref efuse_read gmc_filter rom_sense
 LAYOUT_CELLS := ztc_iref efuse_read gmc_filter
 # Extraction and views cover the reference alone; signoff runs on every cell in SIGNED.
 CELL := ztc_iref
-SIGNED := ztc_iref efuse_read
+SIGNED := ztc_iref efuse_read gmc_filter
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
@@ -31,6 +31,10 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 
 # xschem writes the reference's subcircuit into the read path's netlist.
 build/netlist/efuse_read.spice: cells/ztc_iref/ztc_iref.sch cells/ztc_iref/ztc_iref.sym
+
+# The ROM's netlist is written from its pattern file, with the reference's subcircuit copied in.
+build/netlist/rom_sense.spice: cells/rom_sense/pattern.txt cells/rom_sense/netlist.py cells/rom_sense/rom.py build/netlist/ztc_iref.spice
+	python3 cells/rom_sense/netlist.py cells/rom_sense/pattern.txt build/netlist/ztc_iref.spice $@
 
 # LAYOUT
 LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
