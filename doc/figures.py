@@ -118,10 +118,43 @@ def dc_table(run, bench="dc", names=DC_FIGURES, log_name="run.log"):
 
 
 READ_FIGURES = ["intact_ok", "blown_ok", "t_read_ns", "rtrip_ohm", "margin", "rtrip_repeat_ok"]
+AC_FIGURES = ["trim_code", "f0_mhz", "q", "gain_db", "idd_ua", "f0_untrimmed_mhz", "f0_repeat_ppm"]
+FTC_TEMPS = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
+FTC_CURVE = [f"f0_t_m{-temp}" if temp < 0 else f"f0_t_{temp}" for temp in FTC_TEMPS]
+FTC_FIGURES = ["trim_code", "f0_tc_ppm", "f0_tc_untrimmed_ppm"]
+THD_FIGURES = ["trim_code", "thd_pct"]
+
+
+def f0_plot(run, path):
+    """f0 over temperature at every corner after the trim, from the ftc runs."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    runs = run / "spec" / "ftc"
+    if not runs.is_dir():
+        raise SystemExit(f"{runs}: no ftc runs")
+    figure, axis = plt.subplots(figsize=(7, 4.2))
+    drawn = 0
+    for folder in sorted(runs.iterdir()):
+        if "_sample_" in folder.name:
+            continue
+        curve = dc_figures(folder, FTC_CURVE)
+        axis.plot(FTC_TEMPS, [curve[name] for name in FTC_CURVE], marker="o", markersize=3, label=folder.name)
+        drawn += 1
+    if not drawn:
+        raise SystemExit(f"{runs}: no corner run")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("f0 after the trim at 27 C (MHz)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
 
 
 def main(run, cell="ztc_iref"):
-    if cell not in ("ztc_iref", "efuse_read"):
+    if cell not in ("ztc_iref", "efuse_read", "gmc_filter"):
         raise SystemExit(f"no figure tables for cell {cell}")
     values = list(csv.DictReader((run / "spec" / "values.csv").open()))
     if not values:
@@ -131,8 +164,12 @@ def main(run, cell="ztc_iref"):
     if cell == "ztc_iref":
         blocks += [dc_table(run), dc_table(run, "loop", LOOP_FIGURES, "command.log"),
                    dc_table(run, "line", LINE_FIGURES), dc_table(run, "compliance", COMPLIANCE_FIGURES)]
-    else:
+    elif cell == "efuse_read":
         blocks += [dc_table(run, "read", READ_FIGURES)]
+    else:
+        blocks += [dc_table(run, "ac", AC_FIGURES), dc_table(run, "ftc", FTC_FIGURES),
+                   dc_table(run, "ftc", FTC_CURVE), dc_table(run, "thd", THD_FIGURES)]
+        f0_plot(run, ROOT / "doc" / "gmc_filter_f0.png")
     for block in blocks:
         print("\n".join(block) + "\n")
 

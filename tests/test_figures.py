@@ -146,3 +146,35 @@ def test_unknown_cell_fails(tmp_path):
     (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nx,typical,1,1,layout\n")
     with pytest.raises(SystemExit):
         figures.main(tmp_path, "nokit_cell")
+
+
+# F0 CURVES
+def ftc_run(root, name, offset=0.0):
+    folder = root / "spec" / "ftc" / name
+    folder.mkdir(parents=True)
+    lines = [f"{curve} = {1.0 + offset + 2e-4 * temp:.6g}" for curve, temp in zip(figures.FTC_CURVE, figures.FTC_TEMPS)]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_f0_plot_draws_every_corner(tmp_path):
+    ftc_run(tmp_path, "typical")
+    ftc_run(tmp_path, "slow_hot", 0.01)
+    ftc_run(tmp_path, "typical_sample_1", 0.5)
+    figures.f0_plot(tmp_path, tmp_path / "f0.png")
+    assert (tmp_path / "f0.png").stat().st_size > 1000
+    assert figures.dc_table(tmp_path, "ftc", figures.FTC_CURVE[:2])[2:] == ["| slow_hot | 1.002 | 1.005 |",
+                                                                           "| typical | 0.992 | 0.995 |"]
+
+
+def test_f0_plot_without_a_point_fails(tmp_path):
+    folder = ftc_run(tmp_path, "typical")
+    (folder / "run.log").write_text((folder / "run.log").read_text().replace("f0_t_125 =", "f0_t_12 ="))
+    with pytest.raises(SystemExit, match="f0_t_125"):
+        figures.f0_plot(tmp_path, tmp_path / "f0.png")
+
+
+def test_f0_plot_without_a_corner_fails(tmp_path):
+    ftc_run(tmp_path, "typical_sample_1")
+    with pytest.raises(SystemExit, match="no corner run"):
+        figures.f0_plot(tmp_path, tmp_path / "f0.png")
