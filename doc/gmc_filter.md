@@ -154,7 +154,7 @@ trim_repeat_mismatch and f0_tc_held. The margin is the distance to the nearer li
 | typical_temp_27 | 17 | 1.009 | 0.7216 | -0.2176 | 20.15 | 0.9805 | 0 |
 
 - The trim lands on codes 4 to 24. Untrimmed, f0 spans 0.72 to 1.31 MHz, outside the 0.75 to
-  1.25 MHz of the f0_corners row at slow_hot and fast_cold, as design review G2 predicted.
+  1.25 MHz of the f0_corners row at slow_hot and fast_cold, as design review finding G2 describes.
 - The supply current is highest at slow_hot and 125 C (36.6 uA against the specification's
   40 uA), where the trim asks for code 24 and the current has risen at TC_IGZ from 27 C.
 - Over 30 mismatch samples at the typical corner f0 spread by 0.88 % (sigma over mean) after each
@@ -190,5 +190,7 @@ for the Q of its second-order one, simulated at the schematic level in a 130 nm 
 to 85 C, and 1495 ppm/C for the pole without the current's right TC (thesis section 4.5). Our f0
 TC is 63 to 108 ppm/C at the six corners after extraction over -40 to 125 C, 79 to 232 ppm/C at
 code 16 without the trim, and 633 to 832 ppm/C with the bias resistor drawn in rppd alone (the
-fault run of the same signoff run). The wider range and the corners account for much of the gap:
-at the typical corner f0 stays within 0.6 % of its peak from -40 to 125 C.
+fault run of the same signoff run). Q moves by 23 to 40 ppm/C by the same measure, from its values
+at -40, 27 and 125 C in the quality_factor rows. The wider temperature range, the corners and the
+extraction account for much of the gap in f0: at the typical corner f0 stays within 1.6 % of its
+peak from -40 to 125 C.
