@@ -4,7 +4,7 @@ Design review
 The table follows the findings of the design review of the architecture (R1 to R9), the cases of
 the second review of the plan (S1 to S3), the probes of the signed-off reference's extracted
 netlist (L1 to L6) and the use of the tool as a new user would (T1 to T6) and the kit check of the PMOS ZTC point and of
-Eq. 2.89 (P1 to P3), the rule meter (D1), and what the eFuse read path showed at the corners and in mismatch (E1 to E5). "Covered by" names the test or the run that checks the
+Eq. 2.89 (P1 to P3), the rule meter (D1), what the eFuse read path showed at the corners and in mismatch (E1 to E5), and what the gm-C filter showed at the corners, in mismatch and at the supply ends (G2, F1 to F6). "Covered by" names the test or the run that checks the
 finding. A finding whose test belongs to a later issue says so, and is not covered yet.
 
 .. list-table::
@@ -276,7 +276,11 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
        every corner and size; the 10/10 um PMOS at ff and sf listed at 0.89),
        ``::test_tc_igz_simulated_against_a_temperature_sweep`` (a second simulation within 1 %),
        ``tests/test_solve.py::test_tc_i_of_solve_against_hand`` and
-       ``::test_if0_of_solve_against_hand`` (within 0.1 %).
+       ``::test_if0_of_solve_against_hand`` (within 0.1 %); on the circuit, the gm-C rows f0_nominal,
+       f0_tc and the own binding row f0_tc_held after extraction (63 to 108 ppm/C at the six
+       corners in the run named in the gmc_filter design notes) and
+       ``tests/test_gmc_filter_sizes.py::test_bias_current_follows_tc_igz`` (the drawn bias
+       current's slope within 5 % of the re-derived TC_IGZ).
    * - D1
      - medium
      - The kit's deck, which signoff's drc runs, misses M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and
@@ -328,3 +332,58 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - Not mended; the least margin is 3.04 against the specification's 2.
      - Stretch rows read_margin and read_margin_mismatch; the read bench table of the efuse_read
        design notes.
+   * - G2
+     - high
+     - Untrimmed, f0 leaves 0.75 to 1.25 MHz at the fast and low-resistor corners.
+     - The multiplier resistor is trimmed on TRIM[4:0] by binary segments of equal rhigh/rppd
+       unit pairs, so the mix holds at every code; the benches trim at 27 C to the code nearest
+       1.000 MHz by a bisection with alter.
+     - Rows f0_corners, f0_tc, f0_tc_held and trim_repeat of ``signoff run
+       signoff/gmc_filter.toml`` at the six corners after extraction; the run named in the
+       gmc_filter design notes gave 0.976 to 1.010 MHz trimmed and 0.72 to 1.31 MHz at code 16.
+   * - F1
+     - high
+     - The 0.65 to 1.44 span of the current asked for in finding G2 did not reach 1 MHz at
+       fast_cold: code 0 left f0 at 1.12 MHz, because f0 follows about the 0.6th power of the
+       current.
+     - Segments of 5 % of the resistance at code 16, so codes 0 and 31 give 0.56 and 4 times the
+       current of code 16.
+     - Row f0_corners at the six corners; the trim codes 4 to 24 of that run.
+   * - F2
+     - high
+     - Thin-oxide trim switches with their gates at VSS are not off, because their nodes lie within
+       0.1 V of VSS: an 8/0.13 um device leaks 15 nA at 50 mV at ff and 125 C, and switches of
+       8/0.5 um moved f0 at fast_cold, 125 C and code 0 from 1.053 to 1.078 MHz (schematic level).
+     - Thick-oxide ``sg13_hv_nmos`` switches of 20/0.45 um.
+     - Rows f0_tc and f0_tc_held at fast_cold and fast_hot_low (73 and 78 ppm/C in that run).
+   * - F3
+     - medium
+     - A generator input device of W/L 10 ran at 44 mV of VGS at ff and 125 C, so its VDS fell
+       below saturation in weak inversion and f0 rose by 5 % at 125 C at low codes.
+     - Input device of 5/2 um (W/L 2.5) against eight equal units.
+     - Rows f0_tc and f0_tc_held at the fast corners; f0 still turns up above 95 C there, which the
+       f0 curves of the design notes show.
+   * - F4
+     - medium
+     - A pair of L = 4 um gave a dc gain of -0.62 dB at 125 C, because its output conductance at
+       a VDS of one VGS barely falls with L.
+     - Pair devices of L = 8 um sized by ``ztc size --level gztc``.
+     - Row dc_gain at every corner and temperature (-0.16 to -0.32 dB in that run) and
+       ``tests/test_gmc_filter_sizes.py::test_pair_devices``.
+   * - F5
+     - medium
+     - The first-order resistor mix from 1/T0 - TC_R = TC_IGZ asks for 78 % rhigh; with it the
+       tail current's slope overshoots TC_IGZ and f0 varied by 150 to 278 ppm/C at the schematic
+       level.
+     - 61 % rhigh, the mix at which the simulated tail slope meets TC_IGZ (5016 against 5108 ppm/K).
+     - ``tests/test_gmc_filter_sizes.py::test_bias_current_follows_tc_igz``, and
+       ``::test_first_order_mix`` as a listed miss.
+   * - F6
+     - low
+     - At slow_hot and 125 C the trimmed supply current is 36.6 uA against the specification's
+       40 uA, the least margin of the filter's rows; the 30 mismatch samples at the typical corner
+       spread f0 by 0.88 % after the trim.
+     - Not mended; the generator and its copies take 3.5 uA at 27 C of the 20 uA.
+     - Rows supply_current and f0_mismatch (stretch). The filter has no power-up bench; its start-up
+       was run once at the schematic level outside the project (live at every corner and
+       temperature), and no row covers it.

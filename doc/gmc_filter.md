@@ -38,7 +38,7 @@ own start-up gives that current, and its resistor is trimmed on TRIM[4:0] to set
   Every segment therefore keeps the same mix and the same slope.
 - The switches are `sg13_hv_nmos` (20/0.45 um). Their nodes lie within 0.1 V of VSS, so a thin-oxide
   switch with its gate at VSS is not off: at ff and 125 C an 8/0.13 um device leaks 15 nA at
-  50 mV, and it raised f0 at 125 C by 5 % at low codes.
+  50 mV, and thin-oxide switches of 8/0.5 um moved f0 at fast_cold, 125 C and code 0 by 2.4 %.
 
 ## Sizing by the tool
 
