@@ -67,7 +67,7 @@ at 125 C).
   at code 16, tt and 27 C, 1.8 % under the tool's 5108. XN1 runs in moderate inversion, not weak,
   and the copies add their own slope, so the first-order mix is 28 % high. A scan of the mix at the
   schematic level (outside the project) showed the same optimum in f0 itself: at 61 % f0 varied by
-  47 to 142 ppm/C over -40 to 125 C at the six corners after the trim, at 72 % by 150 to 278 ppm/C.
+  48 to 142 ppm/C over -40 to 125 C at the six corners after the trim, at 72 % by 150 to 278 ppm/C.
 - `tests/test_gmc_filter_sizes.py` holds the drawn pair to `ztc size` and the simulated tail slope
   to the tool's TC_IGZ, both within 5 %. The first-order mix against the drawn one is a listed miss
   in the same file.
