@@ -88,3 +88,36 @@ def place(layout, top, circuit, floorplan, cells, ports=None):
     for row_cell, row in built:
         top.insert(db.DCellInstArray(row_cell.cell_index(), db.DTrans(0, row.offset)))
     return routed
+
+
+# COMMAND LINE
+def write_cell(layout, top, output):
+    """Write the layout and print the top cell's size."""
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    box = top.dbbox()
+    print(f"{top.name}: {box.width():.2f} x {box.height():.2f} um = {box.area():.0f} um2")
+
+
+def placer_arguments(cell, argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description=f"Places and routes {cell} from its netlist")
+    parser.add_argument("netlist")
+    parser.add_argument("devices", help="folder of the device GDS files that devices.tcl writes")
+    parser.add_argument("output")
+    return parser.parse_args(argv)
+
+
+def placer(cell, build, argv=None):
+    """A cell's placer: reads the netlist, builds the cell from the device folder and writes it."""
+    from layout.netlist import read_netlist
+
+    arguments = placer_arguments(cell, argv)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    try:
+        top = build(layout, read_netlist(arguments.netlist, cell), arguments.devices)
+        write_cell(layout, top, arguments.output)
+    except ValueError as error:
+        raise SystemExit(f"place.py: {error}")

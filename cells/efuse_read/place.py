@@ -1,6 +1,4 @@
-import argparse
 import itertools
-from pathlib import Path
 
 import klayout.db as db
 
@@ -8,7 +6,7 @@ from cells.ztc_iref import place as reference
 from layout.floorplan import Floorplan
 from layout.layers import METAL2, METAL3, METAL3_TEXT, VIA2
 from layout.netlist import Circuit, read_netlist
-from layout.place import load_cells, place
+from layout.place import load_cells, place, placer_arguments, write_cell
 from layout.route import MARGIN, SPACE, SUPPLY_TRACK, TRACK, TRACK_END, VIA, VIA_END, on_grid, rect, via
 
 CELL = "efuse_read"
@@ -144,11 +142,7 @@ def joins(top, nets, reference_tracks, read_tracks, gap_left, gap_right):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=f"Places and routes {CELL} from its netlist")
-    parser.add_argument("netlist")
-    parser.add_argument("devices", help="folder of the device GDS files that devices.tcl writes")
-    parser.add_argument("output")
-    arguments = parser.parse_args()
+    arguments = placer_arguments(CELL)
 
     circuit = read_netlist(arguments.netlist, CELL)
     instances = [instance for instance in circuit.instances if instance.cell.lower() == REFERENCE]
@@ -201,10 +195,7 @@ def main():
     corner = top.dbbox().p1
     top.transform(db.DTrans(-corner.x, -corner.y))
 
-    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(arguments.output)
-    box = top.dbbox()
-    print(f"{circuit.name}: {box.width():.2f} x {box.height():.2f} um = {box.area():.0f} um2")
+    write_cell(layout, top, arguments.output)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,10 @@
-import argparse
-from pathlib import Path
-
 import klayout.db as db
 
 from layout.devices import outline
 from layout.floorplan import Floorplan, plan_rows
 from layout.layers import METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4
-from layout.netlist import Circuit, read_netlist
-from layout.place import GAP, build_row, load_cells
+from layout.netlist import Circuit
+from layout.place import GAP, build_row, load_cells, placer
 from layout.route import PAD, STRAP, VIA, VIA_END, Landing, Row, on_grid, rect, route, via
 
 CELL = "gmc_filter"
@@ -356,25 +353,5 @@ def build(layout, circuit, folder):
     return top
 
 
-def main():
-    parser = argparse.ArgumentParser(description=f"Places and routes {CELL} from its netlist")
-    parser.add_argument("netlist")
-    parser.add_argument("devices", help="folder of the device GDS files that devices.tcl writes")
-    parser.add_argument("output")
-    arguments = parser.parse_args()
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = build(layout, read_netlist(arguments.netlist, CELL), arguments.devices)
-
-    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(arguments.output)
-    box = top.dbbox()
-    print(f"{top.name}: {box.width():.2f} x {box.height():.2f} um = {box.area():.0f} um2")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except ValueError as error:
-        raise SystemExit(f"place.py: {error}")
+    placer(CELL, build)

@@ -1,11 +1,7 @@
-import argparse
-from pathlib import Path
-
 import klayout.db as db
 
 from layout.floorplan import Floorplan
-from layout.netlist import read_netlist
-from layout.place import load_cells, place
+from layout.place import load_cells, place, placer
 
 CELL = "ztc_iref"
 
@@ -44,25 +40,5 @@ def build(layout, circuit, folder, cells=None):
     return top
 
 
-def main():
-    parser = argparse.ArgumentParser(description=f"Places and routes {CELL} from its netlist")
-    parser.add_argument("netlist")
-    parser.add_argument("devices", help="folder of the device GDS files that devices.tcl writes")
-    parser.add_argument("output")
-    arguments = parser.parse_args()
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = build(layout, read_netlist(arguments.netlist, CELL), arguments.devices)
-
-    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(arguments.output)
-    box = top.dbbox()
-    print(f"{top.name}: {box.width():.2f} x {box.height():.2f} um = {box.area():.0f} um2")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except ValueError as error:
-        raise SystemExit(f"place.py: {error}")
+    placer(CELL, build)
