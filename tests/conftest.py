@@ -63,6 +63,15 @@ def run_bench(folder, bench, standin, params, names, text=None, corner=TYPICAL, 
     return read_figures(log, names)
 
 
+def printed_names(deck):
+    """Names a bench deck prints with its print lines."""
+    names = set()
+    for line in deck.read_text().splitlines():
+        if line.strip().startswith("print "):
+            names.update(line.split()[1:])
+    return names
+
+
 # COMMAND LINE
 def run(capsys, *argv):
     code = cli.main([str(arg) for arg in argv])

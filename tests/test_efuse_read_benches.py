@@ -2,7 +2,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, TYPICAL, BenchError, read_figures, run_bench
+from conftest import ROOT, TYPICAL, BenchError, printed_names, read_figures, run_bench
 
 BENCHES = ROOT / "benches" / "efuse_read"
 STANDIN = "standin_efuse_read.spice"
@@ -32,14 +32,6 @@ def read(folder, names, text=None, **params):
 
 def powerup(folder, names, text=None, **params):
     return run_bench(folder, "powerup", STANDIN, standin(**params), names, text, corner=CORNER, benches=BENCHES)
-
-
-def printed_names(deck):
-    names = set()
-    for line in deck.read_text().splitlines():
-        if line.strip().startswith("print "):
-            names.update(line.split()[1:])
-    return names
 
 
 def margin(r_trip):

@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, TYPICAL, BenchError, read_figures, run_bench
+from conftest import ROOT, TYPICAL, BenchError, printed_names, read_figures, run_bench
 
 BENCHES = ROOT / "benches" / "gmc_filter"
 STANDIN = "standin_gmc_filter.spice"
@@ -262,14 +262,6 @@ def test_garbled_log_fails():
 
 
 # LOCKED ROWS
-def printed_names(deck):
-    names = set()
-    for line in deck.read_text().splitlines():
-        if line.strip().startswith("print "):
-            names.update(line.split()[1:])
-    return names
-
-
 def test_every_row_figure_is_printed():
     rows = tomllib.loads((ROOT / "signoff" / "gmc_filter.limits.toml").read_text())["spec"]
     for row in rows:
