@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := ztc_iref efuse_read gmc_filter rom_sense
-LAYOUT_CELLS := ztc_iref efuse_read gmc_filter
+LAYOUT_CELLS := ztc_iref efuse_read gmc_filter rom_sense
 # Extraction and views cover the reference alone; signoff runs on every cell in SIGNED.
 CELL := ztc_iref
 SIGNED := ztc_iref efuse_read gmc_filter
@@ -47,6 +47,10 @@ build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py $(wi
 
 # The read path's placer builds the reference with the reference's own placer.
 build/gds/efuse_read.gds: cells/ztc_iref/place.py
+
+# The ROM's placer draws the array from the pattern file and borrows the read path's port reader.
+build/gds/rom_sense.gds: cells/ztc_iref/place.py cells/efuse_read/place.py cells/rom_sense/bitcells.py \
+  cells/rom_sense/rom.py cells/rom_sense/pattern.txt
 
 # LAYOUT RULES
 rulemeter: $(LAYOUTS)

@@ -15,18 +15,20 @@ GAP = 0.6  # between device outlines in a row
 SHARED = ((NWELL, WELL_MODELS), (THICK_OXIDE, {"sg13_hv_nmos"}))
 
 
-def build_row(layout, name, units, cells):
+def build_row(layout, name, units, cells, lefts=None):
+    """Places units left to right GAP apart, or with their outlines starting at lefts."""
     top = layout.create_cell(name)
     landings = []
     extent = db.DBox()
     cursor = 0.0
     previous = None
     runs = {layer: [] for layer, _ in SHARED}
-    for unit in units:
+    for number, unit in enumerate(units):
         device = cells[unit.device.cell]
         orientation = db.DTrans(db.DTrans.M0 if unit.mirrored else db.DTrans.R0, 0, 0)
         shape = outline(device.cell).transformed(orientation)
-        shift = db.DVector(on_grid(cursor - shape.left), on_grid(-shape.center().y))
+        left = cursor if lefts is None else lefts[number]
+        shift = db.DVector(on_grid(left - shape.left), on_grid(-shape.center().y))
         placement = db.DTrans(shift) * orientation
         top.insert(db.DCellInstArray(device.cell.cell_index(), placement))
         extent += shape.moved(shift)

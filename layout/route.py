@@ -96,7 +96,7 @@ def share_lanes(nets, reach, spread, supplies):
     return [lane["nets"] for lane in lanes]
 
 
-def route(cell, rows, supplies, ports, compact=False):
+def route(cell, rows, supplies, ports, compact=False, risers=None):
     """Stacks rows bottom to top with a routing channel below, between and above them.
 
     Every landing gets its own vertical strap into a neighbouring channel, in which each net
@@ -106,7 +106,12 @@ def route(cell, rows, supplies, ports, compact=False):
 
     Compact routing lets nets whose spans lie apart share a track height, and keeps the
     spines clear only of the rows that they pass, so that a row above or below every spine
-    may reach over them."""
+    may reach over them.
+
+    A net in risers is joined across its channels by a Metal4 line at the given x instead of a
+    spine. The caller keeps that x clear of Metal4 in every row and channel that the line passes.
+    """
+    risers = risers or {}
     channels = [dict() for _ in range(len(rows) + 1)]
     reach = [dict() for _ in range(len(rows) + 1)]
     for index, row in enumerate(rows):
@@ -118,6 +123,13 @@ def route(cell, rows, supplies, ports, compact=False):
     for members in channels:
         for net in members:
             spread[net] = spread.get(net, 0) + 1
+    for net, x in risers.items():
+        if spread.get(net, 0) < 2:
+            raise ValueError(f"riser of {net}: the net uses {spread.get(net, 0)} channels, not two or more")
+        for index, members in enumerate(channels):
+            if net in members:
+                reach[index][net].append(x)
+        spread[net] = 1
 
     # TRACKS AND ROW OFFSETS
     tracks = []
@@ -144,7 +156,7 @@ def route(cell, rows, supplies, ports, compact=False):
     for index, members in enumerate(tracks):
         for net in members:
             used.setdefault(net, []).append(index)
-    joined = [net for net in used if len(used[net]) > 1]
+    joined = [net for net in used if len(used[net]) > 1 and net not in risers]
     passed = rows
     if compact:
         spans = [(min(tracks[index][net].y for index in used[net]), max(tracks[index][net].y for index in used[net]))
@@ -174,6 +186,15 @@ def route(cell, rows, supplies, ports, compact=False):
         for index in used[net]:
             tracks[index][net].xs.append(x)
             via(cell, VIA2, x, tracks[index][net].y)
+
+    # RISER SHAPES
+    end = VIA / 2 + VIA_END
+    for net, x in risers.items():
+        levels = [tracks[index][net].y for index in used[net]]
+        rect(cell, METAL4, x - STRAP / 2, min(levels) - end, x + STRAP / 2, max(levels) + end)
+        for index in used[net]:
+            tracks[index][net].xs.append(x)
+            via(cell, VIA3, x, tracks[index][net].y)
 
     # TRACK SHAPES
     for members in tracks:
