@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from layout.layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL2_TEXT, PSD, VIA1
+from layout.layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, PSD, VIA1, VIA2, VIA3, VIA4
 from layout.route import Landing, Row
 
 # BITCELL (um)
@@ -31,7 +31,14 @@ POLY_PAD = 0.3          # Cnt.d around the word line contact
 WORD_PAD = 0.5          # word line contact centre left of the first bitline cell
 WORD_METAL = (0.3, 0.3)  # Metal1 at the word line contact
 WORD_STRAP = 0.3        # Metal2 from the word line contact out over the ring
-LANDING_DROP = 0.9      # ring bottom to the bitline landings
+
+# BITLINE TAPS (um)
+# Each bitline leaves the array on Metal5 from a via stack at a height of its own, so that the
+# lines of one half cross the other bitlines of that half without meeting their stacks.
+TAP_LOW = 0.5
+TAP_PITCH = 0.5
+TAP_PAD = (0.29, 0.6)    # Metal3 and Metal4 pads, above the 0.144 um2 of Mn.d
+FANOUT = 0.24            # Metal5 line
 
 
 def box(cell, layer, left, bottom, right, top):
@@ -75,10 +82,18 @@ def contacted(bits, word, bit):
     return bits[word][bit] == 0
 
 
+def tap_level(bit, width):
+    """Height of a bitline's tap: the bitlines nearest the middle tap lowest in each half."""
+    half = width // 2
+    rank = bit - half if bit >= half else half - 1 - bit
+    return round(TAP_LOW + rank * TAP_PITCH, 3)
+
+
 def array(layout, bits, name="rom_array"):
     """The bitcells of bits[word][bit] by abutment, word 0 at the bottom and bit 0 on the right,
-    with a substrate ring, a contact to metal at the left end of each word line and the bitlines
-    taken below the ring. Returns the cell, its row for the router and the word line label places."""
+    with a substrate ring, a contact to metal at the left end of each word line and a Metal5 tap
+    on every bitline. Returns the cell, its row for the router (the ring's landing), the word
+    line label places and the bitline taps."""
     words, width = len(bits), len(bits[0])
     if words % 2:
         raise ValueError("the rows pair up on shared sources, so the word count must be even")
@@ -126,16 +141,22 @@ def array(layout, bits, name="rom_array"):
         box(top, METAL2, outer, y - WORD_STRAP / 2, pad_x + VIA / 2 + 0.05, y + WORD_STRAP / 2)
         labels[word] = db.DPoint(outer + WORD_STRAP / 2, y)
 
-    # bitlines down past the ring to their landings
-    landing_y = ring_bottom - LANDING_DROP
-    landings = []
+    # bitline taps
+    taps = {}
     for bit in range(width):
-        x = (width - 1 - bit) * PITCH_X + PITCH_X / 2
-        box(top, METAL2, x - BITLINE / 2, landing_y - VIA / 2 - 0.05, x + BITLINE / 2, 0)
-        landings.append(Landing(f"BL{bit}", round(x, 3), round(landing_y, 3), False))
+        x = round((width - 1 - bit) * PITCH_X + PITCH_X / 2, 3)
+        y = tap_level(bit, width)
+        if y + TAP_PAD[1] / 2 > height:
+            raise ValueError(f"the tap of bitline {bit} lies above the array")
+        for via_layer, pad_layer, (pad_width, pad_height) in ((VIA2, METAL3, TAP_PAD), (VIA3, METAL4, TAP_PAD)):
+            square(top, via_layer, x, y, VIA)
+            box(top, pad_layer, x - pad_width / 2, y - pad_height / 2, x + pad_width / 2, y + pad_height / 2)
+        square(top, VIA4, x, y, VIA)
+        taps[bit] = db.DPoint(x, y)
+
     corner = ring_left + RING_ACTIV / 2
-    landings.append(Landing("VSS", round(corner, 3), round(ring_bottom + RING_ACTIV / 2, 3), False, "m1", (-1, 0)))
-    return top, Row(top.dbbox(), landings), labels
+    landings = [Landing("VSS", round(corner, 3), round(ring_bottom + RING_ACTIV / 2, 3), False, "m1", (-1, 0))]
+    return top, Row(top.dbbox(), landings), labels, taps
 
 
 def ring(cell, left, bottom, right, top):

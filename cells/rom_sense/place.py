@@ -4,12 +4,12 @@ from pathlib import Path
 import klayout.db as db
 
 from cells.efuse_read.place import port_tracks
-from cells.rom_sense.bitcells import array
+from cells.rom_sense.bitcells import FANOUT, array
 from cells.rom_sense.rom import PATTERN, read_pattern
 from cells.ztc_iref import place as reference
 from layout.devices import outline
 from layout.floorplan import Unit, drawn, units_of
-from layout.layers import METAL2_TEXT, METAL3, METAL3_TEXT, METAL4, VIA3
+from layout.layers import METAL2_TEXT, METAL3, METAL3_TEXT, METAL4, METAL5, VIA3, VIA4
 from layout.netlist import Circuit, read_netlist
 from layout.place import GAP, build_row, load_cells
 from layout.route import STRAP, TRACK_END, VIA, VIA_END, Landing, Row, on_grid, rect, route, via
@@ -134,7 +134,7 @@ def build_rows(layout, circuit, cells, bits, slices, drawn_array):
         # The top row is built in two halves, so that the NWell of each half stops at the array.
         split = left_count + bits // 2 * len(names)
         diode = device_units(circuit, [DIODE], PARTS)
-        array_cell, array_row, labels = drawn_array
+        array_cell, array_row, labels, taps = drawn_array
         shape = array_row.outline
         diode_width = outline(cells[diode[0].device.cell].cell).width()
         array_left = on_grid(slices.middle + diode_width + GAP)
@@ -155,7 +155,8 @@ def build_rows(layout, circuit, cells, bits, slices, drawn_array):
                                                             (right_cell, right_row)])
         rows.append((cell, row))
     word_labels = {word: point + shift for word, point in labels.items()}
-    return rows, word_labels
+    bit_taps = {bit: point + shift for bit, point in taps.items()}
+    return rows, word_labels, bit_taps
 
 
 def dummy_unit(circuit, name, bit, side):
@@ -193,6 +194,23 @@ def riser_places(rows, bits, slices):
             places[net] = x
             taken.append(x)
     return places
+
+
+# BITLINE FAN-OUT
+# Each bitline leaves the array on Metal5 at its tap and meets its slice's riser, which rises
+# on past its top track to the tap's height. The top row is free of Metal5, and the riser's
+# place was chosen clear of the top row's Metal4.
+def fan_out(top, tracks, risers, taps):
+    end = VIA / 2 + VIA_END
+    for bit, tap in taps.items():
+        net = f"BL{bit}"
+        x = risers[net]
+        highest = max(members[net].y for members in tracks if net in members)
+        if tap.y < highest + VIA + 0.22:
+            raise ValueError(f"the tap of {net} lies below its top track")
+        rect(top, METAL4, x - STRAP / 2, highest, x + STRAP / 2, tap.y + end)
+        via(top, VIA4, x, tap.y)
+        rect(top, METAL5, min(x, tap.x) - end, tap.y - FANOUT / 2, max(x, tap.x) + end, tap.y + FANOUT / 2)
 
 
 # REFERENCE JOINS
@@ -259,7 +277,7 @@ def main():
         slice_pitch = on_grid(pitch + GAP + step * 0.05)
         slices = Slices(width, slice_pitch, left_width, middle_width)
         before = {cell.cell_index() for cell in layout.each_cell()}
-        built, word_labels = build_rows(layout, sense, cells, width, slices, drawn_array)
+        built, word_labels, taps = build_rows(layout, sense, cells, width, slices, drawn_array)
         try:
             risers = riser_places([row for _, row in built], width, slices)
         except ValueError:
@@ -277,8 +295,9 @@ def main():
     tracks, spines = route(top, [row for _, row in rows], {"VDD", "VSS"}, labelled, compact=True, risers=risers)
     for row_cell, row in rows:
         top.insert(db.DCellInstArray(row_cell.cell_index(), db.DTrans(0, row.offset)))
-    texts = top.shapes(layout.layer(*METAL2_TEXT))
     array_row = rows[TOP_ROW][1]
+    fan_out(top, tracks, risers, {bit: point + db.DVector(0, array_row.offset) for bit, point in taps.items()})
+    texts = top.shapes(layout.layer(*METAL2_TEXT))
     for word, point in word_labels.items():
         texts.insert(db.DText(f"WL[{word}]", db.DTrans(db.DVector(point.x, point.y + array_row.offset))))
 
