@@ -96,3 +96,48 @@ def test_compact_spine_clears_only_the_rows_it_passes():
 
 def test_spine_clears_every_row_by_default():
     assert run(SPINES, spine_case(False)) == {"A": pytest.approx(-20.75)}
+
+
+# RISERS
+RISER = """
+import json, sys
+import klayout.db as db
+from layout.layers import METAL4
+from layout.route import Landing, Row, route
+case = json.load(sys.stdin)
+layout = db.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell("top")
+rows = [Row(db.DBox(*row["outline"]), [Landing(*landing) for landing in row["landings"]]) for row in case["rows"]]
+tracks, spines = route(cell, rows, {"VSS"}, [], compact=True, risers=case["risers"])
+metal = [list(map(lambda value: round(value, 3), (box.left, box.bottom, box.right, box.top)))
+         for box in (shape.dbox for shape in cell.shapes(layout.layer(*METAL4)).each())]
+levels = {net: [members[net].y for members in tracks if net in members] for net in case["risers"]}
+ends = {net: [[min(members[net].xs), max(members[net].xs)] for members in tracks if net in members] for net in case["risers"]}
+print(json.dumps({"spines": sorted(spines), "metal": metal, "levels": levels, "ends": ends}))
+"""
+
+
+def riser_case(risers):
+    # A joins the channels below and above the lower row at x 2 and 3; B stays in one channel.
+    return {"risers": risers, "rows": [
+        {"outline": [0, -1, 10, 1], "landings": [["A", 2.0, 0.0, True], ["A", 3.0, 0.0, False], ["B", 6.0, 0.0, False]]},
+        {"outline": [0, -1, 10, 1], "landings": [["C", 5.0, 0.0, False]]},
+    ]}
+
+
+def test_riser_joins_a_net_without_a_spine():
+    found = run(RISER, riser_case({"A": 8.0}))
+    assert found["spines"] == []
+    low, high = sorted(found["levels"]["A"])
+    assert [8.0 - 0.13, round(low - 0.145, 3), 8.0 + 0.13, round(high + 0.145, 3)] in found["metal"]
+    assert found["ends"]["A"] == [[3.0, 8.0], [2.0, 8.0]]
+
+
+def test_without_a_riser_the_net_takes_a_spine():
+    assert run(RISER, riser_case({}))["spines"] == ["A"]
+
+
+def test_riser_of_a_net_in_one_channel_fails():
+    with pytest.raises(RuntimeError, match="uses 1 channels"):
+        run(RISER, riser_case({"B": 8.0}))

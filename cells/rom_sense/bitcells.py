@@ -39,6 +39,7 @@ TAP_LOW = 0.5
 TAP_PITCH = 0.5
 TAP_PAD = (0.29, 0.6)    # Metal3 and Metal4 pads, above the 0.144 um2 of Mn.d
 FANOUT = 0.24            # Metal5 line
+FANOUT_START = 0.65      # Metal5 from the tap outwards, above the 0.144 um2 of Mn.d
 
 
 def box(cell, layer, left, bottom, right, top):
@@ -152,6 +153,9 @@ def array(layout, bits, name="rom_array"):
             square(top, via_layer, x, y, VIA)
             box(top, pad_layer, x - pad_width / 2, y - pad_height / 2, x + pad_width / 2, y + pad_height / 2)
         square(top, VIA4, x, y, VIA)
+        outwards = -1 if bit >= width // 2 else 1
+        inner = x - outwards * (VIA / 2 + 0.05)
+        box(top, METAL5, inner, y - FANOUT / 2, inner + outwards * FANOUT_START, y + FANOUT / 2)
         taps[bit] = db.DPoint(x, y)
 
     corner = ring_left + RING_ACTIV / 2
