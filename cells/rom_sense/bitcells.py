@@ -36,7 +36,7 @@ WORD_STRAP = 0.3        # Metal2 from the word line contact out over the ring
 # Each bitline leaves the array on Metal5 from a via stack at a height of its own, so that the
 # lines of one half cross the other bitlines of that half without meeting their stacks.
 TAP_LOW = 0.5
-TAP_PITCH = 0.5
+TAP_PITCH = 1.6          # spreads the Metal5 lines of one half over the array height
 TAP_PAD = (0.29, 0.6)    # Metal3 and Metal4 pads, above the 0.144 um2 of Mn.d
 FANOUT = 0.24            # Metal5 line
 FANOUT_START = 0.65      # Metal5 from the tap outwards, above the 0.144 um2 of Mn.d
