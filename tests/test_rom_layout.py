@@ -238,3 +238,38 @@ def test_a_net_in_one_channel_takes_no_riser():
     rows[2] = [landing for landing in rows[2] if landing[0] != "Q[0]"]
     with pytest.raises(RuntimeError, match="needs no riser"):
         run(RISERS, {"bits": 1, "pitch": 6.0, "rows": rows})
+
+
+# NETLIST AGAINST PATTERN
+CHECK = """
+import json, sys
+from cells.rom_sense.place import bitcells_of
+from layout.netlist import Circuit, Device
+case = json.load(sys.stdin)
+devices = [Device(name, "sg13_lv_nmos", {"d": drain, "g": gate, "s": "VSS", "b": "VSS"}, width, 0.13)
+           for name, drain, gate, width in case["devices"]]
+print(json.dumps(sorted(device.name for device in bitcells_of(Circuit("rom", [], devices), case["bits"]))))
+"""
+
+
+def two_by_two(drain=None, width=0.15):
+    # bits[word][bit]: word 0 holds 0 1, word 1 holds 1 0 (bit 0 first)
+    devices = [["C0_0", "BL0", "WL[0]", 0.15], ["C0_1", "OPEN0_1", "WL[0]", 0.15],
+               ["C1_0", "OPEN1_0", "WL[1]", 0.15], ["C1_1", "BL1", "WL[1]", width]]
+    if drain:
+        devices[1][1] = drain
+    return {"bits": [[0, 1], [1, 0]], "devices": devices}
+
+
+def test_netlist_bitcells_that_match_the_pattern_pass():
+    assert run(CHECK, two_by_two()) == ["C0_0", "C0_1", "C1_0", "C1_1"]
+
+
+def test_a_drain_on_the_bitline_where_the_pattern_holds_a_one_fails():
+    with pytest.raises(RuntimeError, match="disagree on bit 1 of word 0"):
+        run(CHECK, two_by_two(drain="BL1"))
+
+
+def test_a_bitcell_wider_than_the_drawn_one_fails():
+    with pytest.raises(RuntimeError, match="the drawn bitcell is"):
+        run(CHECK, two_by_two(width=0.155))

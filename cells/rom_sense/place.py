@@ -1,10 +1,11 @@
 import argparse
+import re
 from pathlib import Path
 
 import klayout.db as db
 
 from cells.efuse_read.place import port_tracks
-from cells.rom_sense.bitcells import FANOUT, array
+from cells.rom_sense.bitcells import CHANNEL, FANOUT, GATE, array, contacted
 from cells.rom_sense.rom import PATTERN, read_pattern
 from cells.ztc_iref import place as reference
 from layout.devices import outline
@@ -64,6 +65,24 @@ class Slices:
     @property
     def right(self):
         return on_grid(self.left_width + self.bits * self.pitch + self.middle_width)
+
+
+def bitcells_of(circuit, bits):
+    """The netlist's bitcells, checked against the drawn device and the pattern."""
+    found = {device.name: device for device in circuit.devices if re.fullmatch(r"C\d+_\d+", device.name)}
+    expected = {f"C{word}_{bit}" for word in range(len(bits)) for bit in range(len(bits[0]))}
+    if set(found) != expected:
+        raise ValueError(f"the netlist has {len(found)} bitcells, the pattern {len(expected)}")
+    for name, device in found.items():
+        word, bit = map(int, name[1:].split("_"))
+        if device.model != "sg13_lv_nmos" or (device.w, device.l, device.ng, device.m) != (CHANNEL, GATE, 1, 1):
+            raise ValueError(f"{name} is {device.model} W {device.w} L {device.l} um; the drawn bitcell is "
+                             f"sg13_lv_nmos W {CHANNEL} L {GATE} um")
+        if (device.pins["g"], device.pins["s"], device.pins["b"]) != (f"WL[{word}]", "VSS", "VSS"):
+            raise ValueError(f"{name} is not on WL[{word}] with its source on VSS")
+        if (device.pins["d"] == f"BL{bit}") != contacted(bits, word, bit):
+            raise ValueError(f"{name}: the netlist and the pattern disagree on bit {bit} of word {word}")
+    return list(found.values())
 
 
 def device_units(circuit, names, parts=None):
@@ -217,13 +236,14 @@ def fan_out(top, tracks, risers, taps):
 # The reference's track of each shared net is carried left on Metal3 to the sense rows' spine
 # of that net, and a Metal4 line rises there to the lowest track of the net in the sense rows.
 # The reference keeps Metal4 out of its spine column, so the lines pass it freely.
-def join_reference(top, placed_tracks, nets, tracks, spines):
+def join_reference(top, placed_tracks, nets, tracks, spines, keep_out):
     end = VIA / 2 + VIA_END
-    keep_out = min(box.left for box in placed_tracks.values())
     for port, net in nets.items():
         if net not in spines:
             raise ValueError(f"{net} has no spine in the sense rows to meet the reference")
         x = spines[net][0]
+        if x + RISER_CLEAR > keep_out:
+            raise ValueError(f"the join of {net} at x {x} um comes near the reference's Metal4")
         box = placed_tracks[port]
         y = box.center().y
         levels = [members[net].y for members in tracks if net in members]
@@ -231,7 +251,6 @@ def join_reference(top, placed_tracks, nets, tracks, spines):
         via(top, VIA3, x, y)
         rect(top, METAL4, x - STRAP / 2, y - end, x + STRAP / 2, min(levels) + end)
         via(top, VIA3, x, min(levels))
-    return keep_out
 
 
 def main():
@@ -259,8 +278,8 @@ def main():
     tracks_of_reference = port_tracks(reference_cell)
 
     # SENSE ROWS
-    cell_devices = [device for device in circuit.devices if not device.name.startswith("C")]
-    sense = Circuit(circuit.name, circuit.ports, cell_devices)
+    array_cells = bitcells_of(circuit, bits)
+    sense = Circuit(circuit.name, circuit.ports, [device for device in circuit.devices if device not in array_cells])
     load_cells(layout, sense, arguments.devices, PARTS, cells)
     pitch = slice_width(sense, cells, width)
     left_width = max(lay_out(device_units(sense, names) + ([dummy_unit(sense, "RC", width - 1, "left")]
@@ -306,7 +325,8 @@ def main():
     origin = db.DVector(on_grid(sense_box.left), on_grid(sense_box.bottom - REFERENCE_GAP - reference_cell.dbbox().top))
     top.insert(db.DCellInstArray(reference_cell.cell_index(), db.DTrans(origin)))
     placed = {port: box.moved(origin) for port, box in tracks_of_reference.items()}
-    join_reference(top, placed, {port: connected[port] for port in JOINED}, tracks, spines)
+    metal = db.Region(reference_cell.begin_shapes_rec(layout.layer(*METAL4))).bbox().to_dtype(layout.dbu)
+    join_reference(top, placed, {port: connected[port] for port in JOINED}, tracks, spines, metal.left + origin.x)
     reference_texts = top.shapes(layout.layer(*METAL3_TEXT))
     for port in reference_circuit.ports:
         if port in JOINED:
