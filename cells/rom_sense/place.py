@@ -1,6 +1,4 @@
-import argparse
 import re
-from pathlib import Path
 
 import klayout.db as db
 
@@ -12,7 +10,7 @@ from layout.devices import outline
 from layout.floorplan import Unit, drawn, units_of
 from layout.layers import METAL2_TEXT, METAL3, METAL3_TEXT, METAL4, METAL5, VIA3, VIA4
 from layout.netlist import Circuit, read_netlist
-from layout.place import GAP, build_row, load_cells
+from layout.place import GAP, build_row, load_cells, placer_arguments, write_cell
 from layout.route import STRAP, TRACK_END, VIA, VIA_END, Landing, Row, on_grid, rect, route, via
 
 CELL = "rom_sense"
@@ -254,11 +252,7 @@ def join_reference(top, placed_tracks, nets, tracks, spines, keep_out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=f"Places and routes {CELL} from its netlist and its pattern")
-    parser.add_argument("netlist")
-    parser.add_argument("devices", help="folder of the device GDS files that devices.tcl writes")
-    parser.add_argument("output")
-    arguments = parser.parse_args()
+    arguments = placer_arguments(CELL)
 
     circuit = read_netlist(arguments.netlist, CELL)
     instances = [instance for instance in circuit.instances if instance.cell.lower() == REFERENCE]
@@ -338,10 +332,8 @@ def main():
 
     corner = top.dbbox().p1
     top.transform(db.DTrans(-corner.x, -corner.y))
-    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(arguments.output)
-    box = top.dbbox()
-    print(f"{circuit.name}: {box.width():.2f} x {box.height():.2f} um = {box.area():.0f} um2, slice pitch {slice_pitch} um")
+    print(f"{circuit.name}: slice pitch {slice_pitch} um")
+    write_cell(layout, top, arguments.output)
 
 
 if __name__ == "__main__":
