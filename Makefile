@@ -8,7 +8,7 @@ CELLS := ztc_iref efuse_read gmc_filter rom_sense
 LAYOUT_CELLS := ztc_iref efuse_read gmc_filter rom_sense
 # Extraction and views cover the reference alone; signoff runs on every cell in SIGNED.
 CELL := ztc_iref
-SIGNED := ztc_iref efuse_read gmc_filter
+SIGNED := ztc_iref efuse_read gmc_filter rom_sense
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
