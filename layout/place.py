@@ -93,6 +93,20 @@ def place(layout, top, circuit, floorplan, cells, ports=None):
 
 
 # COMMAND LINE
+def to_origin(cell):
+    """Move the cell so that its lower left corner lies at the origin."""
+    corner = cell.dbbox().p1
+    cell.transform(db.DTrans(-corner.x, -corner.y))
+
+
+def run(main):
+    """Run a placer's main, turning a ValueError into a message and exit status 1."""
+    try:
+        main()
+    except ValueError as error:
+        raise SystemExit(f"place.py: {error}")
+
+
 def write_cell(layout, top, output):
     """Write the layout and print the top cell's size."""
     Path(output).parent.mkdir(parents=True, exist_ok=True)
@@ -115,11 +129,11 @@ def placer(cell, build, argv=None):
     """A cell's placer: reads the netlist, builds the cell from the device folder and writes it."""
     from layout.netlist import read_netlist
 
-    arguments = placer_arguments(cell, argv)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    try:
+    def main():
+        arguments = placer_arguments(cell, argv)
+        layout = db.Layout()
+        layout.dbu = 0.001
         top = build(layout, read_netlist(arguments.netlist, cell), arguments.devices)
         write_cell(layout, top, arguments.output)
-    except ValueError as error:
-        raise SystemExit(f"place.py: {error}")
+
+    run(main)

@@ -6,7 +6,7 @@ from cells.ztc_iref import place as reference
 from layout.floorplan import Floorplan
 from layout.layers import METAL2, METAL3, METAL3_TEXT, VIA2
 from layout.netlist import Circuit, read_netlist
-from layout.place import load_cells, place, placer_arguments, write_cell
+from layout.place import load_cells, place, placer_arguments, run, to_origin, write_cell
 from layout.route import MARGIN, SPACE, SUPPLY_TRACK, TRACK, TRACK_END, VIA, VIA_END, on_grid, rect, via
 
 CELL = "efuse_read"
@@ -192,14 +192,10 @@ def main():
         rect(top, METAL3, middle - TRACK_END, box.bottom, middle + TRACK_END, box.top)
         texts.insert(db.DText(net, db.DTrans(db.DVector(middle, on_grid(box.center().y)))))
 
-    corner = top.dbbox().p1
-    top.transform(db.DTrans(-corner.x, -corner.y))
+    to_origin(top)
 
     write_cell(layout, top, arguments.output)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ValueError as error:
-        raise SystemExit(f"place.py: {error}")
+    run(main)

@@ -4,7 +4,7 @@ from layout.devices import outline
 from layout.floorplan import Floorplan, plan_rows
 from layout.layers import METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4
 from layout.netlist import Circuit
-from layout.place import GAP, build_row, load_cells, placer
+from layout.place import GAP, build_row, load_cells, placer, to_origin
 from layout.route import PAD, STRAP, VIA, VIA_END, Landing, Row, on_grid, rect, route, via
 
 CELL = "gmc_filter"
@@ -348,8 +348,7 @@ def build(layout, circuit, folder):
     route(top, [row for _, row in stacked], supplies, circuit.ports, compact=True)
     for row_cell, row in stacked:
         top.insert(db.DCellInstArray(row_cell.cell_index(), db.DTrans(0, row.offset)))
-    corner = top.dbbox().p1
-    top.transform(db.DTrans(-corner.x, -corner.y))
+    to_origin(top)
     return top
 
 

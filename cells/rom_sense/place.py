@@ -10,7 +10,7 @@ from layout.devices import outline
 from layout.floorplan import Unit, drawn, units_of
 from layout.layers import METAL2_TEXT, METAL3, METAL3_TEXT, METAL4, METAL5, VIA3, VIA4
 from layout.netlist import Circuit, read_netlist
-from layout.place import GAP, build_row, load_cells, placer_arguments, write_cell
+from layout.place import GAP, build_row, load_cells, placer_arguments, run, to_origin, write_cell
 from layout.route import STRAP, TRACK_END, VIA, VIA_END, Landing, Row, on_grid, rect, route, via
 
 CELL = "rom_sense"
@@ -330,14 +330,10 @@ def main():
         rect(top, METAL3, middle - TRACK_END, box.bottom, middle + TRACK_END, box.top)
         reference_texts.insert(db.DText(connected[port], db.DTrans(db.DVector(middle, on_grid(box.center().y)))))
 
-    corner = top.dbbox().p1
-    top.transform(db.DTrans(-corner.x, -corner.y))
+    to_origin(top)
     print(f"{circuit.name}: slice pitch {slice_pitch} um")
     write_cell(layout, top, arguments.output)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ValueError as error:
-        raise SystemExit(f"place.py: {error}")
+    run(main)

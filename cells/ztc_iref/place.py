@@ -1,7 +1,6 @@
-import klayout.db as db
 
 from layout.floorplan import Floorplan
-from layout.place import load_cells, place, placer
+from layout.place import load_cells, place, placer, to_origin
 
 CELL = "ztc_iref"
 
@@ -35,8 +34,7 @@ def build(layout, circuit, folder, cells=None):
     cells = load_cells(layout, circuit, folder, cells=cells)
     top = layout.create_cell(circuit.name)
     place(layout, top, circuit, FLOORPLAN, cells)
-    corner = top.dbbox().p1
-    top.transform(db.DTrans(-corner.x, -corner.y))
+    to_origin(top)
     return top
 
 
