@@ -1,4 +1,3 @@
-
 from layout.floorplan import Floorplan
 from layout.place import load_cells, place, placer, to_origin
 
