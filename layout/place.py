@@ -92,6 +92,14 @@ def place(layout, top, circuit, floorplan, cells, ports=None):
     return routed
 
 
+def only_instance(circuit, cell):
+    """The one instance of cell in circuit, which must hold no other instance."""
+    instances = [instance for instance in circuit.instances if instance.cell.lower() == cell]
+    if len(instances) != 1 or len(circuit.instances) != 1:
+        raise ValueError(f"{circuit.name} must hold exactly one instance of {cell} and no other")
+    return instances[0]
+
+
 # COMMAND LINE
 def to_origin(cell):
     """Move the cell so that its lower left corner lies at the origin."""

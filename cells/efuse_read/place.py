@@ -6,7 +6,7 @@ from cells.ztc_iref import place as reference
 from layout.floorplan import Floorplan
 from layout.layers import METAL2, METAL3, METAL3_TEXT, VIA2
 from layout.netlist import Circuit, read_netlist
-from layout.place import load_cells, place, placer_arguments, run, to_origin, write_cell
+from layout.place import load_cells, only_instance, place, placer_arguments, run, to_origin, write_cell
 from layout.route import MARGIN, SPACE, SUPPLY_TRACK, TRACK, TRACK_END, VIA, VIA_END, on_grid, rect, via
 
 CELL = "efuse_read"
@@ -145,10 +145,7 @@ def main():
     arguments = placer_arguments(CELL)
 
     circuit = read_netlist(arguments.netlist, CELL)
-    instances = [instance for instance in circuit.instances if instance.cell.lower() == REFERENCE]
-    if len(instances) != 1 or len(circuit.instances) != 1:
-        raise ValueError(f"{CELL} must hold exactly one instance of {REFERENCE} and no other")
-    instance = instances[0]
+    instance = only_instance(circuit, REFERENCE)
 
     layout = db.Layout()
     layout.dbu = 0.001

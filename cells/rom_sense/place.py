@@ -10,7 +10,7 @@ from layout.devices import outline
 from layout.floorplan import Unit, drawn, units_of
 from layout.layers import METAL2_TEXT, METAL3, METAL3_TEXT, METAL4, METAL5, VIA3, VIA4
 from layout.netlist import Circuit, read_netlist
-from layout.place import GAP, build_row, load_cells, placer_arguments, run, to_origin, write_cell
+from layout.place import GAP, build_row, load_cells, only_instance, placer_arguments, run, to_origin, write_cell
 from layout.route import STRAP, TRACK_END, VIA, VIA_END, Landing, Row, on_grid, rect, route, via
 
 CELL = "rom_sense"
@@ -255,9 +255,7 @@ def main():
     arguments = placer_arguments(CELL)
 
     circuit = read_netlist(arguments.netlist, CELL)
-    instances = [instance for instance in circuit.instances if instance.cell.lower() == REFERENCE]
-    if len(instances) != 1 or len(circuit.instances) != 1:
-        raise ValueError(f"{CELL} must hold exactly one instance of {REFERENCE} and no other")
+    instance = only_instance(circuit, REFERENCE)
     bits = read_pattern(PATTERN)
     width = len(bits[0])
 
@@ -268,7 +266,7 @@ def main():
     reference_circuit = read_netlist(arguments.netlist, REFERENCE)
     cells = {}
     reference_cell = reference.build(layout, reference_circuit, arguments.devices, cells)
-    connected = dict(zip(reference_circuit.ports, instances[0].nets))
+    connected = dict(zip(reference_circuit.ports, instance.nets))
     tracks_of_reference = port_tracks(reference_cell)
 
     # SENSE ROWS
