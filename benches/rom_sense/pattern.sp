@@ -10,26 +10,27 @@ xdut vdd 0 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 .csparam supply={vdd}
 
 * READS
-* Word w is read from 8w ns. The bitlines precharge from 0.2 to 1.7 ns, the word line and SAE
-* rise at 2 ns, and Q is captured when SAE falls at 7 ns.
-vpre pre 0 pulse({vdd} 0 0.2n 0.1n 0.1n 1.4n 8n 16)
-vsae sae 0 pulse(0 {vdd} 2n 0.1n 0.1n 4.9n 8n 16)
-vwl0 wl0 ws0 pulse(0 {vdd} 2n 0.1n 0.1n 5.1n 200n)
-vwl1 wl1 ws1 pulse(0 {vdd} 10n 0.1n 0.1n 5.1n 200n)
-vwl2 wl2 ws2 pulse(0 {vdd} 18n 0.1n 0.1n 5.1n 200n)
-vwl3 wl3 ws3 pulse(0 {vdd} 26n 0.1n 0.1n 5.1n 200n)
-vwl4 wl4 ws4 pulse(0 {vdd} 34n 0.1n 0.1n 5.1n 200n)
-vwl5 wl5 ws5 pulse(0 {vdd} 42n 0.1n 0.1n 5.1n 200n)
-vwl6 wl6 ws6 pulse(0 {vdd} 50n 0.1n 0.1n 5.1n 200n)
-vwl7 wl7 ws7 pulse(0 {vdd} 58n 0.1n 0.1n 5.1n 200n)
-vwl8 wl8 ws8 pulse(0 {vdd} 66n 0.1n 0.1n 5.1n 200n)
-vwl9 wl9 ws9 pulse(0 {vdd} 74n 0.1n 0.1n 5.1n 200n)
-vwl10 wl10 ws10 pulse(0 {vdd} 82n 0.1n 0.1n 5.1n 200n)
-vwl11 wl11 ws11 pulse(0 {vdd} 90n 0.1n 0.1n 5.1n 200n)
-vwl12 wl12 ws12 pulse(0 {vdd} 98n 0.1n 0.1n 5.1n 200n)
-vwl13 wl13 ws13 pulse(0 {vdd} 106n 0.1n 0.1n 5.1n 200n)
-vwl14 wl14 ws14 pulse(0 {vdd} 114n 0.1n 0.1n 5.1n 200n)
-vwl15 wl15 ws15 pulse(0 {vdd} 122n 0.1n 0.1n 5.1n 200n)
+* Word w is read from 5w ns. The bitlines precharge from 0.2 to 1.1 ns, the word line and SAE
+* rise at 1.2 ns, and Q is captured when SAE falls at 4.9 ns, 3.7 ns after the word line, against
+* the longest access time of 2.8 ns after extraction (slow_hot, -40 C).
+vpre pre 0 pulse({vdd} 0 0.2n 0.1n 0.1n 0.8n 5n 16)
+vsae sae 0 pulse(0 {vdd} 1.2n 0.1n 0.1n 3.6n 5n 16)
+vwl0 wl0 ws0 pulse(0 {vdd} 1.2n 0.1n 0.1n 3.7n 200n)
+vwl1 wl1 ws1 pulse(0 {vdd} 6.2n 0.1n 0.1n 3.7n 200n)
+vwl2 wl2 ws2 pulse(0 {vdd} 11.2n 0.1n 0.1n 3.7n 200n)
+vwl3 wl3 ws3 pulse(0 {vdd} 16.2n 0.1n 0.1n 3.7n 200n)
+vwl4 wl4 ws4 pulse(0 {vdd} 21.2n 0.1n 0.1n 3.7n 200n)
+vwl5 wl5 ws5 pulse(0 {vdd} 26.2n 0.1n 0.1n 3.7n 200n)
+vwl6 wl6 ws6 pulse(0 {vdd} 31.2n 0.1n 0.1n 3.7n 200n)
+vwl7 wl7 ws7 pulse(0 {vdd} 36.2n 0.1n 0.1n 3.7n 200n)
+vwl8 wl8 ws8 pulse(0 {vdd} 41.2n 0.1n 0.1n 3.7n 200n)
+vwl9 wl9 ws9 pulse(0 {vdd} 46.2n 0.1n 0.1n 3.7n 200n)
+vwl10 wl10 ws10 pulse(0 {vdd} 51.2n 0.1n 0.1n 3.7n 200n)
+vwl11 wl11 ws11 pulse(0 {vdd} 56.2n 0.1n 0.1n 3.7n 200n)
+vwl12 wl12 ws12 pulse(0 {vdd} 61.2n 0.1n 0.1n 3.7n 200n)
+vwl13 wl13 ws13 pulse(0 {vdd} 66.2n 0.1n 0.1n 3.7n 200n)
+vwl14 wl14 ws14 pulse(0 {vdd} 71.2n 0.1n 0.1n 3.7n 200n)
+vwl15 wl15 ws15 pulse(0 {vdd} 76.2n 0.1n 0.1n 3.7n 200n)
 
 * WORD SELECT
 * In the sweeps each word line is raised by a second source in series, which follows vword.
@@ -100,7 +101,9 @@ set wr_vecnames
 option method=gear
 
 * READS
-tran 0.1n 128n
+* Steps of up to 0.2 ns moved the access time by at most 0.02 ns from steps of 0.1 ns (fast_cold at
+* 27 C and slow_hot at -40 C, extracted) and halved the run time.
+tran 0.2n 80n
 wrdata pattern_reads.txt v(vdd) v(pre) v(sae) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
