@@ -104,8 +104,11 @@ option method=gear
 * Steps of up to 0.2 ns moved the access time by at most 0.02 ns from steps of 0.1 ns (fast_cold at
 * 27 C and slow_hot at -40 C, extracted) and halved the run time.
 tran 0.2n 80n
+
+* The first two bitlines are saved for the datasheet's waveforms.
 wrdata pattern_reads.txt v(vdd) v(pre) v(sae) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(xdut.bl0) v(xdut.bl1)
 
 * REFERENCE AND CELL CURRENTS
 * The bitlines sit at half the supply. With no word raised, the current out of a bitline is
