@@ -123,6 +123,42 @@ FTC_TEMPS = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
 FTC_CURVE = [f"f0_t_m{-temp}" if temp < 0 else f"f0_t_{temp}" for temp in FTC_TEMPS]
 FTC_FIGURES = ["trim_code", "f0_tc_ppm", "f0_tc_untrimmed_ppm"]
 THD_FIGURES = ["trim_code", "thd_pct"]
+PATTERN_FIGURES = ["errors", "t_access_ns", "sense_margin", "i_cell_least_ua", "i_ref_least_ua", "i_ref_greatest_ua",
+                   "i_leak_greatest_na", "words_read"]
+READ_WAVES = [("v(pre)", "PRE"), ("v(sae)", "SAE"), ("v(wl7)", "WL[7]"), ("v(xdut.bl0)", "BL0"), ("v(q0)", "Q[0]"),
+              ("v(xdut.bl1)", "BL1"), ("v(q1)", "Q[1]")]
+
+
+def read_plot(run, path, folder="typical_temp_27", start_ns=35, stop_ns=40):
+    """Waveforms of word 7's read: bitline 0 holds its only 1 there and bitline 1 a 0."""
+    import importlib.util
+
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    spec = importlib.util.spec_from_file_location("pattern", ROOT / "benches" / "rom_sense" / "pattern.py")
+    pattern = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(pattern)
+    reads = run / "spec" / "pattern" / folder / "pattern_reads.txt"
+    try:
+        columns = pattern.read_table(reads, ["time"] + [name for name, _ in READ_WAVES])
+    except pattern.PatternError as error:
+        raise SystemExit(str(error))
+    times = [time * 1e9 for time in columns["time"]]
+    window = [index for index, time in enumerate(times) if start_ns <= time <= stop_ns]
+    if not window:
+        raise SystemExit(f"{reads}: no data from {start_ns} to {stop_ns} ns")
+    figure, axes = plt.subplots(len(READ_WAVES), 1, figsize=(7, 7), sharex=True)
+    for axis, (name, label) in zip(axes, READ_WAVES):
+        axis.plot([times[index] for index in window], [columns[name][index] for index in window])
+        axis.set_ylabel(label, rotation=0, labelpad=22)
+        axis.set_ylim(-0.1, 1.4)
+        axis.grid(True, alpha=0.3)
+    axes[-1].set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
 
 
 def f0_plot(run, path):
@@ -154,7 +190,7 @@ def f0_plot(run, path):
 
 
 def main(run, cell="ztc_iref"):
-    if cell not in ("ztc_iref", "efuse_read", "gmc_filter"):
+    if cell not in ("ztc_iref", "efuse_read", "gmc_filter", "rom_sense"):
         raise SystemExit(f"no figure tables for cell {cell}")
     values = list(csv.DictReader((run / "spec" / "values.csv").open()))
     if not values:
@@ -166,6 +202,9 @@ def main(run, cell="ztc_iref"):
                    dc_table(run, "line", LINE_FIGURES), dc_table(run, "compliance", COMPLIANCE_FIGURES)]
     elif cell == "efuse_read":
         blocks += [dc_table(run, "read", READ_FIGURES)]
+    elif cell == "rom_sense":
+        blocks += [dc_table(run, "pattern", PATTERN_FIGURES, "post.log")]
+        read_plot(run, ROOT / "doc" / "rom_sense_read.png")
     else:
         blocks += [dc_table(run, "ac", AC_FIGURES), dc_table(run, "ftc", FTC_FIGURES),
                    dc_table(run, "ftc", FTC_CURVE), dc_table(run, "thd", THD_FIGURES)]

@@ -178,3 +178,32 @@ def test_f0_plot_without_a_corner_fails(tmp_path):
     ftc_run(tmp_path, "typical_sample_1")
     with pytest.raises(SystemExit, match="no corner run"):
         figures.f0_plot(tmp_path, tmp_path / "f0.png")
+
+
+# READ WAVEFORMS
+def reads_run(root, rows):
+    folder = root / "spec" / "pattern" / "typical_temp_27"
+    folder.mkdir(parents=True)
+    names = ["time"] + [name for name, _ in figures.READ_WAVES]
+    lines = [" ".join(names)] + [" ".join(f"{value:.6g}" for value in row) for row in rows]
+    (folder / "pattern_reads.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_read_plot_draws_the_window(tmp_path):
+    reads_run(tmp_path, [[time * 1e-9] + [0.6] * len(figures.READ_WAVES) for time in range(30, 45)])
+    figures.read_plot(tmp_path, tmp_path / "read.png")
+    assert (tmp_path / "read.png").stat().st_size > 1000
+
+
+def test_read_plot_outside_the_window_fails(tmp_path):
+    reads_run(tmp_path, [[time * 1e-9] + [0.6] * len(figures.READ_WAVES) for time in range(0, 20)])
+    with pytest.raises(SystemExit, match="no data from 35 to 40 ns"):
+        figures.read_plot(tmp_path, tmp_path / "read.png")
+
+
+def test_read_plot_without_a_bitline_fails(tmp_path):
+    reads_run(tmp_path, [[time * 1e-9] + [0.6] * len(figures.READ_WAVES) for time in range(30, 45)])
+    reads = tmp_path / "spec" / "pattern" / "typical_temp_27" / "pattern_reads.txt"
+    reads.write_text(reads.read_text().replace("v(xdut.bl1)", "v(xdut.bl2)"))
+    with pytest.raises(SystemExit, match="no column v\\(xdut.bl1\\)"):
+        figures.read_plot(tmp_path, tmp_path / "read.png")
