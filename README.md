@@ -4,14 +4,16 @@ Analog blocks on the open ihp-sg13g2 kit whose bias points sit where the kit's M
 temperature dependence: the zero-temperature-coefficient (ZTC) point of the drain current and the
 GZTC point of the transconductance. The first block is `ztc_iref`, a self-biased 5 uA ZTC current
 reference at 1.2 V with a 5-bit resistor trim. The Python package `ztc` (command `ztc`) finds the
-ZTC and GZTC points from the kit's models and sizes devices and matched pairs from them. An eFuse
-read path, GZTC gm-C filters and a ROM bitline sense path follow.
+ZTC and GZTC points from the kit's models and sizes devices and matched pairs from them. Beside the
+reference stand an eFuse read path (`efuse_read`), a GZTC-biased second-order gm-C low-pass of
+1 MHz (`gmc_filter`) and a 16 x 16 NOR ROM with its bitline sense path (`rom_sense`), each signed
+off after extraction.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `make` | runs the sizing tool on the kit (`make kit`), writes the netlists of the reference and the eFuse read path from their xschem schematics and both layouts, and prints the figures of every bench with `signoff sim` |
+| `make` | runs the sizing tool on the kit (`make kit`), writes every cell's netlist (from xschem, or for the ROM from its pattern file) and layout, and prints the figures of every bench with `signoff sim` |
 | `make kit` | `ztc characterise`, `ztc extract` and `ztc report` for both devices, five corners and three sizes; writes `build/report/ztc_sg13g2.md` |
 | `make bench` | the wall time of the full characterise table through the process pool against a serial loop |
 | `make views` | the schematic, layout and curves of the reference's datasheet, from the build |
@@ -37,7 +39,9 @@ sign-off.
 | `ztc/` | the sizing tool |
 | `cells/ztc_iref/` | xschem schematic and symbol, Magic device script, KLayout placer |
 | `cells/efuse_read/` | xschem schematic and symbol of the eFuse read path, which places `ztc_iref/ztc_iref.sym`, Magic device script and KLayout placer |
-| `benches/ztc_iref/`, `benches/efuse_read/` | ngspice benches that print the figures of the specification |
+| `cells/gmc_filter/` | xschem schematic and symbol of the gm-C filter, Magic device script and KLayout placer |
+| `cells/rom_sense/` | the ROM's pattern file, the script that writes its netlist from it, the bitcell drawing and the placer |
+| `benches/` | ngspice benches of every cell that print the figures of the specification, with the gm-C trim search as an ngspice script and the ROM's comparison as a post script |
 | `layout/` | shared layout helpers, the rule meter and its own KLayout deck (`layout/rules/`) |
 | `signoff/` | configuration, the locked limits, the pending list |
 | `tests/` | pytest tests, `cases/` (own inputs), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
