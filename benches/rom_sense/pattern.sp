@@ -100,6 +100,11 @@ set wr_vecnames
 * with gear), so the deck integrates with gear.
 option method=gear
 
+* OPERATING POINTS
+* Gmin stepping took three quarters of the time of the current sweeps at fast_cold, 27 C, and
+* direct Newton steps, with source stepping behind them, reach the same currents within 4 pA.
+option gminsteps=0
+
 * READS
 * Steps of up to 0.2 ns moved the access time by at most 0.02 ns from steps of 0.1 ns (fast_cold at
 * 27 C and slow_hot at -40 C, extracted) and halved the run time.
