@@ -48,3 +48,78 @@ result on Q while SAE is high and holds it after SAE falls.
   sg13_lv_pmos --sigma-ratio 0.02 --current 5u --level if=20 --length 1` (W 4.79 um, L 1 um,
   an expected 1.6 % sigma of the current ratio) within 5 %, and simulates one drawn cell at the
   two worst conditions against the reference's span with a margin of 2.
+
+## Pattern bench
+
+`benches/rom_sense/pattern.sp` runs one transient that reads the 16 words in turn, 5 ns each:
+precharge from 0.2 to 1.1 ns, word line and SAE from 1.2 ns, capture when SAE falls at 4.9 ns. It
+then switches every bitline to a forcing source at VDD/2 and sweeps a word-select source, which
+gives each bitline's reference current (no word raised) and each cell's current, and sweeps once
+more with the bitlines at VDD for the leakage. `benches/rom_sense/pattern.py` compares the
+captured words with the pattern file, which it reads with its own parser, and prints:
+
+| figure | meaning |
+|---|---|
+| errors | bits read wrong over the 16 words; a missing word or an unreadable file is a failure, not a figure |
+| t_access_ns | longest time from a word line's rise to the last crossing of a Q that reads right |
+| sense_margin | least of the least 0-cell current over the greatest reference current and the least reference current over the greatest leakage of a bitline whose selected bit is 1 |
+
+The cell current of that bench at slow_hot and 125 C (39.09 uA) and the leakage at fast_cold and
+125 C (33.26 nA) agree with a second simulation of one kit device (39.09 uA, and 15 x 2.21 nA),
+which `tests/test_rom_sense_sizes.py` also runs.
+
+## Specification after extraction
+
+The tables below come from one run of `signoff run signoff/rom_sense.toml` (signoff 1.6c) at
+commit d4dc02e on 2026-12-25, on two cores, on the netlist that Magic extracted from the layout with
+parasitic capacitance. Its verdict was SIGNOFF PASS in 10 min 4 s, and its faults check caught the
+planted fault missing_contact (the drain contact of the cell of word 3 on bitline 0 removed from the
+layout and the netlist, not from the pattern) with 1 wrong bit at every corner and temperature.
+The tables were written from that run by `doc/figures.py`, which also drew the waveforms below.
+
+Every row is met: the binding pattern row reads all 256 bits right at the six corners and at
+-40, 27 and 125 C, and the 30 mismatch samples at the typical corner read them right too.
+
+| row | limit | worst | unit | margin | where | status |
+|---|---|---|---|---|---|---|
+| pattern | max 0 | 0 | bits | 0 | typical temp=-40 | met |
+| pattern_mismatch | max 0 | 0 | bits | 0 | typical sample 1 | met (stretch) |
+| access_time | max 10 | 2.645 | ns | 7.355 | slow_hot temp=125 | met (stretch) |
+| sense_margin | min 2 | 7.425 | 1 | 5.425 | slow_low_res temp=125 | met (stretch) |
+| area | max 20000 | 1.972e+04 | um2 | 283.9 | the bounding box of rom_sense | met (stretch) |
+
+| where | errors | t_access_ns | sense_margin | i_cell_least_ua | i_ref_least_ua | i_ref_greatest_ua | i_leak_greatest_na | words_read |
+|---|---|---|---|---|---|---|---|---|
+| fast_cold_temp_-40 | 0 | 1.018 | 19.98 | 115.2 | 5.765 | 5.765 | 0.0533 | 16 |
+| fast_cold_temp_125 | 0 | 1.143 | 16.41 | 93.95 | 5.719 | 5.725 | 33.26 | 16 |
+| fast_cold_temp_27 | 0 | 1.085 | 18.44 | 105.9 | 5.743 | 5.743 | 0.7108 | 16 |
+| fast_high_res_temp_-40 | 0 | 1.201 | 21.91 | 94.19 | 4.299 | 4.299 | 0.03883 | 16 |
+| fast_high_res_temp_125 | 0 | 1.271 | 19.18 | 78.32 | 4.077 | 4.083 | 31.75 | 16 |
+| fast_high_res_temp_27 | 0 | 1.256 | 20.67 | 87.47 | 4.231 | 4.231 | 0.6579 | 16 |
+| fast_hot_low_temp_-40 | 0 | 1.459 | 13.63 | 73.33 | 5.381 | 5.381 | 0.03234 | 16 |
+| fast_hot_low_temp_125 | 0 | 1.576 | 11.52 | 62.93 | 5.455 | 5.461 | 30.2 | 16 |
+| fast_hot_low_temp_27 | 0 | 1.566 | 12.78 | 69.18 | 5.413 | 5.413 | 0.6174 | 16 |
+| slow_hot_temp_-40 | 0 | 2.577 | 8.727 | 42.4 | 4.859 | 4.859 | 0.00578 | 16 |
+| slow_hot_temp_125 | 0 | 2.645 | 7.799 | 39.09 | 5.012 | 5.012 | 0.3496 | 16 |
+| slow_hot_temp_27 | 0 | 2.273 | 8.335 | 41.06 | 4.926 | 4.926 | 0.007841 | 16 |
+| slow_low_res_temp_-40 | 0 | 1.8 | 8.998 | 58.97 | 6.553 | 6.553 | 0.007165 | 16 |
+| slow_low_res_temp_125 | 0 | 2.164 | 7.425 | 51.59 | 6.948 | 6.949 | 0.3698 | 16 |
+| slow_low_res_temp_27 | 0 | 1.823 | 8.333 | 55.76 | 6.692 | 6.692 | 0.009825 | 16 |
+| typical_temp_-40 | 0 | 1.469 | 14.42 | 76.34 | 5.296 | 5.296 | 0.01256 | 16 |
+| typical_temp_125 | 0 | 1.668 | 12.24 | 65.49 | 5.348 | 5.349 | 4.637 | 16 |
+| typical_temp_27 | 0 | 1.476 | 13.5 | 71.8 | 5.318 | 5.318 | 0.06527 | 16 |
+
+- The access time after extraction is 1.0 to 2.6 ns, against 0.2 to 0.4 ns on the schematic. The
+  capture comes 3.7 ns after the word line, so the slowest read still has 1 ns in hand.
+- The sense margin is least at slow_low_res and 125 C (7.4), where the reference is highest
+  (6.95 uA) and the cells are slow.
+- In one of the 30 mismatch samples (sample 9) the current sweep's first operating point needed
+  ngspice's transient method after source stepping failed, which signoff notes; its figures lie
+  among those of the other samples.
+
+### One read
+
+![word 7: bitline 0 reads its only 1 and bitline 1 a 0](rom_sense_read.png)
+
+Word 7 at the typical corner and 27 C. Bitline 0 holds fifteen 0s and reads its only 1, so it
+stays high on its reference current; bitline 1 reads a 0 and falls within 0.8 ns of the word line.
