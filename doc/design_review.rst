@@ -4,7 +4,7 @@ Design review
 The table follows the findings of the design review of the architecture (R1 to R9), the cases of
 the second review of the plan (S1 to S3), the probes of the signed-off reference's extracted
 netlist (L1 to L6) and the use of the tool as a new user would (T1 to T6) and the kit check of the PMOS ZTC point and of
-Eq. 2.89 (P1 to P3), the rule meter (D1), what the eFuse read path showed at the corners and in mismatch (E1 to E5), and what the gm-C filter showed at the corners, in mismatch and at the supply ends (G2, F1 to F6). "Covered by" names the test or the run that checks the
+Eq. 2.89 (P1 to P3), the rule meter (D1), what the eFuse read path showed at the corners and in mismatch (E1 to E5), what the gm-C filter showed at the corners, in mismatch and at the supply ends (G2, F1 to F6), and what the ROM's pattern bench showed (G3, M1 to M4). "Covered by" names the test or the run that checks the
 finding. A finding whose test belongs to a later issue says so, and is not covered yet.
 
 .. list-table::
@@ -387,3 +387,43 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - Rows supply_current and f0_mismatch (stretch). The filter has no power-up bench; its start-up
        was run once at the schematic level outside the project (live at every corner and
        temperature), and no row covers it.
+   * - G3
+     - low
+     - Two statements on the ROM bitline were wrong: a minimum 0-cell is weakest at 125 C, not at
+       -40 C (45.3 against 48.8 uA at ss and 1.08 V), and the bitline with a single 0 discharges
+       fastest, not slowest.
+     - The plan names 125 C for the weakest 0 and the bitline of fifteen 0s as the slowest
+       discharge and the worst leakage; the pattern puts fifteen 0s and one 1 on bitline 0.
+     - Row pattern at the six corners and -40, 27 and 125 C after extraction (0 wrong bits in the
+       run named in the rom_sense design notes), rows sense_margin and access_time, and
+       ``tests/test_rom_sense_sizes.py`` (one drawn cell at ss, 1.08 V and 125 C, fifteen at ff,
+       1.32 V and 125 C, against the reference's span with a margin of 2).
+   * - M1
+     - medium
+     - With the bitlines forced for the current measurements, trapezoidal integration rang and
+       read about 400 nA of leakage where an operating point gives 63 pA.
+     - The pattern bench integrates with gear and measures the currents in two DC sweeps of a
+       word-select source rather than in the transient.
+     - ``tests/test_rom_sense_bench.py``; the cell current and leakage of the bench agree with a
+       second simulation of one kit device at slow_hot and fast_cold, 125 C (rom_sense design
+       notes, section Pattern bench).
+   * - M2
+     - medium
+     - Reference copies switched by SAE kicked the shared mirror gate PD at every read: 1 ns after
+       SAE rose a bitline still carried 7.2 uA against 5.5 uA at rest.
+     - The copies stay on and hold the bitlines high between reads; only the capture latch is
+       clocked by SAE.
+     - Rows pattern and sense_margin (reference least and greatest per run).
+   * - M3
+     - medium
+     - After extraction the access time rose from 0.2 to 0.4 ns on the schematic to 1.0 to 2.6 ns,
+       and neighbouring Metal5 fan-out lines 0.5 um apart coupled 11 to 12 fF into each bitline.
+     - Fan-out lines 1.6 um apart (about 5 fF); the capture comes 3.7 ns after the word line.
+     - Rows access_time and pattern at every corner and temperature; pattern_mismatch over 30
+       samples (access time up to 1.8 ns at the typical corner).
+   * - M4
+     - low
+     - The area of the cell is 19716 um2 against the specification's 20000 um2, with the
+       reference taking 12000 um2 of it.
+     - Not mended.
+     - Row area (stretch).
