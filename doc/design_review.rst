@@ -305,8 +305,10 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - The comparator's outputs fall together before regenerating, and an SR latch of NAND gates
        fed straight from them decided at random for inputs 20 mV apart.
      - Two equal low-threshold inverters between the comparator and an SR latch of NOR gates;
-       a tran step of 0.05 ns in every read bench, because a coarser step let the latch resolve
-       the wrong way.
+       steps below 0.05 ns over the rising strobe in every Rtrip trial of the read bench and below
+       0.1 ns around both strobes of the power-up bench, because coarser steps let the latch
+       resolve the wrong way near the trip resistance. The three reads of the read bench, far
+       from it, take steps of up to 0.25 ns.
      - Own rows intact_reads and blown_reads at every corner and temperature; the planted fault
        ``tests/faults/efuse_swapped_inputs.patch`` must fail intact_reads.
    * - E3

@@ -12,18 +12,19 @@ CORNER = TYPICAL | {"libs": TYPICAL["libs"] + ["cornerRES.lib res_typ"]}
 
 READ_FIGURES = ["intact_ok", "blown_ok", "t_read_ns", "rtrip_ohm", "margin", "rtrip_repeat_ok"]
 
-# Eight halvings of 200 ohm to 5 kohm on a log scale leave the geometric middle of the last
-# bracket within 0.63 % of the trip resistance.
-BISECTION_REL = 7e-3
+# Seven halvings of 200 ohm to 5 kohm on a log scale leave the geometric middle of the last
+# bracket within 1.26 % of the trip resistance.
+BISECTION_REL = 1.3e-2
 
-# The stand-in switches at the first time point past its delay, and the bench steps 0.05 ns.
-DELAY_ABS_NS = 0.1
+# The stand-in switches at the first time point past its delay, and the reads take steps of up
+# to 0.25 ns.
+DELAY_ABS_NS = 0.25
 
 
-def standin(r_trip=1000, delay_rise=12, delay_fall=19, clear_enable=1, start_us=0):
+def standin(r_trip=1000, delay_rise=12, delay_fall=19, delay_strobe=10, clear_enable=1, start_us=0):
     """Stand-in parameters: a 50 uA read current, delays in ns from the read enable."""
     return {"i_read": 50e-6, "r_trip": r_trip, "delay_rise": delay_rise, "delay_fall": delay_fall,
-            "clear_enable": clear_enable, "start_us": start_us}
+            "delay_strobe": delay_strobe, "clear_enable": clear_enable, "start_us": start_us}
 
 
 def read(folder, names, text=None, **params):
@@ -99,8 +100,15 @@ def test_latch_that_never_clears(tmp_path):
     assert figures["margin"] == pytest.approx(5, rel=BISECTION_REL)
 
 
+def test_strobe_that_never_rises_fails(tmp_path):
+    # The strobe would rise 51 ns after the read enable, which is 50 ns wide, so the trials would
+    # have no place for their fine steps.
+    with pytest.raises(BenchError, match="strobe"):
+        read(tmp_path, READ_FIGURES, delay_strobe=51)
+
+
 def test_garbled_deck_fails(tmp_path):
-    text = (BENCHES / "read.sp").read_text().replace("tran 0.05n 300n", "tran 0.05n ns300")
+    text = (BENCHES / "read.sp").read_text().replace("tran 0.25n 300n", "tran 0.25n ns300")
     with pytest.raises(BenchError, match="Error"):
         read(tmp_path, READ_FIGURES, text)
 

@@ -17,10 +17,13 @@ vrd rden 0 pwl(0 0 20u 0 20.0001u {vdd} 20.05u {vdd} 20.0501u 0
 + 20.1u 0 20.1001u {vdd} 20.15u {vdd} 20.1501u 0)
 
 * TIME STEP
-* The comparator needs steps below 0.1 ns. Each edge of this pulse train is a breakpoint, so the
-* steps stay short from 19.99 to 20.19 us while the start-up runs with long ones.
-vtick tick 0 pulse(0 1 19.99u 0.1n 0.1n 0.1n 0.4n 500)
-rtick tick 0 1k
+* The comparator needs steps below 0.1 ns. Each edge of these pulse trains is a breakpoint, so the
+* steps stay short from 5 to 30 ns after each rising read enable, where the strobe rises at every
+* corner, while the start-up runs with long ones.
+vtick1 tick1 0 pulse(0 1 20.005u 0.1n 0.1n 0.1n 0.4n 63)
+rtick1 tick1 0 1k
+vtick2 tick2 0 pulse(0 1 20.105u 0.1n 0.1n 0.1n 0.4n 63)
+rtick2 tick2 0 1k
 
 .control
 set num_threads=1

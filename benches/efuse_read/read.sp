@@ -29,12 +29,23 @@ bbench bench fuse i = v(bench, fuse) * (1 - v(sel)) * 1000
 vrd rden 0 pwl(0 0 5n 0 5.1n {vdd} 55n {vdd} 55.1n 0 105n 0 105.1n {vdd} 155n {vdd} 155.1n 0
 + 205n 0 205.1n {vdd} 255n {vdd} 255.1n 0)
 
+* TIME STEP
+* Each edge of these pulse trains is a breakpoint, after which ngspice starts again with a tenth
+* of the gap to the next one. vedge holds the steps below 0.05 ns over the rising strobe, and
+* vintegrate below 0.1 ns while the comparator integrates. Both start after every transient until
+* the trials move them to the strobe.
+vedge edge 0 pulse(0 1 1u 0.05n 0.05n 0.05n 0.2n 10)
+redge edge 0 1k
+vintegrate integrate 0 pulse(0 1 1u 0.1n 0.1n 0.1n 0.4n 4)
+rintegrate integrate 0 1k
+
 .control
 set num_threads=1
 
 * THREE READS
-* The comparator needs steps of 0.05 ns, or it can resolve the wrong way.
-tran 0.05n 300n
+* The reads lie far from the trip resistance, so steps of up to 0.25 ns do here. Steps of 0.5 ns
+* made the read time up to 0.17 ns late.
+tran 0.25n 300n
 let vq = v(q)
 let half = $&supply / 2
 meas tran held1 find vq at=104n
@@ -61,34 +72,51 @@ else
   echo "no read time, because a read went wrong"
 end
 
+* HIGH END OF THE SEARCH
+* Up to 64 ns the first read is a trial of 5 kohm: it starts from the operating point, with the
+* read enable of a trial. Vectors are lost with each new transient, so the results are kept in
+* shell variables.
+meas tran trial_q find vq at=64n
+let blown = trial_q gt half
+set high_blown = "$&blown"
+
+* STROBE WINDOW
+* Near the trip resistance the comparator needs steps of about 0.01 ns while the strobe rises, or
+* it can resolve the wrong way. Steps of 0.05 ns moved Rtrip by 1.4 % at fast_cold, -40 C. Every
+* trial starts like the first read, so its strobe rises within 0.1 ns of the same time, and the
+* fine steps run from 1 ns before that edge to 2.6 ns after it. Steps of 2 ns outside them moved
+* Rtrip by 1 % at typical.
+meas tran strobe when v(xdut.clk)=half rise=1
+let edge_start = strobe - 1n
+let integrate_start = strobe + 1n
+alter @vedge[pulse] = [ 0 1 $&edge_start 0.05n 0.05n 0.05n 0.2n 10 ]
+alter @vintegrate[pulse] = [ 0 1 $&integrate_start 0.1n 0.1n 0.1n 0.4n 4 ]
+
 * TRIP RESISTANCE
 * Every trial is one 50 ns read of the bench resistance, judged 9 ns after the read enable falls.
-* Vectors are lost with each new transient, so the results are kept in shell variables.
+* The operating point leaves the comparator tail and the read mirror's sources floating. Where
+* gmin stepping finds it, they sit at the same voltages in every transient. Source stepping starts
+* from the transient before and moved Rtrip by up to 2.5 %, so the bench keeps ngspice's defaults.
 alter @vsel[pwl] = [ 0 0 1u 0 ]
 alter @vrd[pwl] = [ 0 0 5n 0 5.1n $&supply 55n $&supply 55.1n 0 ]
 
-* ENDS OF THE SEARCH
+* LOW END OF THE SEARCH
 alter rbench = 200
-tran 0.05n 65n
+tran 1n 65n
 meas tran trial_q find v(q) at=64n
 let blown = trial_q gt $&supply / 2
 set low_blown = "$&blown"
-alter rbench = 5000
-tran 0.05n 65n
-meas tran trial_q find v(q) at=64n
-let blown = trial_q gt $&supply / 2
-set high_blown = "$&blown"
 
 * BISECTION
-* Eight halvings of the ratio 25 on a log scale leave Rtrip within 0.63 %.
+* Seven halvings of the ratio 25 on a log scale leave Rtrip within 1.3 %.
 if ($low_blown eq 0) and ($high_blown eq 1)
   set low = 200
   set high = 5000
-  repeat 8
+  repeat 7
     let middle = sqrt($low * $high)
     set trial = "$&middle"
     alter rbench = $trial
-    tran 0.05n 65n
+    tran 1n 65n
     meas tran trial_q find v(q) at=64n
     let blown = trial_q gt $&supply / 2
     set trial_blown = "$&blown"
@@ -100,7 +128,7 @@ if ($low_blown eq 0) and ($high_blown eq 1)
   end
 
   * REPEAT OF THE LAST TRIAL
-  tran 0.05n 65n
+  tran 1n 65n
   meas tran trial_q find v(q) at=64n
   let blown = trial_q gt $&supply / 2
   let rtrip_repeat_ok = blown eq $trial_blown

@@ -10,6 +10,11 @@ bread FUSE VSS i = {i_read} * (v(RDEN, VSS) > {vdd / 2}) * (time >= {start_us * 
 ctimer timer VSS 1p
 btimer VSS timer i = v(RDEN, VSS) > {vdd / 2} ? 1m : -5m * v(timer, VSS)
 
+* STROBE
+* The read bench probes CLK only to place its fine time steps, so it rises delay_strobe ns after
+* RDEN whatever the decision delays.
+bclk CLK VSS v = {vdd} * (v(timer, VSS) > {delay_strobe})
+
 * DECISION
 * A fuse that drops more than the trip resistance would at the read current is blown. The set
 * and clear inputs act from their delays after RDEN rises until RDEN falls.

@@ -49,6 +49,36 @@ six mismatch samples at the typical corner. At 4/0.5 um eight samples gave 843 t
 schematic-level deck outside the project, 2026-12-25). The mismatch row of the specification
 measures the whole spread.
 
+## Benches
+
+The read bench runs three 50 ns reads in one transient (blown, intact, blown). Each read starts
+from the bit that the one before left in the latch, and the read time is taken from the two later
+ones. The first read starts from the operating point like a trial of the Rtrip search, so it also
+serves as the search's 5 kohm end. The search then tries 200 ohm, halves the range from 200 ohm to
+5 kohm seven times on a log scale (Rtrip within 1.3 %) and repeats the last trial. Every trial is a
+65 ns transient from its own operating point.
+
+The comparator needs fine time steps only while the strobe rises. The reads take steps of up to
+0.25 ns and the trials up to 1 ns. In every trial two pulse trains of breakpoints hold the steps
+below 0.05 ns from 1 ns before the strobe to 1 ns after it, and below 0.1 ns for 1.6 ns more. The
+bench measures the strobe time on CLK in the first read, and it came 7.9 to 22.0 ns after RDEN
+over the 74 read runs of a spec check of this bench (branch efspeed, 2026-12-25).
+
+- We checked the steps by bisections on the extracted netlist at fast_cold (-40 C), typical
+  (27 C), slow_low_res (-40 C) and slow_hot (-40 and 125 C), each trial from a fresh operating
+  point, against uniform steps of 0.02 ns (decks outside the project, 2026-12-25). The bench's
+  steps stayed within 0.2 %. Uniform steps of 0.05 ns, which the bench took before, gave Rtrip
+  1.4 % high at fast_cold, -40 C, and steps of 2 ns outside the strobe window 1 % low at typical.
+- The operating point leaves the comparator's tail node X and the read mirror's sources SF and SR
+  floating. Where ngspice finds it by gmin stepping, they sit at the same voltages in every
+  transient of a run. Source stepping starts from the end of the transient before and leaves them
+  elsewhere, which moved Rtrip by up to 2.5 % (slow_hot, -40 C: 690.1 against 707.7 ohm with steps
+  of 0.05 ns), so the benches keep ngspice's default options.
+
+The power-up bench ramps the supply in 1 us and reads a blown and an intact fuse from 20 us. Its
+steps stay below 0.1 ns from 5 to 30 ns after each rising read enable, which holds the strobe at
+every corner.
+
 ## Specification after extraction
 
 The tables below come from one run of `signoff run signoff/efuse_read.toml` (signoff 1.6c) on main
