@@ -52,6 +52,14 @@ def test_margin_limits(tmp_path, r_trip, inside):
     assert (figures["margin"] >= 2) == inside
 
 
+# Rtrip just above 200 ohm: every trial reads blown, so the bench tries 200 ohm itself.
+def test_trip_just_above_low_end(tmp_path):
+    figures = read(tmp_path, READ_FIGURES, r_trip=203)
+    assert figures["rtrip_ohm"] == pytest.approx(203, rel=BISECTION_REL)
+    assert figures["rtrip_repeat_ok"] == 1
+    assert (tmp_path / "ngspice.log").read_text().count("No. of Data Rows") == 10
+
+
 # Rtrip below the intact strip (200 ohm at 27 C) and above the blown fuse
 @pytest.mark.parametrize("r_trip, intact_ok, blown_ok", [(150, 0, 1), (6000, 1, 0)])
 def test_search_ends_fail(tmp_path, r_trip, intact_ok, blown_ok):

@@ -100,16 +100,10 @@ alter @vintegrate[pulse] = [ 0 1 $&integrate_start 0.1n 0.1n 0.1n 0.4n 4 ]
 alter @vsel[pwl] = [ 0 0 1u 0 ]
 alter @vrd[pwl] = [ 0 0 5n 0 5.1n $&supply 55n $&supply 55.1n 0 ]
 
-* LOW END OF THE SEARCH
-alter rbench = 200
-tran 1n 65n
-meas tran trial_q find v(q) at=64n
-let blown = trial_q gt $&supply / 2
-set low_blown = "$&blown"
-
 * BISECTION
 * Seven halvings of the ratio 25 on a log scale leave Rtrip within 1.3 %.
-if ($low_blown eq 0) and ($high_blown eq 1)
+set search_ok = 0
+if $high_blown eq 1
   set low = 200
   set high = 5000
   repeat 7
@@ -127,7 +121,23 @@ if ($low_blown eq 0) and ($high_blown eq 1)
     end
   end
 
+  * LOW END OF THE SEARCH
+  * A trial that read intact above 200 ohm shows the low end, so 200 ohm itself is tried only
+  * when every trial read blown.
+  set search_ok = 1
+  if $low eq 200
+    alter rbench = 200
+    tran 1n 65n
+    meas tran trial_q find v(q) at=64n
+    if trial_q gt $&supply / 2
+      set search_ok = 0
+    end
+  end
+end
+
+if $search_ok eq 1
   * REPEAT OF THE LAST TRIAL
+  alter rbench = $trial
   tran 1n 65n
   meas tran trial_q find v(q) at=64n
   let blown = trial_q gt $&supply / 2

@@ -54,9 +54,10 @@ measures the whole spread.
 The read bench runs three 50 ns reads in one transient (blown, intact, blown). Each read starts
 from the bit that the one before left in the latch, and the read time is taken from the two later
 ones. The first read starts from the operating point like a trial of the Rtrip search, so it also
-serves as the search's 5 kohm end. The search then tries 200 ohm, halves the range from 200 ohm to
-5 kohm seven times on a log scale (Rtrip within 1.3 %) and repeats the last trial. Every trial is a
-65 ns transient from its own operating point.
+serves as the search's 5 kohm end. The search halves the range from 200 ohm to 5 kohm seven times
+on a log scale (Rtrip within 1.3 %) and repeats the last trial. A trial that reads intact above
+200 ohm shows the low end, so 200 ohm itself is tried only when every trial read blown. Every trial
+is a 65 ns transient from its own operating point.
 
 The comparator needs fine time steps only while the strobe rises. The reads take steps of up to
 0.25 ns and the trials up to 1 ns. In every trial two pulse trains of breakpoints hold the steps
@@ -74,6 +75,9 @@ over the 74 read runs of a spec check of this bench (branch efspeed, 2026-12-25)
   transient of a run. Source stepping starts from the end of the transient before and leaves them
   elsewhere, which moved Rtrip by up to 2.5 % (slow_hot, -40 C: 690.1 against 707.7 ohm with steps
   of 0.05 ns), so the benches keep ngspice's default options.
+- The tables below come from the run at commit 7e22a47, whose bench took uniform steps of 0.05 ns
+  and eight halvings. Against the references above its Rtrip lay from 0.5 % low to 1.8 % high at
+  the 22 runs checked, most of them chosen where that bench and this one differ.
 
 The power-up bench ramps the supply in 1 us and reads a blown and an intact fuse from 20 us. Its
 steps stay below 0.1 ns from 5 to 30 ns after each rising read enable, which holds the strobe at
