@@ -322,8 +322,8 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - After extraction the strobe delay line, of 0.15/4 um inverters, needed more than the 50 ns
        of the read enable at slow_hot and 125 C, so no strobe came and a blown fuse read 0; the
        power-up read failed at slow_hot too.
-     - Inverters of 0.3/1 and 0.6/1 um loaded by 4/4 um MOS capacitors: the strobe comes 10 to
-       28 ns after RDEN over the corners.
+     - Inverters of 0.3/1 and 0.6/1 um loaded by 4/4 um MOS capacitors: the strobe comes 7.9 to
+       22.0 ns after RDEN and Q 10 to 28 ns after it over the corners.
      - Rows blown_reads, powerup_reads and read_time at every corner and temperature after
        extraction.
    * - E5

@@ -24,7 +24,8 @@ is applied, so it works on the untrimmed current at code 16 (3.7 to 6.9 uA over 
   kickback into the fuse node, whose bench resistance has no capacitance, differed from that into
   the resistor node and moved Rtrip from 970 to 567 ohm.
 - A delay line of two long-channel inverters loaded by MOS capacitors and an AND gate raise the
-  strobe CLK about 16 ns after RDEN rises (10 to 28 ns over the corners after extraction). The read currents and
+  strobe CLK 7.9 to 22.0 ns after RDEN rises over the corners and mismatch samples after extraction
+  (the strobe times of the read bench, section Benches). The read time, to Q, is 10 to 28 ns. The read currents and
   node voltages settle in that time.
 - The StrongARM comparator has an NMOS input pair, because its inputs lie within 0.35 V of VDD. Its
   outputs drive two equal inverters with a low threshold, so the common-mode fall of both outputs
