@@ -55,21 +55,6 @@ ORDER = {
 FLOORPLAN = Floorplan(ROWS, GROUPS, ORDER, PARTS)
 
 
-# REFERENCE PORTS
-def port_tracks(cell):
-    """Metal3 track under each port label of a routed cell, in the cell's coordinates."""
-    layout = cell.layout()
-    metal = db.Region(cell.begin_shapes_rec(layout.layer(*METAL3)))
-    tracks = {}
-    for text in db.Texts(cell.begin_shapes_rec(layout.layer(*METAL3_TEXT))).each():
-        point = db.Box(text.position(), text.position()).enlarged(1, 1)
-        under = metal.interacting(db.Region(point))
-        if under.is_empty():
-            raise ValueError(f"{cell.name}: label {text.string} lies on no Metal3")
-        tracks[text.string] = under.bbox().to_dtype(layout.dbu)
-    return tracks
-
-
 def read_circuit(circuit):
     """The devices of the cell without its instance of the reference."""
     nets = {}
@@ -151,14 +136,9 @@ def main():
     layout.dbu = 0.001
 
     # REFERENCE
-    reference_circuit = read_netlist(arguments.netlist, REFERENCE)
     cells = {}
-    reference_cell = reference.build(layout, reference_circuit, arguments.devices, cells)
-    connected = dict(zip(reference_circuit.ports, instance.nets))
-    tracks = port_tracks(reference_cell)
-    missing = [port for port in reference_circuit.ports if port not in tracks]
-    if missing:
-        raise ValueError(f"{REFERENCE} has no label for {' '.join(missing)}")
+    reference_circuit, reference_cell, connected, tracks = reference.subcell(layout, arguments.netlist, instance,
+                                                                            arguments.devices, cells)
 
     # READ CIRCUIT
     read = read_circuit(circuit)

@@ -2,7 +2,6 @@ import re
 
 import klayout.db as db
 
-from cells.efuse_read.place import port_tracks
 from cells.rom_sense.bitcells import CHANNEL, FANOUT, GATE, array, contacted
 from cells.rom_sense.rom import PATTERN, read_pattern
 from cells.ztc_iref import place as reference
@@ -263,11 +262,9 @@ def main():
     layout.dbu = 0.001
 
     # REFERENCE
-    reference_circuit = read_netlist(arguments.netlist, REFERENCE)
     cells = {}
-    reference_cell = reference.build(layout, reference_circuit, arguments.devices, cells)
-    connected = dict(zip(reference_circuit.ports, instance.nets))
-    tracks_of_reference = port_tracks(reference_cell)
+    reference_circuit, reference_cell, connected, tracks_of_reference = reference.subcell(
+        layout, arguments.netlist, instance, arguments.devices, cells)
 
     # SENSE ROWS
     array_cells = bitcells_of(circuit, bits)

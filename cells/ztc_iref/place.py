@@ -1,4 +1,8 @@
+import klayout.db as db
+
 from layout.floorplan import Floorplan
+from layout.layers import METAL3, METAL3_TEXT
+from layout.netlist import read_netlist
 from layout.place import load_cells, place, placer, to_origin
 
 CELL = "ztc_iref"
@@ -35,6 +39,33 @@ def build(layout, circuit, folder, cells=None):
     place(layout, top, circuit, FLOORPLAN, cells)
     to_origin(top)
     return top
+
+
+# REFERENCE PORTS
+def port_tracks(cell):
+    """Metal3 track under each port label of a routed cell, in the cell's coordinates."""
+    layout = cell.layout()
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*METAL3)))
+    tracks = {}
+    for text in db.Texts(cell.begin_shapes_rec(layout.layer(*METAL3_TEXT))).each():
+        point = db.Box(text.position(), text.position()).enlarged(1, 1)
+        under = metal.interacting(db.Region(point))
+        if under.is_empty():
+            raise ValueError(f"{cell.name}: label {text.string} lies on no Metal3")
+        tracks[text.string] = under.bbox().to_dtype(layout.dbu)
+    return tracks
+
+
+def subcell(layout, netlist, instance, folder, cells):
+    """The reference built as a subcell of a cell that holds its one instance: its circuit, its
+    layout cell, the outer net on each of its ports, and the Metal3 track under each port label."""
+    circuit = read_netlist(netlist, CELL)
+    cell = build(layout, circuit, folder, cells)
+    tracks = port_tracks(cell)
+    missing = [port for port in circuit.ports if port not in tracks]
+    if missing:
+        raise ValueError(f"{CELL} has no label for {' '.join(missing)}")
+    return circuit, cell, dict(zip(circuit.ports, instance.nets)), tracks
 
 
 if __name__ == "__main__":
