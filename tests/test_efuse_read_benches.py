@@ -10,7 +10,7 @@ STANDIN = "standin_efuse_read.spice"
 # The intact fuse is a kit rsil strip, so the header loads the resistor models as well.
 CORNER = TYPICAL | {"libs": TYPICAL["libs"] + ["cornerRES.lib res_typ"]}
 
-READ_FIGURES = ["intact_ok", "blown_ok", "t_read_ns", "rtrip_ohm", "margin", "rtrip_repeat_ok"]
+READ_FIGURES = ["intact_ok", "blown_ok", "t_read_ns", "rtrip_ohm", "margin", "rtrip_repeat_ok", "t_strobe_ns"]
 
 # Seven halvings of 200 ohm to 5 kohm on a log scale leave the geometric middle of the last
 # bracket within 1.26 % of the trip resistance.
@@ -81,6 +81,14 @@ def test_read_time_takes_slower_edge(tmp_path, rise, fall):
     figures = read(tmp_path, READ_FIGURES, delay_rise=rise, delay_fall=fall)
     assert figures["t_read_ns"] == pytest.approx(max(rise, fall), abs=DELAY_ABS_NS)
     assert figures["rtrip_ohm"] == pytest.approx(1000, rel=BISECTION_REL)
+
+
+
+# STROBE TIME
+@pytest.mark.parametrize("strobe", [10, 17])
+def test_strobe_delay(tmp_path, strobe):
+    figures = read(tmp_path, READ_FIGURES, delay_strobe=strobe)
+    assert figures["t_strobe_ns"] == pytest.approx(strobe, abs=DELAY_ABS_NS)
 
 
 def test_read_time_within_enable(tmp_path):

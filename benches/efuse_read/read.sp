@@ -87,6 +87,9 @@ set high_blown = "$&blown"
 * fine steps run from 1 ns before that edge to 2.6 ns after it. Steps of 2 ns outside them moved
 * Rtrip by 1 % at typical.
 meas tran strobe when v(xdut.clk)=half rise=1
+meas tran enable1 when v(rden)=half rise=1
+let t_strobe_ns = (strobe - enable1) * 1e9
+print t_strobe_ns
 let edge_start = strobe - 1n
 let integrate_start = strobe + 1n
 alter @vedge[pulse] = [ 0 1 $&edge_start 0.05n 0.05n 0.05n 0.2n 10 ]

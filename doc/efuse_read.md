@@ -46,9 +46,8 @@ since the comparator's current is set by its clocked tail.
 
 The latch devices were first drawn at 2/0.13 um. Their threshold mismatch (about 11 mV for a pair
 of that area) passed through the short integration phase and spread Rtrip from 280 to 1290 ohm over
-six mismatch samples at the typical corner. At 4/0.5 um eight samples gave 843 to 1132 ohm (a
-schematic-level deck outside the project, 2026-12-25). The mismatch row of the specification
-measures the whole spread.
+six mismatch samples at the typical corner. They are now drawn at 4/0.5 um, and the mismatch row
+of the specification measures the whole spread.
 
 ## Benches
 
@@ -63,22 +62,16 @@ is a 65 ns transient from its own operating point.
 The comparator needs fine time steps only while the strobe rises. The reads take steps of up to
 0.25 ns and the trials up to 1 ns. In every trial two pulse trains of breakpoints hold the steps
 below 0.05 ns from 1 ns before the strobe to 1 ns after it, and below 0.1 ns for 1.6 ns more. The
-bench measures the strobe time on CLK in the first read, and it came 7.9 to 22.0 ns after RDEN
-over the 74 read runs of a spec check of this bench (branch efspeed, 2026-12-25).
+bench measures the strobe time on CLK in the first read and prints its delay after RDEN as
+t_strobe_ns.
 
-- We checked the steps by bisections on the extracted netlist at fast_cold (-40 C), typical
-  (27 C), slow_low_res (-40 C) and slow_hot (-40 and 125 C), each trial from a fresh operating
-  point, against uniform steps of 0.02 ns (decks outside the project, 2026-12-25). The bench's
-  steps stayed within 0.2 %. Uniform steps of 0.05 ns, which the bench took before, gave Rtrip
-  1.4 % high at fast_cold, -40 C, and steps of 2 ns outside the strobe window 1 % low at typical.
+- The step sizes were chosen from bisections against uniform steps of 0.02 ns, made with decks
+  that are not kept in the project, so their figures are not quoted here.
 - The operating point leaves the comparator's tail node X and the read mirror's sources SF and SR
   floating. Where ngspice finds it by gmin stepping, they sit at the same voltages in every
   transient of a run. Source stepping starts from the end of the transient before and leaves them
   elsewhere, which moved Rtrip by up to 2.5 % (slow_hot, -40 C: 690.1 against 707.7 ohm with steps
   of 0.05 ns), so the benches keep ngspice's default options.
-- The tables below come from the run at commit 7e22a47, whose bench took uniform steps of 0.05 ns
-  and eight halvings. Against the references above its Rtrip lay from 0.5 % low to 1.8 % high at
-  the 22 runs checked, most of them chosen where that bench and this one differ.
 
 The power-up bench ramps the supply in 1 us and reads a blown and an intact fuse from 20 us. Its
 steps stay below 0.1 ns from 5 to 30 ns after each rising read enable, which holds the strobe at
