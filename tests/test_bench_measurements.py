@@ -102,7 +102,7 @@ START_FIGURES = ["start_ok", "start_error_pct", "t_start_us", "start_slow_ok", "
 
 # After the ramp the current is i_final * (1 + step * exp(-t / tau)), so it stays outside
 # the 1 % band for tau * ln(|step| / 0.01). The bench reads the first sample inside the band,
-# which may come one time step (10 ns, 100 ns on the slow ramp) late.
+# which may come one time step (50 ns, 200 ns on the slow ramp) late.
 @pytest.mark.parametrize("step, tau", [(-0.5, 2e-6), (0.4, 3e-6), (0, 1e-6)])
 def test_startup_settling(tmp_path, step, tau):
     params = {"i_final": 5e-6, "settle_step": step, "settle_tau": tau}
@@ -111,8 +111,8 @@ def test_startup_settling(tmp_path, step, tau):
     assert figures["start_ok"] == 1
     assert figures["start_slow_ok"] == 1
     assert figures["start_error_pct"] == pytest.approx(0, abs=1e-3)
-    assert expected - 0.005 <= figures["t_start_us"] <= expected + 0.02
-    assert expected - 0.05 <= figures["t_start_slow_us"] <= expected + 0.15
+    assert expected - 0.005 <= figures["t_start_us"] <= expected + 0.05
+    assert expected - 0.05 <= figures["t_start_slow_us"] <= expected + 0.2
 
 
 def test_startup_dead(tmp_path):

@@ -22,7 +22,9 @@ set live_current = "$&ilive"
 set supply = "$&vfinal"
 
 * FAST RAMP
-tran 10n 61u
+* The simulator's step is held to 50 ns. The settling time is the first sample inside the
+* band, so it may read up to one step late.
+tran 50n 61u
 let tramp = 1e-6
 let io = i(vout)
 let t = time
@@ -49,8 +51,9 @@ end
 print start_ok start_error_pct t_start_us
 
 * SLOW RAMP
+* The step is held to 200 ns, and the settling time may read up to one step late.
 alter @vdd[pwl] = [ 0 0 1m $supply ]
-tran 100n 1.06m
+tran 200n 1.06m
 let tramp = 1e-3
 let io = i(vout)
 let t = time
