@@ -110,9 +110,15 @@ pending:
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true
 
 # The pending list is printed whatever the verdict, and the verdict sets the exit status.
+# Each cell's signoff run time is printed after the pending list.
 check: test rulemeter
-	status=0; for cell in $(SIGNED); do signoff run signoff/$$cell.toml || status=1; done; \
-	$(MAKE) -s pending; exit $$status
+	status=0; times=; \
+	for cell in $(SIGNED); do \
+	  start=$$(date +%s); signoff run signoff/$$cell.toml || status=1; \
+	  times="$$times$$cell $$(( $$(date +%s) - $$start ))\n"; \
+	done; \
+	$(MAKE) -s pending; printf "$$times" | while read cell seconds; do echo "TIME $$cell $$seconds s"; done; \
+	exit $$status
 
 clean:
 	rm -rf build
