@@ -11,7 +11,7 @@ LIMITS = [ROOT / "signoff" / "ztc_iref.limits.toml", ROOT / "signoff" / "ztc_ire
 DC_FIGURES = ["sat_tail_mv", "sat_pair_mv", "sat_load_mv", "sat_mirror_mv", "sat_out_mv"]
 LOOP_FIGURES = ["ota_gain_db", "loop_gain_db", "ugf_mhz", "pm_deg", "pm_code"]
 LINE_FIGURES = ["line_pct_per_v", "line_branch_pct_per_v", "line_mirror_pct_per_v", "ota_error_swing_uv"]
-COMPLIANCE_FIGURES = ["i_06_ua", "compliance_low_v", "compliance_high_v"]
+COMPLIANCE_FIGURES = ["i_06_ua", "compliance_low_v", "compliance_high_v", "low_deviation_pct"]
 
 
 def is_sample(record):

@@ -150,7 +150,7 @@ def test_dc_currents(tmp_path):
 
 
 # OUTPUT COMPLIANCE
-COMPLIANCE_FIGURES = ["i_06_ua", "compliance_low_v", "compliance_high_v"]
+COMPLIANCE_FIGURES = ["i_06_ua", "compliance_low_v", "compliance_high_v", "low_deviation_pct"]
 
 
 def compliance_params(points, current=5e-6):
@@ -204,6 +204,19 @@ def test_compliance_whole_sweep(tmp_path):
     log = (tmp_path / "ngspice.log").read_text()
     assert "down to the end of the sweep" in log
     assert "up to the end of the sweep" in log
+
+
+# The greatest deviation below 0.6 V lies at 0 V in the first case and at 0.3 V in the second,
+# with a smaller one of the other sign beside it. Above 0.6 V both leave the band farther.
+@pytest.mark.parametrize("points, greatest", [
+    ([(0, 1.009), (0.2, 0.996), (0.4, 1), (0.6, 1), (0.8, 1), (1.2, 0.95)], 0.9),
+    ([(0, 1.004), (0.3, 0.993), (0.45, 1), (0.6, 1), (0.8, 1), (1.2, 1.03)], 0.7),
+])
+def test_compliance_low_deviation(tmp_path, points, greatest):
+    figures = run_bench(tmp_path, "compliance", "standin_compliance.spice", compliance_params(points),
+                        COMPLIANCE_FIGURES)
+    assert figures["compliance_low_v"] == 0
+    assert figures["low_deviation_pct"] == pytest.approx(greatest, abs=1e-4)
 
 
 FLAT = [(0, 1), (0.2, 1), (0.4, 1), (0.6, 1), (0.8, 1), (1.2, 1)]

@@ -73,6 +73,20 @@ if live
     echo "compliance_low_v: within 1 % down to the end of the sweep at 0 V"
   end
 
+  * GREATEST DEVIATION BELOW 0.6 V
+  * The margin to the band shows even where the band reaches the end of the sweep.
+  let low_deviation_pct = 0
+  let k = 0
+  while k lt n
+    if vsweep[k] lt 0.6 + 1e-9
+      if abs(deviation[k]) * 100 gt low_deviation_pct
+        let low_deviation_pct = abs(deviation[k]) * 100
+      end
+    end
+    let k = k + 1
+  end
+  print low_deviation_pct
+
   * HIGH SIDE
   let compliance_high_v = vsweep[n - 1]
   let high_open = 1
