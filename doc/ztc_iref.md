@@ -57,7 +57,10 @@ conductance near 0.3 V of drain-source voltage took the current 1 % down before 
 125 C its saturation voltage did. The mirror is now five units of 10/10 um per device (i_f about
 20): the longer channel keeps the output conductance low, and the lower inversion level lowers the
 saturation voltage. The least upper end after extraction is 0.833 V (slow_hot, 125 C), and the
-current stays within 1 % down to 0 V at every corner.
+current stays within 1 % down to 0 V at every corner, though only narrowly at -40 C. The
+compliance bench prints the greatest deviation below 0.6 V as low_deviation_pct, which was 0.914 %
+at fast_hot_low and 0.910 % at slow_hot, both at -40 C, so the least margin to the band is 0.09 %
+(`signoff run signoff/ztc_iref.toml` on the extracted netlist at commit 3dde8bb, on 2026-12-25).
 
 ## Loop stability
 
@@ -76,7 +79,8 @@ ss, 1.08 V, -40 C with high resistors, and the same method as the loop bench gav
 code 0 there. No capacitor was added: the resized mirror puts about 1700 um2 of gate on PG, which
 lowers the dominant pole, so the unity-gain frequency fell from 1.8 to 6.8 MHz to 0.29 to 0.93 MHz,
 below the poles at VR (the 90 kohm string with the OTA input) and VGB. The least margin after extraction is 59.4 degrees (slow_hot,
--40 C, code 0), and 60.5 degrees over the mismatch samples.
+-40 C, code 0). The row phase_margin_mismatch is taken at the typical corner only, where the least
+margin over its 30 samples is 60.5 degrees (-40 C). No mismatch samples were run at slow_hot.
 
 `tests/test_loop.py` holds the method against hand calculations of a two-pole stand-in loop: with
 nothing but a follower on the break the margin agrees within 0.01 degrees, and with a gate load as
@@ -241,11 +245,18 @@ line replaced by `mos_tt`, `mos_ss` and `mos_ff` in turn:
 The worst off current is 1.2 % of the branch current, flowing beside a segment that holds at most a
 third of R, and only at ff and 125 C.
 
-Because the loop raises a resistor step by 1.37, one trim step moves the current by about 2.8 %.
-In the run of section Specification after extraction the tc bench trimmed every corner to 4.93 to
-5.07 uA at 27 C (i27_trimmed_ua), that is within 1.4 % of 5.00 uA. At the architecture's 12 to 17
-ppm/C for each 1 % that i_f sits off i_fz, that residue is worth up to about 24 ppm/C; this figure
-is an estimate and was not simulated apart.
+Each trim step takes 2 % of R at code 16 out of the string, and the loop raises the step by about
+1.37. The step is a larger share of a smaller R, so it grows with the code. The study deck
+`benches/ztc_iref/studies/trim_steps.sp` sweeps the code at 27 C and prints the current step from
+each code to the next over the current at that code, and half the step between the two codes that
+enclose 5.00 uA, which is the most that a trim to the nearest code leaves. Over the six corners the
+step was 1.92 to 4.18 % of the current per code, and the half step 1.08 % (slow_low_res) to 1.63 %
+(fast_high_res) of 5.00 uA (`signoff sim benches/ztc_iref/studies/trim_steps.toml trim_steps
+--corner typical,slow_hot,fast_cold,fast_hot_low,slow_low_res,fast_high_res` on the extracted
+netlist at commit 3dde8bb, on 2026-12-25). In the run of section Specification after extraction
+the tc bench trimmed every corner to 4.93 to 5.07 uA at 27 C (i27_trimmed_ua), that is within
+1.4 % of 5.00 uA. At the architecture's 12 to 17 ppm/C for each 1 % that i_f sits off i_fz, that
+residue is worth up to about 24 ppm/C; this figure is an estimate and was not simulated apart.
 
 ## Budgets
 
