@@ -67,6 +67,46 @@ def test_tc_parabola(tmp_path):
     assert figures["tc_untrimmed_ppm"] == pytest.approx(expected, rel=1e-4)
 
 
+# TRIM STEPS STUDY
+TRIM_STEP_FIGURES = ["i_code0_ua", "i_code16_ua", "i_code31_ua", "step_min_pct", "step_max_pct", "enclosing_code",
+                     "resolution_pct"]
+
+
+def geometric(ratios, start=3.5):
+    """Table in uA from start, each code the one before times its ratio; 2 % where ratios names none."""
+    table = [start]
+    for code in range(31):
+        table.append(table[-1] * ratios.get(code, 1.02))
+    return table
+
+
+# The least and greatest step sit at codes 7 and 20, and swap places in the second case.
+@pytest.mark.parametrize("ratios", [{7: 1.01, 20: 1.03}, {7: 1.03, 20: 1.01}])
+def test_trim_steps(tmp_path, ratios):
+    table = geometric(ratios)
+    figures = run_bench(tmp_path, "trim_steps", "standin_trim.spice", trim_params(table), TRIM_STEP_FIGURES,
+                        benches=BENCHES / "studies")
+    enclosing = max(code for code in range(31) if table[code] < 5)
+    assert figures["i_code16_ua"] == pytest.approx(table[16], rel=1e-6)
+    assert figures["step_min_pct"] == pytest.approx(1, rel=1e-4)
+    assert figures["step_max_pct"] == pytest.approx(3, rel=1e-4)
+    assert figures["enclosing_code"] == enclosing
+    assert figures["resolution_pct"] == pytest.approx((table[enclosing + 1] - table[enclosing]) / 2 / 5 * 100,
+                                                      rel=1e-4)
+
+
+def test_trim_steps_out_of_range_fails(tmp_path):
+    with pytest.raises(BenchError, match="no figure.*resolution_pct"):
+        run_bench(tmp_path, "trim_steps", "standin_trim.spice", trim_params(geometric({}, start=5.1)),
+                  TRIM_STEP_FIGURES, benches=BENCHES / "studies")
+
+
+def test_trim_steps_garbled_deck_fails(tmp_path):
+    text = (BENCHES / "studies" / "trim_steps.sp").read_text().replace("dc vcode 0 31 1", "dc vcode 0 31 code")
+    with pytest.raises(BenchError, match="Error"):
+        run_bench(tmp_path, "trim_steps", "standin_trim.spice", trim_params(geometric({})), TRIM_STEP_FIGURES, text)
+
+
 # LINE SENSITIVITY
 LINE_FIGURES = ["line_pct_per_v", "line_branch_pct_per_v", "line_mirror_pct_per_v", "ota_error_swing_uv"]
 LINE_PARAMS = {"i_nominal": 5e-6, "line_slope": 0.02, "branch_slope": 0.0, "error_slope": 0.0}
