@@ -67,6 +67,46 @@ def test_tc_parabola(tmp_path):
     assert figures["tc_untrimmed_ppm"] == pytest.approx(expected, rel=1e-4)
 
 
+# TRIM STEPS STUDY
+TRIM_STEP_FIGURES = ["i_code0_ua", "i_code16_ua", "i_code31_ua", "step_min_pct", "step_max_pct", "enclosing_code",
+                     "resolution_pct"]
+
+
+def geometric(ratios, start=3.5):
+    """Table in uA from start, each code the one before times its ratio; 2 % where ratios names none."""
+    table = [start]
+    for code in range(31):
+        table.append(table[-1] * ratios.get(code, 1.02))
+    return table
+
+
+# The least and greatest step sit at codes 7 and 20, and swap places in the second case.
+@pytest.mark.parametrize("ratios", [{7: 1.01, 20: 1.03}, {7: 1.03, 20: 1.01}])
+def test_trim_steps(tmp_path, ratios):
+    table = geometric(ratios)
+    figures = run_bench(tmp_path, "trim_steps", "standin_trim.spice", trim_params(table), TRIM_STEP_FIGURES,
+                        benches=BENCHES / "studies")
+    enclosing = max(code for code in range(31) if table[code] < 5)
+    assert figures["i_code16_ua"] == pytest.approx(table[16], rel=1e-6)
+    assert figures["step_min_pct"] == pytest.approx(1, rel=1e-4)
+    assert figures["step_max_pct"] == pytest.approx(3, rel=1e-4)
+    assert figures["enclosing_code"] == enclosing
+    assert figures["resolution_pct"] == pytest.approx((table[enclosing + 1] - table[enclosing]) / 2 / 5 * 100,
+                                                      rel=1e-4)
+
+
+def test_trim_steps_out_of_range_fails(tmp_path):
+    with pytest.raises(BenchError, match="no figure.*resolution_pct"):
+        run_bench(tmp_path, "trim_steps", "standin_trim.spice", trim_params(geometric({}, start=5.1)),
+                  TRIM_STEP_FIGURES, benches=BENCHES / "studies")
+
+
+def test_trim_steps_garbled_deck_fails(tmp_path):
+    text = (BENCHES / "studies" / "trim_steps.sp").read_text().replace("dc vcode 0 31 1", "dc vcode 0 31 code")
+    with pytest.raises(BenchError, match="Error"):
+        run_bench(tmp_path, "trim_steps", "standin_trim.spice", trim_params(geometric({})), TRIM_STEP_FIGURES, text)
+
+
 # LINE SENSITIVITY
 LINE_FIGURES = ["line_pct_per_v", "line_branch_pct_per_v", "line_mirror_pct_per_v", "ota_error_swing_uv"]
 LINE_PARAMS = {"i_nominal": 5e-6, "line_slope": 0.02, "branch_slope": 0.0, "error_slope": 0.0}
@@ -102,7 +142,7 @@ START_FIGURES = ["start_ok", "start_error_pct", "t_start_us", "start_slow_ok", "
 
 # After the ramp the current is i_final * (1 + step * exp(-t / tau)), so it stays outside
 # the 1 % band for tau * ln(|step| / 0.01). The bench reads the first sample inside the band,
-# which may come one time step (10 ns, 100 ns on the slow ramp) late.
+# which may come one time step (50 ns, 200 ns on the slow ramp) late.
 @pytest.mark.parametrize("step, tau", [(-0.5, 2e-6), (0.4, 3e-6), (0, 1e-6)])
 def test_startup_settling(tmp_path, step, tau):
     params = {"i_final": 5e-6, "settle_step": step, "settle_tau": tau}
@@ -111,8 +151,8 @@ def test_startup_settling(tmp_path, step, tau):
     assert figures["start_ok"] == 1
     assert figures["start_slow_ok"] == 1
     assert figures["start_error_pct"] == pytest.approx(0, abs=1e-3)
-    assert expected - 0.005 <= figures["t_start_us"] <= expected + 0.02
-    assert expected - 0.05 <= figures["t_start_slow_us"] <= expected + 0.15
+    assert expected - 0.005 <= figures["t_start_us"] <= expected + 0.05
+    assert expected - 0.05 <= figures["t_start_slow_us"] <= expected + 0.2
 
 
 def test_startup_dead(tmp_path):
@@ -150,7 +190,7 @@ def test_dc_currents(tmp_path):
 
 
 # OUTPUT COMPLIANCE
-COMPLIANCE_FIGURES = ["i_06_ua", "compliance_low_v", "compliance_high_v"]
+COMPLIANCE_FIGURES = ["i_06_ua", "compliance_low_v", "compliance_high_v", "low_deviation_pct"]
 
 
 def compliance_params(points, current=5e-6):
@@ -204,6 +244,19 @@ def test_compliance_whole_sweep(tmp_path):
     log = (tmp_path / "ngspice.log").read_text()
     assert "down to the end of the sweep" in log
     assert "up to the end of the sweep" in log
+
+
+# The greatest deviation below 0.6 V lies at 0 V in the first case and at 0.3 V in the second,
+# with a smaller one of the other sign beside it. Above 0.6 V both leave the band farther.
+@pytest.mark.parametrize("points, greatest", [
+    ([(0, 1.009), (0.2, 0.996), (0.4, 1), (0.6, 1), (0.8, 1), (1.2, 0.95)], 0.9),
+    ([(0, 1.004), (0.3, 0.993), (0.45, 1), (0.6, 1), (0.8, 1), (1.2, 1.03)], 0.7),
+])
+def test_compliance_low_deviation(tmp_path, points, greatest):
+    figures = run_bench(tmp_path, "compliance", "standin_compliance.spice", compliance_params(points),
+                        COMPLIANCE_FIGURES)
+    assert figures["compliance_low_v"] == 0
+    assert figures["low_deviation_pct"] == pytest.approx(greatest, abs=1e-4)
 
 
 FLAT = [(0, 1), (0.2, 1), (0.4, 1), (0.6, 1), (0.8, 1), (1.2, 1)]
