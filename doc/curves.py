@@ -1,7 +1,3 @@
-import os
-import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -12,9 +8,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from ztc import ZtcError, ngspice  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "ztc_iref.spice"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 RESISTORS = {None: "typ", "wcs": "wcs", "bcs": "bcs"}
 # (name, process, vdd, res) of the locked corners
 CORNERS = [("typical", "tt", 1.2, None), ("slow_hot", "ss", 1.08, "wcs"), ("fast_cold", "ff", 1.32, "bcs"),
@@ -34,12 +31,10 @@ def run(bench, corner, temp, folder):
     header = [lines[0], f".lib cornerMOSlv.lib mos_{process}", f".lib cornerRES.lib res_{RESISTORS[res]}",
               f".include {NETLIST}", f".param vdd={vdd}", f".temp {temp}"]
     (folder / "deck.sp").write_text("\n".join(header + lines[1:]) + "\n")
-    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    log = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                         timeout=300).stdout
-    if re.search(r"\berror\b", log, re.IGNORECASE):
-        raise SystemExit(f"{bench} at {name}: ngspice reported an error")
+    try:
+        ngspice.run(folder, "deck.sp", f"{bench} at {name}", 300)
+    except ZtcError as error:
+        raise SystemExit(str(error)) from None
     return {output: np.loadtxt(folder / f"{output}.txt") for _, _, output in TAPS[bench]}
 
 

@@ -1,18 +1,16 @@
-import os
+import importlib.util
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from ztc import cli
+from ztc import ZtcError, cli, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "ztc_iref"
 CASES = ROOT / "tests" / "cases"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+BENCH_TIMEOUT_S = 60
 
 
 class BenchError(Exception):
@@ -25,10 +23,11 @@ TYPICAL = {"libs": ["cornerMOSlv.lib mos_tt"], "vdd": 1.2, "temp": 27}
 
 
 def read_figures(log, names):
-    """Return the printed figures named in names, or raise on an error line or a missing figure."""
-    errors = [line for line in log.splitlines() if re.search(r"\b(Error|ERROR)\b|aborted", line)]
-    if errors:
-        raise BenchError("\n".join(errors))
+    """Return the printed figures named in names, or raise on a failing log line or a missing figure."""
+    try:
+        ngspice.check_log(log, "bench", "the log")
+    except ZtcError as error:
+        raise BenchError(str(error)) from None
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
@@ -51,15 +50,21 @@ def run_bench(folder, bench, standin, params, names, text=None, corner=TYPICAL, 
     deck += [f".param {key}={value:.9g}" for key, value in params.items()]
     deck += [f".temp {corner['temp']:.9g}", f".include {CASES / standin}"] + lines[1:]
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
-    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=60)
-    except subprocess.TimeoutExpired as timeout:
-        raise BenchError(f"{bench}: no result after {timeout.timeout} s") from None
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
+        log = ngspice.run(folder, "deck.sp", bench, BENCH_TIMEOUT_S, log_name="ngspice.log")
+    except ZtcError as error:
+        raise BenchError(str(error)) from None
+    return read_figures(log, names)
+
+
+def simulate(folder, name, text, names, timeout=120):
+    """Figures named in names from one ngspice run of text in folder, through the tool's runner."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+    try:
+        log = ngspice.run(folder, name, name, timeout)
+    except ZtcError as error:
+        raise BenchError(str(error)) from None
     return read_figures(log, names)
 
 
@@ -70,6 +75,15 @@ def printed_names(deck):
         if line.strip().startswith("print "):
             names.update(line.split()[1:])
     return names
+
+
+# SCRIPTS
+def load_script(name, path):
+    """A script of the project that is not in a package, loaded from its file."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 # COMMAND LINE

@@ -1,6 +1,6 @@
 import pytest
 
-from ztc import ZtcError, characterise, kit
+from ztc import ZtcError, characterise, kit, ngspice
 from ztc.characterise import Run
 from ztc.extract import channel, gm_id_point
 
@@ -91,19 +91,17 @@ def test_stalled_point_fails_by_iteration_count(tmp_path):
     stall = "bstall x 0 i=v(g) > 0.2 ? (v(x) > 0 ? 1 : -1) : 0\nrstall x 0 1\n"
     bad = characterise.DECK.replace("vd d 0", stall + "vd d 0")
     assert bad != characterise.DECK
-    with pytest.raises(ZtcError, match=r"at tt: a sweep point did not converge in 100 Newton iterations, "
+    with pytest.raises(ZtcError, match=r"at tt: a point did not converge in 100 Newton iterations, "
                                        r".*sweep\.log line \d+: doAnalyses: Too many iterations without convergence"):
         characterise.run_one(RUN._replace(temps=(27,)), tmp_path, bad)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_non_convergence_named_before_other_errors(tmp_path, order):
+def test_non_convergence_named_before_other_errors(order):
     lines = ["Error: The operating point could not be simulated successfully.",
              "doAnalyses: Too many iterations without convergence"]
-    log = tmp_path / "sweep.log"
-    log.write_text("\n".join(lines[::order]) + "\n")
     with pytest.raises(ZtcError, match="did not converge in 100 Newton iterations"):
-        characterise.scan_log(log, RUN)
+        ngspice.check_log("\n".join(lines[::order]) + "\n", RUN.label(), "sweep.log", characterise.ITERATION_LIMIT)
 
 
 # DAMAGED OUTPUT FILES

@@ -1,19 +1,17 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from ztc import characterise, extract, kit, points, size
 
+from conftest import simulate
+
 ROOT = Path(__file__).resolve().parents[1]
 
 from layout.netlist import read_netlist
 
 NETLIST = ROOT / "build" / "netlist" / "gmc_filter.spice"
-SPICEINIT = Path(kit.pdk_root()) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 # BUDGET (gmc_filter design notes, section Sizing by the tool)
 PAIR_DEVICE = "sg13_lv_nmos"
@@ -40,23 +38,6 @@ def tc_igz(drawn):
     sweeps = characterise.run_sweeps([run], 2, ROOT / "build" / "test_gmc_sizes")[run]
     params = extract.extract(sweeps, PAIR_DEVICE, device.w, device.l, device.ng, "tt", sorted(sweeps))
     return points.compare(params, sweeps)[1]["tc_igz_rederived"]
-
-
-def simulate(folder, deck, names):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    shutil.copy(SPICEINIT, folder)
-    env = dict(os.environ, PDK_ROOT=kit.pdk_root(), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=120)
-    log = result.stdout + result.stderr
-    if re.search(r"\b(Error|ERROR)\b", log):
-        pytest.fail(f"ngspice error in {folder}:\n{log[-2000:]}")
-    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.M))
-    missing = [name for name in names if name not in found]
-    if missing:
-        pytest.fail(f"no {missing} in {folder}/deck.sp's log")
-    return {name: float(found[name]) for name in names}
 
 
 def test_pair_devices(kit_build, drawn):
@@ -115,7 +96,7 @@ def probe_netlist(folder):
 
 def test_bias_current_follows_tc_igz(tmp_path, tc_igz):
     netlist = probe_netlist(tmp_path)
-    figures = simulate(tmp_path, TAIL_DECK.format(netlist=netlist), ["tc_tail", "i_tail"])
+    figures = simulate(tmp_path, "deck.sp", TAIL_DECK.format(netlist=netlist), ["tc_tail", "i_tail"])
     assert figures["tc_tail"] == pytest.approx(tc_igz, rel=TOLERANCE)
     # each pair device takes half the tail unit's four-fold copy
     assert 2 * figures["i_tail"] == pytest.approx(PAIR_CURRENT_A, rel=TOLERANCE)
@@ -151,7 +132,7 @@ def units(drawn, tmp_path_factory):
     poly = [device for device in drawn.values() if device.model == "rppd"]
     assert high and poly, "no rhigh or rppd unit in the netlist"
     deck = RESISTOR_DECK.format(wh=high[0].w, lh=high[0].l, wp=poly[0].w, lp=poly[0].l)
-    return simulate(tmp_path_factory.mktemp("mix"), deck, ["r_high", "r_poly", "tc_high", "tc_poly"])
+    return simulate(tmp_path_factory.mktemp("mix"), "deck.sp", deck, ["r_high", "r_poly", "tc_high", "tc_poly"])
 
 
 def drawn_share(units):

@@ -1,21 +1,15 @@
-import importlib.util
 import math
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import load_script, simulate
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 NETLIST = ROOT / "build" / "netlist" / "ztc_iref.spice"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
-spec = importlib.util.spec_from_file_location("loop", ROOT / "benches" / "ztc_iref" / "loop.py")
-loop = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(loop)
+loop = load_script("loop", ROOT / "benches" / "ztc_iref" / "loop.py")
 
 VDD = 1.2
 STANDIN = {"i_out": 5e-6, "gm_ota": 1e-4, "r_ota": 1e6, "c_ota": 10e-12, "k_gates": 1.0, "r_gates": 10e3,
@@ -75,12 +69,7 @@ def gate_capacitance(folder, params):
             f"xgate 0 g 0 0 sg13_lv_nmos w={params['w_gate']:.6g} l={params['l_gate']:.6g} ng=1 m=1",
             "vg g 0 dc 0 ac 1", ".control", "set num_threads=1", "ac lin 1 10k 10k",
             "let c_gate = mag(i(vg)) / (2 * pi * 10e3)", "print c_gate", ".endc", ".end"]
-    (folder / "gate.sp").write_text("\n".join(deck) + "\n")
-    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
-    log = subprocess.run(["ngspice", "-b", "gate.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                         timeout=60).stdout
-    return float(re.search(r"^c_gate\s*=\s*(\S+)", log, re.M)[1])
+    return run_deck(folder, "gate.sp", deck, ["c_gate"])["c_gate"]
 
 
 def test_loaded_break_against_hand_calculation(tmp_path):
@@ -156,19 +145,21 @@ def test_garbled_log_fails():
         loop.read_codes(log + "\nError: measure ugf failed")
 
 
+
+def test_unknown_command_in_the_deck_fails(tmp_path):
+    # ngspice exits 0 here and prints no "Error"
+    deck = tmp_path / "loop_run.sp"
+    deck.write_text("unknown command\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nfrobnicate\n.endc\n.end\n")
+    with pytest.raises(loop.LoopError, match="frobnicate: no such command"):
+        loop.simulate(deck)
+
 # OTA GAIN AGAINST THE OTA ALONE
 OTA_DEVICES = ("XMA", "XMB", "XLA", "XLB", "XMT", "XSK")
 OTA_NODES = ("vr", "vgb", "nb", "s", "pg", "nd", "nt")
 
 
-def run_deck(folder, name, lines):
-    (folder / name).write_text("\n".join(lines) + "\n")
-    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    log = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True,
-                         timeout=120).stdout
-    printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.M))
-    return {key: float(value) for key, value in printed.items()}
+def run_deck(folder, name, lines, names):
+    return simulate(folder, name, "\n".join(lines) + "\n", names)
 
 
 def test_ota_gain_against_the_ota_alone(tmp_path):
@@ -180,8 +171,7 @@ def test_ota_gain_against_the_ota_alone(tmp_path):
     deck = ["ztc_iref operating point", *corner, f".include {NETLIST}", "vdd vdd 0 {vdd}", "vout iout 0 0.6",
             "xdut vdd 0 iout vdd 0 0 0 0 ztc_iref", ".control", "set num_threads=1", "op"]
     deck += [f"let {node} = v(xdut.{node})" for node in OTA_NODES] + ["print " + " ".join(OTA_NODES), ".endc", ".end"]
-    bias = run_deck(tmp_path, "op.sp", deck)
-    assert set(OTA_NODES) <= set(bias), "the operating point printed no node voltages"
+    bias = run_deck(tmp_path, "op.sp", deck, OTA_NODES)
 
     # OTA alone: the cell's own OTA devices, inputs and tail gate held at their operating voltages
     lines = {line.split()[0]: line.split() for line in NETLIST.read_text().splitlines() if line.startswith("X")}
@@ -192,7 +182,7 @@ def test_ota_gain_against_the_ota_alone(tmp_path):
             f"vnb NB 0 {bias['nb']:.9g}", f"vs S 0 {bias['s']:.9g}",
             ".control", "set num_threads=1", "op", "let pg_alone = v(pg)", "print pg_alone",
             "ac lin 1 1 1", "let ota_alone_db = db(v(pg))", "print ota_alone_db", ".endc", ".end"]
-    alone = run_deck(tmp_path, "ota.sp", ota)
+    alone = run_deck(tmp_path, "ota.sp", ota, ["pg_alone", "ota_alone_db"])
 
     # the OTA alone must sit where it sits in the loop, or its gain is read elsewhere
     assert alone["pg_alone"] == pytest.approx(bias["pg"], abs=0.02)

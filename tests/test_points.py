@@ -1,14 +1,11 @@
 import math
-import os
-import re
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
 from ztc import ZtcError, characterise, extract, kit, points, thermal_voltage
 
+from conftest import simulate
 from misses import judge
 
 TOLERANCE_V = 0.010  # fixed before the first run
@@ -202,11 +199,5 @@ print tc_simulated
 def test_tc_igz_simulated_against_a_temperature_sweep(table, tmp_path):
     # A second simulation: the 10/2 um NMOS held at the gm crossing and swept from 26 to 28 C.
     figures = table["sg13_lv_nmos", 10.0, 2.0, "tt"]
-    (tmp_path / "slope.sp").write_text(SLOPE_DECK.format(gate=figures["vg_gm_crossing"]))
-    shutil.copy(kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
-    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT)
-    log = subprocess.run(["ngspice", "-b", "slope.sp"], cwd=tmp_path, env=env, capture_output=True, text=True,
-                         timeout=120).stdout
-    found = re.search(r"^tc_simulated\s*=\s*(\S+)", log, re.M)
-    assert found, log[-2000:]
-    assert figures["tc_igz_simulated"] == pytest.approx(float(found[1]), rel=0.01)
+    slope = simulate(tmp_path, "slope.sp", SLOPE_DECK.format(gate=figures["vg_gm_crossing"]), ["tc_simulated"])
+    assert figures["tc_igz_simulated"] == pytest.approx(slope["tc_simulated"], rel=0.01)

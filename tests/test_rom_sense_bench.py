@@ -1,4 +1,3 @@
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -6,7 +5,7 @@ import tomllib
 
 import pytest
 
-from conftest import CASES, ROOT, run_bench
+from conftest import CASES, ROOT, load_script, run_bench
 
 BENCHES = ROOT / "benches" / "rom_sense"
 SCRIPT = BENCHES / "pattern.py"
@@ -14,15 +13,8 @@ STANDIN = "standin_rom_sense.spice"
 FAULT = ROOT / "tests" / "faults" / "rom_missing_contact.patch"
 
 
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-pattern = load("rom_pattern", SCRIPT)
-generator = load("standin_rom_sense", CASES / "standin_rom_sense.py")
+pattern = load_script("rom_pattern", SCRIPT)
+generator = load_script("standin_rom_sense", CASES / "standin_rom_sense.py")
 
 WORDS = BITS = 16
 PATTERN = pattern.read_pattern()
@@ -342,7 +334,7 @@ def test_deck_catches_wrong_bit(tmp_path):
 def test_fault_turns_one_zero_into_one(tmp_path):
     shutil.copytree(ROOT / "cells" / "rom_sense", tmp_path / "cells" / "rom_sense")
     subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(FAULT)], check=True, timeout=30)
-    faulty = load("rom_faulty", tmp_path / "cells" / "rom_sense" / "rom.py").read_pattern(pattern.PATTERN)
+    faulty = load_script("rom_faulty", tmp_path / "cells" / "rom_sense" / "rom.py").read_pattern(pattern.PATTERN)
     changed = [(word, bit) for word in range(WORDS) for bit in range(BITS) if faulty[word][bit] != PATTERN[word][bit]]
     assert changed == [(3, 0)]
     assert PATTERN[3][0] == 0

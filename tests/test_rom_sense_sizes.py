@@ -1,19 +1,17 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from ztc import kit, matching
+from ztc import matching
+
+from conftest import simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 
 from layout.netlist import read_netlist
 
 NETLIST = ROOT / "build" / "netlist" / "rom_sense.spice"
-SPICEINIT = Path(kit.pdk_root()) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 # BUDGET (rom_sense design notes, section Currents)
 SIGMA_MIRROR = 0.02
@@ -65,17 +63,8 @@ print i_cell
 
 
 def cell_current(folder, process, vgs, vds, cell):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(CELL_DECK.format(process=process, vgs=vgs, vds=vds, w=cell.w, l=cell.l))
-    shutil.copy(SPICEINIT, folder)
-    env = dict(os.environ, PDK_ROOT=kit.pdk_root(), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=60)
-    log = result.stdout + result.stderr
-    found = re.search(r"^i_cell = (\S+)", log, re.M)
-    if re.search(r"\b(Error|ERROR)\b", log) or not found:
-        pytest.fail(f"no cell current in {folder}:\n{log[-1500:]}")
-    return float(found[1])
+    deck = CELL_DECK.format(process=process, vgs=vgs, vds=vds, w=cell.w, l=cell.l)
+    return simulate(folder, "deck.sp", deck, ["i_cell"], timeout=60)["i_cell"]
 
 
 @pytest.fixture(scope="module")

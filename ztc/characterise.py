@@ -1,9 +1,7 @@
 import math
 import numbers
 import os
-import re
 import shutil
-import subprocess
 import time
 from concurrent.futures import ProcessPoolExecutor
 from functools import partial
@@ -12,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from ztc import ZtcError, kit
+from ztc import ZtcError, kit, ngspice
 
 COLUMNS = ("w_um", "l_um", "fingers", "temp_c", "vg_v", "id_a", "gm_s", "ib_a")
 VECTORS = ("v-sweep", "vgate", "idrain", "gm", "ibulk")
@@ -21,10 +19,6 @@ ITERATION_LIMIT = 100  # itl1 and itl2 (ngspice raises a lower value to 100)
 # A stalled point ends the run through the iteration limits of the deck. The time-out only guards
 # against a hung ngspice and never decides a normal run, which takes about half a second.
 TIMEOUT_S = 300
-
-# An unknown command prints no "Error", so its own message is caught as well.
-ERROR_LINE = re.compile(r"error|no such|abort|fatal|not found|unknown|undefined", re.IGNORECASE)
-NO_CONVERGENCE = re.compile(r"too many iterations without convergence", re.IGNORECASE)
 
 DECK = """\
 ztc sweep of {device} W/L {w:g}/{l:g} um ng {fingers} at {corner}
@@ -131,38 +125,9 @@ def run_one(run, root, template=DECK):
     folder = Path(root) / "kit" / "run" / run.name()
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    shutil.copy(kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
     (folder / "sweep.sp").write_text(deck(run, template))
-
-    log = folder / "sweep.log"
-    env = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.pdk_root()))
-    try:
-        with log.open("w") as out:
-            result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=env, stdout=out,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise ZtcError(f"{run.label()}: ngspice timed out after {TIMEOUT_S} s, log {log}") from None
-    except FileNotFoundError:
-        raise ZtcError("ngspice is not on PATH") from None
-
-    # ngspice exits 0 after an error inside the control block, so the log decides first.
-    scan_log(log, run)
-    if result.returncode != 0:
-        raise ZtcError(f"{run.label()}: ngspice exited with {result.returncode}, log {log}")
+    ngspice.run(folder, "sweep.sp", run.label(), TIMEOUT_S, iterations=ITERATION_LIMIT)
     return read_run(folder, run)
-
-
-def scan_log(log, run):
-    lines = log.read_text(errors="replace").splitlines()
-
-    # ngspice prints a general error line ahead of the iteration limit, so that is looked for first
-    for number, line in enumerate(lines, 1):
-        if NO_CONVERGENCE.search(line):
-            raise ZtcError(f"{run.label()}: a sweep point did not converge in {ITERATION_LIMIT} Newton "
-                           f"iterations, {log} line {number}: {line.strip()}")
-    for number, line in enumerate(lines, 1):
-        if ERROR_LINE.search(line):
-            raise ZtcError(f"{run.label()}: {log} line {number}: {line.strip()}")
 
 
 def read_run(folder, run):

@@ -1,8 +1,6 @@
 import math
 import numbers
-import os
 import shutil
-import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from functools import partial
 from pathlib import Path
@@ -10,7 +8,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from ztc import ZtcError, characterise, kit
+from ztc import ZtcError, characterise, kit, ngspice
 
 # Gate voltages as magnitudes, one in moderate inversion (i_f 2 to 6) and one in strong
 # inversion. Nominal gm/ID there is 18 to 23 and 2.2 1/V for the NMOS, 24 and 2.8 1/V for the PMOS.
@@ -209,26 +207,11 @@ def check_spec(spec):
 def prepare(folder):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    shutil.copy(kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
 
 
 def simulate(folder, name, text, spec):
-    """Run one deck in folder; an error line in its log or a non-zero exit fails the run."""
     (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    env = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.pdk_root()))
-    try:
-        with log.open("w") as out:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, stdout=out,
-                                    stderr=subprocess.STDOUT, timeout=characterise.TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise ZtcError(f"{spec.label()}: ngspice timed out after {characterise.TIMEOUT_S} s, log {log}") from None
-    except FileNotFoundError:
-        raise ZtcError("ngspice is not on PATH") from None
-
-    characterise.scan_log(log, spec)
-    if result.returncode != 0:
-        raise ZtcError(f"{spec.label()}: ngspice exited with {result.returncode}, log {log}")
+    ngspice.run(folder, f"{name}.sp", spec.label(), characterise.TIMEOUT_S)
 
 
 # DVT AND DBETA OF PAIRS

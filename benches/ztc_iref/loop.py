@@ -1,10 +1,10 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+from ztc import ZtcError, ngspice
 
 DECK = Path(__file__).with_suffix(".sp")
 CODES = (0, 16, 31)
@@ -82,27 +82,18 @@ def write_deck(folder, header, netlist):
 
 
 def simulate(deck, timeout=600):
-    folder = deck.parent
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise LoopError(f"ngspice gave no result within {timeout} s") from None
-    log = result.stdout + result.stderr
-    (folder / "loop_run.log").write_text(log)
-    if result.returncode != 0:
-        raise LoopError(f"ngspice exited with {result.returncode}")
-    return log
+        return ngspice.run(deck.parent, deck.name, "loop", timeout)
+    except ZtcError as error:
+        raise LoopError(str(error)) from None
 
 
 def read_codes(log):
-    """Figures of each trim code from the log; an error line or a missing figure fails."""
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b|aborted", line, re.I)]
-    if errors:
-        raise LoopError("\n".join(errors))
+    """Figures of each trim code from the log; a failing log line or a missing figure fails."""
+    try:
+        ngspice.check_log(log, "loop", "the log")
+    except ZtcError as error:
+        raise LoopError(str(error)) from None
     codes = {code: {} for code in CODES}
     for line in log.splitlines():
         match = PRINTED.match(line.strip())

@@ -34,6 +34,11 @@ takes numbers prints an example in its help, and `tests/test_cli.py` runs every 
 - Each run has its own folder under `build/kit/run/`, emptied first, one ngspice thread and at most
   one worker per core. A run fails when its log holds an error line (ngspice exits 0 after errors
   in a control block, so the log is scanned), or when a temperature has fewer points than the sweep.
+- Every ngspice run of the tool, the tests, `doc/curves.py` and the loop bench goes through one
+  runner (`ztc/ngspice.py`). It fails a run on a time-out, a non-zero exit or a log line that holds
+  error, no such, abort, fatal, not found, unknown or undefined in any case, since an unknown
+  command prints no "Error". A printed figure (NAME = NUMBER) is exempt, because a figure such as
+  ota_error_swing_uv carries one of the words in its name.
 - gm is read from the PSP instance, since `deriv` of a current converged only to reltol scatters by
   1 to 2 % in weak inversion.
 - Both devices are extracted from the channel current, which is the drain current less the bulk
