@@ -1,4 +1,5 @@
 import re
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,7 +14,7 @@ class ExtractionError(ValueError):
 @dataclass
 class Extraction:
     floating: list      # nets that only capacitors reach, tied to ground by an Rfloat line
-    resistors: int      # kit resistors, dummies included
+    resistors: Counter  # kit resistors by model, dummies included
 
 
 def parse_extracted(text):
@@ -22,7 +23,7 @@ def parse_extracted(text):
     if words.count(".subckt") != 1 or words.count(".ends") != 1 or words.index(".subckt") > words.index(".ends"):
         raise ExtractionError("not one .subckt closed by .ends")
 
-    floating, resistors = [], 0
+    floating, resistors = [], Counter()
     for number, (word, line) in enumerate(zip(words, lines), start=1):
         if word.startswith("rfloat"):
             match = TIE.fullmatch(line.split(None, 1)[1] if " " in line else "")
@@ -31,7 +32,8 @@ def parse_extracted(text):
             floating.append(match.group(1))
         elif word.startswith("x"):
             positional = [token for token in line.split()[1:] if "=" not in token]
-            resistors += bool(positional) and positional[-1].lower() in RESISTOR_MODELS
+            if positional and positional[-1].lower() in RESISTOR_MODELS:
+                resistors[positional[-1].lower()] += 1
     return Extraction(floating, resistors)
 
 

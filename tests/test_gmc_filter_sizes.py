@@ -153,7 +153,7 @@ def test_resistor_units_keep_one_mix(drawn):
 @pytest.mark.xfail(reason="the first-order mix from 1/T - TC_R = TC_IGZ asks for 78 % rhigh; the generator "
                           "runs its input device in moderate inversion and the copies add their own slope, "
                           "so the drawn 61 % is the mix at which the tail current's simulated slope meets "
-                          "TC_IGZ (test_bias_current_follows_tc_igz)", strict=True)
+                          "TC_IGZ (test_bias_current_follows_tc_igz)", strict=True, raises=AssertionError)
 def test_first_order_mix(units, tc_igz):
     assert drawn_share(units) == pytest.approx(first_order_share(units, tc_igz), rel=TOLERANCE)
 

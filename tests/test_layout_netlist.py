@@ -170,7 +170,7 @@ def test_cell_inside_itself_raises():
 def test_extracted_case():
     extraction = read_extracted(EXTRACTED_CASE)
     assert extraction.floating == []
-    assert extraction.resistors == 2
+    assert extraction.resistors == {"rppd": 1, "rhigh": 1}
 
 
 def test_one_floating_net():
@@ -206,14 +206,23 @@ def built():
 
 # Magic extracts the body of every rppd and rhigh as a node of its own, which only
 # capacitors reach, so each resistor brings one Rfloat net that no wire can tie.
+BODIES = {"rppd": 11, "rhigh": 2}  # the string and its dummies
+
+
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: 13 Rfloat nets, the bodies of the 11 rppd and 2 rhigh of the string and its dummies")
+                   reason=f"listed miss: {sum(BODIES.values())} Rfloat nets, the bodies of the "
+                          f"{BODIES['rppd']} rppd and {BODIES['rhigh']} rhigh of the string and its dummies")
 def test_built_layout_has_no_floating_net(built):
     assert built.floating == []
 
 
 def test_built_layout_floats_only_resistor_bodies(built):
-    assert len(built.floating) == built.resistors, f"floating nets: {' '.join(built.floating)}"
+    assert len(built.floating) == sum(built.resistors.values()), f"floating nets: {' '.join(built.floating)}"
+
+
+def test_built_layout_floats_the_listed_bodies(built):
+    assert built.resistors == BODIES
+    assert len(built.floating) == sum(BODIES.values()), f"floating nets: {' '.join(built.floating)}"
 
 
 # SUBCIRCUITS OF THE SAME FILE

@@ -116,9 +116,10 @@ def test_current_suffixes(text, amps):
     assert units.in_base_unit(text) == pytest.approx(amps)
 
 
-@pytest.mark.parametrize("text", ["ztc", "gztc", "if=3", "IF=0.5"])
-def test_levels_accepted(text):
-    solve.parse_level(text)
+@pytest.mark.parametrize("text, level", [("ztc", ("ztc", None)), ("gztc", ("gztc", None)), ("GZTC ", ("gztc", None)),
+                                         ("if=3", ("if", 3.0)), ("IF=0.5", ("if", 0.5))])
+def test_levels_accepted(text, level):
+    assert solve.parse_level(text) == level
 
 
 @pytest.mark.parametrize("changes, words", [
