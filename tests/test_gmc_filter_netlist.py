@@ -5,11 +5,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
+from conftest import load_script
 from layout.netlist import parse_netlist, read_netlist, spice_value
 
 NETLIST = ROOT / "build" / "netlist" / "gmc_filter.spice"
-# Written by tests/cases/gmc_filter_devices.py from the frozen design netlist, as its first line says.
+# Written by tests/cases/gmc_filter_devices.py from the frozen design netlist beside it, as its first line says.
 DEVICES = ROOT / "tests" / "cases" / "gmc_filter_devices.csv"
+REFERENCE = ROOT / "tests" / "cases" / "gmc_filter_reference.spice"
+GENERATOR = ROOT / "tests" / "cases" / "gmc_filter_devices.py"
 COLUMNS = ["instance", "model", "nets", "w", "l", "ng_or_b", "m"]
 PORTS = ["VDD", "VSS", "VIN", "VOUT", "TRIM[4]", "TRIM[3]", "TRIM[2]", "TRIM[1]", "TRIM[0]"]
 
@@ -186,6 +189,17 @@ def test_trim_segments(circuit):
     expected_spans = {"fixed": (FIXED_PAIRS, FIXED_PAIRS)} | {bit: (2 ** bit, 2 ** bit) for bit in range(BITS)}
     assert string_spans(circuit) == expected_spans
     assert switch_chain_breaks(circuit) == []
+
+
+# CASE FILE
+def test_case_file_is_generated_from_the_reference():
+    generator = load_script("gmc_filter_devices", GENERATOR)
+    assert DEVICES.read_text() == generator.table(REFERENCE)
+
+
+def test_reference_holds_the_design():
+    assert device_problems(read_netlist(REFERENCE, "gmc_filter"), read_cases()) == []
+    assert read_netlist(REFERENCE, "gmc_filter").ports == PORTS
 
 
 # CHECKS ON ALTERED CASES
