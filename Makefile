@@ -34,7 +34,7 @@ build/netlist/efuse_read.spice: cells/ztc_iref/ztc_iref.sch cells/ztc_iref/ztc_i
 
 # The ROM's netlist is written from its pattern file, with the reference's subcircuit copied in.
 build/netlist/rom_sense.spice: cells/rom_sense/pattern.txt cells/rom_sense/netlist.py cells/rom_sense/rom.py build/netlist/ztc_iref.spice
-	python3 cells/rom_sense/netlist.py cells/rom_sense/pattern.txt build/netlist/ztc_iref.spice $@
+	python3 -m cells.rom_sense.netlist cells/rom_sense/pattern.txt build/netlist/ztc_iref.spice $@
 
 # LAYOUT
 LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)

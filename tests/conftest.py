@@ -2,9 +2,11 @@ import importlib.util
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy.special import lambertw
 
-from ztc import ZtcError, cli, ngspice
+from ztc import ZtcError, cli, kelvin, ngspice, thermal_voltage
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "ztc_iref"
@@ -95,6 +97,39 @@ def run(capsys, *argv):
 
 def figures(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+# UICM STAND-IN
+# Sweeps of the thesis model with made-up parameters, which extraction must give back.
+UICM_TEMPS = tuple(range(-40, 126, 15))
+UICM_VG = np.linspace(-0.4, 1.2, 801)
+
+UICM_N = 1.25
+UICM_VT0 = 0.30
+UICM_ALPHA_VT0 = -0.65e-3
+UICM_IS = 1.0e-7
+UICM_ALPHA_MU = -1.7
+
+
+def uicm_curve(temp_c, vt0_shift=0.0, is_scale=1.0, leakage=1e-8):
+    """ID, gm and bulk current of the unified current-control model in saturation, with a small
+    floor in the channel current that gives gm/ID its peak inside the sweep, and no junction
+    leakage."""
+    t = kelvin(temp_c)
+    phi_t = thermal_voltage(t)
+    vt0 = UICM_VT0 + UICM_ALPHA_VT0 * (t - kelvin(27)) + vt0_shift
+    is_a = is_scale * UICM_IS * (t / kelvin(27)) ** (UICM_ALPHA_MU + 2)
+
+    # sqrt(1 + i_f) - 1 from Eq. 2.20 with VS = 0 and VP = (VG - VT0) / n
+    x = (UICM_VG - vt0) / (UICM_N * phi_t)
+    u = lambertw(np.exp(x + 1)).real
+    id_a = is_a * (u * u + 2 * u) + leakage * UICM_IS
+    gm_s = 2 * is_a * u / (UICM_N * phi_t)
+    return UICM_VG.copy(), id_a, gm_s, np.zeros_like(UICM_VG)
+
+
+def uicm_sweeps():
+    return {t: uicm_curve(t) for t in UICM_TEMPS + (27,)}
 
 
 # SIZING VIEWS

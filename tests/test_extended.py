@@ -34,11 +34,11 @@ def stand_in_sweeps():
 # MODEL CURRENT
 @pytest.mark.parametrize("gate", [0.2, 0.391, 0.6, 1.1])
 def test_model_current_against_hand_inversion(gate):
-    c = extended.Curve(-40.0, *COLD)
+    curve = extended.Curve(-40.0, *COLD)
     phi_t = thermal_voltage(kelvin(-40))
-    i_f = brentq(lambda i: solve.f(i) - (gate - c.vt0_v) / (c.n * phi_t), 1e-9, 1e6, xtol=1e-14, rtol=1e-14)
-    by_hand = c.is_a * i_f / (1 + c.theta_per_v * max(gate - c.vt0_v, 0))
-    assert math.exp(extended.log_current(gate, c)) == pytest.approx(by_hand, rel=1e-9)
+    i_f = brentq(lambda i: solve.f(i) - (gate - curve.vt0_v) / (curve.n * phi_t), 1e-9, 1e6, xtol=1e-14, rtol=1e-14)
+    by_hand = curve.is_a * i_f / (1 + curve.theta_per_v * max(gate - curve.vt0_v, 0))
+    assert math.exp(extended.log_current(gate, curve)) == pytest.approx(by_hand, rel=1e-9)
 
 
 def test_stand_in_gives_back_its_parameters_and_crossing():
@@ -97,12 +97,12 @@ def test_level_at_the_sweep_end(points_past, fails):
 @pytest.mark.parametrize("scale, fails", [(1.001, True), (0.999, False)])
 def test_reduction_at_the_sweep_end(scale, fails):
     theta = -scale / (VG[-1] - 0.4)
-    c = extended.Curve(27.0, 1.2, 0.4, 1e-8, theta)
+    curve = extended.Curve(27.0, 1.2, 0.4, 1e-8, theta)
     if fails:
         with pytest.raises(ZtcError, match="at 27 C is not positive at VG = 1.200 V"):
-            extended.log_current(VG, c)
+            extended.log_current(VG, curve)
     else:
-        assert np.isfinite(extended.log_current(VG, c)).all()
+        assert np.isfinite(extended.log_current(VG, curve)).all()
 
 
 # BAD INPUT

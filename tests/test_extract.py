@@ -5,42 +5,15 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy.special import lambertw
 
 from ztc import ZtcError, kelvin, thermal_voltage
 from ztc.extract import (extract, gm_id_point, read_parameters, write_parameters,
                          write_parameters_by_temp)
 
+from conftest import (UICM_ALPHA_MU, UICM_ALPHA_VT0, UICM_IS, UICM_N, UICM_TEMPS, UICM_VG, UICM_VT0, uicm_curve,
+                      uicm_sweeps)
+
 CASE = Path(__file__).parent / "cases" / "nmos_2x4_tt.csv"
-TEMPS = tuple(range(-40, 126, 15))
-VG = np.linspace(-0.4, 1.2, 801)
-
-N = 1.25
-VT0 = 0.30
-ALPHA_VT0 = -0.65e-3
-IS0 = 1.0e-7
-ALPHA_MU = -1.7
-
-
-def uicm_curve(temp_c, vt0_shift=0.0, is_scale=1.0, leakage=1e-8):
-    """ID, gm and bulk current of the unified current-control model in saturation, with a small
-    floor in the channel current that gives gm/ID its peak inside the sweep, and no junction
-    leakage."""
-    t = kelvin(temp_c)
-    phi_t = thermal_voltage(t)
-    vt0 = VT0 + ALPHA_VT0 * (t - kelvin(27)) + vt0_shift
-    is_a = is_scale * IS0 * (t / kelvin(27)) ** (ALPHA_MU + 2)
-
-    # sqrt(1 + i_f) - 1 from Eq. 2.20 with VS = 0 and VP = (VG - VT0) / n
-    x = (VG - vt0) / (N * phi_t)
-    u = lambertw(np.exp(x + 1)).real
-    id_a = is_a * (u * u + 2 * u) + leakage * IS0
-    gm_s = 2 * is_a * u / (N * phi_t)
-    return VG.copy(), id_a, gm_s, np.zeros_like(VG)
-
-
-def uicm_sweeps():
-    return {t: uicm_curve(t) for t in TEMPS + (27,)}
 
 
 def read_case():
@@ -54,20 +27,20 @@ def read_case():
 
 
 def run(sweeps):
-    return extract(sweeps, "sg13_lv_nmos", 2.0, 4.0, 1, "tt", TEMPS)
+    return extract(sweeps, "sg13_lv_nmos", 2.0, 4.0, 1, "tt", UICM_TEMPS)
 
 
 # UICM CURVES
 
 def test_uicm_curves_give_back_their_parameters():
     p = run(uicm_sweeps())
-    assert p.n == pytest.approx(N, rel=0.01)
-    assert p.vt0_v == pytest.approx(VT0, rel=0.01)
-    assert p.is_a == pytest.approx(IS0, rel=0.01)
-    assert p.is_square_a == pytest.approx(IS0 * 2, rel=0.01)
-    assert p.alpha_vt0_v_per_k == pytest.approx(ALPHA_VT0, rel=0.01)
-    assert p.alpha_mu == pytest.approx(ALPHA_MU, rel=0.01)
-    assert p.temps_c == sorted(TEMPS + (27,))
+    assert p.n == pytest.approx(UICM_N, rel=0.01)
+    assert p.vt0_v == pytest.approx(UICM_VT0, rel=0.01)
+    assert p.is_a == pytest.approx(UICM_IS, rel=0.01)
+    assert p.is_square_a == pytest.approx(UICM_IS * 2, rel=0.01)
+    assert p.alpha_vt0_v_per_k == pytest.approx(UICM_ALPHA_VT0, rel=0.01)
+    assert p.alpha_mu == pytest.approx(UICM_ALPHA_MU, rel=0.01)
+    assert p.temps_c == sorted(UICM_TEMPS + (27,))
     assert p.vt0_residual_v < 1e-4 and p.mu_residual < 1e-3
 
 
@@ -183,7 +156,7 @@ def test_curve_without_peak():
 
 def test_curve_that_never_reaches_if_3():
     sweeps = uicm_sweeps()
-    sweeps[110] = tuple(column[VG < 0.1] for column in sweeps[110])
+    sweeps[110] = tuple(column[UICM_VG < 0.1] for column in sweeps[110])
     with pytest.raises(ZtcError, match="at 110 C: gm/ID never falls to i_f = 3"):
         run(sweeps)
 
@@ -206,7 +179,7 @@ def test_mobility_fit_over_bound():
 def test_higher_of_two_gm_id_maxima_is_taken(heights):
     vg = np.linspace(0.0, 0.4, 201)
     centres = (0.1, 0.25)
-    ratio = sum(h * np.exp(-((vg - c) / 0.02) ** 2) for h, c in zip(heights, centres))
+    ratio = sum(height * np.exp(-((vg - centre) / 0.02) ** 2) for height, centre in zip(heights, centres))
     n, vt0, _ = gm_id_point(vg, np.ones_like(vg), ratio, 27, "two maxima")
     assert n == pytest.approx(1 / (thermal_voltage(kelvin(27)) * 30.0), rel=1e-3)
     centre = centres[heights.index(30.0)]

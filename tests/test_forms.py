@@ -3,7 +3,7 @@ import pytest
 
 from ztc import ZtcError, crossing
 
-from test_extract import uicm_sweeps
+from conftest import uicm_sweeps
 
 
 # STAND-IN OF THE THESIS MODEL

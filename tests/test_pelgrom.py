@@ -48,8 +48,8 @@ def gm_over_id(i_f, n):
 
 
 def hand_sigma(terms, w, l):
-    a, b, c = terms
-    return math.sqrt(a ** 2 / (w * l) + b ** 2 / w ** 2 + c ** 2 / l ** 2)
+    area_term, width_term, length_term = terms
+    return math.sqrt(area_term ** 2 / (w * l) + width_term ** 2 / w ** 2 + length_term ** 2 / l ** 2)
 
 
 def hand_offset(w, l, gm_id):
@@ -75,10 +75,10 @@ def extracted(kit_build):
 def test_view_holds_both_devices(extracted):
     coefficients = extracted[0]
     assert sorted(coefficients) == list(DEVICES)
-    for c in coefficients.values():
-        assert (c.samples, c.seed, c.sizes_um) == (pelgrom.SAMPLES, pelgrom.SEED, pelgrom.SIZES_UM)
-        assert c.vt_residual <= pelgrom.residual_bound(c.samples)
-        assert c.beta_residual <= pelgrom.residual_bound(c.samples)
+    for fit in coefficients.values():
+        assert (fit.samples, fit.seed, fit.sizes_um) == (pelgrom.SAMPLES, pelgrom.SEED, pelgrom.SIZES_UM)
+        assert fit.vt_residual <= pelgrom.residual_bound(fit.samples)
+        assert fit.beta_residual <= pelgrom.residual_bound(fit.samples)
 
 
 def kit_parameter(device, name):
@@ -93,28 +93,28 @@ def kit_parameter(device, name):
 def test_terms_against_kit_draws(extracted, device):
     # From the kit's draws for a pair difference: delvto and factuo scale as 1/sqrt(WL), W
     # and L are drawn with fixed sigmas, which move beta by dW/W and dL/L and VT hardly at all.
-    c = extracted[0][device]
-    assert c.a_vt_mv_um == pytest.approx(math.sqrt(2) * 1e3 * kit_parameter(device, "delvto"), rel=BOUND)
-    assert c.a_beta_pct_um == pytest.approx(math.sqrt(2) * 1e2 * kit_parameter(device, "factuo"), rel=BOUND)
-    assert c.b_beta_pct_um == pytest.approx(math.sqrt(2) * 1e8 * kit_parameter(device, "dw"), rel=BOUND)
-    assert c.c_beta_pct_um == pytest.approx(math.sqrt(2) * 1e8 * kit_parameter(device, "dl"), rel=BOUND)
-    assert c.b_vt_mv_um < BOUND * c.a_vt_mv_um
-    assert c.c_vt_mv_um < BOUND * c.a_vt_mv_um
+    fit = extracted[0][device]
+    assert fit.a_vt_mv_um == pytest.approx(math.sqrt(2) * 1e3 * kit_parameter(device, "delvto"), rel=BOUND)
+    assert fit.a_beta_pct_um == pytest.approx(math.sqrt(2) * 1e2 * kit_parameter(device, "factuo"), rel=BOUND)
+    assert fit.b_beta_pct_um == pytest.approx(math.sqrt(2) * 1e8 * kit_parameter(device, "dw"), rel=BOUND)
+    assert fit.c_beta_pct_um == pytest.approx(math.sqrt(2) * 1e8 * kit_parameter(device, "dl"), rel=BOUND)
+    assert fit.b_vt_mv_um < BOUND * fit.a_vt_mv_um
+    assert fit.c_vt_mv_um < BOUND * fit.a_vt_mv_um
 
 
 @pytest.mark.parametrize("device", DEVICES)
 def test_square_outside_fit(extracted, device):
     coefficients, results, _, _ = extracted
-    c = coefficients[device]
+    fit = coefficients[device]
     mismatch = results[PairRun(device, SQUARE_SIDE_UM, SQUARE_SIDE_UM, SQUARE_SAMPLES, SQUARE_SEED)]
     side = SQUARE_SIDE_UM
-    assert mismatch.sigma_dvt_v() == pytest.approx(c.sigma_dvt_v(side, side), rel=BOUND)
-    assert mismatch.sigma_dbeta() == pytest.approx(c.sigma_dbeta(side, side), rel=BOUND)
+    assert mismatch.sigma_dvt_v() == pytest.approx(fit.sigma_dvt_v(side, side), rel=BOUND)
+    assert mismatch.sigma_dbeta() == pytest.approx(fit.sigma_dbeta(side, side), rel=BOUND)
 
     # the raw current ratios against the mirror form, without the dVT and dbeta split
     for column, gm_id in enumerate(mismatch.gm_over_id):
         measured = float(np.std(mismatch.ratio[:, column], ddof=1))
-        assert measured == pytest.approx(matching.ratio_sigma(c, gm_id, side, side), rel=BOUND)
+        assert measured == pytest.approx(matching.ratio_sigma(fit, gm_id, side, side), rel=BOUND)
 
 
 @pytest.mark.parametrize("device", DEVICES)
@@ -146,10 +146,10 @@ def test_narrow_pair_at_simulated_gm_over_id(extracted, device):
     # the coefficients alone, with the nominal device's own gm/ID in place of the tool's
     coefficients, results, sized, narrow = extracted
     size, offsets = sized[device], results[narrow[device]]
-    c, gm_id = coefficients[device], offsets.gm_over_id
-    assert offsets.sigma_vos_v() == pytest.approx(matching.offset_sigma_v(c, gm_id, size["w"], size["l"]),
+    fit, gm_id = coefficients[device], offsets.gm_over_id
+    assert offsets.sigma_vos_v() == pytest.approx(matching.offset_sigma_v(fit, gm_id, size["w"], size["l"]),
                                                   rel=NARROW_BOUND)
-    assert offsets.sigma_ratio() == pytest.approx(matching.ratio_sigma(c, gm_id, size["w"], size["l"]),
+    assert offsets.sigma_ratio() == pytest.approx(matching.ratio_sigma(fit, gm_id, size["w"], size["l"]),
                                                   rel=NARROW_BOUND)
 
 

@@ -38,18 +38,18 @@ def curve(sweep, temp_c, where, level=LEVEL):
     return Curve(float(temp_c), n, vt0, is_a, theta)
 
 
-def log_current(vg, c):
+def log_current(vg, curve):
     """ln ID in saturation: i_f from Eq. 2.20 with VS = 0, over the mobility reduction."""
     vg = np.asarray(vg, dtype=float)
-    x = (vg - c.vt0_v) / (c.n * thermal_voltage(kelvin(c.temp_c)))
+    x = (vg - curve.vt0_v) / (curve.n * thermal_voltage(kelvin(curve.temp_c)))
     root = np.real(wrightomega(x + 1))  # sqrt(1 + i_f) - 1
 
     # Eq. 2.41 belongs to the strong-inversion model, so the reduction starts at VT0.
-    reduction = 1 + c.theta_per_v * np.maximum(vg - c.vt0_v, 0)
+    reduction = 1 + curve.theta_per_v * np.maximum(vg - curve.vt0_v, 0)
     if np.any(reduction <= 0):
-        raise ZtcError(f"mobility reduction 1 + theta (VG - VT0) at {c.temp_c:g} C is not positive at "
-                       f"VG = {vg[np.argmin(reduction)]:.3f} V (theta {c.theta_per_v:g} /V)")
-    return np.log(c.is_a) + np.log(root * (root + 2)) - np.log(reduction)
+        raise ZtcError(f"mobility reduction 1 + theta (VG - VT0) at {curve.temp_c:g} C is not positive at "
+                       f"VG = {vg[np.argmin(reduction)]:.3f} V (theta {curve.theta_per_v:g} /V)")
+    return np.log(curve.is_a) + np.log(root * (root + 2)) - np.log(reduction)
 
 
 # CROSSING OF TWO TEMPERATURES

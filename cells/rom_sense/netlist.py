@@ -1,8 +1,7 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rom import BITS, WORDS, read_pattern  # noqa: E402
+from cells.rom_sense.rom import BITS, WORDS, read_pattern
 
 # SIZES
 CELL = "w=0.15u l=0.13u"            # bitcell, the minimum device
@@ -83,5 +82,5 @@ def main(pattern, reference, output):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        raise SystemExit("usage: netlist.py PATTERN ZTC_IREF_NETLIST OUTPUT")
+        raise SystemExit("usage: python3 -m cells.rom_sense.netlist PATTERN ZTC_IREF_NETLIST OUTPUT")
     main(*sys.argv[1:])

@@ -1,12 +1,12 @@
 """Writes the behavioural stand-in of rom_sense for the pattern bench's tests.
-Run from the repository: python3 tests/cases/standin_rom_sense.py > tests/cases/standin_rom_sense.spice"""
+Run from the repository: PYTHONPATH=. python3 tests/cases/standin_rom_sense.py > tests/cases/standin_rom_sense.spice"""
 import sys
 from pathlib import Path
 
+from cells.rom_sense.rom import BITS, WORDS, read_pattern
+
 ROOT = Path(__file__).resolve().parents[2]
 PATTERN = ROOT / "cells" / "rom_sense" / "pattern.txt"
-sys.path.insert(0, str(ROOT / "cells" / "rom_sense"))
-from rom import BITS, WORDS, read_pattern  # noqa: E402
 
 
 def standin(bits, source="cells/rom_sense/pattern.txt"):
