@@ -1,7 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
-PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := ztc_iref efuse_read gmc_filter rom_sense
@@ -41,20 +40,26 @@ LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 layout: $(LAYOUTS)
 
-build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py $(wildcard layout/*.py layout/*.tcl)
+# The placers, the rule meter and the layout picture need the klayout module in PYTHON_EXE.
+.PHONY: klayout-python
+klayout-python:
+	@[ -n "$(PYTHON_EXE)" ] || { echo "PYTHON_EXE is not set: set it to the Python interpreter that has the klayout module" >&2; exit 1; }
+	@$(PYTHON_EXE) -c 'import klayout.db' || { echo "PYTHON_EXE=$(PYTHON_EXE) cannot import klayout.db" >&2; exit 1; }
+
+build/gds/%.gds: build/netlist/%.spice cells/%/devices.tcl cells/%/place.py $(wildcard layout/*.py layout/*.tcl) | klayout-python
 	NETLIST=$< DEVICE_DIR=build/layout/devices magic -dnull -noconsole -rcfile $(MAGICRC) cells/$*/devices.tcl </dev/null
 	PYTHONPATH=. $(PYTHON_EXE) cells/$*/place.py $< build/layout/devices $@
 
 # The read path's placer builds the reference with the reference's own placer.
 build/gds/efuse_read.gds: cells/ztc_iref/place.py
 
-# The ROM's placer draws the array from the pattern file and borrows the read path's port reader.
-build/gds/rom_sense.gds: cells/ztc_iref/place.py cells/efuse_read/place.py cells/rom_sense/bitcells.py \
-  cells/rom_sense/rom.py cells/rom_sense/pattern.txt
+# The ROM's placer draws the array from the pattern file and builds the reference with the reference's own placer.
+build/gds/rom_sense.gds: cells/ztc_iref/place.py cells/rom_sense/bitcells.py cells/rom_sense/rom.py \
+  cells/rom_sense/pattern.txt
 
 # LAYOUT RULES
-rulemeter: $(LAYOUTS)
-	for gds in $(LAYOUTS); do echo "$$gds:"; PYTHONPATH=. $(PYTHON_EXE) layout/rulemeter.py $$gds || exit 1; done
+rulemeter: $(LAYOUTS) | klayout-python
+	for gds in $(LAYOUTS); do echo "$$gds:"; $(PYTHON_EXE) -m layout.rulemeter $$gds || exit 1; done
 
 # EXTRACTION
 extracted: build/extracted/$(CELL).spice
@@ -76,7 +81,7 @@ sim: netlist layout
 
 # DATASHEET VIEWS
 # The schematic, the layout and the curves of doc/ztc_iref.md are written from the build.
-views: layout $(VENV)/bin/pytest
+views: layout $(VENV)/bin/pytest | klayout-python
 	mkdir -p $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -x -q --tcl 'set dark_colorscheme 0; set undo_type memory' \
 	  --svg --plotfile doc/$(CELL)_schematic.svg cells/$(CELL)/$(CELL).sch

@@ -246,7 +246,7 @@ def report(lu_b, wide, dbu):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="rulemeter.py",
+    parser = argparse.ArgumentParser(prog="python -m layout.rulemeter",
                                      description="Measure LU.b and the wide-metal spacing rules of ihp-sg13g2.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure (default: the only top cell)")

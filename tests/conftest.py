@@ -1,5 +1,8 @@
+import functools
 import importlib.util
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -77,6 +80,27 @@ def printed_names(deck):
         if line.strip().startswith("print "):
             names.update(line.split()[1:])
     return names
+
+
+# KLAYOUT
+@functools.cache
+def klayout_problem(python):
+    try:
+        found = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, text=True, timeout=60)
+    except OSError as error:
+        return f"PYTHON_EXE={python} does not run: {error}"
+    if found.returncode != 0:
+        return f"PYTHON_EXE={python} cannot import klayout.db: {' '.join(found.stderr.split()[-6:])}"
+    return None
+
+
+def klayout_python():
+    """The interpreter that PYTHON_EXE names, which must import klayout.db."""
+    python = os.environ.get("PYTHON_EXE", "")
+    problem = klayout_problem(python) if python else "PYTHON_EXE is not set: set it to the Python that has klayout"
+    if problem:
+        pytest.fail(problem)
+    return python
 
 
 # SCRIPTS

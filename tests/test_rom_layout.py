@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
+from conftest import klayout_python
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 DECKS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
 
@@ -99,7 +100,7 @@ print(json.dumps(riser_places(rows, case["bits"], slices)))
 
 
 def run(script, case=None):
-    result = subprocess.run([PYTHON_EXE, "-c", script], input=json.dumps(case or {}), capture_output=True, text=True,
+    result = subprocess.run([klayout_python(), "-c", script], input=json.dumps(case or {}), capture_output=True, text=True,
                             cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)}, timeout=120)
     if result.returncode:
         raise RuntimeError(result.stderr.strip().splitlines()[-1])

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
+from conftest import klayout_python
+
 ROOT = Path(__file__).resolve().parents[1]
-PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 # The router needs KLayout's Python, so each case runs in the kit's interpreter.
 LANES = """
@@ -31,7 +32,7 @@ print(json.dumps({net: x for net, (x, _) in spines.items()}))
 
 
 def run(script, case):
-    result = subprocess.run([PYTHON_EXE, "-c", script], input=json.dumps(case), capture_output=True, text=True,
+    result = subprocess.run([klayout_python(), "-c", script], input=json.dumps(case), capture_output=True, text=True,
                             cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)}, timeout=60)
     if result.returncode:
         raise RuntimeError(result.stderr.strip().splitlines()[-1])

@@ -9,10 +9,10 @@ from pathlib import Path
 
 import pytest
 
+from conftest import klayout_python
+
 ROOT = Path(__file__).resolve().parents[1]
-PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-METER = ROOT / "layout" / "rulemeter.py"
 DECK = ROOT / "layout" / "rules" / "rulemeter.drc"
 GENERATOR = ROOT / "tests" / "cases" / "rulemeter_cases.py"
 RULE_VALUES = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
@@ -106,8 +106,9 @@ DOCUMENT_VALUES = {
 
 # RUNNERS
 def meter(path, *options, pdk_root=PDK_ROOT):
-    env = dict(os.environ, PYTHONPATH=str(ROOT), PDK_ROOT=str(pdk_root))
-    return subprocess.run([PYTHON_EXE, str(METER), str(path), *options], cwd=ROOT, env=env,
+    # run as the Makefile runs it, from the project's root without PYTHONPATH
+    env = {name: value for name, value in os.environ.items() if name != "PYTHONPATH"} | {"PDK_ROOT": str(pdk_root)}
+    return subprocess.run([klayout_python(), "-m", "layout.rulemeter", str(path), *options], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=120)
 
 
@@ -149,7 +150,7 @@ def markers(report):
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rulemeter")
-    made = subprocess.run([PYTHON_EXE, str(GENERATOR), str(folder)], capture_output=True, text=True, timeout=120)
+    made = subprocess.run([klayout_python(), str(GENERATOR), str(folder)], capture_output=True, text=True, timeout=120)
     assert made.returncode == 0, made.stderr
     return folder
 
@@ -290,3 +291,30 @@ def test_rule_value_absent(cases, tmp_path):
 def test_kit_values_are_the_documents():
     values = json.loads((PDK_ROOT / RULE_VALUES).read_text())["drc_rules"]
     assert {key: values[key] for key in DOCUMENT_VALUES} == DOCUMENT_VALUES
+
+
+# INTERPRETER
+def test_usage_names_the_module_form(tmp_path):
+    result = meter(tmp_path / "absent.gds", "--no-such-option")
+    assert result.returncode == 2 and "usage: python -m layout.rulemeter" in result.stderr
+
+
+def test_unset_interpreter_fails(monkeypatch):
+    monkeypatch.delenv("PYTHON_EXE", raising=False)
+    with pytest.raises(pytest.fail.Exception, match="PYTHON_EXE is not set"):
+        klayout_python()
+
+
+def test_missing_interpreter_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PYTHON_EXE", str(tmp_path / "python3"))
+    with pytest.raises(pytest.fail.Exception, match="does not run"):
+        klayout_python()
+
+
+def test_interpreter_without_klayout_fails(monkeypatch, tmp_path):
+    python = tmp_path / "python3"
+    python.write_text("#!/bin/sh\necho \"ModuleNotFoundError: No module named 'klayout'\" >&2\nexit 1\n")
+    python.chmod(0o755)
+    monkeypatch.setenv("PYTHON_EXE", str(python))
+    with pytest.raises(pytest.fail.Exception, match="cannot import klayout.db: .*No module named 'klayout'"):
+        klayout_python()

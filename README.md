@@ -9,6 +9,15 @@ reference stand an eFuse read path (`efuse_read`), a GZTC-biased second-order gm
 1 MHz (`gmc_filter`) and a 16 x 16 NOR ROM with its bitline sense path (`rom_sense`), each signed
 off after extraction.
 
+## Setting up
+
+    make          # installs the Python packages into .venv, then runs the main job
+    make check    # the unit tests and every check, as .ci/run runs them
+
+`make` installs the sizing tool into `.venv`, so the command is `.venv/bin/ztc`. Both commands need
+`PYTHON_EXE` set to a Python interpreter that has KLayout's `klayout` module, and stop with a message
+when it is unset or cannot import `klayout.db`.
+
 ## Commands
 
 | command | does |
@@ -25,8 +34,8 @@ off after extraction.
 ## Required tools
 
 These come with the machine and are not installed by the project: ngspice, xschem, Magic, KLayout,
-netgen, the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`. The Python packages
-go into `.venv` from `requirements.txt`.
+netgen, the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`), a Python with the `klayout` module
+named by `PYTHON_EXE`, and `signoff`. The Python packages go into `.venv` from `requirements.txt`.
 
 `signoff` is the project's sign-off. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending` with its reason, and it is not a
@@ -44,5 +53,5 @@ sign-off.
 | `benches/` | ngspice benches of every cell that print the figures of the specification, with the gm-C trim search as an ngspice script and the ROM's comparison as a post script |
 | `layout/` | shared layout helpers, the rule meter and its own KLayout deck (`layout/rules/`) |
 | `signoff/` | configuration, the locked limits, the pending list |
-| `tests/` | pytest tests, `cases/` (own inputs), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
+| `tests/` | pytest tests, `cases/` (own inputs) and `faults/` (planted test bugs) |
 | `doc/` | design notes and the design review table |
