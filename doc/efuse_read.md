@@ -129,10 +129,10 @@ reference's tracks through Metal2 risers in the gap between the two parts, and t
 sit on the reference's trim tracks in the top cell. `make layout` prints 198.40 x 113.61 um
 (22540 um2), of which the reference takes 142.87 x 83.94 um.
 
-`PYTHONPATH=. $PYTHON_EXE layout/rulemeter.py build/gds/efuse_read.gds` on 2026-12-25 at commit
-7e22a47 gave an LU.b margin of 16.950 um (the farthest N+ Activ 3.050 um from its tie, at (174.45,
-31.39) um) and a wide-space margin of 0.060 um on Metal2 (M2.e), the reference's supply spines. The
-meter found no violation.
+`make rulemeter` (`$PYTHON_EXE -m layout.rulemeter build/gds/efuse_read.gds`) on 2026-12-25 at
+commit 06cf752 gave the same figures as at commit 7e22a47: an LU.b margin of 16.950 um (the farthest
+N+ Activ 3.050 um from its tie, at (174.45, 31.39) um) and a wide-space margin of 0.060 um on Metal2
+(M2.e), the reference's supply spines. The meter found no violation.
 
 ## Figures after extraction
 

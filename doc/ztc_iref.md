@@ -163,8 +163,8 @@ group's supply and every guard ring is routed, so no other floating piece remain
 for none is a listed miss.
 
 The rule meter measures LU.b and the wide-metal spacing rules on the built layout (tool notes,
-section Rule meter). `make rulemeter` (`PYTHONPATH=. $PYTHON_EXE layout/rulemeter.py
-build/gds/ztc_iref.gds`) on 2026-12-25 at commit 2828a63 gave an LU.b margin of 17.560 um: the
+section Rule meter). `make rulemeter` (`$PYTHON_EXE -m layout.rulemeter build/gds/ztc_iref.gds`)
+on 2026-12-25 at commit 06cf752 gave an LU.b margin of 17.560 um, as at commit 2828a63: the
 farthest N+ Activ lies 2.440 um from its tie, in the middle of a channel inside its guard ring at
 (86.64, 24.77) um. The wide-space margin was 0.060 um on Metal2 (M2.e), where the 0.6 um supply
 spines stand 0.3 um apart against the 0.24 um the rule asks. The meter found no violation.

@@ -653,7 +653,7 @@ the cell's shapes flat with `klayout.db`, runs with `$PYTHON_EXE` from the proje
 run by `make rulemeter` on every layout that the Makefile builds. `make check` runs that step before
 `signoff run` and stops when it fails.
 
-    PYTHONPATH=. $PYTHON_EXE layout/rulemeter.py build/gds/ztc_iref.gds [--cell ztc_iref]
+    $PYTHON_EXE -m layout.rulemeter build/gds/ztc_iref.gds [--cell ztc_iref]
 
 ### Rules
 
