@@ -83,7 +83,9 @@ def test_every_row_figure_is_printed():
         if "deck" in bench:
             decks[bench["name"]] = ROOT / bench["deck"]
         else:
-            scripts[bench["name"]] = ROOT / next(word for word in bench["command"].split() if word.endswith(".py"))
+            words = bench["command"].split()
+            assert words[:2] == ["python3", "-m"], f"bench {bench['name']}: {bench['command']} is not python3 -m MODULE"
+            scripts[bench["name"]] = ROOT / (words[2].replace(".", "/") + ".py")
     for row in rows:
         bench, figure = row["figure"].split(".", 1)
         if bench == "ztc_iref":
