@@ -1,18 +1,21 @@
+import functools
+import importlib.util
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy.special import lambertw
 
-from ztc import cli
+from ztc import ZtcError, cli, kelvin, ngspice, thermal_voltage
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "ztc_iref"
 CASES = ROOT / "tests" / "cases"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+BENCH_TIMEOUT_S = 60
 
 
 class BenchError(Exception):
@@ -25,10 +28,11 @@ TYPICAL = {"libs": ["cornerMOSlv.lib mos_tt"], "vdd": 1.2, "temp": 27}
 
 
 def read_figures(log, names):
-    """Return the printed figures named in names, or raise on an error line or a missing figure."""
-    errors = [line for line in log.splitlines() if re.search(r"\b(Error|ERROR)\b|aborted", line)]
-    if errors:
-        raise BenchError("\n".join(errors))
+    """Return the printed figures named in names, or raise on a failing log line or a missing figure."""
+    try:
+        ngspice.check_log(log, "bench", "the log")
+    except ZtcError as error:
+        raise BenchError(str(error)) from None
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
@@ -51,15 +55,21 @@ def run_bench(folder, bench, standin, params, names, text=None, corner=TYPICAL, 
     deck += [f".param {key}={value:.9g}" for key, value in params.items()]
     deck += [f".temp {corner['temp']:.9g}", f".include {CASES / standin}"] + lines[1:]
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
-    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=60)
-    except subprocess.TimeoutExpired as timeout:
-        raise BenchError(f"{bench}: no result after {timeout.timeout} s") from None
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
+        log = ngspice.run(folder, "deck.sp", bench, BENCH_TIMEOUT_S, log_name="ngspice.log")
+    except ZtcError as error:
+        raise BenchError(str(error)) from None
+    return read_figures(log, names)
+
+
+def simulate(folder, name, text, names, timeout=120):
+    """Figures named in names from one ngspice run of text in folder, through the tool's runner."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+    try:
+        log = ngspice.run(folder, name, name, timeout)
+    except ZtcError as error:
+        raise BenchError(str(error)) from None
     return read_figures(log, names)
 
 
@@ -72,6 +82,36 @@ def printed_names(deck):
     return names
 
 
+# KLAYOUT
+@functools.cache
+def klayout_problem(python):
+    try:
+        found = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, text=True, timeout=60)
+    except OSError as error:
+        return f"PYTHON_EXE={python} does not run: {error}"
+    if found.returncode != 0:
+        return f"PYTHON_EXE={python} cannot import klayout.db: {' '.join(found.stderr.split()[-6:])}"
+    return None
+
+
+def klayout_python():
+    """The interpreter that PYTHON_EXE names, which must import klayout.db."""
+    python = os.environ.get("PYTHON_EXE", "")
+    problem = klayout_problem(python) if python else "PYTHON_EXE is not set: set it to the Python that has klayout"
+    if problem:
+        pytest.fail(problem)
+    return python
+
+
+# SCRIPTS
+def load_script(name, path):
+    """A script of the project that is not in a package, loaded from its file."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 # COMMAND LINE
 def run(capsys, *argv):
     code = cli.main([str(arg) for arg in argv])
@@ -81,6 +121,39 @@ def run(capsys, *argv):
 
 def figures(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+# UICM STAND-IN
+# Sweeps of the thesis model with made-up parameters, which extraction must give back.
+UICM_TEMPS = tuple(range(-40, 126, 15))
+UICM_VG = np.linspace(-0.4, 1.2, 801)
+
+UICM_N = 1.25
+UICM_VT0 = 0.30
+UICM_ALPHA_VT0 = -0.65e-3
+UICM_IS = 1.0e-7
+UICM_ALPHA_MU = -1.7
+
+
+def uicm_curve(temp_c, vt0_shift=0.0, is_scale=1.0, leakage=1e-8):
+    """ID, gm and bulk current of the unified current-control model in saturation, with a small
+    floor in the channel current that gives gm/ID its peak inside the sweep, and no junction
+    leakage."""
+    t = kelvin(temp_c)
+    phi_t = thermal_voltage(t)
+    vt0 = UICM_VT0 + UICM_ALPHA_VT0 * (t - kelvin(27)) + vt0_shift
+    is_a = is_scale * UICM_IS * (t / kelvin(27)) ** (UICM_ALPHA_MU + 2)
+
+    # sqrt(1 + i_f) - 1 from Eq. 2.20 with VS = 0 and VP = (VG - VT0) / n
+    x = (UICM_VG - vt0) / (UICM_N * phi_t)
+    u = lambertw(np.exp(x + 1)).real
+    id_a = is_a * (u * u + 2 * u) + leakage * UICM_IS
+    gm_s = 2 * is_a * u / (UICM_N * phi_t)
+    return UICM_VG.copy(), id_a, gm_s, np.zeros_like(UICM_VG)
+
+
+def uicm_sweeps():
+    return {t: uicm_curve(t) for t in UICM_TEMPS + (27,)}
 
 
 # SIZING VIEWS
