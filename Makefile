@@ -5,7 +5,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := ztc_iref efuse_read gmc_filter rom_sense
 LAYOUT_CELLS := ztc_iref efuse_read gmc_filter rom_sense
-# Extraction and views cover the reference alone; signoff runs on every cell in SIGNED.
+# The ROM's netlist is written from its pattern file, so it has no schematic to draw.
+SCHEMATIC_CELLS := ztc_iref efuse_read gmc_filter
+# Extraction and the curves cover the reference alone; signoff runs on every cell in SIGNED.
 CELL := ztc_iref
 SIGNED := ztc_iref efuse_read gmc_filter rom_sense
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -80,12 +82,14 @@ sim: netlist layout
 	done
 
 # DATASHEET VIEWS
-# The schematic, the layout and the curves of doc/ztc_iref.md are written from the build.
+# The schematics and layouts of the datasheets and the curves of doc/ztc_iref.md are written from the build.
 views: layout $(VENV)/bin/pytest | klayout-python
 	mkdir -p $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) -x -q --tcl 'set dark_colorscheme 0; set undo_type memory' \
-	  --svg --plotfile doc/$(CELL)_schematic.svg cells/$(CELL)/$(CELL).sch
-	$(PYTHON_EXE) layout/picture.py build/gds/$(CELL).gds doc/$(CELL)_layout.png
+	for cell in $(SCHEMATIC_CELLS); do \
+	  xschem --rcfile $(XSCHEMRC) -x -q --tcl 'set dark_colorscheme 0; set undo_type memory' \
+	    --svg --plotfile doc/$${cell}_schematic.svg cells/$$cell/$$cell.sch || exit 1; \
+	done
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/picture.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 	signoff extract signoff/$(CELL).toml $(CELL)
 	$(PYTHON) doc/curves.py doc
 

@@ -13,6 +13,12 @@ is applied, so it works on the untrimmed current at code 16 (3.7 to 6.9 uA over 
 | Q | output | 1 for a blown fuse (fuse voltage below the reference's), held after RDEN falls; undefined until the first read after power-up |
 | TRIM[4:0] | input | the reference's trim code |
 
+## Schematic
+
+![efuse_read schematic](efuse_read_schematic.svg)
+
+`make views` draws this picture from the xschem schematic.
+
 ## Operation
 
 - The reference's output current flows into the diode XMD. The mirror outputs XMF and XMR, ten
@@ -126,6 +132,10 @@ sit on the reference's trim tracks in the top cell. `make layout` prints 198.40 
 commit 06cf752 gave the same figures as at commit 7e22a47: an LU.b margin of 16.950 um (the farthest
 N+ Activ 3.050 um from its tie, at (174.45, 31.39) um) and a wide-space margin of 0.060 um on Metal2
 (M2.e), the reference's supply spines. The meter found no violation.
+
+![efuse_read layout](efuse_read_layout.png)
+
+`make views` draws this picture from the layout that `make layout` builds.
 
 ## Figures after extraction
 

@@ -14,6 +14,12 @@ own start-up gives that current, and its resistor is trimmed on TRIM[4:0] to set
 | VOUT | output | low-pass output, common mode that of VIN |
 | TRIM[4:0] | input | bias resistor trim code; code 16 is the untrimmed middle |
 
+## Schematic
+
+![gmc_filter schematic](gmc_filter_schematic.svg)
+
+`make views` draws this picture from the xschem schematic.
+
 ## Operation
 
 - Transconductor 1 (XA1, XB1, loads XLA1, XLB1) drives gm (VIN - VOUT) into C1 on node V1, and
@@ -84,6 +90,12 @@ at 125 C).
 - Trimming for f0 moves the pair off its GZTC level where the process corner moves the device's
   specific current, since the generator's current does not depend on it. At the fast corners this
   is what is left of f0's temperature slope.
+
+## Layout
+
+![gmc_filter layout](gmc_filter_layout.png)
+
+`make views` draws this picture from the layout that `make layout` builds.
 
 ## Specification after extraction
 

@@ -68,6 +68,12 @@ The cell current of that bench at slow_hot and 125 C (39.09 uA) and the leakage 
 125 C (33.26 nA) agree with a second simulation of one kit device (39.09 uA, and 15 x 2.21 nA),
 which `tests/test_rom_sense_sizes.py` also runs.
 
+## Layout
+
+![rom_sense layout](rom_sense_layout.png)
+
+`make views` draws this picture from the layout that `make layout` builds.
+
 ## Specification after extraction
 
 The tables below come from one run of `signoff run signoff/rom_sense.toml` (signoff 1.6c) at

@@ -17,6 +17,8 @@ NMOS-input OTA.
 
 ![ztc_iref schematic](ztc_iref_schematic.svg)
 
+`make views` draws this picture from the xschem schematic.
+
 ## Operation
 
 The diode-connected `sg13_lv_nmos` MZ carries the mirror current at its gate voltage VGB. The OTA
@@ -174,6 +176,8 @@ farthest N+ Activ lies 2.440 um from its tie, in the middle of a channel inside 
 spines stand 0.3 um apart against the 0.24 um the rule asks. The meter found no violation.
 
 ![ztc_iref layout](ztc_iref_layout.png)
+
+`make views` draws this picture from the layout that `make layout` builds.
 
 ## Sizing by the tool
 
