@@ -4,8 +4,9 @@ Design review
 The table follows the findings of the design review of the architecture (R1 to R9), the cases of
 the second review of the plan (S1 to S3), the probes of the signed-off reference's extracted
 netlist (L1 to L6) and the use of the tool as a new user would (T1 to T6) and the kit check of the PMOS ZTC point and of
-Eq. 2.89 (P1 to P3), the rule meter (D1), what the eFuse read path showed at the corners and in mismatch (E1 to E5), what the gm-C filter showed at the corners, in mismatch and at the supply ends (G2, F1 to F6), and what the ROM's pattern bench showed (G3, M1 to M4). "Covered by" names the test or the run that checks the
-finding. A finding whose test belongs to a later issue says so, and is not covered yet.
+Eq. 2.89 (P1 to P3), the rule meter (D1), what the eFuse read path showed at the corners and in mismatch (E1 to E5), what the gm-C filter showed at the corners, in mismatch and at the supply ends (G2, F1 to F6), and what the ROM's pattern bench showed (G3, M1 to M4), and a reading review of the project's own
+lists, tests and datasheets (K1 to K7). "Covered by" names the test or the run that checks the
+finding. A row covered only by a stretch row says so, because a stretch row gates nothing. A finding whose test belongs to a later issue says so, and is not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -242,9 +243,12 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
        said nothing.
      - ``ztc/output.py`` prints; ``cli.py`` registers every command; ``montecarlo.py`` (decks
        and runs), ``pelgrom.py`` (fit and view) and ``matching.py`` (sizing search); ``layout`` is
-       a package; shared helpers and fixtures live in ``tests/conftest.py``; ``whole``,
-       ``positive``, ``separate``, ``fit``, ``c`` and ``Pairs`` are renamed.
-     - The whole test suite; no module of ``ztc`` imports ``ztc.cli``, and no file edits ``sys.path``.
+       a package; shared helpers and fixtures live in ``tests/conftest.py``, and the listed-miss
+       judge in ``tests/misses.py``, which no test file is; ``whole``, ``positive``, ``separate``,
+       ``fit``, ``c`` and ``Pairs`` are renamed. The ROM's netlist writer runs as
+       ``python3 -m cells.rom_sense.netlist`` (finding K4).
+     - The whole test suite; no module of ``ztc`` imports ``ztc.cli``, no file edits ``sys.path``
+       (``grep -rn sys.path`` finds only this table), and no test file imports another.
    * - P1
      - medium
      - The drain junction leakage (0.64 nA for the 10/10 um PMOS at tt and 125 C, 30 % of the
@@ -316,7 +320,8 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - Latch devices of 2/0.13 um spread Rtrip from 280 to 1290 ohm over six mismatch samples at
        the typical corner, below the 400 ohm of margin 2.
      - Latch devices of 4/0.5 um.
-     - Stretch row read_margin_mismatch, 50 samples at the typical corner.
+     - Own binding row read_margin_mismatch_held, which repeats the stretch row
+       read_margin_mismatch (50 samples at the typical corner, margin at least 2).
    * - E4
      - medium
      - After extraction the strobe delay line, of 0.15/4 um inverters, needed more than the 50 ns
@@ -332,8 +337,9 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
        corners), against 875 to 1073 ohm on the schematic, because the routed fuse node has not
        quite settled when the comparator decides.
      - Not mended; the least margin is 3.04 against the specification's 2.
-     - Stretch rows read_margin and read_margin_mismatch; the read bench table of the efuse_read
-       design notes.
+     - Own binding rows read_margin_held and read_margin_mismatch_held, which repeat the stretch
+       rows read_margin and read_margin_mismatch; the read bench table of the efuse_read design
+       notes.
    * - G2
      - high
      - Untrimmed, f0 leaves 0.75 to 1.25 MHz at the fast and low-resistor corners.
@@ -428,4 +434,76 @@ finding. A finding whose test belongs to a later issue says so, and is not cover
      - The area of the cell is 19716 um2 against the specification's 20000 um2, with the
        reference taking 12000 um2 of it.
      - Not mended.
-     - Row area (stretch).
+     - Own binding row area_held, which repeats the stretch row area (at most 20000 um2).
+   * - K1
+     - high
+     - ``signoff/pending`` filed the unmet stretch rows iref_corners, supply_current and
+       tc_eff_untrimmed as 'tool:' rows, although signoff documents that a stretch row gates
+       nothing and that a row under which nothing fails must be removed.
+     - Each unmet stretch row stands under the project's own key ``stretch:ztc_iref:ROW`` with its
+       best figure; the three unbuilt blocks stand as ``NAME:*``; every block has its own
+       ``NAME:drc:own`` row with the rule meter's margins from a named run. ``make pending``
+       prints the whole list, own keys included, at the end of ``make check``. The locked pending
+       list holds no ``stretch:gmc_filter`` row and signoff's lock check refuses any other, so a
+       missed gm-C stretch row is printed by signoff's own note in every run and not in the list.
+     - The lock check of every ``signoff run`` (pending rows on the locked list) and the pending list
+       that ``make check`` prints in CI.
+   * - K2
+     - high
+     - Tests that passed when they should fail: ``tests/misses.py`` let a NaN error pass; a strict
+       xfail without ``raises=`` counted a crash as the expected miss; the Rfloat nets and
+       ``test_levels_accepted`` asserted nothing; the test runners caught only ``Error``,
+       ``ERROR`` and ``aborted``, not an unknown command; the gm-C device case came from a netlist
+       that was not committed.
+     - A missing, NaN or infinite figure fails whether listed or not; every static xfail names its
+       exception; the Rfloat nets are counted by model; one ngspice runner (``ztc/ngspice.py``)
+       serves the tool, the tests, the loop bench and the curves; the gm-C case is generated from a
+       committed reference netlist.
+     - ``tests/test_misses.py``, ``tests/test_ngspice.py`` (an unknown command must fail every
+       runner), ``tests/test_layout_netlist.py::test_built_layout_floats_the_listed_bodies``,
+       ``tests/test_size.py::test_levels_accepted`` and the regeneration test of
+       ``tests/test_gmc_filter_sizes.py``.
+   * - K3
+     - medium
+     - Figures in the efuse_read and gm-C notes came from decks outside the project, and the
+       filter's start-up was run once outside it with no bench and no row.
+     - The efuse_read notes drop those figures, and the read bench prints its strobe delay
+       (t_strobe_ns); the gm-C studies are committed under ``benches/gmc_filter/studies``; the
+       filter has a power-up bench with own rows (finding F6).
+     - ``tests/test_efuse_read_benches.py::test_strobe_delay``; the gm-C rows named in F6.
+   * - K4
+     - medium
+     - Row T6 claimed that no file edits ``sys.path`` and no test imports another test file, and
+       that ``c`` was renamed, none of which held; E3, E5, F6 and M4 were covered only by stretch
+       rows.
+     - The code is mended as T6 now states; each met stretch row that those findings rest on has
+       an own binding twin (``NAME_held``) with the same figure, limit, corners and samples.
+     - Rows T6, E3, E5, F6 and M4 of this table; the twins in ``signoff/ztc_iref.toml``,
+       ``signoff/efuse_read.toml``, ``signoff/gmc_filter.toml`` and ``signoff/rom_sense.toml``.
+   * - K5
+     - medium
+     - Each datasheet carried a run from before later changes, and three pictures were committed
+       that no document showed.
+     - Every datasheet's tables come from one ``make check`` run at one commit, named once in
+       each; the wording of the trim step, the mismatch phase margin, the compliance margin and
+       the gm-C comparison with the thesis follows that run and the committed studies; ``make
+       views`` draws the schematic and layout of every datasheet, and each note shows them.
+     - The datasheets' run and ``make views``.
+   * - K6
+     - low
+     - The Makefile and three tests named the interpreter by one machine's path; the rule meter ran
+       only with ``PYTHONPATH=.``; the README put the commands late; the Makefile named a removed
+       dependency of the ROM placer.
+     - ``PYTHON_EXE`` without a default, checked for the klayout module before the layout steps;
+       ``python -m layout.rulemeter``; the README starts with the set-up commands.
+     - The interpreter tests in ``tests/conftest.py`` and ``tests/test_rulemeter.py``; ``.ci/run``.
+   * - K7
+     - medium
+     - The ztc_iref ``signoff run`` took 267 s of spec and 233 s of faults on two cores, where
+       each block may take 6 minutes in all.
+     - The two planted faults target own rows at the typical corner (tc_eff_typical,
+       startup_typical) that repeat the locked figures and limits; the start-up bench takes steps
+       of 50 and 200 ns, which moved t_start_us by -0.050 to +0.034 us against the old steps at
+       the 18 corner and temperature points. ``make check`` prints each block's time.
+     - ``taskset -c 2,3 signoff run signoff/ztc_iref.toml`` at 3dde8bb took 263 s with SIGNOFF
+       PASS, both faults caught; the TIME lines of ``make check``.
