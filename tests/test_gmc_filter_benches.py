@@ -7,10 +7,14 @@ from conftest import ROOT, TYPICAL, BenchError, printed_names, read_figures, run
 
 BENCHES = ROOT / "benches" / "gmc_filter"
 STANDIN = "standin_gmc_filter.spice"
+STARTUP_STANDIN = "standin_gmc_startup.spice"
 
-AC_FIGURES = ["trim_code", "f0_repeat_ppm", "idd_ua", "f0_mhz", "q", "gain_db", "f0_untrimmed_mhz"]
+COMMON_MODES_MV = [600, 500, 550, 650, 700]
+AC_FIGURES = ["trim_code", "f0_repeat_ppm", "idd_ua", "f0_mhz", "q", "gain_db", "stopband_db",
+              *[f"f0_cm_mhz_{mv}" for mv in COMMON_MODES_MV], "f0_cm_dev_pct", "f0_untrimmed_mhz"]
 FTC_FIGURES = ["trim_code", "f0_repeat_ppm", "f0_tc_ppm", "f0_tc_untrimmed_ppm"]
-THD_FIGURES = ["trim_code", "f0_repeat_ppm", "thd_pct"]
+THD_FIGURES = ["trim_code", "f0_repeat_ppm", "thd_pct", "thd_300mv_pct"]
+STARTUP_FIGURES = ["idd_live_ua", "start_ok", "t_start_us", "start_slow_ok", "t_start_slow_us"]
 TEMPERATURES = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
 
 C1 = 10e-12
@@ -22,6 +26,10 @@ STEP = 0.03  # gm step per code
 AC_REL = 1e-3
 CURVE_REL = 2e-5
 
+# Steps of 50 ns read the stand-in's THD up to 2.3e-3 of its value high (0.9922 % for 0.99 %,
+# against 0.9900 % with steps of 5 ns).
+THD_REL = 3e-3
+
 
 def gm_us(f0, c1=C1, c2=C2):
     """gm in uS that puts f0 in Hz on the loop without output conductance."""
@@ -32,7 +40,7 @@ def standin(f16=1e6, **params):
     """Stand-in parameters: f16 is f0 at code 16 and 27 C without output conductance."""
     values = {"gm16": gm_us(f16, params.get("c1", C1), params.get("c2", C2)), "gm_step": STEP,
               "gm_tc": 0, "gm_tc_step": 0, "gm_square": 0, "t_peak": 27,
-              "c1": C1, "c2": C2, "go": 0, "k3": 0, "idd": 20e-6}
+              "c1": C1, "c2": C2, "go": 0, "k3": 0, "feed": 0, "cm_slope": 0, "cm_square": 0, "idd": 20e-6}
     return values | params
 
 
@@ -139,6 +147,67 @@ def test_response_at_corner_temperature(tmp_path, temp):
     assert figures["f0_mhz"] == pytest.approx(0.987 * (1 + tc * (temp - 27)), rel=AC_REL)
 
 
+# STOPBAND
+# The greatest gain from 10 to 100 MHz. Without feed it is the gain at 10 MHz, the band's lower
+# edge, and not the higher gain one grid point below it; a feed of the input raises the upper
+# edge above the lower one, just inside and just past -36 dB.
+def loop_at(f, feed=0.0):
+    return abs(response(f, 1e6, math.sqrt(C2 / C1)) + feed)
+
+
+def feed_for(db):
+    """Feed that puts the gain at 100 MHz on db."""
+    h = response(100e6, 1e6, math.sqrt(C2 / C1))
+    target = 10 ** (db / 20)
+    return -h.real + math.sqrt(target ** 2 - h.imag ** 2)
+
+
+# f0 does not follow the code here, so the feed, which moves the phase at f0, moves no code.
+def test_stopband_at_the_lower_edge(tmp_path):
+    figures = run(tmp_path, "ac", AC_FIGURES, gm_step=0)
+    expected = 20 * math.log10(loop_at(10e6))
+    assert expected > 20 * math.log10(loop_at(100e6)) + 30
+    assert figures["stopband_db"] == pytest.approx(expected, abs=1e-3)
+    assert figures["stopband_db"] < 20 * math.log10(loop_at(10e6 / 10 ** (1 / 50))) - 0.5
+
+
+@pytest.mark.parametrize("db", [-36.05, -35.95])
+def test_stopband_at_the_upper_edge(tmp_path, db):
+    feed = feed_for(db)
+    assert loop_at(100e6, feed) > loop_at(10e6, feed)
+    figures = run(tmp_path, "ac", AC_FIGURES, feed=feed, gm_step=0)
+    assert figures["stopband_db"] == pytest.approx(db, abs=1e-3)
+    assert (figures["stopband_db"] <= -36) == (db <= -36)
+
+
+# INPUT COMMON MODE
+# gm, and so f0, scales by 1 + slope (VIN - 0.6) + square (VIN - 0.6)^2. With square = 2 and
+# slope = +-0.303 or +-0.297 the greatest deviation is 5.03 or 4.97 %, at 0.7 V for a rising slope
+# and at 0.5 V for a falling one, while the other end deviates by about 1 %. The sweeps of
+# 100 points a decade leave each f0 up to about 1e-4 off.
+@pytest.mark.parametrize("slope", [0.303, 0.297, -0.303, -0.297])
+def test_common_mode_deviation(tmp_path, slope):
+    figures = run(tmp_path, "ac", AC_FIGURES, cm_slope=slope, cm_square=2)
+    deviations = {mv: slope * (mv - 600) / 1000 + 2 * ((mv - 600) / 1000) ** 2 for mv in COMMON_MODES_MV}
+    for mv, deviation in deviations.items():
+        assert figures[f"f0_cm_mhz_{mv}"] == pytest.approx(1 + deviation, rel=2e-4), mv
+    expected = max(abs(deviation) for deviation in deviations.values()) * 100
+    assert figures["f0_cm_dev_pct"] == pytest.approx(expected, abs=0.015)
+    assert (figures["f0_cm_dev_pct"] <= 5) == (expected <= 5)
+    assert figures["f0_mhz"] == pytest.approx(1, rel=AC_REL)
+
+
+# The common-mode sweeps take the trim's code and the corner's temperature.
+def test_common_mode_after_trim(tmp_path):
+    corner = TYPICAL | {"temp": 125}
+    tc = 200e-6
+    figures = run(tmp_path, "ac", AC_FIGURES, corner=corner, f16=f16_for(14, 0.987e6), gm_tc=tc, cm_slope=0.2)
+    assert figures["trim_code"] == 14
+    f0 = 0.987 * (1 + tc * 98)
+    assert figures["f0_cm_mhz_600"] == pytest.approx(f0, rel=2e-4)
+    assert figures["f0_cm_mhz_700"] == pytest.approx(f0 * 1.02, rel=2e-4)
+    assert figures["f0_cm_dev_pct"] == pytest.approx(2, abs=0.015)
+
 # F0 OVER TEMPERATURE
 # f0 follows gm, so a temperature coefficient of gm comes out as f0_tc_ppm. The trimmed
 # code 14 and code 16 get their own coefficients, just inside and just past 150 ppm/C.
@@ -169,14 +238,14 @@ def test_ftc_curve(tmp_path):
 
 
 # DISTORTION
-def cubic_thd_pct(k3, f0=1e6, q=math.sqrt(C2 / C1)):
-    """THD of a*cos + k3 (a*cos)^3, where a is the loop's output at 100 kHz for 50 mV in."""
-    a = 0.05 * abs(response(100e3, f0, q))
+def cubic_thd_pct(k3, f0=1e6, q=math.sqrt(C2 / C1), amplitude=0.05):
+    """THD of a*cos + k3 (a*cos)^3, where a is the loop's output at 100 kHz for amplitude in."""
+    a = amplitude * abs(response(100e3, f0, q))
     return k3 * a ** 3 / 4 / (a + 3 * k3 * a ** 3 / 4) * 100
 
 
-def k3_for(thd_pct):
-    a = 0.05 * abs(response(100e3, 1e6, math.sqrt(C2 / C1)))
+def k3_for(thd_pct, amplitude=0.05):
+    a = amplitude * abs(response(100e3, 1e6, math.sqrt(C2 / C1)))
     return 4 * thd_pct / 100 / (a * a * (1 - 3 * thd_pct / 100))
 
 
@@ -186,13 +255,26 @@ def test_thd_of_cubic(tmp_path, thd):
     k3 = k3_for(thd)
     figures = run(tmp_path, "thd", THD_FIGURES, k3=k3)
     assert cubic_thd_pct(k3) == pytest.approx(thd, rel=1e-9)
-    assert figures["thd_pct"] == pytest.approx(thd, rel=2e-3)
+    assert figures["thd_pct"] == pytest.approx(thd, rel=THD_REL)
     assert (figures["thd_pct"] <= 1) == (thd <= 1)
 
+
+# 300 mVpp, just inside and just past 1 %, read by the same method as 100 mVpp; HD3 of the same
+# cubic is nine times smaller at a third of the amplitude.
+@pytest.mark.parametrize("thd", [0.99, 1.01])
+def test_thd_of_cubic_at_300mv(tmp_path, thd):
+    k3 = k3_for(thd, amplitude=0.15)
+    figures = run(tmp_path, "thd", THD_FIGURES, k3=k3)
+    assert cubic_thd_pct(k3, amplitude=0.15) == pytest.approx(thd, rel=1e-9)
+    assert figures["thd_300mv_pct"] == pytest.approx(thd, rel=THD_REL)
+    assert (figures["thd_300mv_pct"] <= 1) == (thd <= 1)
+    assert figures["thd_pct"] == pytest.approx(cubic_thd_pct(k3), rel=THD_REL)
+    assert figures["thd_pct"] < figures["thd_300mv_pct"] / 8
 
 def test_thd_of_linear_loop(tmp_path):
     figures = run(tmp_path, "thd", THD_FIGURES)
     assert figures["thd_pct"] < 1e-4
+    assert figures["thd_300mv_pct"] < 1e-4
 
 
 # With f0 near 100 kHz the fundamental at VOUT, and so HD3, follows the temperature through f0:
@@ -203,9 +285,84 @@ def test_thd_at_corner_temperature(tmp_path):
     figures = run(tmp_path, "thd", THD_FIGURES, corner=corner, k3=k3, gm_tc=tc, f16=f0, gm_step=0)
     assert figures["trim_code"] == 31
     expected = cubic_thd_pct(k3, f0=f0 * (1 + tc * 98))
-    assert figures["thd_pct"] == pytest.approx(expected, rel=2e-3)
+    assert figures["thd_pct"] == pytest.approx(expected, rel=THD_REL)
     assert expected > 1.15 * cubic_thd_pct(k3, f0=f0)
 
+
+# POWER-UP
+def start(folder, bench="startup", names=STARTUP_FIGURES, text=None, **params):
+    values = {"idd_final": 20e-6, "idd_step": 0, "idd_drift": 0, "vout_step": 0, "vout_drift": 0,
+              "settle_tau": 1e-6} | params
+    return run_bench(folder, bench, STARTUP_STANDIN, values, names, text, benches=BENCHES)
+
+
+# The later of the two criteria sets the time: a supply current that starts 50 % high enters
+# its 1 % band after tau ln 50, and VOUT 10 mV off enters its 1 mV band after tau ln 10, and the
+# other way round. The bench reads the first point inside the band, at most one step of 50 ns
+# late on the fast ramp. The slow ramp's steps of up to 10 us leave the stand-in's decay up to
+# 0.6 us early there.
+@pytest.mark.parametrize("idd_step, vout_step", [(0.5, 0.01), (0.02, 0.05), (-0.5, -0.01), (0, 0)])
+def test_startup_settling(tmp_path, idd_step, vout_step):
+    tau = 2e-6
+    figures = start(tmp_path, idd_step=idd_step, vout_step=vout_step, settle_tau=tau)
+    times = [0]
+    if idd_step:
+        times.append(tau * math.log(abs(idd_step) / 0.01) * 1e6)
+    if vout_step:
+        times.append(tau * math.log(abs(vout_step) / 1e-3) * 1e6)
+    expected = max(times)
+    assert figures["idd_live_ua"] == pytest.approx(20, rel=1e-6)
+    assert figures["start_ok"] == 1
+    assert figures["start_slow_ok"] == 1
+    assert expected - 0.005 <= figures["t_start_us"] <= expected + 0.06
+    assert expected - 1 <= figures["t_start_slow_us"] <= expected + 1
+
+
+# A settling time just inside and just past 20 us, the limit of the row startup_time
+@pytest.mark.parametrize("seconds", [19.9e-6, 20.1e-6])
+def test_startup_time_limit(tmp_path, seconds):
+    figures = start(tmp_path, idd_step=0.5, settle_tau=seconds / math.log(50))
+    assert figures["start_ok"] == 1
+    assert seconds * 1e6 - 0.005 <= figures["t_start_us"] <= seconds * 1e6 + 0.06
+    assert (figures["t_start_us"] <= 20) == (seconds <= 20e-6)
+
+
+# The state reached by the ramps stays off the operating point to the end of the window, just
+# inside and just past 1 % of the supply current or 1 mV on VOUT.
+@pytest.mark.parametrize("drift, settled", [
+    ({"idd_drift": 0.0099}, True), ({"idd_drift": 0.0101}, False), ({"idd_drift": -0.0101}, False),
+    ({"vout_drift": 0.99e-3}, True), ({"vout_drift": 1.01e-3}, False), ({"vout_drift": -1.01e-3}, False),
+])
+def test_startup_band(tmp_path, drift, settled):
+    figures = start(tmp_path, **drift)
+    assert figures["start_ok"] == settled
+    assert figures["start_slow_ok"] == settled
+    if not settled:
+        assert figures["t_start_us"] == 30
+        assert figures["t_start_slow_us"] == 30
+
+
+# A settling time past the end of the 30 us window reads as the whole window.
+def test_startup_beyond_window(tmp_path):
+    figures = start(tmp_path, idd_step=0.5, settle_tau=32e-6 / math.log(50))
+    assert figures["start_ok"] == 0
+    assert figures["t_start_us"] == 30
+
+
+# An operating point that draws 5 uA or less is a generator that never started.
+@pytest.mark.parametrize("idd, live", [(4.9e-6, 0), (5.1e-6, 1)])
+def test_startup_live_floor(tmp_path, idd, live):
+    figures = start(tmp_path, idd_final=idd)
+    assert figures["idd_live_ua"] == pytest.approx(idd * 1e6, rel=1e-6)
+    assert figures["start_ok"] == live
+    assert figures["start_slow_ok"] == live
+    if not live:
+        assert figures["t_start_us"] == 30
+
+
+def test_startup_missing_figure_fails(tmp_path):
+    with pytest.raises(BenchError, match="no figure.*t_start_ms"):
+        start(tmp_path, names=STARTUP_FIGURES + ["t_start_ms"])
 
 # FAILURES
 # No code puts f0 inside the ac sweep, or one code does not, or f0 leaves the ftc sweep when hot.
@@ -220,6 +377,13 @@ def test_one_code_out_of_band_fails(tmp_path):
     # gm falls to 0 at code 31
     with pytest.raises(BenchError, match="no f0 from 100 kHz to 10 MHz at code 31"):
         run(tmp_path, "ac", AC_FIGURES, gm_step=-1 / 15)
+
+
+def test_common_mode_out_of_sweep_fails(tmp_path):
+    # gm falls to 0.4 of its value at 0.5 V, and f0 below the sweep from half of f0 at 0.6 V
+    with pytest.raises(BenchError, match="no f0 from .* Hz at an input common mode of 0.5 V"):
+        run(tmp_path, "ac", AC_FIGURES, cm_slope=6)
+    assert "f0_cm_dev_pct =" not in (tmp_path / "ngspice.log").read_text()
 
 
 def test_ftc_point_out_of_band_fails(tmp_path):
@@ -242,13 +406,19 @@ def test_missing_script_fails(tmp_path, bench, names):
 @pytest.mark.parametrize("bench, names, old, new", [
     ("ac", AC_FIGURES, "meas ac gain_dc find gain at=1k", "meas ac gain_dc find gain at=kilo"),
     ("ftc", FTC_FIGURES, "ac dec 500 300k 3.3Meg", "ac dex 500 300k 3.3Meg"),
-    ("thd", THD_FIGURES, "tran 20n 30u 19u 20n", "tran 20n us30 19u 20n"),
+    ("ac", AC_FIGURES, "ac dec 100 $f_low $f_high", "ac dex 100 $f_low $f_high"),
+    ("ac", AC_FIGURES, "let in_band = (frequency_hz gt", "let in_band = (frequency_hz gx"),
+    ("thd", THD_FIGURES, "tran 50n 30u 19u 50n", "tran 50n us30 19u 50n"),
+    ("thd", THD_FIGURES, "let thd_300mv_pct = thd21", "let thd_300mv_pct = thd12"),
+    ("startup", STARTUP_FIGURES, "tran 50n 31u", "tran 50n us31"),
+    ("startup", STARTUP_FIGURES, "tran 10u 1.03m", "tran 10u m1.03"),
 ])
 def test_garbled_deck_fails(tmp_path, bench, names, old, new):
     text = (BENCHES / f"{bench}.sp").read_text()
     assert old in text
+    runner = start if bench == "startup" else run
     with pytest.raises(BenchError, match="Error"):
-        run(tmp_path, bench, names, text.replace(old, new))
+        runner(tmp_path, bench, names, text.replace(old, new))
 
 
 def test_missing_figure_fails(tmp_path):
@@ -259,16 +429,20 @@ def test_missing_figure_fails(tmp_path):
 def test_garbled_log_fails():
     with pytest.raises(BenchError, match="no figure.*thd_pct"):
         read_figures("trim_code = 1.600000e+01\nthd_pct = nan%\n", THD_FIGURES)
+    with pytest.raises(BenchError, match="no figure.*stopband_db"):
+        read_figures("stopband_db = -2.8e+01dB\n", ["stopband_db"])
 
 
-# LOCKED ROWS
-def test_every_row_figure_is_printed():
-    rows = tomllib.loads((ROOT / "signoff" / "gmc_filter.limits.toml").read_text())["spec"]
+# LOCKED AND OWN ROWS
+@pytest.mark.parametrize("config", ["gmc_filter.limits.toml", "gmc_filter.toml"])
+def test_every_row_figure_is_printed(config):
+    rows = tomllib.loads((ROOT / "signoff" / config).read_text())["spec"]
     for row in rows:
         bench, figure = row["figure"].split(".", 1)
         if bench == "gmc_filter":
             continue
-        assert figure in printed_names(BENCHES / f"{bench}.sp"), row["name"]
+        names = printed_names(BENCHES / f"{bench}.sp") | printed_names(BENCHES / "trim_search")
+        assert figure in names, row["name"]
 
 
 def test_benches_share_one_trim():

@@ -24,6 +24,13 @@ op
 let corner_temp = v(tsense)
 set row_temp = "$&corner_temp"
 
+* OPERATING POINTS
+* Most operating points of these runs do not converge by plain Newton iteration and fall back on
+* gmin stepping after the 100 iterations of itl1, so the bench steps gmin at once. Against the
+* default this shortened a run of the ftc, thd and ac benches by 9, 14 and 30 % and moved no
+* trim code, no f0, Q or gain by more than 4e-6 of its value and f0_tc_ppm by 0.01 ppm/C at most.
+option noopiter
+
 * TRIM AT 27 C
 * The search and its repeat are in trim_search beside this deck, which the three gmc_filter
 * benches share, and ngspice runs it as a command found on sourcepath. An unknown command is no
@@ -54,9 +61,55 @@ let q = gain_f0 / gain_dc
 let gain_db = 20 * log10(gain_dc)
 print f0_mhz q gain_db
 
+* STOPBAND
+* The greatest gain from 10 to 100 MHz, on the points of the sweep above, whose grid holds both
+* band edges. The mask starts a tenth of a grid step below 10 MHz, so that an edge point that
+* rounds low is kept.
+let frequency_hz = real(frequency)
+let in_band = (frequency_hz gt 9.95e6) & (frequency_hz lt 100.5e6)
+let stopband_db = vecmax(20 * log10(gain) * in_band - 1000 * (1 - in_band))
+print stopband_db
+
+* INPUT COMMON MODE
+* f0 at 0.6 V and at 0.5 to 0.7 V on VIN, set by alter on the same trim and mismatch sample, each
+* from a sweep of 100 points a decade from half to twice f0 above. f0 at 0.6 V is measured again on
+* this grid, so that every f0 of the comparison has the same interpolation.
+let f_low = f0 / 2
+let f_high = f0 * 2
+set f_low = "$&f_low"
+set f_high = "$&f_high"
+set cm_dev = 0
+foreach cm 0.6 0.5 0.55 0.65 0.7
+  alter vin dc = $cm
+  ac dec 100 $f_low $f_high
+  let phase = 180 / pi * cph(v(vout))
+  let f0_point = 0
+  meas ac f0_point when phase=-90
+  if f0_point le 0
+    echo "Error: no f0 from $f_low to $f_high Hz at an input common mode of $cm V"
+    quit 1
+  end
+  let cm_mv = $cm * 1000
+  set cm_name = "$&cm_mv"
+  let f0_cm_mhz_$cm_name = f0_point / 1e6
+  print f0_cm_mhz_$cm_name
+  if $cm eq 0.6
+    set f0_mid = "$&f0_point"
+  else
+    let deviation = abs(f0_point / $f0_mid - 1) * 100
+    if deviation gt $cm_dev
+      set cm_dev = "$&deviation"
+    end
+  end
+end
+alter vin dc = 0.6
+let f0_cm_dev_pct = $cm_dev
+print f0_cm_dev_pct
+
 * UNTRIMMED AT CODE 16
+* The sweep of the trim search, whose grid the response's sweep shares.
 alter vcode dc = 16
-ac dec 50 1k 100Meg
+ac dec 50 100k 10Meg
 let phase = 180 / pi * cph(v(vout))
 meas ac f0_code16 when phase=-90
 let f0_untrimmed_mhz = f0_code16 / 1e6

@@ -6,9 +6,11 @@ bcode code VSS v = 16 * (v(TRIM[4], VSS) > v(VDD, VSS) / 2) + 8 * (v(TRIM[3], VS
 + + (v(TRIM[0], VSS) > v(VDD, VSS) / 2)
 
 * TRANSCONDUCTANCE
-* gm in uS on node gm, 1 V per uS. The temperature factor is 1 at 27 C.
+* gm in uS on node gm, 1 V per uS. The temperature factor is 1 at 27 C, and the common-mode
+* factor is 1 with VIN at 0.6 V.
 bslope slope VSS v = {gm_tc} + {gm_tc_step} * (v(code) - 16)
-bgm gm VSS v = {gm16} * (1 + {gm_step} * (v(code) - 16))
+bcm cmfactor VSS v = 1 + {cm_slope} * (v(VIN, VSS) - 0.6) + {cm_square} * (v(VIN, VSS) - 0.6) * (v(VIN, VSS) - 0.6)
+bgm gm VSS v = {gm16} * (1 + {gm_step} * (v(code) - 16)) * v(cmfactor, VSS)
 + * (1 + v(slope) * (temper - 27) + {gm_square} * ((temper - {t_peak}) * (temper - {t_peak})
 + - (27 - {t_peak}) * (27 - {t_peak})))
 
@@ -25,8 +27,9 @@ bload2 X cm i = {go} * v(X, cm)
 
 * OUTPUT
 * A memoryless cubic about the common mode follows the loop, so HD3 has a closed form.
-* Products, not powers, because ngspice takes x^3 of a negative x as |x|^3.
-bout VOUT VSS v = v(X, VSS) + {k3} * v(X, cm) * v(X, cm) * v(X, cm)
+* Products, not powers, because ngspice takes x^3 of a negative x as |x|^3. The input reaches
+* VOUT directly with the gain feed, as through a coupling capacitance.
+bout VOUT VSS v = v(X, VSS) + {k3} * v(X, cm) * v(X, cm) * v(X, cm) + {feed} * v(VIN, cm)
 
 * SUPPLY
 bsupply VDD VSS i = {idd}
