@@ -298,7 +298,7 @@ def start(folder, bench="startup", names=STARTUP_FIGURES, text=None, **params):
 
 # The later of the two criteria sets the time: a supply current that starts 50 % high enters
 # its 1 % band after tau ln 50, and VOUT 10 mV off enters its 1 mV band after tau ln 10, and the
-# other way round. The bench reads the first point inside the band, at most one step of 50 ns
+# other way round. The bench reads the first point inside the band, at most one step of 20 ns
 # late on the fast ramp. The slow ramp's steps of up to 10 us leave the stand-in's decay up to
 # 0.6 us early there.
 @pytest.mark.parametrize("idd_step, vout_step", [(0.5, 0.01), (0.02, 0.05), (-0.5, -0.01), (0, 0)])
@@ -410,7 +410,7 @@ def test_missing_script_fails(tmp_path, bench, names):
     ("ac", AC_FIGURES, "let in_band = (frequency_hz gt", "let in_band = (frequency_hz gx"),
     ("thd", THD_FIGURES, "tran 50n 30u 19u 50n", "tran 50n us30 19u 50n"),
     ("thd", THD_FIGURES, "let thd_300mv_pct = thd21", "let thd_300mv_pct = thd12"),
-    ("startup", STARTUP_FIGURES, "tran 50n 31u", "tran 50n us31"),
+    ("startup", STARTUP_FIGURES, "tran 20n 31u", "tran 20n us31"),
     ("startup", STARTUP_FIGURES, "tran 10u 1.03m", "tran 10u m1.03"),
 ])
 def test_garbled_deck_fails(tmp_path, bench, names, old, new):

@@ -33,7 +33,9 @@ option method=gear
 * The band is 1 % of the live supply current and 1 mV on VOUT. The settling time runs from the
 * end of the ramp to the first point of the last stretch inside the band, which must reach the
 * end of the window; a run that ends outside the band reads as the whole 30 us window.
-tran 50n 31u
+* VOUT undershoots by 0.94 mV at slow_hot and 27 C, just inside its band, and steps of 50 ns
+* read that dip as 1.09 mV and the settling 0.46 us late, so the steps are 20 ns at most.
+tran 20n 31u
 let tramp = 1e-6
 let idd = -i(vdd)
 let outside = (abs(idd - $idd_live) gt 0.01 * $idd_live) | (abs(v(vout) - $vout_live) gt 1e-3)
@@ -52,6 +54,7 @@ end
 print start_ok t_start_us
 
 * SLOW RAMP
+* Steps of up to 10 us, which ngspice shortens wherever the circuit moves.
 alter @vdd[pwl] = [ 0 0 1m $supply ]
 tran 10u 1.03m
 let tramp = 1e-3
