@@ -65,12 +65,35 @@ at 125 C).
   that is 78 % rhigh by resistance.
 - In the drawn circuit 61 % rhigh puts the tail current's simulated slope on TC_IGZ: 5016 ppm/K
   at code 16, tt and 27 C, 1.8 % under the tool's 5108. XN1 runs in moderate inversion, not weak,
-  and the copies add their own slope, so the first-order mix is 28 % high. A scan of the mix at the
-  schematic level (outside the project) showed the same optimum in f0 itself: at 61 % f0 varied by
-  48 to 142 ppm/C over -40 to 125 C at the six corners after the trim, at 72 % by 150 to 278 ppm/C.
+  and the copies add their own slope, so the first-order mix is 28 % high. A scan of the mix finds
+  the same optimum in f0 itself (table below).
 - `tests/test_gmc_filter_sizes.py` holds the drawn pair to `ztc size` and the simulated tail slope
   to the tool's TC_IGZ, both within 5 %. The first-order mix against the drawn one is a listed miss
   in the same file.
+
+The scan keeps the pair at its drawn resistance (7.48 kohm at 27 C and the typical corner) and
+sets the rhigh share by the unit lengths of all 36 pairs, from straight-line fits of each unit's
+resistance against its length. It then runs the ftc bench on the schematic at each corner, so
+every figure is the f0 TC over -40 to 125 C after the trim at 27 C, in ppm/C, with the trim code
+in parentheses:
+
+    signoff sim benches/gmc_filter/studies/study.toml mix_scan --schematic
+
+| rhigh share | rhigh / rppd unit (um) | typical | slow_hot | fast_cold | fast_hot_low | slow_low_res | fast_high_res |
+|---|---|---|---|---|---|---|---|
+| 50 % | 1.057 / 7.094 | 185.6 (16) | 183.8 (23) | 129.7 (4) | 106.1 (6) | 166.9 (11) | 171.3 (20) |
+| 55 % | 1.172 / 6.357 | 136.1 (16) | 157.1 (24) | 79.5 (3) | 67.3 (6) | 124.5 (11) | 120.1 (20) |
+| 61 % | 1.311 / 5.473 | 81.6 (16) | 106.6 (24) | 82.7 (3) | 97.6 (6) | 114.3 (10) | 65.1 (20) |
+| 66 % | 1.427 / 4.736 | 106.0 (16) | 133.3 (24) | 145.9 (3) | 183.2 (5) | 151.4 (10) | 66.2 (20) |
+| 72 % | 1.565 / 3.851 | 152.4 (16) | 181.3 (24) | 245.0 (2) | 259.0 (5) | 208.2 (10) | 148.0 (20) |
+| 78 % | 1.704 / 2.967 | 231.6 (16) | 240.3 (24) | 325.7 (2) | 338.7 (5) | 301.5 (9) | 229.7 (20) |
+
+- The 61 % row is the drawn mix (the drawn units are 1.31 and 5.48 um). It has the least worst
+  case, 65 to 114 ppm/C, against 148 to 259 ppm/C at 72 % and 230 to 339 ppm/C at the first-order
+  78 %. A share of 55 % helps fast_cold and fast_hot_low and hurts the other four corners.
+- The scan ran on 2026-12-25 at commit 20c7364 on two cores, with `mix_scan.py` beside the study
+  configuration. The schematic gives other figures than the extracted netlist (81.6 against
+  94.8 ppm/C at typical for the drawn mix).
 
 ## Trim
 
@@ -84,6 +107,45 @@ at 125 C).
 - Trimming for f0 moves the pair off its GZTC level where the process corner moves the device's
   specific current, since the generator's current does not depend on it. At the fast corners this
   is what is left of f0's temperature slope.
+
+## Power-up
+
+The startup bench ramps VDD from 0 V to the corner's supply in 1 us and, in a second transient of
+the same run, in 1 ms, with TRIM at code 16 (the untrimmed middle) and VIN held at 0.6 V. The bias
+is read in the supply current, which is the generator's current and its copies into the two
+tails, since no signal current flows with VIN at the common mode.
+
+- The filter has started when the supply current lies within 1 % and VOUT within 1 mV of the
+  operating point, and stays there to the end of a 30 us window after the ramp. The settling time
+  runs from the end of the ramp to the first point of that last stretch.
+- A generator that never starts settles on its leakage, so the operating point must draw more
+  than 5 uA, under half the least supply current of the trimmed filter (12 uA).
+- The transients are integrated by Gear. Trapezoidal integration left an undamped ringing of
+  1 uA in the capacitors between the bench's sources at slow_hot and -40 C, and the supply
+  current read 2.9 % under the operating point's to the end of the window.
+- Steps are 20 ns at most on the fast ramp. VOUT undershoots by 0.94 mV at slow_hot and 27 C,
+  just inside its band, and 50 ns steps read that dip as 1.09 mV and the settling 0.46 us late.
+  The slow ramp takes steps of up to 10 us, which ngspice shortens where the circuit moves.
+
+| row | figure | limit | about |
+|---|---|---|---|
+| startup_live | startup.start_ok | 1 | started after the 1 us ramp, with the operating point above 5 uA |
+| startup_time | startup.t_start_us | 20 us | settling time after the 1 us ramp |
+| startup_slow_live | startup.start_slow_ok | 1 | started after the 1 ms ramp |
+
+The limit of 20 us is the start-up limit of the ZTC reference's specification, so a filter that
+shares the reference's supply is no slower to start. The rows hold at every corner at -40, 27 and
+125 C after extraction. In the run at commit 20c7364 (see Rows added after that run, below), the
+filter started at all 18 points, settled 1.21 to 2.69 us after the 1 us ramp (the latest at
+slow_hot and -40 C), and was inside its band when the 1 ms ramp ended at every point. At code 16
+the operating point drew 10.2 to 38.9 uA.
+
+The steps were checked once against steps of 10 ns on the fast ramp and 100 ns on the slow one:
+
+    signoff sim benches/gmc_filter/studies/study.toml startup_fine --corner slow_hot --at temp=-40,27
+
+At slow_hot this gave 2.686 and 2.364 us at -40 and 27 C, against the bench's 2.690 and 2.376 us,
+and 0 us after the slow ramp in both (run on 2026-12-25 at commit 20c7364).
 
 ## Specification after extraction
 
@@ -183,6 +245,62 @@ trim_repeat_mismatch and f0_tc_held. The margin is the distance to the nearer li
 | typical_temp_125 | 17 | 0.1074 |
 | typical_temp_27 | 17 | 0.1306 |
 
+### Rows added after that run
+
+The stretch rows stopband, common_mode_range and distortion_large and the own power-up rows were
+first measured by `signoff run signoff/gmc_filter.toml` (signoff 1.6c) at commit 20c7364 on
+2026-12-25, on two cores and the extracted netlist. Its verdict was SIGNOFF PASS in 4 min 50 s
+(spec 232 s, faults 57 s). The tables above were not written again from it.
+
+| row | limit | worst | unit | where | all points | status |
+|---|---|---|---|---|---|---|
+| stopband | max -36 | -27.21 | dB | fast_hot_low temp=125 | -29.80 to -27.21 | missed at 18 of 18 (stretch) |
+| common_mode_range | max 5 | 6.752 | % | slow_hot temp=125 | 2.88 to 6.75 | missed at 1 of 18 (stretch) |
+| distortion_large | max 1 | 1.260 | % | slow_hot temp=125 | 0.314 to 1.260 | missed at 1 of 18 (stretch) |
+| startup_live | min 1 | 1 | 1 | every point | 1 | met |
+| startup_time | max 20 | 2.69 | us | slow_hot temp=-40 | 1.21 to 2.69 | met |
+| startup_slow_live | min 1 | 1 | 1 | every point | 1 | met |
+
+- stopband is the greatest gain from VIN to VOUT between 10 and 100 MHz, read from the ac bench's
+  response sweep (50 points a decade, whose grid holds both band edges). The gain does not keep
+  falling at 40 dB a decade but flattens into a floor of -30 to -27 dB. In the fine sweeps of the
+  cross-checks below (fast_hot_low and slow_hot at 125 C) the greatest gain lay at 100 MHz. The
+  schematic shows the same floor (-26.3 dB at 56 MHz at fast_hot_low, 125 C and code 7), so it
+  comes from the devices and not from the wiring.
+- common_mode_range is the greatest |f0 - f0 at 0.6 V| / f0 at 0.6 V with VIN's common mode set
+  by `alter` to 0.5, 0.55, 0.65 and 0.7 V after the trim, each f0 from its own sweep of 100 points
+  a decade from half to twice f0. At slow_hot and 125 C f0 is 0.916, 0.960, 0.982, 0.992 and
+  0.977 MHz at 0.5 to 0.7 V, so the low end sets the figure. The other points lie at 2.88 to
+  4.85 %.
+- distortion_large is the THD of VOUT for 300 mVpp at 100 kHz, by the method of the distortion
+  row. Only slow_hot at 125 C exceeds 1 %; the others lie at 0.31 to 0.53 %.
+- For this run's budget of 6 minutes the ac, ftc and thd benches go to gmin stepping at once
+  (`option noopiter`), and the thd bench takes steps of 50 ns instead of 20 ns. Against a rerun
+  of the same decks without these changes, no trim code moved, no f0, Q, gain or stopband figure
+  by more than 4e-6 of its value, f0_tc by 0.006 ppm/C and f0_cm_dev_pct by 2e-5 % at most, and
+  thd_pct by 6e-4 of its value at most (0.17373 to 0.17383 % at slow_low_res and -40 C). The new
+  rows added 18 runs of the startup bench and five small ac sweeps to each run of the ac bench.
+
+Each new kind of figure was compared once with a separate simulation. The cross-checks set the
+trim code that the bench chose and VIN's common mode in the netlist, with no `alter`:
+
+    signoff sim benches/gmc_filter/studies/study.toml cross_check --corner fast_hot_low --at temp=125 --at code=7 --at vcm=0.6
+    signoff sim benches/gmc_filter/studies/study.toml cross_check --corner slow_hot --at temp=125 --at code=24 --at vcm=0.5,0.6
+    signoff sim benches/gmc_filter/studies/study.toml thd_wave --corner slow_hot --at temp=125 --at code=24
+    signoff sim benches/gmc_filter/studies/study.toml cross_check --corner fast_hot_low --at temp=125 --at code=7 --at vcm=0.6 --schematic
+
+| figure | where | bench | separate run |
+|---|---|---|---|
+| stopband_db | fast_hot_low, 125 C | -27.208 dB | -27.208 dB at 100 MHz, 2000 points a decade |
+| f0 at 0.5 V | slow_hot, 125 C | 0.91600 MHz | 0.91599 MHz, VIN at 0.5 V in the netlist, 500 points a decade |
+| f0 at 0.6 V | slow_hot, 125 C | 0.98233 MHz | 0.98231 MHz |
+| f0_cm_dev_pct | slow_hot, 125 C | 6.752 % | 6.751 % from the two f0 above |
+| thd_300mv_pct | slow_hot, 125 C | 1.2596 % | 1.2601 %, numpy FFT of two whole periods of a 5 ns transient |
+
+The FFT is `thd_fft.py` beside the study configuration, run on the waveform that `thd_wave.sp`
+writes. The last command gave the schematic's stopband floor above. All four ran on 2026-12-25 at
+commit 20c7364.
+
 ### Against the thesis
 
 The thesis reports a TC_eff of 44.5 ppm/C for the pole of its first-order GZTC-C filter and 27 ppm/C
@@ -191,6 +309,28 @@ to 85 C, and 1495 ppm/C for the pole without the current's right TC (thesis sect
 TC is 63 to 108 ppm/C at the six corners after extraction over -40 to 125 C, 79 to 232 ppm/C at
 code 16 without the trim, and 633 to 832 ppm/C with the bias resistor drawn in rppd alone (the
 fault run of the same signoff run). Q moves by 23 to 40 ppm/C by the same measure, from its values
-at -40, 27 and 125 C in the quality_factor rows. The wider temperature range, the corners and the
-extraction account for much of the gap in f0: at the typical corner f0 stays within 1.6 % of its
-peak from -40 to 125 C.
+at -40, 27 and 125 C in the quality_factor rows.
+
+Neither the wider temperature range nor the extraction explains the gap in f0. On the thesis's
+own range the figure is higher, and the schematic's is higher still:
+
+| typical corner, after the trim at 27 C | -45 to 85 C | -40 to 125 C | f0 peak | f0 at -45 C below the peak |
+|---|---|---|---|---|
+| extracted netlist (code 17) | 105.7 ppm/C | 94.8 ppm/C | 20 C | 1.37 % |
+| schematic (code 16) | 114.6 ppm/C | 82.1 ppm/C | 25 C | 1.49 % |
+
+The gap is the bend of f0(T), which is steeper on the cold side. After extraction f0 peaks at
+20 C and falls by 1.37 % to -45 C, but by 0.81 % to 85 C and 1.57 % to 125 C. The thesis's range
+holds the whole cold fall and divides it by 130 C instead of 165 C, so it gives the larger
+figure. The extraction lowers the figure on the thesis's range (114.6 to 105.7 ppm/C) and raises
+it on ours (82.1 to 94.8 ppm/C), so it does not account for the gap either.
+
+Each figure is the box (max f0 - min f0) / (f0 at 27 C x span) over f0 in 5 C steps, from the
+study deck `thesis_range.sp` beside the study configuration, which runs the ftc bench's trim and
+sweep:
+
+    signoff sim benches/gmc_filter/studies/study.toml thesis_range --corner typical
+    signoff sim benches/gmc_filter/studies/study.toml thesis_range --corner typical --schematic
+
+Both ran on 2026-12-25 at commit 20c7364. The extracted -40 to 125 C figure equals the ftc
+bench's 94.8 ppm/C, whose 15 C steps include the same extremes.
