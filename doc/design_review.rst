@@ -381,8 +381,9 @@ finding. A row covered only by a stretch row says so, because a stretch row gate
    * - F5
      - medium
      - The first-order resistor mix from 1/T0 - TC_R = TC_IGZ asks for 78 % rhigh; with it the
-       tail current's slope overshoots TC_IGZ and f0 varied by 150 to 278 ppm/C at the schematic
-       level.
+       tail current's slope overshoots TC_IGZ, and f0 varies by 230 to 339 ppm/C at the six
+       corners on the schematic (``benches/gmc_filter/studies/mix_scan.py`` through ``signoff sim
+       benches/gmc_filter/studies/study.toml mix_scan --schematic``, run at commit 20c7364).
      - 61 % rhigh, the mix at which the simulated tail slope meets TC_IGZ (5016 against 5108 ppm/K).
      - ``tests/test_gmc_filter_sizes.py::test_bias_current_follows_tc_igz``, and
        ``::test_first_order_mix`` as a listed miss.
@@ -392,9 +393,12 @@ finding. A row covered only by a stretch row says so, because a stretch row gate
        40 uA, the least margin of the filter's rows; the 30 mismatch samples at the typical corner
        spread f0 by 0.88 % after the trim.
      - Not mended; the generator and its copies take 3.5 uA at 27 C of the 20 uA.
-     - Rows supply_current and f0_mismatch (stretch). The filter has no power-up bench; its start-up
-       was run once at the schematic level outside the project (live at every corner and
-       temperature), and no row covers it.
+     - Own binding rows supply_current_held and f0_mismatch_held, which repeat the stretch rows
+       supply_current and f0_mismatch. The power-up bench ``benches/gmc_filter/startup.sp`` (1 us
+       and 1 ms ramps; supply current within 1 % and VOUT within 1 mV of the operating point) and
+       the own binding rows startup_live, startup_time (at most 20 us) and startup_slow_live at
+       every corner at -40, 27 and 125 C; in the run at commit 20c7364 the filter settled 1.21 to
+       2.69 us after the 1 us ramp.
    * - G3
      - low
      - Two statements on the ROM bitline were wrong: a minimum 0-cell is weakest at 125 C, not at
