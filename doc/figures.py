@@ -118,11 +118,13 @@ def dc_table(run, bench="dc", names=DC_FIGURES, log_name="run.log"):
 
 
 READ_FIGURES = ["intact_ok", "blown_ok", "t_read_ns", "t_strobe_ns", "rtrip_ohm", "margin", "rtrip_repeat_ok"]
-AC_FIGURES = ["trim_code", "f0_mhz", "q", "gain_db", "idd_ua", "f0_untrimmed_mhz", "f0_repeat_ppm"]
+AC_FIGURES = ["trim_code", "f0_mhz", "q", "gain_db", "idd_ua", "f0_untrimmed_mhz", "f0_repeat_ppm", "stopband_db",
+              "f0_cm_dev_pct"]
 FTC_TEMPS = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
 FTC_CURVE = [f"f0_t_m{-temp}" if temp < 0 else f"f0_t_{temp}" for temp in FTC_TEMPS]
 FTC_FIGURES = ["trim_code", "f0_tc_ppm", "f0_tc_untrimmed_ppm"]
-THD_FIGURES = ["trim_code", "thd_pct"]
+THD_FIGURES = ["trim_code", "thd_pct", "thd_300mv_pct"]
+STARTUP_FIGURES = ["idd_live_ua", "start_ok", "t_start_us", "start_slow_ok", "t_start_slow_us"]
 PATTERN_FIGURES = ["errors", "t_access_ns", "sense_margin", "i_cell_least_ua", "i_ref_least_ua", "i_ref_greatest_ua",
                    "i_leak_greatest_na", "words_read"]
 READ_WAVES = [("v(pre)", "PRE"), ("v(sae)", "SAE"), ("v(wl7)", "WL[7]"), ("v(xdut.bl0)", "BL0"), ("v(q0)", "Q[0]"),
@@ -207,7 +209,8 @@ def main(run, cell="ztc_iref"):
         read_plot(run, ROOT / "doc" / "rom_sense_read.png")
     else:
         blocks += [dc_table(run, "ac", AC_FIGURES), dc_table(run, "ftc", FTC_FIGURES),
-                   dc_table(run, "ftc", FTC_CURVE), dc_table(run, "thd", THD_FIGURES)]
+                   dc_table(run, "ftc", FTC_CURVE), dc_table(run, "thd", THD_FIGURES),
+                   dc_table(run, "startup", STARTUP_FIGURES)]
         f0_plot(run, ROOT / "doc" / "gmc_filter_f0.png")
     for block in blocks:
         print("\n".join(block) + "\n")
