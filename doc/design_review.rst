@@ -336,7 +336,8 @@ finding. A row covered only by a stretch row says so, because a stretch row gate
      - After extraction Rtrip falls to 609 to 1072 ohm where the strobe comes early (cold and fast
        corners), against 875 to 1073 ohm on the schematic, because the routed fuse node has not
        quite settled when the comparator decides.
-     - Not mended; the least margin is 3.04 against the specification's 2.
+     - Not mended; the least margin is 3.06 against the specification's 2 (run named in the
+       efuse_read design notes).
      - Own binding rows read_margin_held and read_margin_mismatch_held, which repeat the stretch
        rows read_margin and read_margin_mismatch; the read bench table of the efuse_read design
        notes.

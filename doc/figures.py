@@ -191,31 +191,78 @@ def f0_plot(run, path):
     figure.savefig(path, dpi=110)
 
 
-def main(run, cell="ztc_iref"):
+MARKER = re.compile(r"^<!-- figures: (\w+) -->$")
+
+
+def write_tables(doc, blocks):
+    """Replace the table after each marker line of doc with the block of that name.
+
+    Every block needs exactly one marker, and every marker a block and a table below it."""
+    lines = Path(doc).read_text().splitlines()
+    out, seen, index = [], set(), 0
+    while index < len(lines):
+        line = lines[index]
+        out.append(line)
+        index += 1
+        match = MARKER.match(line)
+        if not match:
+            continue
+        name = match[1]
+        if name not in blocks:
+            raise SystemExit(f"{doc}: marker {name} names no table")
+        if name in seen:
+            raise SystemExit(f"{doc}: marker {name} stands twice")
+        seen.add(name)
+        if index >= len(lines) or not lines[index].startswith("|"):
+            raise SystemExit(f"{doc}: no table after marker {name}")
+        while index < len(lines) and lines[index].startswith("|"):
+            index += 1
+        out.extend(blocks[name])
+    missing = [name for name in blocks if name not in seen]
+    if missing:
+        raise SystemExit(f"{doc}: no marker for {missing}")
+    Path(doc).write_text("\n".join(out) + "\n")
+
+
+def tables(run, cell):
     if cell not in ("ztc_iref", "efuse_read", "gmc_filter", "rom_sense"):
         raise SystemExit(f"no figure tables for cell {cell}")
     values = list(csv.DictReader((run / "spec" / "values.csv").open()))
     if not values:
         raise SystemExit(f"{run}: no values")
     specs = read_specs([ROOT / "signoff" / f"{cell}.limits.toml", ROOT / "signoff" / f"{cell}.toml"])
-    blocks = [summary_table(values, specs), rows_table(values, specs), samples_table(values)]
+    blocks = {"summary": summary_table(values, specs), "rows": rows_table(values, specs),
+              "samples": samples_table(values)}
     if cell == "ztc_iref":
-        blocks += [dc_table(run), dc_table(run, "loop", LOOP_FIGURES, "command.log"),
-                   dc_table(run, "line", LINE_FIGURES), dc_table(run, "compliance", COMPLIANCE_FIGURES)]
+        blocks |= {"dc": dc_table(run), "loop": dc_table(run, "loop", LOOP_FIGURES, "command.log"),
+                   "line": dc_table(run, "line", LINE_FIGURES),
+                   "compliance": dc_table(run, "compliance", COMPLIANCE_FIGURES)}
     elif cell == "efuse_read":
-        blocks += [dc_table(run, "read", READ_FIGURES)]
+        blocks |= {"read": dc_table(run, "read", READ_FIGURES)}
     elif cell == "rom_sense":
-        blocks += [dc_table(run, "pattern", PATTERN_FIGURES, "post.log")]
-        read_plot(run, ROOT / "doc" / "rom_sense_read.png")
+        blocks |= {"pattern": dc_table(run, "pattern", PATTERN_FIGURES, "post.log")}
     else:
-        blocks += [dc_table(run, "ac", AC_FIGURES), dc_table(run, "ftc", FTC_FIGURES),
-                   dc_table(run, "ftc", FTC_CURVE), dc_table(run, "thd", THD_FIGURES),
-                   dc_table(run, "startup", STARTUP_FIGURES)]
+        blocks |= {"ac": dc_table(run, "ac", AC_FIGURES), "ftc": dc_table(run, "ftc", FTC_FIGURES),
+                   "ftc_curve": dc_table(run, "ftc", FTC_CURVE), "thd": dc_table(run, "thd", THD_FIGURES),
+                   "startup": dc_table(run, "startup", STARTUP_FIGURES)}
+    return blocks
+
+
+def main(run, cell="ztc_iref", doc=None):
+    blocks = tables(run, cell)
+    if cell == "rom_sense":
+        read_plot(run, ROOT / "doc" / "rom_sense_read.png")
+    elif cell == "gmc_filter":
         f0_plot(run, ROOT / "doc" / "gmc_filter_f0.png")
-    for block in blocks:
-        print("\n".join(block) + "\n")
+    if doc:
+        write_tables(doc, blocks)
+        return
+    for name, block in blocks.items():
+        print(f"<!-- figures: {name} -->\n" + "\n".join(block) + "\n")
 
 
 if __name__ == "__main__":
-    cell = sys.argv[2] if len(sys.argv) > 2 else "ztc_iref"
-    main(Path(sys.argv[1] if len(sys.argv) > 1 else f"build/signoff/{cell}"), cell)
+    arguments = [argument for argument in sys.argv[1:] if not argument.startswith("--write=")]
+    written = [argument.split("=", 1)[1] for argument in sys.argv[1:] if argument.startswith("--write=")]
+    cell = arguments[1] if len(arguments) > 1 else "ztc_iref"
+    main(Path(arguments[0] if arguments else f"build/signoff/{cell}"), cell, written[0] if written else None)

@@ -207,3 +207,34 @@ def test_read_plot_without_a_bitline_fails(tmp_path):
     reads.write_text(reads.read_text().replace("v(xdut.bl1)", "v(xdut.bl2)"))
     with pytest.raises(SystemExit, match="no column v\\(xdut.bl1\\)"):
         figures.read_plot(tmp_path, tmp_path / "read.png")
+
+
+# TABLES WRITTEN INTO A NOTE
+BLOCKS = {"summary": ["| a |", "|---|", "| 1 |"], "read": ["| b |", "|---|", "| 2 |", "| 3 |"]}
+
+
+def note(tmp_path, text):
+    path = tmp_path / "note.md"
+    path.write_text(text)
+    return path
+
+
+def test_tables_replace_the_old_ones(tmp_path):
+    path = note(tmp_path, "Intro\n<!-- figures: read -->\n| old |\n|---|\n\nText\n<!-- figures: summary -->\n| x |\nEnd\n")
+    figures.write_tables(path, BLOCKS)
+    assert path.read_text() == ("Intro\n<!-- figures: read -->\n| b |\n|---|\n| 2 |\n| 3 |\n\nText\n"
+                                "<!-- figures: summary -->\n| a |\n|---|\n| 1 |\nEnd\n")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("<!-- figures: summary -->\n| x |\n", "no marker for \\['read'\\]"),
+    ("<!-- figures: summary -->\n| x |\n<!-- figures: read -->\n| y |\n<!-- figures: read -->\n| z |\n", "twice"),
+    ("<!-- figures: summary -->\n| x |\n<!-- figures: read -->\nno table\n", "no table after marker read"),
+    ("<!-- figures: summary -->\n| x |\n<!-- figures: read -->\n| y |\n<!-- figures: loop -->\n| z |\n", "loop names no table"),
+    ("<!-- figures: summary -->\n| x |\n<!-- figures: read -->", "no table after marker read"),
+])
+def test_broken_note_fails(tmp_path, text, message):
+    path = note(tmp_path, text)
+    with pytest.raises(SystemExit, match=message):
+        figures.write_tables(path, BLOCKS)
+    assert path.read_text() == text

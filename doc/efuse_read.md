@@ -31,7 +31,7 @@ is applied, so it works on the untrimmed current at code 16 (3.7 to 6.9 uA over 
   the resistor node and moved Rtrip from 970 to 567 ohm.
 - A delay line of two long-channel inverters loaded by MOS capacitors and an AND gate raise the
   strobe CLK 7.9 to 22.0 ns after RDEN rises over the corners and mismatch samples after extraction
-  (the strobe times of the read bench, section Benches). The read time, to Q, is 10 to 28 ns. The read currents and
+  (t_strobe_ns in the read bench table). The read time, to Q, is 10 to 28 ns. The read currents and
   node voltages settle in that time.
 - The StrongARM comparator has an NMOS input pair, because its inputs lie within 0.35 V of VDD. Its
   outputs drive two equal inverters with a low threshold, so the common-mode fall of both outputs
@@ -85,33 +85,40 @@ every corner.
 
 ## Specification after extraction
 
-The tables below come from one run of `signoff run signoff/efuse_read.toml` (signoff 1.6c) on main
-at commit 7e22a47, on 2026-12-25, on six cores, on the netlist that Magic extracted from the layout
-with parasitic capacitance. Its verdict was SIGNOFF PASS, and its faults check caught the planted
-fault swapped_inputs (the comparator's inputs swapped) on the row intact_reads. The tables were
-written from that run's `spec/values.csv` and read bench logs by `doc/figures.py`.
+The tables below come from one `make check` run (`.ci/run` with CI=true and an empty HOME, signoff 1.6c) on a clean clone
+of main at commit 1ea5467, on 2026-12-25, on two cores (`taskset -c 0,1`), on the netlist that
+Magic extracted from the layout with parasitic capacitance. Its
+`signoff run signoff/efuse_read.toml` gave SIGNOFF PASS in 603 s, and its faults check caught the
+planted fault swapped_inputs (the comparator's inputs swapped) on the row intact_reads. The tables
+were written from that run's `spec/values.csv` and read bench logs by `doc/figures.py
+build/signoff/efuse_read efuse_read --write=doc/efuse_read.md`.
 
 Every row is met, the locked stretch rows as well as the own binding rows intact_reads,
-blown_reads, trip_repeat and powerup_reads. The margin is the distance to the nearer limit.
+blown_reads, trip_repeat, powerup_reads and the `_held` rows that repeat the met stretch rows. The
+margin is the distance to the nearer limit.
 
+<!-- figures: summary -->
 | row | limit | worst | unit | margin | where | status |
 |---|---|---|---|---|---|---|
 | read_intact | min 1 | 1 | 1 | 0 | typical temp=-40 | met (stretch) |
 | read_blown | min 1 | 1 | 1 | 0 | typical temp=-40 | met (stretch) |
-| read_margin | min 2 | 3.043 | 1 | 1.043 | slow_low_res temp=-40 | met (stretch) |
-| read_margin_mismatch | min 2 | 2.337 | 1 | 0.3367 | typical sample 29 | met (stretch) |
-| read_time | max 100 | 28.49 | ns | 71.51 | slow_hot temp=125 | met (stretch) |
+| read_margin | min 2 | 3.062 | 1 | 1.062 | slow_low_res temp=-40 | met (stretch) |
+| read_margin_mismatch | min 2 | 2.322 | 1 | 0.322 | typical sample 29 | met (stretch) |
+| read_time | max 100 | 28.51 | ns | 71.49 | slow_hot temp=125 | met (stretch) |
 | intact_reads | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
 | blown_reads | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
 | trip_repeat | min 1 | 1 | 1 | 0 | typical | met |
 | powerup_reads | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
+| read_margin_held | min 2 | 3.062 | 1 | 1.062 | slow_low_res temp=-40 | met |
+| read_margin_mismatch_held | min 2 | 2.322 | 1 | 0.322 | typical sample 29 | met |
+| read_time_held | max 100 | 28.51 | ns | 71.49 | slow_hot temp=125 | met |
 
-- After extraction Rtrip lies between 609 and 1072 ohm over the corners, below the reference
+- After extraction Rtrip lies between 612 and 1065 ohm over the corners, below the reference
   resistor where the strobe comes early (cold and fast corners). The fuse node carries more routed
   capacitance than the resistor node and has not quite settled when the comparator decides, which
-  the schematic did not show (875 to 1073 ohm). The least margin is still 3.04 (slow_low_res,
+  the schematic did not show (875 to 1073 ohm). The least margin is still 3.06 (slow_low_res,
   -40 C).
-- The mismatch row's 50 samples at the typical corner gave margins of 2.34 to 4.85.
+- The mismatch row's 50 samples at the typical corner gave margins of 2.32 to 4.82.
 - The read time is 10.3 to 28.5 ns, almost all of it the strobe delay, within the 50 ns read enable.
 
 ## Layout
@@ -143,6 +150,7 @@ The same run as the specification table above.
 
 ### Every row at every corner
 
+<!-- figures: rows -->
 | row | where | figure | unit | limit | margin | netlist |
 |---|---|---|---|---|---|---|
 | read_intact | typical temp=-40 | 1 | 1 | min 1 | 0 | layout |
@@ -181,42 +189,42 @@ The same run as the specification table above.
 | read_blown | fast_high_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
 | read_blown | fast_high_res temp=27 | 1 | 1 | min 1 | 0 | layout |
 | read_blown | fast_high_res temp=125 | 1 | 1 | min 1 | 0 | layout |
-| read_margin | typical temp=-40 | 3.365 | 1 | min 2 | 1.365 | layout |
-| read_margin | typical temp=27 | 3.768 | 1 | min 2 | 1.768 | layout |
-| read_margin | typical temp=125 | 4.493 | 1 | min 2 | 2.493 | layout |
-| read_margin | slow_hot temp=-40 | 3.45 | 1 | min 2 | 1.45 | layout |
-| read_margin | slow_hot temp=27 | 3.864 | 1 | min 2 | 1.864 | layout |
-| read_margin | slow_hot temp=125 | 4.55 | 1 | min 2 | 2.55 | layout |
-| read_margin | fast_cold temp=-40 | 3.281 | 1 | min 2 | 1.281 | layout |
-| read_margin | fast_cold temp=27 | 3.721 | 1 | min 2 | 1.721 | layout |
-| read_margin | fast_cold temp=125 | 4.437 | 1 | min 2 | 2.437 | layout |
-| read_margin | fast_hot_low temp=-40 | 3.2 | 1 | min 2 | 1.2 | layout |
-| read_margin | fast_hot_low temp=27 | 3.674 | 1 | min 2 | 1.674 | layout |
-| read_margin | fast_hot_low temp=125 | 4.382 | 1 | min 2 | 2.382 | layout |
-| read_margin | slow_low_res temp=-40 | 3.043 | 1 | min 2 | 1.043 | layout |
-| read_margin | slow_low_res temp=27 | 3.323 | 1 | min 2 | 1.323 | layout |
-| read_margin | slow_low_res temp=125 | 3.864 | 1 | min 2 | 1.864 | layout |
-| read_margin | fast_high_res temp=-40 | 3.768 | 1 | min 2 | 1.768 | layout |
-| read_margin | fast_high_res temp=27 | 4.327 | 1 | min 2 | 2.327 | layout |
-| read_margin | fast_high_res temp=125 | 4.666 | 1 | min 2 | 2.666 | layout |
-| read_time | typical temp=-40 | 14.26 | ns | max 100 | 85.74 | layout |
-| read_time | typical temp=27 | 16.27 | ns | max 100 | 83.73 | layout |
-| read_time | typical temp=125 | 19.77 | ns | max 100 | 80.23 | layout |
-| read_time | slow_hot temp=-40 | 21.7 | ns | max 100 | 78.3 | layout |
-| read_time | slow_hot temp=27 | 24.6 | ns | max 100 | 75.4 | layout |
-| read_time | slow_hot temp=125 | 28.49 | ns | max 100 | 71.51 | layout |
-| read_time | fast_cold temp=-40 | 10.25 | ns | max 100 | 89.75 | layout |
-| read_time | fast_cold temp=27 | 11.99 | ns | max 100 | 88.01 | layout |
-| read_time | fast_cold temp=125 | 15.19 | ns | max 100 | 84.81 | layout |
-| read_time | fast_hot_low temp=-40 | 13.96 | ns | max 100 | 86.04 | layout |
-| read_time | fast_hot_low temp=27 | 15.89 | ns | max 100 | 84.11 | layout |
-| read_time | fast_hot_low temp=125 | 19.23 | ns | max 100 | 80.77 | layout |
-| read_time | slow_low_res temp=-40 | 17.57 | ns | max 100 | 82.43 | layout |
-| read_time | slow_low_res temp=27 | 19.93 | ns | max 100 | 80.07 | layout |
-| read_time | slow_low_res temp=125 | 23.64 | ns | max 100 | 76.36 | layout |
-| read_time | fast_high_res temp=-40 | 11.77 | ns | max 100 | 88.23 | layout |
-| read_time | fast_high_res temp=27 | 13.63 | ns | max 100 | 86.37 | layout |
-| read_time | fast_high_res temp=125 | 16.98 | ns | max 100 | 83.02 | layout |
+| read_margin | typical temp=-40 | 3.302 | 1 | min 2 | 1.302 | layout |
+| read_margin | typical temp=27 | 3.744 | 1 | min 2 | 1.744 | layout |
+| read_margin | typical temp=125 | 4.465 | 1 | min 2 | 2.465 | layout |
+| read_margin | slow_hot temp=-40 | 3.472 | 1 | min 2 | 1.472 | layout |
+| read_margin | slow_hot temp=27 | 3.84 | 1 | min 2 | 1.84 | layout |
+| read_margin | slow_hot temp=125 | 4.579 | 1 | min 2 | 2.579 | layout |
+| read_margin | fast_cold temp=-40 | 3.22 | 1 | min 2 | 1.22 | layout |
+| read_margin | fast_cold temp=27 | 3.651 | 1 | min 2 | 1.651 | layout |
+| read_margin | fast_cold temp=125 | 4.465 | 1 | min 2 | 2.465 | layout |
+| read_margin | fast_hot_low temp=-40 | 3.22 | 1 | min 2 | 1.22 | layout |
+| read_margin | fast_hot_low temp=27 | 3.651 | 1 | min 2 | 1.651 | layout |
+| read_margin | fast_hot_low temp=125 | 4.354 | 1 | min 2 | 2.354 | layout |
+| read_margin | slow_low_res temp=-40 | 3.062 | 1 | min 2 | 1.062 | layout |
+| read_margin | slow_low_res temp=27 | 3.302 | 1 | min 2 | 1.302 | layout |
+| read_margin | slow_low_res temp=125 | 3.84 | 1 | min 2 | 1.84 | layout |
+| read_margin | fast_high_res temp=-40 | 3.744 | 1 | min 2 | 1.744 | layout |
+| read_margin | fast_high_res temp=27 | 4.354 | 1 | min 2 | 2.354 | layout |
+| read_margin | fast_high_res temp=125 | 4.695 | 1 | min 2 | 2.695 | layout |
+| read_time | typical temp=-40 | 14.29 | ns | max 100 | 85.71 | layout |
+| read_time | typical temp=27 | 16.31 | ns | max 100 | 83.69 | layout |
+| read_time | typical temp=125 | 19.8 | ns | max 100 | 80.2 | layout |
+| read_time | slow_hot temp=-40 | 21.72 | ns | max 100 | 78.28 | layout |
+| read_time | slow_hot temp=27 | 24.61 | ns | max 100 | 75.39 | layout |
+| read_time | slow_hot temp=125 | 28.51 | ns | max 100 | 71.49 | layout |
+| read_time | fast_cold temp=-40 | 10.32 | ns | max 100 | 89.68 | layout |
+| read_time | fast_cold temp=27 | 12.07 | ns | max 100 | 87.93 | layout |
+| read_time | fast_cold temp=125 | 15.22 | ns | max 100 | 84.78 | layout |
+| read_time | fast_hot_low temp=-40 | 13.98 | ns | max 100 | 86.02 | layout |
+| read_time | fast_hot_low temp=27 | 15.93 | ns | max 100 | 84.07 | layout |
+| read_time | fast_hot_low temp=125 | 19.26 | ns | max 100 | 80.74 | layout |
+| read_time | slow_low_res temp=-40 | 17.59 | ns | max 100 | 82.41 | layout |
+| read_time | slow_low_res temp=27 | 19.95 | ns | max 100 | 80.05 | layout |
+| read_time | slow_low_res temp=125 | 23.67 | ns | max 100 | 76.33 | layout |
+| read_time | fast_high_res temp=-40 | 11.85 | ns | max 100 | 88.15 | layout |
+| read_time | fast_high_res temp=27 | 13.68 | ns | max 100 | 86.32 | layout |
+| read_time | fast_high_res temp=125 | 17.01 | ns | max 100 | 82.99 | layout |
 | intact_reads | typical temp=-40 | 1 | 1 | min 1 | 0 | layout |
 | intact_reads | typical temp=27 | 1 | 1 | min 1 | 0 | layout |
 | intact_reads | typical temp=125 | 1 | 1 | min 1 | 0 | layout |
@@ -277,38 +285,77 @@ The same run as the specification table above.
 | powerup_reads | fast_high_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
 | powerup_reads | fast_high_res temp=27 | 1 | 1 | min 1 | 0 | layout |
 | powerup_reads | fast_high_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| read_margin_held | typical temp=-40 | 3.302 | 1 | min 2 | 1.302 | layout |
+| read_margin_held | typical temp=27 | 3.744 | 1 | min 2 | 1.744 | layout |
+| read_margin_held | typical temp=125 | 4.465 | 1 | min 2 | 2.465 | layout |
+| read_margin_held | slow_hot temp=-40 | 3.472 | 1 | min 2 | 1.472 | layout |
+| read_margin_held | slow_hot temp=27 | 3.84 | 1 | min 2 | 1.84 | layout |
+| read_margin_held | slow_hot temp=125 | 4.579 | 1 | min 2 | 2.579 | layout |
+| read_margin_held | fast_cold temp=-40 | 3.22 | 1 | min 2 | 1.22 | layout |
+| read_margin_held | fast_cold temp=27 | 3.651 | 1 | min 2 | 1.651 | layout |
+| read_margin_held | fast_cold temp=125 | 4.465 | 1 | min 2 | 2.465 | layout |
+| read_margin_held | fast_hot_low temp=-40 | 3.22 | 1 | min 2 | 1.22 | layout |
+| read_margin_held | fast_hot_low temp=27 | 3.651 | 1 | min 2 | 1.651 | layout |
+| read_margin_held | fast_hot_low temp=125 | 4.354 | 1 | min 2 | 2.354 | layout |
+| read_margin_held | slow_low_res temp=-40 | 3.062 | 1 | min 2 | 1.062 | layout |
+| read_margin_held | slow_low_res temp=27 | 3.302 | 1 | min 2 | 1.302 | layout |
+| read_margin_held | slow_low_res temp=125 | 3.84 | 1 | min 2 | 1.84 | layout |
+| read_margin_held | fast_high_res temp=-40 | 3.744 | 1 | min 2 | 1.744 | layout |
+| read_margin_held | fast_high_res temp=27 | 4.354 | 1 | min 2 | 2.354 | layout |
+| read_margin_held | fast_high_res temp=125 | 4.695 | 1 | min 2 | 2.695 | layout |
+| read_time_held | typical temp=-40 | 14.29 | ns | max 100 | 85.71 | layout |
+| read_time_held | typical temp=27 | 16.31 | ns | max 100 | 83.69 | layout |
+| read_time_held | typical temp=125 | 19.8 | ns | max 100 | 80.2 | layout |
+| read_time_held | slow_hot temp=-40 | 21.72 | ns | max 100 | 78.28 | layout |
+| read_time_held | slow_hot temp=27 | 24.61 | ns | max 100 | 75.39 | layout |
+| read_time_held | slow_hot temp=125 | 28.51 | ns | max 100 | 71.49 | layout |
+| read_time_held | fast_cold temp=-40 | 10.32 | ns | max 100 | 89.68 | layout |
+| read_time_held | fast_cold temp=27 | 12.07 | ns | max 100 | 87.93 | layout |
+| read_time_held | fast_cold temp=125 | 15.22 | ns | max 100 | 84.78 | layout |
+| read_time_held | fast_hot_low temp=-40 | 13.98 | ns | max 100 | 86.02 | layout |
+| read_time_held | fast_hot_low temp=27 | 15.93 | ns | max 100 | 84.07 | layout |
+| read_time_held | fast_hot_low temp=125 | 19.26 | ns | max 100 | 80.74 | layout |
+| read_time_held | slow_low_res temp=-40 | 17.59 | ns | max 100 | 82.41 | layout |
+| read_time_held | slow_low_res temp=27 | 19.95 | ns | max 100 | 80.05 | layout |
+| read_time_held | slow_low_res temp=125 | 23.67 | ns | max 100 | 76.33 | layout |
+| read_time_held | fast_high_res temp=-40 | 11.85 | ns | max 100 | 88.15 | layout |
+| read_time_held | fast_high_res temp=27 | 13.68 | ns | max 100 | 86.32 | layout |
+| read_time_held | fast_high_res temp=125 | 17.01 | ns | max 100 | 82.99 | layout |
 
 ### Mismatch samples
 
+<!-- figures: samples -->
 | row | where | samples | least | greatest |
 |---|---|---|---|---|
-| read_margin_mismatch | typical | 50 | 2.337 | 4.845 |
+| read_margin_mismatch | typical | 50 | 2.322 | 4.815 |
+| read_margin_mismatch_held | typical | 50 | 2.322 | 4.815 |
 
 ### Read bench (code 16)
 
-| where | intact_ok | blown_ok | t_read_ns | rtrip_ohm | margin | rtrip_repeat_ok |
-|---|---|---|---|---|---|---|
-| fast_cold | 1 | 1 | 10.25 | 656.2 | 3.281 | 1 |
-| fast_cold_temp_-40 | 1 | 1 | 10.25 | 656.2 | 3.281 | 1 |
-| fast_cold_temp_125 | 1 | 1 | 15.19 | 887.4 | 4.437 | 1 |
-| fast_cold_temp_27 | 1 | 1 | 11.99 | 744.2 | 3.721 | 1 |
-| fast_high_res | 1 | 1 | 13.63 | 865.4 | 4.327 | 1 |
-| fast_high_res_temp_-40 | 1 | 1 | 11.77 | 753.6 | 3.768 | 1 |
-| fast_high_res_temp_125 | 1 | 1 | 16.98 | 1072 | 4.666 | 1 |
-| fast_high_res_temp_27 | 1 | 1 | 13.63 | 865.4 | 4.327 | 1 |
-| fast_hot_low | 1 | 1 | 19.23 | 876.3 | 4.382 | 1 |
-| fast_hot_low_temp_-40 | 1 | 1 | 13.96 | 639.9 | 3.2 | 1 |
-| fast_hot_low_temp_125 | 1 | 1 | 19.23 | 876.3 | 4.382 | 1 |
-| fast_hot_low_temp_27 | 1 | 1 | 15.89 | 734.9 | 3.674 | 1 |
-| slow_hot | 1 | 1 | 28.49 | 910 | 4.55 | 1 |
-| slow_hot_temp_-40 | 1 | 1 | 21.7 | 690.1 | 3.45 | 1 |
-| slow_hot_temp_125 | 1 | 1 | 28.49 | 910 | 4.55 | 1 |
-| slow_hot_temp_27 | 1 | 1 | 24.6 | 772.8 | 3.864 | 1 |
-| slow_low_res | 1 | 1 | 19.93 | 664.5 | 3.323 | 1 |
-| slow_low_res_temp_-40 | 1 | 1 | 17.57 | 608.6 | 3.043 | 1 |
-| slow_low_res_temp_125 | 1 | 1 | 23.64 | 772.8 | 3.864 | 1 |
-| slow_low_res_temp_27 | 1 | 1 | 19.93 | 664.5 | 3.323 | 1 |
-| typical | 1 | 1 | 16.27 | 753.6 | 3.768 | 1 |
-| typical_temp_-40 | 1 | 1 | 14.26 | 673 | 3.365 | 1 |
-| typical_temp_125 | 1 | 1 | 19.77 | 898.6 | 4.493 | 1 |
-| typical_temp_27 | 1 | 1 | 16.27 | 753.6 | 3.768 | 1 |
+<!-- figures: read -->
+| where | intact_ok | blown_ok | t_read_ns | t_strobe_ns | rtrip_ohm | margin | rtrip_repeat_ok |
+|---|---|---|---|---|---|---|---|
+| fast_cold | 1 | 1 | 10.32 | 7.909 | 644 | 3.22 | 1 |
+| fast_cold_temp_-40 | 1 | 1 | 10.32 | 7.909 | 644 | 3.22 | 1 |
+| fast_cold_temp_125 | 1 | 1 | 15.22 | 11.94 | 893 | 4.465 | 1 |
+| fast_cold_temp_27 | 1 | 1 | 12.07 | 9.321 | 730.3 | 3.651 | 1 |
+| fast_high_res | 1 | 1 | 13.68 | 10.49 | 870.8 | 4.354 | 1 |
+| fast_high_res_temp_-40 | 1 | 1 | 11.85 | 8.978 | 748.9 | 3.744 | 1 |
+| fast_high_res_temp_125 | 1 | 1 | 17.01 | 13.21 | 1065 | 4.695 | 1 |
+| fast_high_res_temp_27 | 1 | 1 | 13.68 | 10.49 | 870.8 | 4.354 | 1 |
+| fast_hot_low | 1 | 1 | 19.26 | 14.97 | 870.8 | 4.354 | 1 |
+| fast_hot_low_temp_-40 | 1 | 1 | 13.98 | 10.54 | 644 | 3.22 | 1 |
+| fast_hot_low_temp_125 | 1 | 1 | 19.26 | 14.97 | 870.8 | 4.354 | 1 |
+| fast_hot_low_temp_27 | 1 | 1 | 15.93 | 12.17 | 730.3 | 3.651 | 1 |
+| slow_hot | 1 | 1 | 28.51 | 21.97 | 915.7 | 4.579 | 1 |
+| slow_hot_temp_-40 | 1 | 1 | 21.72 | 16.11 | 694.4 | 3.472 | 1 |
+| slow_hot_temp_125 | 1 | 1 | 28.51 | 21.97 | 915.7 | 4.579 | 1 |
+| slow_hot_temp_27 | 1 | 1 | 24.61 | 18.59 | 767.9 | 3.84 | 1 |
+| slow_low_res | 1 | 1 | 19.95 | 15.27 | 660.4 | 3.302 | 1 |
+| slow_low_res_temp_-40 | 1 | 1 | 17.59 | 13.35 | 612.4 | 3.062 | 1 |
+| slow_low_res_temp_125 | 1 | 1 | 23.67 | 18.38 | 767.9 | 3.84 | 1 |
+| slow_low_res_temp_27 | 1 | 1 | 19.95 | 15.27 | 660.4 | 3.302 | 1 |
+| typical | 1 | 1 | 16.31 | 12.48 | 748.9 | 3.744 | 1 |
+| typical_temp_-40 | 1 | 1 | 14.29 | 10.85 | 660.4 | 3.302 | 1 |
+| typical_temp_125 | 1 | 1 | 19.8 | 15.38 | 893 | 4.465 | 1 |
+| typical_temp_27 | 1 | 1 | 16.31 | 12.48 | 748.9 | 3.744 | 1 |

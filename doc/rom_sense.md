@@ -76,16 +76,19 @@ which `tests/test_rom_sense_sizes.py` also runs.
 
 ## Specification after extraction
 
-The tables below come from one run of `signoff run signoff/rom_sense.toml` (signoff 1.6c) at
-commit d4dc02e on 2026-12-25, on two cores, on the netlist that Magic extracted from the layout with
-parasitic capacitance. Its verdict was SIGNOFF PASS in 10 min 4 s, and its faults check caught the
+The tables below come from one `make check` run (`.ci/run` with CI=true and an empty HOME, signoff 1.6c) on a clean clone
+of main at commit 1ea5467, on 2026-12-25, on two cores (`taskset -c 0,1`), on the netlist that
+Magic extracted from the layout with parasitic capacitance. Its
+`signoff run signoff/rom_sense.toml` gave SIGNOFF PASS in 708 s, and its faults check caught the
 planted fault missing_contact (the drain contact of the cell of word 3 on bitline 0 removed from the
-layout and the netlist, not from the pattern) with 1 wrong bit at every corner and temperature.
-The tables were written from that run by `doc/figures.py`, which also drew the waveforms below.
+layout and the netlist, not from the pattern). The tables were written from that run by
+`doc/figures.py build/signoff/rom_sense rom_sense --write=doc/rom_sense.md`, which also drew the
+waveforms below.
 
 Every row is met: the binding pattern row reads all 256 bits right at the six corners and at
 -40, 27 and 125 C, and the 30 mismatch samples at the typical corner read them right too.
 
+<!-- figures: summary -->
 | row | limit | worst | unit | margin | where | status |
 |---|---|---|---|---|---|---|
 | pattern | max 0 | 0 | bits | 0 | typical temp=-40 | met |
@@ -93,7 +96,12 @@ Every row is met: the binding pattern row reads all 256 bits right at the six co
 | access_time | max 10 | 2.645 | ns | 7.355 | slow_hot temp=125 | met (stretch) |
 | sense_margin | min 2 | 7.425 | 1 | 5.425 | slow_low_res temp=125 | met (stretch) |
 | area | max 20000 | 1.972e+04 | um2 | 283.9 | the bounding box of rom_sense | met (stretch) |
+| pattern_mismatch_held | max 0 | 0 | bits | 0 | typical sample 1 | met |
+| access_time_held | max 10 | 2.645 | ns | 7.355 | slow_hot temp=125 | met |
+| sense_margin_held | min 2 | 7.425 | 1 | 5.425 | slow_low_res temp=125 | met |
+| area_held | max 20000 | 1.972e+04 | um2 | 283.9 | the bounding box of rom_sense | met |
 
+<!-- figures: pattern -->
 | where | errors | t_access_ns | sense_margin | i_cell_least_ua | i_ref_least_ua | i_ref_greatest_ua | i_leak_greatest_na | words_read |
 |---|---|---|---|---|---|---|---|---|
 | fast_cold_temp_-40 | 0 | 1.018 | 19.98 | 115.2 | 5.765 | 5.765 | 0.0533 | 16 |
@@ -122,6 +130,112 @@ Every row is met: the binding pattern row reads all 256 bits right at the six co
 - In one of the 30 mismatch samples (sample 9) the current sweep's first operating point needed
   ngspice's transient method after source stepping failed, which signoff notes; its figures lie
   among those of the other samples.
+
+### Every row at every corner
+
+<!-- figures: rows -->
+| row | where | figure | unit | limit | margin | netlist |
+|---|---|---|---|---|---|---|
+| pattern | typical temp=-40 | 0 | bits | max 0 | 0 | layout |
+| pattern | typical temp=27 | 0 | bits | max 0 | 0 | layout |
+| pattern | typical temp=125 | 0 | bits | max 0 | 0 | layout |
+| pattern | slow_hot temp=-40 | 0 | bits | max 0 | 0 | layout |
+| pattern | slow_hot temp=27 | 0 | bits | max 0 | 0 | layout |
+| pattern | slow_hot temp=125 | 0 | bits | max 0 | 0 | layout |
+| pattern | fast_cold temp=-40 | 0 | bits | max 0 | 0 | layout |
+| pattern | fast_cold temp=27 | 0 | bits | max 0 | 0 | layout |
+| pattern | fast_cold temp=125 | 0 | bits | max 0 | 0 | layout |
+| pattern | fast_hot_low temp=-40 | 0 | bits | max 0 | 0 | layout |
+| pattern | fast_hot_low temp=27 | 0 | bits | max 0 | 0 | layout |
+| pattern | fast_hot_low temp=125 | 0 | bits | max 0 | 0 | layout |
+| pattern | slow_low_res temp=-40 | 0 | bits | max 0 | 0 | layout |
+| pattern | slow_low_res temp=27 | 0 | bits | max 0 | 0 | layout |
+| pattern | slow_low_res temp=125 | 0 | bits | max 0 | 0 | layout |
+| pattern | fast_high_res temp=-40 | 0 | bits | max 0 | 0 | layout |
+| pattern | fast_high_res temp=27 | 0 | bits | max 0 | 0 | layout |
+| pattern | fast_high_res temp=125 | 0 | bits | max 0 | 0 | layout |
+| access_time | typical temp=-40 | 1.469 | ns | max 10 | 8.531 | layout |
+| access_time | typical temp=27 | 1.476 | ns | max 10 | 8.524 | layout |
+| access_time | typical temp=125 | 1.668 | ns | max 10 | 8.332 | layout |
+| access_time | slow_hot temp=-40 | 2.577 | ns | max 10 | 7.423 | layout |
+| access_time | slow_hot temp=27 | 2.273 | ns | max 10 | 7.727 | layout |
+| access_time | slow_hot temp=125 | 2.645 | ns | max 10 | 7.355 | layout |
+| access_time | fast_cold temp=-40 | 1.018 | ns | max 10 | 8.982 | layout |
+| access_time | fast_cold temp=27 | 1.085 | ns | max 10 | 8.915 | layout |
+| access_time | fast_cold temp=125 | 1.143 | ns | max 10 | 8.857 | layout |
+| access_time | fast_hot_low temp=-40 | 1.459 | ns | max 10 | 8.541 | layout |
+| access_time | fast_hot_low temp=27 | 1.566 | ns | max 10 | 8.434 | layout |
+| access_time | fast_hot_low temp=125 | 1.576 | ns | max 10 | 8.424 | layout |
+| access_time | slow_low_res temp=-40 | 1.8 | ns | max 10 | 8.2 | layout |
+| access_time | slow_low_res temp=27 | 1.823 | ns | max 10 | 8.177 | layout |
+| access_time | slow_low_res temp=125 | 2.164 | ns | max 10 | 7.836 | layout |
+| access_time | fast_high_res temp=-40 | 1.201 | ns | max 10 | 8.799 | layout |
+| access_time | fast_high_res temp=27 | 1.256 | ns | max 10 | 8.744 | layout |
+| access_time | fast_high_res temp=125 | 1.271 | ns | max 10 | 8.729 | layout |
+| sense_margin | typical temp=-40 | 14.42 | 1 | min 2 | 12.42 | layout |
+| sense_margin | typical temp=27 | 13.5 | 1 | min 2 | 11.5 | layout |
+| sense_margin | typical temp=125 | 12.24 | 1 | min 2 | 10.24 | layout |
+| sense_margin | slow_hot temp=-40 | 8.727 | 1 | min 2 | 6.727 | layout |
+| sense_margin | slow_hot temp=27 | 8.335 | 1 | min 2 | 6.335 | layout |
+| sense_margin | slow_hot temp=125 | 7.799 | 1 | min 2 | 5.799 | layout |
+| sense_margin | fast_cold temp=-40 | 19.98 | 1 | min 2 | 17.98 | layout |
+| sense_margin | fast_cold temp=27 | 18.44 | 1 | min 2 | 16.44 | layout |
+| sense_margin | fast_cold temp=125 | 16.41 | 1 | min 2 | 14.41 | layout |
+| sense_margin | fast_hot_low temp=-40 | 13.63 | 1 | min 2 | 11.63 | layout |
+| sense_margin | fast_hot_low temp=27 | 12.78 | 1 | min 2 | 10.78 | layout |
+| sense_margin | fast_hot_low temp=125 | 11.52 | 1 | min 2 | 9.524 | layout |
+| sense_margin | slow_low_res temp=-40 | 8.998 | 1 | min 2 | 6.998 | layout |
+| sense_margin | slow_low_res temp=27 | 8.333 | 1 | min 2 | 6.333 | layout |
+| sense_margin | slow_low_res temp=125 | 7.425 | 1 | min 2 | 5.425 | layout |
+| sense_margin | fast_high_res temp=-40 | 21.91 | 1 | min 2 | 19.91 | layout |
+| sense_margin | fast_high_res temp=27 | 20.67 | 1 | min 2 | 18.67 | layout |
+| sense_margin | fast_high_res temp=125 | 19.18 | 1 | min 2 | 17.18 | layout |
+| area | the bounding box of rom_sense | 1.972e+04 | um2 | max 20000 | 283.9 | layout |
+| access_time_held | typical temp=-40 | 1.469 | ns | max 10 | 8.531 | layout |
+| access_time_held | typical temp=27 | 1.476 | ns | max 10 | 8.524 | layout |
+| access_time_held | typical temp=125 | 1.668 | ns | max 10 | 8.332 | layout |
+| access_time_held | slow_hot temp=-40 | 2.577 | ns | max 10 | 7.423 | layout |
+| access_time_held | slow_hot temp=27 | 2.273 | ns | max 10 | 7.727 | layout |
+| access_time_held | slow_hot temp=125 | 2.645 | ns | max 10 | 7.355 | layout |
+| access_time_held | fast_cold temp=-40 | 1.018 | ns | max 10 | 8.982 | layout |
+| access_time_held | fast_cold temp=27 | 1.085 | ns | max 10 | 8.915 | layout |
+| access_time_held | fast_cold temp=125 | 1.143 | ns | max 10 | 8.857 | layout |
+| access_time_held | fast_hot_low temp=-40 | 1.459 | ns | max 10 | 8.541 | layout |
+| access_time_held | fast_hot_low temp=27 | 1.566 | ns | max 10 | 8.434 | layout |
+| access_time_held | fast_hot_low temp=125 | 1.576 | ns | max 10 | 8.424 | layout |
+| access_time_held | slow_low_res temp=-40 | 1.8 | ns | max 10 | 8.2 | layout |
+| access_time_held | slow_low_res temp=27 | 1.823 | ns | max 10 | 8.177 | layout |
+| access_time_held | slow_low_res temp=125 | 2.164 | ns | max 10 | 7.836 | layout |
+| access_time_held | fast_high_res temp=-40 | 1.201 | ns | max 10 | 8.799 | layout |
+| access_time_held | fast_high_res temp=27 | 1.256 | ns | max 10 | 8.744 | layout |
+| access_time_held | fast_high_res temp=125 | 1.271 | ns | max 10 | 8.729 | layout |
+| sense_margin_held | typical temp=-40 | 14.42 | 1 | min 2 | 12.42 | layout |
+| sense_margin_held | typical temp=27 | 13.5 | 1 | min 2 | 11.5 | layout |
+| sense_margin_held | typical temp=125 | 12.24 | 1 | min 2 | 10.24 | layout |
+| sense_margin_held | slow_hot temp=-40 | 8.727 | 1 | min 2 | 6.727 | layout |
+| sense_margin_held | slow_hot temp=27 | 8.335 | 1 | min 2 | 6.335 | layout |
+| sense_margin_held | slow_hot temp=125 | 7.799 | 1 | min 2 | 5.799 | layout |
+| sense_margin_held | fast_cold temp=-40 | 19.98 | 1 | min 2 | 17.98 | layout |
+| sense_margin_held | fast_cold temp=27 | 18.44 | 1 | min 2 | 16.44 | layout |
+| sense_margin_held | fast_cold temp=125 | 16.41 | 1 | min 2 | 14.41 | layout |
+| sense_margin_held | fast_hot_low temp=-40 | 13.63 | 1 | min 2 | 11.63 | layout |
+| sense_margin_held | fast_hot_low temp=27 | 12.78 | 1 | min 2 | 10.78 | layout |
+| sense_margin_held | fast_hot_low temp=125 | 11.52 | 1 | min 2 | 9.524 | layout |
+| sense_margin_held | slow_low_res temp=-40 | 8.998 | 1 | min 2 | 6.998 | layout |
+| sense_margin_held | slow_low_res temp=27 | 8.333 | 1 | min 2 | 6.333 | layout |
+| sense_margin_held | slow_low_res temp=125 | 7.425 | 1 | min 2 | 5.425 | layout |
+| sense_margin_held | fast_high_res temp=-40 | 21.91 | 1 | min 2 | 19.91 | layout |
+| sense_margin_held | fast_high_res temp=27 | 20.67 | 1 | min 2 | 18.67 | layout |
+| sense_margin_held | fast_high_res temp=125 | 19.18 | 1 | min 2 | 17.18 | layout |
+| area_held | the bounding box of rom_sense | 1.972e+04 | um2 | max 20000 | 283.9 | layout |
+
+### Mismatch samples
+
+<!-- figures: samples -->
+| row | where | samples | least | greatest |
+|---|---|---|---|---|
+| pattern_mismatch | typical | 30 | 0 | 0 |
+| pattern_mismatch_held | typical | 30 | 0 | 0 |
 
 ### One read
 

@@ -100,26 +100,30 @@ line figure to 90 %/V at fast_high_res. It was not kept.
 
 ## Specification after extraction
 
-The table below and the section Figures after extraction come from one run of `signoff run
-signoff/ztc_iref.toml` (signoff 1.6c) on main at commit 7b8a51a, on 2026-12-25, on eight cores, on
-the netlist that Magic extracted from the layout, with parasitic capacitance. Its verdict was
-SIGNOFF PASS, with both planted faults caught in its faults check (ztc_off_level by tc_eff and
-startup_dead by startup). The tables were written from that run's `spec/values.csv` and bench logs
-by `doc/figures.py`.
+The table below and the section Figures after extraction come from one `make check` run (`.ci/run` with CI=true and an empty HOME, signoff 1.6c) on a clean clone
+of main at commit 1ea5467, on 2026-12-25, on two cores (`taskset -c 0,1`), on the netlist that
+Magic extracted from the layout with parasitic capacitance. Its
+`signoff run signoff/ztc_iref.toml` gave SIGNOFF PASS in 254 s, with both planted faults caught
+in its faults check (ztc_off_level by tc_eff_typical and startup_dead by startup_typical). The
+tables were written from that run's `spec/values.csv` and bench logs by `doc/figures.py
+build/signoff/ztc_iref ztc_iref --write=doc/ztc_iref.md`.
 
 The binding rows are met at every corner. The stretch rows iref_corners, supply_current and
 tc_eff_untrimmed are missed at the untrimmed code, where R and VGZ move apart (slow_low_res and
-fast_high_res), and stand in `signoff/pending`. The own rows startup_live and trim_repeat belong to
-the second review's cases 1 and 2, phase_margin and compliance to review items L1 and L4. The
+fast_high_res), and stand in `signoff/pending` under `stretch:` keys. The rows ending in `_held`
+repeat met stretch rows and bind, and tc_eff_typical and startup_typical repeat locked rows at the
+typical corner for the planted faults. The own rows startup_live and trim_repeat belong to the
+second review's cases 1 and 2, phase_margin and compliance to review items L1 and L4. The
 margin is the distance to the nearer limit. The layout is 142.87 x 83.94 um.
 
+<!-- figures: summary -->
 | row | limit | worst | unit | margin | where | status |
 |---|---|---|---|---|---|---|
 | iref_nominal | min 4.5 and max 5.5 | 5.079 | uA | 0.4207 | typical temp=125 | met |
 | tc_eff | max 150 | 96.31 | ppm/C | 53.69 | fast_high_res | met |
 | line_sensitivity | max 3 | 0.6835 | %/V | 2.316 | fast_high_res temp=-40 | met |
 | mismatch | max 0.03 | 0.009625 | 1 | 0.02037 | typical temp=125, sigma/mean of 100 samples | met |
-| startup | max 20 | 13.39 | us | 6.605 | slow_hot temp=27 | met |
+| startup | max 20 | 13.38 | us | 6.625 | slow_hot temp=27 | met |
 | area | max 20000 | 1.199e+04 | um2 | 8007 | the bounding box of ztc_iref | met |
 | iref_corners | min 4.5 and max 5.5 | 6.892 | uA | -1.392 | slow_low_res temp=125 | missed (stretch) |
 | tc_eff_mismatch | max 150 | 66.09 | ppm/C | 83.91 | typical sample 19 | met (stretch) |
@@ -127,13 +131,17 @@ margin is the distance to the nearer limit. The layout is 142.87 x 83.94 um.
 | startup_slow_ramp | max 20 | 0 | us | 20 | typical temp=-40 | met (stretch) |
 | tc_eff_untrimmed | max 150 | 336.3 | ppm/C | -186.3 | fast_high_res | missed (stretch) |
 | startup_live | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
-| startup_slow_live | min 1 | 1 | 1 | 0 | typical temp=-40 | met (stretch) |
+| startup_slow_live | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
 | trim_repeat | max 100 | 0.9123 | ppm | 99.09 | fast_cold | met |
 | trim_repeat_mismatch | max 100 | 1.037 | ppm | 98.96 | typical sample 19 | met |
 | phase_margin | min 45 | 59.41 | deg | 14.41 | slow_hot temp=-40 | met |
 | phase_margin_mismatch | min 45 | 60.46 | deg | 15.46 | typical temp=-40 sample 8 | met |
 | compliance_low | max 0.3 | 0 | V | 0.3 | typical temp=-40 | met |
 | compliance_high | min 0.8 | 0.8325 | V | 0.03253 | slow_hot temp=125 | met |
+| tc_eff_typical | max 150 | 26.1 | ppm/C | 123.9 | typical | met |
+| startup_typical | max 20 | 8.975 | us | 11.03 | typical temp=27 | met |
+| tc_eff_mismatch_held | max 150 | 66.09 | ppm/C | 83.91 | typical sample 19 | met |
+| startup_slow_ramp_held | max 20 | 0 | us | 20 | typical temp=-40 | met |
 
 ## Curves
 
@@ -289,6 +297,7 @@ The same run as the specification table above.
 
 ### Every row at every corner
 
+<!-- figures: rows -->
 | row | where | figure | unit | limit | margin | netlist |
 |---|---|---|---|---|---|---|
 | iref_nominal | typical temp=-40 | 5.05 | uA | min 4.5 and max 5.5 | 0.4505 | layout |
@@ -321,24 +330,24 @@ The same run as the specification table above.
 | mismatch | typical temp=-40, sigma/mean of 100 samples | 0.00904 | 1 | max 0.03 | 0.02096 | layout |
 | mismatch | typical temp=27, sigma/mean of 100 samples | 0.009087 | 1 | max 0.03 | 0.02091 | layout |
 | mismatch | typical temp=125, sigma/mean of 100 samples | 0.009625 | 1 | max 0.03 | 0.02037 | layout |
-| startup | typical temp=-40 | 8.605 | us | max 20 | 11.39 | layout |
+| startup | typical temp=-40 | 8.625 | us | max 20 | 11.38 | layout |
 | startup | typical temp=27 | 8.975 | us | max 20 | 11.03 | layout |
 | startup | typical temp=125 | 5.775 | us | max 20 | 14.22 | layout |
-| startup | slow_hot temp=-40 | 13.23 | us | max 20 | 6.765 | layout |
-| startup | slow_hot temp=27 | 13.39 | us | max 20 | 6.605 | layout |
-| startup | slow_hot temp=125 | 9.555 | us | max 20 | 10.45 | layout |
-| startup | fast_cold temp=-40 | 6.215 | us | max 20 | 13.79 | layout |
-| startup | fast_cold temp=27 | 6.505 | us | max 20 | 13.5 | layout |
-| startup | fast_cold temp=125 | 3.615 | us | max 20 | 16.38 | layout |
-| startup | fast_hot_low temp=-40 | 9.385 | us | max 20 | 10.62 | layout |
-| startup | fast_hot_low temp=27 | 9.115 | us | max 20 | 10.88 | layout |
+| startup | slow_hot temp=-40 | 13.27 | us | max 20 | 6.731 | layout |
+| startup | slow_hot temp=27 | 13.38 | us | max 20 | 6.625 | layout |
+| startup | slow_hot temp=125 | 9.575 | us | max 20 | 10.43 | layout |
+| startup | fast_cold temp=-40 | 6.225 | us | max 20 | 13.78 | layout |
+| startup | fast_cold temp=27 | 6.475 | us | max 20 | 13.53 | layout |
+| startup | fast_cold temp=125 | 3.625 | us | max 20 | 16.38 | layout |
+| startup | fast_hot_low temp=-40 | 9.375 | us | max 20 | 10.62 | layout |
+| startup | fast_hot_low temp=27 | 9.075 | us | max 20 | 10.93 | layout |
 | startup | fast_hot_low temp=125 | 3.875 | us | max 20 | 16.12 | layout |
-| startup | slow_low_res temp=-40 | 9.955 | us | max 20 | 10.04 | layout |
-| startup | slow_low_res temp=27 | 10.63 | us | max 20 | 9.365 | layout |
-| startup | slow_low_res temp=125 | 8.495 | us | max 20 | 11.51 | layout |
-| startup | fast_high_res temp=-40 | 7.285 | us | max 20 | 12.71 | layout |
-| startup | fast_high_res temp=27 | 7.375 | us | max 20 | 12.62 | layout |
-| startup | fast_high_res temp=125 | 3.635 | us | max 20 | 16.37 | layout |
+| startup | slow_low_res temp=-40 | 9.975 | us | max 20 | 10.03 | layout |
+| startup | slow_low_res temp=27 | 10.62 | us | max 20 | 9.375 | layout |
+| startup | slow_low_res temp=125 | 8.525 | us | max 20 | 11.47 | layout |
+| startup | fast_high_res temp=-40 | 7.275 | us | max 20 | 12.72 | layout |
+| startup | fast_high_res temp=27 | 7.325 | us | max 20 | 12.68 | layout |
+| startup | fast_high_res temp=125 | 3.625 | us | max 20 | 16.38 | layout |
 | area | the bounding box of ztc_iref | 1.199e+04 | um2 | max 20000 | 8007 | layout |
 | iref_corners | typical temp=-40 | 5.05 | uA | min 4.5 and max 5.5 | 0.4505 | layout |
 | iref_corners | typical temp=27 | 5.076 | uA | min 4.5 and max 5.5 | 0.4243 | layout |
@@ -496,9 +505,30 @@ The same run as the specification table above.
 | compliance_high | fast_high_res temp=-40 | 0.9243 | V | min 0.8 | 0.1243 | layout |
 | compliance_high | fast_high_res temp=27 | 0.9504 | V | min 0.8 | 0.1504 | layout |
 | compliance_high | fast_high_res temp=125 | 0.9509 | V | min 0.8 | 0.1509 | layout |
+| tc_eff_typical | typical | 26.1 | ppm/C | max 150 | 123.9 | layout |
+| startup_typical | typical temp=27 | 8.975 | us | max 20 | 11.03 | layout |
+| startup_slow_ramp_held | typical temp=-40 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | typical temp=27 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | typical temp=125 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | slow_hot temp=-40 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | slow_hot temp=27 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | slow_hot temp=125 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | fast_cold temp=-40 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | fast_cold temp=27 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | fast_cold temp=125 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | fast_hot_low temp=-40 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | fast_hot_low temp=27 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | fast_hot_low temp=125 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | slow_low_res temp=-40 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | slow_low_res temp=27 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | slow_low_res temp=125 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | fast_high_res temp=-40 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | fast_high_res temp=27 | 0 | us | max 20 | 20 | layout |
+| startup_slow_ramp_held | fast_high_res temp=125 | 0 | us | max 20 | 20 | layout |
 
 ### Mismatch samples
 
+<!-- figures: samples -->
 | row | where | samples | least | greatest |
 |---|---|---|---|---|
 | tc_eff_mismatch | typical | 30 | 21.57 | 66.09 |
@@ -506,6 +536,7 @@ The same run as the specification table above.
 | phase_margin_mismatch | typical temp=-40 | 30 | 60.46 | 61.98 |
 | phase_margin_mismatch | typical temp=27 | 30 | 66.37 | 67.37 |
 | phase_margin_mismatch | typical temp=125 | 30 | 73.27 | 73.86 |
+| tc_eff_mismatch_held | typical | 30 | 21.57 | 66.09 |
 
 ### Saturation margins (dc bench, code 16)
 
@@ -515,6 +546,7 @@ from the cell's nodes. `tests/test_saturation_margins.py` holds each printed mar
 the real device's own VDS - VDsat at the typical corner and at slow_hot and 125 C (they agreed to
 better than 0.001 mV).
 
+<!-- figures: dc -->
 | where | sat_tail_mv | sat_pair_mv | sat_load_mv | sat_mirror_mv | sat_out_mv |
 |---|---|---|---|---|---|
 | fast_cold_temp_-40 | 60.89 | 602.3 | 318.6 | 761.5 | 576 |
@@ -541,6 +573,7 @@ better than 0.001 mV).
 The OTA gain, DC loop gain and unity-gain frequency are the least, least and greatest over codes
 0, 16 and 31, and pm_code is the code of the least phase margin.
 
+<!-- figures: loop -->
 | where | ota_gain_db | loop_gain_db | ugf_mhz | pm_deg | pm_code |
 |---|---|---|---|---|---|
 | fast_cold_temp_-40 | 34.83 | 45.33 | 0.735 | 63.25 | 0 |
@@ -564,6 +597,7 @@ The OTA gain, DC loop gain and unity-gain frequency are the least, least and gre
 
 ### Line shares (line bench, code 16)
 
+<!-- figures: line -->
 | where | line_pct_per_v | line_branch_pct_per_v | line_mirror_pct_per_v | ota_error_swing_uv |
 |---|---|---|---|---|
 | fast_cold_temp_-40 | 0.6346 | 0.06562 | 0.569 | 40.21 |
@@ -587,23 +621,24 @@ The OTA gain, DC loop gain and unity-gain frequency are the least, least and gre
 
 ### Output compliance (compliance bench, code 16)
 
-| where | i_06_ua | compliance_low_v | compliance_high_v |
-|---|---|---|---|
-| fast_cold_temp_-40 | 5.22 | 0 | 1.005 |
-| fast_cold_temp_125 | 5.251 | 0 | 1.039 |
-| fast_cold_temp_27 | 5.243 | 0 | 1.035 |
-| fast_high_res_temp_-40 | 3.917 | 0 | 0.9243 |
-| fast_high_res_temp_125 | 3.703 | 0 | 0.9509 |
-| fast_high_res_temp_27 | 3.861 | 0 | 0.9504 |
-| fast_hot_low_temp_-40 | 5.212 | 0 | 0.8475 |
-| fast_hot_low_temp_125 | 5.245 | 0 | 0.8337 |
-| fast_hot_low_temp_27 | 5.236 | 0 | 0.8517 |
-| slow_hot_temp_-40 | 4.937 | 0 | 0.8484 |
-| slow_hot_temp_125 | 4.98 | 0 | 0.8325 |
-| slow_hot_temp_27 | 4.968 | 0 | 0.8519 |
-| slow_low_res_temp_-40 | 6.53 | 0 | 0.9295 |
-| slow_low_res_temp_125 | 6.892 | 0 | 0.9199 |
-| slow_low_res_temp_27 | 6.668 | 0 | 0.9382 |
-| typical_temp_-40 | 5.05 | 0 | 0.9275 |
-| typical_temp_125 | 5.079 | 0 | 0.9374 |
-| typical_temp_27 | 5.076 | 0 | 0.9456 |
+<!-- figures: compliance -->
+| where | i_06_ua | compliance_low_v | compliance_high_v | low_deviation_pct |
+|---|---|---|---|---|
+| fast_cold_temp_-40 | 5.22 | 0 | 1.005 | 0.6563 |
+| fast_cold_temp_125 | 5.251 | 0 | 1.039 | 0.5198 |
+| fast_cold_temp_27 | 5.243 | 0 | 1.035 | 0.5558 |
+| fast_high_res_temp_-40 | 3.917 | 0 | 0.9243 | 0.797 |
+| fast_high_res_temp_125 | 3.703 | 0 | 0.9509 | 0.6297 |
+| fast_high_res_temp_27 | 3.861 | 0 | 0.9504 | 0.6673 |
+| fast_hot_low_temp_-40 | 5.212 | 0 | 0.8475 | 0.9135 |
+| fast_hot_low_temp_125 | 5.245 | 0 | 0.8337 | 0.7054 |
+| fast_hot_low_temp_27 | 5.236 | 0 | 0.8517 | 0.7768 |
+| slow_hot_temp_-40 | 4.937 | 0 | 0.8484 | 0.9102 |
+| slow_hot_temp_125 | 4.98 | 0 | 0.8325 | 0.6929 |
+| slow_hot_temp_27 | 4.968 | 0 | 0.8519 | 0.7712 |
+| slow_low_res_temp_-40 | 6.53 | 0 | 0.9295 | 0.7237 |
+| slow_low_res_temp_125 | 6.892 | 0 | 0.9199 | 0.555 |
+| slow_low_res_temp_27 | 6.668 | 0 | 0.9382 | 0.618 |
+| typical_temp_-40 | 5.05 | 0 | 0.9275 | 0.7612 |
+| typical_temp_125 | 5.079 | 0 | 0.9374 | 0.5877 |
+| typical_temp_27 | 5.076 | 0 | 0.9456 | 0.6439 |
