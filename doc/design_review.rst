@@ -493,7 +493,9 @@ finding. A row covered only by a stretch row says so, because a stretch row gate
        each; the wording of the trim step, the mismatch phase margin, the compliance margin and
        the gm-C comparison with the thesis follows that run and the committed studies; ``make
        views`` draws the schematic and layout of every datasheet, and each note shows them.
-     - The datasheets' run and ``make views``.
+     - ``make check`` through ``.ci/run`` on a clean clone at commit 1ea5467 on two cores (green in
+       2114 s), whose tables ``doc/figures.py RUN CELL --write=doc/CELL.md`` wrote into the four
+       datasheets; the marker tests of ``tests/test_figures.py``; ``make views``.
    * - K6
      - low
      - The Makefile and three tests named the interpreter by one machine's path; the rule meter ran
@@ -511,4 +513,6 @@ finding. A row covered only by a stretch row says so, because a stretch row gate
        of 50 and 200 ns, which moved t_start_us by -0.050 to +0.034 us against the old steps at
        the 18 corner and temperature points. ``make check`` prints each block's time.
      - ``taskset -c 2,3 signoff run signoff/ztc_iref.toml`` at 3dde8bb took 263 s with SIGNOFF
-       PASS, both faults caught; the TIME lines of ``make check``.
+       PASS, both faults caught; in ``make check`` at 1ea5467 on two cores its TIME line gave 254 s
+       (efuse_read 603 s, gmc_filter 278 s and rom_sense 708 s, whose budgets belong to later
+       issues).
