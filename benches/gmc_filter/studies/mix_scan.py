@@ -1,9 +1,9 @@
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+from ztc import ZtcError, ngspice
 
 ROOT = Path.cwd()
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -22,17 +22,11 @@ class StudyError(Exception):
 
 
 def run_ngspice(folder, deck):
-    # the kit's .spiceinit loads the OSDI models from $PDK_ROOT/$PDK
-    shutil.copy(NGSPICE_DIR / ".spiceinit", folder)
     (folder / "run.sp").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True,
-                            text=True, timeout=1800)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.search(r"\b(Error|ERROR)\b|aborted", line)]
-    if result.returncode or errors:
-        raise StudyError(f"{folder}: ngspice failed: {errors[:3] or result.returncode}")
+    try:
+        log = ngspice.run(folder, folder / "run.sp", "mix_scan", timeout=1800, log_name="run.log")
+    except ZtcError as error:
+        raise StudyError(str(error)) from None
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
