@@ -1,7 +1,6 @@
 import functools
 import importlib.util
 import os
-import re
 import subprocess
 from pathlib import Path
 
@@ -14,7 +13,6 @@ from ztc import ZtcError, cli, kelvin, ngspice, thermal_voltage
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "ztc_iref"
 CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 BENCH_TIMEOUT_S = 60
 
 
@@ -33,14 +31,7 @@ def read_figures(log, names):
         ngspice.check_log(log, "bench", "the log")
     except ZtcError as error:
         raise BenchError(str(error)) from None
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                pass
+    figures = ngspice.printed_figures(log)
     missing = [name for name in names if name not in figures]
     if missing:
         tail = "\n".join(log.splitlines()[-20:])

@@ -95,3 +95,13 @@ def test_many_failing_lines_are_counted():
 def test_read_figures_fails_on_an_unknown_command():
     with pytest.raises(BenchError, match="no such command"):
         read_figures("frobnicate: no such command available in ngspice\nhalf_error = 0\n", ["half_error"])
+
+
+# PRINTED FIGURES
+def test_printed_figures_take_numbers_only():
+    text = "gain_db = 41.5\nnote = text\nq = 0.7 0.8\n  ugf = 1e6  \nError: x = 3 is not a figure line\ngain_db = 42\n"
+    assert ngspice.printed_figures(text) == {"gain_db": 42.0, "ugf": 1e6}
+
+
+def test_printed_figures_of_an_empty_log():
+    assert ngspice.printed_figures("") == {}

@@ -11,6 +11,7 @@ from ztc import ZtcError, kit
 ERROR_LINE = re.compile(r"error|no such|abort|fatal|not found|unknown|undefined", re.IGNORECASE)
 NO_CONVERGENCE = re.compile(r"too many iterations without convergence", re.IGNORECASE)
 PRINTED = re.compile(r"\s*\w+\s*=\s*(\S+)\s*")
+FIGURE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
 QUOTED_LINES = 10
 
 
@@ -21,6 +22,19 @@ def printed_value(line):
         return bool(match) and float(match[1]) is not None
     except ValueError:
         return False
+
+
+def printed_figures(text):
+    """The figures that lines of the form NAME = NUMBER give, the last one where a name repeats."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.fullmatch(line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                pass
+    return figures
 
 
 def check_log(text, label, where, iterations=None):

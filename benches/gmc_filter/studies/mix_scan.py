@@ -8,7 +8,6 @@ from ztc import ZtcError, ngspice
 ROOT = Path.cwd()
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 NGSPICE_DIR = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 # rhigh share of the pair's resistance at 27 C and typical corner
 MIXES = [0.50, 0.55, 0.61, 0.66, 0.72, 0.78]
@@ -27,15 +26,7 @@ def run_ngspice(folder, deck):
         log = ngspice.run(folder, folder / "run.sp", "mix_scan", timeout=1800, log_name="run.log")
     except ZtcError as error:
         raise StudyError(str(error)) from None
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                pass
-    return figures
+    return ngspice.printed_figures(log)
 
 
 def unit_fits(folder):
