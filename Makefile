@@ -99,9 +99,11 @@ $(VENV)/bin/pytest: requirements.txt pyproject.toml
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
+# ztc pair and ztc mirror read the Pelgrom view, so the kit step writes it as well.
 kit: $(VENV)/bin/pytest
 	$(VENV)/bin/ztc characterise
 	$(VENV)/bin/ztc extract
+	$(VENV)/bin/ztc pelgrom
 	$(VENV)/bin/ztc report
 
 bench: $(VENV)/bin/pytest

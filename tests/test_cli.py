@@ -1,8 +1,10 @@
+import re
 import shlex
+import shutil
 
 import pytest
 
-from conftest import figures, run
+from conftest import ROOT, figures, run
 from ztc import ZtcError, cli, points, units
 
 
@@ -51,6 +53,88 @@ def test_bad_input_fails(capsys, tmp_path, argv, words):
     code, _, err = run(capsys, "--build", tmp_path, *argv)
     assert code == 2
     assert words in err
+
+
+# BAD INPUT OF DESIGN REVIEW T9
+# Each gives a message that names the input on standard error, exit status 2, and writes nothing.
+SOLVE_PARAMETERS = ["solve", "--alpha-mu", "-2.5", "--alpha-vt0=-0.5e-3", "--n", "1.3"]
+SIZE_NMOS = ["size", "--device", "sg13_lv_nmos", "--current", "5u", "--level", "ztc", "--corner", "tt", "--jobs", "1"]
+
+
+@pytest.mark.parametrize("argv, words", [
+    (["solve", "--alpha-mu", "-2.5", "--alpha-vt0=-0.5e-3", "--n", "0"], "n 0 is below 1"),
+    (["solve", "--alpha-mu", "-2.5", "--alpha-vt0=-0.5e-3", "--n", "-1.3"], "n -1.3 is below 1"),
+    (["solve", "--alpha-mu", "-2.5", "--alpha-vt0=-0.5e-3", "--n", "0.999"], "n 0.999 is below 1"),
+    ([*SOLVE_PARAMETERS, "--if0", "0"], "i_f0 0 is not a positive inversion level"),
+    ([*SOLVE_PARAMETERS, "--if0", "-15"], "i_f0 -15 is not a positive inversion level"),
+    (["solve", "--alpha-mu", "-2.5", "--alpha-vt0", "+0.5e-3", "--n", "1.3"], "alpha_VT0 0.0005 V/K is not negative"),
+    (["solve", "--alpha-mu", "-2.5", "--alpha-vt0", "0", "--n", "1.3"], "alpha_VT0 0 V/K is not negative"),
+    ([*SIZE_NMOS, "--length", "4", "--finger-width", "0.05"], "finger width 0.05 um is below the kit's least width"),
+    ([*SIZE_NMOS, "--length", "4", "--finger-width", "0.1"], "finger width 0.1 um is below the kit's least width"),
+    ([*SIZE_NMOS, "--length", "4", "--finger-width", "0.149"], "finger width 0.149 um is below"),
+    ([*SIZE_NMOS, "--length", "0.01", "--finger-width", "2"], "L 0.01 um is below the kit's least length of 0.13 um"),
+    ([*SIZE_NMOS, "--length", "0.1", "--finger-width", "2"], "L 0.1 um is below the kit's least length of 0.13 um"),
+    ([*SIZE_NMOS, "--length", "0.129", "--finger-width", "2"], "L 0.129 um is below"),
+    (["crossing", "--device", "sg13_lv_nmos", "--w", "2", "--l", "0.1", "--corner", "tt"], "L 0.1 um is below"),
+    (["crossing", "--device", "sg13_lv_nmos", "--w", "0.2", "--l", "4", "--fingers", "2", "--corner", "tt"],
+     "finger width 0.1 um is below"),
+    (["characterise", "--corner", "tt", "--size", "2/0.1"], "L 0.1 um is below"),
+    (["characterise", "--corner", "tt", "--size", "0.1/4"], "finger width 0.1 um is below"),
+    ([*SOLVE_PARAMETERS, "--kit", "nokit"], "unknown kit 'nokit'"),
+])
+def test_bad_input_is_refused(capsys, tmp_path, argv, words):
+    build = tmp_path / "build"
+    code, out, err = run(capsys, "--build", build, *argv)
+    assert (code, out) == (2, "")
+    assert words in err
+    assert "Traceback" not in err
+    assert not build.exists()
+
+
+def test_least_sizes_pass(capsys, tmp_path):
+    # the kit's least length and finger width themselves are taken
+    code, _, err = run(capsys, "--build", tmp_path, "characterise", "--device", "sg13_lv_nmos", "--corner", "tt",
+                       "--size", "0.15/0.13", "--temp", "-40", "27", "125", "--jobs", "1")
+    assert code == 0, err
+    assert (tmp_path / "kit" / "sg13_lv_nmos_tt.csv").is_file()
+
+
+def test_least_slope_factor_passes(capsys):
+    code, out, err = run(capsys, "solve", "--alpha-mu", "-2.5", "--alpha-vt0=-0.5e-3", "--n", "1")
+    assert code == 0, err
+    assert figures(out)["i_fz"] > 0
+
+
+@pytest.mark.parametrize("argv", [
+    ["characterise", "--device", "sg13_lv_nmos", "--corner", "tt", "--size", "2/4", "--jobs", "1"],
+    ["crossing", "--device", "sg13_lv_nmos", "--w", "2", "--l", "4", "--corner", "tt", "--jobs", "1"],
+    [*SIZE_NMOS, "--length", "4", "--finger-width", "2"],
+    ["pelgrom", "--samples", "3", "--jobs", "1"],
+], ids=["characterise", "crossing", "size", "pelgrom"])
+def test_kit_without_spiceinit_is_refused(capsys, tmp_path, monkeypatch, argv):
+    root = tmp_path / "pdk"
+    (root / "ihp-sg13g2" / "libs.tech" / "ngspice").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    build = tmp_path / "build"
+    code, out, err = run(capsys, "--build", build, *argv)
+    assert (code, out) == (2, "")
+    assert ".spiceinit is missing" in err and str(root) in err
+    assert not build.exists()
+
+
+def test_build_after_the_command(capsys, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    code, out, err = run(capsys, "characterise", "--device", "sg13_lv_nmos", "--corner", "tt", "--size", "2/4",
+                         "--temp", "-40", "27", "125", "--jobs", "1", "--build", tmp_path / "after")
+    assert code == 0, err
+    assert (tmp_path / "after" / "kit" / "sg13_lv_nmos_tt.csv").is_file()
+    assert not (tmp_path / "build").exists()
+
+    # after the command it overrides the one before
+    code, _, err = run(capsys, "--build", tmp_path / "before", "extract", "--build", tmp_path / "after")
+    assert code == 0, err
+    assert (tmp_path / "after" / "kit" / "parameters.csv").is_file()
+    assert not (tmp_path / "before").exists()
 
 
 def test_extract_without_sweeps_fails(capsys, tmp_path):
@@ -126,6 +210,45 @@ def test_help_example_runs(capsys, tmp_path, kit_build, command, built):
     code, out, err = run(capsys, "--build", kit_build if built else tmp_path, *argv)
     assert code == 0, err
     assert figures(out)
+
+
+# EXAMPLES OF THE TOOL NOTES (design review T10)
+# Every quoted command of the notes with more than a command name runs on a copy of the small
+# build, which holds what make kit writes for two sizes. The whole-table steps get options that
+# shrink them to one size and corner, or to few samples, so the test stays short.
+NOTES = ROOT / "doc" / "ztc_tool.md"
+SHRINK = {"characterise": ["--device", "sg13_lv_nmos", "--corner", "tt", "--size", "2/4", "--temp", "-40", "27", "125"],
+          "pelgrom": ["--samples", "20"]}
+
+
+def notes_examples():
+    examples = []
+    for quoted in re.findall(r"`(ztc\s[^`]*)`", NOTES.read_text()):
+        words = shlex.split(" ".join(quoted.split()))
+        if len(words) > 2 and words[1:] not in examples:
+            examples.append(words[1:])
+    return examples
+
+
+def test_notes_hold_examples():
+    commands = {words[0] for words in notes_examples()}
+    assert {"characterise", "pelgrom", "pair", "size", "crossing", "solve"} <= commands
+
+
+@pytest.mark.parametrize("argv", notes_examples(), ids=" ".join)
+def test_notes_example_runs(capsys, tmp_path, kit_build, argv):
+    (tmp_path / "kit").mkdir()
+    for view in (kit_build / "kit").glob("*.csv"):
+        shutil.copy(view, tmp_path / "kit")
+    code, out, err = run(capsys, "--build", tmp_path, *argv, *SHRINK.get(argv[0], []))
+    assert code == 0, err
+    assert out.strip()
+
+
+def test_kit_step_writes_what_the_examples_read():
+    recipe = re.search(r"^kit:.*\n((?:\t.*\n)+)", (ROOT / "Makefile").read_text(), re.M)
+    assert recipe, "no kit target in the Makefile"
+    assert re.findall(r"ztc (\w+)", recipe[1]) == ["characterise", "extract", "pelgrom", "report"]
 
 
 def test_every_command_with_numbers_has_an_example():

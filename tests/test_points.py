@@ -19,9 +19,42 @@ QUANTITIES = {"ztc": ("vgz", "idz"), "gztc": ("vggz",)}
 MISSES = {(device, quantity, form) for device, level, form in points.LISTED_MISSES for quantity in QUANTITIES[level]}
 CASES = [(device, w, l, corner) for device in kit.DEVICES for w, l in kit.DEFAULT_SIZES for corner in kit.CORNERS]
 
+# The tool's list of levels was drawn from the sizes 2/4, 10/2 and 10/10 um. The short sizes
+# 4/0.5 and 20/1 um (design review T7) are listed case by case, by device, W, L, quantity and form,
+# with the error of each corner in the run that listed it: mV for VGZ and VGGZ, % for IDZ. The
+# printed Eq. 2.74 puts the short NMOS about 21 mV low, and the PMOS curves still spread over 114
+# to 127 mV, but at 20/1 um the re-derived PMOS VGZ and IDZ hold, and at 4/0.5 um both its GZTC forms.
+LEVEL_SIZES = ((2.0, 4.0), (10.0, 2.0), (10.0, 10.0))
+SHORT_MISSES = {
+    ("sg13_lv_nmos", 4.0, 0.5, "vgz", "printed"): {"tt": -21.3, "ss": -22.1, "ff": -19.9, "sf": -21.7, "fs": -20.6},
+    ("sg13_lv_nmos", 4.0, 0.5, "idz", "printed"): {"tt": -12.9, "ss": -13.2, "ff": -11.8, "sf": -13.1, "fs": -12.4},
+    ("sg13_lv_nmos", 4.0, 0.5, "idz", "rederived"): {"ss": -5.0},
+    ("sg13_lv_nmos", 4.0, 0.5, "vggz", "printed"): {"tt": 18.6, "ss": 18.3, "ff": 19.7, "sf": 18.4, "fs": 19.1},
+    ("sg13_lv_nmos", 20.0, 1.0, "vggz", "printed"): {"tt": 27.3, "ss": 26.7, "ff": 28.1, "sf": 27.0, "fs": 27.7},
+    ("sg13_lv_pmos", 4.0, 0.5, "vgz", "printed"): {"tt": -81.9, "ss": -72.7, "ff": -89.9, "sf": -85.7, "fs": -77.0},
+    ("sg13_lv_pmos", 4.0, 0.5, "vgz", "rederived"): {"tt": -23.2, "ss": -19.3, "ff": -26.3, "sf": -24.7, "fs": -21.1},
+    ("sg13_lv_pmos", 4.0, 0.5, "idz", "printed"): {"tt": -36.8, "ss": -35.0, "ff": -38.4, "sf": -37.6, "fs": -35.9},
+    ("sg13_lv_pmos", 4.0, 0.5, "idz", "rederived"): {"tt": -7.9, "ss": -7.4, "ff": -8.3, "sf": -8.1, "fs": -7.6},
+    ("sg13_lv_pmos", 20.0, 1.0, "vgz", "printed"): {"tt": -62.5, "ss": -54.8, "ff": -69.0, "sf": -65.5, "fs": -58.4},
+    ("sg13_lv_pmos", 20.0, 1.0, "idz", "printed"): {"tt": -31.0, "ss": -29.5, "ff": -32.2, "sf": -31.5, "fs": -30.2},
+    ("sg13_lv_pmos", 20.0, 1.0, "vggz", "printed"): {"ss": 11.2},
+    ("sg13_lv_pmos", 20.0, 1.0, "vggz", "rederived"): {"tt": 10.2, "ss": 10.1, "ff": 10.5, "sf": 10.4, "fs": 10.2},
+}
+
+
+def listed(case, quantity, form):
+    device, w, l, corner = case
+    if (w, l) in LEVEL_SIZES:
+        return (device, quantity, form) in MISSES
+    return corner in SHORT_MISSES.get((device, w, l, quantity, form), {})
+
+
 # Listed misses of the extended form (ztc.extended), by device, W, L and corner, each with the error
-# of the run that listed it. Every case of the default table held when the form was chosen.
-EXTENDED_MISSES = {}
+# of the run that listed it. Every case of the sizes 2/4, 10/2 and 10/10 um held when the form was
+# chosen. The short PMOS lies 11 to 16 mV above its crossing.
+EXTENDED_MISSES = {("sg13_lv_pmos", 4.0, 0.5, "tt"): 13.8, ("sg13_lv_pmos", 4.0, 0.5, "ss"): 11.3,
+                   ("sg13_lv_pmos", 4.0, 0.5, "ff"): 16.2, ("sg13_lv_pmos", 4.0, 0.5, "sf"): 14.8,
+                   ("sg13_lv_pmos", 4.0, 0.5, "fs"): 12.5}
 
 
 @pytest.fixture(scope="module")
@@ -48,7 +81,7 @@ def check(figures, case, quantity, form):
     spread = figures["vg_crossing_spread" if quantity == "vgz" else "vg_gm_crossing_spread"]
     error = figures[key]
     text = f"{quantity} ({form}) misses the crossing by {error * 1e3:+.1f} mV, crossing spread {spread * 1e3:.0f} mV"
-    judge(error, TOLERANCE_V, (case[0], quantity, form) in MISSES, text)
+    judge(error, TOLERANCE_V, listed(case, quantity, form), text)
 
 
 @pytest.mark.parametrize("form", points.FORMS)
@@ -71,7 +104,7 @@ def test_idz_against_crossing_current(table, case, form):
     predicted, ratio = figures[f"idz{suffix}_predicted"], figures[f"idz{suffix}_ratio"]
     text = (f"idz ({form}) {predicted * 1e6:.3f} uA is {ratio:.3f} times the {figures['id_crossing'] * 1e6:.3f} uA "
             f"at the -40/125 C crossing")
-    judge(ratio - 1, IDZ_TOLERANCE, (case[0], "idz", form) in MISSES, text)
+    judge(ratio - 1, IDZ_TOLERANCE, listed(case, "idz", form), text)
 
 
 # The PMOS curves' spread (R8) carries into their current slope at the gm crossing: from the

@@ -1,6 +1,8 @@
+import math
+
 import pytest
 
-from ztc import ZtcError, characterise, cli, extract, kit, points, size, solve, units
+from ztc import ZtcError, characterise, cli, crossing, extract, kit, points, size, solve, units
 
 from misses import judge
 
@@ -83,11 +85,70 @@ def test_level_given_through_command(capsys, tmp_path):
     captured = capsys.readouterr()
     assert code == 0, captured.err
     printed = {name: float(value) for name, value in (line.split(" = ") for line in captured.out.splitlines())}
-    assert set(printed) == {"w_total", "w_finger", "l", "fingers", "w_exact", "i_f", "i_f_drawn", "vgs_drawn",
-                            "id_simulated"}
+    assert list(printed) == ["w_total", "w_finger", "l", "fingers", "vgs_simulated", "vgs_predicted",
+                             "vgs_difference", "w_exact", "i_f", "i_f_drawn"]
     assert printed["i_f"] == 3
     assert printed["w_total"] == printed["fingers"] * printed["w_finger"] == printed["fingers"] * FINGER_UM
-    assert printed["id_simulated"] == pytest.approx(CURRENT_A, rel=TOLERANCE_I)
+    # six digits are printed
+    assert printed["vgs_difference"] == pytest.approx(printed["vgs_predicted"] - printed["vgs_simulated"], abs=2e-6)
+    assert abs(printed["vgs_difference"]) <= TOLERANCE_V
+    assert captured.err == ""
+
+
+# SHORT DEVICE (T7)
+# The command of design review T7: 50 uA at 0.5 um in 2 um fingers by the printed Eq. 2.74. The
+# printed level puts VGZ about 21 mV under the crossing of the 4/0.5 um finger at tt.
+SHORT = ["size", "--device", "sg13_lv_nmos", "--current", "50u", "--length", "0.5", "--finger-width", "2",
+         "--level", "ztc", "--form", "printed", "--corner", "tt", "--jobs", "2"]
+
+
+def test_short_device_prints_its_crossing_and_warns(capsys, tmp_path):
+    code = cli.main(["--build", str(tmp_path), *SHORT])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in captured.out.splitlines())}
+    assert list(printed)[4:10] == ["vgz_simulated", "idz_simulated", "vgz_predicted", "vgz_difference",
+                                   "idz_predicted", "idz_difference"]
+    assert printed["vgz_difference"] == pytest.approx(printed["vgz_predicted"] - printed["vgz_simulated"], abs=2e-6)
+    assert printed["idz_difference"] == pytest.approx(printed["idz_predicted"] / printed["idz_simulated"] - 1,
+                                                      abs=2e-5)
+    assert printed["vgz_difference"] < -TOLERANCE_V
+    assert "warning" in captured.err and "vgz_simulated" in captured.err
+    assert "outside the characterised table" not in captured.err
+
+
+def test_short_device_bias_is_the_crossing(capsys, tmp_path):
+    # the printed bias point is the -40/125 C crossing of the drawn device's own sweeps
+    cli.main(["--build", str(tmp_path), *SHORT])
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    drawn = characterise.Run("sg13_lv_nmos", printed["w_total"], 0.5, int(printed["fingers"]), "tt")
+    sweeps = characterise.run_sweeps([drawn], 2, tmp_path / "again")[drawn]
+    gate, current = crossing.crossing(sweeps[-40][0], sweeps[-40][1], sweeps[125][1])
+    assert printed["vgz_simulated"] == pytest.approx(gate, abs=1e-6)
+    assert printed["idz_simulated"] == pytest.approx(current, rel=1e-6)
+
+
+# WARNINGS
+@pytest.mark.parametrize("difference, warned", [(0.0099, False), (-0.0099, False), (0.010, False), (-0.010, False),
+                                                (0.0101, True), (-0.0101, True), (math.nan, True)])
+@pytest.mark.parametrize("name", ["vgz", "vggz", "vgs"])
+def test_warning_just_past_the_tolerance(name, difference, warned):
+    found = size.warnings({f"{name}_difference": difference}, 4.0)
+    assert bool(found) == warned
+    if warned:
+        assert f"{name}_simulated" in found[0]
+
+
+@pytest.mark.parametrize("length, warned", [(0.5, False), (0.49, True), (10.0, False), (10.01, True), (0.13, True)])
+def test_warning_outside_the_characterised_lengths(length, warned):
+    found = size.warnings({"vgz_difference": 0.0}, length)
+    assert bool(found) == warned
+    if warned:
+        assert "outside the characterised table" in found[0]
+
+
+def test_warnings_both_at_once():
+    assert len(size.warnings({"vgz_difference": -0.02}, 0.2)) == 2
 
 
 # WHOLE FINGERS

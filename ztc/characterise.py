@@ -1,9 +1,7 @@
 import math
 import numbers
-import os
 import shutil
 import time
-from concurrent.futures import ProcessPoolExecutor
 from functools import partial
 from pathlib import Path
 from typing import NamedTuple
@@ -11,6 +9,7 @@ from typing import NamedTuple
 import numpy as np
 
 from ztc import ZtcError, kit, ngspice
+from ztc.pool import cores, pool_map
 
 COLUMNS = ("w_um", "l_um", "fingers", "temp_c", "vg_v", "id_a", "gm_s", "ib_a")
 VECTORS = ("v-sweep", "vgate", "idrain", "gm", "ibulk")
@@ -161,11 +160,6 @@ def read_run(folder, run):
 
 
 # POOL
-def cores():
-    """Cores this process may run on, which under taskset or a cpuset is fewer than the machine has."""
-    return len(os.sched_getaffinity(0))
-
-
 def run_sweeps(specs, jobs, root, template=DECK):
     specs = list(specs)
     if len(set(specs)) != len(specs):
@@ -174,9 +168,8 @@ def run_sweeps(specs, jobs, root, template=DECK):
         raise ZtcError(f"jobs must be a whole number of at least 1, got {jobs!r}")
     for run in specs:
         check_run(run)
-    workers = max(1, min(jobs, cores(), len(specs)))
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(partial(run_one, root=root, template=template), specs))
+    kit.spiceinit()
+    results = pool_map(partial(run_one, root=root, template=template), specs, jobs)
     return dict(zip(specs, results))
 
 

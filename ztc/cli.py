@@ -90,7 +90,7 @@ def run_crossing(args):
 
 def run_report(args):
     from ztc import report
-    print(report.write_report(args.build))
+    print(report.write_report(args.build, args.jobs))
 
 
 def warn_listed_miss(device, level, form="rederived"):
@@ -102,8 +102,11 @@ def warn_listed_miss(device, level, form="rederived"):
 
 def run_size(args):
     warn_listed_miss(args.device, args.level, args.form)
-    emit(size.size_device(args.device, args.current, args.length, args.finger_width, args.level, args.corner,
-                          args.form, args.build, args.jobs))
+    figures = size.size_device(args.device, args.current, args.length, args.finger_width, args.level, args.corner,
+                               args.form, args.build, args.jobs)
+    emit(figures)
+    for warning in size.warnings(figures, args.length):
+        print(f"ztc: warning: {warning}.", file=sys.stderr)
 
 
 def run_pelgrom(args):
@@ -134,21 +137,32 @@ EXAMPLES = {
 }
 
 
+def common_options(defaults):
+    """--build and --kit, before the command or after it. Only the top level sets the defaults,
+    so that an option given before the command is not overwritten by the command's default."""
+    options = Parser(add_help=False)
+    options.add_argument("--build", type=Path, default=BUILD if defaults else argparse.SUPPRESS,
+                         help="build folder (default build)")
+    options.add_argument("--kit", default=kit.KIT if defaults else argparse.SUPPRESS,
+                         help=f"process kit (only {kit.KIT})")
+    return options
+
+
 def add_command(commands, name, run, help_text):
     example = f"example:\n  {EXAMPLES[name]}" if name in EXAMPLES else None
     step = commands.add_parser(name, help=help_text, description=help_text, epilog=example,
-                               formatter_class=argparse.RawDescriptionHelpFormatter)
+                               formatter_class=argparse.RawDescriptionHelpFormatter,
+                               parents=[common_options(False)])
     step.set_defaults(run=run)
     return step
 
 
 def parser():
     top = Parser(prog="ztc", description="ZTC and GZTC bias points of the ihp-sg13g2 MOSFETs. Every number "
-                 "takes a SPICE suffix (2u is 2e-6 of the unit in the help), and a bare number is in that unit.")
-    top.add_argument("--build", type=Path, default=BUILD, help="build folder (default build)")
-    top.add_argument("--kit", default=kit.KIT, help=f"process kit (only {kit.KIT})")
+                 "takes a SPICE suffix (2u is 2e-6 of the unit in the help), and a bare number is in that unit.",
+                 parents=[common_options(True)])
     commands = top.add_subparsers(dest="command", required=True)
-    jobs = {"type": WHOLE, "default": characterise.cores(), "help": "parallel ngspice runs (default: the cores)"}
+    jobs = {"type": WHOLE, "default": characterise.cores(), "help": "parallel runs (default: the cores)"}
 
     step = add_command(commands, "characterise", run_characterise, "sweep the kit's devices over temperature")
     step.add_argument("--device", nargs="+", default=list(kit.DEVICES))
@@ -174,11 +188,14 @@ def parser():
     step.add_argument("--corner", required=True)
     step.add_argument("--jobs", **jobs)
 
-    add_command(commands, "report", run_report, "tables and plots of every device, size and corner")
+    step = add_command(commands, "report", run_report, "tables and plots of every device, size and corner")
+    step.add_argument("--jobs", **jobs)
 
     step = add_command(commands, "size", run_size, "W, L and fingers for a current at a ZTC, GZTC or given "
-                       "level; prints w_total and w_finger in um, and vgs_drawn, the gate voltage that gives "
-                       "the current in the drawn device at 27 C, which is where to bias it")
+                       "level; prints w_total and w_finger in um, then the bias point of the drawn device from its "
+                       "simulation (vgz_simulated, vggz_simulated, or vgs_simulated, the gate voltage of the current "
+                       "at 27 C), the prediction beside it and their difference. It warns when they differ by more "
+                       f"than {size.WARN_V * 1e3:g} mV or L lies outside the characterised lengths")
     step.add_argument("--device", required=True)
     step.add_argument("--current", type=BASE, required=True, help="drain current in A (5e-6 or 5u)")
     step.add_argument("--length", type=MICROMETRES, required=True, help="L in um")

@@ -8,7 +8,11 @@ from ztc import ZtcError
 KIT = "ihp-sg13g2"
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-DEFAULT_SIZES = ((2.0, 4.0), (10.0, 2.0), (10.0, 10.0))  # W, L in um, one finger each
+DEFAULT_SIZES = ((2.0, 4.0), (10.0, 2.0), (10.0, 10.0), (4.0, 0.5), (20.0, 1.0))  # W, L in um, one finger each
+
+# LEAST SIZES
+MIN_W_UM = 0.15  # wmin of the kit's subcircuits, per finger
+MIN_L_UM = 0.13  # rule Gat.a1
 
 # 27 C joins the 15 C grid because extraction takes its T0 values from the 27 C sweep
 # and the crossing pairs -40/27 and 27/125 need it.
@@ -45,6 +49,18 @@ def check_size(w, l, fingers):
             raise ZtcError(f"size W/L {w}/{l} um: {name} must be a positive length in um, got {value!r}")
     if not isinstance(fingers, numbers.Integral) or isinstance(fingers, bool) or fingers < 1:
         raise ZtcError(f"size W/L {w}/{l} um: fingers must be a whole number of at least 1, got {fingers!r}")
+    check_length(l)
+    check_finger_width(w / fingers)
+
+
+def check_length(l_um):
+    if l_um < MIN_L_UM:
+        raise ZtcError(f"L {l_um:g} um is below the kit's least length of {MIN_L_UM:g} um")
+
+
+def check_finger_width(w_um):
+    if w_um < MIN_W_UM:
+        raise ZtcError(f"finger width {w_um:g} um is below the kit's least width of {MIN_W_UM:g} um")
 
 
 def pdk_root():
@@ -52,3 +68,12 @@ def pdk_root():
     if not (root / KIT).is_dir():
         raise ZtcError(f"kit folder {root / KIT} is missing (PDK_ROOT={root})")
     return root
+
+
+def spiceinit():
+    """The kit's .spiceinit, which every ngspice run of the tool copies beside its deck."""
+    root = pdk_root()
+    path = root / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise ZtcError(f"the kit's ngspice set-up {path} is missing (PDK_ROOT={root})")
+    return path

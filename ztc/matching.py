@@ -9,8 +9,6 @@ from ztc import ZtcError, kit, solve
 from ztc.pelgrom import coefficients_of
 
 GRID_UM = 0.01
-MIN_W_UM = 0.15  # wmin of the kit's subcircuits
-MIN_L_UM = 0.13  # rule Gat.a1
 MAX_W_UM = 1e6
 
 
@@ -87,22 +85,21 @@ def matched_size(sigma_of, target, current_a, params, level=None, length_um=None
             unit = sigma_of(solve.gm_over_id(i_f, params.n), math.sqrt(aspect), 1 / math.sqrt(aspect))
             area = (unit / target) ** 2
             w, l = math.sqrt(area * aspect), math.sqrt(area / aspect)
-            scale = max(1.0, MIN_W_UM / w, MIN_L_UM / l)
+            scale = max(1.0, kit.MIN_W_UM / w, kit.MIN_L_UM / l)
             w, l = w * scale, l * scale
         else:
             w, l = aspect * length_um, length_um
-            if w < MIN_W_UM:
+            if w < kit.MIN_W_UM:
                 raise ZtcError(f"level {level} at L {l:g} um gives W {w:.4g} um, below the kit's "
-                               f"{MIN_W_UM:g} um")
+                               f"{kit.MIN_W_UM:g} um")
     else:
         # without a length the mirror takes the length of the parameter row, the longest characterised
         l = params.l_um if length_um is None else length_um
         if sigma_at(MAX_W_UM, l) > target:
             raise ZtcError(f"no W up to {MAX_W_UM:g} um at L {l:g} um meets sigma {target:g}")
-        w = MIN_W_UM if sigma_at(MIN_W_UM, l) <= target else brentq(
-            lambda w: sigma_at(w, l) - target, MIN_W_UM, MAX_W_UM, xtol=1e-12, rtol=1e-12)
-    if l < MIN_L_UM:
-        raise ZtcError(f"L {l:g} um is below the kit's {MIN_L_UM:g} um")
+        w = kit.MIN_W_UM if sigma_at(kit.MIN_W_UM, l) <= target else brentq(
+            lambda w: sigma_at(w, l) - target, kit.MIN_W_UM, MAX_W_UM, xtol=1e-12, rtol=1e-12)
+    kit.check_length(l)
 
     w = ceil_grid(w)
     if length_um is None and level is not None:

@@ -1,7 +1,6 @@
 import math
 import numbers
 import shutil
-from concurrent.futures import ProcessPoolExecutor
 from functools import partial
 from pathlib import Path
 from typing import NamedTuple
@@ -9,6 +8,7 @@ from typing import NamedTuple
 import numpy as np
 
 from ztc import ZtcError, characterise, kit, ngspice
+from ztc.pool import pool_map
 
 # Gate voltages as magnitudes, one in moderate inversion (i_f 2 to 6) and one in strong
 # inversion. Nominal gm/ID there is 18 to 23 and 2.2 1/V for the NMOS, 24 and 2.8 1/V for the PMOS.
@@ -340,7 +340,6 @@ def monte_carlo(specs, jobs, root):
     require_whole(jobs, "jobs", 1)
     for spec in specs:
         check_spec(spec)
-    workers = max(1, min(jobs, characterise.cores(), len(specs)))
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(partial(run_one, root=root), specs))
+    kit.spiceinit()
+    results = pool_map(partial(run_one, root=root), specs, jobs)
     return dict(zip(specs, results))

@@ -49,7 +49,7 @@ def run(folder, deck, label, timeout, log_name=None, iterations=None):
     A time-out, a missing ngspice, a failing line in the log or a non-zero exit raises ZtcError.
     """
     folder = Path(folder)
-    shutil.copy(kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    shutil.copy(kit.spiceinit(), folder)
     log = folder / (log_name or Path(deck).with_suffix(".log").name)
     env = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1")
     try:

@@ -6,6 +6,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from ztc import ZtcError, characterise, extract, points  # noqa: E402
+from ztc.pool import cores, pool_map  # noqa: E402
 
 
 def results(build):
@@ -26,6 +27,7 @@ def results(build):
 
 
 def plot(path, p, figures, sweeps):
+    """Current and gm curves of one device, size and corner with the predicted gate voltages."""
     figure, (left, right) = plt.subplots(1, 2, figsize=(10, 4))
     for temp in sorted(sweeps):
         vg, id_a, gm_s = sweeps[temp][:3]
@@ -49,7 +51,12 @@ def plot(path, p, figures, sweeps):
     plt.close(figure)
 
 
-def write_report(build):
+def plot_row(job):
+    plot(*job)
+
+
+def write_report(build, jobs=None):
+    jobs = cores() if jobs is None else jobs
     rows = results(build)
     folder = Path(build) / "report"
     folder.mkdir(parents=True, exist_ok=True)
@@ -102,10 +109,12 @@ def write_report(build):
             worst = points.worst(mine, quantity)
             lines.append(f"| {device} | {quantity} | {worst[quantity] * 1e3:+.1f} | {worst['where']} |")
     lines += ["", "## Curves", ""]
+    plots = []
     for p, _, f, sweeps in rows:
         name = f"{p.device}_{p.w_um:g}x{p.l_um:g}_{p.corner}.png"
-        plot(folder / name, p, f, sweeps)
+        plots.append((folder / name, p, f, sweeps))
         lines.append(f"![{p.device} {p.w_um:g}/{p.l_um:g} um {p.corner}]({name})")
+    pool_map(plot_row, plots, jobs)
     path = folder / "ztc_sg13g2.md"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -1,4 +1,5 @@
 import math
+import numbers
 from dataclasses import dataclass
 
 from scipy.optimize import brentq
@@ -50,6 +51,29 @@ def tci_rederived(i_f, alpha_mu, term, kelvin=T0_K):
     return 2 / kelvin * ((term - f(i_f)) / (math.sqrt(1 + i_f) + 1) + (alpha_mu + 2) / 2)
 
 
+# INPUT
+def check_number(value, name):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ZtcError(f"{name} must be a finite number, got {value!r}")
+
+
+def check_parameters(alpha_mu, alpha_vt0, n):
+    """Refuse parameters that the level equations would take silently or fail on."""
+    for value, name in ((alpha_mu, "alpha_mu"), (alpha_vt0, "alpha_VT0"), (n, "n")):
+        check_number(value, name)
+    if n < 1:
+        raise ZtcError(f"n {n:g} is below 1: the slope factor is 1 + Cdep/Cox")
+    # The equations take the magnitude, so a positive slope would pass for its negative.
+    if alpha_vt0 >= 0:
+        raise ZtcError(f"alpha_VT0 {alpha_vt0:g} V/K is not negative: VT0 falls as the temperature rises")
+
+
+def check_level(i_f, name="i_f"):
+    check_number(i_f, name)
+    if i_f <= 0:
+        raise ZtcError(f"{name} {i_f:g} is not a positive inversion level")
+
+
 # ROOTS
 def root(residual, name, where):
     low, high = BRACKET
@@ -64,6 +88,7 @@ def describe(alpha_mu, alpha_vt0, n):
 
 def ifz(alpha_mu, alpha_vt0, n, rederived=False, where=""):
     """ZTC level, Eq. 2.74 or its re-derived form."""
+    check_parameters(alpha_mu, alpha_vt0, n)
     equation = ztc_rederived if rederived else ztc_printed
     term = vt0_term(alpha_vt0, n)
     name = f"Eq. 2.74{' re-derived' if rederived else ''} ({describe(alpha_mu, alpha_vt0, n)})"
@@ -72,6 +97,7 @@ def ifz(alpha_mu, alpha_vt0, n, rederived=False, where=""):
 
 def ifgz(alpha_mu, alpha_vt0, n, rederived=False, where=""):
     """GZTC level, Eq. 2.94 or its re-derived form."""
+    check_parameters(alpha_mu, alpha_vt0, n)
     equation = gztc_rederived if rederived else gztc_printed
     term = vt0_term(alpha_vt0, n)
     name = f"Eq. 2.94{' re-derived' if rederived else ''} ({describe(alpha_mu, alpha_vt0, n)})"
@@ -80,6 +106,8 @@ def ifgz(alpha_mu, alpha_vt0, n, rederived=False, where=""):
 
 def if0(tc_i, alpha_mu, alpha_vt0, n, rederived=False, where=""):
     """Level i_f0 of a current with temperature coefficient tc_i in 1/K (Eq. 2.89)."""
+    check_parameters(alpha_mu, alpha_vt0, n)
+    check_number(tc_i, "TC_I")
     equation = tci_rederived if rederived else tci_printed
     term = vt0_term(alpha_vt0, n)
     name = f"Eq. 2.89{' re-derived' if rederived else ''} at TC_I {tc_i:g}/K ({describe(alpha_mu, alpha_vt0, n)})"
@@ -87,6 +115,8 @@ def if0(tc_i, alpha_mu, alpha_vt0, n, rederived=False, where=""):
 
 
 def tc_i(i_f, alpha_mu, alpha_vt0, n, rederived=False):
+    check_parameters(alpha_mu, alpha_vt0, n)
+    check_level(i_f, "i_f0")
     equation = tci_rederived if rederived else tci_printed
     return equation(i_f, alpha_mu, vt0_term(alpha_vt0, n))
 

@@ -374,8 +374,9 @@ form in `tests/test_size.py`. The GZTC level has no extended form yet, and `ztc 
 
 A transconductor biased by a tail current holds its GZTC point only when that current follows the
 device's own current at VGGZ, so the bias generator must give TC_IGZ, the current's temperature
-coefficient at i_fgz from Eq. 2.89. `ztc solve --if0 X` prints `tc_i` (printed Eq. 2.89) and
-`tc_i_rederived`, and `--tc-i X` prints `if0` and `if0_rederived`. `ztc crossing` and the report
+coefficient at i_fgz from Eq. 2.89. Given a level with `--if0`, `ztc solve` prints `tc_i` (printed
+Eq. 2.89) and `tc_i_rederived`, and given a coefficient with `--tc-i` it prints `if0` and
+`if0_rederived`. `ztc crossing` and the report
 print `tc_igz` (printed Eq. 2.89 at the printed i_fgz), `tc_igz_rederived` (the re-derived form at
 the re-derived i_fgz) and `tc_igz_simulated`, d ln ID/dT at the simulated -40/125 C gm crossing and
 27 C, from the parabola through the 20, 27 and 35 C sweeps.
