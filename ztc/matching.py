@@ -11,6 +11,12 @@ from ztc.pelgrom import coefficients_of
 GRID_UM = 0.01
 MAX_W_UM = 1e6
 
+# MODEL MARGIN
+# The worst excess of a Monte Carlo sigma over the model's among the check pairs of doc/margin.py,
+# in the run named in the tool notes, section Margin of the mismatch model. pair and mirror size
+# for the target divided by one plus it.
+MARGIN = {"pair": 0.0, "mirror": 0.0}
+
 
 def offset_sigma_v(coefficients, gm_over_id, w_um, l_um):
     """sigma(VOS) of a differential pair."""
@@ -112,23 +118,42 @@ def matched_size(sigma_of, target, current_a, params, level=None, length_um=None
             "gm_over_id": solve.gm_over_id(level_at(w, l), params.n), "expected": expected}
 
 
-def size_pair(device, sigma_vos_v, current_a, level, length_um=None, build="build"):
+def with_margin(sigma_of, margin):
+    """sigma_of raised by the model's margin."""
+    if isinstance(margin, bool) or not isinstance(margin, numbers.Real) or not 0 <= margin < 1:
+        raise ZtcError(f"margin must be a number from 0 to below 1, got {margin!r}")
+
+    def sigma(gm_over_id, w_um, l_um):
+        return (1 + margin) * sigma_of(gm_over_id, w_um, l_um)
+    return sigma
+
+
+def expected_figures(size, name, margin):
+    """The model's sigma, the margin and the expected sigma, which is the model's raised by the margin."""
+    expected = size.pop("expected")
+    size.update({f"{name}_model": expected / (1 + margin), "margin": margin, f"{name}_expected": expected})
+    return size
+
+
+def size_pair(device, sigma_vos_v, current_a, level, length_um=None, build="build", margin=None):
     """Differential pair with input offset sigma_vos_v; current_a flows in each device."""
     kit.check_device(device)
     if level is None:
         raise ZtcError("a differential pair needs --level")
+    margin = MARGIN["pair"] if margin is None else margin
     coefficients = coefficients_of(device, build)
     params = device_parameters(device, build, length_um)
-    size = matched_size(partial(offset_sigma_v, coefficients), sigma_vos_v, current_a, params, level, length_um)
-    size["sigma_vos_expected"] = size.pop("expected")
-    return size
+    size = matched_size(with_margin(partial(offset_sigma_v, coefficients), margin), sigma_vos_v, current_a, params,
+                        level, length_um)
+    return expected_figures(size, "sigma_vos", margin)
 
 
-def size_mirror(device, sigma_ratio, current_a, level=None, length_um=None, build="build"):
+def size_mirror(device, sigma_ratio, current_a, level=None, length_um=None, build="build", margin=None):
     """Current mirror pair whose current ratio has sigma sigma_ratio; current_a flows in each device."""
     kit.check_device(device)
+    margin = MARGIN["mirror"] if margin is None else margin
     coefficients = coefficients_of(device, build)
     params = device_parameters(device, build, length_um)
-    size = matched_size(partial(ratio_sigma, coefficients), sigma_ratio, current_a, params, level, length_um)
-    size["sigma_ratio_expected"] = size.pop("expected")
-    return size
+    size = matched_size(with_margin(partial(ratio_sigma, coefficients), margin), sigma_ratio, current_a, params,
+                        level, length_um)
+    return expected_figures(size, "sigma_ratio", margin)
