@@ -2,12 +2,16 @@ import argparse
 import math
 import re
 
+import numpy as np
+
 from ztc import ZtcError, kit, matching, montecarlo, pelgrom
 from ztc.montecarlo import OffsetRun
 from ztc.pool import cores
 
-SAMPLES = 4000
-FIRST_SEED = 5001  # each check takes the next seed; the fit takes 1 to 10 and the tests 101 to 403
+# Each check pools runs from several seeds, because one ngspice run of 8000 samples outlasts the
+# runner's time-out (ngspice keeps every sweep of the run in memory and slows down as they pile up).
+SAMPLES = 4000  # of each run
+FIRST_SEEDS = (5001, 5101)  # check k takes seed + k of each; the fit takes 1 to 10, the tests 101 to 403
 
 # CHECK PAIRS
 # Sized by the model alone, without margin: command, device, sigma, current in each device, level
@@ -60,40 +64,44 @@ def worst(errors):
     return max(errors)
 
 
-def run_checks(build, samples, jobs, checks=CHECKS, first_seed=FIRST_SEED):
+def run_checks(build, samples, jobs, checks=CHECKS, first_seeds=FIRST_SEEDS):
     coefficients = {device: pelgrom.coefficients_of(device, build) for device in kit.DEVICES}
     sized, specs = [], []
     for index, (command, device, target, current_a, level, length_um) in enumerate(checks):
         sizer = matching.size_pair if command == "pair" else matching.size_mirror
         size = sizer(device, target, current_a, level, length_um, build, margin=0.0)
         sized.append(size)
-        specs.append(OffsetRun(device, size["w"], size["l"], current_a, samples, first_seed + index))
-    results = montecarlo.monte_carlo(specs, jobs, build)
+        specs.append([OffsetRun(device, size["w"], size["l"], current_a, samples, seed + index)
+                      for seed in first_seeds])
+    results = montecarlo.monte_carlo([spec for runs in specs for spec in runs], jobs, build)
 
     rows = []
-    for check, size, spec in zip(checks, sized, specs):
+    for check, size, runs in zip(checks, sized, specs):
         command, device, target, current_a, level, _ = check
-        fit, result, gm_id = coefficients[device], results[spec], size["gm_over_id"]
+        fit, gm_id, spec = coefficients[device], size["gm_over_id"], runs[0]
         dvt, dbeta = draw_sigmas(device, spec.w_um, spec.l_um)
+        pooled = {name: float(np.std(np.concatenate([getattr(results[run], name) for run in runs]), ddof=1))
+                  for name in ("vos_v", "ratio")}
         vos = (matching.offset_sigma_v(fit, gm_id, spec.w_um, spec.l_um), math.hypot(dvt, dbeta / gm_id),
-               result.sigma_vos_v())
+               pooled["vos_v"])
         ratio = (matching.ratio_sigma(fit, gm_id, spec.w_um, spec.l_um), math.hypot(gm_id * dvt, dbeta),
-                 result.sigma_ratio())
-        rows.append({"check": check, "spec": spec, "gm_over_id": gm_id, "gm_over_id_simulated": result.gm_over_id,
-                     "vos": vos, "ratio": ratio, "pair_error": vos[2] / vos[0] - 1,
-                     "mirror_error": ratio[2] / ratio[0] - 1})
+                 pooled["ratio"])
+        rows.append({"check": check, "runs": runs, "gm_over_id": gm_id,
+                     "gm_over_id_simulated": results[spec].gm_over_id, "vos": vos, "ratio": ratio,
+                     "pair_error": vos[2] / vos[0] - 1, "mirror_error": ratio[2] / ratio[0] - 1})
     return rows
 
 
 def table(rows):
-    out = ["| command | device | W/L (um) | current (uA) | level | seed | gm/ID tool, nominal (1/V) | "
+    out = ["| command | device | W/L (um) | current (uA) | level | seeds | gm/ID tool, nominal (1/V) | "
            "sigma(VOS) model, kit draws, Monte Carlo (mV) | error | sigma(dI/I) model, kit draws, Monte Carlo (%) "
            "| error |", "|---" * 10 + "|"]
     for row in rows:
         command, device, _, current_a, level, _ = row["check"]
-        spec = row["spec"]
+        spec = row["runs"][0]
+        seeds = ", ".join(str(run.seed) for run in row["runs"])
         out.append(f"| {command} | {device} | {spec.w_um:g}/{spec.l_um:g} | {current_a * 1e6:g} | {level} | "
-                   f"{spec.seed} | {row['gm_over_id']:.2f}, {row['gm_over_id_simulated']:.2f} | "
+                   f"{seeds} | {row['gm_over_id']:.2f}, {row['gm_over_id_simulated']:.2f} | "
                    + ", ".join(f"{value * 1e3:.3f}" for value in row["vos"]) + f" | {row['pair_error'] * 100:+.1f} % | "
                    + ", ".join(f"{value * 100:.3f}" for value in row["ratio"])
                    + f" | {row['mirror_error'] * 100:+.1f} % |")
@@ -103,7 +111,7 @@ def table(rows):
 def main(argv=None):
     options = argparse.ArgumentParser(description="The mismatch model against Monte Carlo pairs of the kit")
     options.add_argument("build", nargs="?", default="build")
-    options.add_argument("--samples", type=int, default=SAMPLES)
+    options.add_argument("--samples", type=int, default=SAMPLES, help="samples of each run")
     options.add_argument("--jobs", type=int, default=cores())
     args = options.parse_args(argv)
     rows = run_checks(args.build, args.samples, args.jobs)

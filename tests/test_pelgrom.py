@@ -60,16 +60,54 @@ def hand_ratio(w, l, gm_id):
     return math.hypot(gm_id * 1e-3 * hand_sigma(NMOS_VT_MV_UM, w, l), 1e-2 * hand_sigma(NMOS_BETA_PCT_UM, w, l))
 
 
-# FIT AND CHECKS OUTSIDE IT
+# PAIRS SIZED WITH THE MARGIN (design review T8)
+# Sized by the tool with its margin and simulated from seeds 401 to 403, which neither the fit (1 to
+# 10), the checks above (101, 201, 301) nor doc/margin.py (5001 to 5009 and 5101 to 5109) takes, so
+# no sizing or margin was set from them. The Monte Carlo sigma may lie above the asked one by at most
+# two of its standard errors, 2/sqrt(2(N-1)) or 3.2 % at 2000 samples.
+MARGIN_CHECKS = {
+    "nmos-ztc-pair": ("pair", "sg13_lv_nmos", 2e-3, 5e-6, "ztc", 401),
+    "nmos-gztc-pair": ("pair", "sg13_lv_nmos", 2e-3, 5e-6, "gztc", 402),
+    "pmos-narrow-mirror": ("mirror", "sg13_lv_pmos", 0.024, 0.2e-6, "if=20", 403),
+}
+MARGIN_SAMPLES = 2000
+
+# Listed misses of the checks above, with the figure of their run. The tool takes gm/ID from the
+# 10/10 um parameters, 11.45 1/V for the narrow PMOS mirror against about 12.08 1/V of the drawn
+# device, and the mirror form carries that almost whole. The margin of 3.9 % covers the +3.86 % that
+# doc/margin.py found for a like pair (0.75/3.72 um, 8000 samples), but seed 403 lies above it.
+MARGIN_MISSES = {"pmos-narrow-mirror": "+4.2 % over the asked 2.4 %"}
+
+
+# MONTE CARLO RUNS
 @pytest.fixture(scope="module")
-def extracted(kit_build):
-    coefficients = pelgrom.read_view(pelgrom.view_path(kit_build))
+def runs(kit_build):
+    """Every Monte Carlo run of this file's pairs, in one pool."""
     square = [PairRun(device, SQUARE_SIDE_UM, SQUARE_SIDE_UM, SQUARE_SAMPLES, SQUARE_SEED) for device in DEVICES]
     sized = {device: matching.size_pair(device, build=kit_build, **request) for device, request in NARROW.items()}
     narrow = {device: OffsetRun(device, size["w"], size["l"], NARROW[device]["current_a"], NARROW_SAMPLES,
                                 NARROW_SEED) for device, size in sized.items()}
-    results = montecarlo.monte_carlo([*square, *narrow.values()], 2, kit_build)
+    margin_sized, margin_specs = {}, {}
+    for name, (command, device, target, current_a, level, seed) in MARGIN_CHECKS.items():
+        sizer = matching.size_pair if command == "pair" else matching.size_mirror
+        margin_sized[name] = sizer(device, target, current_a, level, None, kit_build)
+        margin_specs[name] = OffsetRun(device, margin_sized[name]["w"], margin_sized[name]["l"], current_a,
+                                       MARGIN_SAMPLES, seed)
+    results = montecarlo.monte_carlo([*square, *narrow.values(), *margin_specs.values()], 2, kit_build)
+    return results, sized, narrow, {name: (margin_sized[name], results[spec]) for name, spec in margin_specs.items()}
+
+
+# FIT AND CHECKS OUTSIDE IT
+@pytest.fixture(scope="module")
+def extracted(kit_build, runs):
+    coefficients = pelgrom.read_view(pelgrom.view_path(kit_build))
+    results, sized, narrow, _ = runs
     return coefficients, results, sized, narrow
+
+
+@pytest.fixture(scope="module")
+def margin_checks(runs):
+    return runs[3]
 
 
 def test_view_holds_both_devices(extracted):
@@ -123,9 +161,9 @@ def test_narrow_pair_offset(extracted, device):
     size, offsets = sized[device], results[narrow[device]]
     assert size["w"] < 1.0
     assert (size["w"], size["l"]) not in coefficients[device].sizes_um
-    error = size["sigma_vos_expected"] / offsets.sigma_vos_v() - 1
+    error = size["sigma_vos_model"] / offsets.sigma_vos_v() - 1
     judge(error, NARROW_BOUND, (device, "offset") in NARROW_MISSES,
-          f"W/L {size['w']:g}/{size['l']:g} um: sigma(VOS) predicted {size['sigma_vos_expected'] * 1e3:.3f} mV, "
+          f"W/L {size['w']:g}/{size['l']:g} um: sigma(VOS) predicted {size['sigma_vos_model'] * 1e3:.3f} mV, "
           f"Monte Carlo {offsets.sigma_vos_v() * 1e3:.3f} mV ({100 * error:+.1f} %)")
 
 
@@ -151,6 +189,23 @@ def test_narrow_pair_at_simulated_gm_over_id(extracted, device):
                                                   rel=NARROW_BOUND)
     assert offsets.sigma_ratio() == pytest.approx(matching.ratio_sigma(fit, gm_id, size["w"], size["l"]),
                                                   rel=NARROW_BOUND)
+
+
+@pytest.mark.parametrize("name", MARGIN_CHECKS)
+def test_sized_pair_meets_its_target(margin_checks, name):
+    command, device, target, _, _, seed = MARGIN_CHECKS[name]
+    size, offsets = margin_checks[name]
+    assert size["margin"] == matching.MARGIN[command] > 0
+    key = "sigma_vos" if command == "pair" else "sigma_ratio"
+    assert size[f"{key}_expected"] <= target
+    simulated = offsets.sigma_vos_v() if command == "pair" else offsets.sigma_ratio()
+    excess = simulated / target - 1
+
+    # one-sided: a pair under its target is no miss
+    judge(max(excess, 0.0), 2 / math.sqrt(2 * (MARGIN_SAMPLES - 1)), name in MARGIN_MISSES,
+          f"{device} W/L {size['w']:g}/{size['l']:g} um: Monte Carlo {simulated:.4g} from seed {seed} against the "
+          f"asked {target:g} ({100 * excess:+.1f} %), model {size[key + '_model']:.4g}, margin "
+          f"{100 * size['margin']:.1f} %")
 
 
 def test_width_and_length_draws_lift_a_beta(tmp_path):
@@ -339,9 +394,12 @@ def test_pair_by_formula(capsys, sizing_build):
                          "1e-3", "--current", "10e-6", "--level", "if=10")
     assert code == 0, err
     printed = figures(out)
+    margin = matching.MARGIN["pair"]
+    assert printed["margin"] == pytest.approx(margin)
+    assert printed["sigma_vos_expected"] == pytest.approx(printed["sigma_vos_model"] * (1 + margin), rel=1e-5)
 
     aspect = 10e-6 / (2.0e-7 * 10)
-    area = (unit_sigma(hand_offset, aspect, gm_over_id(10, 1.2)) / 1e-3) ** 2
+    area = (unit_sigma(hand_offset, aspect, gm_over_id(10, 1.2)) * (1 + margin) / 1e-3) ** 2
     assert printed["area_um2"] == pytest.approx(area, rel=0.01)
     assert printed["w"] == pytest.approx(math.sqrt(area * aspect), rel=0.01)
     assert printed["l"] == pytest.approx(math.sqrt(area / aspect), rel=0.01)
@@ -354,9 +412,12 @@ def test_mirror_by_formula(capsys, sizing_build):
                          "0.005", "--current", "10e-6", "--level", "if=10")
     assert code == 0, err
     printed = figures(out)
+    margin = matching.MARGIN["mirror"]
+    assert printed["margin"] == pytest.approx(margin)
+    assert printed["sigma_ratio_expected"] == pytest.approx(printed["sigma_ratio_model"] * (1 + margin), rel=1e-5)
 
     aspect = 10e-6 / (2.0e-7 * 10)
-    area = (unit_sigma(hand_ratio, aspect, gm_over_id(10, 1.2)) / 0.005) ** 2
+    area = (unit_sigma(hand_ratio, aspect, gm_over_id(10, 1.2)) * (1 + margin) / 0.005) ** 2
     assert printed["area_um2"] == pytest.approx(area, rel=0.01)
     assert printed["w"] == pytest.approx(math.sqrt(area * aspect), rel=0.01)
     assert printed["l"] == pytest.approx(math.sqrt(area / aspect), rel=0.01)
@@ -386,7 +447,8 @@ def test_mirror_at_given_length(sizing_build):
     assert size["l"] == 2.0
     i_f = 5e-6 / (2.1e-7 * size["w"] / 2.0)
     by_formula = hand_ratio(size["w"], 2.0, gm_over_id(i_f, 1.21))
-    assert size["sigma_ratio_expected"] == pytest.approx(by_formula, rel=1e-6)
+    assert size["sigma_ratio_model"] == pytest.approx(by_formula, rel=1e-6)
+    assert size["sigma_ratio_expected"] == pytest.approx(by_formula * (1 + matching.MARGIN["mirror"]), rel=1e-6)
     assert size["sigma_ratio_expected"] == pytest.approx(0.004, rel=0.01)
     assert size["sigma_ratio_expected"] <= 0.004
 
@@ -401,7 +463,7 @@ def test_gztc_level_is_the_rederived_root(sizing_build):
 def test_pair_just_past_a_grid_point(sizing_build, nudge):
     # W/L = 5 at if=10 and 10 uA, so 10/2 um is a grid point and the asked sigma sits on it or
     # just above or below it
-    limit = hand_offset(10.0, 2.0, gm_over_id(10, 1.2))
+    limit = hand_offset(10.0, 2.0, gm_over_id(10, 1.2)) * (1 + matching.MARGIN["pair"])
     target = limit * (1 + nudge)
     size = matching.size_pair("sg13_lv_nmos", target, 10e-6, "if=10", build=sizing_build)
     assert size["sigma_vos_expected"] <= target
@@ -413,11 +475,42 @@ def test_pair_just_past_a_grid_point(sizing_build, nudge):
 def test_mirror_just_past_a_grid_point(sizing_build):
     # the target of W = 6.00 um at L = 2 um, asked a hair tighter, must round to 6.01 um
     i_f = 5e-6 / (2.1e-7 * 6.0 / 2.0)
-    limit = hand_ratio(6.0, 2.0, gm_over_id(i_f, 1.21))
+    limit = hand_ratio(6.0, 2.0, gm_over_id(i_f, 1.21)) * (1 + matching.MARGIN["mirror"])
     target = limit * (1 - 1e-9)
     size = matching.size_mirror("sg13_lv_nmos", target, 5e-6, length_um=2.0, build=sizing_build)
     assert size["sigma_ratio_expected"] <= target
     assert size["w"] == pytest.approx(6.01)
+
+
+# MARGIN OF THE MODEL (design review T8)
+@pytest.mark.parametrize("margin", [0.0, 0.03, 0.1])
+def test_margin_grows_the_pair(sizing_build, margin):
+    # at a fixed level every term scales as 1/(WL), so the area grows by (1 + margin)^2
+    bare = matching.size_pair("sg13_lv_nmos", 1e-3, 10e-6, "if=10", build=sizing_build, margin=0.0)
+    size = matching.size_pair("sg13_lv_nmos", 1e-3, 10e-6, "if=10", build=sizing_build, margin=margin)
+    assert size["area_um2"] == pytest.approx(bare["area_um2"] * (1 + margin) ** 2, rel=0.01)
+    assert size["margin"] == margin
+    assert size["sigma_vos_expected"] == pytest.approx(size["sigma_vos_model"] * (1 + margin))
+    assert size["sigma_vos_expected"] <= 1e-3
+
+
+def test_margin_at_a_given_length_and_level(sizing_build):
+    # W is fixed by the level, so the margin can only refuse a size that the model alone takes
+    bare = matching.size_pair("sg13_lv_nmos", 1e-2, 10e-6, "if=10", length_um=2.0, build=sizing_build, margin=0.0)
+    target = bare["sigma_vos_model"] * 1.02
+    with pytest.raises(ZtcError, match="L must be at least"):
+        matching.size_pair("sg13_lv_nmos", target, 10e-6, "if=10", length_um=2.0, build=sizing_build,
+                           margin=0.02 + 1e-6)
+    size = matching.size_pair("sg13_lv_nmos", target, 10e-6, "if=10", length_um=2.0, build=sizing_build,
+                              margin=0.02 - 1e-6)
+    assert (size["w"], size["l"]) == (bare["w"], bare["l"])
+    assert size["sigma_vos_expected"] <= target
+
+
+@pytest.mark.parametrize("margin", [-0.01, 1.0, float("nan"), True, "0.03"])
+def test_bad_margin_fails(sizing_build, margin):
+    with pytest.raises(ZtcError, match="margin"):
+        matching.size_mirror("sg13_lv_nmos", 0.005, 10e-6, "if=10", build=sizing_build, margin=margin)
 
 
 def test_pair_too_short_names_the_length(sizing_build):

@@ -21,9 +21,10 @@ CASES = [(device, w, l, corner) for device in kit.DEVICES for w, l in kit.DEFAUL
 
 # The tool's list of levels was drawn from the sizes 2/4, 10/2 and 10/10 um. The short sizes
 # 4/0.5 and 20/1 um (design review T7) are listed case by case, by device, W, L, quantity and form,
-# with the error of each corner in the run that listed it: mV for VGZ and VGGZ, % for IDZ. The
-# printed Eq. 2.74 puts the short NMOS about 21 mV low, and the PMOS curves still spread over 114
-# to 127 mV, but at 20/1 um the re-derived PMOS VGZ and IDZ hold, and at 4/0.5 um both its GZTC forms.
+# with the error of each corner in the make kit run of the tool notes, section Kit results: mV for
+# VGZ and VGGZ, % for IDZ. The printed Eq. 2.74 puts the short NMOS about 21 mV low, and the PMOS
+# curves still spread over 114 to 127 mV, but at 20/1 um the re-derived PMOS VGZ and IDZ hold, and
+# at 4/0.5 um both its GZTC forms.
 LEVEL_SIZES = ((2.0, 4.0), (10.0, 2.0), (10.0, 10.0))
 SHORT_MISSES = {
     ("sg13_lv_nmos", 4.0, 0.5, "vgz", "printed"): {"tt": -21.3, "ss": -22.1, "ff": -19.9, "sf": -21.7, "fs": -20.6},

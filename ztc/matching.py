@@ -13,9 +13,10 @@ MAX_W_UM = 1e6
 
 # MODEL MARGIN
 # The worst excess of a Monte Carlo sigma over the model's among the check pairs of doc/margin.py,
-# in the run named in the tool notes, section Margin of the mismatch model. pair and mirror size
-# for the target divided by one plus it.
-MARGIN = {"pair": 0.0, "mirror": 0.0}
+# rounded up, from the run named in the tool notes, section Margin of the mismatch model (2.08 % for
+# the offset and 3.86 % for the current ratio). pair and mirror size for the target divided by one
+# plus it.
+MARGIN = {"pair": 0.021, "mirror": 0.039}
 
 
 def offset_sigma_v(coefficients, gm_over_id, w_um, l_um):
