@@ -511,3 +511,71 @@ finding. A row covered only by a stretch row says so, because a stretch row gate
        the 18 corner and temperature points. ``make check`` prints each block's time.
      - ``taskset -c 2,3 signoff run signoff/ztc_iref.toml`` at 3dde8bb took 263 s with SIGNOFF
        PASS, both faults caught; the TIME lines of ``make check``.
+   * - T7
+     - high
+     - The characterised table stopped at L = 2 um, and ``ztc size`` printed the predicted bias
+       point of a shorter device without a warning. ``ztc size --device sg13_lv_nmos --current 50u
+       --length 0.5 --finger-width 2 --level ztc --form printed --corner tt`` predicts VGZ 0.5356 V
+       and IDZ 41.2 uA, where the drawn 2/0.5 um device crosses at 0.5584 V with 47.8 uA (-22.8 mV,
+       -13.8 %).
+     - The default table adds 4/0.5 and 20/1 um for both devices. ``ztc size`` prints the simulated
+       crossing of the drawn device as its bias point, then the prediction and their difference,
+       and warns on standard error (exit status 0) when they differ by more than 10 mV or L lies
+       outside the characterised 0.5 to 10 um. The tool notes, section Kit results, say at which
+       sizes each form holds.
+     - ``tests/test_points.py`` at every corner of the five sizes, the short sizes listed case by
+       case with their figures: the NMOS 4/0.5 um printed VGZ -19.9 to -22.1 mV and IDZ -11.8 to
+       -13.2 %, its re-derived IDZ at ss -5.0 %, the PMOS short-size misses and the extended form
+       of the 4/0.5 um PMOS (+11.3 to +16.2 mV). ``tests/test_size.py``: the command above prints
+       its crossing first and warns, its crossing equals a second sweep of the drawn device, and
+       the warning's limits (10 mV, 0.5 and 10 um) in both directions.
+   * - T8
+     - medium
+     - ``ztc pair`` sized to the asked sigma with no room for the model's error. Over the nine
+       check pairs of ``doc/margin.py`` (8000 samples each) the Monte Carlo sigma lies up to 2.1 %
+       above the model for the offset (the NMOS pair at 2 mV and 5 uA, 1.4 % at ZTC and 1.5 % at
+       GZTC) and up to 3.9 % for the current ratio (a narrow PMOS, whose gm/ID the tool takes from
+       the 10/10 um parameters).
+     - ``ztc pair`` and ``ztc mirror`` size for the asked sigma divided by one plus the worst
+       excess (2.1 % and 3.9 %), and print the model's sigma, the margin and the raised sigma. The
+       tool notes, section Margin of the mismatch model, give the run.
+     - ``tests/test_pelgrom.py::test_sized_pair_meets_its_target``: the NMOS pairs of 2 mV at 5 uA
+       at the ZTC and GZTC levels hold, and a narrow PMOS mirror of 2.4 % at 0.2 uA is a listed
+       miss at +4.2 %, each sized with the margin and simulated from the fixed seeds 401 to 403,
+       on which no sizing or margin was set; ``test_margin_*`` and ``tests/test_margin.py`` for the
+       sizing arithmetic and the script.
+   * - T9
+     - medium
+     - ``ztc solve --n 0`` and ``--if0 0`` or ``-15`` ended in tracebacks, and so did a PDK_ROOT
+       without the kit's ``.spiceinit``. ``--n -1.3``, a positive ``--alpha-vt0`` and a finger
+       width under the kit's 0.15 um gave results with exit status 0, and a length under 0.13 um
+       was refused only as a missing gm/ID peak. ``--build`` worked only before the command.
+     - n under 1, a non-negative alpha_VT0 and a level i_f0 that is not positive are refused in
+       ``ztc/solve.py``; the kit's least length and finger width live in ``ztc/kit.py`` alone and
+       are checked before anything runs; the kit's ``.spiceinit`` is checked before any run folder
+       is made; ``--build`` and ``--kit`` are taken after the command as well.
+     - ``tests/test_cli.py::test_bad_input_is_refused`` (each input, and each limit just past:
+       message, exit status 2, no output and no build folder), ``test_kit_without_spiceinit_is_refused``
+       (characterise, crossing, size and pelgrom on a PDK_ROOT made in the test),
+       ``test_least_sizes_pass``, ``test_least_slope_factor_passes`` and
+       ``test_build_after_the_command``.
+   * - T10
+     - low
+     - The ``ztc pair`` and ``ztc mirror`` examples of their help and of the tool notes failed
+       after ``make kit`` with "pelgrom.csv is missing", and nothing named the step that writes it.
+     - ``make kit`` runs ``ztc pelgrom`` as well, and the tool notes say that every example runs
+       after it.
+     - ``tests/test_cli.py::test_notes_example_runs`` runs each quoted command of the tool notes
+       on a copy of the small build (the whole-table steps shrunk), ``test_help_example_runs`` the
+       help examples, and ``test_kit_step_writes_what_the_examples_read`` holds the kit recipe.
+   * - T11
+     - low
+     - ``ztc report`` drew its plots one after another (11.5 s of the 27.4 s of ``make kit`` on two
+       cores at acc6f76), and the tool notes gave the 7.4 ratio of the characterise table as if it
+       were the tool's.
+     - ``ztc report`` draws its plots in the process pool of the runs (``ztc/pool.py``, never more
+       workers than cores). The tool notes, section Run time, say what the 7.4 ratio covers and
+       give ``make kit`` on one and on two cores with its commit.
+     - ``tests/test_pool.py`` (order of results, no more processes than cores with eight more
+       jobs asked, bad job counts); the ``make kit`` runs of 0f4a756 in the tool notes (129 s on one
+       core, 73 s on two).

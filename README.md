@@ -23,7 +23,7 @@ when it is unset or cannot import `klayout.db`.
 | command | does |
 |---|---|
 | `make` | runs the sizing tool on the kit (`make kit`), writes every cell's netlist (from xschem, or for the ROM from its pattern file) and layout, and prints the figures of every bench with `signoff sim` |
-| `make kit` | `ztc characterise`, `ztc extract` and `ztc report` for both devices, five corners and three sizes; writes `build/report/ztc_sg13g2.md` |
+| `make kit` | `ztc characterise`, `ztc extract`, `ztc pelgrom` and `ztc report` for both devices, five corners and five sizes; writes `build/report/ztc_sg13g2.md` and what `ztc pair` and `ztc mirror` read |
 | `make bench` | the wall time of the full characterise table through the process pool against a serial loop |
 | `make views` | the schematics and layouts of the datasheets and the reference's curves, from the build |
 | `make rulemeter` | the rule meter (LU.b and the wide-metal spacing rules) on every layout that is built |

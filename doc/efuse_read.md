@@ -45,9 +45,10 @@ is applied, so it works on the untrimmed current at code 16 (3.7 to 6.9 uA over 
 At the least read current (10 x 3.7 uA) the fuse node lies 21.1 mV above the reference node at the
 margin point of 400 ohm and 56.6 mV below it at 2.5 kohm (against 970 ohm). The input pair's offset
 must keep 5 sigma below the smaller, so sigma(VOS) may be at most 4.2 mV, of which the input pair
-takes 3 mV: `ztc pair --device sg13_lv_nmos --sigma-vos 3m --current 20u --level if=20` prints W
-4.06 um and L 0.84 um and an expected 2.98 mV, and `tests/test_efuse_read_netlist.py` holds the
-drawn pair to it within 5 %. The 20 uA at i_f 20 is a nominal point of the pair during integration,
+takes 3 mV: `ztc pair --device sg13_lv_nmos --sigma-vos 3m --current 20u --level if=20` printed W
+4.06 um and L 0.84 um and an expected 2.98 mV, as drawn. Since the tool sizes with the model's
+margin (design review T8) it prints W 4.14 um and L 0.85 um (commit 99a8635), and
+`tests/test_efuse_read_netlist.py` holds the drawn pair to it within 5 %. The 20 uA at i_f 20 is a nominal point of the pair during integration,
 since the comparator's current is set by its clocked tail.
 
 The latch devices were first drawn at 2/0.13 um. Their threshold mismatch (about 11 mV for a pair

@@ -18,9 +18,12 @@ extended form, described below, that holds the PMOS crossing as well.
 | `ztc pelgrom` | area, width and length terms of sigma(dVT) and sigma(dbeta/beta) of both devices from a fixed-seed Monte Carlo of pairs at ten sizes | `build/kit/pelgrom.csv` |
 | `ztc pair`, `ztc mirror` | area, W and L of a differential pair for an offset sigma, or of a mirror for a ratio sigma | standard output |
 
-`make kit` runs characterise, extract and report over both devices, the corners tt, ss, ff, sf and fs
-and the sizes 2/4, 10/2 and 10/10 um. `make bench` times that table through the process pool and
-as a serial loop.
+`make kit` runs characterise, extract, pelgrom and report over both devices, the corners tt, ss, ff,
+sf and fs and the sizes 2/4, 10/2, 10/10, 4/0.5 and 20/1 um, so every example of these notes and of
+the commands' help runs after it. It took 129 s on one core and 73 s on two (section Kit results).
+`tests/test_cli.py` runs each quoted command of these notes on a small build, with the whole-table
+steps shrunk to one size or a few samples. `make bench` times the characterise table through the
+process pool and as a serial loop.
 
 Every numeric option takes a number in the unit its help names (A, V, V/K, 1/K, um) or a number with
 a SPICE scale factor, which means what it means in SPICE: `--current 5u` is 5 uA and `--length 2u`
@@ -28,6 +31,14 @@ is 2 um, while `--length 2` is 2 um too. A unit name may follow a scale factor (
 bare unit letter is refused because ngspice reads 1a as atto. Negative values may follow an option
 directly (`--alpha-vt0 -0.5e-3`), and levels are taken in any case (ZTC, if=20). Each command that
 takes numbers prints an example in its help, and `tests/test_cli.py` runs every one of them.
+`--build` and `--kit` may stand before or after the command.
+
+Input that the equations or the kit cannot take stops the command with a message on standard error
+and exit status 2 before anything is written: a length under the kit's 0.13 um or a finger width
+under its 0.15 um, n under 1, an alpha_VT0 that is not negative (the equations take its magnitude,
+so a positive value would pass for its negative), a level i_f0 that is not positive, and a
+PDK_ROOT whose kit lacks `libs.tech/ngspice/.spiceinit`. `tests/test_cli.py` has a case of each,
+with the values just past each limit.
 
 ## Method
 
@@ -100,9 +111,14 @@ takes numbers prints an example in its help, and `tests/test_cli.py` runs every 
 
 - `ztc size` characterises one finger of the drawn width at the chosen length and corner, since
   the current per square depends on the finger width. W/L = I / (IS_square i_f) (thesis Eq. 3.47),
-  and W grows by whole fingers. The drawn device is then simulated over temperature, and its VGZ
-  and IDZ (or VGGZ, or its current at the predicted VGS) are printed beside the prediction. The
-  levels ztc and gztc take the re-derived forms unless `--form printed` is given.
+  and W grows by whole fingers. The drawn device is then simulated over temperature, and the bias
+  point it prints comes from that simulation: the -40/125 C crossing of its I-V curves
+  (vgz_simulated and idz_simulated), of its gm curves (vggz_simulated), or for a level if=X the
+  gate voltage that gives the current at 27 C (vgs_simulated). The prediction follows with the
+  difference, predicted less simulated (for IDZ their ratio less one). A difference above 10 mV,
+  the tolerance of the kit check, or a length outside the characterised 0.5 to 10 um gives a
+  warning on standard error, and the exit status stays 0. The levels ztc and gztc take the
+  re-derived forms unless `--form printed` is given.
 - `ztc pelgrom` runs 400 mismatch samples of pairs at ten sizes for each device (`mos_tt_mismatch`,
   27 C), W/L = 0.3/2, 0.5/0.5, 0.5/8, 1/1, 1/4, 2/0.5, 2/8, 4/1, 4/4 and 8/0.5 um, each size from
   its own seed (1 to 10). From each sample's current ratio at two gate voltages (0.25 and 1.0 V for
@@ -118,17 +134,24 @@ takes numbers prints an example in its help, and `tests/test_cli.py` runs every 
   scales as 1/(WL) when W and L grow by one factor, so at a given level the area follows in closed
   form. With a level and a length, W follows from the current, and the command checks the sigma of
   that size and names the length that would meet it.
+- Both commands size for the asked sigma divided by one plus the model's margin, 2.1 % for the
+  offset and 3.9 % for the current ratio (section Margin of the mismatch model). They print the
+  model's sigma of the drawn size (sigma_vos_model, sigma_ratio_model), the margin, and the model's
+  sigma raised by the margin (sigma_vos_expected, sigma_ratio_expected), which stays at or under
+  the asked sigma.
 - `ztc size`, `ztc pair` and `ztc mirror` print a warning on standard error when the level is a
-  listed miss for the device, as in the table below. The tests of the crossings and of the sized
-  device take their listed misses from the same list in the tool.
+  listed miss for the device, as in the table below. The list was drawn from the sizes 2/4, 10/2
+  and 10/10 um, and the tests of those sizes and of the sized device take their listed misses
+  from it. The short sizes 4/0.5 and 20/1 um are listed case by case in `tests/test_points.py`,
+  each with its figure (section Kit results).
 
 | device | level | form | reason |
 |---|---|---|---|
 | sg13_lv_pmos | ztc and gztc | printed and re-derived | the I-V curves do not cross in one point (design review R8) |
 | sg13_lv_nmos | gztc | printed | the slip of Eq. 2.68 puts VGGZ about 30 mV above the gm crossing (design review R6) |
 
-The extended ZTC form has no listed misses, and the sizing commands do not use it yet (section
-Sizing with the extended form).
+The extended ZTC form misses only at the 4/0.5 um PMOS (section Kit results), and the sizing
+commands do not use it yet (section Sizing with the extended form).
 
 ### Mismatch model
 
@@ -208,6 +231,63 @@ for both devices (1.824 against 1.925 mV, 1.033 against 1.090 mV), and that of s
 2.4 % under for the NMOS (0.304 against 0.311 %) and 4.2 % under for the PMOS (0.240 against
 0.251 %). The kit's own delvto gives 1.84 mV for the NMOS here, so this seed draws a high sample.
 
+### Margin of the mismatch model
+
+The model leaves a Monte Carlo pair a few percent above its sigma at some sizes, so `ztc pair` and
+`ztc mirror` size with a margin. `doc/margin.py` sizes nine check pairs by the model alone, without
+the margin, and simulates each at its own current as the checks above do, with two runs of 4000
+samples from their own seeds (5001 to 5009 and 5101 to 5109), pooled. The pairs span both devices,
+weak to strong inversion, narrow and short devices, and the sizes that the cells took from the tool.
+For the offset and for the current ratio it prints the model's sigma, the sigma that the kit's own
+draws give for the pair (delvto, factuo, W and L, with the tool's gm/ID), and the Monte Carlo sigma.
+The worst excess of the Monte Carlo over the model, rounded up, is the margin in `ztc/matching.py`.
+The run below is `.venv/bin/python doc/margin.py build --jobs 2` with the script of commit 99a8635,
+after the `make kit` of commit 0f4a756, on 2 cores on 2026-12-25 (17 min).
+
+| command | device | W/L (um) | current (uA) | level | seeds | gm/ID tool, nominal (1/V) | sigma(VOS) model, kit draws, Monte Carlo (mV) | error | sigma(dI/I) model, kit draws, Monte Carlo (%) | error |
+|---|---|---|---|---|---|---|---|---|---|
+| pair | sg13_lv_nmos | 2.04/3.92 | 5 | ztc | 5001, 5101 | 8.07, 7.97 | 1.997, 2.006, 2.026 | +1.4 % | 1.612, 1.620, 1.616 | +0.2 % |
+| pair | sg13_lv_nmos | 3.68/2.06 | 5 | gztc | 5002, 5102 | 13.24, 12.97 | 1.997, 2.019, 2.027 | +1.5 % | 2.644, 2.672, 2.628 | -0.6 % |
+| pair | sg13_lv_nmos | 0.91/8.74 | 1 | ztc | 5003, 5103 | 8.07, 7.98 | 2.187, 2.125, 2.129 | -2.7 % | 1.766, 1.716, 1.701 | -3.7 % |
+| pair | sg13_lv_nmos | 4.06/0.84 | 20 | if=20 | 5004, 5104 | 11.41, 10.98 | 2.982, 3.022, 3.033 | +1.7 % | 3.402, 3.448, 3.327 | -2.2 % |
+| pair | sg13_lv_nmos | 4.02/4 | 0.5 | if=2.5 | 5005, 5105 | 22.10, 22.23 | 1.368, 1.380, 1.397 | +2.1 % | 3.024, 3.049, 3.104 | +2.7 % |
+| pair | sg13_lv_pmos | 0.75/3.72 | 0.2 | if=20 | 5006, 5106 | 11.46, 12.07 | 1.991, 1.992, 1.963 | -1.4 % | 2.281, 2.282, 2.369 | +3.9 % |
+| pair | sg13_lv_pmos | 1.64/1.73 | 5 | ztc | 5007, 5107 | 5.63, 5.53 | 1.994, 2.028, 2.029 | +1.8 % | 1.123, 1.142, 1.122 | -0.1 % |
+| mirror | sg13_lv_pmos | 50.12/10 | 5 | if=20 | 5008, 5108 | 11.44, 10.45 | 0.141, 0.143, 0.144 | +1.7 % | 0.162, 0.163, 0.149 | -7.5 % |
+| mirror | sg13_lv_pmos | 4.78/1 | 5 | if=20 | 5009, 5109 | 11.25, 11.15 | 1.447, 1.461, 1.465 | +1.3 % | 1.627, 1.643, 1.634 | +0.4 % |
+
+pair_error = 0.0208 and mirror_error = 0.0386, so the pair margin is 2.1 % and the mirror margin
+3.9 %.
+
+- The kit's draws lie within -2.8 to +1.7 % of the model for the offset and for the ratio, so the
+  fit holds the mismatch library, and the Monte Carlo offsets lie within -1.5 to +1.2 % of the
+  kit's draws. The model's error for the offset therefore comes mostly from the fit, which traded
+  part of the area term for a width term (section Mismatch model) and lies 2.8 % above the kit's
+  draws for the narrowest pair and up to 1.7 % under them for the others.
+- The worst ratio is the narrow PMOS, whose gm/ID the tool takes from the 10/10 um parameters
+  (11.46 1/V against 12.07 1/V of the nominal device). The 50/10 um mirror lies 7.5 % under the
+  model for the same reason, the other way.
+- With the first 4000 samples alone (seeds 5001 to 5009, the same command at commit 0f4a756,
+  whose script ran one seed a check) the worst excesses were 3.70 % and 3.25 %, so the margins
+  carry a percent or two of sampling error.
+
+`tests/test_pelgrom.py::test_sized_pair_meets_its_target` sizes three pairs with the margin and
+simulates each with 2000 samples from a fixed seed that no sizing and no margin was set from (401 to
+403). Each Monte Carlo sigma may lie above the asked sigma by at most two standard errors (3.2 %).
+The sizes below are what the commands print on the build of the `make kit` above at commit 99a8635,
+and the results those of `tests/test_pelgrom.py` at that commit on 2 cores.
+
+| check | command | W/L (um) | seed | test |
+|---|---|---|---|---|
+| NMOS pair at ZTC | `ztc pair --device sg13_lv_nmos --sigma-vos 2e-3 --current 5u --level ztc` | 2.08/4.01 | 401 | holds |
+| NMOS pair at GZTC | `ztc pair --device sg13_lv_nmos --sigma-vos 2e-3 --current 5u --level gztc` | 3.76/2.11 | 402 | holds |
+| narrow PMOS mirror | `ztc mirror --device sg13_lv_pmos --sigma-ratio 0.024 --current 0.2u --level if=20` | 0.74/3.68 | 403 | listed miss: 2.500 % against the asked 2.4 % (+4.2 %) |
+
+The margin of the PMOS mirror covers the excess that `doc/margin.py` found for a like pair, but not
+this seed, and the cause is the gm/ID above. Before the margin the ZTC pair was drawn at
+2.04/3.92 um and the GZTC pair at 3.68/2.06 um, where the check pairs above lie 1.4 and 1.5 % over
+the model.
+
 ### Sized devices
 
 On 2026-12-25 at commit 5eefc31, after `make kit`,
@@ -220,6 +300,15 @@ printed the listed-miss warning and missed by 45 mV and 30 % (VGZ 0.7059 against
 against 3.72 uA), as its crossing does (design review R8). From the channel current, at commit
 772b8a3, the PMOS command drew four fingers and missed by 20 mV and 13 % (VGZ 0.6812 against
 0.6609 V, IDZ 5.59 against 4.95 uA), and the two NMOS commands gave the same figures as above.
+
+A short device shows why the printed bias point is the simulated one. On 2026-12-25 at commit
+0f4a756, `ztc size --device sg13_lv_nmos --current 50u --length 0.5 --finger-width 2 --level ztc
+--form printed --corner tt` drew one 2/0.5 um finger and printed vgz_simulated 0.5584 V and
+idz_simulated 47.82 uA, then the predicted 0.5356 V (vgz_difference -22.8 mV) and 41.23 uA
+(idz_difference -13.8 %), and it warned that the difference passed 10 mV. The same command with the
+re-derived form predicted 0.5502 V (-8.3 mV) and 45.70 uA (-4.4 %) and gave no warning.
+`tests/test_size.py` runs the printed command and checks the crossing against a second sweep of
+the drawn device.
 
 ## The slip in the printed Eq. 2.68
 
@@ -264,8 +353,9 @@ models the two crossing temperatures each on its own:
 -40/125 C crossing as vgz_extended_error, and the report has a table of both. The printed and
 re-derived forms of Eq. 2.74 are printed beside it as before. `tests/test_points.py` holds the
 extended form within 10 mV at every corner and default size of both devices, with its own set of
-listed misses, which is empty. It also holds the worst NMOS error of the extended form to no more
-than the worst of either thesis form.
+listed misses. That set holds the 4/0.5 um PMOS at every corner (11.3 to 16.2 mV above the
+crossing, section Kit results), and every other case holds. It also holds the worst NMOS error of
+the extended form to no more than the worst of either thesis form.
 
 Note that the extended form uses two points of each simulated curve (its gm/ID peak and its current
 at i_f = 50). It describes the two measured curves, and it is not a prediction from the parameters
@@ -398,251 +488,404 @@ the re-derived i_fgz) and `tc_igz_simulated`, d ln ID/dT at the simulated -40/12
 ## Kit results
 
 The tables below are copied from the report that `ztc report` wrote after `make kit` on 2026-12-25 at
-commit 37565c2 (ngspice 45, the kit's models under /opt/pdk, run on 3 cores). The parameters come
-from the channel current. The errors are the predicted gate voltage minus the crossing of the
--40 C and 125 C curves, and the spread is the range of the -40/125, -40/27 and 27/125 C crossings.
+commit 0f4a756 (ngspice 45, the kit's models under /opt/pdk, run on 2 cores). Every row of the sizes
+2/4, 10/2 and 10/10 um is the same as in the report of commit 37565c2, from which these tables were
+copied before, and the sizes 4/0.5 and 20/1 um are new. The parameters come from the channel
+current. The errors are the predicted gate voltage minus the crossing of the -40 C and 125 C curves,
+and the spread is the range of the -40/125, -40/27 and 27/125 C crossings.
 
-- NMOS: all three ZTC forms fall within the 10 mV tolerance at every corner and size (printed -2.8
-  to +3.3 mV, re-derived -1.4 to +5.4 mV, extended -0.1 to +0.2 mV). For GZTC the printed Eq. 2.94
-  lies 28.8 to 31.9 mV above the gm crossing, and the re-derived form within 3.9 mV. The kit check
-  therefore favours the re-derived GZTC form. For ZTC the two thesis forms do equally well, and the
-  extended form better.
-- PMOS: the curves do not meet in one point (spread 103 to 115 mV), and both thesis forms miss at
-  every corner and size: VGZ by -55.3 to -35.3 mV printed and +11.0 to +29.2 mV re-derived, and IDZ
-  at 0.73 to 0.77 (printed) and 1.08 to 1.19 (re-derived) times the simulated current. The GZTC
-  forms lie 12.2 to 17.8 mV (printed) and 14.8 to 25.3 mV (re-derived) above the gm crossing. These
-  are listed misses in the tests, with their figures. The extended form holds VGZ within -3.7 to
-  +1.4 mV at every corner and size.
+- NMOS at 2/4, 10/2, 10/10 and 20/1 um: all three ZTC forms fall within the 10 mV tolerance at every
+  corner (printed -7.2 to +3.3 mV, re-derived -4.6 to +5.4 mV, extended -0.1 to +0.5 mV). For GZTC
+  the printed Eq. 2.94 lies 26.7 to 31.9 mV above the gm crossing, and the re-derived form within
+  3.9 mV. The kit check therefore favours the re-derived GZTC form. For ZTC the two thesis forms do
+  equally well on these sizes, and the extended form better.
+- NMOS at 4/0.5 um: the crossings spread over 20.8 to 22.0 mV. The printed Eq. 2.74 lies 19.9 to
+  22.1 mV under the crossing and its IDZ at 0.868 to 0.882 times the simulated current, listed
+  misses at every corner. The re-derived form lies 7.1 to 9.6 mV under the crossing, inside the
+  tolerance with little room, and its IDZ at 0.950 to 0.967 times the current, of which ss (0.950,
+  -5.02 %) is a listed miss. The extended form holds within +2.1 to +2.4 mV. The printed GZTC form
+  lies 18.3 to 19.7 mV above the gm crossing and the re-derived form 3.7 to 4.7 mV under it.
+- PMOS at 2/4, 10/2 and 10/10 um: the curves do not meet in one point (spread 103 to 115 mV), and
+  both thesis forms miss at every corner and size: VGZ by -55.3 to -35.3 mV printed and +11.0 to
+  +29.2 mV re-derived, and IDZ at 0.73 to 0.77 (printed) and 1.08 to 1.19 (re-derived) times the
+  simulated current. The GZTC forms lie 12.2 to 17.8 mV (printed) and 14.8 to 25.3 mV (re-derived)
+  above the gm crossing. These are listed misses in the tests, with their figures. The extended
+  form holds VGZ within -3.7 to +1.4 mV at every corner and size.
+- PMOS at the short sizes: the crossings spread over 114 to 127 mV. At 20/1 um the printed Eq. 2.74
+  misses by -69.0 to -54.8 mV, while the re-derived form holds (-4.0 to -0.2 mV, IDZ at 1.017 to
+  1.023 times the current). The GZTC forms lie +6.7 to +11.2 mV (printed, ss a listed miss) and
+  +10.1 to +10.5 mV (re-derived, every corner a listed miss) from the gm crossing. At 4/0.5 um both
+  thesis ZTC forms miss (-89.9 to -72.7 mV printed, -26.3 to -19.3 mV re-derived, IDZ at 0.62 to
+  0.65 and 0.92 to 0.93 times the current), and so does the extended form (+11.3 to +16.2 mV),
+  its only misses. Both GZTC forms hold there (-4.0 to +3.1 mV).
+- TC_IGZ holds within 10 % at both short sizes, 1.043 to 1.092 times the simulated slope for the
+  NMOS and 0.982 to 1.065 for the PMOS.
+- The listed misses of the short sizes stand case by case in `tests/test_points.py` with the
+  figures above. The tool's list of missing levels (section Sizing) still comes from the three
+  longer sizes.
 - Against the drain-current report of commit 5eefc31 the PMOS VGZ errors moved from -50.7 to
   -21.1 mV (printed) and +26.4 to +89.6 mV (re-derived), its IDZ ratios from 0.75 to 0.86 and 1.17
   to 1.62, and its GZTC errors from +14.3 to +24.6 mV and +22.0 to +54.7 mV.
-- The table of TC_IGZ below comes from `make kit` on 2026-12-25 at commit de6c55d, whose other
-  tables equal those of commit 37565c2.
-- The pool ran the default table in 2.2 s against 16.3 s as a serial loop on 8 cores, a ratio of
-  7.4 (`make bench` on 2026-12-24).
+
+### Run time
+
+The pool ran the characterise table of that time (30 runs of the sizes 2/4, 10/2 and 10/10 um) in
+2.2 s against 16.3 s as a serial loop on 8 cores, a ratio of 7.4 (`make bench` on 2026-12-24). The
+ratio describes the characterise table only, not `make kit`, whose report step ran serially then.
+`ztc report` now draws its plots through the same pool as the runs (`ztc/pool.py`), as `ztc pelgrom`
+runs its Monte Carlo.
+
+| run | commit | 1 core | 2 cores |
+|---|---|---|---|
+| `make kit`: characterise, extract, pelgrom and report, five sizes | 0f4a756 | 129 s | 73 s |
+| `make kit`: characterise, extract and report, three sizes | acc6f76 | 29.8 s | 27.4 s |
+
+Each run started from an empty `build/kit` and `build/report` under `taskset -c 4` or
+`taskset -c 4,5` on 2026-12-25. The steps of commit acc6f76 on two cores took 7.8 s
+(characterise), 1.6 s (extract) and 11.5 s (report, serial), and on one core 11.9, 1.5 and 13.4 s.
 
 ### Extracted parameters
 
 | device | W/L (um) | corner | n | VT0 (V) | IS (nA) | IS per square (nA) | alpha_VT0 (mV/K) | alpha_mu |
 |---|---|---|---|---|---|---|---|---|
 | sg13_lv_nmos | 2/4 | tt | 1.2189 | 0.2329 | 99.58 | 199.16 | -0.672 | -1.890 |
+| sg13_lv_nmos | 4/0.5 | tt | 1.2453 | 0.2860 | 1494.95 | 186.87 | -0.671 | -1.662 |
 | sg13_lv_nmos | 10/2 | tt | 1.2135 | 0.2192 | 1015.18 | 203.04 | -0.688 | -1.958 |
 | sg13_lv_nmos | 10/10 | tt | 1.2104 | 0.1908 | 205.29 | 205.29 | -0.674 | -1.941 |
+| sg13_lv_nmos | 20/1 | tt | 1.2153 | 0.2215 | 4064.85 | 203.24 | -0.695 | -1.920 |
 | sg13_lv_nmos | 2/4 | ss | 1.2157 | 0.2694 | 94.63 | 189.25 | -0.678 | -1.888 |
+| sg13_lv_nmos | 4/0.5 | ss | 1.2188 | 0.3323 | 1378.89 | 172.36 | -0.672 | -1.662 |
 | sg13_lv_nmos | 10/2 | ss | 1.2065 | 0.2561 | 959.79 | 191.96 | -0.693 | -1.956 |
 | sg13_lv_nmos | 10/10 | ss | 1.2096 | 0.2186 | 196.30 | 196.30 | -0.681 | -1.939 |
+| sg13_lv_nmos | 20/1 | ss | 1.2016 | 0.2616 | 3809.25 | 190.46 | -0.699 | -1.918 |
 | sg13_lv_nmos | 2/4 | ff | 1.2197 | 0.1981 | 104.73 | 209.46 | -0.664 | -1.890 |
+| sg13_lv_nmos | 4/0.5 | ff | 1.2536 | 0.2419 | 1590.48 | 198.81 | -0.664 | -1.664 |
 | sg13_lv_nmos | 10/2 | ff | 1.2155 | 0.1844 | 1069.12 | 213.82 | -0.681 | -1.960 |
 | sg13_lv_nmos | 10/10 | ff | 1.2108 | 0.1643 | 215.43 | 215.43 | -0.665 | -1.935 |
+| sg13_lv_nmos | 20/1 | ff | 1.2196 | 0.1838 | 4295.08 | 214.75 | -0.689 | -1.923 |
 | sg13_lv_nmos | 2/4 | sf | 1.2173 | 0.2511 | 97.05 | 194.10 | -0.675 | -1.889 |
+| sg13_lv_nmos | 4/0.5 | sf | 1.2320 | 0.3091 | 1435.65 | 179.46 | -0.671 | -1.662 |
 | sg13_lv_nmos | 10/2 | sf | 1.2100 | 0.2376 | 986.92 | 197.38 | -0.691 | -1.957 |
 | sg13_lv_nmos | 10/10 | sf | 1.2100 | 0.2046 | 200.67 | 200.67 | -0.678 | -1.940 |
+| sg13_lv_nmos | 20/1 | sf | 1.2084 | 0.2415 | 3934.28 | 196.71 | -0.697 | -1.919 |
 | sg13_lv_nmos | 2/4 | fs | 1.2192 | 0.2155 | 102.08 | 204.15 | -0.668 | -1.891 |
+| sg13_lv_nmos | 4/0.5 | fs | 1.2494 | 0.2639 | 1541.55 | 192.69 | -0.667 | -1.663 |
 | sg13_lv_nmos | 10/2 | fs | 1.2144 | 0.2018 | 1041.35 | 208.27 | -0.685 | -1.959 |
 | sg13_lv_nmos | 10/10 | fs | 1.2104 | 0.1775 | 210.12 | 210.12 | -0.670 | -1.939 |
+| sg13_lv_nmos | 20/1 | fs | 1.2174 | 0.2027 | 4177.55 | 208.88 | -0.692 | -1.922 |
 | sg13_lv_pmos | 2/4 | tt | 1.2097 | 0.3669 | 27.23 | 54.47 | -0.454 | -0.935 |
+| sg13_lv_pmos | 4/0.5 | tt | 1.2506 | 0.3914 | 456.10 | 57.01 | -0.467 | -0.993 |
 | sg13_lv_pmos | 10/2 | tt | 1.2149 | 0.3725 | 261.39 | 52.28 | -0.456 | -0.953 |
 | sg13_lv_pmos | 10/10 | tt | 1.2113 | 0.3670 | 49.88 | 49.88 | -0.451 | -0.897 |
+| sg13_lv_pmos | 20/1 | tt | 1.2317 | 0.3975 | 1046.05 | 52.30 | -0.452 | -0.972 |
 | sg13_lv_pmos | 2/4 | ss | 1.2079 | 0.4133 | 26.24 | 52.47 | -0.457 | -0.984 |
+| sg13_lv_pmos | 4/0.5 | ss | 1.2358 | 0.4357 | 431.29 | 53.91 | -0.466 | -1.037 |
 | sg13_lv_pmos | 10/2 | ss | 1.2124 | 0.4178 | 252.00 | 50.40 | -0.459 | -1.003 |
 | sg13_lv_pmos | 10/10 | ss | 1.2093 | 0.4124 | 48.05 | 48.05 | -0.455 | -0.949 |
+| sg13_lv_pmos | 20/1 | ss | 1.2262 | 0.4429 | 1006.11 | 50.31 | -0.454 | -1.021 |
 | sg13_lv_pmos | 2/4 | ff | 1.2131 | 0.3186 | 28.51 | 57.02 | -0.449 | -0.895 |
+| sg13_lv_pmos | 4/0.5 | ff | 1.2639 | 0.3452 | 484.36 | 60.54 | -0.465 | -0.955 |
 | sg13_lv_pmos | 10/2 | ff | 1.2182 | 0.3258 | 273.18 | 54.64 | -0.452 | -0.914 |
 | sg13_lv_pmos | 10/10 | ff | 1.2163 | 0.3206 | 52.51 | 52.51 | -0.444 | -0.853 |
+| sg13_lv_pmos | 20/1 | ff | 1.2370 | 0.3507 | 1095.05 | 54.75 | -0.449 | -0.932 |
 | sg13_lv_pmos | 2/4 | sf | 1.2111 | 0.3427 | 27.83 | 55.67 | -0.452 | -0.916 |
+| sg13_lv_pmos | 4/0.5 | sf | 1.2572 | 0.3683 | 469.81 | 58.73 | -0.466 | -0.974 |
 | sg13_lv_pmos | 10/2 | sf | 1.2163 | 0.3491 | 267.04 | 53.41 | -0.454 | -0.934 |
 | sg13_lv_pmos | 10/10 | sf | 1.2133 | 0.3437 | 51.08 | 51.08 | -0.448 | -0.876 |
+| sg13_lv_pmos | 20/1 | sf | 1.2342 | 0.3741 | 1069.60 | 53.48 | -0.451 | -0.952 |
 | sg13_lv_pmos | 2/4 | fs | 1.2086 | 0.3901 | 26.71 | 53.42 | -0.456 | -0.960 |
+| sg13_lv_pmos | 4/0.5 | fs | 1.2432 | 0.4135 | 443.44 | 55.43 | -0.466 | -1.016 |
 | sg13_lv_pmos | 10/2 | fs | 1.2136 | 0.3951 | 256.58 | 51.32 | -0.457 | -0.978 |
 | sg13_lv_pmos | 10/10 | fs | 1.2101 | 0.3897 | 48.91 | 48.91 | -0.453 | -0.924 |
+| sg13_lv_pmos | 20/1 | fs | 1.2289 | 0.4202 | 1025.52 | 51.28 | -0.453 | -0.997 |
 
 ### ZTC point
 
 | device | W/L (um) | corner | i_fz | i_fz re-derived | VGZ (V) | VGZ re-derived (V) | crossing (V) | error (mV) | error re-derived (mV) | spread (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | sg13_lv_nmos | 2/4 | tt | 47.20 | 48.58 | 0.4449 | 0.4485 | 0.4465 | -1.6 | +2.0 | 3.4 |
+| sg13_lv_nmos | 4/0.5 | tt | 54.93 | 60.20 | 0.5226 | 0.5354 | 0.5440 | -21.3 | -8.6 | 22.0 |
 | sg13_lv_nmos | 10/2 | tt | 46.96 | 47.47 | 0.4296 | 0.4310 | 0.4320 | -2.3 | -1.0 | 4.6 |
 | sg13_lv_nmos | 10/10 | tt | 46.16 | 46.88 | 0.3986 | 0.4005 | 0.3959 | +2.7 | +4.6 | 1.3 |
+| sg13_lv_nmos | 20/1 | tt | 49.10 | 50.12 | 0.4379 | 0.4405 | 0.4445 | -6.6 | -4.0 | 9.5 |
 | sg13_lv_nmos | 2/4 | ss | 48.23 | 49.66 | 0.4835 | 0.4872 | 0.4857 | -2.1 | +1.6 | 3.7 |
+| sg13_lv_nmos | 4/0.5 | ss | 57.14 | 62.53 | 0.5692 | 0.5817 | 0.5913 | -22.1 | -9.6 | 20.8 |
 | sg13_lv_nmos | 10/2 | ss | 48.10 | 48.65 | 0.4683 | 0.4697 | 0.4712 | -2.8 | -1.4 | 4.7 |
 | sg13_lv_nmos | 10/10 | ss | 47.03 | 47.77 | 0.4285 | 0.4305 | 0.4262 | +2.3 | +4.2 | 1.7 |
+| sg13_lv_nmos | 20/1 | ss | 50.57 | 51.62 | 0.4792 | 0.4818 | 0.4864 | -7.2 | -4.6 | 9.3 |
 | sg13_lv_nmos | 2/4 | ff | 46.20 | 47.56 | 0.4076 | 0.4113 | 0.4086 | -0.9 | +2.7 | 2.8 |
+| sg13_lv_nmos | 4/0.5 | ff | 53.26 | 58.40 | 0.4759 | 0.4886 | 0.4957 | -19.9 | -7.1 | 21.1 |
 | sg13_lv_nmos | 10/2 | ff | 45.96 | 46.44 | 0.3925 | 0.3938 | 0.3942 | -1.6 | -0.3 | 4.1 |
 | sg13_lv_nmos | 10/10 | ff | 45.24 | 46.02 | 0.3697 | 0.3718 | 0.3664 | +3.3 | +5.4 | 0.8 |
+| sg13_lv_nmos | 20/1 | ff | 47.97 | 48.93 | 0.3979 | 0.4005 | 0.4036 | -5.7 | -3.2 | 8.9 |
 | sg13_lv_nmos | 2/4 | sf | 47.71 | 49.12 | 0.4642 | 0.4678 | 0.4660 | -1.9 | +1.8 | 3.6 |
+| sg13_lv_nmos | 4/0.5 | sf | 56.03 | 61.35 | 0.5459 | 0.5585 | 0.5676 | -21.7 | -9.1 | 21.5 |
 | sg13_lv_nmos | 10/2 | sf | 47.54 | 48.06 | 0.4490 | 0.4503 | 0.4515 | -2.6 | -1.2 | 4.7 |
 | sg13_lv_nmos | 10/10 | sf | 46.60 | 47.33 | 0.4135 | 0.4154 | 0.4110 | +2.5 | +4.4 | 1.5 |
+| sg13_lv_nmos | 20/1 | sf | 49.84 | 50.87 | 0.4585 | 0.4611 | 0.4654 | -6.9 | -4.3 | 9.4 |
 | sg13_lv_nmos | 2/4 | fs | 46.71 | 48.07 | 0.4263 | 0.4299 | 0.4275 | -1.3 | +2.3 | 3.1 |
+| sg13_lv_nmos | 4/0.5 | fs | 54.09 | 59.29 | 0.4992 | 0.5120 | 0.5198 | -20.6 | -7.8 | 21.6 |
 | sg13_lv_nmos | 10/2 | fs | 46.47 | 46.96 | 0.4111 | 0.4124 | 0.4131 | -1.9 | -0.6 | 4.4 |
 | sg13_lv_nmos | 10/10 | fs | 45.71 | 46.44 | 0.3841 | 0.3861 | 0.3812 | +3.0 | +4.9 | 1.0 |
+| sg13_lv_nmos | 20/1 | fs | 48.53 | 49.51 | 0.4179 | 0.4205 | 0.4241 | -6.2 | -3.6 | 9.2 |
 | sg13_lv_pmos | 2/4 | tt | 66.60 | 99.46 | 0.6235 | 0.6868 | 0.6666 | -43.2 | +20.2 | 107.6 |
+| sg13_lv_pmos | 4/0.5 | tt | 60.70 | 88.47 | 0.6430 | 0.7017 | 0.7249 | -81.9 | -23.2 | 124.0 |
 | sg13_lv_pmos | 10/2 | tt | 64.86 | 96.08 | 0.6263 | 0.6878 | 0.6765 | -50.2 | +11.3 | 111.6 |
 | sg13_lv_pmos | 10/10 | tt | 69.53 | 105.84 | 0.6302 | 0.6982 | 0.6707 | -40.5 | +27.5 | 107.5 |
+| sg13_lv_pmos | 20/1 | tt | 60.78 | 89.79 | 0.6456 | 0.7056 | 0.7080 | -62.5 | -2.4 | 118.9 |
 | sg13_lv_pmos | 2/4 | ss | 63.03 | 91.91 | 0.6616 | 0.7193 | 0.6995 | -37.8 | +19.9 | 103.6 |
+| sg13_lv_pmos | 4/0.5 | ss | 58.30 | 83.15 | 0.6787 | 0.7321 | 0.7514 | -72.7 | -19.3 | 120.2 |
 | sg13_lv_pmos | 10/2 | ss | 61.43 | 88.87 | 0.6634 | 0.7194 | 0.7074 | -44.0 | +12.0 | 107.4 |
 | sg13_lv_pmos | 10/10 | ss | 65.68 | 97.39 | 0.6669 | 0.7286 | 0.7022 | -35.3 | +26.4 | 103.3 |
+| sg13_lv_pmos | 20/1 | ss | 57.71 | 83.25 | 0.6826 | 0.7372 | 0.7374 | -54.8 | -0.2 | 114.2 |
 | sg13_lv_pmos | 2/4 | ff | 69.17 | 105.58 | 0.5814 | 0.6498 | 0.6288 | -47.4 | +21.0 | 110.7 |
+| sg13_lv_pmos | 4/0.5 | ff | 62.52 | 93.01 | 0.6039 | 0.6675 | 0.6938 | -89.9 | -26.3 | 126.6 |
 | sg13_lv_pmos | 10/2 | ff | 67.40 | 101.94 | 0.5859 | 0.6522 | 0.6412 | -55.3 | +11.0 | 114.8 |
 | sg13_lv_pmos | 10/10 | ff | 71.95 | 112.45 | 0.5899 | 0.6641 | 0.6348 | -44.9 | +29.2 | 110.6 |
+| sg13_lv_pmos | 20/1 | ff | 63.10 | 95.17 | 0.6052 | 0.6701 | 0.6742 | -69.0 | -4.0 | 122.4 |
 | sg13_lv_pmos | 2/4 | sf | 67.90 | 102.46 | 0.6023 | 0.6681 | 0.6475 | -45.2 | +20.6 | 109.1 |
+| sg13_lv_pmos | 4/0.5 | sf | 61.58 | 90.66 | 0.6233 | 0.6844 | 0.7091 | -85.7 | -24.7 | 125.3 |
 | sg13_lv_pmos | 10/2 | sf | 66.12 | 98.93 | 0.6060 | 0.6698 | 0.6586 | -52.7 | +11.1 | 113.2 |
 | sg13_lv_pmos | 10/10 | sf | 70.80 | 109.09 | 0.6099 | 0.6808 | 0.6525 | -42.6 | +28.3 | 109.0 |
+| sg13_lv_pmos | 20/1 | sf | 61.93 | 92.42 | 0.6253 | 0.6877 | 0.6908 | -65.5 | -3.1 | 120.6 |
 | sg13_lv_pmos | 2/4 | fs | 64.78 | 95.57 | 0.6424 | 0.7028 | 0.6827 | -40.3 | +20.1 | 105.5 |
+| sg13_lv_pmos | 4/0.5 | fs | 59.46 | 85.71 | 0.6607 | 0.7167 | 0.7378 | -77.0 | -21.1 | 122.1 |
 | sg13_lv_pmos | 10/2 | fs | 63.10 | 92.35 | 0.6447 | 0.7034 | 0.6917 | -46.9 | +11.7 | 109.4 |
 | sg13_lv_pmos | 10/10 | fs | 67.58 | 101.48 | 0.6484 | 0.7131 | 0.6861 | -37.7 | +27.0 | 105.4 |
+| sg13_lv_pmos | 20/1 | fs | 59.20 | 86.39 | 0.6640 | 0.7212 | 0.7224 | -58.4 | -1.2 | 116.5 |
 
 ### GZTC point
 
 | device | W/L (um) | corner | i_fgz | i_fgz re-derived | VGGZ (V) | VGGZ re-derived (V) | crossing (V) | error (mV) | error re-derived (mV) | spread (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | sg13_lv_nmos | 2/4 | tt | 19.66 | 14.08 | 0.3531 | 0.3256 | 0.3236 | +29.4 | +2.0 | 31.7 |
+| sg13_lv_nmos | 4/0.5 | tt | 22.22 | 17.11 | 0.4199 | 0.3966 | 0.4014 | +18.6 | -4.7 | 41.5 |
 | sg13_lv_nmos | 10/2 | tt | 19.60 | 13.80 | 0.3386 | 0.3100 | 0.3092 | +29.3 | +0.8 | 32.6 |
 | sg13_lv_nmos | 10/10 | tt | 19.32 | 13.63 | 0.3086 | 0.2805 | 0.2773 | +31.4 | +3.2 | 31.0 |
+| sg13_lv_nmos | 20/1 | tt | 20.33 | 14.51 | 0.3443 | 0.3164 | 0.3170 | +27.3 | -0.6 | 35.4 |
 | sg13_lv_nmos | 2/4 | ss | 20.02 | 14.37 | 0.3908 | 0.3635 | 0.3620 | +28.8 | +1.5 | 31.9 |
+| sg13_lv_nmos | 4/0.5 | ss | 22.96 | 17.73 | 0.4664 | 0.4436 | 0.4481 | +18.3 | -4.5 | 40.0 |
 | sg13_lv_nmos | 10/2 | ss | 19.99 | 14.13 | 0.3765 | 0.3482 | 0.3477 | +28.8 | +0.4 | 32.6 |
 | sg13_lv_nmos | 10/10 | ss | 19.62 | 13.88 | 0.3376 | 0.3095 | 0.3067 | +30.9 | +2.8 | 31.3 |
+| sg13_lv_nmos | 20/1 | ss | 20.83 | 14.92 | 0.3850 | 0.3575 | 0.3583 | +26.7 | -0.9 | 35.0 |
 | sg13_lv_nmos | 2/4 | ff | 19.32 | 13.80 | 0.3168 | 0.2894 | 0.2868 | +30.1 | +2.6 | 31.3 |
+| sg13_lv_nmos | 4/0.5 | ff | 21.66 | 16.62 | 0.3743 | 0.3508 | 0.3546 | +19.7 | -3.7 | 41.3 |
 | sg13_lv_nmos | 10/2 | ff | 19.25 | 13.52 | 0.3024 | 0.2738 | 0.2724 | +30.0 | +1.5 | 32.3 |
 | sg13_lv_nmos | 10/10 | ff | 19.00 | 13.40 | 0.2807 | 0.2527 | 0.2488 | +31.9 | +3.9 | 30.6 |
+| sg13_lv_nmos | 20/1 | ff | 19.94 | 14.19 | 0.3052 | 0.2772 | 0.2771 | +28.1 | +0.1 | 35.2 |
 | sg13_lv_nmos | 2/4 | sf | 19.84 | 14.22 | 0.3719 | 0.3445 | 0.3428 | +29.1 | +1.8 | 31.8 |
+| sg13_lv_nmos | 4/0.5 | sf | 22.59 | 17.42 | 0.4432 | 0.4201 | 0.4247 | +18.4 | -4.6 | 40.8 |
 | sg13_lv_nmos | 10/2 | sf | 19.80 | 13.97 | 0.3575 | 0.3291 | 0.3284 | +29.1 | +0.7 | 32.6 |
 | sg13_lv_nmos | 10/10 | sf | 19.47 | 13.76 | 0.3231 | 0.2950 | 0.2919 | +31.1 | +3.0 | 31.1 |
+| sg13_lv_nmos | 20/1 | sf | 20.58 | 14.72 | 0.3646 | 0.3369 | 0.3376 | +27.0 | -0.8 | 35.2 |
 | sg13_lv_nmos | 2/4 | fs | 19.49 | 13.94 | 0.3349 | 0.3075 | 0.3052 | +29.7 | +2.3 | 31.5 |
+| sg13_lv_nmos | 4/0.5 | fs | 21.94 | 16.86 | 0.3971 | 0.3737 | 0.3780 | +19.1 | -4.2 | 41.4 |
 | sg13_lv_nmos | 10/2 | fs | 19.43 | 13.67 | 0.3205 | 0.2919 | 0.2908 | +29.7 | +1.2 | 32.4 |
 | sg13_lv_nmos | 10/10 | fs | 19.16 | 13.51 | 0.2946 | 0.2666 | 0.2630 | +31.6 | +3.5 | 30.8 |
+| sg13_lv_nmos | 20/1 | fs | 20.13 | 14.35 | 0.3247 | 0.2968 | 0.2970 | +27.7 | -0.3 | 35.3 |
 | sg13_lv_pmos | 2/4 | tt | 25.58 | 26.54 | 0.5102 | 0.5138 | 0.4944 | +15.8 | +19.4 | 34.3 |
+| sg13_lv_pmos | 4/0.5 | tt | 23.72 | 23.81 | 0.5321 | 0.5325 | 0.5327 | -0.6 | -0.2 | 44.2 |
 | sg13_lv_pmos | 10/2 | tt | 25.04 | 25.71 | 0.5143 | 0.5169 | 0.5010 | +13.3 | +15.9 | 36.4 |
 | sg13_lv_pmos | 10/10 | tt | 26.47 | 28.09 | 0.5138 | 0.5197 | 0.4970 | +16.9 | +22.8 | 34.4 |
+| sg13_lv_pmos | 20/1 | tt | 23.73 | 24.11 | 0.5362 | 0.5377 | 0.5275 | +8.7 | +10.2 | 40.4 |
 | sg13_lv_pmos | 2/4 | ss | 24.47 | 24.69 | 0.5522 | 0.5530 | 0.5352 | +17.0 | +17.8 | 33.0 |
+| sg13_lv_pmos | 4/0.5 | ss | 22.98 | 22.51 | 0.5717 | 0.5698 | 0.5686 | +3.1 | +1.2 | 43.3 |
 | sg13_lv_pmos | 10/2 | ss | 23.97 | 23.94 | 0.5552 | 0.5551 | 0.5403 | +15.0 | +14.8 | 35.0 |
 | sg13_lv_pmos | 10/10 | ss | 25.29 | 26.03 | 0.5546 | 0.5574 | 0.5368 | +17.8 | +20.6 | 33.0 |
+| sg13_lv_pmos | 20/1 | ss | 22.77 | 22.51 | 0.5771 | 0.5760 | 0.5659 | +11.2 | +10.1 | 38.9 |
 | sg13_lv_pmos | 2/4 | ff | 26.35 | 28.02 | 0.4652 | 0.4712 | 0.4500 | +15.1 | +21.2 | 35.1 |
+| sg13_lv_pmos | 4/0.5 | ff | 24.28 | 24.91 | 0.4897 | 0.4923 | 0.4938 | -4.0 | -1.5 | 45.0 |
 | sg13_lv_pmos | 10/2 | ff | 25.81 | 27.13 | 0.4710 | 0.4759 | 0.4588 | +12.2 | +17.1 | 37.2 |
 | sg13_lv_pmos | 10/10 | ff | 27.19 | 29.67 | 0.4706 | 0.4795 | 0.4542 | +16.4 | +25.3 | 35.2 |
+| sg13_lv_pmos | 20/1 | ff | 24.44 | 25.42 | 0.4928 | 0.4967 | 0.4862 | +6.7 | +10.5 | 41.5 |
 | sg13_lv_pmos | 2/4 | sf | 25.97 | 27.27 | 0.4876 | 0.4924 | 0.4721 | +15.5 | +20.2 | 34.7 |
+| sg13_lv_pmos | 4/0.5 | sf | 23.99 | 24.34 | 0.5109 | 0.5123 | 0.5131 | -2.3 | -0.9 | 44.6 |
 | sg13_lv_pmos | 10/2 | sf | 25.42 | 26.40 | 0.4926 | 0.4963 | 0.4798 | +12.8 | +16.4 | 36.8 |
 | sg13_lv_pmos | 10/10 | sf | 26.85 | 28.87 | 0.4921 | 0.4994 | 0.4755 | +16.6 | +23.9 | 34.8 |
+| sg13_lv_pmos | 20/1 | sf | 24.08 | 24.75 | 0.5145 | 0.5171 | 0.5067 | +7.7 | +10.4 | 41.0 |
 | sg13_lv_pmos | 2/4 | fs | 25.02 | 25.59 | 0.5311 | 0.5333 | 0.5147 | +16.4 | +18.6 | 33.6 |
+| sg13_lv_pmos | 4/0.5 | fs | 23.34 | 23.14 | 0.5519 | 0.5510 | 0.5505 | +1.3 | +0.5 | 43.7 |
 | sg13_lv_pmos | 10/2 | fs | 24.49 | 24.79 | 0.5347 | 0.5359 | 0.5205 | +14.2 | +15.4 | 35.7 |
 | sg13_lv_pmos | 10/10 | fs | 25.88 | 27.03 | 0.5341 | 0.5384 | 0.5168 | +17.4 | +21.6 | 33.7 |
+| sg13_lv_pmos | 20/1 | fs | 23.24 | 23.28 | 0.5565 | 0.5567 | 0.5465 | +10.0 | +10.2 | 39.7 |
 
 ### ZTC point, extended form
 
 | device | W/L (um) | corner | VGZ extended (V) | crossing (V) | error (mV) |
 |---|---|---|---|---|---|
 | sg13_lv_nmos | 2/4 | tt | 0.4466 | 0.4465 | +0.1 |
+| sg13_lv_nmos | 4/0.5 | tt | 0.5463 | 0.5440 | +2.3 |
 | sg13_lv_nmos | 10/2 | tt | 0.4320 | 0.4320 | +0.1 |
 | sg13_lv_nmos | 10/10 | tt | 0.3959 | 0.3959 | -0.0 |
+| sg13_lv_nmos | 20/1 | tt | 0.4449 | 0.4445 | +0.4 |
 | sg13_lv_nmos | 2/4 | ss | 0.4858 | 0.4857 | +0.2 |
+| sg13_lv_nmos | 4/0.5 | ss | 0.5938 | 0.5913 | +2.4 |
 | sg13_lv_nmos | 10/2 | ss | 0.4713 | 0.4712 | +0.2 |
 | sg13_lv_nmos | 10/10 | ss | 0.4262 | 0.4262 | +0.0 |
+| sg13_lv_nmos | 20/1 | ss | 0.4869 | 0.4864 | +0.5 |
 | sg13_lv_nmos | 2/4 | ff | 0.4086 | 0.4086 | +0.0 |
+| sg13_lv_nmos | 4/0.5 | ff | 0.4978 | 0.4957 | +2.1 |
 | sg13_lv_nmos | 10/2 | ff | 0.3942 | 0.3942 | +0.0 |
 | sg13_lv_nmos | 10/10 | ff | 0.3664 | 0.3664 | -0.1 |
+| sg13_lv_nmos | 20/1 | ff | 0.4039 | 0.4036 | +0.3 |
 | sg13_lv_nmos | 2/4 | sf | 0.4662 | 0.4660 | +0.1 |
+| sg13_lv_nmos | 4/0.5 | sf | 0.5701 | 0.5676 | +2.4 |
 | sg13_lv_nmos | 10/2 | sf | 0.4517 | 0.4515 | +0.1 |
 | sg13_lv_nmos | 10/10 | sf | 0.4110 | 0.4110 | -0.0 |
+| sg13_lv_nmos | 20/1 | sf | 0.4659 | 0.4654 | +0.4 |
 | sg13_lv_nmos | 2/4 | fs | 0.4276 | 0.4275 | +0.1 |
+| sg13_lv_nmos | 4/0.5 | fs | 0.5220 | 0.5198 | +2.2 |
 | sg13_lv_nmos | 10/2 | fs | 0.4131 | 0.4131 | +0.1 |
 | sg13_lv_nmos | 10/10 | fs | 0.3811 | 0.3812 | -0.0 |
+| sg13_lv_nmos | 20/1 | fs | 0.4244 | 0.4241 | +0.3 |
 | sg13_lv_pmos | 2/4 | tt | 0.6657 | 0.6666 | -0.9 |
+| sg13_lv_pmos | 4/0.5 | tt | 0.7387 | 0.7249 | +13.8 |
 | sg13_lv_pmos | 10/2 | tt | 0.6775 | 0.6765 | +1.0 |
 | sg13_lv_pmos | 10/10 | tt | 0.6684 | 0.6707 | -2.3 |
+| sg13_lv_pmos | 20/1 | tt | 0.7123 | 0.7080 | +4.3 |
 | sg13_lv_pmos | 2/4 | ss | 0.6994 | 0.6995 | -0.1 |
+| sg13_lv_pmos | 4/0.5 | ss | 0.7627 | 0.7514 | +11.3 |
 | sg13_lv_pmos | 10/2 | ss | 0.7088 | 0.7074 | +1.4 |
 | sg13_lv_pmos | 10/10 | ss | 0.7011 | 0.7022 | -1.1 |
+| sg13_lv_pmos | 20/1 | ss | 0.7413 | 0.7374 | +3.9 |
 | sg13_lv_pmos | 2/4 | ff | 0.6269 | 0.6288 | -1.9 |
+| sg13_lv_pmos | 4/0.5 | ff | 0.7100 | 0.6938 | +16.2 |
 | sg13_lv_pmos | 10/2 | ff | 0.6415 | 0.6412 | +0.3 |
 | sg13_lv_pmos | 10/10 | ff | 0.6311 | 0.6348 | -3.7 |
+| sg13_lv_pmos | 20/1 | ff | 0.6788 | 0.6742 | +4.6 |
 | sg13_lv_pmos | 2/4 | sf | 0.6462 | 0.6475 | -1.3 |
+| sg13_lv_pmos | 4/0.5 | sf | 0.7239 | 0.7091 | +14.8 |
 | sg13_lv_pmos | 10/2 | sf | 0.6593 | 0.6586 | +0.7 |
 | sg13_lv_pmos | 10/10 | sf | 0.6496 | 0.6525 | -2.9 |
+| sg13_lv_pmos | 20/1 | sf | 0.6953 | 0.6908 | +4.4 |
 | sg13_lv_pmos | 2/4 | fs | 0.6823 | 0.6827 | -0.4 |
+| sg13_lv_pmos | 4/0.5 | fs | 0.7502 | 0.7378 | +12.5 |
 | sg13_lv_pmos | 10/2 | fs | 0.6929 | 0.6917 | +1.2 |
 | sg13_lv_pmos | 10/10 | fs | 0.6844 | 0.6861 | -1.7 |
+| sg13_lv_pmos | 20/1 | fs | 0.7264 | 0.7224 | +4.1 |
 
 ### ZTC current
 
 | device | W/L (um) | corner | IDZ (uA) | IDZ re-derived (uA) | ID at crossing (uA) |
 |---|---|---|---|---|---|
 | sg13_lv_nmos | 2/4 | tt | 4.700 | 4.837 | 4.762 |
+| sg13_lv_nmos | 4/0.5 | tt | 82.112 | 89.998 | 94.263 |
 | sg13_lv_nmos | 10/2 | tt | 47.671 | 48.186 | 48.186 |
 | sg13_lv_nmos | 10/10 | tt | 9.476 | 9.624 | 9.291 |
+| sg13_lv_nmos | 20/1 | tt | 199.603 | 203.711 | 206.790 |
 | sg13_lv_nmos | 2/4 | ss | 4.564 | 4.699 | 4.658 |
+| sg13_lv_nmos | 4/0.5 | ss | 78.787 | 86.219 | 90.780 |
 | sg13_lv_nmos | 10/2 | ss | 46.168 | 46.692 | 46.984 |
 | sg13_lv_nmos | 10/10 | ss | 9.231 | 9.377 | 9.104 |
+| sg13_lv_nmos | 20/1 | ss | 192.630 | 196.649 | 200.810 |
 | sg13_lv_nmos | 2/4 | ff | 4.839 | 4.981 | 4.863 |
+| sg13_lv_nmos | 4/0.5 | ff | 84.702 | 92.879 | 96.051 |
 | sg13_lv_nmos | 10/2 | ff | 49.136 | 49.649 | 49.240 |
 | sg13_lv_nmos | 10/10 | ff | 9.746 | 9.915 | 9.484 |
+| sg13_lv_nmos | 20/1 | ff | 206.016 | 210.167 | 211.291 |
 | sg13_lv_nmos | 2/4 | sf | 4.631 | 4.767 | 4.709 |
+| sg13_lv_nmos | 4/0.5 | sf | 80.432 | 88.082 | 92.514 |
 | sg13_lv_nmos | 10/2 | sf | 46.915 | 47.436 | 47.578 |
 | sg13_lv_nmos | 10/10 | sf | 9.352 | 9.497 | 9.196 |
+| sg13_lv_nmos | 20/1 | sf | 196.071 | 200.131 | 203.773 |
 | sg13_lv_nmos | 2/4 | fs | 4.768 | 4.907 | 4.812 |
+| sg13_lv_nmos | 4/0.5 | fs | 83.380 | 91.406 | 95.141 |
 | sg13_lv_nmos | 10/2 | fs | 48.390 | 48.903 | 48.704 |
 | sg13_lv_nmos | 10/10 | fs | 9.606 | 9.759 | 9.386 |
+| sg13_lv_nmos | 20/1 | fs | 202.738 | 206.849 | 209.006 |
 | sg13_lv_pmos | 2/4 | tt | 1.814 | 2.709 | 2.401 |
+| sg13_lv_pmos | 4/0.5 | tt | 27.683 | 40.351 | 43.797 |
 | sg13_lv_pmos | 10/2 | tt | 16.954 | 25.114 | 23.146 |
 | sg13_lv_pmos | 10/10 | tt | 3.468 | 5.280 | 4.527 |
+| sg13_lv_pmos | 20/1 | tt | 63.584 | 93.924 | 92.112 |
 | sg13_lv_pmos | 2/4 | ss | 1.654 | 2.411 | 2.164 |
+| sg13_lv_pmos | 4/0.5 | ss | 25.142 | 35.864 | 38.710 |
 | sg13_lv_pmos | 10/2 | ss | 15.480 | 22.395 | 20.813 |
 | sg13_lv_pmos | 10/10 | ss | 3.156 | 4.680 | 4.081 |
+| sg13_lv_pmos | 20/1 | ss | 58.064 | 83.756 | 82.331 |
 | sg13_lv_pmos | 2/4 | ff | 1.972 | 3.010 | 2.626 |
+| sg13_lv_pmos | 4/0.5 | ff | 30.280 | 45.051 | 49.123 |
 | sg13_lv_pmos | 10/2 | ff | 18.414 | 27.849 | 25.403 |
 | sg13_lv_pmos | 10/10 | ff | 3.778 | 5.905 | 4.951 |
+| sg13_lv_pmos | 20/1 | ff | 69.096 | 104.215 | 101.845 |
 | sg13_lv_pmos | 2/4 | sf | 1.890 | 2.852 | 2.509 |
+| sg13_lv_pmos | 4/0.5 | sf | 28.932 | 42.591 | 46.335 |
 | sg13_lv_pmos | 10/2 | sf | 17.656 | 26.417 | 24.229 |
 | sg13_lv_pmos | 10/10 | sf | 3.616 | 5.572 | 4.731 |
+| sg13_lv_pmos | 20/1 | sf | 66.243 | 98.849 | 96.769 |
 | sg13_lv_pmos | 2/4 | fs | 1.730 | 2.553 | 2.277 |
+| sg13_lv_pmos | 4/0.5 | fs | 26.368 | 38.010 | 41.126 |
 | sg13_lv_pmos | 10/2 | fs | 16.190 | 23.695 | 21.924 |
 | sg13_lv_pmos | 10/10 | fs | 3.305 | 4.964 | 4.294 |
+| sg13_lv_pmos | 20/1 | fs | 60.711 | 88.596 | 86.979 |
 
 ### Current TC at the GZTC point
 
 | device | W/L (um) | corner | TC_IGZ (ppm/K) | TC_IGZ re-derived (ppm/K) | simulated (ppm/K) | ratio | ratio re-derived |
 |---|---|---|---|---|---|---|---|
 | sg13_lv_nmos | 2/4 | tt | 5228 | 5083 | 4973 | 1.051 | 1.022 |
+| sg13_lv_nmos | 4/0.5 | tt | 4778 | 4697 | 4375 | 1.092 | 1.074 |
 | sg13_lv_nmos | 10/2 | tt | 5371 | 5207 | 5026 | 1.069 | 1.036 |
 | sg13_lv_nmos | 10/10 | tt | 5327 | 5167 | 5108 | 1.043 | 1.011 |
+| sg13_lv_nmos | 20/1 | tt | 5306 | 5156 | 4914 | 1.080 | 1.049 |
 | sg13_lv_nmos | 2/4 | ss | 5230 | 5087 | 4958 | 1.055 | 1.026 |
+| sg13_lv_nmos | 4/0.5 | ss | 4789 | 4709 | 4391 | 1.091 | 1.073 |
 | sg13_lv_nmos | 10/2 | ss | 5374 | 5213 | 5017 | 1.071 | 1.039 |
 | sg13_lv_nmos | 10/10 | ss | 5331 | 5173 | 5095 | 1.046 | 1.015 |
+| sg13_lv_nmos | 20/1 | ss | 5312 | 5165 | 4914 | 1.081 | 1.051 |
 | sg13_lv_nmos | 2/4 | ff | 5221 | 5074 | 4993 | 1.046 | 1.016 |
+| sg13_lv_nmos | 4/0.5 | ff | 4776 | 4693 | 4401 | 1.085 | 1.066 |
 | sg13_lv_nmos | 10/2 | ff | 5367 | 5200 | 5047 | 1.063 | 1.030 |
 | sg13_lv_nmos | 10/10 | ff | 5308 | 5147 | 5123 | 1.036 | 1.005 |
+| sg13_lv_nmos | 20/1 | ff | 5303 | 5150 | 4937 | 1.074 | 1.043 |
 | sg13_lv_nmos | 2/4 | sf | 5229 | 5085 | 4965 | 1.053 | 1.024 |
+| sg13_lv_nmos | 4/0.5 | sf | 4784 | 4704 | 4382 | 1.092 | 1.073 |
 | sg13_lv_nmos | 10/2 | sf | 5373 | 5210 | 5021 | 1.070 | 1.038 |
 | sg13_lv_nmos | 10/10 | sf | 5330 | 5170 | 5102 | 1.045 | 1.013 |
+| sg13_lv_nmos | 20/1 | sf | 5309 | 5160 | 4914 | 1.080 | 1.050 |
 | sg13_lv_nmos | 2/4 | fs | 5226 | 5080 | 4983 | 1.049 | 1.019 |
+| sg13_lv_nmos | 4/0.5 | fs | 4777 | 4695 | 4388 | 1.089 | 1.070 |
 | sg13_lv_nmos | 10/2 | fs | 5369 | 5204 | 5036 | 1.066 | 1.033 |
 | sg13_lv_nmos | 10/10 | fs | 5321 | 5160 | 5116 | 1.040 | 1.009 |
+| sg13_lv_nmos | 20/1 | fs | 5305 | 5154 | 4926 | 1.077 | 1.046 |
 | sg13_lv_pmos | 2/4 | tt | 3186 | 3185 | 3460 | 0.921 | 0.921 |
+| sg13_lv_pmos | 4/0.5 | tt | 3316 | 3316 | 3133 | 1.058 | 1.058 |
 | sg13_lv_pmos | 10/2 | tt | 3227 | 3227 | 3420 | 0.944 | 0.944 |
 | sg13_lv_pmos | 10/10 | tt | 3100 | 3097 | 3431 | 0.903 | 0.903 |
+| sg13_lv_pmos | 20/1 | tt | 3269 | 3269 | 3326 | 0.983 | 0.983 |
 | sg13_lv_pmos | 2/4 | ss | 3297 | 3297 | 3555 | 0.927 | 0.927 |
+| sg13_lv_pmos | 4/0.5 | ss | 3414 | 3413 | 3251 | 1.050 | 1.050 |
 | sg13_lv_pmos | 10/2 | ss | 3337 | 3337 | 3522 | 0.948 | 0.948 |
 | sg13_lv_pmos | 10/10 | ss | 3217 | 3217 | 3528 | 0.912 | 0.912 |
+| sg13_lv_pmos | 20/1 | ss | 3378 | 3378 | 3439 | 0.982 | 0.982 |
 | sg13_lv_pmos | 2/4 | ff | 3094 | 3091 | 3391 | 0.912 | 0.912 |
+| sg13_lv_pmos | 4/0.5 | ff | 3231 | 3230 | 3033 | 1.065 | 1.065 |
 | sg13_lv_pmos | 10/2 | ff | 3137 | 3135 | 3343 | 0.938 | 0.938 |
 | sg13_lv_pmos | 10/10 | ff | 2998 | 2992 | 3361 | 0.892 | 0.890 |
+| sg13_lv_pmos | 20/1 | ff | 3180 | 3179 | 3237 | 0.982 | 0.982 |
 | sg13_lv_pmos | 2/4 | sf | 3141 | 3139 | 3426 | 0.917 | 0.916 |
+| sg13_lv_pmos | 4/0.5 | sf | 3275 | 3275 | 3084 | 1.062 | 1.062 |
 | sg13_lv_pmos | 10/2 | sf | 3183 | 3182 | 3382 | 0.941 | 0.941 |
 | sg13_lv_pmos | 10/10 | sf | 3051 | 3047 | 3397 | 0.898 | 0.897 |
+| sg13_lv_pmos | 20/1 | sf | 3225 | 3225 | 3283 | 0.983 | 0.982 |
 | sg13_lv_pmos | 2/4 | fs | 3242 | 3242 | 3508 | 0.924 | 0.924 |
+| sg13_lv_pmos | 4/0.5 | fs | 3366 | 3366 | 3193 | 1.054 | 1.054 |
 | sg13_lv_pmos | 10/2 | fs | 3283 | 3283 | 3472 | 0.946 | 0.946 |
 | sg13_lv_pmos | 10/10 | fs | 3160 | 3158 | 3480 | 0.908 | 0.907 |
+| sg13_lv_pmos | 20/1 | fs | 3324 | 3324 | 3384 | 0.982 | 0.982 |
 
 ### Largest errors
 
 | device | figure | error (mV) | where |
 |---|---|---|---|
-| sg13_lv_nmos | vgz_error | +3.3 | 10/10 um ff |
-| sg13_lv_nmos | vgz_rederived_error | +5.4 | 10/10 um ff |
-| sg13_lv_nmos | vgz_extended_error | +0.2 | 10/2 um ss |
+| sg13_lv_nmos | vgz_error | -22.1 | 4/0.5 um ss |
+| sg13_lv_nmos | vgz_rederived_error | -9.6 | 4/0.5 um ss |
+| sg13_lv_nmos | vgz_extended_error | +2.4 | 4/0.5 um ss |
 | sg13_lv_nmos | vggz_error | +31.9 | 10/10 um ff |
-| sg13_lv_nmos | vggz_rederived_error | +3.9 | 10/10 um ff |
-| sg13_lv_pmos | vgz_error | -55.3 | 10/2 um ff |
+| sg13_lv_nmos | vggz_rederived_error | -4.7 | 4/0.5 um tt |
+| sg13_lv_pmos | vgz_error | -89.9 | 4/0.5 um ff |
 | sg13_lv_pmos | vgz_rederived_error | +29.2 | 10/10 um ff |
-| sg13_lv_pmos | vgz_extended_error | -3.7 | 10/10 um ff |
+| sg13_lv_pmos | vgz_extended_error | +16.2 | 4/0.5 um ff |
 | sg13_lv_pmos | vggz_error | +17.8 | 10/10 um ss |
 | sg13_lv_pmos | vggz_rederived_error | +25.3 | 10/10 um ff |
 
