@@ -9,9 +9,14 @@ from ztc import ZtcError, kit, solve
 from ztc.pelgrom import coefficients_of
 
 GRID_UM = 0.01
-MIN_W_UM = 0.15  # wmin of the kit's subcircuits
-MIN_L_UM = 0.13  # rule Gat.a1
 MAX_W_UM = 1e6
+
+# MODEL MARGIN
+# The worst excess of a Monte Carlo sigma over the model's among the check pairs of doc/margin.py,
+# rounded up, from the run named in the tool notes, section Margin of the mismatch model (2.08 % for
+# the offset and 3.86 % for the current ratio). pair and mirror size for the target divided by one
+# plus it.
+MARGIN = {"pair": 0.021, "mirror": 0.039}
 
 
 def offset_sigma_v(coefficients, gm_over_id, w_um, l_um):
@@ -87,22 +92,21 @@ def matched_size(sigma_of, target, current_a, params, level=None, length_um=None
             unit = sigma_of(solve.gm_over_id(i_f, params.n), math.sqrt(aspect), 1 / math.sqrt(aspect))
             area = (unit / target) ** 2
             w, l = math.sqrt(area * aspect), math.sqrt(area / aspect)
-            scale = max(1.0, MIN_W_UM / w, MIN_L_UM / l)
+            scale = max(1.0, kit.MIN_W_UM / w, kit.MIN_L_UM / l)
             w, l = w * scale, l * scale
         else:
             w, l = aspect * length_um, length_um
-            if w < MIN_W_UM:
+            if w < kit.MIN_W_UM:
                 raise ZtcError(f"level {level} at L {l:g} um gives W {w:.4g} um, below the kit's "
-                               f"{MIN_W_UM:g} um")
+                               f"{kit.MIN_W_UM:g} um")
     else:
         # without a length the mirror takes the length of the parameter row, the longest characterised
         l = params.l_um if length_um is None else length_um
         if sigma_at(MAX_W_UM, l) > target:
             raise ZtcError(f"no W up to {MAX_W_UM:g} um at L {l:g} um meets sigma {target:g}")
-        w = MIN_W_UM if sigma_at(MIN_W_UM, l) <= target else brentq(
-            lambda w: sigma_at(w, l) - target, MIN_W_UM, MAX_W_UM, xtol=1e-12, rtol=1e-12)
-    if l < MIN_L_UM:
-        raise ZtcError(f"L {l:g} um is below the kit's {MIN_L_UM:g} um")
+        w = kit.MIN_W_UM if sigma_at(kit.MIN_W_UM, l) <= target else brentq(
+            lambda w: sigma_at(w, l) - target, kit.MIN_W_UM, MAX_W_UM, xtol=1e-12, rtol=1e-12)
+    kit.check_length(l)
 
     w = ceil_grid(w)
     if length_um is None and level is not None:
@@ -115,23 +119,42 @@ def matched_size(sigma_of, target, current_a, params, level=None, length_um=None
             "gm_over_id": solve.gm_over_id(level_at(w, l), params.n), "expected": expected}
 
 
-def size_pair(device, sigma_vos_v, current_a, level, length_um=None, build="build"):
+def with_margin(sigma_of, margin):
+    """sigma_of raised by the model's margin."""
+    if isinstance(margin, bool) or not isinstance(margin, numbers.Real) or not 0 <= margin < 1:
+        raise ZtcError(f"margin must be a number from 0 to below 1, got {margin!r}")
+
+    def sigma(gm_over_id, w_um, l_um):
+        return (1 + margin) * sigma_of(gm_over_id, w_um, l_um)
+    return sigma
+
+
+def expected_figures(size, name, margin):
+    """The model's sigma, the margin and the expected sigma, which is the model's raised by the margin."""
+    expected = size.pop("expected")
+    size.update({f"{name}_model": expected / (1 + margin), "margin": margin, f"{name}_expected": expected})
+    return size
+
+
+def size_pair(device, sigma_vos_v, current_a, level, length_um=None, build="build", margin=None):
     """Differential pair with input offset sigma_vos_v; current_a flows in each device."""
     kit.check_device(device)
     if level is None:
         raise ZtcError("a differential pair needs --level")
+    margin = MARGIN["pair"] if margin is None else margin
     coefficients = coefficients_of(device, build)
     params = device_parameters(device, build, length_um)
-    size = matched_size(partial(offset_sigma_v, coefficients), sigma_vos_v, current_a, params, level, length_um)
-    size["sigma_vos_expected"] = size.pop("expected")
-    return size
+    size = matched_size(with_margin(partial(offset_sigma_v, coefficients), margin), sigma_vos_v, current_a, params,
+                        level, length_um)
+    return expected_figures(size, "sigma_vos", margin)
 
 
-def size_mirror(device, sigma_ratio, current_a, level=None, length_um=None, build="build"):
+def size_mirror(device, sigma_ratio, current_a, level=None, length_um=None, build="build", margin=None):
     """Current mirror pair whose current ratio has sigma sigma_ratio; current_a flows in each device."""
     kit.check_device(device)
+    margin = MARGIN["mirror"] if margin is None else margin
     coefficients = coefficients_of(device, build)
     params = device_parameters(device, build, length_um)
-    size = matched_size(partial(ratio_sigma, coefficients), sigma_ratio, current_a, params, level, length_um)
-    size["sigma_ratio_expected"] = size.pop("expected")
-    return size
+    size = matched_size(with_margin(partial(ratio_sigma, coefficients), margin), sigma_ratio, current_a, params,
+                        level, length_um)
+    return expected_figures(size, "sigma_ratio", margin)
