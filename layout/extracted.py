@@ -45,3 +45,32 @@ def read_extracted(path):
         return parse_extracted(path.read_text())
     except ExtractionError as error:
         raise ExtractionError(f"{path}: {error}") from None
+
+
+# WIRING CAPACITANCE
+def wiring_capacitance(text):
+    """Total capacitance of the Cw lines at each net, in farads, by lower-case net name."""
+    totals = Counter()
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or not words[0].lower().startswith("cw"):
+            continue
+        try:
+            if len(words) != 4:
+                raise ValueError
+            value = float(words[3])
+        except ValueError:
+            raise ExtractionError(f"line {number}: cannot read '{line.strip()}'") from None
+        for net in words[1:3]:
+            totals[net.lower()] += value
+    return totals
+
+
+def pair_imbalance(totals, first, second):
+    """How much more wiring capacitance the heavier net of a pair carries than the lighter one,
+    as a fraction of the lighter."""
+    missing = [net for net in (first, second) if totals.get(net.lower(), 0) <= 0]
+    if missing:
+        raise ExtractionError(f"no wiring capacitance at {' '.join(missing)}")
+    low, high = sorted((totals[first.lower()], totals[second.lower()]))
+    return high / low - 1

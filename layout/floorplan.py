@@ -9,17 +9,20 @@ WELL_MODELS = {"sg13_lv_pmos"}
 @dataclass
 class Floorplan:
     rows: tuple                                 # (row, models) bottom to top
-    groups: tuple                               # (rows, "centroid", "string" or "pattern", device names)
+    groups: tuple                               # (rows, "centroid", "mirror", "string" or "pattern", device names)
     order: dict = field(default_factory=dict)   # row to the ungrouped devices it takes, left to right
     parts: dict = field(default_factory=dict)   # device to the number of equal parallel parts it is drawn as
+    matched: tuple = ()                         # groups of matched net pairs, outermost first (see route())
+    shield: str = None                          # supply that lines the matched groups
 
 
 class Unit:
-    def __init__(self, name, device, nets, mirrored=False):
+    def __init__(self, name, device, nets, mirrored=False, flipped=False):
         self.name = name
         self.device = device
         self.nets = nets
-        self.mirrored = mirrored
+        self.mirrored = mirrored    # upside down, ends swapped
+        self.flipped = flipped      # left to right
 
 
 def drawn(device, parts):
@@ -86,6 +89,17 @@ def centroid_grid(devices, rows):
     return grid
 
 
+def mirror_lines(lines):
+    """Flips the units of the right half of each line, so that the two units of every slot pair
+    in a line are mirror images and each has the same neighbours as its partner."""
+    for line in lines:
+        if len(line) % 2:
+            raise ValueError(f"a mirror group needs an even number of units in each row, not {len(line)}")
+        for unit in line[len(line) // 2:]:
+            unit.flipped = True
+    return lines
+
+
 def pattern_names(names):
     """Device names of a pattern group, which gives one line of names per row."""
     return list(dict.fromkeys(name for line in names for name in line.split()))
@@ -119,7 +133,7 @@ def string_order(units):
 
 
 def dummy(unit, supply):
-    return Unit(f"dummy_{unit.name}", unit.device, {pin: supply for pin in unit.device.pins}, unit.mirrored)
+    return Unit(f"dummy_{unit.name}", unit.device, {pin: supply for pin in unit.device.pins}, unit.mirrored, unit.flipped)
 
 
 def body_supply(devices):
@@ -150,8 +164,10 @@ def plan_rows(circuit, floorplan):
         wrong = [device.name for device in devices for row in rows_of_group if device.model not in rows[row]]
         if wrong:
             raise ValueError(f"{' '.join(sorted(set(wrong)))} cannot join the rows {' '.join(rows_of_group)}")
-        if style == "centroid":
+        if style in ("centroid", "mirror"):
             lines = centroid_grid(devices, len(rows_of_group))
+            if style == "mirror":
+                lines = mirror_lines(lines)
         elif style == "pattern":
             if len(names) != len(rows_of_group):
                 raise ValueError(f"a pattern of {len(names)} lines cannot fill the rows {' '.join(rows_of_group)}")

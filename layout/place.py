@@ -8,6 +8,7 @@ from layout.layers import THICK_OXIDE
 from layout.route import Landing, Row, on_grid, rect, route
 
 GAP = 0.6  # between device outlines in a row
+FACING = 0.25  # more where a flipped device's guard ring corner faces the next device's (M2.b)
 
 # Neighbouring devices of these models share one box of the layer, NWell drawn over whole
 # cells and the thick oxide over its own extent, which would otherwise stand 0.6 um apart
@@ -25,8 +26,12 @@ def build_row(layout, name, units, cells, lefts=None):
     runs = {layer: [] for layer, _ in SHARED}
     for number, unit in enumerate(units):
         device = cells[unit.device.cell]
-        orientation = db.DTrans(db.DTrans.M0 if unit.mirrored else db.DTrans.R0, 0, 0)
+        if unit.mirrored and unit.flipped:
+            raise ValueError(f"{unit.name} cannot be both mirrored and flipped")
+        orientation = db.DTrans(db.DTrans.M0 if unit.mirrored else db.DTrans.M90 if unit.flipped else db.DTrans.R0, 0, 0)
         shape = outline(device.cell).transformed(orientation)
+        if lefts is None and number and units[number - 1].flipped and not unit.flipped:
+            cursor += FACING
         left = cursor if lefts is None else lefts[number]
         shift = db.DVector(on_grid(left - shape.left), on_grid(-shape.center().y))
         placement = db.DTrans(shift) * orientation
@@ -86,7 +91,8 @@ def place(layout, top, circuit, floorplan, cells, ports=None):
     plans, supplies = plan_rows(circuit, floorplan)
     built = [build_row(layout, f"{circuit.name}_{row}", plans[row], cells) for row, _ in floorplan.rows if plans[row]]
     rows = [row for _, row in built]
-    routed = route(top, rows, supplies, circuit.ports if ports is None else ports)
+    routed = route(top, rows, supplies, circuit.ports if ports is None else ports, matched=floorplan.matched,
+                   shield=floorplan.shield)
     for row_cell, row in built:
         top.insert(db.DCellInstArray(row_cell.cell_index(), db.DTrans(0, row.offset)))
     return routed

@@ -96,7 +96,7 @@ def share_lanes(nets, reach, spread, supplies):
     return [lane["nets"] for lane in lanes]
 
 
-def route(cell, rows, supplies, ports, compact=False, risers=None):
+def route(cell, rows, supplies, ports, compact=False, risers=None, matched=(), shield=None):
     """Stacks rows bottom to top with a routing channel below, between and above them.
 
     Every landing gets its own vertical strap into a neighbouring channel, in which each net
@@ -110,8 +110,23 @@ def route(cell, rows, supplies, ports, compact=False, risers=None):
 
     A net in risers is joined across its channels by a Metal4 line at the given x instead of a
     spine. The caller keeps that x clear of Metal4 in every row and channel that the line passes.
+
+    Each group of matched net pairs, given outermost first, is routed as a block of its own at
+    the top of each channel and beyond the other spines, with the pairs nested (A1 A2 B2 B1), so
+    that both nets of a pair see the same neighbours. Both nets of a pair take a track in every
+    channel that either uses, over the span of both, and spines of the same length. Tracks and
+    spines of the shield net line both sides of every block.
     """
     risers = risers or {}
+    pairs = [pair for group in matched for pair in group]
+    blocks = [[a for a, _ in group] + [b for _, b in reversed(group)] for group in matched]
+    paired = {net: partner for a, b in pairs for net, partner in ((a, b), (b, a))}
+    if len(paired) != 2 * len(pairs):
+        raise ValueError("a net stands in more than one pair")
+    if paired and (compact or set(paired) & set(risers)):
+        raise ValueError("matched pairs take neither compact routing nor risers")
+    if paired and shield not in supplies:
+        raise ValueError(f"the shield of the matched pairs must be a supply, not {shield}")
     channels = [dict() for _ in range(len(rows) + 1)]
     reach = [dict() for _ in range(len(rows) + 1)]
     for index, row in enumerate(rows):
@@ -119,6 +134,10 @@ def route(cell, rows, supplies, ports, compact=False, risers=None):
             channel = index + 1 if landing.up else index
             channels[channel].setdefault(landing.net, []).append(landing.up)
             reach[channel].setdefault(landing.net, []).append(landing.x)
+    for index, members in enumerate(channels):
+        for net in [net for net in members if net in paired]:
+            members.setdefault(paired[net], [])
+            reach[index].setdefault(paired[net], [])
     spread = {}
     for members in channels:
         for net in members:
@@ -133,20 +152,30 @@ def route(cell, rows, supplies, ports, compact=False, risers=None):
 
     # TRACKS AND ROW OFFSETS
     tracks = []
+    shields = []
     y = 0.0
     for index, members in enumerate(channels):
         channel_tracks = []
+        channel_shields = []
         if members:
             y += MARGIN
             lanes = share_lanes(order_nets(members, supplies), reach[index], spread, supplies) if compact else \
-                [[net] for net in order_nets(members, supplies)]
+                [[net] for net in order_nets(members, supplies) if net not in paired]
+            for block in blocks:
+                present = [[net] for net in block if net in members]
+                if present:
+                    lanes += ([] if lanes and lanes[-1] == [None] else [[None]]) + present + [[None]]
             for number, lane in enumerate(lanes):
                 width = SUPPLY_TRACK if lane[0] in supplies else TRACK
                 y += (SPACE if number else 0) + width / 2
-                channel_tracks += [Track(net, y, width) for net in lane]
+                if lane == [None]:
+                    channel_shields.append(Track(shield, y, width))
+                else:
+                    channel_tracks += [Track(net, y, width) for net in lane]
                 y += width / 2
             y += MARGIN
         tracks.append({track.net: track for track in channel_tracks})
+        shields.append(channel_shields)
         if index < len(rows):
             rows[index].offset = y - rows[index].outline.bottom
             y = rows[index].offset + rows[index].outline.top
@@ -166,26 +195,63 @@ def route(cell, rows, supplies, ports, compact=False, risers=None):
     left = min(row.outline.left for row in passed)
     spines = {}
     x = left - MARGIN
-    for net in sorted(joined, key=lambda net: (net not in supplies, net)):
+    block_spines = [None] if any(shields) else []
+    for block in blocks:
+        present = [net for net in block if net in joined]
+        if present:
+            block_spines += present + [None]
+    shield_spines = []
+    others = sorted((net for net in joined if net not in paired), key=lambda net: (net not in supplies, net))
+    for net in others + block_spines:
         width = SUPPLY_TRACK if net in supplies else TRACK
         x -= width / 2
-        spines[net] = (x, width)
+        if net is None:
+            shield_spines.append(x)
+        else:
+            spines[net] = (x, width)
         x -= width / 2 + SPACE
 
     # STRAPS
+    # A strap of a paired net runs on to its partner's track where that lies farther, so both
+    # nets of a pair cross the same tracks.
     for index, row in enumerate(rows):
         for landing in row.landings:
             channel = index + 1 if landing.up else index
             track = tracks[channel][landing.net]
-            strap(cell, landing, row.offset, track)
+            partner = tracks[channel][paired[landing.net]].y if landing.net in paired else track.y
+            strap(cell, landing, row.offset, track, max(track.y, partner) if landing.up else min(track.y, partner))
 
     # SPINE SHAPES
+    # Both spines of a pair span the channels of either, and the shield net's spine reaches
+    # every shield track.
     for net, (x, width) in spines.items():
         levels = [tracks[index][net].y for index in used[net]]
+        if net in paired:
+            levels += [tracks[index][paired[net]].y for index in used[paired[net]]]
+        if net == shield:
+            levels += [track.y for members in shields for track in members]
         rect(cell, METAL2, x - width / 2, min(levels) - width / 2, x + width / 2, max(levels) + width / 2)
         for index in used[net]:
             tracks[index][net].xs.append(x)
             via(cell, VIA2, x, tracks[index][net].y)
+
+    # SHIELD SHAPES
+    # A shield track runs from the outermost spine of the blocks to the right end of the blocks
+    # in its channel, and joins the shield net's spine and every shield spine.
+    shield_levels = [track.y for members in shields for track in members]
+    for x in shield_spines:
+        rect(cell, METAL2, x - TRACK / 2, min(shield_levels) - TRACK / 2, x + TRACK / 2, max(shield_levels) + TRACK / 2)
+    for index, members in enumerate(shields):
+        if not members:
+            continue
+        if shield not in spines:
+            raise ValueError(f"the shield net {shield} has no spine")
+        block_xs = [x for net, track in tracks[index].items() if net in paired for x in track.xs]
+        block_xs += [x for net, track in tracks[index].items() if net in paired for x in tracks[index][paired[net]].xs]
+        for track in members:
+            track.xs = block_xs + shield_spines + [spines[shield][0]]
+            for x in shield_spines + [spines[shield][0]]:
+                via(cell, VIA2, x, track.y)
 
     # RISER SHAPES
     end = VIA / 2 + VIA_END
@@ -197,9 +263,10 @@ def route(cell, rows, supplies, ports, compact=False, risers=None):
             via(cell, VIA3, x, tracks[index][net].y)
 
     # TRACK SHAPES
-    for members in tracks:
-        for track in members.values():
-            low, high = min(track.xs) - TRACK_END, max(track.xs) + TRACK_END
+    for members, channel_shields in zip(tracks, shields):
+        for track in list(members.values()) + channel_shields:
+            xs = track.xs + members[paired[track.net]].xs if track.net in paired else track.xs
+            low, high = min(xs) - TRACK_END, max(xs) + TRACK_END
             if high - low < TRACK_MIN:
                 middle = on_grid((low + high) / 2)
                 low, high = middle - TRACK_MIN / 2, middle + TRACK_MIN / 2
@@ -224,16 +291,18 @@ def pad(cell, layer, x, y, direction, width, back):
         rect(cell, layer, x - width / 2, y - dy * back, x + width / 2, y + dy * (STUB - back))
 
 
-def strap(cell, landing, offset, track):
+def strap(cell, landing, offset, track, reach=None):
+    """Joins a landing to its track, with the strap running on to reach where that lies farther."""
     x, y = landing.x, landing.y + offset
     end = VIA / 2 + VIA_END
+    reach = track.y if reach is None else reach
     if landing.layer == "m1":
         rect(cell, METAL1, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
         via(cell, VIA1, x, y)
 
     if landing.up:
         start = y - end if landing.layer == "m1" else y
-        rect(cell, METAL2, x - STRAP / 2, start, x + STRAP / 2, track.y + end)
+        rect(cell, METAL2, x - STRAP / 2, start, x + STRAP / 2, reach + end)
         via(cell, VIA2, x, track.y)
     else:
         # stacked vias to Metal4, with pads long enough for the Metal2 and Metal3 area rules
@@ -246,6 +315,6 @@ def strap(cell, landing, offset, track):
             rect(cell, METAL3, x - PAD / 2, y - STUB / 2, x + PAD / 2, y + STUB / 2)
         via(cell, VIA2, x, y)
         via(cell, VIA3, x, y)
-        rect(cell, METAL4, x - STRAP / 2, y + end, x + STRAP / 2, track.y - end)
+        rect(cell, METAL4, x - STRAP / 2, y + end, x + STRAP / 2, reach - end)
         via(cell, VIA3, x, track.y)
     track.xs.append(x)

@@ -63,6 +63,28 @@ def test_ordered_devices_follow_the_groups(circuit):
     assert supplies == {"VDD", "VSS"}
 
 
+# MIRROR GROUPS
+def test_mirror_flips_the_right_half(circuit):
+    groups = ((("pair_low", "pair_high"), "mirror", ("C1A", "C2A")),)
+    plans, _ = plan_rows(circuit, Floorplan(ROWS, groups, parts={"C1A": 2, "C2A": 2}))
+    for row in ("pair_low", "pair_high"):
+        line = plans[row][:4]
+        assert [unit.flipped for unit in line] == [False, False, True, True]
+        assert line[1].device.name != line[2].device.name
+
+
+def test_centroid_flips_nothing(circuit):
+    plans, _ = plan_rows(circuit, Floorplan(ROWS, GROUPS, parts={"C1A": 2, "C2A": 2}))
+    assert not any(unit.flipped for units in plans.values() for unit in units)
+
+
+def test_mirror_of_an_odd_row(circuit):
+    groups = ((("pair_low",), "mirror", ("C1A", "C2A", "LOAD")),)
+    rows = ROWS[:3] + (("pair_low", ("sg13_lv_nmos", "sg13_lv_pmos")),) + ROWS[4:]
+    with pytest.raises(ValueError, match="even number of units in each row, not 3"):
+        plan_rows(circuit, Floorplan(rows, groups))
+
+
 # SPLITTING
 def test_split_width_on_the_grid(circuit):
     devices = {device.name: device for device in circuit.devices}

@@ -4,7 +4,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-from layout.extracted import ExtractionError, parse_extracted, read_extracted
+from layout.extracted import ExtractionError, pair_imbalance, parse_extracted, read_extracted, wiring_capacitance
 from layout.netlist import Instance, NetlistError, parse_netlist, read_netlist, spice_value
 
 CASE = ROOT / "tests" / "cases" / "layout_netlist.spice"
@@ -193,6 +193,42 @@ def test_truncated_extraction():
 def test_missing_extraction(tmp_path):
     with pytest.raises(ExtractionError, match="none.spice is missing"):
         read_extracted(tmp_path / "none.spice")
+
+
+# WIRING CAPACITANCE
+def test_wiring_capacitance_adds_up_at_each_net():
+    totals = wiring_capacitance(EXTRACTED_CASE.read_text())
+    assert totals["out"] == pytest.approx(1.231e-15)
+    assert totals["vss"] == pytest.approx(1.2e-15)
+    assert totals["vdd"] == pytest.approx(3.1e-17)
+
+
+def test_garbled_capacitor_line():
+    text = EXTRACTED_CASE.read_text().replace("Cw1 VDD OUT 3.1e-17", "Cw1 VDD OUT 3.1e-17x")
+    with pytest.raises(ExtractionError, match="line 7: cannot read 'Cw1"):
+        wiring_capacitance(text)
+
+
+def test_capacitor_line_without_value():
+    text = EXTRACTED_CASE.read_text().replace("Cw1 VDD OUT 3.1e-17", "Cw1 VDD OUT")
+    with pytest.raises(ExtractionError, match="line 7"):
+        wiring_capacitance(text)
+
+
+# 5 % is the bound that the read path's matched pairs are held to.
+@pytest.mark.parametrize("first, second", [(100e-15, 104.9e-15), (104.9e-15, 100e-15)])
+def test_pair_just_inside(first, second):
+    assert pair_imbalance({"a": first, "b": second}, "A", "B") == pytest.approx(0.049)
+
+
+@pytest.mark.parametrize("first, second", [(100e-15, 105.1e-15), (105.1e-15, 100e-15)])
+def test_pair_just_outside(first, second):
+    assert pair_imbalance({"a": first, "b": second}, "A", "B") == pytest.approx(0.051)
+
+
+def test_pair_with_a_missing_net():
+    with pytest.raises(ExtractionError, match="no wiring capacitance at B"):
+        pair_imbalance({"a": 1e-15}, "A", "B")
 
 
 # BUILT LAYOUT

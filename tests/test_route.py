@@ -142,3 +142,113 @@ def test_without_a_riser_the_net_takes_a_spine():
 def test_riser_of_a_net_in_one_channel_fails():
     with pytest.raises(RuntimeError, match="uses 1 channels"):
         run(RISER, riser_case({"B": 8.0}))
+
+
+# MATCHED PAIRS
+MATCHED = """
+import json, sys
+import klayout.db as db
+from layout.layers import METAL2, METAL3
+from layout.route import Landing, Row, route
+case = json.load(sys.stdin)
+layout = db.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell("top")
+rows = [Row(db.DBox(*row["outline"]), [Landing(*landing) for landing in row["landings"]]) for row in case["rows"]]
+matched = [[tuple(pair) for pair in group] for group in case["matched"]]
+tracks, spines = route(cell, rows, {"VSS"}, [], compact=case.get("compact", False), matched=matched,
+                       shield=case.get("shield", "VSS"))
+metal = [[round(box.left, 3), round(box.right, 3), round((box.bottom + box.top) / 2, 3)]
+         for box in (shape.dbox for shape in cell.shapes(layout.layer(*METAL3)).each())]
+levels = [{net: round(track.y, 3) for net, track in members.items()} for members in tracks]
+straps = [[round((box.left + box.right) / 2, 3), round(box.top, 3)]
+          for box in (shape.dbox for shape in cell.shapes(layout.layer(*METAL2)).each())]
+print(json.dumps({"levels": levels, "spines": {net: x for net, (x, _) in spines.items()}, "metal": metal,
+                  "straps": straps}))
+"""
+
+
+def matched_case(matched, **options):
+    # A1, B1 and VSS reach the channels below and above the lower row, A2 and B2 only the one
+    # above, where C comes down from the upper row.
+    return {"matched": matched, **options, "rows": [
+        {"outline": [0, -1, 20, 1], "landings": [["A1", 2.0, 0.0, True], ["A1", 3.0, 0.0, False],
+                                                 ["B1", 9.0, 0.0, True], ["B1", 8.0, 0.0, False],
+                                                 ["A2", 4.0, 0.0, True], ["B2", 6.0, 0.0, True],
+                                                 ["VSS", 12.0, 0.0, False], ["VSS", 13.0, 0.0, True]]},
+        {"outline": [0, -1, 20, 1], "landings": [["C", 11.0, 0.0, False]]},
+    ]}
+
+
+def in_order(levels):
+    return sorted(levels, key=levels.get)
+
+
+def span(found, net, channel):
+    y = found["levels"][channel][net]
+    return [[left, right] for left, right, level in found["metal"] if level == y]
+
+
+def test_pairs_nest_in_a_block_above_the_other_nets():
+    found = run(MATCHED, matched_case([[["A1", "B1"], ["A2", "B2"]]]))
+    assert in_order(found["levels"][1]) == ["VSS", "C", "A1", "A2", "B2", "B1"]
+    assert in_order(found["levels"][0]) == ["VSS", "A1", "B1"]
+
+
+def test_pair_tracks_share_one_span():
+    found = run(MATCHED, matched_case([[["A1", "B1"], ["A2", "B2"]]]))
+    for channel in (0, 1):
+        assert span(found, "A1", channel) == span(found, "B1", channel)
+    assert span(found, "A2", 1) == span(found, "B2", 1)
+
+
+def test_strap_runs_on_to_the_partner_track():
+    # A1 reaches up at x 2 to the lower track of its pair, and its strap ends where B1's would.
+    found = run(MATCHED, matched_case([[["A1", "B1"]]]))
+    tops = {x: top for x, top in found["straps"]}
+    end = 0.19 / 2 + 0.05
+    assert tops[2.0] == pytest.approx(found["levels"][1]["B1"] + end)
+    assert tops[9.0] == pytest.approx(found["levels"][1]["B1"] + end)
+
+
+def test_pair_spines_lie_nested_beyond_the_others():
+    spines = run(MATCHED, matched_case([[["A1", "B1"]]]))["spines"]
+    assert spines["VSS"] > spines["A1"] > spines["B1"]
+
+
+@pytest.mark.parametrize("channel", [0, 1])
+def test_shield_tracks_line_the_block(channel):
+    found = run(MATCHED, matched_case([[["A1", "B1"]]]))
+    levels = found["levels"][channel]
+    (left, right), = span(found, "A1", channel)
+    for y in (levels["A1"] - 0.6, levels["B1"] + 0.6):
+        shield = [[low, high] for low, high, level in found["metal"] if abs(level - y) < 1e-6]
+        assert shield and shield[0][0] <= left and shield[0][1] >= right
+
+
+def test_groups_take_blocks_of_their_own():
+    found = run(MATCHED, matched_case([[["A1", "B1"]], [["A2", "B2"]]]))
+    levels = found["levels"][1]
+    assert in_order(levels) == ["VSS", "C", "A1", "B1", "A2", "B2"]
+    assert levels["A2"] - levels["B1"] == pytest.approx(1.2)
+
+
+def test_without_pairs_the_nets_keep_their_order():
+    found = run(MATCHED, matched_case([]))
+    assert in_order(found["levels"][1]) == ["VSS", "A1", "A2", "B1", "B2", "C"]
+    assert found["spines"]["VSS"] > found["spines"]["A1"] > found["spines"]["B1"]
+
+
+def test_net_in_two_pairs_fails():
+    with pytest.raises(RuntimeError, match="more than one pair"):
+        run(MATCHED, matched_case([[["A1", "B1"], ["A1", "B2"]]]))
+
+
+def test_pairs_with_compact_routing_fail():
+    with pytest.raises(RuntimeError, match="neither compact routing nor risers"):
+        run(MATCHED, matched_case([[["A1", "B1"]]], compact=True))
+
+
+def test_shield_that_is_no_supply_fails():
+    with pytest.raises(RuntimeError, match="must be a supply, not C"):
+        run(MATCHED, matched_case([[["A1", "B1"]]], shield="C"))
