@@ -7,8 +7,10 @@ CELLS := ztc_iref efuse_read gmc_filter rom_sense
 LAYOUT_CELLS := ztc_iref efuse_read gmc_filter rom_sense
 # The ROM's netlist is written from its pattern file, so it has no schematic to draw.
 SCHEMATIC_CELLS := ztc_iref efuse_read gmc_filter
-# Extraction and the curves cover the reference alone; signoff runs on every cell in SIGNED.
+# The curves cover the reference alone, extraction the reference and the read path (whose matched
+# pairs a test holds); signoff runs on every cell in SIGNED.
 CELL := ztc_iref
+EXTRACTED := ztc_iref efuse_read
 SIGNED := ztc_iref efuse_read gmc_filter rom_sense
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -64,7 +66,7 @@ rulemeter: $(LAYOUTS) | klayout-python
 	for gds in $(LAYOUTS); do echo "$$gds:"; $(PYTHON_EXE) -m layout.rulemeter $$gds || exit 1; done
 
 # EXTRACTION
-extracted: build/extracted/$(CELL).spice
+extracted: $(EXTRACTED:%=build/extracted/%.spice)
 
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*

@@ -12,7 +12,7 @@ from layout.netlist import read_netlist, spice_value
 NETLIST = ROOT / "build" / "netlist" / "efuse_read.spice"
 DEVICES = ROOT / "tests" / "cases" / "efuse_read_devices.csv"
 REFERENCE_DEVICES = ROOT / "tests" / "cases" / "ztc_iref_devices.csv"
-PORTS = ["VDD", "VSS", "FUSE", "RDEN", "Q", "TRIM[4]", "TRIM[3]", "TRIM[2]", "TRIM[1]", "TRIM[0]"]
+PORTS = ["VDD", "VSS", "FUSE", "RDEN", "Q", "READY", "TRIM[4]", "TRIM[3]", "TRIM[2]", "TRIM[1]", "TRIM[0]"]
 OWN_CELLS = {"ztc_iref"}
 
 # COMPARATOR PAIR, as sized by ztc pair

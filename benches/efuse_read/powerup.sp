@@ -1,6 +1,6 @@
 efuse_read reads of a blown and an intact fuse after the supply ramps up
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-xdut vdd 0 fuse rden q vdd 0 0 0 0 efuse_read
+xdut vdd 0 fuse rden q ready vdd 0 0 0 0 efuse_read
 .csparam supply={vdd}
 
 * FUSE MODEL

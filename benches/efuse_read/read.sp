@@ -5,7 +5,7 @@ vt3 t3 0 0
 vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
-xdut vdd 0 fuse rden q t4 t3 t2 t1 t0 efuse_read
+xdut vdd 0 fuse rden q ready t4 t3 t2 t1 t0 efuse_read
 .csparam supply={vdd}
 
 * LATCH START

@@ -10,6 +10,7 @@ T {Reference resistor and input capacitors} 1560 -660 0 0 0.4 0.4 {}
 T {Strobe delay and AND gate} 2480 -660 0 0 0.4 0.4 {}
 T {Comparator} 5040 -660 0 0 0.4 0.4 {}
 T {Output inverters and latch} 6580 -660 0 0 0.4 0.4 {}
+T {Ready detector and latch clear} 8700 -660 0 0 0.4 0.4 {}
 N 160 -500 160 -540 {}
 N 160 -340 160 -300 {}
 N 60 -420 0 -420 {}
@@ -143,7 +144,6 @@ N 3940 -50 3940 -100 {}
 N 3940 10 3940 60 {}
 N 3940 -20 4030 -20 {}
 N 4030 -20 4030 60 {}
-N 3940 60 4030 60 {}
 N 4540 -500 4500 -500 {}
 N 4580 -470 4580 -420 {}
 N 4580 -530 4580 -580 {}
@@ -282,11 +282,96 @@ N 8320 50 8320 100 {}
 N 8320 20 8410 20 {}
 N 8410 20 8410 100 {}
 N 8320 100 8410 100 {}
+N 4220 -260 4180 -260 {}
+N 4260 -290 4260 -340 {}
+N 4260 -230 4260 -180 {}
+N 4260 -260 4340 -260 {}
+N 3900 220 3860 220 {}
+N 3940 190 3940 140 {}
+N 3940 250 3940 300 {}
+N 3940 220 4020 220 {}
+N 7320 260 7280 260 {}
+N 7360 230 7360 180 {}
+N 7360 290 7360 340 {}
+N 7360 260 7440 260 {}
+N 7960 260 7920 260 {}
+N 8000 230 8000 180 {}
+N 8000 290 8000 340 {}
+N 8000 260 8080 260 {}
+N 8880 20 8840 20 {}
+N 8920 -10 8920 -60 {}
+N 8920 50 8920 100 {}
+N 8920 20 9000 20 {}
+N 8880 -500 8840 -500 {}
+N 8920 -530 8920 -580 {}
+N 8920 -470 8920 -420 {}
+N 8920 -500 9000 -500 {}
+N 8880 -260 8840 -260 {}
+N 8920 -290 8920 -340 {}
+N 8920 -230 8920 -180 {}
+N 8920 -260 9000 -260 {}
+N 9200 -500 9160 -500 {}
+N 9240 -530 9240 -580 {}
+N 9240 -470 9240 -420 {}
+N 9240 -500 9320 -500 {}
+N 9200 -260 9160 -260 {}
+N 9240 -290 9240 -340 {}
+N 9240 -230 9240 -180 {}
+N 9240 -260 9320 -260 {}
+N 9520 -500 9480 -500 {}
+N 9560 -530 9560 -580 {}
+N 9560 -470 9560 -420 {}
+N 9560 -500 9640 -500 {}
+N 9520 -260 9480 -260 {}
+N 9560 -290 9560 -340 {}
+N 9560 -230 9560 -180 {}
+N 9560 -260 9640 -260 {}
+N 9840 -500 9800 -500 {}
+N 9880 -530 9880 -580 {}
+N 9880 -470 9880 -420 {}
+N 9880 -500 9960 -500 {}
+N 9840 -260 9800 -260 {}
+N 9880 -290 9880 -340 {}
+N 9880 -230 9880 -180 {}
+N 9880 -260 9960 -260 {}
+N 10160 -500 10120 -500 {}
+N 10200 -530 10200 -580 {}
+N 10200 -470 10200 -420 {}
+N 10200 -500 10280 -500 {}
+N 10160 -260 10120 -260 {}
+N 10200 -290 10200 -340 {}
+N 10200 -230 10200 -180 {}
+N 10200 -260 10280 -260 {}
+N 10480 -500 10440 -500 {}
+N 10520 -530 10520 -580 {}
+N 10520 -470 10520 -420 {}
+N 10520 -500 10600 -500 {}
+N 10480 -260 10440 -260 {}
+N 10520 -290 10520 -340 {}
+N 10520 -230 10520 -180 {}
+N 10520 -260 10600 -260 {}
+N 10480 20 10440 20 {}
+N 10520 -10 10520 -60 {}
+N 10520 50 10520 100 {}
+N 10520 20 10600 20 {}
+N 10480 260 10440 260 {}
+N 10520 230 10520 180 {}
+N 10520 290 10520 340 {}
+N 10520 260 10600 260 {}
+N 10800 -500 10760 -500 {}
+N 10840 -530 10840 -580 {}
+N 10840 -470 10840 -420 {}
+N 10840 -500 10920 -500 {}
+N 10800 -260 10760 -260 {}
+N 10840 -290 10840 -340 {}
+N 10840 -230 10840 -180 {}
+N 10840 -260 10920 -260 {}
 C {devices/iopin.sym} -520 -560 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -520 -500 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -520 -440 0 0 {name=p3 lab=FUSE}
 C {devices/ipin.sym} -440 -380 0 0 {name=p4 lab=RDEN}
 C {devices/opin.sym} -520 -320 0 0 {name=p5 lab=Q}
+C {devices/opin.sym} -520 -200 0 0 {name=p7p lab=READY}
 C {devices/ipin.sym} -440 -260 0 0 {name=p6 lab=TRIM[4:0]}
 C {ztc_iref/ztc_iref.sym} 160 -420 0 0 {name=xref}
 C {devices/lab_pin.sym} 160 -540 0 1 {name=p7 sig_type=std_logic lab=VDD}
@@ -533,7 +618,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3860 -20 0 0 {name=p72 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} 3940 -100 0 1 {name=p73 sig_type=std_logic lab=AX}
-C {devices/lab_pin.sym} 3940 60 0 0 {name=p74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3940 60 0 0 {name=p74 sig_type=std_logic lab=AY}
+C {devices/lab_pin.sym} 4030 60 0 1 {name=p200 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4560 -500 0 0 {name=A3P
 l=0.13u
 w=2u
@@ -815,3 +901,255 @@ spiceprefix=X
 C {devices/lab_pin.sym} 8240 20 0 0 {name=p153 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 8320 -60 0 1 {name=p154 sig_type=std_logic lab=QN}
 C {devices/lab_pin.sym} 8320 100 0 0 {name=p155 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4240 -260 0 0 {name=A4P
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4180 -260 0 0 {name=p201 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 4260 -340 0 1 {name=p202 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4260 -180 0 0 {name=p203 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 4340 -260 0 1 {name=p204 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3920 220 0 0 {name=A4N
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3860 220 0 0 {name=p205 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 3940 140 0 1 {name=p206 sig_type=std_logic lab=AY}
+C {devices/lab_pin.sym} 3940 300 0 0 {name=p207 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4020 220 0 1 {name=p208 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7340 260 0 0 {name=Q3N
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 7280 260 0 0 {name=p209 sig_type=std_logic lab=CLR}
+C {devices/lab_pin.sym} 7360 180 0 1 {name=p210 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 7360 340 0 0 {name=p211 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 7440 260 0 1 {name=p212 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7980 260 0 0 {name=B3N
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 7920 260 0 0 {name=p213 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 8000 180 0 1 {name=p214 sig_type=std_logic lab=QN}
+C {devices/lab_pin.sym} 8000 340 0 0 {name=p215 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 8080 260 0 1 {name=p216 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8900 20 0 0 {name=YN
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 8840 20 0 0 {name=p217 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 8920 -60 0 1 {name=p218 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} 8920 100 0 0 {name=p219 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 9000 20 0 1 {name=p220 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8900 -500 0 0 {name=YP
+l=25u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 8840 -500 0 0 {name=p221 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 8920 -580 0 1 {name=p222 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 8920 -420 0 0 {name=p223 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} 9000 -500 0 1 {name=p224 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8900 -260 0 0 {name=YH
+l=7u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 8840 -260 0 0 {name=p225 sig_type=std_logic lab=RDY}
+C {devices/lab_pin.sym} 8920 -340 0 1 {name=p226 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 8920 -180 0 0 {name=p227 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} 9000 -260 0 1 {name=p228 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9220 -500 0 0 {name=Y1P
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 9160 -500 0 0 {name=p229 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} 9240 -580 0 1 {name=p230 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 9240 -420 0 0 {name=p231 sig_type=std_logic lab=RDY}
+C {devices/lab_pin.sym} 9320 -500 0 1 {name=p232 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9220 -260 0 0 {name=Y1N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 9160 -260 0 0 {name=p233 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} 9240 -340 0 1 {name=p234 sig_type=std_logic lab=RDY}
+C {devices/lab_pin.sym} 9240 -180 0 0 {name=p235 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 9320 -260 0 1 {name=p236 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9540 -500 0 0 {name=Y2P
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 9480 -500 0 0 {name=p237 sig_type=std_logic lab=RDEN}
+C {devices/lab_pin.sym} 9560 -580 0 1 {name=p238 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 9560 -420 0 0 {name=p239 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 9640 -500 0 1 {name=p240 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9540 -260 0 0 {name=Y2N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 9480 -260 0 0 {name=p241 sig_type=std_logic lab=RDEN}
+C {devices/lab_pin.sym} 9560 -340 0 1 {name=p242 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 9560 -180 0 0 {name=p243 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 9640 -260 0 1 {name=p244 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9860 -500 0 0 {name=Y3P
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 9800 -500 0 0 {name=p245 sig_type=std_logic lab=RDEN}
+C {devices/lab_pin.sym} 9880 -580 0 1 {name=p246 sig_type=std_logic lab=RDY}
+C {devices/lab_pin.sym} 9880 -420 0 0 {name=p247 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 9960 -500 0 1 {name=p248 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9860 -260 0 0 {name=Y3N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 9800 -260 0 0 {name=p249 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 9880 -340 0 1 {name=p250 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 9880 -180 0 0 {name=p251 sig_type=std_logic lab=RDY}
+C {devices/lab_pin.sym} 9960 -260 0 1 {name=p252 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10180 -500 0 0 {name=Y4P
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 10120 -500 0 0 {name=p253 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 10200 -580 0 1 {name=p254 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 10200 -420 0 0 {name=p255 sig_type=std_logic lab=CLR}
+C {devices/lab_pin.sym} 10280 -500 0 1 {name=p256 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10180 -260 0 0 {name=Y4N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 10120 -260 0 0 {name=p257 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 10200 -340 0 1 {name=p258 sig_type=std_logic lab=CLR}
+C {devices/lab_pin.sym} 10200 -180 0 0 {name=p259 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 10280 -260 0 1 {name=p260 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10500 -500 0 0 {name=Y5P
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 10440 -500 0 0 {name=p261 sig_type=std_logic lab=CLR}
+C {devices/lab_pin.sym} 10520 -580 0 1 {name=p262 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 10520 -420 0 0 {name=p263 sig_type=std_logic lab=KP}
+C {devices/lab_pin.sym} 10600 -500 0 1 {name=p264 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10500 -260 0 0 {name=Y6P
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 10440 -260 0 0 {name=p265 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 10520 -340 0 1 {name=p266 sig_type=std_logic lab=KP}
+C {devices/lab_pin.sym} 10520 -180 0 0 {name=p267 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 10600 -260 0 1 {name=p268 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10500 20 0 0 {name=Y6N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 10440 20 0 0 {name=p269 sig_type=std_logic lab=RDEN}
+C {devices/lab_pin.sym} 10520 -60 0 1 {name=p270 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 10520 100 0 0 {name=p271 sig_type=std_logic lab=KN}
+C {devices/lab_pin.sym} 10600 20 0 1 {name=p272 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10500 260 0 0 {name=Y5N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 10440 260 0 0 {name=p273 sig_type=std_logic lab=CLR}
+C {devices/lab_pin.sym} 10520 180 0 1 {name=p274 sig_type=std_logic lab=KN}
+C {devices/lab_pin.sym} 10520 340 0 0 {name=p275 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 10600 260 0 1 {name=p276 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10820 -500 0 0 {name=Y7P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 10760 -500 0 0 {name=p277 sig_type=std_logic lab=CLR}
+C {devices/lab_pin.sym} 10840 -580 0 1 {name=p278 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 10840 -420 0 0 {name=p279 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 10920 -500 0 1 {name=p280 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10820 -260 0 0 {name=Y7N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 10760 -260 0 0 {name=p281 sig_type=std_logic lab=CLR}
+C {devices/lab_pin.sym} 10840 -340 0 1 {name=p282 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 10840 -180 0 0 {name=p283 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 10920 -260 0 1 {name=p284 sig_type=std_logic lab=VSS}

@@ -18,7 +18,7 @@ VIA2_SPACE = 0.22  # V2.b
 # takes the three bottom rows and the fuse and reference branches the row above it. The
 # comparator's input quad shares its two rows with the other NMOS of the comparator, the
 # output inverters and the latch, whose PMOS fill one row above. The delay line and the
-# strobe gate take the top two rows.
+# strobe gate take the next two rows, and the current detector and its latch the top three.
 ROWS = (
     ("mirror_low", ("sg13_lv_nmos",)),
     ("mirror_mid", ("sg13_lv_nmos",)),
@@ -29,30 +29,49 @@ ROWS = (
     ("strobe_n", ("sg13_lv_nmos",)),
     ("comparator_p", ("sg13_lv_pmos",)),
     ("strobe_p", ("sg13_lv_pmos",)),
+    ("ready_n", ("sg13_lv_nmos",)),
+    ("ready_p", ("sg13_lv_pmos",)),
+    ("ready_hold", ("sg13_lv_pmos",)),
 )
 
 # MATCHED GROUPS
 # The input pair is drawn in halves (see devices.tcl), which the centroid spreads over two
-# rows as a cross-coupled quad. The single diode sits in the middle of the mirror.
+# rows as a cross-coupled quad. The single diode sits in the middle of the mirror. Each side
+# of the read branches, the comparator and the latch is the mirror image of the other, with
+# the same neighbours, since a fraction of a femtofarad more on one comparator output moved
+# the trip resistance by a few percent.
 GROUPS = (
     (("mirror_low", "mirror_mid", "mirror_high"), "centroid", ("MD", "MF", "MR")),
     (("branches",), "string", ("RREF",)),
-    (("pair_low", "pair_high"), "centroid", ("C1A", "C2A")),
-    (("pair_low",), "centroid", ("C3N", "C4N")),
-    (("comparator_p",), "centroid", ("C5P", "C6P")),
+    (("branches",), "mirror", ("CF", "CR", "SF", "SR")),
+    (("pair_low", "pair_high"), "mirror", ("C1A", "C2A")),
+    (("pair_low",), "mirror", ("C3N", "C4N")),
+    (("pair_high",), "mirror", ("I1N", "I2N", "Q1N", "B1N", "Q2N", "B2N", "Q3N", "B3N")),
+    (("comparator_p",), "mirror", ("C5P", "C6P", "R1", "R2", "R3", "R4")),
+    (("comparator_p",), "mirror", ("Q1P", "B1P", "Q2P", "B2P", "I1P", "I2P")),
 )
 PARTS = {"C1A": 2, "C2A": 2}
 
 ORDER = {
-    "branches": ("CF", "SF", "SR", "CR"),
     "pair_low": ("CT",),
-    "pair_high": ("I1N", "I2N", "Q1N", "Q2N", "B1N", "B2N"),
-    "strobe_n": ("D1N", "C1", "D2N", "D3N", "C3", "D4N", "A1N", "A2N", "A3N"),
-    "comparator_p": ("R1", "R3", "R4", "R2", "I1P", "I2P", "Q1P", "Q2P", "B1P", "B2P"),
-    "strobe_p": ("D1P", "D2P", "D3P", "D4P", "A1P", "A2P", "A3P"),
+    "strobe_n": ("D1N", "C1", "D2N", "D3N", "C3", "D4N", "A1N", "A2N", "A4N", "A3N"),
+    "strobe_p": ("D1P", "D2P", "D3P", "D4P", "A1P", "A2P", "A4P", "A3P"),
+    "ready_n": ("YN", "Y1N", "Y2N", "Y3N", "Y4N", "Y5N", "Y6N", "Y7N"),
+    "ready_p": ("YH", "Y1P", "Y2P", "Y3P", "Y4P", "Y5P", "Y6P", "Y7P"),
+    "ready_hold": ("YP",),
 }
 
-FLOORPLAN = Floorplan(ROWS, GROUPS, ORDER, PARTS)
+# MATCHED NETS
+# The two sides of the comparator and of the latch are routed as nested pairs lined with VSS,
+# so that each pair carries the same wiring capacitance. The latch's nets lie in a block of their
+# own, because their coupling into the comparator's outputs depends on the bit held and moved
+# the trip resistance by 7 %.
+MATCHED = (
+    (("SF", "SR"), ("FUSE", "RN"), ("P1", "P2"), ("O1", "O2")),
+    (("O1B", "O2B"), ("Q", "QN"), ("QA", "BA")),
+)
+
+FLOORPLAN = Floorplan(ROWS, GROUPS, ORDER, PARTS, MATCHED, "VSS")
 
 
 def read_circuit(circuit):
@@ -95,7 +114,7 @@ def joins(top, nets, reference_tracks, read_tracks, gap_left, gap_right):
     pitch = max(width(net) for net in nets) + SPACE
     for order in itertools.permutations(nets):
         xs = {net: on_grid(gap_left + MARGIN + pitch / 2 + index * pitch) for index, net in enumerate(order)}
-        if max(xs.values()) + pitch / 2 + MARGIN > gap_right:
+        if round((max(xs.values()) + pitch / 2 + MARGIN - gap_right) * 1000) > 0:
             raise ValueError(f"the gap of {gap_right - gap_left:.2f} um takes no {len(nets)} risers")
         carried = {}
         for net, (start, track, _) in ends.items():
