@@ -2,7 +2,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, TYPICAL, BenchError, printed_names, read_figures, run_bench
+from conftest import ROOT, TYPICAL, BenchError, load_script, printed_names, read_figures, run_bench
 
 BENCHES = ROOT / "benches" / "efuse_read"
 STANDIN = "standin_efuse_read.spice"
@@ -21,10 +21,14 @@ BISECTION_REL = 1.3e-2
 DELAY_ABS_NS = 0.25
 
 
-def standin(r_trip=1000, delay_rise=12, delay_fall=19, delay_strobe=10, clear_enable=1, start_us=0):
-    """Stand-in parameters: a 50 uA read current, delays in ns from the read enable."""
+def standin(r_trip=1000, delay_rise=12, delay_fall=19, delay_strobe=10, clear_enable=1, start_us=0, ready_us=None,
+            early_bit=1, gate=1, clear_unready=1, q_start=0):
+    """Stand-in parameters: a 50 uA read current, delays in ns from the read enable, READY at
+    start_us unless ready_us says otherwise, and the bit read before the current flows."""
     return {"i_read": 50e-6, "r_trip": r_trip, "delay_rise": delay_rise, "delay_fall": delay_fall,
-            "delay_strobe": delay_strobe, "clear_enable": clear_enable, "start_us": start_us}
+            "delay_strobe": delay_strobe, "clear_enable": clear_enable, "start_us": start_us,
+            "ready_us": start_us if ready_us is None else ready_us, "early_bit": early_bit, "gate": gate,
+            "clear_unready": clear_unready, "q_start": q_start}
 
 
 def read(folder, names, text=None, **params):
@@ -33,6 +37,10 @@ def read(folder, names, text=None, **params):
 
 def powerup(folder, names, text=None, **params):
     return run_bench(folder, "powerup", STANDIN, standin(**params), names, text, corner=CORNER, benches=BENCHES)
+
+
+def early(folder, names, text=None, **params):
+    return run_bench(folder, "early", STANDIN, standin(**params), names, text, corner=CORNER, benches=BENCHES)
 
 
 def margin(r_trip):
@@ -157,6 +165,136 @@ def test_powerup_garbled_deck_fails(tmp_path):
 def test_powerup_missing_figure_fails(tmp_path):
     with pytest.raises(BenchError, match="no figure.*powerup_ns"):
         powerup(tmp_path, ["powerup_ok", "powerup_ns"])
+
+
+# EARLY READS
+# The supply ramps up to 1 us and the reads come 1.2, 2, 4, 6, 8 and 11 us after time 0. A time
+# from 0.3 us before READY holds a blown and an intact read, an earlier one an intact read alone,
+# and one more pair follows 0.2 us after READY.
+EARLY_FIGURES = ["early_ok", "t_ready_us", "t_read_after_us", "ready_reads", "ready_read_ok"]
+
+# READY crosses half the supply 0.5 ns into its 1 ns step, and the bench rounds the time of the
+# pair after READY up to 10 ns.
+AFTER_ABS_US = 0.011
+
+
+def test_early_reads_held_until_ready(tmp_path):
+    # READY and the current at 5 us: pairs at 5.2, 6, 8 and 11 us
+    figures = early(tmp_path, EARLY_FIGURES, start_us=5)
+    assert figures["early_ok"] == 1
+    assert figures["ready_read_ok"] == 1
+    assert figures["t_ready_us"] == pytest.approx(4, abs=1e-3)
+    assert figures["t_read_after_us"] == pytest.approx(4.2, abs=AFTER_ABS_US)
+    assert figures["ready_reads"] == 8
+
+
+@pytest.mark.parametrize("ready_us, after_us, reads", [(3.6, 3.3, 10), (3.9, 3.3, 10), (4.4, 3.6, 8)])
+def test_pair_after_ready_moves_behind_a_fixed_pair(tmp_path, ready_us, after_us, reads):
+    # 0.2 us after READY lands within 0.25 us of the fixed pair at 4 us from either side, or
+    # clear of it. At 4.4 us the time of 4 us lies more than 0.3 us before READY and holds one read.
+    figures = early(tmp_path, EARLY_FIGURES, start_us=ready_us)
+    assert figures["early_ok"] == 1
+    assert figures["t_read_after_us"] == pytest.approx(after_us, abs=AFTER_ABS_US)
+    assert figures["ready_reads"] == reads
+
+
+def test_strobe_without_ready_gate_fails(tmp_path):
+    # The latch is still cleared, but the strobe rises in reads with READY low.
+    figures = early(tmp_path, EARLY_FIGURES, start_us=5, gate=0)
+    assert figures["early_ok"] == 0
+    assert "strobe up to 1.2" in (tmp_path / "ngspice.log").read_text()
+
+
+def test_read_without_current_fails(tmp_path):
+    # Neither the gate nor the clear: an intact fuse read before the current flows reads blown.
+    figures = early(tmp_path, ["early_ok"], start_us=5, gate=0, clear_unready=0)
+    assert figures["early_ok"] == 0
+
+
+def test_ready_before_current_fails(tmp_path):
+    # READY at 3.5 us, the current at 4.5 us: the pair at 3.7 us and the one at 4 us read
+    # without current.
+    figures = early(tmp_path, EARLY_FIGURES, start_us=4.5, ready_us=3.5)
+    assert figures["early_ok"] == 0
+    assert figures["ready_read_ok"] == 1
+
+
+@pytest.mark.parametrize("early_bit", [0, 1])
+def test_ready_just_before_current_fails_in_one_read(tmp_path, early_bit):
+    # READY at 3.5 us and the current at 3.78 us: only the blown read of the pair at 3.71 us
+    # lacks the current, which it gets wrong when the early bit is 0 and right when it is 1.
+    figures = early(tmp_path, ["early_ok"], start_us=3.78, ready_us=3.5, early_bit=early_bit)
+    assert figures["early_ok"] == early_bit
+    wrong = [line for line in (tmp_path / "ngspice.log").read_text().splitlines() if "is wrong" in line]
+    assert len(wrong) == 1 - early_bit
+
+
+def test_latch_not_cleared_before_ready_fails(tmp_path):
+    figures = early(tmp_path, ["early_ok"], start_us=5, clear_unready=0, q_start=1)
+    assert figures["early_ok"] == 0
+
+
+def test_latch_cleared_before_ready(tmp_path):
+    figures = early(tmp_path, ["early_ok"], start_us=5, q_start=1)
+    assert figures["early_ok"] == 1
+
+
+# READY must be high from 15 us on.
+@pytest.mark.parametrize("ready_us, ok", [(14.9, 1), (15.1, 0)])
+def test_ready_limit(tmp_path, ready_us, ok):
+    names = ["early_ok", "t_ready_us"] if ok else ["early_ok"]
+    figures = early(tmp_path, names, start_us=ready_us)
+    assert figures["early_ok"] == ok
+    if not ok:
+        assert "t_ready_us" not in figures
+        assert "READY is low within 15 to 20 us" in (tmp_path / "ngspice.log").read_text()
+
+
+def test_ready_never_rises(tmp_path):
+    figures = early(tmp_path, ["early_ok"], start_us=30)
+    assert figures["early_ok"] == 0
+    with pytest.raises(BenchError, match="no figure.*t_ready_us"):
+        read_figures((tmp_path / "ngspice.log").read_text(), EARLY_FIGURES)
+
+
+def test_early_garbled_deck_fails(tmp_path):
+    text = (BENCHES / "early.sp").read_text().replace("tran 1n 20u 0 $&coarse", "tran 1n us20 0 $&coarse")
+    with pytest.raises(BenchError, match="Error"):
+        early(tmp_path, EARLY_FIGURES, text, start_us=5)
+
+
+def test_early_missing_figure_fails(tmp_path):
+    with pytest.raises(BenchError, match="no figure.*t_ready_ns"):
+        early(tmp_path, EARLY_FIGURES + ["t_ready_ns"], start_us=5)
+
+
+# STEP COMPARISON
+STEPS = load_script("steps", ROOT / "benches" / "efuse_read" / "steps.py")
+SIM_OUTPUT = """early typical temp=-40: ready_low=1.1687, t_ready_us=5.7124, t_read_after_us=4.92, ready_at=-5.9e-09..1.2, ready_reads=6, early_ok=1
+early typical temp=27: t_ready_us=6.3304, t_read_after_us=5.54, ready_reads=6, early_ok=0
+early typical mismatch: t_ready_us=5.7..6.3, early_ok=1
+row early_reads, met: 1 1 (at least 1) at typical temp=-40
+"""
+
+
+def test_step_figures_by_corner():
+    found = STEPS.figures(SIM_OUTPUT, "early")
+    assert found[("typical", -40)] == {"early_ok": 1, "t_ready_us": 5.7124, "t_read_after_us": 4.92, "ready_reads": 6}
+    assert found[("typical", 27)]["early_ok"] == 0
+    assert len(found) == 2
+
+
+def test_step_figures_of_another_bench_fail():
+    with pytest.raises(ValueError, match="no figure of early_fine"):
+        STEPS.figures(SIM_OUTPUT, "early_fine")
+
+
+# a missing figure and one that is no number
+@pytest.mark.parametrize("garbled", ["", "t_ready_us=5.7124x, "])
+def test_step_figures_garbled(garbled):
+    text = SIM_OUTPUT.replace("t_ready_us=5.7124, ", garbled)
+    with pytest.raises(ValueError, match="typical -40 C"):
+        STEPS.figures(text, "early")
 
 
 # LOCKED ROWS

@@ -1,8 +1,16 @@
-.subckt efuse_read VDD VSS FUSE RDEN Q TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]
+.subckt efuse_read VDD VSS FUSE RDEN Q READY TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]
 
 * READ CURRENT
-* The reference is taken to start start_us after time 0.
-bread FUSE VSS i = {i_read} * (v(RDEN, VSS) > {vdd / 2}) * (time >= {start_us * 1e-6})
+* The reference is taken to start start_us after time 0. The start and READY are steps of
+* sources with breakpoints, so that the long time steps of the power-up benches cannot pass them.
+vstarted started VSS pwl(0 0 {start_us * 1e-6 + 1e-12} 0 {start_us * 1e-6 + 1e-9} 1)
+bread FUSE VSS i = {i_read} * (v(RDEN, VSS) > {vdd / 2}) * v(started, VSS)
+
+* READY
+* READY rises ready_us after time 0. With gate = 1 it holds off the strobe and the decision, and
+* with clear_unready = 1 it clears the latch while it is low.
+vready READY VSS pwl(0 0 {ready_us * 1e-6 + 1e-12} 0 {ready_us * 1e-6 + 1e-9} {vdd})
+bgate gate VSS v = {gate} > 0.5 ? v(READY, VSS) > {vdd / 2} : 1
 
 * STROBE TIMER
 * The timer node rises 1 V a nanosecond while RDEN is high and falls back with a 0.2 ns time
@@ -13,20 +21,23 @@ btimer VSS timer i = v(RDEN, VSS) > {vdd / 2} ? 1m : -5m * v(timer, VSS)
 * STROBE
 * The read bench probes CLK only to place its fine time steps, so it rises delay_strobe ns after
 * RDEN whatever the decision delays.
-bclk CLK VSS v = {vdd} * (v(timer, VSS) > {delay_strobe})
+bclk CLK VSS v = {vdd} * (v(timer, VSS) > {delay_strobe}) * v(gate, VSS)
 
 * DECISION
-* A fuse that drops more than the trip resistance would at the read current is blown. The set
-* and clear inputs act from their delays after RDEN rises until RDEN falls.
-bblown blown VSS v = v(VDD, FUSE) > {i_read * r_trip}
-benable enable VSS v = v(RDEN, VSS) > {vdd / 2}
+* A fuse that drops more than the trip resistance would at the read current is blown. Before the
+* reference starts the decision is early_bit. The set and clear inputs act from their delays
+* after RDEN rises until RDEN falls.
+bblown blown VSS v = v(started, VSS) < 0.5 ? {early_bit} : v(VDD, FUSE) > {i_read * r_trip}
+benable enable VSS v = (v(RDEN, VSS) > {vdd / 2}) * v(gate, VSS)
 bset set VSS v = v(enable, VSS) * v(blown, VSS) * (v(timer, VSS) > {delay_rise})
 bclear clear VSS v = {clear_enable} * v(enable, VSS) * (1 - v(blown, VSS)) * (v(timer, VSS) > {delay_fall})
+breset reset VSS v = {clear_unready} * (v(READY, VSS) < {vdd / 2})
 
 * LATCH
-* The state node holds between 0 and 1 V on its capacitor and starts at 0 V.
+* The state node holds between 0 and 1 V on its capacitor and starts at q_start.
 clatch state VSS 1p
 rlatch state VSS 1T
-blatch VSS state i = 10m * (v(set, VSS) * (1 - v(state, VSS)) - v(clear, VSS) * v(state, VSS))
+blatch VSS state i = 10m * (v(set, VSS) * (1 - v(state, VSS)) - (v(clear, VSS) + v(reset, VSS)) * v(state, VSS))
+bstart VSS state i = {q_start} * (time < 1e-12) * (1 - v(state, VSS))
 bq Q VSS v = v(VDD, VSS) * (v(state, VSS) > 0.5)
 .ends
