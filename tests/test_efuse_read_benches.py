@@ -21,12 +21,12 @@ BISECTION_REL = 1.3e-2
 DELAY_ABS_NS = 0.25
 
 
-def standin(r_trip=1000, delay_rise=12, delay_fall=19, delay_strobe=10, clear_enable=1, start_us=0, ready_us=None,
-            early_bit=1, gate=1, clear_unready=1, q_start=0):
+def standin(r_trip=1000, delay_rise=12, delay_fall=19, delay_strobe=10, clear_enable=1, start_us=0, ramp_us=0,
+            ready_us=None, early_bit=1, gate=1, clear_unready=1, q_start=0):
     """Stand-in parameters: a 50 uA read current, delays in ns from the read enable, READY at
     start_us unless ready_us says otherwise, and the bit read before the current flows."""
     return {"i_read": 50e-6, "r_trip": r_trip, "delay_rise": delay_rise, "delay_fall": delay_fall,
-            "delay_strobe": delay_strobe, "clear_enable": clear_enable, "start_us": start_us,
+            "delay_strobe": delay_strobe, "clear_enable": clear_enable, "start_us": start_us, "ramp_us": ramp_us,
             "ready_us": start_us if ready_us is None else ready_us, "early_bit": early_bit, "gate": gate,
             "clear_unready": clear_unready, "q_start": q_start}
 
@@ -169,9 +169,9 @@ def test_powerup_missing_figure_fails(tmp_path):
 
 # EARLY READS
 # The supply ramps up to 1 us and the reads come 1.2, 2, 4, 6, 8 and 11 us after time 0. A time
-# from 0.3 us before READY holds a blown and an intact read, an earlier one an intact read alone,
-# and one more pair follows 0.2 us after READY.
-EARLY_FIGURES = ["early_ok", "t_ready_us", "t_read_after_us", "ready_reads", "ready_read_ok"]
+# from 0.5 us before READY on holds a blown and an intact read, an earlier one an intact read
+# alone, and one more pair follows 0.5 us after READY.
+EARLY_FIGURES = ["early_ok", "t_ready_us", "t_read_after_us", "ready_reads", "ready_read_ok", "current_ratio"]
 
 # READY crosses half the supply 0.5 ns into its 1 ns step, and the bench rounds the time of the
 # pair after READY up to 10 ns.
@@ -179,23 +179,41 @@ AFTER_ABS_US = 0.011
 
 
 def test_early_reads_held_until_ready(tmp_path):
-    # READY and the current at 5 us: pairs at 5.2, 6, 8 and 11 us
+    # READY and the current at 5 us: pairs at 5.51, 6, 8 and 11 us
     figures = early(tmp_path, EARLY_FIGURES, start_us=5)
     assert figures["early_ok"] == 1
     assert figures["ready_read_ok"] == 1
     assert figures["t_ready_us"] == pytest.approx(4, abs=1e-3)
-    assert figures["t_read_after_us"] == pytest.approx(4.2, abs=AFTER_ABS_US)
+    assert figures["t_read_after_us"] == pytest.approx(4.5, abs=AFTER_ABS_US)
     assert figures["ready_reads"] == 8
+    assert figures["current_ratio"] == pytest.approx(1)
 
 
-@pytest.mark.parametrize("ready_us, after_us, reads", [(3.6, 3.3, 10), (3.9, 3.3, 10), (4.4, 3.6, 8)])
-def test_pair_after_ready_moves_behind_a_fixed_pair(tmp_path, ready_us, after_us, reads):
-    # 0.2 us after READY lands within 0.25 us of the fixed pair at 4 us from either side, or
-    # clear of it. At 4.4 us the time of 4 us lies more than 0.3 us before READY and holds one read.
+@pytest.mark.parametrize("ready_us, after_us", [(3.3, 3.3), (3.6, 3.3), (3.9, 3.41)])
+def test_pair_after_ready_moves_behind_a_fixed_pair(tmp_path, ready_us, after_us):
+    # 0.5 us after READY lands within 0.25 us of the fixed pair at 4 us from below and from above,
+    # or clear of it.
     figures = early(tmp_path, EARLY_FIGURES, start_us=ready_us)
     assert figures["early_ok"] == 1
     assert figures["t_read_after_us"] == pytest.approx(after_us, abs=AFTER_ABS_US)
-    assert figures["ready_reads"] == reads
+    assert figures["ready_reads"] == 10
+
+
+def test_fixed_pair_with_ready_low(tmp_path):
+    # READY at 4.4 us: the time of 4 us lies less than 0.5 us before it, so it holds two reads,
+    # both with READY low.
+    figures = early(tmp_path, EARLY_FIGURES, start_us=4.4)
+    assert figures["early_ok"] == 1
+    assert figures["ready_reads"] == 8
+
+
+# The current ramps up from READY at 3 us, and the first read with READY high strobes 0.52 us
+# later, so a ramp of 5 us leaves it 10.4 % of the current and one of 5.5 us 9.45 %.
+@pytest.mark.parametrize("ramp_us, ok", [(5.0, 1), (5.5, 0)])
+def test_current_at_the_first_read_with_ready(tmp_path, ramp_us, ok):
+    figures = early(tmp_path, EARLY_FIGURES, start_us=3, ramp_us=ramp_us)
+    assert figures["current_ratio"] == pytest.approx(0.52 / ramp_us, rel=0.01)
+    assert figures["early_ok"] == ok
 
 
 def test_strobe_without_ready_gate_fails(tmp_path):
@@ -221,12 +239,14 @@ def test_ready_before_current_fails(tmp_path):
 
 @pytest.mark.parametrize("early_bit", [0, 1])
 def test_ready_just_before_current_fails_in_one_read(tmp_path, early_bit):
-    # READY at 3.5 us and the current at 3.78 us: only the blown read of the pair at 3.71 us
-    # lacks the current, which it gets wrong when the early bit is 0 and right when it is 1.
-    figures = early(tmp_path, ["early_ok"], start_us=3.78, ready_us=3.5, early_bit=early_bit)
-    assert figures["early_ok"] == early_bit
+    # READY at 3.2 us and the current at 3.78 us: only the blown read of the pair at 3.71 us
+    # lacks the current, which makes it wrong whatever it decides.
+    figures = early(tmp_path, ["early_ok", "current_ratio"], start_us=3.78, ready_us=3.2, early_bit=early_bit)
+    assert figures["early_ok"] == 0
+    assert figures["current_ratio"] == pytest.approx(0, abs=1e-6)
     wrong = [line for line in (tmp_path / "ngspice.log").read_text().splitlines() if "is wrong" in line]
-    assert len(wrong) == 1 - early_bit
+    assert len(wrong) == 1
+    assert "3.71E-06" in wrong[0]
 
 
 def test_latch_not_cleared_before_ready_fails(tmp_path):

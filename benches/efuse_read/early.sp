@@ -1,11 +1,12 @@
 efuse_read reads enabled early after the supply ramps up, and the time READY rises
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 xdut vdd 0 fuse rden q ready vdd 0 0 0 0 efuse_read
-.param coarse=200n fine=0.25n edge=1n
+.param coarse=200n fine=0.25n edge=1n current_least=0.1
 .csparam supply={vdd}
 .csparam coarse={coarse}
 .csparam fine={fine}
 .csparam edge={edge}
+.csparam current_least={current_least}
 
 * FUSE MODEL
 * sel = 0 picks the 5 kohm blown fuse and sel = 1 the intact strip.
@@ -57,7 +58,8 @@ rtick14 tick14 0 1k
 set num_threads=1
 
 * RAMP AND READY
-* READY must be high from 15 us on. Vectors are lost with each new transient, so what the
+* READY must be high from 15 us on. The read at 19.8 us times the strobe and gives the settled
+* drop over the reference resistor. Vectors are lost with each new transient, so what the
 * second run needs is kept in shell variables.
 tran 1n 20u 0 $&coarse
 let half = $&supply / 2
@@ -67,26 +69,31 @@ if ready_low gt half
   set ready_ok = 1
   meas tran ready_rise when v(ready)=half rise=last
   meas tran strobe_rise when v(xdut.clk)=half td=19.8u rise=1
+  let drop = v(vdd) - v(xdut.rn)
+  meas tran drop_settled find drop at=strobe_rise
   let t_ready_us = (ready_rise - 1u) * 1e6
   print t_ready_us
-  let window = strobe_rise - 19.8u - 1n
-  let late = ready_rise - 0.3u
+  let strobe_delay = strobe_rise - 19.8u
+  let window = strobe_delay - 1n
+  let late = ready_rise - 0.5u
   let period = 4 * $&fine
   let pulses = ceil(3n / period)
+  set strobe_delay = "$&strobe_delay"
   set window = "$&window"
   set late = "$&late"
+  set drop_settled = "$&drop_settled"
   set train_shape = ( $&fine $&fine $&fine "$&period" "$&pulses" )
 
   * READ TIMES
-  * The reads come 0.2, 1, 3, 5, 7 and 10 us after the ramp, and once more 0.2 us after READY
-  * rose in the first run, where the reference's current is least; that time moves behind a
-  * fixed one that it would overlap. A time from 0.3 us before READY rose on holds a blown read
-  * and an intact one 0.1 us later, so the intact read must clear the bit that the blown read
-  * set. An earlier time holds an intact read alone, because with READY low the strobe is held
-  * and the latch cleared whatever the fuse, and an intact fuse is what a read without current
-  * gets wrong.
+  * The reads come 0.2, 1, 3, 5, 7 and 10 us after the ramp, and once more 0.5 us after READY
+  * rose in the first run; that time moves behind a fixed one that it would overlap. READY rises
+  * up to 0.2 us apart in the two runs, because their time steps differ. A time from 0.5 us
+  * before READY on holds a blown read and an intact one 0.1 us later, so the intact read must
+  * clear the bit that the blown read set. An earlier time holds an intact read alone, because
+  * with READY low the strobe is held and the latch cleared whatever the fuse, and an intact fuse
+  * is what a read without current gets wrong.
   compose fixed values 1.2u 2u 4u 6u 8u 11u
-  let after_ready = ceil((ready_rise + 0.2u) / 10n) * 10n
+  let after_ready = ceil((ready_rise + 0.5u) / 10n) * 10n
   let index = 0
   while index lt length(fixed)
     if abs(after_ready - fixed[index]) lt 0.25u
@@ -166,15 +173,18 @@ end
 
 * EARLY READS
 * A read is right when READY was high during it and Q holds the fuse's bit after it, or when
-* READY was low, the strobe stayed low and Q holds 0. The reads 0.2 us after READY rose must
-* see READY high.
+* READY was low, the strobe stayed low and Q holds 0. The reads 0.5 us after READY rose must
+* see READY high. A read with READY high must also find at least current_least of the settled
+* read current, as the drop over the reference resistor at the strobe shows.
 set early_ok = 0
 if $ready_ok eq 1
   tran 1n $stop 0 $&coarse
   let half = $&supply / 2
+  let drop = v(vdd) - v(xdut.rn)
   let early_ok = 1
   let ready_reads = 0
   let ready_read_ok = 1
+  let current_ratio = 1
   let index = 0
   foreach read $reads
     let index = index + 1
@@ -183,12 +193,18 @@ if $ready_ok eq 1
     let during = first + 25n
     let after = first + 95n
     let settled = first + 60n
+    let strobe_at = first + $strobe_delay
     meas tran ready_at find v(ready) at=$&during
     meas tran q_at find v(q) at=$&after
     meas tran strobe_top max v(xdut.clk) from=$&first to=$&settled
     if ready_at gt half
       let ready_reads = ready_reads + 1
-      let right = (q_at gt half) eq $blown[$index]
+      meas tran drop_at find drop at=$&strobe_at
+      let ratio = drop_at / $drop_settled
+      let right = ((q_at gt half) eq $blown[$index]) and (ratio ge $&current_least)
+      if ratio lt current_ratio
+        let current_ratio = ratio
+      end
       if first lt $late
         let right = 0
         echo "read at $&first s: READY rose earlier than in the first run"
@@ -208,11 +224,11 @@ if $ready_ok eq 1
   end
   if ready_read_ok eq 0
     let early_ok = 0
-    echo "READY was low in a read 0.2 us after it rose in the first run"
+    echo "READY was low in a read 0.5 us after it rose in the first run"
   end
   meas tran second_rise when v(ready)=half rise=last
-  let t_ready_moved_ns = (second_rise - $late - 0.3u) * 1e9
-  print ready_reads ready_read_ok t_ready_moved_ns
+  let t_ready_moved_ns = (second_rise - $late - 0.5u) * 1e9
+  print ready_reads ready_read_ok current_ratio t_ready_moved_ns
   set early_ok = "$&early_ok"
 else
   echo "no READY time, because READY is low within 15 to 20 us"

@@ -1,10 +1,14 @@
 .subckt efuse_read VDD VSS FUSE RDEN Q READY TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]
 
 * READ CURRENT
-* The reference is taken to start start_us after time 0. The start and READY are steps of
-* sources with breakpoints, so that the long time steps of the power-up benches cannot pass them.
-vstarted started VSS pwl(0 0 {start_us * 1e-6 + 1e-12} 0 {start_us * 1e-6 + 1e-9} 1)
+* The reference is taken to start start_us after time 0 and to reach its current ramp_us later.
+* The start and READY come from sources with breakpoints, so that the long time steps of the
+* power-up benches cannot pass them. The same current flows through the fuse and through the
+* reference resistor r_trip at RN.
+vstarted started VSS pwl(0 0 {start_us * 1e-6 + 1e-12} 0 {start_us * 1e-6 + max(ramp_us * 1e-6, 1e-9)} 1)
 bread FUSE VSS i = {i_read} * (v(RDEN, VSS) > {vdd / 2}) * v(started, VSS)
+rref VDD RN {r_trip}
+bref RN VSS i = {i_read} * (v(RDEN, VSS) > {vdd / 2}) * v(started, VSS)
 
 * READY
 * READY rises ready_us after time 0. With gate = 1 it holds off the strobe and the decision, and
@@ -24,10 +28,9 @@ btimer VSS timer i = v(RDEN, VSS) > {vdd / 2} ? 1m : -5m * v(timer, VSS)
 bclk CLK VSS v = {vdd} * (v(timer, VSS) > {delay_strobe}) * v(gate, VSS)
 
 * DECISION
-* A fuse that drops more than the trip resistance would at the read current is blown. Before the
-* reference starts the decision is early_bit. The set and clear inputs act from their delays
-* after RDEN rises until RDEN falls.
-bblown blown VSS v = v(started, VSS) < 0.5 ? {early_bit} : v(VDD, FUSE) > {i_read * r_trip}
+* A fuse that drops more than the reference resistor is blown. Without current the decision is
+* early_bit. The set and clear inputs act from their delays after RDEN rises until RDEN falls.
+bblown blown VSS v = v(started, VSS) < 1e-3 ? {early_bit} : v(VDD, FUSE) > v(VDD, RN)
 benable enable VSS v = (v(RDEN, VSS) > {vdd / 2}) * v(gate, VSS)
 bset set VSS v = v(enable, VSS) * v(blown, VSS) * (v(timer, VSS) > {delay_rise})
 bclear clear VSS v = {clear_enable} * v(enable, VSS) * (1 - v(blown, VSS)) * (v(timer, VSS) > {delay_fall})
