@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "efuse_read" / "early.sp"
 WORK = ROOT / "build" / "early_steps"
-FINE_STEPS = ".param coarse=20n fine=0.05n edge=0.1n"
+FINE_STEPS = {"coarse": "20n", "fine": "0.05n", "edge": "0.1n"}
 FIGURES = ("early_ok", "t_ready_us", "t_read_after_us", "ready_reads")
 LINE = re.compile(r"^(\w+) (\w+) temp=(-?\d+): (.*)$")
 
@@ -20,6 +20,14 @@ schematic = "build/netlist/{cell}.spice"
 [[bench]]
 name = "early_fine"
 deck = "build/early_steps/early_fine.sp"
+
+[[spec]]
+name = "early_fine_reads"
+figure = "early_fine.early_ok"
+min = 1
+unit = "1"
+about = "the early bench with short steps"
+at = {temp = [-40, 27, 125]}
 """
 
 
@@ -55,8 +63,13 @@ def main():
     steps = [line for line in text.splitlines() if line.startswith(".param coarse=")]
     if len(steps) != 1:
         raise SystemExit(f"{DECK} holds {len(steps)} lines that set its steps, not one")
+    fine = steps[0]
+    for name, value in FINE_STEPS.items():
+        fine, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", fine)
+        if count != 1:
+            raise SystemExit(f"{DECK} sets no single {name} on its line of steps")
     WORK.mkdir(parents=True, exist_ok=True)
-    (WORK / "early_fine.sp").write_text(text.replace(steps[0], FINE_STEPS))
+    (WORK / "early_fine.sp").write_text(text.replace(steps[0], fine))
     (WORK / "steps.toml").write_text(CONFIG)
 
     # BOTH RUNS
