@@ -3,6 +3,7 @@
 The read path reads one fuse when RDEN is pulsed and holds the bit on Q. It sits in one cell with
 an instance of `ztc_iref`, whose 5 uA output biases it, and it reads the fuse before the trim code
 is applied, so it works on the untrimmed current at code 16 (3.7 to 6.9 uA over the corners).
+READY rises once the reference's current flows. Until then a read is held off and Q stays 0.
 
 | port | direction | use |
 |---|---|---|
@@ -10,8 +11,14 @@ is applied, so it works on the untrimmed current at code 16 (3.7 to 6.9 uA over 
 | VSS | ground | substrate and ground |
 | FUSE | analog | the fuse, connected from FUSE to VDD outside the cell |
 | RDEN | input | read enable, active high, at most 50 ns wide |
-| Q | output | 1 for a blown fuse (fuse voltage below the reference's), held after RDEN falls; undefined until the first read after power-up |
+| Q | output | 1 for a blown fuse (fuse voltage below the reference's), held after RDEN falls; 0 while READY is low |
+| READY | output | high once the reference's current flows; it does not change while RDEN is high |
 | TRIM[4:0] | input | the reference's trim code |
+
+A read is made only when READY is high at the rising edge of RDEN. After the supply has ramped up,
+READY rose 4.2 to 9.4 us after the ramp over the corners and temperatures (section Power-up and
+READY), so a controller waits for READY, or 14 us after the ramp, by when the early read row
+requires READY to be high.
 
 ## Schematic
 
@@ -30,13 +37,29 @@ is applied, so it works on the untrimmed current at code 16 (3.7 to 6.9 uA over 
   kickback into the fuse node, whose bench resistance has no capacitance, differed from that into
   the resistor node and moved Rtrip from 970 to 567 ohm.
 - A delay line of two long-channel inverters loaded by MOS capacitors and an AND gate raise the
-  strobe CLK 7.9 to 22.0 ns after RDEN rises over the corners and mismatch samples after extraction
-  (the strobe times of the read bench, section Benches). The read time, to Q, is 10 to 28 ns. The read currents and
-  node voltages settle in that time.
+  strobe CLK 8.7 to 24.2 ns after RDEN rises over the corners and mismatch samples after extraction
+  (the strobe times of the read bench in the sign-off run at commit cd4771b, section Benches). The
+  read time, to Q, is 12.1 to 33.7 ns. The read currents and node voltages settle in that time.
 - The StrongARM comparator has an NMOS input pair, because its inputs lie within 0.35 V of VDD. Its
   outputs drive two equal inverters with a low threshold, so the common-mode fall of both outputs
   before regeneration does not reach the latch, and the inverters set an SR latch of NOR gates.
   When RDEN falls the strobe falls, the comparator precharges and the latch holds Q.
+- A current detector tells when the reference runs. XYN, drawn like the diode XMD, sinks a copy
+  of the reference's current from node DET against the long PMOS XYP (0.3/25 um, gate at VSS)
+  and, while RDY is low, XYH (0.3/7 um). Once the current exceeds both, DET falls, RDY rises and
+  XYH turns off, which gives the detector hysteresis. Without the reference's current both
+  comparator inputs sit at VDD and the comparator decides as its offset does. With the unequal
+  wiring of the earlier layout that was blown, the direction that would load a wrong trim bit.
+- RDY passes a latch that is transparent while RDEN is low and holds while it is high (the
+  transmission gate XY3P, XY3N and the clocked keeper XY5, XY6), so READY cannot change within a
+  read. The latched LT is the third input of the strobe gate (XA4P, XA4N), and its complement CLR
+  clears the output latch through XQ3N while READY is low. XB3N, always off, loads QN as XQ3N
+  loads Q.
+- Once READY is high, the detector draws the current of XYP through XYN out of RDEN, 0.23 uA at
+  slow_hot and 125 C, 0.43 uA at typical and 27 C and 0.72 uA at fast_cold and -40 C on the
+  schematic (`tests/test_efuse_read_detector.py`, run with `-s` at commit 307f1f8). During the
+  start-up it draws up to the reference's current that XYN copies. The read path outside the
+  detector still draws no current out of RDEN apart from the reference's.
 - The fuse lies outside the cell. The benches model an intact fuse as a kit `rsil` strip of 200 ohm
   at 27 C, with its TC, and a blown fuse as a bench resistance of 5 kohm.
 
@@ -83,7 +106,69 @@ The power-up bench ramps the supply in 1 us and reads a blown and an intact fuse
 steps stay below 0.1 ns from 5 to 30 ns after each rising read enable, which holds the strobe at
 every corner.
 
+The early read bench ramps the supply in 1 us and reads at 0.2, 1, 3, 5, 7 and 10 us after the
+ramp, and once more 0.5 us after READY rose. A first transient, with one read at 19.8 us, gives
+the time READY rises, the strobe delay and the settled drop over the reference resistor. A
+second transient makes the reads.
+
+- A read time from 0.5 us before READY on holds a blown read and an intact one 0.1 us later, so
+  the intact read must clear the bit that the blown one set. An earlier time holds an intact read
+  alone, since with READY low the strobe is held and the latch cleared whatever the fuse, and an
+  intact fuse is what a read without current gets wrong.
+- A read with READY high must give the fuse's bit, and the drop over the reference resistor at
+  its strobe must be at least 10 % of the settled one. A read with READY low must leave Q at 0
+  and the strobe low. READY must be high from 14 us after the ramp on. The bench prints early_ok,
+  the time READY rises after the ramp (t_ready_us), the number of reads with READY high and the
+  least fraction of the settled current in them (current_ratio).
+- The reads lie far from the trip resistance, so the steps stay below 0.25 ns only from 1 ns
+  before to 2 ns after the strobe of each read that READY may let through, and reach 200 ns
+  elsewhere. `benches/efuse_read/steps.py` runs the bench once as it is and once with steps of at
+  most 20 ns, 0.05 ns around the strobes and read enable edges of 0.1 ns. At commit cd4771b
+  (`taskset -c 2,3 python3 benches/efuse_read/steps.py`, two cores, 157 s) both gave early_ok = 1
+  and the same reads with READY high at all 18 corners and temperatures, and READY rose within
+  144 ns of each other. READY's time moves by up to 155 ns between the two transients of one run
+  as well (t_ready_moved_ns in the sign-off run below), which is why the read after READY comes
+  0.5 us after it.
+
+## Power-up and READY
+
+The sign-off run at commit cd4771b (`taskset -c 2,3 signoff run signoff/efuse_read.toml`, two
+cores, 757 s, SIGNOFF PASS) gave early_ok = 1 at every corner and temperature. READY rose 4.2 to
+9.4 us after the 1 us supply ramp, and every read before it left Q at 0 with the strobe held. The
+reads with READY high found at least 19 % of the settled read current (current_ratio, at
+slow_low_res and 125 C) and read both fuses right. The times and fractions below come from the
+early bench's logs of that run.
+
+| corner | READY after the ramp (us) at -40 / 27 / 125 C | least current at a read with READY high at -40 / 27 / 125 C |
+|---|---|---|
+| typical | 5.75 / 6.34 / 5.85 | 48 % / 43 % / 30 % |
+| slow_hot | 8.72 / 9.41 / 8.40 | 39 % / 29 % / 22 % |
+| fast_cold | 4.24 / 4.74 / 4.40 | 56 % / 42 % / 37 % |
+| fast_hot_low | 6.33 / 6.73 / 5.39 | 40 % / 28 % / 25 % |
+| slow_low_res | 6.43 / 7.25 / 7.05 | 40 % / 29 % / 19 % |
+| fast_high_res | 5.07 / 5.59 / 4.77 | 57 % / 52 % / 35 % |
+
+- READY rises well before the reference's current has settled, because XYP's current spreads by
+  three times over the corners (0.23 to 0.72 uA, section Operation) while the reference's own
+  spreads over 3.7 to 6.9 uA. A read with
+  READY high is therefore right on the nominal die, but its offset margin scales with the current
+  it finds, so a read that must hold the mismatch margin of the specification comes after the
+  current has settled (the power-up bench reads at 20 us).
+- The planted fault ready_always wires XYN's gate to VDD, so READY rises during the ramp. In the
+  same run it failed early_reads_slow_cold, the row that repeats early_reads at slow_hot and
+  -40 C alone: the reads gave the right bits, but those up to 6.1 us after time 0 found less than
+  10 % of the settled read current. On the matched layout the comparator has almost no offset on
+  the nominal die, so a read decides as the residue of the read current does, and only the
+  current check tells the fault apart.
+
 ## Specification after extraction
+
+The tables of this section come from an earlier run and are not regenerated here. The sign-off
+run at commit cd4771b added the rows early_reads and early_reads_slow_cold, both met, and its
+faults check caught swapped_inputs on intact_reads and ready_always on early_reads_slow_cold.
+In that run the least read margin was 4.354 (fast_cold, fast_hot_low and slow_low_res at -40
+and 27 C), the 50 mismatch samples gave margins of 3.386 to 4.938, and the read time was at most
+33.66 ns (slow_hot, 125 C), from its `spec/values.csv`.
 
 The tables below come from one run of `signoff run signoff/efuse_read.toml` (signoff 1.6c) on main
 at commit 7e22a47, on 2026-12-25, on six cores, on the netlist that Magic extracted from the layout
@@ -125,13 +210,78 @@ placed as a cross-coupled quad, and LVS merges the halves back into the 4.06 um 
 schematic. XRREF is drawn like the reference's rppd segments, with the EXTBlock added by the placer
 and a dummy on both sides. Every device carries its own guard ring. VDD, VSS and IREF join the
 reference's tracks through Metal2 risers in the gap between the two parts, and the TRIM[4:0] labels
-sit on the reference's trim tracks in the top cell. `make layout` prints 198.40 x 113.61 um
-(22540 um2), of which the reference takes 142.87 x 83.94 um.
+sit on the reference's trim tracks in the top cell. The current detector and its latch take the
+top three rows. `make layout` prints 209.53 x 156.75 um (32844 um2), of which the reference takes
+142.87 x 83.94 um.
 
-`make rulemeter` (`$PYTHON_EXE -m layout.rulemeter build/gds/efuse_read.gds`) on 2026-12-25 at
-commit 06cf752 gave the same figures as at commit 7e22a47: an LU.b margin of 16.950 um (the farthest
-N+ Activ 3.050 um from its tie, at (174.45, 31.39) um) and a wide-space margin of 0.060 um on Metal2
-(M2.e), the reference's supply spines. The meter found no violation.
+### Matched sides
+
+Both sides of the read branches, the comparator and the latch are drawn and routed as mirror
+images. On the earlier layout the comparator outputs carried 55.0 and 72.3 fF of wiring, and Rtrip
+after extraction lay up to 35 % below the schematic's (tables below). Routing the sides alike was
+not enough by itself: probes of the extracted netlist, made with decks that are not kept in the
+project, showed that a fraction of a femtofarad more on one comparator output, to VSS or from the
+strobe, moved Rtrip by a few percent, so the devices were mirrored as well. Their figures are not
+quoted here.
+
+- Each pair of devices (XCF and XCR, XSF and XSR, the input quad, XC3N and XC4N, XC5P and XC6P,
+  the precharge devices, the output inverters and the latch devices) is placed as a mirror
+  group: a centroid whose right half is flipped left to right, so that each device has the same
+  neighbours as its partner. A flipped device's guard ring corner faces the next device's, so
+  the placer leaves 0.25 um more there.
+- The pairs SF and SR, FUSE and RN, P1 and P2, O1 and O2 form one block of tracks and spines, and
+  O1B and O2B, Q and QN, QA and BA a second. In each channel a block lies above the other tracks,
+  nested (SF FUSE P1 O1 O2 P2 RN SR), and VSS tracks and spines line both its sides. Both nets of
+  a pair take a track in every channel that either uses, over the span of both, and spines of the
+  same length. A strap runs on to its partner's track where that lies farther, so both nets of a
+  pair cross the same tracks. The latch lies in a block of its own, since its coupling into the
+  comparator outputs depends on the bit it holds.
+
+The wiring capacitance of each pair is summed over the Cw lines that `signoff extract` writes, by
+`wiring_capacitance` in layout/extracted.py. After: commit 891808e, printed by
+`pytest -s tests/test_efuse_read_layout.py`, which holds every pair within 5 %. Before: the same
+function on the extraction of the layout of commit 6a2077f.
+
+| pair | before (fF) | apart | after (fF) | apart |
+|---|---|---|---|---|
+| SF, SR | 61.24, 44.17 | 38.7 % | 75.12, 75.30 | 0.24 % |
+| FUSE, RN | 70.19, 91.02 | 29.7 % | 115.74, 116.80 | 0.91 % |
+| P1, P2 | 43.64, 43.79 | 0.3 % | 55.97, 55.90 | 0.12 % |
+| O1, O2 | 55.02, 72.27 | 31.3 % | 97.11, 97.10 | 0.01 % |
+| O1B, O2B | 53.55, 57.21 | 6.8 % | 92.24, 92.10 | 0.16 % |
+| Q, QN | 61.77, 55.95 | 10.4 % | 94.27, 94.49 | 0.24 % |
+| QA, BA | 6.16, 7.93 | 28.7 % | 8.49, 8.49 | 0.00 % |
+
+Rtrip in ohm from the read bench (`signoff sim signoff/efuse_read.toml read --samples 0`, with and
+without `--schematic`, on cores 2 and 3). Before: commit 6a2077f. After: the extracted values of
+the sign-off run below at commit cd4771b, and the schematic's from a run at the same commit.
+The bisection leaves Rtrip within 1.3 %, so equal values share the last bracket.
+
+| corner | temp | before: schematic | extracted | apart | after: schematic | extracted | apart |
+|---|---|---|---|---|---|---|---|
+| typical | -40 | 963 | 660 | -31.4 % | 963 | 963 | 0.0 % |
+| typical | 27 | 963 | 749 | -22.2 % | 963 | 963 | 0.0 % |
+| typical | 125 | 988 | 893 | -9.6 % | 988 | 988 | 0.0 % |
+| slow_hot | -40 | 1065 | 694 | -34.8 % | 1065 | 1065 | 0.0 % |
+| slow_hot | 27 | 1065 | 768 | -27.9 % | 1065 | 1065 | 0.0 % |
+| slow_hot | 125 | 1065 | 916 | -14.0 % | 1065 | 1065 | 0.0 % |
+| fast_cold | -40 | 871 | 644 | -26.0 % | 871 | 871 | 0.0 % |
+| fast_cold | 27 | 871 | 730 | -16.1 % | 871 | 871 | 0.0 % |
+| fast_cold | 125 | 893 | 893 | 0.0 % | 893 | 893 | 0.0 % |
+| fast_hot_low | -40 | 871 | 644 | -26.0 % | 871 | 871 | 0.0 % |
+| fast_hot_low | 27 | 871 | 730 | -16.1 % | 871 | 871 | 0.0 % |
+| fast_hot_low | 125 | 893 | 871 | -2.5 % | 893 | 893 | 0.0 % |
+| slow_low_res | -40 | 871 | 612 | -29.7 % | 871 | 871 | 0.0 % |
+| slow_low_res | 27 | 871 | 660 | -24.2 % | 871 | 871 | 0.0 % |
+| slow_low_res | 125 | 893 | 768 | -14.0 % | 893 | 893 | 0.0 % |
+| fast_high_res | -40 | 1065 | 749 | -29.7 % | 1065 | 1065 | 0.0 % |
+| fast_high_res | 27 | 1065 | 871 | -18.2 % | 1065 | 1065 | 0.0 % |
+| fast_high_res | 125 | 1065 | 1065 | 0.0 % | 1065 | 1065 | 0.0 % |
+
+`make rulemeter` (`$PYTHON_EXE -m layout.rulemeter build/gds/efuse_read.gds`) at commit cd4771b
+gave an LU.b margin of 16.950 um (the farthest N+ Activ 3.050 um from its tie, at (184.83, 36.79) um)
+and a wide-space margin of 0.060 um on Metal2 (M2.e), at (6.20, 20.87) um in the reference. The
+meter found no violation.
 
 ![efuse_read layout](efuse_read_layout.png)
 
