@@ -117,7 +117,8 @@ def dc_table(run, bench="dc", names=DC_FIGURES, log_name="run.log"):
     return lines
 
 
-READ_FIGURES = ["intact_ok", "blown_ok", "t_read_ns", "t_strobe_ns", "rtrip_ohm", "margin", "rtrip_repeat_ok"]
+READ_FIGURES = ["intact_ok", "blown_ok", "t_read_ns", "t_strobe_ns", "rtrip_q0_ohm", "rtrip_q1_ohm", "rtrip_ohm", "margin",
+                "r_strip_ohm", "margin_own_fuse", "rtrip_repeat_ok"]
 AC_FIGURES = ["trim_code", "f0_mhz", "q", "gain_db", "idd_ua", "f0_untrimmed_mhz", "f0_repeat_ppm"]
 FTC_TEMPS = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
 FTC_CURVE = [f"f0_t_m{-temp}" if temp < 0 else f"f0_t_{temp}" for temp in FTC_TEMPS]

@@ -10,7 +10,9 @@ STANDIN = "standin_efuse_read.spice"
 # The intact fuse is a kit rsil strip, so the header loads the resistor models as well.
 CORNER = TYPICAL | {"libs": TYPICAL["libs"] + ["cornerRES.lib res_typ"]}
 
-READ_FIGURES = ["intact_ok", "blown_ok", "t_read_ns", "rtrip_ohm", "margin", "rtrip_repeat_ok", "t_strobe_ns"]
+READ_FIGURES = ["intact_ok", "blown_ok", "t_read_ns", "rtrip_ohm", "margin", "rtrip_repeat_ok", "t_strobe_ns",
+                "r_strip_ohm", "rtrip_q0_ohm", "rtrip_q1_ohm", "margin_own_fuse"]
+SEARCH_FIGURES = ["rtrip_q0_ohm", "rtrip_q1_ohm", "rtrip_ohm", "margin", "margin_own_fuse"]
 
 # Seven halvings of 200 ohm to 5 kohm on a log scale leave the geometric middle of the last
 # bracket within 1.26 % of the trip resistance.
@@ -21,22 +23,40 @@ BISECTION_REL = 1.3e-2
 DELAY_ABS_NS = 0.25
 
 
-def standin(r_trip=1000, delay_rise=12, delay_fall=19, delay_strobe=10, clear_enable=1, start_us=0):
-    """Stand-in parameters: a 50 uA read current, delays in ns from the read enable."""
-    return {"i_read": 50e-6, "r_trip": r_trip, "delay_rise": delay_rise, "delay_fall": delay_fall,
-            "delay_strobe": delay_strobe, "clear_enable": clear_enable, "start_us": start_us}
+def standin(r_trip=1000, r_trip_set=None, delay_rise=12, delay_fall=19, delay_strobe=10, clear_enable=1, start_us=0):
+    """Stand-in parameters: a 50 uA read current, trip resistances from a cleared and a set latch,
+    delays in ns from the read enable."""
+    return {"i_read": 50e-6, "r_trip": r_trip, "r_trip_set": r_trip if r_trip_set is None else r_trip_set,
+            "delay_rise": delay_rise, "delay_fall": delay_fall, "delay_strobe": delay_strobe,
+            "clear_enable": clear_enable, "start_us": start_us}
 
 
-def read(folder, names, text=None, **params):
-    return run_bench(folder, "read", STANDIN, standin(**params), names, text, corner=CORNER, benches=BENCHES)
+def read(folder, names, text=None, temp=None, **params):
+    corner = CORNER if temp is None else CORNER | {"temp": temp}
+    return run_bench(folder, "read", STANDIN, standin(**params), names, text, corner=corner, benches=BENCHES)
 
 
 def powerup(folder, names, text=None, **params):
     return run_bench(folder, "powerup", STANDIN, standin(**params), names, text, corner=CORNER, benches=BENCHES)
 
 
-def margin(r_trip):
-    return min(r_trip / 200, 5000 / r_trip)
+def margin(r_trip, r_fuse=200):
+    return min(r_trip / r_fuse, 5000 / r_trip)
+
+
+def strip_ohm(temp):
+    """The intact strip by hand: rsil's 7 ohm/sq over 13.52 um by 0.52 um (0.5 um drawn, 0.01 um
+    from the subcircuit and 0.01 um from the model), two ends of 4.5 ohm um / 0.5 um, and the
+    model's TC1 3100 ppm/K and TC2 0.3 ppm/K^2 from 27 C."""
+    rise = temp - 27
+    return (7 * 13.52 / 0.52 + 2 * 4.5 / 0.5) * (1 + 3100e-6 * rise + 0.3e-6 * rise**2)
+
+
+def no_search(folder):
+    log = (folder / "ngspice.log").read_text()
+    assert "200 ohm must read intact and 5 kohm blown from either latch state" in log
+    with pytest.raises(BenchError, match="no figure.*margin"):
+        read_figures(log, SEARCH_FIGURES)
 
 
 # READ MARGIN
@@ -48,16 +68,21 @@ def test_margin_limits(tmp_path, r_trip, inside):
     assert figures["blown_ok"] == 1
     assert figures["rtrip_repeat_ok"] == 1
     assert figures["rtrip_ohm"] == pytest.approx(r_trip, rel=BISECTION_REL)
+    assert figures["rtrip_q0_ohm"] == pytest.approx(r_trip, rel=BISECTION_REL)
+    assert figures["rtrip_q1_ohm"] == pytest.approx(r_trip, rel=BISECTION_REL)
     assert figures["margin"] == pytest.approx(margin(r_trip), rel=BISECTION_REL)
     assert (figures["margin"] >= 2) == inside
 
 
-# Rtrip just above 200 ohm: every trial reads blown, so the bench tries 200 ohm itself.
+# Rtrip just above 200 ohm: every trial from a cleared latch reads blown, so the bench tries
+# 200 ohm itself. Counted transients: the reads, seven halvings, 200 ohm, the repeat and the two
+# ends of the bracket from a set latch.
 def test_trip_just_above_low_end(tmp_path):
     figures = read(tmp_path, READ_FIGURES, r_trip=203)
     assert figures["rtrip_ohm"] == pytest.approx(203, rel=BISECTION_REL)
+    assert figures["rtrip_q1_ohm"] == pytest.approx(203, rel=BISECTION_REL)
     assert figures["rtrip_repeat_ok"] == 1
-    assert (tmp_path / "ngspice.log").read_text().count("No. of Data Rows") == 10
+    assert (tmp_path / "ngspice.log").read_text().count("No. of Data Rows") == 12
 
 
 # Rtrip below the intact strip (200 ohm at 27 C) and above the blown fuse
@@ -66,12 +91,81 @@ def test_search_ends_fail(tmp_path, r_trip, intact_ok, blown_ok):
     figures = read(tmp_path, ["intact_ok", "blown_ok"], r_trip=r_trip)
     assert figures["intact_ok"] == intact_ok
     assert figures["blown_ok"] == blown_ok
-    for name in ("t_read_ns", "rtrip_ohm", "margin", "rtrip_repeat_ok"):
+    for name in ("t_read_ns", "rtrip_repeat_ok") + tuple(SEARCH_FIGURES):
         assert name not in figures
+    no_search(tmp_path)
+
+
+# STARTING BIT
+# Unequal trips from a cleared and a set latch, in both orders: the lower one sets the margin.
+@pytest.mark.parametrize("cleared, set_", [(1000, 900), (900, 1000)])
+def test_worse_starting_bit_low_side(tmp_path, cleared, set_):
+    figures = read(tmp_path, READ_FIGURES, r_trip=cleared, r_trip_set=set_)
+    assert figures["rtrip_q0_ohm"] == pytest.approx(cleared, rel=BISECTION_REL)
+    assert figures["rtrip_q1_ohm"] == pytest.approx(set_, rel=BISECTION_REL)
+    assert figures["rtrip_ohm"] == pytest.approx(900, rel=BISECTION_REL)
+    assert figures["margin"] == pytest.approx(margin(900), rel=BISECTION_REL)
+    assert figures["rtrip_repeat_ok"] == 1
+
+
+# Both trips above the geometric middle of 200 ohm and 5 kohm, in both orders: the higher one
+# sets the margin, which passes from one side of its limit to the other.
+@pytest.mark.parametrize("cleared, set_", [(2450, 2600), (2600, 2450)])
+def test_worse_starting_bit_high_side(tmp_path, cleared, set_):
+    figures = read(tmp_path, READ_FIGURES, r_trip=cleared, r_trip_set=set_)
+    assert figures["rtrip_ohm"] == pytest.approx(2600, rel=BISECTION_REL)
+    assert figures["margin"] == pytest.approx(margin(2600), rel=BISECTION_REL)
+    assert figures["margin"] < 2
+    assert figures["margin_own_fuse"] == pytest.approx(figures["margin"], rel=1e-4)
+
+
+# The set latch's bracket moves out by a step that squares, in either direction.
+@pytest.mark.parametrize("set_", [700, 1300, 3000, 210])
+def test_set_latch_search_moves_out(tmp_path, set_):
+    figures = read(tmp_path, READ_FIGURES, r_trip_set=set_)
+    assert figures["rtrip_q0_ohm"] == pytest.approx(1000, rel=BISECTION_REL)
+    assert figures["rtrip_q1_ohm"] == pytest.approx(set_, rel=BISECTION_REL)
+    assert figures["margin"] == pytest.approx(min(margin(1000), margin(set_)), rel=BISECTION_REL)
+
+
+# 5 kohm reads intact from a set latch, or 200 ohm blown, or a latch never clears: no margin
+@pytest.mark.parametrize("params", [{"r_trip_set": 6000}, {"r_trip_set": 150}, {"clear_enable": 0}])
+def test_set_latch_search_ends_fail(tmp_path, params):
+    figures = read(tmp_path, ["blown_ok"], **params)
+    for name in SEARCH_FIGURES:
+        assert name not in figures
+    no_search(tmp_path)
+
+
+# OWN FUSE
+# The strip's printed resistance against the kit's sheet resistance and TC by hand
+@pytest.mark.parametrize("temp", [-40, 27, 125])
+def test_strip_resistance(tmp_path, temp):
+    figures = read(tmp_path, ["r_strip_ohm"], temp=temp)
+    assert figures["r_strip_ohm"] == pytest.approx(strip_ohm(temp), rel=1e-3)
+
+
+# At 125 C the strip is 261 ohm, so Rtrip 2 % inside and 2 % past twice that passes the own-fuse
+# limit of 2 on one side only, while the margin on 200 ohm passes on both.
+@pytest.mark.parametrize("r_trip, inside", [(533, True), (512, False)])
+def test_own_fuse_margin_limit(tmp_path, r_trip, inside):
+    figures = read(tmp_path, READ_FIGURES, r_trip=r_trip, temp=125)
+    expected = margin(r_trip, strip_ohm(125))
+    assert figures["margin_own_fuse"] == pytest.approx(expected, rel=BISECTION_REL)
+    assert (figures["margin_own_fuse"] >= 2) == inside
+    assert figures["margin"] > 2
+
+
+# A probe that drives no current leaves no strip resistance and no own-fuse margin.
+def test_strip_probe_without_current_fails(tmp_path):
+    text = (BENCHES / "read.sp").read_text().replace("iprobe strip 0 pwl(0 50u 0.1n 0)", "iprobe strip 0 0")
+    figures = read(tmp_path, ["margin"], text)
+    assert "r_strip_ohm" not in figures
+    assert "margin_own_fuse" not in figures
     log = (tmp_path / "ngspice.log").read_text()
-    assert "200 ohm must read intact and 5 kohm blown" in log
-    with pytest.raises(BenchError, match="no figure.*margin"):
-        read_figures(log, READ_FIGURES)
+    assert "no strip resistance" in log
+    with pytest.raises(BenchError, match="no figure.*margin_own_fuse"):
+        read_figures(log, ["margin_own_fuse"])
 
 
 # READ TIME
@@ -107,13 +201,13 @@ def test_decision_after_enable_fails(tmp_path):
 
 # WRONG READS
 def test_latch_that_never_clears(tmp_path):
-    # Only the timed reads start from the opposite bit. Every search trial starts from an
-    # operating point with the latch cleared, so the trip resistance is still found.
-    figures = read(tmp_path, ["intact_ok", "blown_ok", "margin"], clear_enable=0)
+    # The search from a cleared latch still finds its trip resistance, but from a set latch
+    # every trial reads blown down to 200 ohm.
+    figures = read(tmp_path, ["intact_ok", "blown_ok", "rtrip_repeat_ok"], clear_enable=0)
     assert figures["intact_ok"] == 0
     assert figures["blown_ok"] == 1
     assert "t_read_ns" not in figures
-    assert figures["margin"] == pytest.approx(5, rel=BISECTION_REL)
+    no_search(tmp_path)
 
 
 def test_strobe_that_never_rises_fails(tmp_path):
@@ -159,11 +253,11 @@ def test_powerup_missing_figure_fails(tmp_path):
         powerup(tmp_path, ["powerup_ok", "powerup_ns"])
 
 
-# LOCKED ROWS
+# ROWS
 def test_read_prints_every_row_figure():
     rows = tomllib.loads((ROOT / "signoff" / "efuse_read.limits.toml").read_text())["spec"]
-    printed = printed_names(BENCHES / "read.sp")
+    rows += tomllib.loads((ROOT / "signoff" / "efuse_read.toml").read_text())["spec"]
+    printed = {"read": printed_names(BENCHES / "read.sp"), "powerup": printed_names(BENCHES / "powerup.sp")}
     for row in rows:
         bench, figure = row["figure"].split(".", 1)
-        assert bench == "read", row["name"]
-        assert figure in printed, f"row {row['name']}: read prints no {figure}"
+        assert figure in printed[bench], f"row {row['name']}: {bench} prints no {figure}"

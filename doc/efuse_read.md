@@ -59,25 +59,55 @@ of the specification measures the whole spread.
 
 The read bench runs three 50 ns reads in one transient (blown, intact, blown). Each read starts
 from the bit that the one before left in the latch, and the read time is taken from the two later
-ones. The first read starts from the operating point like a trial of the Rtrip search, so it also
-serves as the search's 5 kohm end. The search halves the range from 200 ohm to 5 kohm seven times
-on a log scale (Rtrip within 1.3 %) and repeats the last trial. A trial that reads intact above
-200 ohm shows the low end, so 200 ohm itself is tried only when every trial read blown. Every trial
-is a 65 ns transient from its own operating point.
+ones. The first read starts from the operating point with the latch cleared, like a trial of the
+Rtrip search, so it also serves as that search's 5 kohm end.
+
+Rtrip is searched twice, from a cleared latch (Q = 0) and from a set one (Q = 1), because the bit
+held before a read moves it. Every trial is a 65 ns transient from its own operating point, where
+a bench switch holds Q at the starting bit and opens within 0.1 ns, and the trial is judged 9 ns
+after RDEN falls. The fuse resistance is changed with `alter` between trials, so all of them see
+the same die.
+
+- From a cleared latch the search halves the range from 200 ohm to 5 kohm seven times on a log
+  scale (Rtrip within 1.3 %) and repeats the last trial. A trial that reads intact above 200 ohm
+  shows the low end, so 200 ohm itself is tried only when every trial read blown.
+- From a set latch the search starts from the first search's last bracket. While an end of the
+  bracket reads wrong, the bracket moves out past it by a step that squares at every move, and it
+  is then halved back to the first bracket's ratio. The bracket stops at 200 ohm and 5 kohm, and
+  each must read right from the set latch once it is reached.
+- The bench prints both trip resistances (rtrip_q0_ohm, rtrip_q1_ohm) and the worse margin of the
+  two. rtrip_ohm is the one that sets it.
+
+Reading every trial in one transient would save their operating points, but it would not read
+the same circuit state. Nothing drives the read mirror's sources SF and SR, the comparator tail X
+and the strobe gate's node AX while RDEN is low, and after a read they take microseconds to return
+to their operating-point voltages. In the cases we ran, a read that followed another within that
+time tripped at a higher resistance, so a search in one transient would report a larger margin
+than the first read after power-up gives.
+
+The intact fuse is a kit rsil strip (0.5 x 13.52 um) whose resistance follows the corner and the
+temperature. At the operating point of the first transient the strip is off the fuse node and a
+bench source draws 50 uA through it, and the bench prints the drop divided by the current as
+r_strip_ohm. The own-fuse margin margin_own_fuse is min(Rtrip / r_strip_ohm, 5 kohm / Rtrip) with
+the worse Rtrip of the two searches, beside the specification's margin, which divides by 200 ohm.
+By hand the strip is (7 ohm/sq x 13.52 um / 0.52 um + 2 x 4.5 ohm um / 0.5 um) = 200.0 ohm at the
+typical corner and 27 C, with the width widened by 0.01 um in the kit's subcircuit and 0.01 um in
+its model, and it follows 1 + 3100 ppm/K (T - 27 C) + 0.3 ppm/K^2 (T - 27 C)^2 from there.
+`tests/test_efuse_read_benches.py` holds the printed value to this within 0.1 % at -40, 27 and
+125 C.
 
 The comparator needs fine time steps only while the strobe rises. The reads take steps of up to
 0.25 ns and the trials up to 1 ns. In every trial two pulse trains of breakpoints hold the steps
 below 0.05 ns from 1 ns before the strobe to 1 ns after it, and below 0.1 ns for 1.6 ns more. The
 bench measures the strobe time on CLK in the first read and prints its delay after RDEN as
-t_strobe_ns.
+t_strobe_ns. Every trial starts like the first read, so its strobe rises at the same time.
 
 - The step sizes were chosen from bisections against uniform steps of 0.02 ns, made with decks
   that are not kept in the project, so their figures are not quoted here.
-- The operating point leaves the comparator's tail node X and the read mirror's sources SF and SR
-  floating. Where ngspice finds it by gmin stepping, they sit at the same voltages in every
-  transient of a run. Source stepping starts from the end of the transient before and leaves them
-  elsewhere, which moved Rtrip by up to 2.5 % (slow_hot, -40 C: 690.1 against 707.7 ohm with steps
-  of 0.05 ns), so the benches keep ngspice's default options.
+- ngspice finds each trial's operating point by gmin stepping, or by source stepping where gmin
+  stepping fails, starting from the end of the transient before. Source stepping as the first
+  method left SF, SR and X elsewhere, which moved Rtrip by up to 2.5 % (slow_hot, -40 C: 690.1
+  against 707.7 ohm with steps of 0.05 ns), so the benches keep ngspice's default options.
 
 The power-up bench ramps the supply in 1 us and reads a blown and an intact fuse from 20 us. Its
 steps stay below 0.1 ns from 5 to 30 ns after each rising read enable, which holds the strobe at
