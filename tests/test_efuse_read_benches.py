@@ -109,7 +109,7 @@ def test_worse_starting_bit_low_side(tmp_path, cleared, set_):
 
 
 # Both trips above the geometric middle of 200 ohm and 5 kohm, in both orders: the higher one
-# sets the margin, which passes from one side of its limit to the other.
+# sets the margin below 2, where the lower one alone would give 2.04.
 @pytest.mark.parametrize("cleared, set_", [(2450, 2600), (2600, 2450)])
 def test_worse_starting_bit_high_side(tmp_path, cleared, set_):
     figures = read(tmp_path, READ_FIGURES, r_trip=cleared, r_trip_set=set_)
@@ -146,11 +146,13 @@ def test_strip_resistance(tmp_path, temp):
 
 
 # At 125 C the strip is 261 ohm, so Rtrip 2 % inside and 2 % past twice that passes the own-fuse
-# limit of 2 on one side only, while the margin on 200 ohm passes on both.
-@pytest.mark.parametrize("r_trip, inside", [(533, True), (512, False)])
-def test_own_fuse_margin_limit(tmp_path, r_trip, inside):
-    figures = read(tmp_path, READ_FIGURES, r_trip=r_trip, temp=125)
-    expected = margin(r_trip, strip_ohm(125))
+# limit of 2 on one side only, while the margin on 200 ohm passes on both. With unequal trips, in
+# both orders, the lower one sets it.
+@pytest.mark.parametrize("cleared, set_, inside", [(533, 533, True), (512, 512, False), (600, 512, False),
+                                                   (512, 600, False)])
+def test_own_fuse_margin_limit(tmp_path, cleared, set_, inside):
+    figures = read(tmp_path, READ_FIGURES, r_trip=cleared, r_trip_set=set_, temp=125)
+    expected = margin(min(cleared, set_), strip_ohm(125))
     assert figures["margin_own_fuse"] == pytest.approx(expected, rel=BISECTION_REL)
     assert (figures["margin_own_fuse"] >= 2) == inside
     assert figures["margin"] > 2
