@@ -4,7 +4,7 @@ Design review
 The table follows the findings of the design review of the architecture (R1 to R9), the cases of
 the second review of the plan (S1 to S3), the probes of the signed-off reference's extracted
 netlist (L1 to L6) and the use of the tool as a new user would (T1 to T11) and the kit check of the PMOS ZTC point and of
-Eq. 2.89 (P1 to P3), the rule meter (D1), what the eFuse read path showed at the corners and in mismatch (E1 to E5), what the gm-C filter showed at the corners, in mismatch and at the supply ends (G2, F1 to F6), and what the ROM's pattern bench showed (G3, M1 to M4), and a reading review of the project's own
+Eq. 2.89 (P1 to P3), the rule meter (D1), what the eFuse read path showed at the corners and in mismatch (E1 to E10), what the gm-C filter showed at the corners, in mismatch and at the supply ends (G2, F1 to F6), and what the ROM's pattern bench showed (G3, M1 to M4), and a reading review of the project's own
 lists, tests and datasheets (K1 to K7). "Covered by" names the test or the run that checks the
 finding. A row covered only by a stretch row says so, because a stretch row gates nothing. A finding whose test belongs to a later issue says so, and is not covered yet.
 
@@ -333,14 +333,13 @@ finding. A row covered only by a stretch row says so, because a stretch row gate
        extraction.
    * - E5
      - low
-     - After extraction Rtrip falls to 609 to 1072 ohm where the strobe comes early (cold and fast
-       corners), against 875 to 1073 ohm on the schematic, because the routed fuse node has not
-       quite settled when the comparator decides.
-     - Not mended; the least margin is 3.06 against the specification's 2 (run named in the
-       efuse_read design notes).
+     - After extraction Rtrip fell to 609 to 1072 ohm where the strobe comes early (cold and fast
+       corners), against 875 to 1073 ohm on the schematic. The first reading of this row, that the
+       routed fuse node had not quite settled, was wrong (finding E6): the unequal routing of the
+       comparator's inner nets gave it a threshold.
+     - Mended with E6.
      - Own binding rows read_margin_held and read_margin_mismatch_held, which repeat the stretch
-       rows read_margin and read_margin_mismatch; the read bench table of the efuse_read design
-       notes.
+       rows read_margin and read_margin_mismatch; ``tests/test_efuse_read_layout.py`` (finding E6).
    * - G2
      - high
      - Untrimmed, f0 leaves 0.75 to 1.25 MHz at the fast and low-resistor corners.
@@ -585,3 +584,51 @@ finding. A row covered only by a stretch row says so, because a stretch row gate
      - ``tests/test_pool.py`` (order of results, no more processes than cores with eight more
        jobs asked, bad job counts); the ``make kit`` runs of 0f4a756 in the tool notes (129 s on one
        core, 73 s on two).
+   * - E6
+     - high
+     - After extraction the comparator had a threshold of up to 19 mV at the trip point (ss,
+       -40 C), because its inner nets and its inputs were routed unequally (O1 55.0 fF against O2
+       72.3 fF, FUSE 70.2 fF against RN 91.0 fF), and Rtrip fell 10 to 35 % below the schematic's.
+     - Every pair of the comparator, its latch inputs and the two read branches is placed as mirror
+       images and routed in matched, VSS-shielded blocks; each pair now carries the same wiring
+       capacitance within 0.01 to 0.91 %.
+     - ``tests/test_efuse_read_layout.py`` prints the pairs from the extracted netlist and holds
+       each within 5 %; the read bench's rtrip_ohm after extraction equals the schematic's at the
+       18 corner and temperature points (same bisection bracket), and the rows read_margin_held and
+       read_margin_mismatch_held.
+   * - E7
+     - high
+     - The locked margin divides by 200 ohm whatever the intact strip is worth; the strip is
+       138.5 ohm at res bcs and -40 C and 294.6 ohm at res wcs and 125 C.
+     - The read bench measures the strip's own resistance at its operating point (r_strip_ohm) and
+       prints margin_own_fuse, min(Rtrip / R_strip, 5 kohm / Rtrip); the locked row stays as it is.
+     - Own binding row margin_own_fuse (at least 2) at every corner and temperature;
+       ``tests/test_efuse_read_benches.py::test_strip_resistance`` holds r_strip_ohm to the kit's
+       sheet resistance and TC by hand, and the own-fuse limit and probe tests.
+   * - E8
+     - high
+     - 50 mismatch samples at ss, res bcs, 1.08 V and -40 C brought the least margin to about 2
+       (1.852 over seeds 1 to 50 on the old layout), while the locked mismatch row runs at the
+       typical corner only.
+     - The matched route of E6, which brings Rtrip back to the schematic's.
+     - Own binding rows margin_cold_slow_mismatch and margin_own_fuse_cold_slow_mismatch, 50
+       samples at slow_low_res, 1.08 V and -40 C.
+   * - E9
+     - high
+     - A read within 10 us of a 1 us supply ramp at ss, res wcs, 1.08 V and -40 C read an intact
+       fuse as blown, because without the reference current both comparator inputs sit at VDD.
+     - A detector of the reference's current drives a new output READY; while it is low the strobe
+       is held off and the latch is cleared, so Q stays 0. The detector draws 0.23 to 0.72 uA
+       once READY is high.
+     - Own binding rows early_reads (reads at 0.2, 1, 3, 5, 7 and 10 us after the ramp and 0.5 us
+       after READY, at every corner and temperature) and early_reads_slow_cold; the planted fault
+       ``tests/faults/efuse_ready_always.patch``; ``tests/test_efuse_read_detector.py`` and the
+       early-read cases of ``tests/test_efuse_read_benches.py``.
+   * - E10
+     - low
+     - Rtrip depends on the bit the latch held before the read (740 to 750 ohm from Q = 1 against
+       750 to 760 ohm from Q = 0 at tt and 27 C), and the bench searched from Q = 0 only.
+     - The read bench searches from a cleared and from a set latch and prints both trips
+       (rtrip_q0_ohm, rtrip_q1_ohm) and the worse margin.
+     - ``tests/test_efuse_read_benches.py``: unequal trips from the two latch states in both
+       orders, and the set-latch search moving out in either direction.
