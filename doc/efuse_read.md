@@ -533,3 +533,8 @@ The same run as the specification table above.
 | typical_temp_-40 | 1 | 1 | 14.29 | 10.85 | 660.4 | 3.302 | 1 |
 | typical_temp_125 | 1 | 1 | 19.8 | 15.38 | 893 | 4.465 | 1 |
 | typical_temp_27 | 1 | 1 | 16.31 | 12.48 | 748.9 | 3.744 | 1 |
+
+### Early reads (early bench, code 16)
+
+<!-- figures: early -->
+|
