@@ -327,8 +327,9 @@ finding. A row covered only by a stretch row says so, because a stretch row gate
      - After extraction the strobe delay line, of 0.15/4 um inverters, needed more than the 50 ns
        of the read enable at slow_hot and 125 C, so no strobe came and a blown fuse read 0; the
        power-up read failed at slow_hot too.
-     - Inverters of 0.3/1 and 0.6/1 um loaded by 4/4 um MOS capacitors: the strobe comes 7.9 to
-       22.0 ns after RDEN and Q 10 to 28 ns after it over the corners.
+     - Inverters of 0.3/1 and 0.6/1 um loaded by 4/4 um MOS capacitors: the strobe comes 8.7 to
+       24.2 ns after RDEN and Q 12.1 to 33.7 ns after it over the corners (the run named in the
+       efuse_read design notes).
      - Rows blown_reads, powerup_reads and read_time at every corner and temperature after
        extraction.
    * - E5
@@ -492,8 +493,8 @@ finding. A row covered only by a stretch row says so, because a stretch row gate
        each; the wording of the trim step, the mismatch phase margin, the compliance margin and
        the gm-C comparison with the thesis follows that run and the committed studies; ``make
        views`` draws the schematic and layout of every datasheet, and each note shows them.
-     - ``make check`` through ``.ci/run`` on a clean clone at commit 1ea5467 on two cores (green in
-       2114 s), whose tables ``doc/figures.py RUN CELL --write=doc/CELL.md`` wrote into the four
+     - ``make check`` through ``.ci/run`` on a clean clone at commit b765eff on six cores (green in
+       1294 s), whose tables ``doc/figures.py RUN CELL --write=doc/CELL.md`` wrote into the four
        datasheets; the marker tests of ``tests/test_figures.py``; ``make views``.
    * - K6
      - low

@@ -37,8 +37,8 @@ requires READY to be high.
   kickback into the fuse node, whose bench resistance has no capacitance, differed from that into
   the resistor node and moved Rtrip from 970 to 567 ohm.
 - A delay line of two long-channel inverters loaded by MOS capacitors and an AND gate raise the
-  strobe CLK 7.9 to 22.0 ns after RDEN rises over the corners and mismatch samples after extraction
-  (t_strobe_ns in the read bench table). The read time, to Q, is 10 to 28 ns. The read currents and
+  strobe CLK 8.7 to 24.2 ns after RDEN rises over the corners and mismatch samples after extraction
+  (t_strobe_ns in the read bench table). The read time, to Q, is 12.1 to 33.7 ns. The read currents and
   node voltages settle in that time.
 - The StrongARM comparator has an NMOS input pair, because its inputs lie within 0.35 V of VDD. Its
   outputs drive two equal inverters with a low threshold, so the common-mode fall of both outputs
@@ -195,15 +195,17 @@ early bench's logs of that run.
 ## Specification after extraction
 
 The tables below come from one `make check` run (`.ci/run` with CI=true and an empty HOME, signoff 1.6c) on a clean clone
-of main at commit 1ea5467, on 2026-12-25, on two cores (`taskset -c 0,1`), on the netlist that
+of main at commit b765eff, on 2026-12-25, on six cores (`taskset -c 2-7`), on the netlist that
 Magic extracted from the layout with parasitic capacitance. Its
-`signoff run signoff/efuse_read.toml` gave SIGNOFF PASS in 603 s, and its faults check caught the
-planted fault swapped_inputs (the comparator's inputs swapped) on the row intact_reads. The tables
+`signoff run signoff/efuse_read.toml` gave SIGNOFF PASS in 442 s, and its faults check caught the
+planted faults swapped_inputs (the comparator's inputs swapped) on the row intact_reads_typical and
+ready_always (READY raised during the ramp) on the row early_reads_slow_cold. The tables
 were written from that run's `spec/values.csv` and read bench logs by `doc/figures.py
 build/signoff/efuse_read efuse_read --write=doc/efuse_read.md`.
 
 Every row is met, the locked stretch rows as well as the own binding rows intact_reads,
-blown_reads, trip_repeat, powerup_reads and the `_held` rows that repeat the met stretch rows. The
+blown_reads, trip_repeat, powerup_reads, margin_own_fuse, the two mismatch rows at slow_low_res,
+1.08 V and -40 C, early_reads and the `_held` rows that repeat the met stretch rows. The
 margin is the distance to the nearer limit.
 
 <!-- figures: summary -->
@@ -211,24 +213,31 @@ margin is the distance to the nearer limit.
 |---|---|---|---|---|---|---|
 | read_intact | min 1 | 1 | 1 | 0 | typical temp=-40 | met (stretch) |
 | read_blown | min 1 | 1 | 1 | 0 | typical temp=-40 | met (stretch) |
-| read_margin | min 2 | 3.062 | 1 | 1.062 | slow_low_res temp=-40 | met (stretch) |
-| read_margin_mismatch | min 2 | 2.322 | 1 | 0.322 | typical sample 29 | met (stretch) |
-| read_time | max 100 | 28.51 | ns | 71.49 | slow_hot temp=125 | met (stretch) |
+| read_margin | min 2 | 4.354 | 1 | 2.354 | fast_cold temp=-40 | met (stretch) |
+| read_margin_mismatch | min 2 | 3.386 | 1 | 1.386 | typical sample 45 | met (stretch) |
+| read_time | max 100 | 33.66 | ns | 66.34 | slow_hot temp=125 | met (stretch) |
 | intact_reads | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
 | blown_reads | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
-| trip_repeat | min 1 | 1 | 1 | 0 | typical | met |
+| intact_reads_typical | min 1 | 1 | 1 | 0 | typical temp=27 | met |
+| trip_repeat | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
+| margin_own_fuse | min 2 | 3.614 | 1 | 1.614 | fast_high_res temp=125 | met |
+| margin_cold_slow_mismatch | min 2 | 2.986 | 1 | 0.9859 | slow_low_res temp=-40 vdd=1.08 sample 45 | met |
+| margin_own_fuse_cold_slow_mismatch | min 2 | 4.279 | 1 | 2.279 | slow_low_res temp=-40 vdd=1.08 sample 45 | met |
 | powerup_reads | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
-| read_margin_held | min 2 | 3.062 | 1 | 1.062 | slow_low_res temp=-40 | met |
-| read_margin_mismatch_held | min 2 | 2.322 | 1 | 0.322 | typical sample 29 | met |
-| read_time_held | max 100 | 28.51 | ns | 71.49 | slow_hot temp=125 | met |
+| early_reads | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
+| early_reads_slow_cold | min 1 | 1 | 1 | 0 | slow_hot temp=-40 | met |
+| read_margin_held | min 2 | 4.354 | 1 | 2.354 | fast_cold temp=-40 | met |
+| read_margin_mismatch_held | min 2 | 3.386 | 1 | 1.386 | typical sample 45 | met |
+| read_time_held | max 100 | 33.66 | ns | 66.34 | slow_hot temp=125 | met |
 
-- After extraction Rtrip lies between 612 and 1065 ohm over the corners, below the reference
-  resistor where the strobe comes early (cold and fast corners). The fuse node carries more routed
-  capacitance than the resistor node and has not quite settled when the comparator decides, which
-  the schematic did not show (875 to 1073 ohm). The least margin is still 3.06 (slow_low_res,
-  -40 C).
-- The mismatch row's 50 samples at the typical corner gave margins of 2.32 to 4.82.
-- The read time is 10.3 to 28.5 ns, almost all of it the strobe delay, within the 50 ns read enable.
+- After extraction Rtrip lies between 871 and 1065 ohm over the corners and temperatures, in the
+  same bisection bracket as the schematic's at every point, since the comparator's sides are
+  matched (finding E6). The least margin is 4.35 (fast_cold, fast_hot_low and slow_low_res at
+  -40 and 27 C), and the least margin against the strip's own resistance is 3.61.
+- The mismatch row's 50 samples at the typical corner gave margins of 3.39 to 4.94, and the 50
+  samples at slow_low_res, 1.08 V and -40 C gave 2.99 to 4.94 (4.28 to 6.01 against the strip's
+  own resistance).
+- The read time is 12.1 to 33.7 ns, most of it the strobe delay, within the 50 ns read enable.
 
 ## Layout
 
@@ -363,42 +372,42 @@ The same run as the specification table above.
 | read_blown | fast_high_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
 | read_blown | fast_high_res temp=27 | 1 | 1 | min 1 | 0 | layout |
 | read_blown | fast_high_res temp=125 | 1 | 1 | min 1 | 0 | layout |
-| read_margin | typical temp=-40 | 3.302 | 1 | min 2 | 1.302 | layout |
-| read_margin | typical temp=27 | 3.744 | 1 | min 2 | 1.744 | layout |
-| read_margin | typical temp=125 | 4.465 | 1 | min 2 | 2.465 | layout |
-| read_margin | slow_hot temp=-40 | 3.472 | 1 | min 2 | 1.472 | layout |
-| read_margin | slow_hot temp=27 | 3.84 | 1 | min 2 | 1.84 | layout |
-| read_margin | slow_hot temp=125 | 4.579 | 1 | min 2 | 2.579 | layout |
-| read_margin | fast_cold temp=-40 | 3.22 | 1 | min 2 | 1.22 | layout |
-| read_margin | fast_cold temp=27 | 3.651 | 1 | min 2 | 1.651 | layout |
+| read_margin | typical temp=-40 | 4.815 | 1 | min 2 | 2.815 | layout |
+| read_margin | typical temp=27 | 4.815 | 1 | min 2 | 2.815 | layout |
+| read_margin | typical temp=125 | 4.938 | 1 | min 2 | 2.938 | layout |
+| read_margin | slow_hot temp=-40 | 4.695 | 1 | min 2 | 2.695 | layout |
+| read_margin | slow_hot temp=27 | 4.695 | 1 | min 2 | 2.695 | layout |
+| read_margin | slow_hot temp=125 | 4.695 | 1 | min 2 | 2.695 | layout |
+| read_margin | fast_cold temp=-40 | 4.354 | 1 | min 2 | 2.354 | layout |
+| read_margin | fast_cold temp=27 | 4.354 | 1 | min 2 | 2.354 | layout |
 | read_margin | fast_cold temp=125 | 4.465 | 1 | min 2 | 2.465 | layout |
-| read_margin | fast_hot_low temp=-40 | 3.22 | 1 | min 2 | 1.22 | layout |
-| read_margin | fast_hot_low temp=27 | 3.651 | 1 | min 2 | 1.651 | layout |
-| read_margin | fast_hot_low temp=125 | 4.354 | 1 | min 2 | 2.354 | layout |
-| read_margin | slow_low_res temp=-40 | 3.062 | 1 | min 2 | 1.062 | layout |
-| read_margin | slow_low_res temp=27 | 3.302 | 1 | min 2 | 1.302 | layout |
-| read_margin | slow_low_res temp=125 | 3.84 | 1 | min 2 | 1.84 | layout |
-| read_margin | fast_high_res temp=-40 | 3.744 | 1 | min 2 | 1.744 | layout |
-| read_margin | fast_high_res temp=27 | 4.354 | 1 | min 2 | 2.354 | layout |
+| read_margin | fast_hot_low temp=-40 | 4.354 | 1 | min 2 | 2.354 | layout |
+| read_margin | fast_hot_low temp=27 | 4.354 | 1 | min 2 | 2.354 | layout |
+| read_margin | fast_hot_low temp=125 | 4.465 | 1 | min 2 | 2.465 | layout |
+| read_margin | slow_low_res temp=-40 | 4.354 | 1 | min 2 | 2.354 | layout |
+| read_margin | slow_low_res temp=27 | 4.354 | 1 | min 2 | 2.354 | layout |
+| read_margin | slow_low_res temp=125 | 4.465 | 1 | min 2 | 2.465 | layout |
+| read_margin | fast_high_res temp=-40 | 4.695 | 1 | min 2 | 2.695 | layout |
+| read_margin | fast_high_res temp=27 | 4.695 | 1 | min 2 | 2.695 | layout |
 | read_margin | fast_high_res temp=125 | 4.695 | 1 | min 2 | 2.695 | layout |
-| read_time | typical temp=-40 | 14.29 | ns | max 100 | 85.71 | layout |
-| read_time | typical temp=27 | 16.31 | ns | max 100 | 83.69 | layout |
-| read_time | typical temp=125 | 19.8 | ns | max 100 | 80.2 | layout |
-| read_time | slow_hot temp=-40 | 21.72 | ns | max 100 | 78.28 | layout |
-| read_time | slow_hot temp=27 | 24.61 | ns | max 100 | 75.39 | layout |
-| read_time | slow_hot temp=125 | 28.51 | ns | max 100 | 71.49 | layout |
-| read_time | fast_cold temp=-40 | 10.32 | ns | max 100 | 89.68 | layout |
-| read_time | fast_cold temp=27 | 12.07 | ns | max 100 | 87.93 | layout |
-| read_time | fast_cold temp=125 | 15.22 | ns | max 100 | 84.78 | layout |
-| read_time | fast_hot_low temp=-40 | 13.98 | ns | max 100 | 86.02 | layout |
-| read_time | fast_hot_low temp=27 | 15.93 | ns | max 100 | 84.07 | layout |
-| read_time | fast_hot_low temp=125 | 19.26 | ns | max 100 | 80.74 | layout |
-| read_time | slow_low_res temp=-40 | 17.59 | ns | max 100 | 82.41 | layout |
-| read_time | slow_low_res temp=27 | 19.95 | ns | max 100 | 80.05 | layout |
-| read_time | slow_low_res temp=125 | 23.67 | ns | max 100 | 76.33 | layout |
-| read_time | fast_high_res temp=-40 | 11.85 | ns | max 100 | 88.15 | layout |
-| read_time | fast_high_res temp=27 | 13.68 | ns | max 100 | 86.32 | layout |
-| read_time | fast_high_res temp=125 | 17.01 | ns | max 100 | 82.99 | layout |
+| read_time | typical temp=-40 | 17.09 | ns | max 100 | 82.91 | layout |
+| read_time | typical temp=27 | 19.31 | ns | max 100 | 80.69 | layout |
+| read_time | typical temp=125 | 23.1 | ns | max 100 | 76.9 | layout |
+| read_time | slow_hot temp=-40 | 26.37 | ns | max 100 | 73.63 | layout |
+| read_time | slow_hot temp=27 | 29.51 | ns | max 100 | 70.49 | layout |
+| read_time | slow_hot temp=125 | 33.66 | ns | max 100 | 66.34 | layout |
+| read_time | fast_cold temp=-40 | 12.14 | ns | max 100 | 87.86 | layout |
+| read_time | fast_cold temp=27 | 14.05 | ns | max 100 | 85.95 | layout |
+| read_time | fast_cold temp=125 | 17.67 | ns | max 100 | 82.33 | layout |
+| read_time | fast_hot_low temp=-40 | 16.74 | ns | max 100 | 83.26 | layout |
+| read_time | fast_hot_low temp=27 | 18.82 | ns | max 100 | 81.18 | layout |
+| read_time | fast_hot_low temp=125 | 22.47 | ns | max 100 | 77.53 | layout |
+| read_time | slow_low_res temp=-40 | 21 | ns | max 100 | 79 | layout |
+| read_time | slow_low_res temp=27 | 23.66 | ns | max 100 | 76.34 | layout |
+| read_time | slow_low_res temp=125 | 27.73 | ns | max 100 | 72.27 | layout |
+| read_time | fast_high_res temp=-40 | 14.03 | ns | max 100 | 85.97 | layout |
+| read_time | fast_high_res temp=27 | 16.08 | ns | max 100 | 83.92 | layout |
+| read_time | fast_high_res temp=125 | 19.77 | ns | max 100 | 80.23 | layout |
 | intact_reads | typical temp=-40 | 1 | 1 | min 1 | 0 | layout |
 | intact_reads | typical temp=27 | 1 | 1 | min 1 | 0 | layout |
 | intact_reads | typical temp=125 | 1 | 1 | min 1 | 0 | layout |
@@ -435,12 +444,43 @@ The same run as the specification table above.
 | blown_reads | fast_high_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
 | blown_reads | fast_high_res temp=27 | 1 | 1 | min 1 | 0 | layout |
 | blown_reads | fast_high_res temp=125 | 1 | 1 | min 1 | 0 | layout |
-| trip_repeat | typical | 1 | 1 | min 1 | 0 | layout |
-| trip_repeat | slow_hot | 1 | 1 | min 1 | 0 | layout |
-| trip_repeat | fast_cold | 1 | 1 | min 1 | 0 | layout |
-| trip_repeat | fast_hot_low | 1 | 1 | min 1 | 0 | layout |
-| trip_repeat | slow_low_res | 1 | 1 | min 1 | 0 | layout |
-| trip_repeat | fast_high_res | 1 | 1 | min 1 | 0 | layout |
+| intact_reads_typical | typical temp=27 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | typical temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | typical temp=27 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | typical temp=125 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | slow_hot temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | slow_hot temp=27 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | slow_hot temp=125 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | fast_cold temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | fast_cold temp=27 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | fast_cold temp=125 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | fast_hot_low temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | fast_hot_low temp=27 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | fast_hot_low temp=125 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | slow_low_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | slow_low_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | slow_low_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | fast_high_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | fast_high_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| trip_repeat | fast_high_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| margin_own_fuse | typical temp=-40 | 5.192 | 1 | min 2 | 3.192 | layout |
+| margin_own_fuse | typical temp=27 | 4.815 | 1 | min 2 | 2.815 | layout |
+| margin_own_fuse | typical temp=125 | 3.779 | 1 | min 2 | 1.779 | layout |
+| margin_own_fuse | slow_hot temp=-40 | 4.695 | 1 | min 2 | 2.695 | layout |
+| margin_own_fuse | slow_hot temp=27 | 4.695 | 1 | min 2 | 2.695 | layout |
+| margin_own_fuse | slow_hot temp=125 | 3.614 | 1 | min 2 | 1.614 | layout |
+| margin_own_fuse | fast_cold temp=-40 | 5.742 | 1 | min 2 | 3.742 | layout |
+| margin_own_fuse | fast_cold temp=27 | 4.99 | 1 | min 2 | 2.99 | layout |
+| margin_own_fuse | fast_cold temp=125 | 3.916 | 1 | min 2 | 1.916 | layout |
+| margin_own_fuse | fast_hot_low temp=-40 | 5.742 | 1 | min 2 | 3.742 | layout |
+| margin_own_fuse | fast_hot_low temp=27 | 4.99 | 1 | min 2 | 2.99 | layout |
+| margin_own_fuse | fast_hot_low temp=125 | 3.916 | 1 | min 2 | 1.916 | layout |
+| margin_own_fuse | slow_low_res temp=-40 | 5.742 | 1 | min 2 | 3.742 | layout |
+| margin_own_fuse | slow_low_res temp=27 | 4.99 | 1 | min 2 | 2.99 | layout |
+| margin_own_fuse | slow_low_res temp=125 | 3.916 | 1 | min 2 | 1.916 | layout |
+| margin_own_fuse | fast_high_res temp=-40 | 4.695 | 1 | min 2 | 2.695 | layout |
+| margin_own_fuse | fast_high_res temp=27 | 4.695 | 1 | min 2 | 2.695 | layout |
+| margin_own_fuse | fast_high_res temp=125 | 3.614 | 1 | min 2 | 1.614 | layout |
 | powerup_reads | typical temp=-40 | 1 | 1 | min 1 | 0 | layout |
 | powerup_reads | typical temp=27 | 1 | 1 | min 1 | 0 | layout |
 | powerup_reads | typical temp=125 | 1 | 1 | min 1 | 0 | layout |
@@ -459,82 +499,116 @@ The same run as the specification table above.
 | powerup_reads | fast_high_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
 | powerup_reads | fast_high_res temp=27 | 1 | 1 | min 1 | 0 | layout |
 | powerup_reads | fast_high_res temp=125 | 1 | 1 | min 1 | 0 | layout |
-| read_margin_held | typical temp=-40 | 3.302 | 1 | min 2 | 1.302 | layout |
-| read_margin_held | typical temp=27 | 3.744 | 1 | min 2 | 1.744 | layout |
-| read_margin_held | typical temp=125 | 4.465 | 1 | min 2 | 2.465 | layout |
-| read_margin_held | slow_hot temp=-40 | 3.472 | 1 | min 2 | 1.472 | layout |
-| read_margin_held | slow_hot temp=27 | 3.84 | 1 | min 2 | 1.84 | layout |
-| read_margin_held | slow_hot temp=125 | 4.579 | 1 | min 2 | 2.579 | layout |
-| read_margin_held | fast_cold temp=-40 | 3.22 | 1 | min 2 | 1.22 | layout |
-| read_margin_held | fast_cold temp=27 | 3.651 | 1 | min 2 | 1.651 | layout |
+| early_reads | typical temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | typical temp=27 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | typical temp=125 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | slow_hot temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | slow_hot temp=27 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | slow_hot temp=125 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | fast_cold temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | fast_cold temp=27 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | fast_cold temp=125 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | fast_hot_low temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | fast_hot_low temp=27 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | fast_hot_low temp=125 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | slow_low_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | slow_low_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | slow_low_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | fast_high_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | fast_high_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| early_reads | fast_high_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| early_reads_slow_cold | slow_hot temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| read_margin_held | typical temp=-40 | 4.815 | 1 | min 2 | 2.815 | layout |
+| read_margin_held | typical temp=27 | 4.815 | 1 | min 2 | 2.815 | layout |
+| read_margin_held | typical temp=125 | 4.938 | 1 | min 2 | 2.938 | layout |
+| read_margin_held | slow_hot temp=-40 | 4.695 | 1 | min 2 | 2.695 | layout |
+| read_margin_held | slow_hot temp=27 | 4.695 | 1 | min 2 | 2.695 | layout |
+| read_margin_held | slow_hot temp=125 | 4.695 | 1 | min 2 | 2.695 | layout |
+| read_margin_held | fast_cold temp=-40 | 4.354 | 1 | min 2 | 2.354 | layout |
+| read_margin_held | fast_cold temp=27 | 4.354 | 1 | min 2 | 2.354 | layout |
 | read_margin_held | fast_cold temp=125 | 4.465 | 1 | min 2 | 2.465 | layout |
-| read_margin_held | fast_hot_low temp=-40 | 3.22 | 1 | min 2 | 1.22 | layout |
-| read_margin_held | fast_hot_low temp=27 | 3.651 | 1 | min 2 | 1.651 | layout |
-| read_margin_held | fast_hot_low temp=125 | 4.354 | 1 | min 2 | 2.354 | layout |
-| read_margin_held | slow_low_res temp=-40 | 3.062 | 1 | min 2 | 1.062 | layout |
-| read_margin_held | slow_low_res temp=27 | 3.302 | 1 | min 2 | 1.302 | layout |
-| read_margin_held | slow_low_res temp=125 | 3.84 | 1 | min 2 | 1.84 | layout |
-| read_margin_held | fast_high_res temp=-40 | 3.744 | 1 | min 2 | 1.744 | layout |
-| read_margin_held | fast_high_res temp=27 | 4.354 | 1 | min 2 | 2.354 | layout |
+| read_margin_held | fast_hot_low temp=-40 | 4.354 | 1 | min 2 | 2.354 | layout |
+| read_margin_held | fast_hot_low temp=27 | 4.354 | 1 | min 2 | 2.354 | layout |
+| read_margin_held | fast_hot_low temp=125 | 4.465 | 1 | min 2 | 2.465 | layout |
+| read_margin_held | slow_low_res temp=-40 | 4.354 | 1 | min 2 | 2.354 | layout |
+| read_margin_held | slow_low_res temp=27 | 4.354 | 1 | min 2 | 2.354 | layout |
+| read_margin_held | slow_low_res temp=125 | 4.465 | 1 | min 2 | 2.465 | layout |
+| read_margin_held | fast_high_res temp=-40 | 4.695 | 1 | min 2 | 2.695 | layout |
+| read_margin_held | fast_high_res temp=27 | 4.695 | 1 | min 2 | 2.695 | layout |
 | read_margin_held | fast_high_res temp=125 | 4.695 | 1 | min 2 | 2.695 | layout |
-| read_time_held | typical temp=-40 | 14.29 | ns | max 100 | 85.71 | layout |
-| read_time_held | typical temp=27 | 16.31 | ns | max 100 | 83.69 | layout |
-| read_time_held | typical temp=125 | 19.8 | ns | max 100 | 80.2 | layout |
-| read_time_held | slow_hot temp=-40 | 21.72 | ns | max 100 | 78.28 | layout |
-| read_time_held | slow_hot temp=27 | 24.61 | ns | max 100 | 75.39 | layout |
-| read_time_held | slow_hot temp=125 | 28.51 | ns | max 100 | 71.49 | layout |
-| read_time_held | fast_cold temp=-40 | 10.32 | ns | max 100 | 89.68 | layout |
-| read_time_held | fast_cold temp=27 | 12.07 | ns | max 100 | 87.93 | layout |
-| read_time_held | fast_cold temp=125 | 15.22 | ns | max 100 | 84.78 | layout |
-| read_time_held | fast_hot_low temp=-40 | 13.98 | ns | max 100 | 86.02 | layout |
-| read_time_held | fast_hot_low temp=27 | 15.93 | ns | max 100 | 84.07 | layout |
-| read_time_held | fast_hot_low temp=125 | 19.26 | ns | max 100 | 80.74 | layout |
-| read_time_held | slow_low_res temp=-40 | 17.59 | ns | max 100 | 82.41 | layout |
-| read_time_held | slow_low_res temp=27 | 19.95 | ns | max 100 | 80.05 | layout |
-| read_time_held | slow_low_res temp=125 | 23.67 | ns | max 100 | 76.33 | layout |
-| read_time_held | fast_high_res temp=-40 | 11.85 | ns | max 100 | 88.15 | layout |
-| read_time_held | fast_high_res temp=27 | 13.68 | ns | max 100 | 86.32 | layout |
-| read_time_held | fast_high_res temp=125 | 17.01 | ns | max 100 | 82.99 | layout |
+| read_time_held | typical temp=-40 | 17.09 | ns | max 100 | 82.91 | layout |
+| read_time_held | typical temp=27 | 19.31 | ns | max 100 | 80.69 | layout |
+| read_time_held | typical temp=125 | 23.1 | ns | max 100 | 76.9 | layout |
+| read_time_held | slow_hot temp=-40 | 26.37 | ns | max 100 | 73.63 | layout |
+| read_time_held | slow_hot temp=27 | 29.51 | ns | max 100 | 70.49 | layout |
+| read_time_held | slow_hot temp=125 | 33.66 | ns | max 100 | 66.34 | layout |
+| read_time_held | fast_cold temp=-40 | 12.14 | ns | max 100 | 87.86 | layout |
+| read_time_held | fast_cold temp=27 | 14.05 | ns | max 100 | 85.95 | layout |
+| read_time_held | fast_cold temp=125 | 17.67 | ns | max 100 | 82.33 | layout |
+| read_time_held | fast_hot_low temp=-40 | 16.74 | ns | max 100 | 83.26 | layout |
+| read_time_held | fast_hot_low temp=27 | 18.82 | ns | max 100 | 81.18 | layout |
+| read_time_held | fast_hot_low temp=125 | 22.47 | ns | max 100 | 77.53 | layout |
+| read_time_held | slow_low_res temp=-40 | 21 | ns | max 100 | 79 | layout |
+| read_time_held | slow_low_res temp=27 | 23.66 | ns | max 100 | 76.34 | layout |
+| read_time_held | slow_low_res temp=125 | 27.73 | ns | max 100 | 72.27 | layout |
+| read_time_held | fast_high_res temp=-40 | 14.03 | ns | max 100 | 85.97 | layout |
+| read_time_held | fast_high_res temp=27 | 16.08 | ns | max 100 | 83.92 | layout |
+| read_time_held | fast_high_res temp=125 | 19.77 | ns | max 100 | 80.23 | layout |
 
 ### Mismatch samples
 
 <!-- figures: samples -->
 | row | where | samples | least | greatest |
 |---|---|---|---|---|
-| read_margin_mismatch | typical | 50 | 2.322 | 4.815 |
-| read_margin_mismatch_held | typical | 50 | 2.322 | 4.815 |
+| read_margin_mismatch | typical | 50 | 3.386 | 4.938 |
+| margin_cold_slow_mismatch | slow_low_res temp=-40 vdd=1.08 | 50 | 2.986 | 4.938 |
+| margin_own_fuse_cold_slow_mismatch | slow_low_res temp=-40 vdd=1.08 | 50 | 4.279 | 6.008 |
+| read_margin_mismatch_held | typical | 50 | 3.386 | 4.938 |
 
 ### Read bench (code 16)
 
 <!-- figures: read -->
-| where | intact_ok | blown_ok | t_read_ns | t_strobe_ns | rtrip_ohm | margin | rtrip_repeat_ok |
-|---|---|---|---|---|---|---|---|
-| fast_cold | 1 | 1 | 10.32 | 7.909 | 644 | 3.22 | 1 |
-| fast_cold_temp_-40 | 1 | 1 | 10.32 | 7.909 | 644 | 3.22 | 1 |
-| fast_cold_temp_125 | 1 | 1 | 15.22 | 11.94 | 893 | 4.465 | 1 |
-| fast_cold_temp_27 | 1 | 1 | 12.07 | 9.321 | 730.3 | 3.651 | 1 |
-| fast_high_res | 1 | 1 | 13.68 | 10.49 | 870.8 | 4.354 | 1 |
-| fast_high_res_temp_-40 | 1 | 1 | 11.85 | 8.978 | 748.9 | 3.744 | 1 |
-| fast_high_res_temp_125 | 1 | 1 | 17.01 | 13.21 | 1065 | 4.695 | 1 |
-| fast_high_res_temp_27 | 1 | 1 | 13.68 | 10.49 | 870.8 | 4.354 | 1 |
-| fast_hot_low | 1 | 1 | 19.26 | 14.97 | 870.8 | 4.354 | 1 |
-| fast_hot_low_temp_-40 | 1 | 1 | 13.98 | 10.54 | 644 | 3.22 | 1 |
-| fast_hot_low_temp_125 | 1 | 1 | 19.26 | 14.97 | 870.8 | 4.354 | 1 |
-| fast_hot_low_temp_27 | 1 | 1 | 15.93 | 12.17 | 730.3 | 3.651 | 1 |
-| slow_hot | 1 | 1 | 28.51 | 21.97 | 915.7 | 4.579 | 1 |
-| slow_hot_temp_-40 | 1 | 1 | 21.72 | 16.11 | 694.4 | 3.472 | 1 |
-| slow_hot_temp_125 | 1 | 1 | 28.51 | 21.97 | 915.7 | 4.579 | 1 |
-| slow_hot_temp_27 | 1 | 1 | 24.61 | 18.59 | 767.9 | 3.84 | 1 |
-| slow_low_res | 1 | 1 | 19.95 | 15.27 | 660.4 | 3.302 | 1 |
-| slow_low_res_temp_-40 | 1 | 1 | 17.59 | 13.35 | 612.4 | 3.062 | 1 |
-| slow_low_res_temp_125 | 1 | 1 | 23.67 | 18.38 | 767.9 | 3.84 | 1 |
-| slow_low_res_temp_27 | 1 | 1 | 19.95 | 15.27 | 660.4 | 3.302 | 1 |
-| typical | 1 | 1 | 16.31 | 12.48 | 748.9 | 3.744 | 1 |
-| typical_temp_-40 | 1 | 1 | 14.29 | 10.85 | 660.4 | 3.302 | 1 |
-| typical_temp_125 | 1 | 1 | 19.8 | 15.38 | 893 | 4.465 | 1 |
-| typical_temp_27 | 1 | 1 | 16.31 | 12.48 | 748.9 | 3.744 | 1 |
+| where | intact_ok | blown_ok | t_read_ns | t_strobe_ns | rtrip_q0_ohm | rtrip_q1_ohm | rtrip_ohm | margin | r_strip_ohm | margin_own_fuse | rtrip_repeat_ok |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| fast_cold_temp_-40 | 1 | 1 | 12.14 | 8.714 | 870.8 | 870.8 | 870.8 | 4.354 | 138.5 | 5.742 | 1 |
+| fast_cold_temp_125 | 1 | 1 | 17.67 | 12.98 | 893 | 893 | 893 | 4.465 | 228 | 3.916 | 1 |
+| fast_cold_temp_27 | 1 | 1 | 14.05 | 10.22 | 870.8 | 870.8 | 870.8 | 4.354 | 174.5 | 4.99 | 1 |
+| fast_high_res_temp_-40 | 1 | 1 | 14.03 | 9.905 | 1065 | 1065 | 1065 | 4.695 | 179 | 4.695 | 1 |
+| fast_high_res_temp_125 | 1 | 1 | 19.77 | 14.43 | 1065 | 1065 | 1065 | 4.695 | 294.6 | 3.614 | 1 |
+| fast_high_res_temp_27 | 1 | 1 | 16.08 | 11.53 | 1065 | 1065 | 1065 | 4.695 | 225.5 | 4.695 | 1 |
+| fast_hot_low_temp_-40 | 1 | 1 | 16.74 | 11.69 | 870.8 | 870.8 | 870.8 | 4.354 | 138.5 | 5.742 | 1 |
+| fast_hot_low_temp_125 | 1 | 1 | 22.47 | 16.39 | 893 | 893 | 893 | 4.465 | 228 | 3.916 | 1 |
+| fast_hot_low_temp_27 | 1 | 1 | 18.82 | 13.42 | 870.8 | 870.8 | 870.8 | 4.354 | 174.5 | 4.99 | 1 |
+| slow_hot_temp_-40 | 1 | 1 | 26.37 | 17.8 | 1065 | 1065 | 1065 | 4.695 | 179 | 4.695 | 1 |
+| slow_hot_temp_125 | 1 | 1 | 33.66 | 24.21 | 1065 | 1065 | 1065 | 4.695 | 294.6 | 3.614 | 1 |
+| slow_hot_temp_27 | 1 | 1 | 29.51 | 20.51 | 1065 | 1065 | 1065 | 4.695 | 225.5 | 4.695 | 1 |
+| slow_low_res_temp_-40 | 1 | 1 | 21 | 14.7 | 870.8 | 870.8 | 870.8 | 4.354 | 138.5 | 5.742 | 1 |
+| slow_low_res_temp_125 | 1 | 1 | 27.73 | 20.17 | 893 | 893 | 893 | 4.465 | 228 | 3.916 | 1 |
+| slow_low_res_temp_27 | 1 | 1 | 23.66 | 16.82 | 870.8 | 870.8 | 870.8 | 4.354 | 174.5 | 4.99 | 1 |
+| typical_temp_-40 | 1 | 1 | 17.09 | 11.98 | 963 | 963 | 963 | 4.815 | 158.7 | 5.192 | 1 |
+| typical_temp_125 | 1 | 1 | 23.1 | 16.83 | 987.5 | 987.5 | 987.5 | 4.938 | 261.3 | 3.779 | 1 |
+| typical_temp_27 | 1 | 1 | 19.31 | 13.75 | 963 | 963 | 963 | 4.815 | 200 | 4.815 | 1 |
 
 ### Early reads (early bench, code 16)
 
 <!-- figures: early -->
-|
+| where | early_ok | t_ready_us | current_ratio |
+|---|---|---|---|
+| fast_cold_temp_-40 | 1 | 4.238 | 0.5577 |
+| fast_cold_temp_125 | 1 | 4.401 | 0.3658 |
+| fast_cold_temp_27 | 1 | 4.74 | 0.422 |
+| fast_high_res_temp_-40 | 1 | 5.071 | 0.5723 |
+| fast_high_res_temp_125 | 1 | 4.769 | 0.3531 |
+| fast_high_res_temp_27 | 1 | 5.585 | 0.5214 |
+| fast_hot_low_temp_-40 | 1 | 6.33 | 0.4039 |
+| fast_hot_low_temp_125 | 1 | 5.392 | 0.248 |
+| fast_hot_low_temp_27 | 1 | 6.731 | 0.2823 |
+| slow_hot_temp_-40 | 1 | 8.719 | 0.3949 |
+| slow_hot_temp_125 | 1 | 8.399 | 0.215 |
+| slow_hot_temp_27 | 1 | 9.41 | 0.2906 |
+| slow_low_res_temp_-40 | 1 | 6.431 | 0.3979 |
+| slow_low_res_temp_125 | 1 | 7.049 | 0.1918 |
+| slow_low_res_temp_27 | 1 | 7.25 | 0.2861 |
+| typical_temp_-40 | 1 | 5.755 | 0.4831 |
+| typical_temp_125 | 1 | 5.849 | 0.2965 |
+| typical_temp_27 | 1 | 6.345 | 0.4344 |

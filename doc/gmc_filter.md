@@ -162,9 +162,9 @@ and 0 us after the slow ramp in both (run on 2026-12-25 at commit 20c7364).
 ## Specification after extraction
 
 The tables below come from one `make check` run (`.ci/run` with CI=true and an empty HOME, signoff 1.6c) on a clean clone
-of main at commit 1ea5467, on 2026-12-25, on two cores (`taskset -c 0,1`), on the netlist that
+of main at commit b765eff, on 2026-12-25, on six cores (`taskset -c 2-7`), on the netlist that
 Magic extracted from the layout with parasitic capacitance. Its
-`signoff run signoff/gmc_filter.toml` gave SIGNOFF PASS in 278 s, and its faults check caught the
+`signoff run signoff/gmc_filter.toml` gave SIGNOFF PASS in 99 s, and its faults check caught the
 planted fault pure_rppd_bias on the row f0_tc_held. The tables were written from that run's
 `spec/values.csv` and bench logs by `doc/figures.py build/signoff/gmc_filter gmc_filter
 --write=doc/gmc_filter.md`, which also drew the f0 curves below.

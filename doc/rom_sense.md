@@ -77,9 +77,9 @@ which `tests/test_rom_sense_sizes.py` also runs.
 ## Specification after extraction
 
 The tables below come from one `make check` run (`.ci/run` with CI=true and an empty HOME, signoff 1.6c) on a clean clone
-of main at commit 1ea5467, on 2026-12-25, on two cores (`taskset -c 0,1`), on the netlist that
+of main at commit b765eff, on 2026-12-25, on six cores (`taskset -c 2-7`), on the netlist that
 Magic extracted from the layout with parasitic capacitance. Its
-`signoff run signoff/rom_sense.toml` gave SIGNOFF PASS in 708 s, and its faults check caught the
+`signoff run signoff/rom_sense.toml` gave SIGNOFF PASS in 283 s, and its faults check caught the
 planted fault missing_contact (the drain contact of the cell of word 3 on bitline 0 removed from the
 layout and the netlist, not from the pattern). The tables were written from that run by
 `doc/figures.py build/signoff/rom_sense rom_sense --write=doc/rom_sense.md`, which also drew the

@@ -101,9 +101,9 @@ line figure to 90 %/V at fast_high_res. It was not kept.
 ## Specification after extraction
 
 The table below and the section Figures after extraction come from one `make check` run (`.ci/run` with CI=true and an empty HOME, signoff 1.6c) on a clean clone
-of main at commit 1ea5467, on 2026-12-25, on two cores (`taskset -c 0,1`), on the netlist that
+of main at commit b765eff, on 2026-12-25, on six cores (`taskset -c 2-7`), on the netlist that
 Magic extracted from the layout with parasitic capacitance. Its
-`signoff run signoff/ztc_iref.toml` gave SIGNOFF PASS in 254 s, with both planted faults caught
+`signoff run signoff/ztc_iref.toml` gave SIGNOFF PASS in 96 s, with both planted faults caught
 in its faults check (ztc_off_level by tc_eff_typical and startup_dead by startup_typical). The
 tables were written from that run's `spec/values.csv` and bench logs by `doc/figures.py
 build/signoff/ztc_iref ztc_iref --write=doc/ztc_iref.md`.
