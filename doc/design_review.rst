@@ -604,8 +604,8 @@ finding. A row covered only by a stretch row says so, because a stretch row gate
      - The read bench measures the strip's own resistance at its operating point (r_strip_ohm) and
        prints margin_own_fuse, min(Rtrip / R_strip, 5 kohm / Rtrip); the locked row stays as it is.
      - Own binding row margin_own_fuse (at least 2) at every corner and temperature;
-       ``tests/test_efuse_read_benches.py::test_strip_resistance`` holds r_strip_ohm to the kit's
-       sheet resistance and TC by hand, and the own-fuse limit and probe tests.
+       ``tests/test_efuse_read_benches.py::test_strip_resistance`` holds r_strip_ohm to a hand
+       calculation from the kit's sheet resistance and TC, and the own-fuse limit and probe tests.
    * - E8
      - high
      - 50 mismatch samples at ss, res bcs, 1.08 V and -40 C brought the least margin to about 2

@@ -53,7 +53,7 @@ def margin(r_trip, r_fuse=200):
 
 
 def strip_ohm(temp):
-    """The intact strip by hand: rsil's 7 ohm/sq over 13.52 um by 0.52 um (0.5 um drawn, 0.01 um
+    """The intact strip as a hand calculation: rsil's 7 ohm/sq over 13.52 um by 0.52 um (0.5 um drawn, 0.01 um
     from the subcircuit and 0.01 um from the model), two ends of 4.5 ohm um / 0.5 um, and the
     model's TC1 3100 ppm/K and TC2 0.3 ppm/K^2 from 27 C."""
     rise = temp - 27
@@ -146,7 +146,7 @@ def test_set_latch_search_ends_fail(tmp_path, params):
 
 
 # OWN FUSE
-# The strip's printed resistance against the kit's sheet resistance and TC by hand
+# The strip's printed resistance against a hand calculation from the kit's sheet resistance and TC
 @pytest.mark.parametrize("temp", [-40, 27, 125])
 def test_strip_resistance(tmp_path, temp):
     figures = read(tmp_path, ["r_strip_ohm"], temp=temp)

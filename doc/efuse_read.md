@@ -114,7 +114,7 @@ temperature. At the operating point of the first transient the strip is off the 
 bench source draws 50 uA through it, and the bench prints the drop divided by the current as
 r_strip_ohm. The own-fuse margin margin_own_fuse is min(Rtrip / r_strip_ohm, 5 kohm / Rtrip) with
 the worse Rtrip of the two searches, beside the specification's margin, which divides by 200 ohm.
-By hand the strip is (7 ohm/sq x 13.52 um / 0.52 um + 2 x 4.5 ohm um / 0.5 um) = 200.0 ohm at the
+A hand calculation gives the strip as (7 ohm/sq x 13.52 um / 0.52 um + 2 x 4.5 ohm um / 0.5 um) = 200.0 ohm at the
 typical corner and 27 C, with the width widened by 0.01 um in the kit's subcircuit and 0.01 um in
 its model, and it follows 1 + 3100 ppm/K (T - 27 C) + 0.3 ppm/K^2 (T - 27 C)^2 from there.
 `tests/test_efuse_read_benches.py` holds the printed value to this within 0.1 % at -40, 27 and
