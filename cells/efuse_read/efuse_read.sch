@@ -306,6 +306,10 @@ N 8880 -500 8840 -500 {}
 N 8920 -530 8920 -580 {}
 N 8920 -470 8920 -420 {}
 N 8920 -500 9000 -500 {}
+N 8880 260 8840 260 {}
+N 8920 230 8920 180 {}
+N 8920 290 8920 340 {}
+N 8920 260 9000 260 {}
 N 8880 -260 8840 -260 {}
 N 8920 -290 8920 -340 {}
 N 8920 -230 8920 -180 {}
@@ -973,6 +977,18 @@ C {devices/lab_pin.sym} 8840 -500 0 0 {name=p221 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 8920 -580 0 1 {name=p222 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 8920 -420 0 0 {name=p223 sig_type=std_logic lab=DET}
 C {devices/lab_pin.sym} 9000 -500 0 1 {name=p224 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8900 260 0 0 {name=YC
+l=5u
+w=10u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 8840 260 0 0 {name=p285 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} 8920 180 0 1 {name=p286 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 8920 340 0 0 {name=p287 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 9000 260 0 1 {name=p288 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8900 -260 0 0 {name=YH
 l=7u
 w=0.3u

@@ -57,7 +57,7 @@ ORDER = {
     "strobe_n": ("D1N", "C1", "D2N", "D3N", "C3", "D4N", "A1N", "A2N", "A4N", "A3N"),
     "strobe_p": ("D1P", "D2P", "D3P", "D4P", "A1P", "A2P", "A4P", "A3P"),
     "ready_n": ("YN", "Y1N", "Y2N", "Y3N", "Y4N", "Y5N", "Y6N", "Y7N"),
-    "ready_p": ("YH", "Y1P", "Y2P", "Y3P", "Y4P", "Y5P", "Y6P", "Y7P"),
+    "ready_p": ("YH", "Y1P", "Y2P", "Y3P", "Y4P", "Y5P", "Y6P", "Y7P", "YC"),
     "ready_hold": ("YP",),
 }
 
