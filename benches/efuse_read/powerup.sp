@@ -25,6 +25,11 @@ rtick1 tick1 0 1k
 vtick2 tick2 0 pulse(0 1 20.105u 0.1n 0.1n 0.1n 0.4n 63)
 rtick2 tick2 0 1k
 
+* INTEGRATION
+* With the trapezoidal rule the transient stopped on a time step too small at the floating node SF
+* when READY rose at slow_hot and 27 C. Gear integration damps that node.
+.option method=gear
+
 .control
 set num_threads=1
 
