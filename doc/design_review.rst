@@ -4,7 +4,7 @@ Design review
 The table follows the findings of the design review of the architecture (R1 to R9), the cases of
 the second review of the plan (S1 to S3), the probes of the signed-off reference's extracted
 netlist (L1 to L6) and the use of the tool as a new user would (T1 to T11) and the kit check of the PMOS ZTC point and of
-Eq. 2.89 (P1 to P3), the rule meter (D1), what the eFuse read path showed at the corners and in mismatch (E1 to E10), what the gm-C filter showed at the corners, in mismatch and at the supply ends (G2, F1 to F6), and what the ROM's pattern bench showed (G3, M1 to M4), and a reading review of the project's own
+Eq. 2.89 (P1 to P3), the rule meter (D1), what the eFuse read path showed at the corners and in mismatch (E1 to E11), what the gm-C filter showed at the corners, in mismatch and at the supply ends (G2, F1 to F6), and what the ROM's pattern bench showed (G3, M1 to M4), and a reading review of the project's own
 lists, tests and datasheets (K1 to K7). "Covered by" names the test or the run that checks the
 finding. A row covered only by a stretch row says so, because a stretch row gates nothing. A finding whose test belongs to a later issue says so, and is not covered yet.
 
@@ -619,7 +619,7 @@ finding. A row covered only by a stretch row says so, because a stretch row gate
      - A read within 10 us of a 1 us supply ramp at ss, res wcs, 1.08 V and -40 C read an intact
        fuse as blown, because without the reference current both comparator inputs sit at VDD.
      - A detector of the reference's current drives a new output READY; while it is low the strobe
-       is held off and the latch is cleared, so Q stays 0. The detector draws 0.23 to 0.72 uA
+       is held off and the latch is cleared, so Q stays 0. The detector draws 0.23 to 0.73 uA
        once READY is high.
      - Own binding rows early_reads (reads at 0.2, 1, 3, 5, 7 and 10 us after the ramp and 0.5 us
        after READY, at every corner and temperature) and early_reads_slow_cold; the planted fault
@@ -633,3 +633,9 @@ finding. A row covered only by a stretch row says so, because a stretch row gate
        (rtrip_q0_ohm, rtrip_q1_ohm) and the worse margin.
      - ``tests/test_efuse_read_benches.py``: unequal trips from the two latch states in both
        orders, and the set-latch search moving out in either direction.
+   * - E11
+     - high
+     - On a 1 us ramp READY rose before the read current flowed, and blown reads strobed.
+     - PMOS capacitor XYC (10/5 um) from DET to VDD.
+     - Rows ready_held_off and ready_held_off_slow_hot; planted fault
+       ``tests/faults/efuse_no_powerup_cap.patch``.

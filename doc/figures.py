@@ -122,6 +122,7 @@ READ_FIGURES = ["intact_ok", "blown_ok", "t_read_ns", "t_strobe_ns", "rtrip_q0_o
 AC_FIGURES = ["trim_code", "f0_mhz", "q", "gain_db", "idd_ua", "f0_untrimmed_mhz", "f0_repeat_ppm", "stopband_db",
               "f0_cm_dev_pct"]
 EARLY_FIGURES = ["early_ok", "t_ready_us", "current_ratio"]
+READY_FIGURES = ["held_off_ok", "t_current_us", "ready_above", "ready_above_later", "strobe_first", "strobe_later"]
 FTC_TEMPS = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
 FTC_CURVE = [f"f0_t_m{-temp}" if temp < 0 else f"f0_t_{temp}" for temp in FTC_TEMPS]
 FTC_FIGURES = ["trim_code", "f0_tc_ppm", "f0_tc_untrimmed_ppm"]
@@ -240,7 +241,8 @@ def tables(run, cell):
                    "line": dc_table(run, "line", LINE_FIGURES),
                    "compliance": dc_table(run, "compliance", COMPLIANCE_FIGURES)}
     elif cell == "efuse_read":
-        blocks |= {"read": dc_table(run, "read", READ_FIGURES), "early": dc_table(run, "early", EARLY_FIGURES)}
+        blocks |= {"read": dc_table(run, "read", READ_FIGURES), "early": dc_table(run, "early", EARLY_FIGURES),
+                   "ready": dc_table(run, "ready", READY_FIGURES)}
     elif cell == "rom_sense":
         blocks |= {"pattern": dc_table(run, "pattern", PATTERN_FIGURES, "post.log")}
     else:

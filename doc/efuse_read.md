@@ -16,7 +16,7 @@ READY rises once the reference's current flows. Until then a read is held off an
 | TRIM[4:0] | input | the reference's trim code |
 
 A read is made only when READY is high at the rising edge of RDEN. After the supply has ramped up,
-READY rose 4.2 to 9.4 us after the ramp over the corners and temperatures (section Power-up and
+READY rose 4.5 to 9.8 us after the ramp over the corners and temperatures (section Power-up and
 READY), so a controller waits for READY, or 14 us after the ramp, by when the early read row
 requires READY to be high.
 
@@ -47,7 +47,11 @@ requires READY to be high.
 - A current detector tells when the reference runs. XYN, drawn like the diode XMD, sinks a copy
   of the reference's current from node DET against the long PMOS XYP (0.3/25 um, gate at VSS)
   and, while RDY is low, XYH (0.3/7 um). Once the current exceeds both, DET falls, RDY rises and
-  XYH turns off, which gives the detector hysteresis. Without the reference's current both
+  XYH turns off, which gives the detector hysteresis.
+- XYC, a PMOS capacitor of 10/5 um with its gate on DET and its source, drain and well on VDD,
+  carries DET up with the supply at power-up. XYP alone is too weak to do so while VDD is near
+  its threshold, and DET lagging VDD would read as a current. Once DET is above the switching
+  point of XY1, RDY is low and XYH holds DET at VDD. Without the reference's current both
   comparator inputs sit at VDD and the comparator decides as its offset does. With the unequal
   wiring of the earlier layout that was blown, the direction that would load a wrong trim bit.
 - RDY passes a latch that is transparent while RDEN is low and holds while it is high (the
@@ -55,9 +59,10 @@ requires READY to be high.
   read. The latched LT is the third input of the strobe gate (XA4P, XA4N), and its complement CLR
   clears the output latch through XQ3N while READY is low. XB3N, always off, loads QN as XQ3N
   loads Q.
-- Once READY is high, the detector draws the current of XYP through XYN out of RDEN, 0.23 uA at
-  slow_hot and 125 C, 0.43 uA at typical and 27 C and 0.72 uA at fast_cold and -40 C on the
-  schematic (`tests/test_efuse_read_detector.py`, run with `-s` at commit 307f1f8). During the
+- Once READY is high, the detector draws the current of XYP and the gate current of XYC through
+  XYN out of RDEN: 0.23 uA and 1.2 nA at slow_hot and 125 C, 0.43 uA and 3.8 nA at typical and
+  27 C, and 0.72 uA and 10.0 nA at fast_cold and -40 C on the schematic
+  (`tests/test_efuse_read_detector.py`, run with `-s` at commit 248caf4). During the
   start-up it draws up to the reference's current that XYN copies. The read path outside the
   detector still draws no current out of RDEN apart from the reference's.
 - The fuse lies outside the cell. The benches model an intact fuse as a kit `rsil` strip of 200 ohm
@@ -157,27 +162,38 @@ second transient makes the reads.
   most 20 ns, 0.05 ns around the strobes and read enable edges of 0.1 ns. At commit cd4771b
   (`taskset -c 2,3 python3 benches/efuse_read/steps.py`, two cores, 157 s) both gave early_ok = 1
   and the same reads with READY high at all 18 corners and temperatures, and READY rose within
-  144 ns of each other. READY's time moves by up to 155 ns between the two transients of one run
+  144 ns of each other. READY's time moves by up to 153 ns between the two transients of one run
   as well (t_ready_moved_ns in the sign-off run below), which is why the read after READY comes
   0.5 us after it.
 
+The ready bench (`benches/efuse_read/ready.sp`) ramps the supply in 1 us with no initial
+condition, drives RDEN from a kit `sg13g2_buf_2` and loads READY and Q with kit `sg13g2_inv_1`
+cells, with a blown fuse of 5 kohm. A probe NMOS drawn like XMD takes XMD's gate, so its current
+is the read current divided by the ten fingers of XMF and XMR.
+
+- READY is judged at every time step, in steps of at most 5 ns, from VDD reaching 1.08 V until the
+  probe's current last rises through 10 % of its value at 20 us (t_current_us). ready_above is the
+  greatest v(READY) - v(VDD) / 2 in that window, and must be negative.
+- A blown read enabled when VDD reaches its final value (1.00 us), and in a second transient one
+  enabled at 1.02 us, must leave the strobe CLK below half the supply and Q at 0. The bench prints
+  held_off_ok, the greatest CLK in each read (strobe_first, strobe_later) and ready_above for the
+  second transient's window as well.
+- At fast_high_res, -40 and 27 C, the probe's current rose through 10 % for a moment at the read
+  enable's edge, 0.2 ns after 1.00 us, which is why the last rising crossing is taken.
+
 ## Power-up and READY
 
-The sign-off run at commit cd4771b (`taskset -c 2,3 signoff run signoff/efuse_read.toml`, two
-cores, 757 s, SIGNOFF PASS) gave early_ok = 1 at every corner and temperature. READY rose 4.2 to
-9.4 us after the 1 us supply ramp, and every read before it left Q at 0 with the strobe held. The
-reads with READY high found at least 19 % of the settled read current (current_ratio, at
-slow_low_res and 125 C) and read both fuses right. The times and fractions below come from the
-early bench's logs of that run.
+At power-up XYC holds DET at VDD, so READY stays low until the reference's current flows. In the
+sign-off run named in section Specification after extraction, the ready bench gave
+held_off_ok = 1 at every corner and temperature. READY stayed 0.527 to 0.542 V below half the
+supply from VDD at 1.08 V until the read current reached 10 % of its settled value, 2.24 to
+6.59 us after time 0, and the blown reads enabled at 1.00 and 1.02 us left Q at 0 with the strobe
+below 2 mV (table READY on the supply ramp).
 
-| corner | READY after the ramp (us) at -40 / 27 / 125 C | least current at a read with READY high at -40 / 27 / 125 C |
-|---|---|---|
-| typical | 5.75 / 6.34 / 5.85 | 48 % / 43 % / 30 % |
-| slow_hot | 8.72 / 9.41 / 8.40 | 39 % / 29 % / 22 % |
-| fast_cold | 4.24 / 4.74 / 4.40 | 56 % / 42 % / 37 % |
-| fast_hot_low | 6.33 / 6.73 / 5.39 | 40 % / 28 % / 25 % |
-| slow_low_res | 6.43 / 7.25 / 7.05 | 40 % / 29 % / 19 % |
-| fast_high_res | 5.07 / 5.59 / 4.77 | 57 % / 52 % / 35 % |
+The early bench in the same run gave early_ok = 1 at every corner and temperature. READY rose 4.51
+to 9.76 us after the 1 us ramp, latest at slow_hot and 27 C, and every read before it left Q at 0
+with the strobe held. The reads with READY high found at least 23 % of the settled read current
+(current_ratio, at slow_low_res and 125 C) and read both fuses right (table Early reads).
 
 - READY rises well before the reference's current has settled, because XYP's current spreads by
   three times over the corners (0.23 to 0.72 uA, section Operation) while the reference's own
@@ -191,21 +207,27 @@ early bench's logs of that run.
   10 % of the settled read current. On the matched layout the comparator has almost no offset on
   the nominal die, so a read decides as the residue of the read current does, and only the
   current check tells the fault apart.
+- The planted fault no_powerup_cap wires XYC's gate to VDD. In the same run it failed
+  ready_held_off_slow_hot, the row that repeats ready_held_off at slow_hot and 125 C alone. READY
+  stood 0.555 V above half the supply, and the strobe rose to 1.12 V in the read enabled at
+  1.00 us and to 1.13 V in the one at 1.02 us.
 
 ## Specification after extraction
 
-The tables below come from one `make check` run (`.ci/run` with CI=true and an empty HOME, signoff 1.6c) on a clean clone
-of main at commit b765eff, on 2026-12-25, on six cores (`taskset -c 2-7`), on the netlist that
-Magic extracted from the layout with parasitic capacitance. Its
-`signoff run signoff/efuse_read.toml` gave SIGNOFF PASS in 442 s, and its faults check caught the
-planted faults swapped_inputs (the comparator's inputs swapped) on the row intact_reads_typical and
-ready_always (READY raised during the ramp) on the row early_reads_slow_cold. The tables
+The tables below come from one `signoff run signoff/efuse_read.toml` (signoff 1.6c) in the work
+tree of main at commit 248caf4, with the sources as committed, on 2026-12-25, on four cores
+(`taskset -c 0-3`), on the netlist that Magic extracted from the layout with parasitic
+capacitance. It gave SIGNOFF PASS in 818 s, and its faults check caught the planted faults
+swapped_inputs (the comparator's inputs swapped) on the row intact_reads_typical, ready_always
+(READY raised during the ramp) on the row early_reads_slow_cold and no_powerup_cap (XYC's gate on
+VDD) on the row ready_held_off_slow_hot. The tables
 were written from that run's `spec/values.csv` and read bench logs by `doc/figures.py
 build/signoff/efuse_read efuse_read --write=doc/efuse_read.md`.
 
 Every row is met, the locked stretch rows as well as the own binding rows intact_reads,
 blown_reads, trip_repeat, powerup_reads, margin_own_fuse, the two mismatch rows at slow_low_res,
-1.08 V and -40 C, early_reads and the `_held` rows that repeat the met stretch rows. The
+1.08 V and -40 C, early_reads, ready_held_off and the `_held` rows that repeat the met stretch
+rows. The
 margin is the distance to the nearer limit.
 
 <!-- figures: summary -->
@@ -214,28 +236,30 @@ margin is the distance to the nearer limit.
 | read_intact | min 1 | 1 | 1 | 0 | typical temp=-40 | met (stretch) |
 | read_blown | min 1 | 1 | 1 | 0 | typical temp=-40 | met (stretch) |
 | read_margin | min 2 | 4.354 | 1 | 2.354 | fast_cold temp=-40 | met (stretch) |
-| read_margin_mismatch | min 2 | 3.386 | 1 | 1.386 | typical sample 45 | met (stretch) |
+| read_margin_mismatch | min 2 | 3.302 | 1 | 1.302 | typical sample 21 | met (stretch) |
 | read_time | max 100 | 33.66 | ns | 66.34 | slow_hot temp=125 | met (stretch) |
 | intact_reads | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
 | blown_reads | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
 | intact_reads_typical | min 1 | 1 | 1 | 0 | typical temp=27 | met |
 | trip_repeat | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
 | margin_own_fuse | min 2 | 3.614 | 1 | 1.614 | fast_high_res temp=125 | met |
-| margin_cold_slow_mismatch | min 2 | 2.986 | 1 | 0.9859 | slow_low_res temp=-40 vdd=1.08 sample 45 | met |
-| margin_own_fuse_cold_slow_mismatch | min 2 | 4.279 | 1 | 2.279 | slow_low_res temp=-40 vdd=1.08 sample 45 | met |
+| margin_cold_slow_mismatch | min 2 | 2.986 | 1 | 0.9859 | slow_low_res temp=-40 vdd=1.08 sample 21 | met |
+| margin_own_fuse_cold_slow_mismatch | min 2 | 4.141 | 1 | 2.141 | slow_low_res temp=-40 vdd=1.08 sample 38 | met |
 | powerup_reads | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
 | early_reads | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
 | early_reads_slow_cold | min 1 | 1 | 1 | 0 | slow_hot temp=-40 | met |
+| ready_held_off | min 1 | 1 | 1 | 0 | typical temp=-40 | met |
+| ready_held_off_slow_hot | min 1 | 1 | 1 | 0 | slow_hot temp=125 | met |
 | read_margin_held | min 2 | 4.354 | 1 | 2.354 | fast_cold temp=-40 | met |
-| read_margin_mismatch_held | min 2 | 3.386 | 1 | 1.386 | typical sample 45 | met |
+| read_margin_mismatch_held | min 2 | 3.302 | 1 | 1.302 | typical sample 21 | met |
 | read_time_held | max 100 | 33.66 | ns | 66.34 | slow_hot temp=125 | met |
 
 - After extraction Rtrip lies between 871 and 1065 ohm over the corners and temperatures, in the
   same bisection bracket as the schematic's at every point, since the comparator's sides are
   matched (finding E6). The least margin is 4.35 (fast_cold, fast_hot_low and slow_low_res at
   -40 and 27 C), and the least margin against the strip's own resistance is 3.61.
-- The mismatch row's 50 samples at the typical corner gave margins of 3.39 to 4.94, and the 50
-  samples at slow_low_res, 1.08 V and -40 C gave 2.99 to 4.94 (4.28 to 6.01 against the strip's
+- The mismatch row's 50 samples at the typical corner gave margins of 3.30 to 4.94, and the 50
+  samples at slow_low_res, 1.08 V and -40 C gave 2.99 to 4.94 (4.14 to 5.98 against the strip's
   own resistance).
 - The read time is 12.1 to 33.7 ns, most of it the strobe delay, within the 50 ns read enable.
 
@@ -251,8 +275,8 @@ schematic. XRREF is drawn like the reference's rppd segments, with the EXTBlock 
 and a dummy on both sides. Every device carries its own guard ring. VDD, VSS and IREF join the
 reference's tracks through Metal2 risers in the gap between the two parts, and the TRIM[4:0] labels
 sit on the reference's trim tracks in the top cell. The current detector and its latch take the
-top three rows. `make layout` prints 209.53 x 156.75 um (32844 um2), of which the reference takes
-142.87 x 83.94 um.
+top three rows, with XYC drawn as two fingers at the end of the detector's PMOS row. `make layout`
+prints 209.53 x 160.75 um (33682 um2), of which the reference takes 142.87 x 83.94 um.
 
 ### Matched sides
 
@@ -396,8 +420,8 @@ The same run as the specification table above.
 | read_time | slow_hot temp=-40 | 26.37 | ns | max 100 | 73.63 | layout |
 | read_time | slow_hot temp=27 | 29.51 | ns | max 100 | 70.49 | layout |
 | read_time | slow_hot temp=125 | 33.66 | ns | max 100 | 66.34 | layout |
-| read_time | fast_cold temp=-40 | 12.14 | ns | max 100 | 87.86 | layout |
-| read_time | fast_cold temp=27 | 14.05 | ns | max 100 | 85.95 | layout |
+| read_time | fast_cold temp=-40 | 12.15 | ns | max 100 | 87.85 | layout |
+| read_time | fast_cold temp=27 | 14.04 | ns | max 100 | 85.96 | layout |
 | read_time | fast_cold temp=125 | 17.67 | ns | max 100 | 82.33 | layout |
 | read_time | fast_hot_low temp=-40 | 16.74 | ns | max 100 | 83.26 | layout |
 | read_time | fast_hot_low temp=27 | 18.82 | ns | max 100 | 81.18 | layout |
@@ -405,8 +429,8 @@ The same run as the specification table above.
 | read_time | slow_low_res temp=-40 | 21 | ns | max 100 | 79 | layout |
 | read_time | slow_low_res temp=27 | 23.66 | ns | max 100 | 76.34 | layout |
 | read_time | slow_low_res temp=125 | 27.73 | ns | max 100 | 72.27 | layout |
-| read_time | fast_high_res temp=-40 | 14.03 | ns | max 100 | 85.97 | layout |
-| read_time | fast_high_res temp=27 | 16.08 | ns | max 100 | 83.92 | layout |
+| read_time | fast_high_res temp=-40 | 14.05 | ns | max 100 | 85.95 | layout |
+| read_time | fast_high_res temp=27 | 16.09 | ns | max 100 | 83.91 | layout |
 | read_time | fast_high_res temp=125 | 19.77 | ns | max 100 | 80.23 | layout |
 | intact_reads | typical temp=-40 | 1 | 1 | min 1 | 0 | layout |
 | intact_reads | typical temp=27 | 1 | 1 | min 1 | 0 | layout |
@@ -518,6 +542,25 @@ The same run as the specification table above.
 | early_reads | fast_high_res temp=27 | 1 | 1 | min 1 | 0 | layout |
 | early_reads | fast_high_res temp=125 | 1 | 1 | min 1 | 0 | layout |
 | early_reads_slow_cold | slow_hot temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | typical temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | typical temp=27 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | typical temp=125 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | slow_hot temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | slow_hot temp=27 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | slow_hot temp=125 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | fast_cold temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | fast_cold temp=27 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | fast_cold temp=125 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | fast_hot_low temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | fast_hot_low temp=27 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | fast_hot_low temp=125 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | slow_low_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | slow_low_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | slow_low_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | fast_high_res temp=-40 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | fast_high_res temp=27 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off | fast_high_res temp=125 | 1 | 1 | min 1 | 0 | layout |
+| ready_held_off_slow_hot | slow_hot temp=125 | 1 | 1 | min 1 | 0 | layout |
 | read_margin_held | typical temp=-40 | 4.815 | 1 | min 2 | 2.815 | layout |
 | read_margin_held | typical temp=27 | 4.815 | 1 | min 2 | 2.815 | layout |
 | read_margin_held | typical temp=125 | 4.938 | 1 | min 2 | 2.938 | layout |
@@ -542,8 +585,8 @@ The same run as the specification table above.
 | read_time_held | slow_hot temp=-40 | 26.37 | ns | max 100 | 73.63 | layout |
 | read_time_held | slow_hot temp=27 | 29.51 | ns | max 100 | 70.49 | layout |
 | read_time_held | slow_hot temp=125 | 33.66 | ns | max 100 | 66.34 | layout |
-| read_time_held | fast_cold temp=-40 | 12.14 | ns | max 100 | 87.86 | layout |
-| read_time_held | fast_cold temp=27 | 14.05 | ns | max 100 | 85.95 | layout |
+| read_time_held | fast_cold temp=-40 | 12.15 | ns | max 100 | 87.85 | layout |
+| read_time_held | fast_cold temp=27 | 14.04 | ns | max 100 | 85.96 | layout |
 | read_time_held | fast_cold temp=125 | 17.67 | ns | max 100 | 82.33 | layout |
 | read_time_held | fast_hot_low temp=-40 | 16.74 | ns | max 100 | 83.26 | layout |
 | read_time_held | fast_hot_low temp=27 | 18.82 | ns | max 100 | 81.18 | layout |
@@ -551,8 +594,8 @@ The same run as the specification table above.
 | read_time_held | slow_low_res temp=-40 | 21 | ns | max 100 | 79 | layout |
 | read_time_held | slow_low_res temp=27 | 23.66 | ns | max 100 | 76.34 | layout |
 | read_time_held | slow_low_res temp=125 | 27.73 | ns | max 100 | 72.27 | layout |
-| read_time_held | fast_high_res temp=-40 | 14.03 | ns | max 100 | 85.97 | layout |
-| read_time_held | fast_high_res temp=27 | 16.08 | ns | max 100 | 83.92 | layout |
+| read_time_held | fast_high_res temp=-40 | 14.05 | ns | max 100 | 85.95 | layout |
+| read_time_held | fast_high_res temp=27 | 16.09 | ns | max 100 | 83.91 | layout |
 | read_time_held | fast_high_res temp=125 | 19.77 | ns | max 100 | 80.23 | layout |
 
 ### Mismatch samples
@@ -560,22 +603,22 @@ The same run as the specification table above.
 <!-- figures: samples -->
 | row | where | samples | least | greatest |
 |---|---|---|---|---|
-| read_margin_mismatch | typical | 50 | 3.386 | 4.938 |
+| read_margin_mismatch | typical | 50 | 3.302 | 4.938 |
 | margin_cold_slow_mismatch | slow_low_res temp=-40 vdd=1.08 | 50 | 2.986 | 4.938 |
-| margin_own_fuse_cold_slow_mismatch | slow_low_res temp=-40 vdd=1.08 | 50 | 4.279 | 6.008 |
-| read_margin_mismatch_held | typical | 50 | 3.386 | 4.938 |
+| margin_own_fuse_cold_slow_mismatch | slow_low_res temp=-40 vdd=1.08 | 50 | 4.141 | 5.983 |
+| read_margin_mismatch_held | typical | 50 | 3.302 | 4.938 |
 
 ### Read bench (code 16)
 
 <!-- figures: read -->
 | where | intact_ok | blown_ok | t_read_ns | t_strobe_ns | rtrip_q0_ohm | rtrip_q1_ohm | rtrip_ohm | margin | r_strip_ohm | margin_own_fuse | rtrip_repeat_ok |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| fast_cold_temp_-40 | 1 | 1 | 12.14 | 8.714 | 870.8 | 870.8 | 870.8 | 4.354 | 138.5 | 5.742 | 1 |
+| fast_cold_temp_-40 | 1 | 1 | 12.15 | 8.714 | 870.8 | 870.8 | 870.8 | 4.354 | 138.5 | 5.742 | 1 |
 | fast_cold_temp_125 | 1 | 1 | 17.67 | 12.98 | 893 | 893 | 893 | 4.465 | 228 | 3.916 | 1 |
-| fast_cold_temp_27 | 1 | 1 | 14.05 | 10.22 | 870.8 | 870.8 | 870.8 | 4.354 | 174.5 | 4.99 | 1 |
-| fast_high_res_temp_-40 | 1 | 1 | 14.03 | 9.905 | 1065 | 1065 | 1065 | 4.695 | 179 | 4.695 | 1 |
+| fast_cold_temp_27 | 1 | 1 | 14.04 | 10.21 | 870.8 | 870.8 | 870.8 | 4.354 | 174.5 | 4.99 | 1 |
+| fast_high_res_temp_-40 | 1 | 1 | 14.05 | 9.918 | 1065 | 1065 | 1065 | 4.695 | 179 | 4.695 | 1 |
 | fast_high_res_temp_125 | 1 | 1 | 19.77 | 14.43 | 1065 | 1065 | 1065 | 4.695 | 294.6 | 3.614 | 1 |
-| fast_high_res_temp_27 | 1 | 1 | 16.08 | 11.53 | 1065 | 1065 | 1065 | 4.695 | 225.5 | 4.695 | 1 |
+| fast_high_res_temp_27 | 1 | 1 | 16.09 | 11.52 | 1065 | 1065 | 1065 | 4.695 | 225.5 | 4.695 | 1 |
 | fast_hot_low_temp_-40 | 1 | 1 | 16.74 | 11.69 | 870.8 | 870.8 | 870.8 | 4.354 | 138.5 | 5.742 | 1 |
 | fast_hot_low_temp_125 | 1 | 1 | 22.47 | 16.39 | 893 | 893 | 893 | 4.465 | 228 | 3.916 | 1 |
 | fast_hot_low_temp_27 | 1 | 1 | 18.82 | 13.42 | 870.8 | 870.8 | 870.8 | 4.354 | 174.5 | 4.99 | 1 |
@@ -594,21 +637,45 @@ The same run as the specification table above.
 <!-- figures: early -->
 | where | early_ok | t_ready_us | current_ratio |
 |---|---|---|---|
-| fast_cold_temp_-40 | 1 | 4.238 | 0.5577 |
-| fast_cold_temp_125 | 1 | 4.401 | 0.3658 |
-| fast_cold_temp_27 | 1 | 4.74 | 0.422 |
-| fast_high_res_temp_-40 | 1 | 5.071 | 0.5723 |
-| fast_high_res_temp_125 | 1 | 4.769 | 0.3531 |
-| fast_high_res_temp_27 | 1 | 5.585 | 0.5214 |
-| fast_hot_low_temp_-40 | 1 | 6.33 | 0.4039 |
-| fast_hot_low_temp_125 | 1 | 5.392 | 0.248 |
-| fast_hot_low_temp_27 | 1 | 6.731 | 0.2823 |
-| slow_hot_temp_-40 | 1 | 8.719 | 0.3949 |
-| slow_hot_temp_125 | 1 | 8.399 | 0.215 |
-| slow_hot_temp_27 | 1 | 9.41 | 0.2906 |
-| slow_low_res_temp_-40 | 1 | 6.431 | 0.3979 |
-| slow_low_res_temp_125 | 1 | 7.049 | 0.1918 |
-| slow_low_res_temp_27 | 1 | 7.25 | 0.2861 |
-| typical_temp_-40 | 1 | 5.755 | 0.4831 |
-| typical_temp_125 | 1 | 5.849 | 0.2965 |
-| typical_temp_27 | 1 | 6.345 | 0.4344 |
+| fast_cold_temp_-40 | 1 | 4.512 | 0.6868 |
+| fast_cold_temp_125 | 1 | 4.731 | 0.3687 |
+| fast_cold_temp_27 | 1 | 4.99 | 0.4696 |
+| fast_high_res_temp_-40 | 1 | 5.263 | 0.634 |
+| fast_high_res_temp_125 | 1 | 5.253 | 0.4401 |
+| fast_high_res_temp_27 | 1 | 5.947 | 0.5835 |
+| fast_hot_low_temp_-40 | 1 | 6.765 | 0.4004 |
+| fast_hot_low_temp_125 | 1 | 5.742 | 0.277 |
+| fast_hot_low_temp_27 | 1 | 7.106 | 0.3528 |
+| slow_hot_temp_-40 | 1 | 9.034 | 0.4546 |
+| slow_hot_temp_125 | 1 | 8.952 | 0.2657 |
+| slow_hot_temp_27 | 1 | 9.755 | 0.3034 |
+| slow_low_res_temp_-40 | 1 | 6.61 | 0.3986 |
+| slow_low_res_temp_125 | 1 | 7.351 | 0.2323 |
+| slow_low_res_temp_27 | 1 | 7.577 | 0.3289 |
+| typical_temp_-40 | 1 | 6.026 | 0.5498 |
+| typical_temp_125 | 1 | 6.256 | 0.3696 |
+| typical_temp_27 | 1 | 6.68 | 0.4183 |
+
+### READY on the supply ramp (ready bench, code 16)
+
+<!-- figures: ready -->
+| where | held_off_ok | t_current_us | ready_above | ready_above_later | strobe_first | strobe_later |
+|---|---|---|---|---|---|---|
+| fast_cold_temp_-40 | 1 | 2.401 | -0.5413 | -0.5413 | 0.0013 | 0.001298 |
+| fast_cold_temp_125 | 1 | 2.242 | -0.5412 | -0.5412 | 0.001587 | 0.001584 |
+| fast_cold_temp_27 | 1 | 2.55 | -0.5413 | -0.5413 | 0.001393 | 0.001391 |
+| fast_high_res_temp_-40 | 1 | 2.79 | -0.5401 | -0.5401 | 0.001404 | 0.001403 |
+| fast_high_res_temp_125 | 1 | 2.308 | -0.54 | -0.54 | 0.001452 | 0.001448 |
+| fast_high_res_temp_27 | 1 | 2.872 | -0.5401 | -0.5401 | 0.00144 | 0.00144 |
+| fast_hot_low_temp_-40 | 1 | 3.898 | -0.5295 | -0.5295 | 0.001093 | 0.001091 |
+| fast_hot_low_temp_125 | 1 | 3.364 | -0.5273 | -0.5273 | 0.0012 | 0.001195 |
+| fast_hot_low_temp_27 | 1 | 4.134 | -0.529 | -0.529 | 0.001118 | 0.001115 |
+| slow_hot_temp_-40 | 1 | 5.827 | -0.5317 | -0.5317 | 0.0009776 | 0.0009748 |
+| slow_hot_temp_125 | 1 | 6.023 | -0.53 | -0.5301 | 0.001085 | 0.001081 |
+| slow_hot_temp_27 | 1 | 6.593 | -0.5316 | -0.5316 | 0.001005 | 0.001005 |
+| slow_low_res_temp_-40 | 1 | 4.217 | -0.5424 | -0.5424 | 0.001149 | 0.001149 |
+| slow_low_res_temp_125 | 1 | 5.266 | -0.5401 | -0.5401 | 0.001276 | 0.001276 |
+| slow_low_res_temp_27 | 1 | 4.998 | -0.5401 | -0.5401 | 0.00122 | 0.00122 |
+| typical_temp_-40 | 1 | 3.399 | -0.54 | -0.54 | 0.001148 | 0.001145 |
+| typical_temp_125 | 1 | 3.414 | -0.54 | -0.54 | 0.001212 | 0.001208 |
+| typical_temp_27 | 1 | 3.718 | -0.5401 | -0.5401 | 0.001156 | 0.001153 |
