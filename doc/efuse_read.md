@@ -10,7 +10,7 @@ READY rises once the reference's current flows. Until then a read is held off an
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | substrate and ground |
 | FUSE | analog | the fuse, connected from FUSE to VDD outside the cell |
-| RDEN | input | read enable, active high, at most 50 ns wide |
+| RDEN | input | read enable, active high, 50 ns wide; shorter pulses fail to set Q at slow_hot |
 | Q | output | 1 for a blown fuse (fuse voltage below the reference's), held after RDEN falls; 0 while READY is low |
 | READY | output | high once the reference's current flows; it does not change while RDEN is high |
 | TRIM[4:0] | input | the reference's trim code |
@@ -60,11 +60,11 @@ requires READY to be high.
   clears the output latch through XQ3N while READY is low. XB3N, always off, loads QN as XQ3N
   loads Q.
 - Once READY is high, the detector draws the current of XYP and the gate current of XYC through
-  XYN out of RDEN: 0.23 uA and 1.2 nA at slow_hot and 125 C, 0.43 uA and 3.8 nA at typical and
+  XYN outside RDEN pulses: 0.23 uA and 1.2 nA at slow_hot and 125 C, 0.43 uA and 3.8 nA at typical and
   27 C, and 0.72 uA and 10.0 nA at fast_cold and -40 C on the schematic
   (`tests/test_efuse_read_detector.py`, run with `-s` at commit 248caf4). During the
   start-up it draws up to the reference's current that XYN copies. The read path outside the
-  detector still draws no current out of RDEN apart from the reference's.
+  detector still draws no current outside RDEN pulses apart from the reference's.
 - The fuse lies outside the cell. The benches model an intact fuse as a kit `rsil` strip of 200 ohm
   at 27 C, with its TC, and a blown fuse as a bench resistance of 5 kohm.
 
