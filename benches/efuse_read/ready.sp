@@ -21,8 +21,8 @@ xready ready_b ready vdd 0 sg13g2_inv_1
 xq q_b q vdd 0 sg13g2_inv_1
 
 * READ CURRENT
-* XPROBE is drawn like the read path's diode XMD and takes its gate, so it carries the current
-* that each read branch carries, divided by their ten fingers.
+* XPROBE is drawn like the read path's diode XMD and takes its gate, so it carries a tenth of the
+* current of each read branch.
 vprobe vdd probe 0
 xprobe probe xdut.iref 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 
@@ -38,6 +38,9 @@ let in_range = 1u * $&vdd_low / $&supply
 let current = i(vprobe)
 meas tran current_settled find current at=20u
 let least = $&current_least * current_settled
+
+* The read enable's edge lifts the probe's current through current_least for a moment at
+* fast_high_res, so the last rising crossing is taken.
 meas tran t_current when current=$&least rise=last
 let t_current_us = t_current * 1e6
 let above_half = v(ready) - v(vdd) / 2
@@ -67,7 +70,6 @@ if q_first ge $&supply / 2
   echo "Q was high after the read enabled at $&read_start s"
 end
 set held_off_first = "$&held_off_ok"
-set ready_above = "$&ready_above"
 print current_settled t_current_us ready_above current_first_ratio strobe_first q_first
 
 * SECOND RUN
