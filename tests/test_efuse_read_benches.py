@@ -417,7 +417,7 @@ def test_step_figures_garbled(garbled):
 def test_read_prints_every_row_figure():
     rows = tomllib.loads((ROOT / "signoff" / "efuse_read.limits.toml").read_text())["spec"]
     rows += tomllib.loads((ROOT / "signoff" / "efuse_read.toml").read_text())["spec"]
-    printed = {bench: printed_names(BENCHES / f"{bench}.sp") for bench in ("read", "powerup", "early")}
+    printed = {bench: printed_names(BENCHES / f"{bench}.sp") for bench in ("read", "powerup", "early", "ready")}
     for row in rows:
         bench, figure = row["figure"].split(".", 1)
         assert figure in printed[bench], f"row {row['name']}: {bench} prints no {figure}"
