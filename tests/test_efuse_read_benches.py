@@ -413,6 +413,199 @@ def test_step_figures_garbled(garbled):
         STEPS.figures(text, "early")
 
 
+
+# READY CHECK
+CHECK = load_script("ready_check", ROOT / "benches" / "efuse_read" / "ready_check.py")
+READY_OUTPUT = """ready typical temp=27.0: current_settled=6.1752e-06, ready_above=-0.54006, t_current_us=3.7179, held_off_ok=1
+ready slow_hot temp=125.0: ready_above=-0.53001, t_current_us=6.0231, held_off_ok=0
+ready_fine typical temp=27.0: ready_above=-0.54, t_current_us=3.7196, held_off_ok=1
+row ready_check, met: 1 1 (at least 1) at typical temp=27.0
+"""
+
+
+def point(held_off_ok=1, ready_above=-0.54, t_current_us=3.7):
+    return {"held_off_ok": held_off_ok, "ready_above": ready_above, "t_current_us": t_current_us}
+
+
+def xmd_point(t_xmd_us):
+    return {"t_current_us": 3.7, "t_xmd_us": t_xmd_us, "ready_above_xmd": -0.54}
+
+
+def test_ready_figures_by_corner():
+    found = CHECK.figures(READY_OUTPUT, "ready", CHECK.READY_FIGURES)
+    assert found == {("typical", 27): point(1, -0.54006, 3.7179), ("slow_hot", 125): point(0, -0.53001, 6.0231)}
+
+
+def test_ready_figures_of_another_bench_fail():
+    with pytest.raises(ValueError, match="no figure of ready_xmd"):
+        CHECK.figures(READY_OUTPUT, "ready_xmd", CHECK.XMD_FIGURES)
+
+
+# a missing figure, one that is no number, one that ngspice left unmeasured, and a run that gave no value
+@pytest.mark.parametrize("garbled", ["", "t_current_us=3.7179x, ", "t_current_us=none, ",
+                                     "no value: the run failed, "])
+def test_ready_figures_garbled(garbled):
+    text = READY_OUTPUT.replace("t_current_us=3.7179, ", garbled)
+    with pytest.raises(ValueError, match="typical 27 C"):
+        CHECK.figures(text, "ready", CHECK.READY_FIGURES)
+
+
+def test_ready_figures_held_off_not_a_bit():
+    text = READY_OUTPUT.replace("held_off_ok=0", "held_off_ok=0.5")
+    with pytest.raises(ValueError, match="held_off_ok=0.5"):
+        CHECK.figures(text, "ready", CHECK.READY_FIGURES)
+
+
+def test_ready_figures_point_twice():
+    text = READY_OUTPUT + READY_OUTPUT.splitlines()[0] + "\n"
+    with pytest.raises(ValueError, match="twice"):
+        CHECK.figures(text, "ready", CHECK.READY_FIGURES)
+
+
+@pytest.mark.parametrize("normal, fine", [(1, 0), (0, 1)])
+def test_steps_held_off_disagrees(normal, fine):
+    rows, same = CHECK.compare_steps({("typical", 27): point(1), ("slow_hot", 125): point(normal)},
+                                     {("typical", 27): point(1), ("slow_hot", 125): point(fine)})
+    assert not same
+    assert [row["same"] for row in rows] == [False, True]
+
+
+@pytest.mark.parametrize("held_off_ok", [0, 1])
+def test_steps_agree(held_off_ok):
+    rows, same = CHECK.compare_steps({("typical", 27): point(held_off_ok, -0.54, 3.7)},
+                                     {("typical", 27): point(held_off_ok, -0.50, 3.9)})
+    assert same
+    assert rows[0]["ready_above"] == pytest.approx(0.04)
+    assert rows[0]["t_current_us"] == pytest.approx(0.2)
+
+
+def test_steps_different_points_fail():
+    with pytest.raises(ValueError, match="different points"):
+        CHECK.compare_steps({("typical", 27): point(), ("slow_hot", 125): point()}, {("typical", 27): point()})
+
+
+# Unequal differences of either sign, in both orders: the larger in size is reported.
+@pytest.mark.parametrize("first, second", [(0.01, -0.03), (-0.03, 0.01), (0.03, -0.01), (-0.01, 0.03)])
+def test_steps_largest_difference(first, second):
+    normal = {("typical", 27): point(t_current_us=3.0), ("slow_hot", 125): point(t_current_us=6.0)}
+    fine = {("typical", 27): point(t_current_us=3.0 + first), ("slow_hot", 125): point(t_current_us=6.0 + second)}
+    rows, _ = CHECK.compare_steps(normal, fine)
+    assert CHECK.largest(rows, "t_current_us")["t_current_us"] == pytest.approx(max(first, second, key=abs))
+
+
+# The probe's time against XMD's at 4 us: 0.1 % either side of the 10 % bound, early and late.
+@pytest.mark.parametrize("probe, same", [(3.596, False), (3.604, True), (4.396, True), (4.404, False)])
+def test_current_bound(probe, same):
+    rows, agree = CHECK.compare_current({("typical", 27): point(t_current_us=probe)},
+                                        {("typical", 27): xmd_point(4.0)}, needed=[("typical", 27)])
+    assert agree == same
+    assert rows[0]["relative"] == pytest.approx(probe / 4.0 - 1)
+
+
+# One point inside and one outside, in both orders: the worse one sets the verdict.
+@pytest.mark.parametrize("typical, slow", [(3.9, 3.5), (3.5, 3.9)])
+def test_current_worst_point(typical, slow):
+    probe = {("typical", 27): point(t_current_us=typical), ("slow_hot", 125): point(t_current_us=slow)}
+    xmd = {("typical", 27): xmd_point(4.0), ("slow_hot", 125): xmd_point(4.0)}
+    rows, agree = CHECK.compare_current(probe, xmd)
+    assert not agree
+    assert CHECK.largest(rows, "relative")["relative"] == pytest.approx(-0.125)
+
+
+def test_current_needed_point_missing():
+    with pytest.raises(ValueError, match="slow_hot 125 C"):
+        CHECK.compare_current({("typical", 27): point()}, {("typical", 27): xmd_point(3.7)})
+
+
+def test_current_different_points_fail():
+    with pytest.raises(ValueError, match="different points"):
+        CHECK.compare_current({("typical", 27): point(), ("slow_hot", 125): point()},
+                              {("typical", 27): xmd_point(3.7)})
+
+
+def test_current_xmd_time_not_positive():
+    with pytest.raises(ValueError, match="XMD"):
+        CHECK.compare_current({("typical", 27): point()}, {("typical", 27): xmd_point(0)},
+                              needed=[("typical", 27)])
+
+
+# DECK AND NETLIST COPIES
+def test_fine_deck():
+    fine = CHECK.fine_deck((BENCHES / "ready.sp").read_text())
+    steps = [line for line in fine.splitlines() if line.startswith("tran ")]
+    assert steps == ["tran 1n 20u 0 0.5n", "tran 1n $stop 0 0.5n"]
+
+
+@pytest.mark.parametrize("old, new", [("tran 1n 20u 0 5n", "tran 1n 20u 0 2n"),
+                                      ("tran 1n $stop 0 5n", "* no second run"),
+                                      ("tran 1n 20u 0 5n", "tran 1n 20u")])
+def test_fine_deck_unexpected_steps(old, new):
+    text = (BENCHES / "ready.sp").read_text().replace(old, new)
+    with pytest.raises(ValueError, match="transient"):
+        CHECK.fine_deck(text)
+
+
+def test_xmd_deck_measures_before_reads():
+    text = CHECK.xmd_deck((BENCHES / "ready.sp").read_text())
+    assert text.index("i(v.xdut.vxmd)") < text.index("let read_start")
+    assert "print xmd_settled t_xmd_us ready_above_xmd" in text
+
+
+NETLIST = """.subckt efuse_read VDD VSS FUSE RDEN Q READY
+XMD IREF IREF VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+XMF FUSE IREF SF VSS sg13_lv_nmos w=1u l=1u ng=1 m=10
+.ends
+.subckt ztc_iref VDD VSS IOUT
+.ends
+"""
+
+
+def test_xmd_netlist():
+    lines = CHECK.xmd_netlist(NETLIST).splitlines()
+    assert lines[1] == "XMD XMD_DRAIN IREF VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1"
+    assert lines[3:5] == ["Vxmd IREF XMD_DRAIN 0", ".ends"]
+
+
+@pytest.mark.parametrize("old, new", [("XMD IREF IREF", "XMX IREF IREF"), ("XMD IREF IREF", "XMD VSS IREF"),
+                                      ("XMF FUSE", "XMD FUSE")])
+def test_xmd_netlist_without_single_diode(old, new):
+    with pytest.raises(ValueError, match="XMD"):
+        CHECK.xmd_netlist(NETLIST.replace(old, new))
+
+
+# WHOLE CHECK
+XMD_OUTPUT = """ready_xmd typical temp=27.0: t_current_us=3.7022, t_xmd_us=3.9, ready_above_xmd=-0.54006
+ready_xmd slow_hot temp=125.0: t_current_us=5.9032, t_xmd_us=6.2, ready_above_xmd=-0.53969
+"""
+FINE_OUTPUT = "ready_fine slow_hot temp=125.0: ready_above=-0.53, t_current_us=6.0296, held_off_ok=0\n"
+
+
+def check(monkeypatch, tmp_path, steps_output, xmd_output):
+    (tmp_path / "efuse_read.spice").write_text(NETLIST)
+    monkeypatch.setattr(CHECK, "WORK", tmp_path / "work")
+    monkeypatch.setattr(CHECK, "NETLIST", tmp_path / "efuse_read.spice")
+    monkeypatch.setattr(CHECK, "simulate",
+                        lambda config, benches, *options: xmd_output if "ready_xmd" in benches else steps_output)
+    return CHECK.main()
+
+
+def test_check_passes(monkeypatch, tmp_path, capsys):
+    assert check(monkeypatch, tmp_path, READY_OUTPUT + FINE_OUTPUT, XMD_OUTPUT) == 0
+    out = capsys.readouterr().out
+    assert "held_off_ok agrees at 2 of 2 points" in out
+    assert "within 10 % of XMD's at 2 of 2 points" in out
+
+
+@pytest.mark.parametrize("steps_output, xmd_output", [
+    (READY_OUTPUT + FINE_OUTPUT.replace("held_off_ok=0", "held_off_ok=1"), XMD_OUTPUT),
+    (READY_OUTPUT + FINE_OUTPUT, XMD_OUTPUT.replace("t_xmd_us=3.9", "t_xmd_us=4.3")),
+    (READY_OUTPUT + FINE_OUTPUT.replace("held_off_ok=0", "held_off_ok=x"), XMD_OUTPUT),
+    (READY_OUTPUT + FINE_OUTPUT, XMD_OUTPUT.replace("t_xmd_us=6.2, ", "")),
+    (READY_OUTPUT, XMD_OUTPUT),
+])
+def test_check_fails(monkeypatch, tmp_path, steps_output, xmd_output):
+    assert check(monkeypatch, tmp_path, steps_output, xmd_output) == 1
+
 # ROWS
 def test_read_prints_every_row_figure():
     rows = tomllib.loads((ROOT / "signoff" / "efuse_read.limits.toml").read_text())["spec"]
