@@ -427,8 +427,8 @@ def point(held_off_ok=1, ready_above=-0.54, t_current_us=3.7):
     return {"held_off_ok": held_off_ok, "ready_above": ready_above, "t_current_us": t_current_us}
 
 
-def xmd_point(t_xmd_us):
-    return {"t_current_us": 3.7, "t_xmd_us": t_xmd_us, "ready_above_xmd": -0.54}
+def branch_point(t_branch_us, t_current_us=3.7):
+    return {"t_current_us": t_current_us, "t_branch_us": t_branch_us}
 
 
 def test_ready_figures_by_corner():
@@ -437,8 +437,8 @@ def test_ready_figures_by_corner():
 
 
 def test_ready_figures_of_another_bench_fail():
-    with pytest.raises(ValueError, match="no figure of ready_xmd"):
-        CHECK.figures(READY_OUTPUT, "ready_xmd", CHECK.XMD_FIGURES)
+    with pytest.raises(ValueError, match="no figure of ready_branch"):
+        CHECK.figures(READY_OUTPUT, "ready_branch", CHECK.BRANCH_FIGURES)
 
 
 # a missing figure, one that is no number, one that ngspice left unmeasured, and a run that gave no value
@@ -493,39 +493,48 @@ def test_steps_largest_difference(first, second):
     assert CHECK.largest(rows, "t_current_us")["t_current_us"] == pytest.approx(max(first, second, key=abs))
 
 
-# The probe's time against XMD's at 4 us: 0.1 % either side of the 10 % bound, early and late.
+# The probe's time against the branch's at 4 us, in the same run: 0.1 % either side of the 10 %
+# bound, early and late.
 @pytest.mark.parametrize("probe, same", [(3.596, False), (3.604, True), (4.396, True), (4.404, False)])
 def test_current_bound(probe, same):
-    rows, agree = CHECK.compare_current({("typical", 27): point(t_current_us=probe)},
-                                        {("typical", 27): xmd_point(4.0)}, needed=[("typical", 27)])
+    rows, agree = CHECK.compare_current({("typical", 27): point()},
+                                        {("typical", 27): branch_point(4.0, probe)}, needed=[("typical", 27)])
     assert agree == same
     assert rows[0]["relative"] == pytest.approx(probe / 4.0 - 1)
+
+
+# The extracted probe's time is shown beside the schematic's, and never judged.
+def test_current_extracted_not_judged():
+    rows, agree = CHECK.compare_current({("typical", 27): point(t_current_us=9.0)},
+                                        {("typical", 27): branch_point(4.0, 4.0)}, needed=[("typical", 27)])
+    assert agree
+    assert rows[0]["extracted"] == 9.0
 
 
 # One point inside and one outside, in both orders: the worse one sets the verdict.
 @pytest.mark.parametrize("typical, slow", [(3.9, 3.5), (3.5, 3.9)])
 def test_current_worst_point(typical, slow):
-    probe = {("typical", 27): point(t_current_us=typical), ("slow_hot", 125): point(t_current_us=slow)}
-    xmd = {("typical", 27): xmd_point(4.0), ("slow_hot", 125): xmd_point(4.0)}
-    rows, agree = CHECK.compare_current(probe, xmd)
+    extracted = {("typical", 27): point(), ("slow_hot", 125): point()}
+    branch = {("typical", 27): branch_point(4.0, typical), ("slow_hot", 125): branch_point(4.0, slow)}
+    rows, agree = CHECK.compare_current(extracted, branch)
     assert not agree
     assert CHECK.largest(rows, "relative")["relative"] == pytest.approx(-0.125)
 
 
 def test_current_needed_point_missing():
     with pytest.raises(ValueError, match="slow_hot 125 C"):
-        CHECK.compare_current({("typical", 27): point()}, {("typical", 27): xmd_point(3.7)})
+        CHECK.compare_current({("typical", 27): point()}, {("typical", 27): branch_point(3.7)})
 
 
 def test_current_different_points_fail():
     with pytest.raises(ValueError, match="different points"):
         CHECK.compare_current({("typical", 27): point(), ("slow_hot", 125): point()},
-                              {("typical", 27): xmd_point(3.7)})
+                              {("typical", 27): branch_point(3.7)})
 
 
-def test_current_xmd_time_not_positive():
-    with pytest.raises(ValueError, match="XMD"):
-        CHECK.compare_current({("typical", 27): point()}, {("typical", 27): xmd_point(0)},
+def test_current_branch_time_not_positive():
+    with pytest.raises(ValueError, match="branch"):
+        CHECK.compare_current({("typical", 27): point()}, {("typical", 27): branch_point(0)},
                               needed=[("typical", 27)])
 
 
@@ -545,66 +554,73 @@ def test_fine_deck_unexpected_steps(old, new):
         CHECK.fine_deck(text)
 
 
-def test_xmd_deck_measures_before_reads():
-    text = CHECK.xmd_deck((BENCHES / "ready.sp").read_text())
-    assert text.index("i(v.xdut.vxmd)") < text.index("let read_start")
-    assert "print xmd_settled t_xmd_us ready_above_xmd" in text
+def test_branch_deck_measures_before_reads():
+    text = CHECK.branch_deck((BENCHES / "ready.sp").read_text())
+    assert text.index("i(v.xdut.vxmr)") < text.index("let read_start")
+    assert "print branch_settled t_branch_us" in text
+    assert "xbuf rden vdd vdd 0 sg13g2_buf_2" in text
+
+
+def test_branch_deck_without_buffer():
+    text = (BENCHES / "ready.sp").read_text().replace("xbuf rden rden_in", "xbuf rden rden_x")
+    with pytest.raises(ValueError, match="buffer"):
+        CHECK.branch_deck(text)
 
 
 NETLIST = """.subckt efuse_read VDD VSS FUSE RDEN Q READY
 XMD IREF IREF VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
-XMF FUSE IREF SF VSS sg13_lv_nmos w=1u l=1u ng=1 m=10
+XMR RN IREF SR VSS sg13_lv_nmos w=1u l=1u ng=1 m=10
 .ends
 .subckt ztc_iref VDD VSS IOUT
 .ends
 """
 
 
-def test_xmd_netlist():
-    lines = CHECK.xmd_netlist(NETLIST).splitlines()
-    assert lines[1] == "XMD XMD_DRAIN IREF VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1"
-    assert lines[3:5] == ["Vxmd IREF XMD_DRAIN 0", ".ends"]
+def test_branch_netlist():
+    lines = CHECK.branch_netlist(NETLIST).splitlines()
+    assert lines[2] == "XMR XMR_DRAIN IREF SR VSS sg13_lv_nmos w=1u l=1u ng=1 m=10"
+    assert lines[3:5] == ["Vxmr RN XMR_DRAIN 0", ".ends"]
 
 
-@pytest.mark.parametrize("old, new", [("XMD IREF IREF", "XMX IREF IREF"), ("XMD IREF IREF", "XMD VSS IREF"),
-                                      ("XMF FUSE", "XMD FUSE")])
-def test_xmd_netlist_without_single_diode(old, new):
-    with pytest.raises(ValueError, match="XMD"):
-        CHECK.xmd_netlist(NETLIST.replace(old, new))
+@pytest.mark.parametrize("old, new", [("XMR RN IREF", "XMX RN IREF"), ("XMR RN IREF", "XMR FUSE IREF"),
+                                      ("XMD IREF IREF", "XMR IREF IREF")])
+def test_branch_netlist_without_single_branch(old, new):
+    with pytest.raises(ValueError, match="XMR"):
+        CHECK.branch_netlist(NETLIST.replace(old, new))
 
 
 # WHOLE CHECK
-XMD_OUTPUT = """ready_xmd typical temp=27.0: t_current_us=3.7022, t_xmd_us=3.9, ready_above_xmd=-0.54006
-ready_xmd slow_hot temp=125.0: t_current_us=5.9032, t_xmd_us=6.2, ready_above_xmd=-0.53969
+BRANCH_OUTPUT = """ready_branch typical temp=27.0: t_current_us=3.6068, t_branch_us=3.5115
+ready_branch slow_hot temp=125.0: t_current_us=5.8257, t_branch_us=5.4308
 """
 FINE_OUTPUT = "ready_fine slow_hot temp=125.0: ready_above=-0.53, t_current_us=6.0296, held_off_ok=0\n"
 
 
-def check(monkeypatch, tmp_path, steps_output, xmd_output):
+def check(monkeypatch, tmp_path, steps_output, branch_output):
     (tmp_path / "efuse_read.spice").write_text(NETLIST)
     monkeypatch.setattr(CHECK, "WORK", tmp_path / "work")
     monkeypatch.setattr(CHECK, "NETLIST", tmp_path / "efuse_read.spice")
     monkeypatch.setattr(CHECK, "simulate",
-                        lambda config, benches, *options: xmd_output if "ready_xmd" in benches else steps_output)
+                        lambda config, benches, *options: branch_output if "ready_branch" in benches else steps_output)
     return CHECK.main()
 
 
 def test_check_passes(monkeypatch, tmp_path, capsys):
-    assert check(monkeypatch, tmp_path, READY_OUTPUT + FINE_OUTPUT, XMD_OUTPUT) == 0
+    assert check(monkeypatch, tmp_path, READY_OUTPUT + FINE_OUTPUT, BRANCH_OUTPUT) == 0
     out = capsys.readouterr().out
     assert "held_off_ok agrees at 2 of 2 points" in out
-    assert "within 10 % of XMD's at 2 of 2 points" in out
+    assert "within 10 % of the branch's at 2 of 2 points" in out
 
 
-@pytest.mark.parametrize("steps_output, xmd_output", [
-    (READY_OUTPUT + FINE_OUTPUT.replace("held_off_ok=0", "held_off_ok=1"), XMD_OUTPUT),
-    (READY_OUTPUT + FINE_OUTPUT, XMD_OUTPUT.replace("t_xmd_us=3.9", "t_xmd_us=4.3")),
-    (READY_OUTPUT + FINE_OUTPUT.replace("held_off_ok=0", "held_off_ok=x"), XMD_OUTPUT),
-    (READY_OUTPUT + FINE_OUTPUT, XMD_OUTPUT.replace("t_xmd_us=6.2, ", "")),
-    (READY_OUTPUT, XMD_OUTPUT),
+@pytest.mark.parametrize("steps_output, branch_output", [
+    (READY_OUTPUT + FINE_OUTPUT.replace("held_off_ok=0", "held_off_ok=1"), BRANCH_OUTPUT),
+    (READY_OUTPUT + FINE_OUTPUT, BRANCH_OUTPUT.replace("t_branch_us=3.5115", "t_branch_us=3.2")),
+    (READY_OUTPUT + FINE_OUTPUT.replace("held_off_ok=0", "held_off_ok=x"), BRANCH_OUTPUT),
+    (READY_OUTPUT + FINE_OUTPUT, BRANCH_OUTPUT.replace(", t_branch_us=5.4308", "")),
+    (READY_OUTPUT, BRANCH_OUTPUT),
 ])
-def test_check_fails(monkeypatch, tmp_path, steps_output, xmd_output):
-    assert check(monkeypatch, tmp_path, steps_output, xmd_output) == 1
+def test_check_fails(monkeypatch, tmp_path, steps_output, branch_output):
+    assert check(monkeypatch, tmp_path, steps_output, branch_output) == 1
 
 # ROWS
 def test_read_prints_every_row_figure():

@@ -15,7 +15,7 @@ TEMPS = "-40,27,125"
 CURRENT_REL = 0.10
 NEEDED = (("typical", 27.0), ("slow_hot", 125.0))
 READY_FIGURES = ("held_off_ok", "ready_above", "t_current_us")
-XMD_FIGURES = ("t_current_us", "t_xmd_us", "ready_above_xmd")
+BRANCH_FIGURES = ("t_current_us", "t_branch_us")
 LINE = re.compile(r"^(\w+) (\w+) temp=(-?\d+(?:\.\d*)?): (.*)$")
 
 CONFIG = """include = "signoff/efuse_read.limits.toml"
@@ -41,19 +41,17 @@ about = "{about}"
 at = {{temp = [-40, 27, 125]}}
 """
 
-# The source sits between IREF and XMD's drain, so its current is XMD's drain current alone.
-XMD_MEASURE = """let xmd = i(v.xdut.vxmd)
-meas tran xmd_settled find xmd at=20u
-let xmd_least = $&current_least * xmd_settled
-meas tran t_xmd when xmd=$&xmd_least rise=last
-let t_xmd_us = t_xmd * 1e6
-if t_xmd gt in_range
-  meas tran ready_above_xmd max above_half from=$&in_range to=$&t_xmd
-else
-  let ready_above_xmd = -1
-end
-print xmd_settled t_xmd_us ready_above_xmd
+# The source sits between RN and XMR's drain, so its current is the reference branch's read
+# current. RDEN follows VDD, so the branch reads from the start.
+BRANCH_MEASURE = """let branch = i(v.xdut.vxmr)
+meas tran branch_settled find branch at=20u
+let branch_least = $&current_least * branch_settled
+meas tran t_branch when branch=$&branch_least rise=last
+let t_branch_us = t_branch * 1e6
+print branch_settled t_branch_us
 """
+BUFFER = "xbuf rden rden_in vdd 0 sg13g2_buf_2\n"
+BUFFER_HIGH = "xbuf rden vdd vdd 0 sg13g2_buf_2\n"
 
 
 # DECK AND NETLIST COPIES
@@ -74,16 +72,18 @@ def fine_deck(text):
     return "".join(lines)
 
 
-def xmd_deck(text):
-    """The ready bench that also times XMD's own current, before the READY window's end is judged."""
+def branch_deck(text):
+    """The ready bench with RDEN held at VDD, which also times the reference branch's own current."""
     anchor = "let read_start = $&read_first\n"
     if text.count(anchor) != 1:
         raise ValueError("the ready bench holds no single line that starts the first read")
-    return text.replace(anchor, XMD_MEASURE + anchor)
+    if text.count(BUFFER) != 1:
+        raise ValueError("the ready bench holds no single buffer driving RDEN")
+    return text.replace(BUFFER, BUFFER_HIGH).replace(anchor, BRANCH_MEASURE + anchor)
 
 
-def xmd_netlist(text):
-    """The read path's schematic netlist with a 0 V source vxmd in series with XMD's drain."""
+def branch_netlist(text):
+    """The read path's schematic netlist with a 0 V source vxmr in series with XMR's drain."""
     lines = text.splitlines(keepends=True)
     start = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt efuse_read ")]
     if len(start) != 1:
@@ -91,14 +91,14 @@ def xmd_netlist(text):
     end = next((index for index in range(start[0], len(lines)) if lines[index].lower().startswith(".ends")), None)
     if end is None:
         raise ValueError("the subcircuit efuse_read has no end")
-    diodes = [index for index in range(start[0], end) if lines[index].split()[:1] == ["XMD"]]
-    if len(diodes) != 1:
-        raise ValueError(f"efuse_read holds {len(diodes)} devices XMD, not one")
-    fields = lines[diodes[0]].split()
-    if fields[1:3] != ["IREF", "IREF"]:
-        raise ValueError(f"XMD is no diode on IREF: {lines[diodes[0]].strip()}")
-    lines[diodes[0]] = " ".join([fields[0], "XMD_DRAIN"] + fields[2:]) + "\n"
-    lines.insert(end, "Vxmd IREF XMD_DRAIN 0\n")
+    branches = [index for index in range(start[0], end) if lines[index].split()[:1] == ["XMR"]]
+    if len(branches) != 1:
+        raise ValueError(f"efuse_read holds {len(branches)} devices XMR, not one")
+    fields = lines[branches[0]].split()
+    if fields[1:3] != ["RN", "IREF"]:
+        raise ValueError(f"XMR is no mirror output from RN on IREF: {lines[branches[0]].strip()}")
+    lines[branches[0]] = " ".join([fields[0], "XMR_DRAIN"] + fields[2:]) + "\n"
+    lines.insert(end, "Vxmr RN XMR_DRAIN 0\n")
     return "".join(lines)
 
 
@@ -149,22 +149,22 @@ def compare_steps(normal, fine):
     return rows, agree == len(rows)
 
 
-def compare_current(probe, xmd, needed=NEEDED):
-    """Rows of the probe against XMD's own current, each within CURRENT_REL of XMD's time."""
-    same_points(probe, xmd, "read current")
+def compare_current(extracted, branch, needed=NEEDED):
+    """Rows of the probe against the reference branch's own current in the same run, each time within
+    CURRENT_REL of the branch's."""
+    same_points(extracted, branch, "read current")
     for where in needed:
-        if where not in probe:
+        if where not in branch:
             raise ValueError(f"read current: no figure at {where[0]} {where[1]:g} C")
     rows = []
-    for where in sorted(probe):
-        ours, theirs = probe[where]["t_current_us"], xmd[where]["t_xmd_us"]
+    for where in sorted(branch):
+        ours, theirs = branch[where]["t_current_us"], branch[where]["t_branch_us"]
         if theirs <= 0:
-            raise ValueError(f"read current: XMD reached its least current at {theirs:g} us at {where[0]} "
+            raise ValueError(f"read current: the branch reached its least current at {theirs:g} us at {where[0]} "
                              f"{where[1]:g} C")
         relative = (ours - theirs) / theirs
-        rows.append({"where": where, "probe": ours, "xmd": theirs, "probe_schematic": xmd[where]["t_current_us"],
-                     "ready_above_xmd": xmd[where]["ready_above_xmd"], "relative": relative,
-                     "same": abs(relative) <= CURRENT_REL})
+        rows.append({"where": where, "probe": ours, "branch": theirs, "extracted": extracted[where]["t_current_us"],
+                     "relative": relative, "same": abs(relative) <= CURRENT_REL})
     return rows, all(row["same"] for row in rows)
 
 
@@ -189,30 +189,31 @@ def main():
     text = DECK.read_text()
     try:
         fine = fine_deck(text)
-        xmd = xmd_deck(text)
-        netlist = xmd_netlist(NETLIST.read_text())
+        branch = branch_deck(text)
+        netlist = branch_netlist(NETLIST.read_text())
     except (OSError, ValueError) as error:
         raise SystemExit(str(error)) from None
     WORK.mkdir(parents=True, exist_ok=True)
     (WORK / "ready_fine.sp").write_text(fine)
-    (WORK / "ready_xmd.sp").write_text(xmd)
-    (WORK / "efuse_read_xmd.spice").write_text(netlist)
+    (WORK / "ready_branch.sp").write_text(branch)
+    (WORK / "efuse_read_branch.spice").write_text(netlist)
     steps_config = WORK / "ready_steps.toml"
     steps_config.write_text(CONFIG.format(schematic="build/netlist/{cell}.spice", benches="".join([
         BENCH.format(name="ready", deck=DECK.relative_to(ROOT), about="the ready bench as it is"),
         BENCH.format(name="ready_fine", deck="build/ready_check/ready_fine.sp",
                      about=f"the ready bench with steps of at most {FINE_STEP}")])))
-    xmd_config = WORK / "ready_xmd.toml"
-    xmd_config.write_text(CONFIG.format(schematic="build/ready_check/efuse_read_xmd.spice", benches=BENCH.format(
-        name="ready_xmd", deck="build/ready_check/ready_xmd.sp", about="the ready bench that times XMD's current")))
+    branch_config = WORK / "ready_branch.toml"
+    branch_config.write_text(CONFIG.format(schematic="build/ready_check/efuse_read_branch.spice", benches=BENCH.format(
+        name="ready_branch", deck="build/ready_check/ready_branch.sp",
+        about="the ready bench with RDEN at VDD that times the reference branch's current")))
 
     # RUNS
     output = simulate(steps_config, ["ready", "ready_fine"])
-    xmd_output = simulate(xmd_config, ["ready_xmd"], "--schematic")
+    branch_output = simulate(branch_config, ["ready_branch"], "--schematic")
     try:
         normal = figures(output, "ready", READY_FIGURES)
         steps, steps_same = compare_steps(normal, figures(output, "ready_fine", READY_FIGURES))
-        current, current_same = compare_current(normal, figures(xmd_output, "ready_xmd", XMD_FIGURES))
+        current, current_same = compare_current(normal, figures(branch_output, "ready_branch", BRANCH_FIGURES))
     except ValueError as error:
         print(error)
         return 1
@@ -234,15 +235,14 @@ def main():
           f"{'AGREE' if steps_same else 'DISAGREE'}")
 
     # READ CURRENT
-    print("\n| corner | temp | t_current_us probe | XMD (schematic) | difference | probe (schematic) | "
-          "ready_above to XMD's time |")
-    print("|---|---|---|---|---|---|---|")
+    print("\n| corner | temp | t_current_us probe (schematic) | branch (schematic) | difference | probe (extracted) |")
+    print("|---|---|---|---|---|---|")
     for row in current:
-        print(f"| {row['where'][0]} | {row['where'][1]:g} | {row['probe']:.4f} | {row['xmd']:.4f} | "
-              f"{row['relative'] * 100:+.1f} % | {row['probe_schematic']:.4f} | {row['ready_above_xmd']:.4f} |")
+        print(f"| {row['where'][0]} | {row['where'][1]:g} | {row['probe']:.4f} | {row['branch']:.4f} | "
+              f"{row['relative'] * 100:+.1f} % | {row['extracted']:.4f} |")
     worst = largest(current, "relative")
     inside = sum(row["same"] for row in current)
-    print(f"read current: the probe's time lies within {CURRENT_REL * 100:g} % of XMD's at {inside} of {len(current)} "
+    print(f"read current: the probe's time lies within {CURRENT_REL * 100:g} % of the branch's at {inside} of {len(current)} "
           f"points; largest difference {worst['relative'] * 100:+.1f} % at {worst['where'][0]} "
           f"{worst['where'][1]:g} C: {'AGREE' if current_same else 'DISAGREE'}")
     return 0 if steps_same and current_same else 1
