@@ -181,6 +181,17 @@ is the read current divided by the ten fingers of XMF and XMR.
 - At fast_high_res, -40 and 27 C, the probe's current rose through 10 % for a moment at the read
   enable's edge, 0.2 ns after 1.00 us, which is why the last rising crossing is taken.
 
+`benches/efuse_read/ready_check.py` compares the bench with two other simulations. At commit
+f22e631 (`taskset -c 2-7 python3 benches/efuse_read/ready_check.py`, six cores, 239 s) both
+agreed at all 18 corners and temperatures.
+
+- With steps of at most 0.5 ns on the extracted netlist, held_off_ok was the same, ready_above
+  moved by at most 2.4 mV and t_current_us by at most 6.5 ns.
+- With RDEN tied to VDD on the schematic netlist and a 0 V source in series with XMR's drain, the
+  reference branch's own current reached 10 % of its settled value 1.5 to 8.1 % before the probe's
+  did, so the probe's window is the longer one. XMD's own current is no stand-in here: as a diode
+  it reached 10 % 5 to 22 % after the probe did, in a run of an earlier version of the script.
+
 ## Power-up and READY
 
 At power-up XYC holds DET at VDD, so READY stays low until the reference's current flows. In the
