@@ -190,7 +190,8 @@ agreed at all 18 corners and temperatures.
 - With RDEN tied to VDD on the schematic netlist and a 0 V source in series with XMR's drain, the
   reference branch's own current reached 10 % of its settled value 1.5 to 8.1 % before the probe's
   did, so the probe's window is the longer one. XMD's own current is no stand-in here: as a diode
-  it reached 10 % 5 to 22 % after the probe did, in a run of an earlier version of the script.
+  it reached 10 % later than the extracted probe, which came 5.6 to 21.7 % before it (the script
+  at commit be0f196, which compared with XMD).
 
 ## Power-up and READY
 
