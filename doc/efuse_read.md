@@ -168,8 +168,8 @@ second transient makes the reads.
 
 The ready bench (`benches/efuse_read/ready.sp`) ramps the supply in 1 us with no initial
 condition, drives RDEN from a kit `sg13g2_buf_2` and loads READY and Q with kit `sg13g2_inv_1`
-cells, with a blown fuse of 5 kohm. A probe NMOS drawn like XMD takes XMD's gate, so its current
-is the read current divided by the ten fingers of XMF and XMR.
+cells, with a blown fuse of 5 kohm. A probe NMOS drawn like XMD takes XMD's gate, so it carries a
+tenth of the read current of each branch.
 
 - READY is judged at every time step, in steps of at most 5 ns, from VDD reaching 1.08 V until the
   probe's current last rises through 10 % of its value at 20 us (t_current_us). ready_above is the
